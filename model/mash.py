@@ -1,0 +1,204 @@
+# ============================================================================
+# mash.py   Bit-exact HK-MASH and MASH 1-1-1 modulators
+# ============================================================================
+from dataclasses import dataclass
+from typing import NamedTuple
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Modulators and modes
+# ----------------------------------------------------------------------------
+
+MODE_HK           = 0
+MODE_CONVENTIONAL = 1
+MODE_INTEGER      = 2
+
+# ratio register of hk_mash.sv
+RATIO_RESET = 16
+LATENCY     = 4
+RATIO_BITS  = 5
+
+# The state registers carry three bits above the word, because a later
+# stage's input can exceed M - a_i and push v_i past 2M (up to 4.9M at
+# 8 bits). The model raises where the register would wrap.
+STATE_EXTRA_BITS = 3
+
+
+@dataclass(frozen=True)
+class Mash:
+    width: int
+    a:     tuple
+
+    @property
+    def M(self):
+        return 1 << self.width
+
+    @property
+    def moduli(self):
+        return tuple(self.M - a_i for a_i in self.a)
+
+    @property
+    def word_max(self):
+        return self.M - self.a[0] - 1
+
+
+HK16           = Mash(16, (15, 17, 39))
+HK8            = Mash(8,  (5, 15, 17))
+CONVENTIONAL16 = Mash(16, (0, 0, 0))
+CONVENTIONAL8  = Mash(8,  (0, 0, 0))
+
+
+def conventional(mash):
+    return Mash(mash.width, (0, 0, 0))
+
+
+class Period(NamedTuple):
+    period:    int
+    transient: int
+
+
+# ----------------------------------------------------------------------------
+# Error-feedback stages and cancellation
+# ----------------------------------------------------------------------------
+
+def _run(X, mash, count, settle=None):
+    """Output y[1..count] as bytes offset by 3, and the state period when the
+    state after step settle recurs (the run then stops there)."""
+    M = mash.M
+    a1, a2, a3 = mash.a
+    v_limit = M << STATE_EXTRA_BITS
+    if not 0 <= X <= mash.word_max:
+        raise ValueError(f"word {X} outside 0..{mash.word_max}")
+    if settle is not None and not 0 < settle < count:
+        raise ValueError("settle must lie inside the run")
+
+    y_out = bytearray(count)
+    e1 = e2 = e3 = 0
+    y1 = y2 = y3 = 0
+    y3_1 = 0
+    reference = (-1,) * 7
+    period = None
+
+    # HK-EFM i: v_i[n] = x_i[n] + e_i[n-1] + a_i y_i[n-1], y_i[n] = (v_i[n] >= M),
+    # e_i[n] = v_i[n] - M y_i[n], with x_1 = X and x_i = e_(i-1), after "Study of
+    # Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2
+    for n in range(count):
+        v1 = X + e1 + a1 * y1
+        y1 = int(v1 >= M)
+        e1 = v1 - M * y1
+
+        v2 = e1 + e2 + a2 * y2
+        y2_1 = y2
+        y2 = int(v2 >= M)
+        e2 = v2 - M * y2
+
+        v3 = e2 + e3 + a3 * y3
+        y3_2 = y3_1
+        y3_1 = y3
+        y3 = int(v3 >= M)
+        e3 = v3 - M * y3
+
+        if v2 >= v_limit or v3 >= v_limit:
+            raise OverflowError(f"stage state exceeds {STATE_EXTRA_BITS} extra bits at step {n + 1}")
+
+        # y[n] = y1[n] + (1 - z^-1) y2[n] + (1 - z^-1)^2 y3[n], stored plus 3
+        y_out[n] = 3 + y1 + y2 - y2_1 + y3 - 2 * y3_1 + y3_2
+
+        if e1 == reference[0] and (e1, e2, e3, y1, y2, y3, y3_1) == reference:
+            period = n + 1 - settle
+            del y_out[n + 1:]
+            break
+        if n + 1 == settle:
+            reference = (e1, e2, e3, y1, y2, y3, y3_1)
+
+    return y_out, period
+
+
+def _as_output(y_out):
+    return np.frombuffer(bytes(y_out), dtype=np.uint8).astype(np.int8) - 3
+
+
+def sequence(X, mash=HK16, count=1000):
+    """Modulator output y[1..count] from reset for a constant word X."""
+    y_out, _ = _run(X, mash, count)
+    return _as_output(y_out)
+
+
+def conventional_sequence(X, width=16, count=1000):
+    return sequence(X, Mash(width, (0, 0, 0)), count)
+
+
+# ----------------------------------------------------------------------------
+# Divider ratios
+# ----------------------------------------------------------------------------
+
+def modulator_output(mode, X, count, mash=HK16):
+    """y[1..count] as hk_mash.sv forms it in each mode, word limit included."""
+    if mode == MODE_HK:
+        return sequence(min(X, mash.word_max), mash, count)
+    if mode == MODE_CONVENTIONAL:
+        return sequence(X, conventional(mash), count)
+    return np.zeros(count, dtype=np.int8)
+
+
+def divider_ratios(n_int, X, count, mode=MODE_HK, mash=HK16):
+    """Divide ratio n_int + y[n] for n = 1..count."""
+    return n_int + modulator_output(mode, X, count, mash).astype(np.int64)
+
+
+def register_words(n_int, X, count, mode=MODE_HK, mash=HK16):
+    """Ratio register of hk_mash.sv after each div edge from reset release.
+
+    The edge j = 1 leaves the reset value, and edge j >= 2 gives
+    n_int + y[j - LATENCY] with y[n <= 0] = 0.
+    """
+    y = np.zeros(count, dtype=np.int64)
+    y[LATENCY:] = modulator_output(mode, X, max(count - LATENCY, 0), mash)
+    words = (n_int + y) % (1 << RATIO_BITS)
+    words[0] = RATIO_RESET
+    return words
+
+
+# ----------------------------------------------------------------------------
+# Output period
+# ----------------------------------------------------------------------------
+
+def _prime_factors(number):
+    factors = []
+    p = 2
+    while p * p <= number:
+        while number % p == 0:
+            factors.append(p)
+            number //= p
+        p += 1
+    if number > 1:
+        factors.append(number)
+    return factors
+
+
+def output_period(X, mash=HK8, settle=None, max_steps=1 << 25):
+    """Period of y[n] from reset, found by running the modulator.
+
+    The state after step settle must recur within max_steps, which proves
+    that it lies on the cycle. The output period is the shortest divisor of
+    the state period over which the output repeats, and the transient is
+    the number of steps before the output starts to repeat.
+    """
+    if settle is None:
+        settle = 4 * mash.M
+    y_out, state_period = _run(X, mash, settle + max_steps, settle)
+    if state_period is None:
+        raise RuntimeError(f"state did not recur within {max_steps} steps")
+
+    cycle = bytes(y_out[settle:settle + state_period])
+    period = state_period
+    for p in _prime_factors(state_period):
+        shorter = period // p
+        if period % p == 0 and cycle[shorter:] == cycle[:-shorter]:
+            period = shorter
+
+    y = np.frombuffer(bytes(y_out), dtype=np.uint8)
+    differs = np.nonzero(y[:-period] != y[period:])[0]
+    transient = int(differs[-1]) + 1 if differs.size else 0
+    return Period(period, transient)

@@ -1,0 +1,126 @@
+// ============================================================================
+// hk_mash.sv   Third-order HK-MASH modulator for the divider
+// ============================================================================
+module hk_mash #(
+  parameter int Width = 16,
+  parameter int A1    = 15,
+  parameter int A2    = 17,
+  parameter int A3    = 39
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic [1:0]       mode,
+  input  logic [4:0]       n_int,
+  input  logic [Width-1:0] frac,
+  output logic [4:0]       ratio,
+  output logic [3:0]       p
+);
+
+  localparam logic [1:0]       ModeHk           = 2'd0;
+  localparam logic [1:0]       ModeConventional = 2'd1;
+  localparam logic [4:0]       RatioReset       = 5'd16;
+  localparam logic [Width-1:0] WordMax          = Width'((1 << Width) - A1 - 1);
+  localparam int               StateWidth       = Width + 3;
+
+  // word load, once after reset
+  // The word, n_int and mode are taken on the first div edge after reset and
+  // held, so a new word needs a restart. Integer mode and mode 3 load a zero
+  // word, which keeps every stage at zero, and the HK word is limited to
+  // M - a1 - 1 so that the first stage cannot run away. rst_n must be
+  // released in step with div, since no synchroniser is placed here.
+  logic             loaded;
+  logic             hk_q;
+  logic [Width-1:0] word_q;
+  logic [4:0]       n_int_q;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      loaded  <= 1'b0;
+      hk_q    <= 1'b0;
+      word_q  <= '0;
+      n_int_q <= RatioReset;
+    end else if (!loaded) begin
+      loaded  <= 1'b1;
+      hk_q    <= (mode == ModeHk);
+      n_int_q <= n_int;
+      case (mode)
+        ModeHk:           word_q <= (frac > WordMax) ? WordMax : frac;
+        ModeConventional: word_q <= frac;
+        default:          word_q <= '0;
+      endcase
+    end
+  end
+
+  // error-feedback stages, one register apart
+  logic [Width-1:0]      a1, a2, a3;
+  logic [StateWidth-1:0] e1, e2, e3;
+  logic                  y1, y2, y3;
+
+  assign a1 = hk_q ? Width'(A1) : '0;
+  assign a2 = hk_q ? Width'(A2) : '0;
+  assign a3 = hk_q ? Width'(A3) : '0;
+
+  // the last stage's error is the shaped residue and goes nowhere
+  logic unused_e3;
+  assign unused_e3 = ^e3;
+
+  hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage1 (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .x     (StateWidth'(word_q)),
+    .a     (a1),
+    .e     (e1),
+    .y     (y1)
+  );
+
+  hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage2 (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .x     (e1),
+    .a     (a2),
+    .e     (e2),
+    .y     (y2)
+  );
+
+  hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage3 (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .x     (e2),
+    .a     (a3),
+    .e     (e3),
+    .y     (y3)
+  );
+
+  // cancellation delays
+  // Stage i runs i - 1 cycles behind stage 1, so y1 is delayed by two and
+  // y2 by one before y = y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 is formed.
+  logic [1:0] y1_delay, y2_delay, y3_delay;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      y1_delay <= '0;
+      y2_delay <= '0;
+      y3_delay <= '0;
+    end else begin
+      y1_delay <= {y1_delay[0], y1};
+      y2_delay <= {y2_delay[0], y2};
+      y3_delay <= {y3_delay[0], y3};
+    end
+  end
+
+  // ratio register, n_int + y
+  logic [4:0] ratio_next;
+
+  assign ratio_next = n_int_q
+                    + 5'(y1_delay[1])
+                    + 5'(y2_delay[0]) - 5'(y2_delay[1])
+                    + 5'(y3) - {3'b0, y3_delay[0], 1'b0} + 5'(y3_delay[1]);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ratio <= RatioReset;
+    else        ratio <= ratio_next;
+  end
+
+  assign p = ratio[3:0];
+
+endmodule
