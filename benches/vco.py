@@ -1,0 +1,455 @@
+#!/usr/bin/env python3
+# ============================================================================
+# vco.py   Oscillator tuning table, band overlap and temperature drift
+# ============================================================================
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+BANDS         = tuple(range(16))
+VTUNES        = (0.30, 0.45, 0.60, 0.75, 0.85)
+VTUNES_DRIFT  = (0.30, 0.50, 0.70, 0.85)     # fewer points at the temperature extremes
+WINDOW        = (0.30, 0.85)                 # pump window of vtune, V
+VMID          = 0.60                         # used when no bias cell is present
+TARGETS       = (2.90e9, 3.04e9)             # output range
+QUANTUM       = 125e6 / 256 * 16             # one search count, Hz
+EXTREMES      = (-40.0, 125.0)
+NEAR          = 35e6                         # search residual and drift, with margin
+F_CEILING     = 3.4e9                        # sets the largest time step
+STEPS_CYCLE   = 50
+T_STOP        = 4.5e-9
+T_SETTLE      = 2e-9                         # amplitude within 1 % by then at every band
+KICK          = 0.04                         # initial imbalance of the tank, V
+LOAD          = "30f"                        # divider clock pair and obuf, each output
+
+
+class MeasureError(RuntimeError):
+    """A figure that cannot be measured from the waveform or table."""
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed or wrote no waveform."""
+
+
+# ----------------------------------------------------------------------------
+# Waveform measurements
+# ----------------------------------------------------------------------------
+def _checked(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
+        raise MeasureError("time and signal must be 1-D arrays of one length, 3 samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, signal
+
+
+def rising_crossings(time, signal):
+    """Times at which signal crosses zero upwards, interpolated linearly."""
+    time, signal = _checked(time, signal)
+    below = signal < 0
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def oscillation_frequency(time, signal, start, cycles_min=5, spread=0.02):
+    """Frequency of a zero-mean signal over the whole cycles after start."""
+    crossings = rising_crossings(time, signal)
+    crossings = crossings[crossings >= start]
+    if crossings.size < cycles_min + 1:
+        raise MeasureError(f"{crossings.size} rising crossings after {start:.3g} s, "
+                           f"{cycles_min + 1} needed")
+    periods = np.diff(crossings)
+    if periods.max() > (1 + spread) * periods.min():
+        raise MeasureError(f"periods vary from {periods.min():.4g} to {periods.max():.4g} s, "
+                           "not a settled oscillation")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def peak_amplitude(time, signal, start):
+    """Half the peak-to-peak value after start."""
+    time, signal = _checked(time, signal)
+    part = signal[time >= start]
+    if part.size < 3:
+        raise MeasureError(f"no samples after {start:.3g} s")
+    return (part.max() - part.min()) / 2
+
+
+def mean_after(time, signal, start):
+    """Time average after start (trapezoidal)."""
+    time, signal = _checked(time, signal)
+    keep = time >= start
+    if keep.sum() < 3:
+        raise MeasureError(f"no samples after {start:.3g} s")
+    t, v = time[keep], signal[keep]
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+# ----------------------------------------------------------------------------
+# Band set figures
+# ----------------------------------------------------------------------------
+def _curve(table, band):
+    vtunes, freqs = (np.asarray(column, dtype=float) for column in zip(*sorted(table[band])))
+    if vtunes.size < 2 or not np.all(np.isfinite(freqs)):
+        raise MeasureError(f"band {band} has no usable tuning curve")
+    return vtunes, freqs
+
+
+def frequency_at(table, band, vtune):
+    vtunes, freqs = _curve(table, band)
+    return float(np.interp(vtune, vtunes, freqs))
+
+
+def vtune_for(table, band, target):
+    """vtune that gives target on one band, extrapolated linearly past the sampled ends."""
+    vtunes, freqs = _curve(table, band)
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError(f"band {band} does not rise with vtune")
+    if target < freqs[0]:
+        pair = slice(0, 2)
+    elif target > freqs[-1]:
+        pair = slice(-2, None)
+    else:
+        return float(np.interp(target, freqs, vtunes))
+    (v0, v1), (f0, f1) = vtunes[pair], freqs[pair]
+    return float(v0 + (target - f0) * (v1 - v0) / (f1 - f0))
+
+
+def band_edges(table, window=WINDOW):
+    """Lowest and highest frequency of each band over the vtune window."""
+    return {band: (frequency_at(table, band, window[0]), frequency_at(table, band, window[1]))
+            for band in table}
+
+
+def band_overlaps(edges, targets=TARGETS):
+    """Overlap of each pair of bands adjacent in frequency whose junction touches the
+    target range. A target range end outside the whole set counts as a negative overlap."""
+    if len(edges) < 2:
+        raise MeasureError("two bands or more are needed")
+    for band, (low, high) in edges.items():
+        if not high > low:
+            raise MeasureError(f"band {band} has no tuning range")
+    order = sorted(edges, key=lambda band: sum(edges[band]))
+    overlaps = {}
+    for lower, upper in zip(order, order[1:]):
+        start, end = edges[upper][0], edges[lower][1]
+        if max(start, end) >= targets[0] and min(start, end) <= targets[1]:
+            overlaps[(lower, upper)] = end - start
+    overlaps[("set", "low")] = targets[0] - min(low for low, _ in edges.values())
+    overlaps[("set", "high")] = max(high for _, high in edges.values()) - targets[1]
+    return overlaps
+
+
+def band_steps(table, vmid):
+    """Larger spacing of each band's frequency at vmid to its neighbours in frequency."""
+    centres = {band: frequency_at(table, band, vmid) for band in table}
+    order = sorted(centres, key=centres.get)
+    if len(order) < 2:
+        raise MeasureError("two bands or more are needed")
+    steps = {}
+    for position, band in enumerate(order):
+        around = [abs(centres[order[other]] - centres[band])
+                  for other in (position - 1, position + 1) if 0 <= other < len(order)]
+        steps[band] = max(around)
+    if min(steps.values()) <= 0:
+        raise MeasureError("two bands share one frequency")
+    return steps
+
+
+def tuning_steps(table, vmid, window=WINDOW):
+    """Tuning range of each band over the window in units of its local step."""
+    steps = band_steps(table, vmid)
+    edges = band_edges(table, window)
+    return {band: (edges[band][1] - edges[band][0]) / steps[band] for band in table}
+
+
+def kvco_range(table):
+    """Least and largest slope between adjacent vtune samples, Hz/V."""
+    slopes = []
+    for band in table:
+        vtunes, freqs = _curve(table, band)
+        slopes += list(np.diff(freqs) / np.diff(vtunes))
+    return min(slopes), max(slopes)
+
+
+def searched_bands(table, vmid, target, quantum=QUANTUM):
+    """Bands that the search may keep for target: within half a local step plus one
+    count of it at vmid, and always the nearest."""
+    centres = {band: frequency_at(table, band, vmid) for band in table}
+    steps = band_steps(table, vmid)
+    nearest = min(centres, key=lambda band: abs(centres[band] - target))
+    return sorted({nearest} | {band for band in table
+                               if abs(centres[band] - target) <= steps[band] / 2 + quantum})
+
+
+def drift_vtunes(table_calibrated, vmid, table_running, targets, quantum=QUANTUM):
+    """vtune needed in the running table for each target and each band the search may
+    keep in the calibration table. Returns (target, band, vtune) rows."""
+    rows = []
+    for target in targets:
+        for band in searched_bands(table_calibrated, vmid, target, quantum):
+            if band not in table_running:
+                raise MeasureError(f"band {band} is missing from the running table")
+            rows.append((target, band, vtune_for(table_running, band, target)))
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+def has_bias(netlist):
+    return re.search(r"(?im)^\s*\.subckt\s+bias\b", Path(netlist).read_text()) is not None
+
+
+def _bias_lines(with_bias):
+    if with_bias:
+        return """* bias, unused outputs into diode loads
+xbias  vcc 0 vdd vmid ib_vco ib_buf ib_div ib_cp ib_obuf bias
+xld1   ib_div  ib_div  0 0 sg13_lv_nmos w=4u l=1u
+xld2   ib_cp   ib_cp   0 0 sg13_lv_nmos w=4u l=1u
+xld3   ib_obuf ib_obuf 0 0 sg13_lv_nmos w=4u l=1u
+xcmid  vmid 0 cap_cmim w=20u l=20u
+"""
+    return """* bias cell absent: currents fed from vcc through rppd
+xrib1  vcc ib_vco 0 rppd w=1u l=28u
+xrib2  vcc ib_buf 0 rppd w=1u l=68u
+"""
+
+
+def supply(header, name):
+    found = re.search(rf"(?im)^\.param\s+{name}\s*=\s*([\d.eE+-]+)", Path(header).read_text())
+    if not found:
+        raise SimulationError(f"the header sets no {name}")
+    return float(found[1])
+
+
+def deck(header, netlist, runs, stem, temperature=None, with_bias=True):
+    """Text of one ngspice deck that runs each (band, vtune) pair in turn."""
+    vdd = supply(header, "vdd")
+    steps = []
+    for index, (band, vtune) in enumerate(runs):
+        steps += [f"alter va{bit} dc={0 if band >> bit & 1 else vdd}" for bit in range(4)]
+        steps += [f"alter vsrc dc={vtune}",
+                  f"tran {T_STOP / 2000:.4g} {T_STOP:.4g} 0 {1 / F_CEILING / STEPS_CYCLE:.4g}",
+                  f"wrdata {stem}_{index}.dat v(tp) v(tn) v(op) v(on) i(vosc) i(vbuf)"]
+    bits = "\n".join(f"xinv{bit}  b{bit} a{bit} vdd 0 sg13g2_inv_1\n"
+                     f"va{bit}    a{bit} 0 {vdd}" for bit in range(4))
+    setting = f"option temp={temperature}\n" if temperature is not None else ""
+    vmid = "op\nprint v(vmid)\n" if with_bias else ""
+    body = "\n".join(steps)
+    return f"""vco bench: {len(runs)} runs
+.include "{header}"
+.include "{netlist}"
+.option method=trap
+
+* supplies
+vcc    vcc 0 {{vcc}}
+vdd    vdd 0 {{vdd}}
+vosc   vcc vcc_osc 0
+vbuf   vcc vcc_buf 0
+
+{_bias_lines(with_bias)}
+* band code through kit inverters
+{bits}
+
+* vtune through the filter's output resistor and capacitor
+vsrc   vsrc 0 0.6
+xrt    vsrc vtune 0 rppd w=0.5u l=20u
+xct    vtune 0 cap_cmim w=20u l=20u
+
+* oscillator, coil and buffer
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc_osc 0 vco
+xcoil  tp tn vcc_osc coil
+xbuf   tp tn op on ib_buf vcc_buf 0 vco_buf
+xlp    op 0 cparasitic c={LOAD}
+xln    on 0 cparasitic c={LOAD}
+
+.ic v(tp)={{vcc-{KICK}}}
+
+.control
+set num_threads=1
+set wr_singlescale
+{setting}{vmid}{body}
+.endc
+.end
+"""
+
+
+def _read(path):
+    if not path.exists():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 7 or data.shape[0] < 3:
+        raise SimulationError(f"{path.name} holds {data.shape} values, not 7 columns")
+    return data
+
+
+def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", with_bias=None):
+    """Simulate each (band, vtune) pair. Returns one dict of figures for each pair, and
+    vmid from the bias cell (None without it)."""
+    folder = Path(folder)
+    if with_bias is None:
+        with_bias = has_bias(netlist)
+    for old in folder.glob(f"{stem}_*.dat"):
+        old.unlink()
+    (folder / f"{stem}.sp").write_text(deck(header, netlist, runs, stem, temperature, with_bias))
+    done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{stem}.log").write_text(log)
+    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small).*$", log)
+    if done.returncode != 0 or trouble:
+        raise SimulationError(f"{stem}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
+    if temperature is not None and f"TEMP = {temperature:f}" not in log:
+        raise SimulationError(f"{stem}: ngspice did not run at {temperature} C")
+    vmid = None
+    if with_bias:
+        found = re.search(r"(?m)^v\(vmid\)\s*=\s*(\S+)", log)
+        if not found:
+            raise SimulationError(f"{stem}: no vmid printed")
+        vmid = float(found[1])
+
+    points = []
+    for index, (band, vtune) in enumerate(runs):
+        data = _read(folder / f"{stem}_{index}.dat")
+        time, tp, tn, op, on, i_osc, i_buf = data.T
+        tank, clock = tp - tn, op - on
+        try:
+            points.append({
+                "band": band, "vtune": vtune,
+                "freq_hz": oscillation_frequency(time, tank, T_SETTLE),
+                "amplitude_v": peak_amplitude(time, tank, T_SETTLE),
+                "buf_cm_v": mean_after(time, (op + on) / 2, T_SETTLE),
+                "buf_swing_v": 2 * peak_amplitude(time, clock, T_SETTLE),
+                "vco_current_ma": 1e3 * mean_after(time, i_osc, T_SETTLE),
+                "buf_current_ma": 1e3 * mean_after(time, i_buf, T_SETTLE),
+            })
+        except MeasureError as error:
+            raise MeasureError(f"band {band} at vtune {vtune} V: {error}") from None
+    return points, vmid
+
+
+def run_band(header, netlist, folder, band, vtunes=VTUNES, temperature=None, with_bias=None):
+    """One band at each vtune. Returns (points, vmid) as run_points does."""
+    tag = "corner" if temperature is None else f"{temperature:+.0f}C"
+    runs = [(band, vtune) for vtune in vtunes]
+    return run_points(header, netlist, folder, runs, temperature, f"band{band:02d}_{tag}", with_bias)
+
+
+def tuning_table(header, netlist, folder, bands=BANDS, vtunes=VTUNES, temperature=None, stem="tuning"):
+    """Every band at every vtune. Returns (table, points, vmid): table maps a band to its
+    (vtune, frequency) pairs, points holds every measured figure."""
+    runs = [(band, vtune) for band in bands for vtune in vtunes]
+    points, vmid = run_points(header, netlist, folder, runs, temperature, stem)
+    table = {}
+    for point in points:
+        table.setdefault(point["band"], []).append((point["vtune"], point["freq_hz"]))
+    return table, points, vmid
+
+
+def write_csv(path, points):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(points[0]))
+        writer.writeheader()
+        writer.writerows(points)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def main():
+    started = os.times()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    with_bias = has_bias(netlist)
+    if not with_bias:
+        print("note: no bias cell in the netlist, so ib_vco and ib_buf come from vcc through rppd")
+
+    # tuning table at the corner
+    table, points, found = tuning_table(header, netlist, folder)
+    write_csv(folder / "tuning.csv", points)
+    vmid = found if with_bias else VMID
+    edges = band_edges(table)
+    overlaps = band_overlaps(edges)
+    steps = tuning_steps(table, vmid)
+    kvco_min, kvco_max = kvco_range(table)
+
+    # bands near the output range, at both temperature extremes
+    near = [band for band in BANDS
+            if TARGETS[0] - NEAR <= frequency_at(table, band, vmid) <= TARGETS[1] + NEAR]
+    tables, vmids = {}, {}
+    for extreme in EXTREMES:
+        if abs(extreme - corner_temp) < 0.01:
+            tables[extreme], vmids[extreme] = table, vmid
+            continue
+        stem = f"tuning_{extreme:+.0f}C"
+        tables[extreme], rows, found = tuning_table(header, netlist, folder, near, VTUNES_DRIFT,
+                                                    temperature=extreme, stem=stem)
+        write_csv(folder / f"{stem}.csv", rows)
+        vmids[extreme] = found if with_bias else VMID
+
+    # calibrated at one extreme, running at the other
+    targets = np.arange(TARGETS[0], TARGETS[1] + 1e3, 2e6)
+    cold, hot = EXTREMES
+    drift = []
+    for calibrated, running in ((cold, hot), (hot, cold)):
+        rows = drift_vtunes(tables[calibrated], vmids[calibrated], tables[running], targets)
+        drift += [(calibrated, running, *row) for row in rows]
+    worst_up = max(row[-1] for row in drift)
+    worst_down = min(row[-1] for row in drift)
+    with open(folder / "drift.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["calibrated_c", "running_c", "target_hz", "band", "vtune_v"])
+        writer.writerows(drift)
+
+    # points inside the output range, for the divider's clock
+    inside = [point for point in points if TARGETS[0] <= point["freq_hz"] <= TARGETS[1]]
+    if not inside:
+        raise MeasureError("no band reaches the output range")
+
+    # figures
+    used = os.times()
+    figures = {
+        "band_low_ghz":      min(low for low, _ in edges.values()) / 1e9,
+        "band_high_ghz":     max(high for _, high in edges.values()) / 1e9,
+        "band_overlap_mhz":  min(overlaps.values()) / 1e6,
+        "kvco_min_mhz_v":    kvco_min / 1e6,
+        "kvco_max_mhz_v":    kvco_max / 1e6,
+        "tuning_steps_min":  min(steps.values()),
+        "amplitude_v":       min(point["amplitude_v"] for point in points),
+        "vco_current_ma":    float(np.mean([point["vco_current_ma"] for point in points])),
+        "buf_cm_v":          float(np.mean([point["buf_cm_v"] for point in points])),
+        "buf_swing_v":       min(point["buf_swing_v"] for point in points),
+        "amplitude_range_v": min(point["amplitude_v"] for point in inside),
+        "buf_swing_range_v": min(point["buf_swing_v"] for point in inside),
+        "buf_current_ma":    float(np.mean([point["buf_current_ma"] for point in points])),
+        "vmid_v":            vmid,
+        "vmid_cold_v":       vmids[cold],
+        "vmid_hot_v":        vmids[hot],
+        "drift_vtune_max_v": worst_up,
+        "drift_vtune_min_v": worst_down,
+        "cpu_s":             sum(used[:4]) - sum(started[:4]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, SimulationError, KeyError, OSError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,164 @@
+# ============================================================================
+# test_vco_measure.py   Tests of the oscillator bench measurements
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import vco  # noqa: E402
+
+
+def sine(freq, cycles=20, points=50, amplitude=0.5, harmonic=0.0, delay=0.0):
+    time = np.arange(int(cycles * points) + 1) / (freq * points)
+    phase = 2 * np.pi * freq * (time - delay)
+    return time, amplitude * (np.sin(phase) + harmonic * np.sin(2 * phase))
+
+
+def linear_table(centres, slope=150e6, vtunes=vco.VTUNES, vmid=0.6):
+    return {band: [(v, centre + slope * (v - vmid)) for v in vtunes] for band, centre in centres.items()}
+
+
+# ----------------------------------------------------------------------------
+# Frequency from zero crossings
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("freq", [2.72e9, 3.0e9, 3.22e9])
+def test_known_sine(freq):
+    time, signal = sine(freq, delay=0.13 / freq)
+    measured = vco.oscillation_frequency(time, signal, start=time[-1] / 2)
+    assert measured == pytest.approx(freq, rel=1e-3)
+
+
+def test_harmonic_does_not_double():
+    time, signal = sine(3e9, harmonic=0.45)
+    measured = vco.oscillation_frequency(time, signal, start=0)
+    assert measured == pytest.approx(3e9, rel=1e-3)
+    assert not measured == pytest.approx(6e9, rel=0.1)
+
+
+def test_inverted_signal_same_frequency():
+    time, signal = sine(2.9e9)
+    assert vco.oscillation_frequency(time, -signal, 0) == pytest.approx(2.9e9, rel=1e-3)
+
+
+def test_amplitude_and_mean():
+    time, signal = sine(3e9, amplitude=0.4)
+    assert vco.peak_amplitude(time, signal, 0) == pytest.approx(0.4, rel=1e-2)
+    assert vco.mean_after(time, signal + 0.65, 0) == pytest.approx(0.65, abs=5e-3)
+
+
+def test_garbled_waveforms_raise():
+    time, signal = sine(3e9)
+    with pytest.raises(vco.MeasureError):
+        vco.oscillation_frequency(time, np.where(time > 1e-9, np.nan, signal), 0)
+    with pytest.raises(vco.MeasureError):
+        vco.oscillation_frequency(time[::-1], signal, 0)
+    with pytest.raises(vco.MeasureError):
+        vco.oscillation_frequency(time, signal[:-5], 0)
+    with pytest.raises(vco.MeasureError):
+        vco.oscillation_frequency(time, np.random.default_rng(1).normal(size=time.size), 0)
+    with pytest.raises(vco.MeasureError):
+        vco.oscillation_frequency(time, np.full(time.size, 0.3), 0)
+    with pytest.raises(vco.MeasureError):
+        vco.oscillation_frequency(time, signal, start=time[-1] * 0.9)
+    with pytest.raises(vco.MeasureError):
+        vco.oscillation_frequency([], [], 0)
+
+
+def test_missing_or_short_waveform_file_raises(tmp_path):
+    with pytest.raises(vco.SimulationError):
+        vco._read(tmp_path / "absent.dat")
+    short = tmp_path / "short.dat"
+    short.write_text("0 1 0 2\n1 1 1 2\n2 1 2 2\n")
+    with pytest.raises(vco.SimulationError):
+        vco._read(short)
+
+
+# ----------------------------------------------------------------------------
+# Band overlap, steps and Kvco
+# ----------------------------------------------------------------------------
+def test_overlap_unequal_bands_both_orders():
+    edges = {0: (3.000e9, 3.060e9), 1: (2.970e9, 3.020e9), 2: (2.880e9, 2.975e9)}
+    forward = vco.band_overlaps(edges)
+    backward = vco.band_overlaps(dict(reversed(list(edges.items()))))
+    assert forward[(1, 0)] == pytest.approx(20e6)
+    assert forward[(2, 1)] == pytest.approx(5e6)
+    assert min(forward.values()) == pytest.approx(5e6)
+    assert min(backward.values()) == pytest.approx(5e6)
+
+    swapped = {0: (3.000e9, 3.060e9), 1: (2.995e9, 3.020e9), 2: (2.880e9, 3.000e9)}
+    assert min(vco.band_overlaps(swapped).values()) == pytest.approx(5e6)
+    assert min(vco.band_overlaps(dict(reversed(list(swapped.items())))).values()) == pytest.approx(5e6)
+
+
+def test_gap_and_uncovered_end_are_negative():
+    gap = {0: (2.990e9, 3.060e9), 1: (2.880e9, 2.980e9)}
+    assert min(vco.band_overlaps(gap).values()) == pytest.approx(-10e6)
+    short = {0: (2.970e9, 3.030e9), 1: (2.880e9, 2.980e9)}
+    assert min(vco.band_overlaps(short).values()) == pytest.approx(-10e6)
+
+
+def test_overlap_ignores_junctions_outside_range():
+    edges = {0: (3.100e9, 3.200e9), 1: (2.880e9, 3.101e9), 2: (2.700e9, 2.800e9)}
+    overlaps = vco.band_overlaps(edges)
+    assert (2, 1) not in overlaps and (1, 0) not in overlaps
+    assert min(overlaps.values()) == pytest.approx(160e6)
+
+
+def test_steps_use_the_larger_neighbour_spacing():
+    table = linear_table({0: 3.06e9, 1: 3.03e9, 2: 2.99e9}, slope=100e6)
+    steps = vco.band_steps(table, 0.6)
+    assert steps == pytest.approx({0: 30e6, 1: 40e6, 2: 40e6})
+    tuning = vco.tuning_steps(table, 0.6)
+    assert tuning[1] == pytest.approx(100e6 * 0.55 / 40e6)
+    assert tuning[0] == pytest.approx(100e6 * 0.55 / 30e6)
+
+
+def test_kvco_range_both_orders():
+    table = {0: [(0.3, 3.00e9), (0.6, 3.06e9), (0.85, 3.09e9)],
+             1: [(0.3, 2.95e9), (0.6, 2.98e9), (0.85, 3.02e9)]}
+    low, high = vco.kvco_range(table)
+    assert low == pytest.approx(100e6) and high == pytest.approx(200e6)
+    assert vco.kvco_range(dict(reversed(list(table.items())))) == pytest.approx((low, high))
+
+
+def test_tuning_curve_must_rise():
+    table = {0: [(0.3, 3.00e9), (0.6, 2.99e9), (0.85, 3.01e9)]}
+    with pytest.raises(vco.MeasureError):
+        vco.vtune_for(table, 0, 3.0e9)
+
+
+# ----------------------------------------------------------------------------
+# Temperature drift after calibration
+# ----------------------------------------------------------------------------
+def test_vtune_for_interpolates_and_extrapolates():
+    table = linear_table({0: 3.0e9}, slope=150e6)
+    assert vco.vtune_for(table, 0, 3.0e9) == pytest.approx(0.6)
+    assert vco.vtune_for(table, 0, 3.0e9 + 60e6) == pytest.approx(1.0)
+    assert vco.vtune_for(table, 0, 3.0e9 - 60e6) == pytest.approx(0.2)
+
+
+def test_searched_bands_allow_half_step_and_one_count():
+    table = linear_table({0: 3.03e9, 1: 3.00e9, 2: 2.97e9})
+    assert vco.searched_bands(table, 0.6, 3.0e9) == [1]
+    assert vco.searched_bands(table, 0.6, 3.0e9 + 20e6) == [0, 1]
+    assert vco.searched_bands(table, 0.6, 3.0e9 - 20e6) == [1, 2]
+    assert vco.searched_bands(table, 0.6, 3.0e9 - 24e6) == [2]
+
+
+def test_drift_vtunes_sign_and_size():
+    centres = {0: 3.03e9, 1: 3.00e9, 2: 2.97e9}
+    cold = linear_table(centres, slope=150e6)
+    hot = linear_table({band: centre - 15e6 for band, centre in centres.items()}, slope=150e6)
+    rows = vco.drift_vtunes(cold, 0.6, hot, [3.0e9])
+    assert rows == [(3.0e9, 1, pytest.approx(0.7))]
+    rows = vco.drift_vtunes(hot, 0.6, cold, [2.985e9])
+    assert rows == [(2.985e9, 1, pytest.approx(0.5))]
+
+
+def test_drift_needs_the_band_in_the_running_table():
+    table = linear_table({0: 3.03e9, 1: 3.00e9})
+    with pytest.raises(vco.MeasureError):
+        vco.drift_vtunes(table, 0.6, {0: table[0]}, [3.0e9])
