@@ -1,0 +1,96 @@
+pfd bench: pulse widths and pump charge against phase offset
+
+* ============================================================================
+* pfd.sp   Detector pulses and pump charge per reference cycle
+* ============================================================================
+.include cells/pfd.spice
+.include cells/cpump.spice
+.include cells/lpf.spice
+
+* Positive offset: div lags ref.
+.param offset=0
+
+* supplies and bias
+vdd   vdd  0    {vdd}
+iref  vdd  ib   20u                 $ in place of ib_cp of bias
+vmid  vmid 0    0.6
+
+* 125 MHz clocks through kit inverters
+vref  refs 0    pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
+vdiv  divs 0    pulse(0 {vdd} {2n+offset} 50p 50p 3.95n 8n)
+xi1   refn refs vdd 0 sg13g2_inv_1
+xi2   ref  refn vdd 0 sg13g2_inv_2
+xi3   divn divs vdd 0 sg13g2_inv_1
+xi4   div  divn vdd 0 sg13g2_inv_2
+
+* static controls: en high, icp_sel 10, preset low
+xi5   en     0    vdd 0 sg13g2_inv_1
+xi6   sel0   vdd  vdd 0 sg13g2_inv_1
+xi7   sel1   0    vdd 0 sg13g2_inv_1
+xi8   preset vdd  vdd 0 sg13g2_inv_1
+
+* detector, pump as its load, filter as the pump's load
+xdut  ref div up upb dn dnb en vdd 0 pfd
+xcp   up upb dn dnb cp en sel0 sel1 preset vmid ib vdd 0 cpump
+vsense cp vcp 0
+xlpf  vcp vtune 0 lpf
+.ic v(vcp)=0.6 v(xlpf.nz)=0.6 v(vtune)=0.6
+
+* vctrl held at 0.6 V for the offset sweep; rhold is opened for the locked run
+vhold hold 0    0.6
+rhold vcp  hold 1
+
+.control
+set num_threads=1
+op
+let vhalf = v(vdd)/2
+set half = $&vhalf
+
+* One run each offset. Widths are taken on the second cycle, and the charge
+* over the 8 ns around its ref edge at 10 ns, bleed included.
+set tags    = ( p1000 p100 zero m100 m1000 )
+set offsets = ( 1n 100p 0 -100p -1n )
+set k = 1
+repeat 5
+  set tag = $tags[$k]
+  alterparam offset = $offsets[$k]
+  reset
+  tran 10p 16n
+  meas tran wup_{$tag} trig v(up) val=$half td=8n rise=1 targ v(up) val=$half td=8n fall=1
+  meas tran wdn_{$tag} trig v(dn) val=$half td=8n rise=1 targ v(dn) val=$half td=8n fall=1
+  meas tran q_{$tag} integ i(vsense) from=8n to=16n
+  let wup_{$tag}_ps = 1e12*wup_{$tag}
+  let wdn_{$tag}_ps = 1e12*wdn_{$tag}
+  let charge_{$tag}_fc = 1e15*q_{$tag}
+  print wup_{$tag}_ps wdn_{$tag}_ps charge_{$tag}_fc
+  set plot_{$tag} = $curplot
+  let next = $k + 1
+  set k = $&next
+end
+
+* reset delay and dead zone
+let reset_delay_ps = ({$plot_zero}.wup_zero_ps + {$plot_zero}.wdn_zero_ps - abs({$plot_zero}.wup_zero_ps - {$plot_zero}.wdn_zero_ps))/2
+let gain_p100_ps = {$plot_p100}.wup_p100_ps - {$plot_p100}.wdn_p100_ps
+let gain_m100_ps = {$plot_m100}.wdn_m100_ps - {$plot_m100}.wup_m100_ps
+print reset_delay_ps gain_p100_ps gain_m100_ps
+
+* skew of the complementary drives at zero offset
+setplot $plot_zero
+meas tran skew_up trig v(up) val=$half td=8n rise=1 targ v(upb) val=$half td=8n fall=1
+meas tran skew_dn trig v(dn) val=$half td=8n rise=1 targ v(dnb) val=$half td=8n fall=1
+let skew_up_ps = 1e12*skew_up
+let skew_dn_ps = 1e12*skew_dn
+print skew_up_ps skew_dn_ps
+
+* Locked point: ref leads by 1 ns and the filter is free. The net charge of
+* the fifth cycle is compared with the charge at zero offset (the bleed).
+alter rhold r = 1e12
+alterparam offset = 1n
+reset
+tran 10p 40n
+meas tran q_locked integ i(vsense) from=32n to=40n
+let locked_charge_fc = 1e15*q_locked
+let locked_charge_pct = 100*locked_charge_fc/abs({$plot_zero}.charge_zero_fc)
+print locked_charge_fc locked_charge_pct
+.endc
+.end
