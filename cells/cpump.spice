@@ -149,8 +149,8 @@ xm60 out   gnb  vss   vss  sg13_lv_nmos w=15.6u l=4u ng=6
 xm61 out   gnc  vss   vss  sg13_lv_nmos w=7.8u  l=4u ng=3
 
 * preset switch
-xm62 out   preset vmid vss sg13_lv_nmos w=10u l=0.13u ng=2           $ 0.6 V passes weakly, kept wide
-xm63 out   prb    vmid vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xm62 out   preset vmid vss sg13_lv_nmos w=20u l=0.13u ng=4           $ presets 120 pF within 1 us at slow-cold
+xm63 out   prb    vmid vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * wire loads
 xw1  out   vss  cparasitic c=20f
