@@ -6,14 +6,20 @@ CONFIG   := signoff/clkgen.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all test signoff loop-tt loop-behavioural loop-full mash bench plots clean
+.PHONY: all setup test signoff loop-tt loop-behavioural loop-full mash bench plots clean
 
 all: test signoff
 
 # ----------------------------------------------------------------------------
+# Python packages that the benches, the model and the tests import
+# ----------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ----------------------------------------------------------------------------
 # Tests of the measurement code and the model
 # ----------------------------------------------------------------------------
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
@@ -28,11 +34,20 @@ signoff:
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-loop-tt:
+loop-tt: setup
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
 mash:
 	$(SIGNOFF) sim $(CONFIG) mash
+
+# ----------------------------------------------------------------------------
+# Loops outside CI
+# ----------------------------------------------------------------------------
+loop-behavioural: setup
+	$(PYTHON) benches/loop_behavioural.py
+
+loop-full: setup
+	$(PYTHON) benches/loop_full.py
 
 clean:
 	rm -rf build
