@@ -47,7 +47,7 @@ loop-behavioural: setup
 	$(PYTHON) benches/loop_behavioural.py
 
 loop-full: setup
-	$(PYTHON) benches/loop_full.py
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
 
 clean:
 	rm -rf build

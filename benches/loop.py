@@ -148,9 +148,8 @@ def driven_pwl(node, points):
     return f"v{node}_src {node}_src 0 pwl({pairs})\nr{node}_src {node}_src {node} 1k\n"
 
 
-def step_pwl(t_on, vdd, high_before=False):
-    low, high = (vdd, 0.0) if high_before else (0.0, vdd)
-    return [(0.0, low), (t_on, low), (t_on + EDGE, high)]
+def step_pwl(t_on, vdd):
+    return [(0.0, 0.0), (t_on, 0.0), (t_on + EDGE, vdd)]
 
 
 def reference_pwl(edges, vdd, t_stop):

@@ -86,8 +86,9 @@ would carry the test is not built, and the item stands in signoff/pending.
      - Offsets relative to the locked offset, sign judged on the net charge
        less the bleed over ten cycles at +100 and -100 ps, step applied
        after lock, modulator words replayed.
-     - ``loop`` bench (``correction_sign``). The planted pump swap and the
-       model comparison are not covered yet.
+     - ``loop`` bench (``correction_sign``), which is still missed at tt
+       and stands in signoff/pending. The planted pump swap and the model
+       comparison are not covered yet.
    * - R8
      - The whole transistor loop needs 34 to 40 CPU minutes a corner, about
        55 with the fit.

@@ -20,7 +20,25 @@ The signal path and the control inputs are drawn below.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the main figures of the whole sign-off run `signoff run signoff/clkgen.toml` at commit c6b1ea7 (the run that .ci/run makes), all from schematic simulation with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. The full table of every row is doc/signoff_table.md, and the blocks are described in doc/datasheet.md.
+
+| Figure | Limit | Result | Corners | Source |
+|---|---|---|---|---|
+| Settled frequency error, closed loop | at most 10 ppm | 1.44 ppm | tt | loop bench, settling run (transistor detector, pump, filter and bias, phase-domain oscillator and divider fitted at tt) |
+| Power of the locked loop | at most 90 mW | 20.6 mW | tt | loop bench, ten reference cycles, every block on transistors |
+| Divider cycles off the commanded ratio | 0 | 0 of 21 | tt | loop bench, ten reference cycles on transistors |
+| Pump correction sign at +100 and -100 ps | 1 | 0, missed (pending) | tt | loop bench, ten reference cycles on transistors |
+| HK-MASH period, 8 bits, one-LSB input | 14,457,349 | 14,457,349 | none | mash bench (model) |
+| RTL words that differ from the model | 0 | 0 | none | mash bench (Icarus against the model) |
+| Pump up/down mismatch, untrimmed | at most 3 % | 0.17 % | all | pump bench |
+| Pump mismatch, 20 seeds a corner | at most 3 % | 1.79 % | all | pump bench |
+| Band set, lowest and highest frequency | 2.90 and 3.04 GHz | 2.607 to 2.861, 3.099 to 3.378 GHz | all | vco bench |
+| Least band overlap inside the range | at least 0 MHz | 39.3 MHz | all | vco bench |
+| vtune after a full temperature swing | 0.3 to 0.85 V | 0.407 to 0.805 V | all | vco bench |
+| Divider ratio errors, 98 commands at 3.5 GHz | 0 | 0 | all | divider bench |
+| Output duty at 3.04 GHz | 45 to 55 % | 49.2 to 51.0 % | all | obuf bench |
+
+The loop bench stops at the slow and fast corners in this run (doc/notes/loop-slow-divider-start.md and loop-fast-settle-timestep.md), so the rows lock, lock_count and lock_sign stand in signoff/pending there. Phase margin, jitter, spurs and lock time need the loop model, which is not built yet. Every row not met is listed with its reason in signoff/pending, which `signoff run` prints.
 
 ## 3. Use
 
@@ -31,7 +49,7 @@ make loop-tt
 make test
 ```
 
-The whole sign-off is `make signoff` (about SIGNOFF_MINUTES minutes on 8 cores), and `.ci/run` runs the tests and then the sign-off. `make bench BENCH=divider CORNER=slow` runs one bench at one corner.
+The whole sign-off is `make signoff` (about 40 minutes on 8 cores, most of it the loop bench), and `.ci/run` runs the tests and then the sign-off. `make bench BENCH=divider CORNER=slow` runs one bench at one corner.
 
 ## 4. Tools
 

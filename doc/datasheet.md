@@ -111,7 +111,24 @@ The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. Th
 
 ## 9. Closed loop
 
-LOOP_SECTION
+The bench `loop` (benches/loop.py) runs the two loop runs at each corner. It first fits the oscillator on transistors at the corner (the band nearest 2.970 GHz at vmid and its tuning curve) and measures the divider's clock-to-output delay. The settling run then keeps the bias, detector, pump and filter on transistors, with a phase-domain oscillator and divider fitted from those runs and no carrier, and the HK-MASH acting through d_cosim. It starts from the preset band and vctrl with a phase error, locks, and takes a 100 ps reference step at 4 us. The second run puts every block on transistors for ten reference cycles at the locked offset plus 100 ps and ten more at the locked offset less 100 ps. The target word is n_int 23 with frac 49796 (2.970 GHz).
+
+The table below gives the figures of the whole sign-off run at commit c6b1ea7 at tt (schematic). The settled frequency error is the drift of the detector time error over 2.5 to 4 us, after each divider edge is corrected for the modulator's accumulated quantization. No noise source is in either run.
+
+| Figure | tt |
+|---|---|
+| Settled frequency error | 1.44 ppm |
+| Locked reference lead | 1.139 ns |
+| vctrl in lock | 0.635 V |
+| Band, icp_sel | 7, 10 |
+| Divider cycles off the commanded ratio | 0 of 21 |
+| Net charge, offset +100 ps and -100 ps | -2.9 fC and -99.6 fC |
+| Power of the locked loop | 20.6 mW |
+| CPU of fit, settling run and ten cycles | 67 s, 1024 s, 1128 s |
+
+The net charge at +100 ps should be positive, so the sign row is missed at tt (doc/notes/loop-correction-sign.md). At the slow corner the divider delay run gave too few divider edges, and at the fast corner the settling run stopped at 1.99 us on a time step too small, so neither corner has loop figures yet (doc/notes/loop-slow-divider-start.md, doc/notes/loop-fast-settle-timestep.md).
+
+The whole loop on transistors at tt (make loop-full) was run once for 0.65 us from the fitted vctrl with the reference 100 ps from the design lead. It did not settle within that time. Its figures and CPU time are in loop_full.md.
 
 ## 10. Not characterised yet
 

@@ -1,0 +1,67 @@
+# clkgen sign-off table
+
+This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.toml`) in the run that .ci/run made on a clean clone of commit c6b1ea7, and is copied here unchanged. Every figure is from schematic simulation with estimated wire loads.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency of the band set (transistors) | at most 2.9 |  | GHz |  |  |  | not measured |
+| Highest frequency of the band set (transistors) | at least 3.04 |  | GHz |  |  |  | not measured |
+| Least overlap of adjacent bands inside 2.90 to 3.04 GHz (transistors) | at least 0 |  | MHz |  |  |  | not measured |
+| Phase margin (model) | at least 50 |  | deg |  |  |  | not measured |
+| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 |  | ps |  |  |  | not measured |
+| Integrated jitter, stretch goal (model estimate) | at most 1.2 |  | ps |  |  |  | not measured (stretch) |
+| Worst fractional spur over the word sweep (model, measured pump curve) | at most -40 |  | dBc |  |  |  | not measured |
+| Worst fractional spur, stretch goal (model, measured pump curve) | at most -45 |  | dBc |  |  |  | not measured (stretch) |
+| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 |  | dBc |  |  |  | not measured |
+| Lock from reset, band search included (model) | at most 40 |  | us |  |  |  | not measured |
+| Untrimmed up/down current mismatch over the control window | at most 3 | 0.1708 | % | fast | 0.092755 | 0.1708 | met on the schematic |
+| Untrimmed up/down current mismatch, 20 mismatch seeds at each corner | at most 3 | 1.7926 | % | fast sample 11 | 0.046457 | 1.7926 | met on the schematic |
+| Settled frequency error of the closed loop on transistors, typical corner | at most 10 | 1.4446 | ppm | tt | 1.4446 | 1.4446 | met on the schematic |
+| Settled frequency error of the closed loop on transistors | at most 10 |  | ppm |  |  |  | not measured |
+| Divider cycles whose oscillator count differs from the commanded modulus, ten reference cycles on transistors | at most 0 |  |  |  |  |  | not measured |
+| Pump correction opposes a phase offset, ten reference cycles on transistors (1 = right sign) | at least 1 |  |  |  |  |  | not measured |
+| Model against transistors on the response to a phase step | at most 20 |  | % |  |  |  | not measured |
+| Total power of the locked loop on transistors | at most 90 | 20.559 | mW | tt | 20.559 | 20.559 | met on the schematic |
+| HK-MASH period at 8 bits with a one-LSB input (model) | at least 1.445735e+07, at most 1.445735e+07 | 1.4457e+07 |  | tt | 1.4457e+07 | 1.4457e+07 | met |
+| RTL output words that differ from the model's bit-exact sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Failed checks of the self-checking logic bench, calibration failure case included | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| RTL words that differ from the model in conventional mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| RTL words that differ from n_int in integer mode | at most 0 | 0 |  | tt | 0 | 0 | met |
+| vtune after calibration at one temperature extreme, running at the other, worst upward (transistors) | at most 0.85 | 0.80463 | V | slow | 0.75952 | 0.80463 | met on the schematic |
+| vtune after calibration at one temperature extreme, running at the other, worst downward (transistors) | at least 0.3 | 0.40699 | V | slow | 0.40699 | 0.43038 | met on the schematic |
+| Least band tuning range over vtune 0.3 to 0.85 V, in local band steps (transistors) | at least 2 | 2.2871 |  | slow | 2.2871 | 2.6543 | met on the schematic |
+| Least overlap of adjacent bands inside 2.90 to 3.04 GHz, oscillator bench (transistors) | at least 0 | 39.253 | MHz | fast | 39.253 | 43.811 | met on the schematic |
+| Least differential peak-to-peak clock from vco_buf inside the output range (transistors) | at least 0.5 | 0.66627 | V | slow | 0.66627 | 1.3142 | met on the schematic |
+| Clock common mode from vco_buf (transistors) | at least 0.55, at most 0.8 | 0.6476 | V | slow | 0.6476 | 0.67646 | met on the schematic |
+| Untrimmed up/down mismatch, worst over every icp_sel code and vctrl 0.3 to 0.85 V, 20 mismatch seeds | at most 3 | 1.5756 | % | tt sample 11 | 0.28719 | 1.5756 | met on the schematic |
+| Up current at icp_sel 10 and vctrl 0.6 V | at least 108, at most 132 | 116.09 | uA | slow | 116.09 | 123.11 | met on the schematic |
+| Bleed at icp_sel 10 and vctrl 0.6 V (Icp/8) | at least 13, at most 17 | 15.515 | uA | slow | 14.731 | 15.515 | met on the schematic |
+| Shorter detector pulse at zero offset (reset delay) | at least 150, at most 300 | 164.38 | ps | fast | 164.38 | 283.63 | met on the schematic |
+| Up width less down width at +100 ps, no dead zone | at least 80, at most 140 | 100.74 | ps | fast | 100.74 | 103.67 | met on the schematic |
+| Down width less up width at -100 ps, no dead zone | at least 80, at most 140 | 125.15 | ps | slow | 113.45 | 125.15 | met on the schematic |
+| Net charge at a 1 ns reference lead with the bleed, share of one cycle's bleed charge | at least -20, at most 20 | -13.459 | % | slow | -13.459 | -4.0865 | met on the schematic |
+| Worst bias current error for an output node from 0.5 V to vcc - 0.35 V | at most 10 | 5.7302 | % | fast | 3.2773 | 5.7302 | met on the schematic |
+| Start from en, every output within 2 % | at most 2 | 0.83105 | us | slow | 0.54651 | 0.83105 | met on the schematic |
+| Start from zero supplies ramped in 1 us | at most 3 | 1.6254 | us | slow | 1.2125 | 1.6254 | met on the schematic |
+| vmid, flat 0.60 V within 30 mV | at least 0.57, at most 0.63 | 0.59729 | V | slow | 0.59729 | 0.60189 | met on the schematic |
+| Preset of 120 pF from 0 V to within 5 mV through the pump's preset switch | at most 1 | 0.152 | us | slow | 0.075062 | 0.152 | met on the schematic |
+| Bias cell current, outputs included | at most 0.45 | 0.40737 | mA | fast | 0.32998 | 0.40737 | met on the schematic |
+| Bias cell current with en low | at most 5 | 0.35602 | uA | slow | 0.0091416 | 0.35602 | met on the schematic |
+| Output duty cycle at 3.04 GHz into 50 fF, least and largest input | at least 45, at most 55 | 50.988 | % | tt | 49.233 | 50.988 | met on the schematic |
+| Output duty cycle at 2.90 GHz into 50 fF | at least 45, at most 55 | 50.927 | % | slow | 49.979 | 50.927 | met on the schematic |
+| 10 to 90 % rise into 50 fF | at most 100 | 66.77 | ps | slow | 23.32 | 66.77 | met on the schematic |
+| 90 to 10 % fall into 50 fF | at most 100 | 59.64 | ps | slow | 21.33 | 59.64 | met on the schematic |
+| Output buffer current at the oscillator frequency | at most 3 | 2.6817 | mA | fast | 1.9544 | 2.6817 | met on the schematic |
+| Output buffer current with en low | at most 20 | 1.1706 | uA | slow | 0.016525 | 1.1706 | met on the schematic |
+| Divider cycles off the commanded ratio at 3.5 GHz, every ratio 16 to 31 and every change 20 to 28 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Divider cycles compared with the commanded sequence | at least 98, at most 98 | 98 |  | tt | 98 | 98 | met on the schematic |
+| Mean high time of div over the sequence | at least 40, at most 65 | 61.189 | % | slow | 53.813 | 61.189 | met on the schematic |
+| Shortest high time of div over the sequence | at least 25 | 32.23 | % | fast | 32.23 | 43.045 | met on the schematic |
+| Power of the divider chain from vcc and vdd at 3.5 GHz | at most 8 | 6.374 | mW | fast | 5.3828 | 6.374 | met on the schematic |
+| Least duty of cml2cmos over the CML common mode of the crossings | at least 44 | 46.244 | % | fast | 46.244 | 48.019 | met on the schematic |
+| Largest duty of cml2cmos over the CML common mode of the crossings | at most 56 | 48.652 | % | slow | 47.628 | 48.652 | met on the schematic |
+| Largest delay of cml2cmos over the CML common mode of the crossings | at most 400 | 357.98 | ps | slow | 215.44 | 357.98 | met on the schematic |
