@@ -4,7 +4,7 @@
 
 The loop-full bench (benches/loop_full.py) runs the whole loop once at tt (mos_tt, res_typ, cap_typ, hbt_typ, 1.2 V and 1.5 V, 27 C) with every analog block on transistors: bias, pfd, cpump, lpf, vco with its coil, vco_buf, mmd, and obuf into 50 fF. The modulator acts through d_cosim in Icarus, and its program bits reach the divider through kit inverters. The figures are from the schematic (transistors, estimated wire loads as cparasitic), and the run holds no noise source.
 
-The oscillator is fitted at the corner first (band 7, Kvco 139 MHz/V, icp_sel 10), and the filter starts at the vctrl where the fit gives 2.970 GHz (0.6354 V). The pump is enabled from the operating point. The detector is enabled at 5.83 ns, after the divider's reset count has begun and before the first reference edge, so that it never pairs an edge of the reset count. The reference is placed so that the divider would lag it by 1.1 ns on average over the run, which is the loop bench's locked lead of 1.0 ns plus 100 ps. No settling run of the present netlist had finished, so the lead is the loop bench's design value and not a measured one.
+The oscillator is fitted at the corner first (band 7, Kvco 139 MHz/V, icp_sel 10), and the filter starts at the vctrl where the fit gives 2.970 GHz (0.6354 V). The pump is enabled from the operating point. The detector is enabled at 5.83 ns, after the divider's reset count has begun and before the first reference edge, so that it never pairs an edge of the reset count. The reference is placed so that the divider would lag it by 1.1 ns on average over the run, which is the loop bench's locked lead of 1.0 ns plus 100 ps. No settling run of the present netlist had finished, so the reference lead is the loop bench's design value and not a measured one.
 
 The stop time is 0.65 us. The whole deck costs about 4.7 CPU seconds for each simulated nanosecond at tt (ten-cycle runs of the loop bench), and 0.65 us keeps the run within about one hour. This is shorter than the specification's 1 MHz loop needs to settle a 100 ps step to 10 ps, so the run shows the start of the transient only.
 
