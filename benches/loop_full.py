@@ -6,7 +6,6 @@ import argparse
 import csv
 import math
 import pathlib
-import re
 import shutil
 import sys
 
@@ -96,33 +95,6 @@ def settling(time, error, band, average, tail_start):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def whole_nodeset(corner, fit, sel, vctrl):
-    """Operating point of the whole loop deck with the pump, detector and
-    filter replaced by a diode load and a source at vctrl, as a .nodeset.
-
-    The whole deck finds no operating point at tt from the bias .nodeset
-    alone (gmin and source stepping fail), while this one converges and
-    then guides the whole deck to its own.
-    """
-    text = loop.ten_cycle_deck(corner, fit, sel, vctrl, "loop_full_op", [], None, 1e-9)
-    text, removed = re.subn(r"(?m)^(xpfd|xcp|vsense|xlpf) .*$", "", text)
-    if removed != 4:
-        raise loop.SimulationError("loop deck changed, pump, detector and filter not found")
-    stand_in = (f"xld_ib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u\n"
-                f"vtune_op vtune 0 {vctrl:.6f}\nvcp_op vcp 0 {vctrl:.6f}\n")
-    text = text[:text.index(".control")].replace("* detector, pump and filter\n", stand_in)
-    text += "\n.control\nset num_threads=1\nop\nprint all > loop_full_op.txt\n.endc\n.end\n"
-    loop.ngspice(corner, "loop_full_op", text, ["loop_full_op.txt"])
-    values = []
-    for line in (corner.folder / "loop_full_op.txt").read_text().splitlines():
-        found = re.match(r"\s*([^\s#()]+)\s*=\s*(\S+)\s*$", line)
-        if found and found[1] not in ("vtune", "vcp"):
-            values.append(f"v({found[1]})={float(found[2]):.6g}")
-    if len(values) < 100:
-        raise loop.SimulationError(f"loop operating point printed {len(values)} nodes")
-    return ".nodeset " + " ".join(values)
-
-
 def full_pass(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop):
     text = loop.ten_cycle_deck(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop)
     title = f"loop-full bench: closed loop on transistors, {stem}"
@@ -161,7 +133,7 @@ def main():
     delay, _ = loop.divider_delay(corner, fit)
     vpreset = loop.lock_vtune(fit)
     loop.compile_logic(corner, "mash_cosim.vvp", "mash_cosim", loop.MASH_SOURCES, loop.MASH_WORD)
-    corner.nodeset = whole_nodeset(corner, fit, sel, vpreset)
+    corner.nodeset = loop.loop_nodeset(corner, fit, sel, vpreset)
     print(f"note: band {fit['band']}, Kvco {kvco / 1e6:.0f} MHz/V, icp_sel {sel[0]}{sel[1]}, "
           f"vctrl preset {vpreset:.4f} V, divider delay {delay * 1e12:.0f} ps", flush=True)
 
