@@ -1,0 +1,171 @@
+// ============================================================================
+// band_search.sv   Binary search of the oscillator band
+// ============================================================================
+module band_search #(
+  parameter int CountWidth = 18
+) (
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  run,
+  input  logic [3:0]            count_window,
+  input  logic [7:0]            settle_wait,
+  input  logic [4:0]            n_int,
+  input  logic [15:0]           frac,
+  input  logic [CountWidth-1:0] edge_count,
+  output logic [3:0]            band,
+  output logic [3:0]            band_found,
+  output logic                  done,
+  output logic                  fail
+);
+
+  localparam int DiffWidth = CountWidth + 23;
+
+  typedef enum logic [1:0] {
+    Idle   = 2'd0,
+    Settle = 2'd1,
+    Count  = 2'd2,
+    Done   = 2'd3
+  } phase_t;
+
+  // ---------------------------------------------------------------------------
+  // Count against the word
+  // ---------------------------------------------------------------------------
+
+  // The divider runs at 16 during the search, so a window of 2^w reference
+  // cycles expects 2^w (n_int + frac/65521) / 16 edges. Both sides are scaled
+  // by 16 x 65521 to stay in integers, and 16 x 65521 = 2^20 - 2^8 + 2^4.
+  logic [CountWidth-1:0] count_start;
+  logic [CountWidth-1:0] count;
+  logic [22:0]           word;
+  logic [DiffWidth-1:0]  count_scaled;
+  logic [DiffWidth-1:0]  word_scaled;
+  logic signed [DiffWidth-1:0] diff;
+
+  assign count        = edge_count - count_start;
+  assign word         = (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac);
+  assign count_scaled = (DiffWidth'(count) << 20) - (DiffWidth'(count) << 8)
+                      + (DiffWidth'(count) << 4);
+  assign word_scaled  = DiffWidth'(word) << count_window;
+  assign diff         = $signed(count_scaled - word_scaled);
+
+  // ---------------------------------------------------------------------------
+  // Search steps
+  // ---------------------------------------------------------------------------
+
+  // Steps 0 to 3 try one bit each, MSB first, and keep it when the band is
+  // still too fast (a larger band is a lower frequency). Step 4 counts the
+  // neighbour of the last band tried, so that the pair around the word has
+  // a count each.
+  phase_t      phase;
+  logic [2:0]  step;
+  logic [15:0] timer;
+  logic [3:0]  result;
+  logic        faster;
+
+  assign faster = (diff > 0);
+
+  // last band tried in step 3 and its count
+  logic [3:0]                  band_first;
+  logic signed [DiffWidth-1:0] diff_first;
+  logic                        first_is_low;
+
+  // pair around the word, low band = higher frequency
+  logic [3:0]                  band_low;
+  logic signed [DiffWidth-1:0] diff_low;
+  logic signed [DiffWidth-1:0] diff_high;
+  logic [DiffWidth-1:0]        distance_low;
+  logic [DiffWidth-1:0]        distance_high;
+  logic signed [DiffWidth-1:0] band_step;
+  logic                        keep_low;
+  logic                        beyond_top;
+  logic                        beyond_bottom;
+
+  assign band_low      = first_is_low ? band_first : band;
+  assign diff_low      = first_is_low ? diff_first : diff;
+  assign diff_high     = first_is_low ? diff       : diff_first;
+  assign distance_low  = (diff_low  < 0) ? DiffWidth'(-diff_low)  : DiffWidth'(diff_low);
+  assign distance_high = (diff_high < 0) ? DiffWidth'(-diff_high) : DiffWidth'(diff_high);
+  assign band_step     = diff_low - diff_high;
+
+  // fifth count
+  assign keep_low      = (distance_low <= distance_high);
+  assign beyond_top    = (band_low == 4'd0)  && (-diff_low > band_step);
+  assign beyond_bottom = (band_low == 4'd14) && (diff_high > band_step);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase        <= Idle;
+      step         <= '0;
+      timer        <= '0;
+      result       <= '0;
+      band         <= 4'd8;
+      band_found   <= '0;
+      band_first   <= '0;
+      diff_first   <= '0;
+      first_is_low <= 1'b0;
+      count_start  <= '0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+    end else if (!run) begin
+      phase <= Idle;
+      done  <= 1'b0;
+    end else begin
+      case (phase)
+        Idle: begin
+          step   <= '0;
+          result <= '0;
+          band   <= 4'd8;
+          timer  <= 16'(settle_wait);
+          done   <= 1'b0;
+          fail   <= 1'b0;
+          phase  <= Settle;
+        end
+
+        Settle: begin
+          if (timer == '0) begin
+            count_start <= edge_count;
+            timer       <= (16'(1) << count_window) - 16'd1;
+            phase       <= Count;
+          end else begin
+            timer <= timer - 16'd1;
+          end
+        end
+
+        Count: begin
+          if (timer != '0) begin
+            timer <= timer - 16'd1;
+          end else if (count == '0) begin
+            fail  <= 1'b1;
+            done  <= 1'b1;
+            phase <= Done;
+          end else if (step < 3'd3) begin
+            if (faster) result <= band;
+            band  <= (faster ? band : result) | (4'd4 >> step);
+            step  <= step + 3'd1;
+            timer <= 16'(settle_wait);
+            phase <= Settle;
+          end else if (step == 3'd3) begin
+            band_first   <= band;
+            diff_first   <= diff;
+            first_is_low <= faster && (band != 4'd15);
+            band         <= (faster && (band != 4'd15)) ? band + 4'd1 : band - 4'd1;
+            step         <= 3'd4;
+            timer        <= 16'(settle_wait);
+            phase        <= Settle;
+          end else begin
+            band_found <= keep_low ? band_low : band_low + 4'd1;
+            band       <= keep_low ? band_low : band_low + 4'd1;
+            fail       <= beyond_top || beyond_bottom;
+            done       <= 1'b1;
+            phase      <= Done;
+          end
+        end
+
+        default: begin
+          done <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+endmodule
