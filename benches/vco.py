@@ -29,6 +29,7 @@ T_STOP        = 4.5e-9
 T_SETTLE      = 2e-9                         # amplitude within 1 % by then at every band
 KICK          = 0.04                         # initial imbalance of the tank, V
 LOAD          = "30f"                        # divider clock pair and obuf, each output
+COLUMNS       = 10                           # wrdata: time and nine vectors
 
 
 class MeasureError(RuntimeError):
@@ -95,6 +96,21 @@ def mean_after(time, signal, start):
         raise MeasureError(f"no samples after {start:.3g} s")
     t, v = time[keep], signal[keep]
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def pair_peaks(time, tp, tn, bp, bn, tail, start):
+    """Largest collector-emitter and collector-base voltage of either core transistor
+    after start. q1 has collector tp and base bp, q2 collector tn and base bn."""
+    time, tp = _checked(time, tp)
+    keep = time >= start
+    if keep.sum() < 3:
+        raise MeasureError(f"no samples after {start:.3g} s")
+    nodes = [np.asarray(node, dtype=float)[keep] for node in (tp, tn, bp, bn, tail)]
+    if any(node.shape != nodes[0].shape or not np.all(np.isfinite(node)) for node in nodes):
+        raise MeasureError("core pair waveforms differ in length or hold NaN")
+    tp, tn, bp, bn, tail = nodes
+    return {"vce_peak_v": float(max(np.max(tp - tail), np.max(tn - tail))),
+            "vcb_peak_v": float(max(np.max(tp - bp), np.max(tn - bn)))}
 
 
 # ----------------------------------------------------------------------------
@@ -243,7 +259,8 @@ def deck(header, netlist, runs, stem, temperature=None, with_bias=True):
         steps += [f"alter va{bit} dc={0 if band >> bit & 1 else vdd}" for bit in range(4)]
         steps += [f"alter vsrc dc={vtune}",
                   f"tran {T_STOP / 2000:.4g} {T_STOP:.4g} 0 {1 / F_CEILING / STEPS_CYCLE:.4g}",
-                  f"wrdata {stem}_{index}.dat v(tp) v(tn) v(op) v(on) i(vosc) i(vbuf)"]
+                  f"wrdata {stem}_{index}.dat v(tp) v(tn) v(op) v(on) i(vosc) i(vbuf) "
+                  "v(xvco.bp) v(xvco.bn) v(xvco.tail)"]
     bits = "\n".join(f"xinv{bit}  b{bit} a{bit} vdd 0 sg13g2_inv_1\n"
                      f"va{bit}    a{bit} 0 {vdd}" for bit in range(4))
     setting = f"option temp={temperature}\n" if temperature is not None else ""
@@ -270,7 +287,7 @@ xrt    vsrc vtune 0 rppd w=0.5u l=20u
 xct    vtune 0 cap_cmim w=20u l=20u
 
 * oscillator, coil and buffer
-xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc_osc 0 vco
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc_osc vdd 0 vco
 xcoil  tp tn vcc_osc coil
 xbuf   tp tn op on ib_buf vcc_buf 0 vco_buf
 xlp    op 0 cparasitic c={LOAD}
@@ -291,8 +308,8 @@ def _read(path):
     if not path.exists():
         raise SimulationError(f"ngspice wrote no {path.name}")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 7 or data.shape[0] < 3:
-        raise SimulationError(f"{path.name} holds {data.shape} values, not 7 columns")
+    if data.shape[1] != COLUMNS or data.shape[0] < 3:
+        raise SimulationError(f"{path.name} holds {data.shape} values, not {COLUMNS} columns")
     return data
 
 
@@ -323,7 +340,7 @@ def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", w
     points = []
     for index, (band, vtune) in enumerate(runs):
         data = _read(folder / f"{stem}_{index}.dat")
-        time, tp, tn, op, on, i_osc, i_buf = data.T
+        time, tp, tn, op, on, i_osc, i_buf, bp, bn, tail = data.T
         tank, clock = tp - tn, op - on
         try:
             points.append({
@@ -334,6 +351,7 @@ def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", w
                 "buf_swing_v": 2 * peak_amplitude(time, clock, T_SETTLE),
                 "vco_current_ma": 1e3 * mean_after(time, i_osc, T_SETTLE),
                 "buf_current_ma": 1e3 * mean_after(time, i_buf, T_SETTLE),
+                **pair_peaks(time, tp, tn, bp, bn, tail, T_SETTLE),
             })
         except MeasureError as error:
             raise MeasureError(f"band {band} at vtune {vtune} V: {error}") from None
@@ -436,6 +454,8 @@ def main():
         "amplitude_range_v": min(point["amplitude_v"] for point in inside),
         "buf_swing_range_v": min(point["buf_swing_v"] for point in inside),
         "buf_current_ma":    float(np.mean([point["buf_current_ma"] for point in points])),
+        "vce_peak_v":        max(point["vce_peak_v"] for point in points),
+        "vcb_peak_v":        max(point["vcb_peak_v"] for point in points),
         "vmid_v":            vmid,
         "vmid_cold_v":       vmids[cold],
         "vmid_hot_v":        vmids[hot],

@@ -13,7 +13,7 @@ xcp    up upb dn dnb vcp en sel0 sel1 preset vmid ib_cp vdd vss cpump
 xlpf   vcp vctrl vss lpf
 
 * oscillator, centre tap on vcc
-xvco   tp tn vctrl b0 b1 b2 b3 ib_vco vcc vss vco
+xvco   tp tn vctrl b0 b1 b2 b3 ib_vco vcc vdd vss vco
 xcoil  tp tn vcc coil
 xbuf   tp tn ckp ckn ib_buf vcc vss vco_buf
 

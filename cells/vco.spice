@@ -5,7 +5,7 @@
 * gate bias is one Vbe above ground plus constant-current offsets, so it falls
 * about 1.1 mV/K. That cancels the drift of the varactor threshold and of the
 * coil's Q over temperature, so a band found cold still holds the word hot.
-.subckt vco tp tn vtune b0 b1 b2 b3 ib vcc vss
+.subckt vco tp tn vtune b0 b1 b2 b3 ib vcc vdd vss
 
 * tail mirror
 xrr  ib   ng   vss  rppd w=1u l=8u                        $ 2 kOhm lifts ib above 0.5 V
@@ -53,27 +53,37 @@ xrg3 gp2  vg2  vss  rppd w=0.5u l=40u
 xrg4 gn2  vg2  vss  rppd w=0.5u l=40u
 xrt  vtune vt  vss  rppd w=0.5u l=20u                     $ 10 kOhm keeps the tank off vtune
 
+* band bit inverters, plates of an off capacitor sit at vdd
+xmi0 bx0  b0   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u       $ drives only the 20 kOhm plate feeds
+xmj0 bx0  b0   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xmi1 bx1  b1   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+xmj1 bx1  b1   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xmi2 bx2  b2   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+xmj2 bx2  b2   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xmi3 bx3  b3   vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+xmj3 bx3  b3   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+
 * capacitor bank, binary, 140 fF a side for the LSB
 xcp0 tp   dp0  cap_cmim w=9.3u  l=9.3u
 xcn0 tn   dn0  cap_cmim w=9.3u  l=9.3u
 xms0 dp0  b0   dn0  vss  sg13_lv_nmos w=36u  l=0.13u ng=12 $ 15 Ohm, switch Q near 50
-xrp0 dp0  vss  vss  rppd w=0.5u l=40u                     $ 20 kOhm holds the plates at 0 V
-xrn0 dn0  vss  vss  rppd w=0.5u l=40u
+xrp0 dp0  bx0  vss  rppd w=0.5u l=40u                     $ 20 kOhm, plates at vdd while the bit is off
+xrn0 dn0  bx0  vss  rppd w=0.5u l=40u
 xcp1 tp   dp1  cap_cmim w=13.15u l=13.15u
 xcn1 tn   dn1  cap_cmim w=13.15u l=13.15u
 xms1 dp1  b1   dn1  vss  sg13_lv_nmos w=72u  l=0.13u ng=24
-xrp1 dp1  vss  vss  rppd w=0.5u l=40u
-xrn1 dn1  vss  vss  rppd w=0.5u l=40u
+xrp1 dp1  bx1  vss  rppd w=0.5u l=40u
+xrn1 dn1  bx1  vss  rppd w=0.5u l=40u
 xcp2 tp   dp2  cap_cmim w=18.6u l=18.6u
 xcn2 tn   dn2  cap_cmim w=18.6u l=18.6u
 xms2 dp2  b2   dn2  vss  sg13_lv_nmos w=144u l=0.13u ng=48
-xrp2 dp2  vss  vss  rppd w=0.5u l=40u
-xrn2 dn2  vss  vss  rppd w=0.5u l=40u
+xrp2 dp2  bx2  vss  rppd w=0.5u l=40u
+xrn2 dn2  bx2  vss  rppd w=0.5u l=40u
 xcp3 tp   dp3  cap_cmim w=26.3u l=26.3u
 xcn3 tn   dn3  cap_cmim w=26.3u l=26.3u
 xms3 dp3  b3   dn3  vss  sg13_lv_nmos w=288u l=0.13u ng=96
-xrp3 dp3  vss  vss  rppd w=0.5u l=40u
-xrn3 dn3  vss  vss  rppd w=0.5u l=40u
+xrp3 dp3  bx3  vss  rppd w=0.5u l=40u
+xrn3 dn3  bx3  vss  rppd w=0.5u l=40u
 
 * wire loads
 xw1  tp   vss  cparasitic c=30f
