@@ -1,0 +1,511 @@
+# ============================================================================
+# test_logic.py   Self-checking cases of the logic around the loop plant
+# ============================================================================
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
+
+import registers as reg
+from harness import (OUTPUTS, Apb, CheckLog, loop_plant, now_s, reset, start, value,
+                     wait_high, wait_us, word, word_freq)
+
+CORNERS   = ("tt", "slow", "fast")
+VMID      = 0.6
+VCTRL_LOW = 0.35
+VCTRL_TOP = 0.80
+LOCK_US   = 45          # enable to locked, with margin over the 40 us of the specification
+SETTLE_US = 2           # after locked, before vctrl and frequency are read
+
+# icp_sel by the band found: 0-3, 4-8, 9-12, 13-15
+ICP_BY_BAND = [0] * 4 + [1] * 5 + [2] * 4 + [3] * 3
+
+
+def curves(corner):
+    folder = Path(os.environ.get("LOGIC_CURVES", "model/curves"))
+    return loop_plant.TuningCurves.from_csv(folder / f"{corner}.csv")
+
+
+def band_step(table, band):
+    return table.freq(band, VMID) - table.freq(band + 1, VMID)
+
+
+async def enable(apb, n_int, frac, **fields):
+    await apb.write(reg.FREQ, reg.freq(n_int, frac))
+    await apb.write(reg.CTRL, reg.ctrl(**fields))
+    return now_s()
+
+
+async def status(apb):
+    return await apb.read(reg.STATUS)
+
+
+async def lock_case(dut, log, table, label, freq_hz, params=None, **fields):
+    """Lock from reset at freq_hz, then check the band, vctrl and frequency."""
+    apb, loop = await start(dut, table, params)
+    n_int, frac = word(freq_hz)
+    t_enable = await enable(apb, n_int, frac, **fields)
+    t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
+    locked = t_lock is not None
+    log.check(f"{label} locks", locked,
+              f"{(t_lock - t_enable) * 1e6:.1f} us" if locked else f"not in {LOCK_US} us")
+    if not locked:
+        return apb, loop, None
+
+    await wait_us(SETTLE_US)
+    t_now = now_s()
+    vctrl = loop.vctrl_mean(t_now - 1e-6, t_now)
+    f_out = loop.freq_mean(t_now - 1e-6, t_now)
+    band  = value(dut.band)
+    log.check(f"{label} vctrl", VCTRL_LOW <= vctrl <= VCTRL_TOP, f"{vctrl:.3f} V in band {band}")
+    log.check(f"{label} frequency", abs(f_out / word_freq(n_int, frac) - 1) < 1e-4,
+              f"{f_out / 1e9:.6f} GHz")
+    log.check(f"{label} icp_sel", value(dut.icp_sel) == ICP_BY_BAND[band or 0],
+              f"{value(dut.icp_sel)} in band {band}")
+    return apb, loop, t_lock
+
+
+# ----------------------------------------------------------------------------
+# Reset
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Every output bit is 0 or 1 during reset and after it, div_clk still."""
+    log = CheckLog("reset")
+    unknown = set()
+
+    async def sample():
+        await ReadOnly()
+        for name in OUTPUTS:
+            bits = str(getattr(dut, name).value)
+            for index, bit in enumerate(bits):
+                if bit not in "01":
+                    unknown.add(f"{name}[{len(bits) - 1 - index}]")
+
+    await reset(dut, cycles=1)
+    dut.rst_n.value = 0
+    for cycle in range(36):
+        await FallingEdge(dut.ref_clk)
+        if cycle == 4:
+            dut.rst_n.value = 1
+        await sample()
+
+    log.figure("unknown_outputs", len(unknown))
+    log.check("no unknown output", not unknown, ", ".join(sorted(unknown)))
+
+
+# ----------------------------------------------------------------------------
+# Registers
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def register_access(dut):
+    log = CheckLog("registers")
+    apb = Apb(dut)
+    await reset(dut)
+
+    # reset values
+    expected = {
+        reg.CTRL:   0,
+        reg.FREQ:   reg.freq(reg.N_INT_RESET, 0),
+        reg.PUMP:   reg.ICP_RESET << reg.ICP_SHIFT,
+        reg.STATUS: 0,
+        reg.TIMING: reg.timing(),
+        reg.SSC:    0,
+    }
+    for address, want in expected.items():
+        got = await apb.read(address)
+        log.check(f"reset value at 0x{address:02X}", got == want, f"read {got}, {want} expected")
+
+    # write and read back
+    patterns = [
+        (reg.FREQ,   reg.freq(23, 0xA5C3),                 reg.freq(23, 0xA5C3)),
+        (reg.FREQ,   reg.freq(19, 0x0001),                 reg.freq(19, 0x0001)),
+        (reg.FREQ,   reg.freq(27, 0xFFF0),                 reg.freq(27, 0xFFF0)),
+        (reg.PUMP,   0b11011,                              0b11011),
+        (reg.PUMP,   0b00100,                              0b00100),
+        (reg.TIMING, reg.timing(0x5A, 0xC3, 0xB),          reg.timing(0x5A, 0xC3, 0xB)),
+        (reg.TIMING, reg.timing(),                         reg.timing()),
+        (reg.CTRL,   reg.ctrl(False, reg.MODE_INTEGER, True, True),
+                     reg.ctrl(False, reg.MODE_INTEGER, True, True)),
+        (reg.CTRL,   reg.ctrl(False, reg.MODE_CONVENTIONAL), reg.ctrl(False, reg.MODE_CONVENTIONAL)),
+        (reg.CTRL,   reg.RESTART,                          0),
+    ]
+    for address, data, want in patterns:
+        error = await apb.write(address, data)
+        got = await apb.read(address)
+        log.check(f"write 0x{data:X} at 0x{address:02X}", error == 0 and got == want,
+                  f"pslverr {error}, read 0x{got:X}, 0x{want:X} expected")
+
+    # band_set reads back as the band when overridden
+    await apb.write(reg.BAND, 5)
+    await apb.write(reg.CTRL, reg.ctrl(False, band_override=True))
+    got = await apb.read(reg.BAND)
+    log.check("band_set with override", got is not None and got & 0xF == 5 and value(dut.band) == 5,
+              f"read 0x{got:X}, band output {value(dut.band)}")
+
+    # pump code overrides the table
+    await apb.write(reg.PUMP, reg.ICP_OVERRIDE | (3 << reg.ICP_SHIFT) | (2 << reg.BLEED_SHIFT))
+    log.check("icp_sel and bleed_sel overridden", value(dut.icp_sel) == 3 and value(dut.bleed_sel) == 2,
+              f"icp_sel {value(dut.icp_sel)}, bleed_sel {value(dut.bleed_sel)}")
+    await apb.write(reg.PUMP, 0)
+    log.check("icp_sel from band 5", value(dut.icp_sel) == ICP_BY_BAND[5], f"icp_sel {value(dut.icp_sel)}")
+    await apb.write(reg.CTRL, 0)
+
+    # STATUS is read only but for its sticky bits
+    error = await apb.write(reg.STATUS, 0x7FF & ~(reg.LOST_LOCK | reg.WORD_ERROR))
+    got = await apb.read(reg.STATUS)
+    log.check("STATUS ignores a write", error == 0 and got == 0, f"pslverr {error}, read 0x{got:X}")
+
+    # refused words
+    await apb.write(reg.FREQ, reg.freq(23, 100))
+    for n_int in (18, 28, 0, 31):
+        error = await apb.write(reg.FREQ, reg.freq(n_int, 100))
+        got = await apb.read(reg.FREQ)
+        flags = await status(apb)
+        log.check(f"n_int {n_int} refused", error == 1 and got == reg.freq(23, 100)
+                  and flags & reg.WORD_ERROR,
+                  f"pslverr {error}, FREQ 0x{got:X}, STATUS 0x{flags:X}")
+        await apb.write(reg.STATUS, reg.WORD_ERROR)
+        flags = await status(apb)
+        log.check(f"word_error cleared after n_int {n_int}", flags & reg.WORD_ERROR == 0,
+                  f"STATUS 0x{flags:X}")
+
+    error = await apb.write(reg.CTRL, reg.ctrl(False, reg.MODE_DITHERED))
+    got = await apb.read(reg.CTRL)
+    flags = await status(apb)
+    log.check("mash_mode 2 refused", error == 1 and got == 0 and flags & reg.WORD_ERROR,
+              f"pslverr {error}, CTRL 0x{got:X}, STATUS 0x{flags:X}")
+    await apb.write(reg.STATUS, reg.WORD_ERROR)
+
+    error = await apb.write(reg.SSC, 1)
+    flags = await status(apb)
+    got = await apb.read(reg.SSC)
+    log.check("SSC write refused", error == 1 and got == 0 and flags & reg.WORD_ERROR,
+              f"pslverr {error}, SSC 0x{got:X}, STATUS 0x{flags:X}")
+    await apb.write(reg.STATUS, reg.WORD_ERROR)
+
+    # reserved offsets
+    await apb.write(reg.CTRL, reg.ctrl(False, reg.MODE_CONVENTIONAL, auto_recal=True))
+    before = await apb.read(reg.CTRL)
+    for address in (reg.RESERVED, 0x1E, 0x02):
+        error = await apb.write(address, 0xFFFFFFFF)
+        log.check(f"write at 0x{address:02X} refused", error == 1, f"pslverr {error}")
+        data, error, _ = await apb.transfer(address)
+        log.check(f"read at 0x{address:02X} refused", error == 1, f"pslverr {error}, data {data}")
+    after = await apb.read(reg.CTRL)
+    log.check("reserved writes leave CTRL", before == after and before != 0,
+              f"0x{before:X} then 0x{after:X}")
+    await apb.write(reg.CTRL, 0)
+
+    # pready
+    _, _, ready = await apb.transfer(reg.STATUS)
+    log.check("pready", ready == 1, f"pready {ready}")
+
+
+@cocotb.test()
+async def write_while_busy(dut):
+    log = CheckLog("busy")
+    table = curves("tt")
+    apb, loop = await start(dut, table)
+    n_int, frac = word(2.97e9)
+    await enable(apb, n_int, frac)
+
+    flags = 0
+    for _ in range(100):
+        flags = await status(apb)
+        if reg.state(flags) == reg.STATE_SEARCH:
+            break
+        await wait_us(0.1)
+    log.check("search running", reg.state(flags) == reg.STATE_SEARCH, f"STATUS 0x{flags:X}")
+
+    error = await apb.write(reg.FREQ, reg.freq(24, 0))
+    got = await apb.read(reg.FREQ)
+    log.check("FREQ refused while busy", error == 1 and got == reg.freq(n_int, frac),
+              f"pslverr {error}, FREQ 0x{got:X}")
+    error = await apb.write(reg.CTRL, reg.ctrl(mode=reg.MODE_CONVENTIONAL))
+    got = await apb.read(reg.CTRL)
+    log.check("mash_mode refused while busy", error == 1 and got == reg.ctrl(),
+              f"pslverr {error}, CTRL 0x{got:X}")
+    error = await apb.write(reg.CTRL, reg.ctrl(auto_recal=True))
+    log.check("auto_recal taken while busy", error == 0, f"pslverr {error}")
+
+    t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
+    log.check("locks after refused writes", t_lock is not None)
+    error = await apb.write(reg.FREQ, reg.freq(n_int, frac + 20))
+    log.check("FREQ taken when locked", error == 0, f"pslverr {error}")
+    loop.stop()
+
+
+# ----------------------------------------------------------------------------
+# Band search (words at every band boundary and both ends of the range)
+# ----------------------------------------------------------------------------
+
+async def boundaries(dut, corner):
+    log = CheckLog(f"boundaries {corner}")
+    table = curves(corner)
+    cases = [(f"{corner} band {b}/{b + 1}", (table.freq(b, VMID) + table.freq(b + 1, VMID)) / 2)
+             for b in range(loop_plant.BANDS - 1)]
+    cases += [(f"{corner} 2.90 GHz", 2.90e9), (f"{corner} 3.04 GHz", 3.04e9)]
+    for label, freq_hz in cases:
+        _, loop, _ = await lock_case(dut, log, table, label, freq_hz)
+        loop.stop()
+
+
+@cocotb.test()
+async def boundaries_tt(dut):
+    await boundaries(dut, "tt")
+
+
+@cocotb.test()
+async def boundaries_slow(dut):
+    await boundaries(dut, "slow")
+
+
+@cocotb.test()
+async def boundaries_fast(dut):
+    await boundaries(dut, "fast")
+
+
+@cocotb.test()
+async def band0_top_slow(dut):
+    """The highest word that band 0 holds inside the vctrl window at slow must lock."""
+    log = CheckLog("band 0 top")
+    table = curves("slow")
+    freq_hz = table.freq(0, VCTRL_TOP - 0.02)
+    _, loop, t_lock = await lock_case(dut, log, table, f"slow {freq_hz / 1e9:.4f} GHz", freq_hz)
+    log.check("band 0 found", t_lock is not None and value(dut.band) == 0, f"band {value(dut.band)}")
+    loop.stop()
+
+
+# ----------------------------------------------------------------------------
+# Calibration and lock failures
+# ----------------------------------------------------------------------------
+
+async def cal_fail_case(dut, log, table, label, freq_hz, dead=False):
+    apb, loop = await start(dut, table, dead=dead)
+    n_int, frac = word(freq_hz)
+    t_enable = await enable(apb, n_int, frac)
+
+    flags = 0
+    for _ in range(40):
+        await wait_us(1)
+        flags = await status(apb)
+        if flags & (reg.CAL_FAIL | reg.CAL_DONE):
+            break
+    await wait_us(5)
+    flags = await status(apb)
+    closed = [t for t in loop.pump_on if t > t_enable]
+    held_open = value(dut.pump_en) == 0 and value(dut.preset) == 1
+    log.check(f"{label} cal_fail", flags & reg.CAL_FAIL and reg.state(flags) == reg.STATE_CAL_FAIL,
+              f"STATUS 0x{flags:X}, band {value(dut.band)}")
+    log.check(f"{label} loop held open", held_open and not closed and value(dut.locked) == 0,
+              f"pump_en {value(dut.pump_en)}, preset {value(dut.preset)}, "
+              f"closed {len(closed)} reference cycles")
+    loop.stop()
+
+
+@cocotb.test()
+async def calibration_failures(dut):
+    log = CheckLog("cal_fail")
+    for corner in CORNERS:
+        table = curves(corner)
+        above = table.freq(0, table.vtune_v[-1]) + band_step(table, 0)
+        below = table.freq(15, table.vtune_v[0]) - band_step(table, 14)
+        await cal_fail_case(dut, log, table, f"{corner} above {above / 1e9:.3f} GHz", above)
+        await cal_fail_case(dut, log, table, f"{corner} below {below / 1e9:.3f} GHz", below)
+    await cal_fail_case(dut, log, curves("tt"), "tt dead oscillator", 2.97e9, dead=True)
+
+
+@cocotb.test()
+async def lock_failure(dut):
+    """A pump with no current cannot lock, so lock_fail follows 20 us after the loop closes."""
+    log = CheckLog("lock_fail")
+    table = curves("tt")
+    params = loop_plant.LoopParams(icp_a=0.0)
+    apb, loop = await start(dut, table, params)
+    n_int, frac = word(2.97e9)
+    await enable(apb, n_int, frac)
+
+    t_closed = await wait_high(dut.pump_en, 20e-6)
+    log.check("loop closes", t_closed is not None)
+    t_closed = t_closed or now_s()
+    t_flag = None
+    for _ in range(30):
+        await wait_us(1)
+        flags = await status(apb)
+        if flags & reg.LOCK_FAIL:
+            t_flag = now_s()
+            break
+    await wait_us(2)
+    flags = await status(apb)
+    wait = (t_flag - t_closed) * 1e6 if t_flag else float("nan")
+    log.check("lock_fail 20 us after closing", t_flag is not None and 19.5 <= wait <= 21.5,
+              f"{wait:.1f} us, STATUS 0x{flags:X}")
+    log.check("lock_fail holds the loop open",
+              value(dut.pump_en) == 0 and value(dut.preset) == 1 and value(dut.locked) == 0
+              and reg.state(flags) == reg.STATE_LOCK_FAIL,
+              f"pump_en {value(dut.pump_en)}, preset {value(dut.preset)}, state {reg.state(flags)}")
+    loop.stop()
+
+
+# ----------------------------------------------------------------------------
+# Loss of lock
+# ----------------------------------------------------------------------------
+
+async def drift(loop, total_hz, time_us, steps=100):
+    for step in range(1, steps + 1):
+        await wait_us(time_us / steps)
+        loop.plant.drift_hz = total_hz * step / steps
+
+
+async def drift_case(dut, auto_recal):
+    label = "auto_recal set" if auto_recal else "auto_recal clear"
+    log = CheckLog(f"drift, {label}")
+    table = curves("tt")
+    apb, loop, t_lock = await lock_case(dut, log, table, f"tt drift {label}", 2.97e9,
+                                        auto_recal=auto_recal)
+    if t_lock is None:
+        loop.stop()
+        return
+    band_before = value(dut.band)
+
+    # the band drops by four steps, beyond what vctrl can take up
+    await drift(loop, -4 * band_step(table, band_before), 10)
+    states = set()
+    t_lost = None
+    for _ in range(60):
+        await wait_us(0.5)
+        flags = await status(apb)
+        states.add(reg.state(flags))
+        if t_lost is None and flags & reg.LOST_LOCK:
+            t_lost = now_s()
+        if t_lost is not None and now_s() > t_lost + 25e-6:
+            break
+    flags = await status(apb)
+    log.check(f"{label} lost_lock", t_lost is not None and flags & reg.LOST_LOCK,
+              f"STATUS 0x{flags:X}")
+
+    if auto_recal:
+        relocked = value(dut.locked) == 1 or await wait_high(dut.locked, LOCK_US * 1e-6)
+        log.check(f"{label} searched again", reg.STATE_SEARCH in states, f"states {sorted(states)}")
+        log.check(f"{label} locks again in a new band", relocked and value(dut.band) != band_before,
+                  f"band {band_before} then {value(dut.band)}")
+        await wait_us(SETTLE_US)
+        vctrl = loop.vctrl_mean(now_s() - 1e-6, now_s())
+        log.check(f"{label} vctrl after recalibration", VCTRL_LOW <= vctrl <= VCTRL_TOP, f"{vctrl:.3f} V")
+    else:
+        log.check(f"{label} no search", reg.STATE_SEARCH not in states and value(dut.band) == band_before,
+                  f"states {sorted(states)}, band {band_before} then {value(dut.band)}")
+        log.check(f"{label} not locked", value(dut.locked) == 0, f"STATUS 0x{flags:X}")
+
+    await apb.write(reg.STATUS, reg.LOST_LOCK)
+    flags = await status(apb)
+    log.check(f"{label} lost_lock cleared", flags & reg.LOST_LOCK == 0, f"STATUS 0x{flags:X}")
+    loop.stop()
+
+
+@cocotb.test()
+async def drift_auto_recal(dut):
+    await drift_case(dut, True)
+
+
+@cocotb.test()
+async def drift_no_recal(dut):
+    await drift_case(dut, False)
+
+
+# ----------------------------------------------------------------------------
+# Word and mode changes while locked
+# ----------------------------------------------------------------------------
+
+def mean(values):
+    return sum(values) / len(values) if values else float("nan")
+
+
+async def follows(log, loop, label, n_int, frac, t_change, cycles=2000):
+    """Mean ratio over the cycles after a change against the new word."""
+    await wait_us(3 + cycles * 8e-3)
+    ratios = loop.ratios(t_change + 3e-6)[:cycles]
+    want = n_int + frac / 65521
+    log.check(f"{label} followed", len(ratios) == cycles and abs(mean(ratios) - want) < 0.005,
+              f"mean ratio {mean(ratios):.4f} over {len(ratios)} cycles, {want:.4f} asked")
+
+
+def kept_lock(log, loop, label, t_from):
+    lost = [t for t, _, _, locked, _ in loop.samples if t > t_from and locked != 1]
+    log.check(f"{label} stays locked", not lost,
+              f"unlocked at {lost[0] * 1e6:.2f} us" if lost else "")
+
+
+@cocotb.test()
+async def word_change(dut):
+    """A new fractional word is taken while locked, without a restart."""
+    log = CheckLog("word change")
+    table = curves("tt")
+    apb, loop, t_lock = await lock_case(dut, log, table, "tt 2.970 GHz", 2.970e9)
+    if t_lock is None:
+        loop.stop()
+        return
+    n_int, frac = word(2.975e9)
+    t_change = now_s()
+    error = await apb.write(reg.FREQ, reg.freq(n_int, frac))
+    log.check("new word taken", error == 0, f"pslverr {error}")
+    await follows(log, loop, "2.975 GHz", n_int, frac, t_change)
+    kept_lock(log, loop, "word change", t_change)
+    log.check("no ratio outside 20 to 28", all(20 <= r <= 28 for r in loop.ratios(t_lock)))
+    loop.stop()
+
+
+@cocotb.test()
+async def mode_and_int_change(dut):
+    """A change of mode and of n_int while locked keeps every divider cycle in 20 to 28."""
+    log = CheckLog("mode and n_int change")
+    table = curves("tt")
+    start_word = (23, 65000)
+    apb, loop, t_lock = await lock_case(dut, log, table, "tt 2.999 GHz", word_freq(*start_word))
+    if t_lock is None:
+        loop.stop()
+        return
+    t_change = now_s()
+    error = await apb.write(reg.CTRL, reg.ctrl(mode=reg.MODE_CONVENTIONAL))
+    log.check("mode change taken", error == 0, f"pslverr {error}")
+    await wait_us(5)
+    error = await apb.write(reg.FREQ, reg.freq(24, 500))
+    log.check("n_int change taken", error == 0, f"pslverr {error}")
+    await follows(log, loop, "n_int 24", 24, 500 * 65521 / 65536, now_s())
+    error = await apb.write(reg.CTRL, reg.ctrl(mode=reg.MODE_INTEGER))
+    await wait_us(10)
+    ratios = loop.ratios(now_s() - 5e-6)
+    log.check("integer mode divides by n_int", ratios and all(r == 24 for r in ratios),
+              f"ratios {sorted(set(ratios))}")
+
+    outside = [r for r in loop.ratios(t_lock) if not 20 <= r <= 28]
+    log.check("no ratio outside 20 to 28", not outside,
+              f"{len(outside)} cycles, ratios {sorted(set(outside))}")
+    kept_lock(log, loop, "mode and n_int change", t_change)
+    loop.stop()
+
+
+@cocotb.test()
+async def frac_to_zero(dut):
+    """A change to frac 0 in HK mode leaves the ratio at n_int."""
+    log = CheckLog("frac 0")
+    table = curves("tt")
+    apb, loop, t_lock = await lock_case(dut, log, table, "tt 3.006 GHz", word_freq(24, 3000))
+    if t_lock is None:
+        loop.stop()
+        return
+    t_change = now_s()
+    error = await apb.write(reg.FREQ, reg.freq(24, 0))
+    log.check("frac 0 taken", error == 0, f"pslverr {error}")
+    await wait_us(20)
+    ratios = loop.ratios(t_change + 2e-6)
+    log.check("ratio settles at 24", len(ratios) > 2000 and all(r == 24 for r in ratios),
+              f"{len(ratios)} cycles, ratios {sorted(set(ratios))}")
+    outside = [r for r in loop.ratios(t_lock) if not 20 <= r <= 28]
+    log.check("no ratio outside 20 to 28", not outside, f"ratios {sorted(set(outside))}")
+    kept_lock(log, loop, "frac 0", t_change)
+    loop.stop()
