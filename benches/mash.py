@@ -3,6 +3,7 @@
 # mash.py   Modulator period and RTL against the bit-exact model
 # ============================================================================
 import os
+import random
 import subprocess
 import sys
 import tempfile
@@ -25,7 +26,16 @@ N_INT  = 23
 HK_WORDS           = [1, 65520, 13104, 20967, 32760, 65519, 7, 52428, 65535]
 HK8_WORDS          = [1]
 CONVENTIONAL_WORDS = [1, 13104, 32768, 20967, 65535]
-INTEGER_CASES      = [(mash.MODE_INTEGER, 13104), (3, 32760)]   # mode 3 acts as integer
+INTEGER_CASES      = [(mash.MODE_INTEGER, 13104), (mash.MODE_DITHERED, 32760)]   # mode 2 acts as integer
+
+# words that change at every edge
+SEED          = 20261220
+RANDOM_EDGES  = 200_000
+ZERO_CHANGES  = 20        # changes to zero with stage 1 in its top a1 states
+ZERO_HOLD     = 2_048
+ZERO_LONG     = 40_000    # long enough for a frozen stage to wrap the state
+ZERO_RANDOM   = 2_000     # changes to zero at random edges
+CHANGE_EDGES  = 60_000
 
 RTL_FILES = [ROOT / "tb" / "mash_tb.sv", ROOT / "rtl" / "hk_mash.sv", ROOT / "rtl" / "hk_efm.sv"]
 
@@ -86,6 +96,22 @@ def compile_tb(folder, name, modulator):
     return name
 
 
+def write_stimulus(path, inputs):
+    path.write_text("".join(f"{mode} {n_int} {frac}\n" for mode, n_int, frac in inputs))
+
+
+def trace_mismatches(folder, executable, name, inputs):
+    """RTL ratios against the register-level model for a word at every edge."""
+    stimulus = folder / f"stimulus_{name}.txt"
+    out = f"words_{executable}_{name}.txt"
+    write_stimulus(stimulus, inputs)
+    (folder / out).unlink(missing_ok=True)
+    run(["vvp", "-n", executable, f"+in={stimulus.name}", f"+cycles={len(inputs)}",
+         f"+out={out}"], folder)
+    expected, _ = mash.register_trace(inputs)
+    return count_mismatches(expected, folder / out)
+
+
 def rtl_mismatches(folder, executable, modulator, mode, words):
     total = 0
     for word in words:
@@ -96,6 +122,84 @@ def rtl_mismatches(folder, executable, modulator, mode, words):
         expected = mash.register_words(N_INT, word, CYCLES, mode, modulator)
         total += count_mismatches(expected, folder / out)
     return total
+
+
+# ----------------------------------------------------------------------------
+# Words that change at every edge
+# ----------------------------------------------------------------------------
+
+def random_words(generator, count, n_int=N_INT):
+    return [(mash.MODE_HK, n_int, generator.randrange(1 << 16)) for _ in range(count)]
+
+
+def stage1_next(registers):
+    """Stage 1 state after the next edge, which takes the word already held."""
+    M = registers.mash.M
+    v1 = registers.v[0]
+    y1 = int(v1 >= M)
+    a1 = registers.mash.a[0] if registers.hk else 0
+    return registers.word + v1 - M * y1 + a1 * y1
+
+
+def zero_changes(generator, mash_=mash.HK16, zero_clear=True):
+    """Random words every edge, changed to zero whenever stage 1 is about to
+    hold one of its top a1 states below M, where a zero word would leave it
+    frozen. The nearest to M of these changes is held for ZERO_LONG edges."""
+    registers = mash.Registers(mash_, zero_clear)
+    inputs = []
+    frozen_lowest = mash_.M - mash_.a[0]
+    long_hold_at = frozen_lowest + mash_.a[0] // 2
+    held_long = False
+    changes = 0
+    while changes < ZERO_CHANGES:
+        if registers.started and frozen_lowest <= stage1_next(registers) < mash_.M:
+            hold = ZERO_HOLD
+            if not held_long and stage1_next(registers) >= long_hold_at:
+                hold, held_long = ZERO_LONG, True
+            for _ in range(hold):
+                registers.step(mash.MODE_HK, N_INT, 0)
+                inputs.append((mash.MODE_HK, N_INT, 0))
+            changes += 1
+        word = (mash.MODE_HK, N_INT, generator.randrange(1 << 16))
+        registers.step(*word)
+        inputs.append(word)
+    if not held_long:
+        raise BenchError("no change to zero came near enough to M for the long hold")
+    return inputs
+
+
+def random_zeros(generator):
+    """Random words and runs of zero of random length at random edges."""
+    inputs = []
+    for _ in range(ZERO_RANDOM):
+        inputs += random_words(generator, generator.randrange(1, 200))
+        inputs += [(mash.MODE_HK, N_INT, 0)] * generator.randrange(1, 8)
+    return inputs
+
+
+def mode_changes(generator):
+    """Changes of n_int and mode between runs of constant and random words."""
+    inputs = []
+    modes = [mash.MODE_HK, mash.MODE_CONVENTIONAL, mash.MODE_INTEGER, mash.MODE_HK]
+    while len(inputs) < CHANGE_EDGES:
+        mode = modes[generator.randrange(len(modes))]
+        n_int = generator.choice([19, 23, 24, 27])
+        length = generator.randrange(50, 3000)
+        if generator.random() < 0.5:
+            word = generator.randrange(1 << 16)
+            inputs += [(mode, n_int, word)] * length
+        else:
+            inputs += [(mode, n_int, generator.randrange(1 << 16)) for _ in range(length)]
+    return inputs
+
+
+def state_max_pct(cases, mash_=mash.HK16, zero_clear=True):
+    """Largest stage state over the cases, share of the state's range."""
+    largest = 0
+    for inputs in cases:
+        _, state_max = mash.register_trace(inputs, mash_, zero_clear)
+        largest = max(largest, *state_max)
+    return 100.0 * largest / (mash_.M << mash.STATE_EXTRA_BITS)
 
 
 # ----------------------------------------------------------------------------
@@ -119,11 +223,22 @@ def main():
     integer = sum(rtl_mismatches(folder, tb16, mash.HK16, mode, [word])
                   for mode, word in INTEGER_CASES)
 
+    generator = random.Random(SEED)
+    changing = {
+        "random":  random_words(generator, RANDOM_EDGES),
+        "zero":    zero_changes(generator),
+        "zeros":   random_zeros(generator),
+        "changes": mode_changes(generator),
+    }
+    hk += sum(trace_mismatches(folder, tb16, name, inputs) for name, inputs in changing.items())
+    state_pct = state_max_pct(changing.values())
+
     print(f"hk_period = {hk_period}")
     print(f"conventional_period = {conventional_period}")
     print(f"rtl_mismatches = {hk}")
     print(f"rtl_mismatches_conventional = {conventional}")
     print(f"rtl_mismatches_integer = {integer}")
+    print(f"state_max_pct = {state_pct:.2f}")
     print(f"run folder: {folder}", file=sys.stderr)
 
 

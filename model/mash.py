@@ -12,7 +12,8 @@ import numpy as np
 
 MODE_HK           = 0
 MODE_CONVENTIONAL = 1
-MODE_INTEGER      = 2
+MODE_DITHERED     = 2    # not built, the modulator takes a zero word
+MODE_INTEGER      = 3
 
 # ratio register of hk_mash.sv
 RATIO_RESET = 16
@@ -134,7 +135,8 @@ def conventional_sequence(X, width=16, count=1000):
 # ----------------------------------------------------------------------------
 
 def modulator_output(mode, X, count, mash=HK16):
-    """y[1..count] as hk_mash.sv forms it in each mode, word limit included."""
+    """y[1..count] as hk_mash.sv forms it for a constant word in each mode,
+    word limit included."""
     if mode == MODE_HK:
         return sequence(min(X, mash.word_max), mash, count)
     if mode == MODE_CONVENTIONAL:
@@ -202,3 +204,91 @@ def output_period(X, mash=HK8, settle=None, max_steps=1 << 25):
     differs = np.nonzero(y[:-period] != y[period:])[0]
     transient = int(differs[-1]) + 1 if differs.size else 0
     return Period(period, transient)
+
+
+# ----------------------------------------------------------------------------
+# Register-level run with a word at every edge
+# ----------------------------------------------------------------------------
+
+class Registers:
+    """The registers of hk_mash.sv, stepped one div edge at a time.
+
+    Each edge takes (mode, n_int, frac) as hk_mash.sv's inputs before that
+    edge. A change of n_int or mode, and the first edge after reset, clear
+    the stages and the cancellation delays and let the ratio run on. A zero
+    word in HK mode clears them on the edge after it is taken. The stage
+    state is kept without a wrap, so a state that leaves the register shows
+    in state_max instead of passing unseen.
+    """
+
+    def __init__(self, mash=HK16, zero_clear=True):
+        self.mash = mash
+        self.zero_clear = zero_clear
+        self.started = False
+        self.mode = MODE_HK
+        self.n_int = RATIO_RESET
+        self.hk = False
+        self.word = 0
+        self.word_zero = True
+        self.v = [0, 0, 0]
+        self.y1_delay = [0, 0]
+        self.y2_delay = [0, 0]
+        self.y3_delay = [0, 0]
+        self.ratio = RATIO_RESET
+        self.state_max = [0, 0, 0]
+
+    def word_taken(self, mode, frac):
+        if mode == MODE_HK:
+            return min(frac, self.mash.word_max)
+        if mode == MODE_CONVENTIONAL:
+            return frac
+        return 0
+
+    def step(self, mode, n_int, frac):
+        M = self.mash.M
+        v1, v2, v3 = self.v
+        a1, a2, a3 = self.mash.a if self.hk else (0, 0, 0)
+
+        # quantisers and errors from the registers before the edge
+        y1, y2, y3 = int(v1 >= M), int(v2 >= M), int(v3 >= M)
+        e1, e2, e3 = v1 - M * y1, v2 - M * y2, v3 - M * y3
+
+        restart = (not self.started) or n_int != self.n_int or mode != self.mode
+        clear = restart or (self.zero_clear and self.hk and self.word_zero)
+
+        ratio = (self.n_int + self.y1_delay[1] + self.y2_delay[0] - self.y2_delay[1]
+                 + y3 - 2 * self.y3_delay[0] + self.y3_delay[1]) % (1 << RATIO_BITS)
+
+        if clear:
+            self.v = [0, 0, 0]
+            self.y1_delay = [0, 0]
+            self.y2_delay = [0, 0]
+            self.y3_delay = [0, 0]
+        else:
+            self.v = [self.word + e1 + a1 * y1, e1 + e2 + a2 * y2, e2 + e3 + a3 * y3]
+            self.y1_delay = [y1, self.y1_delay[0]]
+            self.y2_delay = [y2, self.y2_delay[0]]
+            self.y3_delay = [y3, self.y3_delay[0]]
+        self.state_max = [max(top, v) for top, v in zip(self.state_max, self.v)]
+
+        word = self.word_taken(mode, frac)
+        self.started = True
+        self.mode = mode
+        self.n_int = n_int
+        self.hk = mode == MODE_HK
+        self.word = word
+        self.word_zero = word == 0
+        self.ratio = ratio
+        return ratio
+
+    @property
+    def state_range(self):
+        return self.mash.M << STATE_EXTRA_BITS
+
+
+def register_trace(inputs, mash=HK16, zero_clear=True):
+    """Ratio register after each div edge for inputs (mode, n_int, frac), one
+    tuple an edge from reset release, and the largest state of each stage."""
+    registers = Registers(mash, zero_clear)
+    ratios = np.array([registers.step(*edge) for edge in inputs], dtype=np.int64)
+    return ratios, registers.state_max

@@ -7,6 +7,7 @@ module hk_efm #(
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
+  input  logic                  clear,
   input  logic [StateWidth-1:0] x,
   input  logic [Width-1:0]      a,
   output logic [StateWidth-1:0] e,
@@ -31,8 +32,9 @@ module hk_efm #(
   assign v_carry = x + v + {{(StateWidth-Width){1'b1}}, a};
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) v <= '0;
-    else        v <= y ? v_carry : v_hold;
+    if (!rst_n)     v <= '0;
+    else if (clear) v <= '0;
+    else            v <= y ? v_carry : v_hold;
   end
 
 endmodule

@@ -22,34 +22,57 @@ module hk_mash #(
   localparam logic [Width-1:0] WordMax          = Width'((1 << Width) - A1 - 1);
   localparam int               StateWidth       = Width + 3;
 
-  // word load, once after reset
-  // The word, n_int and mode are taken on the first div edge after reset and
-  // held, so a new word needs a restart. Integer mode and mode 3 load a zero
-  // word, which keeps every stage at zero, and the HK word is limited to
-  // M - a1 - 1 so that the first stage cannot run away. rst_n must be
-  // released in step with div, since no synchroniser is placed here.
-  logic             loaded;
-  logic             hk_q;
-  logic [Width-1:0] word_q;
+  // word register
+  // A new word is taken at every div edge. A change of n_int or mode, and
+  // the first edge after reset, restart the modulator, which clears the
+  // stages and the cancellation delays but lets the ratio register run on,
+  // so the divider never sees 16 while the loop is closed. The HK word is
+  // limited to M - a1 - 1 so that the first stage cannot run away, and
+  // integer mode (and mode 2, which is not built) takes a zero word.
+  logic             started;
+  logic             restart;
+  logic [1:0]       mode_q;
   logic [4:0]       n_int_q;
+  logic             hk_q;
+  logic [Width-1:0] word_next;
+  logic [Width-1:0] word_q;
+  logic             word_zero_q;
+
+  assign restart = !started || (n_int != n_int_q) || (mode != mode_q);
+
+  always_comb begin
+    case (mode)
+      ModeHk:           word_next = (frac > WordMax) ? WordMax : frac;
+      ModeConventional: word_next = frac;
+      default:          word_next = '0;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      loaded  <= 1'b0;
-      hk_q    <= 1'b0;
-      word_q  <= '0;
-      n_int_q <= RatioReset;
-    end else if (!loaded) begin
-      loaded  <= 1'b1;
-      hk_q    <= (mode == ModeHk);
-      n_int_q <= n_int;
-      case (mode)
-        ModeHk:           word_q <= (frac > WordMax) ? WordMax : frac;
-        ModeConventional: word_q <= frac;
-        default:          word_q <= '0;
-      endcase
+      started     <= 1'b0;
+      mode_q      <= '0;
+      n_int_q     <= RatioReset;
+      hk_q        <= 1'b0;
+      word_q      <= '0;
+      word_zero_q <= 1'b1;
+    end else begin
+      started     <= 1'b1;
+      mode_q      <= mode;
+      n_int_q     <= n_int;
+      hk_q        <= (mode == ModeHk);
+      word_q      <= word_next;
+      word_zero_q <= (word_next == '0);
     end
   end
+
+  // stage clear
+  // A zero HK word clears the stages on the edge after it is taken, because
+  // a first stage left in its top a1 states would otherwise hold there and
+  // feed the second stage a constant above its modulus.
+  logic clear;
+
+  assign clear = restart || (hk_q && word_zero_q);
 
   // error-feedback stages, one register apart
   logic [Width-1:0]      a1, a2, a3;
@@ -67,6 +90,7 @@ module hk_mash #(
   hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage1 (
     .clk   (clk),
     .rst_n (rst_n),
+    .clear (clear),
     .x     (StateWidth'(word_q)),
     .a     (a1),
     .e     (e1),
@@ -76,6 +100,7 @@ module hk_mash #(
   hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage2 (
     .clk   (clk),
     .rst_n (rst_n),
+    .clear (clear),
     .x     (e1),
     .a     (a2),
     .e     (e2),
@@ -85,6 +110,7 @@ module hk_mash #(
   hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage3 (
     .clk   (clk),
     .rst_n (rst_n),
+    .clear (clear),
     .x     (e2),
     .a     (a3),
     .e     (e3),
@@ -98,6 +124,10 @@ module hk_mash #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      y1_delay <= '0;
+      y2_delay <= '0;
+      y3_delay <= '0;
+    end else if (clear) begin
       y1_delay <= '0;
       y2_delay <= '0;
       y3_delay <= '0;

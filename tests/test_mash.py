@@ -3,6 +3,7 @@
 # ============================================================================
 import importlib.util
 import pathlib
+import random
 import sys
 
 import numpy as np
@@ -137,3 +138,96 @@ def test_garbled_or_short_file_raises(tmp_path, text):
     path.write_text(text)
     with pytest.raises(bench.BenchError):
         bench.count_mismatches([16, 23], path)
+
+
+# ----------------------------------------------------------------------------
+# Register-level model with a word at every edge
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mode, X", [(mash.MODE_HK, 13104), (mash.MODE_HK, 65535),
+                                     (mash.MODE_CONVENTIONAL, 20967), (mash.MODE_INTEGER, 13104),
+                                     (mash.MODE_DITHERED, 7), (mash.MODE_HK, 0)])
+def test_trace_of_constant_word_equals_register_words(mode, X):
+    ratios, _ = mash.register_trace([(mode, 23, X)] * 3000)
+    assert np.array_equal(ratios, mash.register_words(23, X, 3000, mode))
+
+
+def test_word_change_is_taken_without_restart():
+    # the ratio after the change is not a fresh start, and its mean follows
+    # the new word to within a few parts in 10^4
+    first, second = 13104, 52428
+    ratios, _ = mash.register_trace([(0, 23, first)] * 5000 + [(0, 23, second)] * 60000)
+    fresh = mash.register_words(23, second, 60000)
+    assert not np.array_equal(ratios[5000:5100], fresh[1:101])
+    assert 16 not in ratios[1:]
+    assert abs(ratios[5010:].mean() - (23 + second / 65521)) < 3e-4
+    assert abs(ratios[5010:].mean() - (23 + first / 65521)) > 0.1
+
+
+@pytest.mark.parametrize("change", [(0, 24), (1, 23), (3, 23)])
+def test_restart_holds_n_int_and_clears_stages(change):
+    # edge k restarts like the first edge after reset, but the ratio runs on
+    mode, n_int = change
+    k = 4000
+    ratios, _ = mash.register_trace([(0, 23, 13104)] * (k - 1) + [(mode, n_int, 13104)] * 600)
+    fresh = mash.register_words(n_int, 13104, 600, mode)
+    assert np.array_equal(ratios[k:], fresh[1:])
+    assert ratios[k - 1] in range(20, 28)
+    assert 16 not in ratios[1:]
+
+
+def frozen_registers(zero_clear):
+    # random words until stage 1 is about to hold one of its top a1 states
+    generator = np.random.default_rng(5)
+    registers = mash.Registers(mash.HK16, zero_clear)
+    registers.step(0, 23, 1)
+    while not 65521 <= bench.stage1_next(registers) < 65536:
+        registers.step(0, 23, int(generator.integers(1 << 16)))
+    return registers
+
+
+def test_zero_word_clears_stages_on_next_edge():
+    registers = frozen_registers(zero_clear=True)
+    registers.step(0, 23, 0)
+    assert 65521 <= registers.v[0] < 65536
+    registers.step(0, 23, 0)
+    assert registers.v == [0, 0, 0]
+    ratios = [registers.step(0, 23, 0) for _ in range(10)]
+    assert ratios == [23] * 10
+
+
+def test_zero_word_without_clear_freezes_stage_one():
+    registers = frozen_registers(zero_clear=False)
+    # stage 2 then grows by v1 + a2 - M every edge
+    registers.step(0, 23, 0)
+    frozen = registers.v[0]
+    for _ in range(100):
+        registers.step(0, 23, 0)
+    stage2 = registers.v[1]
+    for _ in range(200):
+        registers.step(0, 23, 0)
+    assert registers.v[0] == frozen
+    assert registers.v[1] - stage2 == 200 * (frozen + 17 - 65536)
+
+
+def test_state_max_by_hand():
+    # X = 7 on the M = 16 table above, stage i one edge behind stage i - 1:
+    # v1 = 7 14 21 15 22, v2 = 0 7 21 15 30, v3 = 0 0 7 12 27 over edges 2..6
+    _, state_max = mash.register_trace([(0, 23, 7)] * 6, HK4)
+    assert state_max == [22, 30, 27]
+    assert bench.state_max_pct([[(0, 23, 7)] * 6], HK4) == pytest.approx(100 * 30 / 128)
+
+
+def test_state_max_catches_a_frozen_stage():
+    generator = random.Random(bench.SEED)
+    fixed = bench.zero_changes(generator)
+    generator = random.Random(bench.SEED)
+    unfixed = bench.zero_changes(generator, zero_clear=False)
+    assert bench.state_max_pct([fixed]) < 26
+    assert bench.state_max_pct([unfixed], zero_clear=False) > 100
+
+
+def test_stimulus_file_round_trip(tmp_path):
+    path = tmp_path / "stimulus.txt"
+    bench.write_stimulus(path, [(0, 23, 13104), (3, 19, 0)])
+    assert path.read_text() == "0 23 13104\n3 19 0\n"
