@@ -6,7 +6,7 @@ CONFIG   := signoff/clkgen.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all setup test signoff loop-tt loop-behavioural loop-full mash bench plots clean
+.PHONY: all setup test signoff loop-tt loop-behavioural loop-full mash bench plots curves clean
 
 all: test signoff
 
@@ -39,6 +39,12 @@ loop-tt: setup
 
 mash:
 	$(SIGNOFF) sim $(CONFIG) mash
+
+# ----------------------------------------------------------------------------
+# Tuning-curve tables of the three corners, from the model bench
+# ----------------------------------------------------------------------------
+curves: setup
+	$(PYTHON) benches/model.py --tables
 
 # ----------------------------------------------------------------------------
 # Loops outside CI
