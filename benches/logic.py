@@ -36,7 +36,7 @@ def rtl_sources():
 
 
 def run_cocotb(folder, module, environment, testcase=None):
-    """Build the RTL once in folder and run one test module, returning its results."""
+    """Build the RTL in folder and run one test module, returning the tests that failed."""
     from cocotb_tools.runner import get_runner
 
     folder  = Path(folder)
@@ -55,7 +55,7 @@ def run_cocotb(folder, module, environment, testcase=None):
                 test_dir=folder, results_xml=str(xml), testcase=testcase, seed=1,
                 extra_env={**environment, "LOGIC_RESULTS": str(results)},
                 log_file=folder / f"{module}.log")
-    return read_results(results), read_failed_tests(xml)
+    return read_failed_tests(xml)
 
 
 def read_results(path):
@@ -110,14 +110,15 @@ def main():
     parser.add_argument("--testcase", default=None, help="run only the named tests (comma list)")
     args = parser.parse_args()
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     curves = Path(args.curves).resolve()
     for corner in CORNERS:
         plant.TuningCurves.from_csv(curves / f"{corner}.csv")
 
     testcase = args.testcase.split(",") if args.testcase else None
-    records, failed_tests = run_cocotb(folder, "test_logic", {"LOGIC_CURVES": str(curves)}, testcase)
+    failed_tests = run_cocotb(folder, "test_logic", {"LOGIC_CURVES": str(curves)}, testcase)
+    records = read_results(folder / "test_logic.jsonl")
     result = summary(records, failed_tests)
 
     for line in result["failed"]:

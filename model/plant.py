@@ -248,10 +248,13 @@ class Plant:
             self.target = self.cycle_start + ratio
 
     # oscillator
+    def start_time(self):
+        """The oscillator starts once the bias is up and vco_en is set."""
+        return max(self.bias_on_s + self.p.bias_start_s, self.vco_on_s) + self.p.osc_start_s
+
     def running(self, t=None):
         t = self.t if t is None else t
-        start = max(self.bias_on_s + self.p.bias_start_s, self.vco_on_s + self.p.osc_start_s)
-        return not self.dead and t >= start
+        return not self.dead and t >= self.start_time()
 
     def freq(self, v=None):
         v = self.v if v is None else v
@@ -297,7 +300,7 @@ class Plant:
                 self.cycle_start = self.phase
                 self.target      = self.phase + self.ratio
             if not self.running():
-                start = max(self.bias_on_s + self.p.bias_start_s, self.vco_on_s + self.p.osc_start_s)
+                start = self.start_time()
                 if self.t < start < min(t_ref, t_end):
                     t_stop = start
                 else:

@@ -34,7 +34,7 @@ def run(loop, t_end, ratio, trace=None):
 def open_loop(curves, band, **params):
     loop = plant.Plant(curves, plant.LoopParams(**params))
     loop.set_controls(band=band, bias_en=True, vco_en=True, div_en=True, preset=True)
-    run(loop, 2.6e-6, 16)
+    run(loop, 3.1e-6, 16)
     return loop
 
 
@@ -104,7 +104,7 @@ def test_no_edge_without_oscillator(curves):
 
 def test_oscillator_waits_for_bias(curves):
     loop = open_loop(curves, 7)
-    assert loop.cycles[0].t_s == pytest.approx(2.0e-6 + 16 / curves.freq(7, 0.6), rel=1e-3)
+    assert loop.cycles[0].t_s == pytest.approx(2.5e-6 + 16 / curves.freq(7, 0.6), rel=1e-3)
 
 
 # ----------------------------------------------------------------------------

@@ -48,8 +48,13 @@ async def lock_case(dut, log, table, label, freq_hz, params=None, **fields):
     t_enable = await enable(apb, n_int, frac, **fields)
     t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
     locked = t_lock is not None
-    log.check(f"{label} locks", locked,
-              f"{(t_lock - t_enable) * 1e6:.1f} us" if locked else f"not in {LOCK_US} us")
+    if locked:
+        detail = f"{(t_lock - t_enable) * 1e6:.1f} us"
+    else:
+        flags = await status(apb)
+        detail = (f"not in {LOCK_US} us, STATUS 0x{flags:X}, band {value(dut.band)}, "
+                  f"vctrl {loop.plant.vctrl:.3f} V")
+    log.check(f"{label} locks", locked, detail)
     if not locked:
         return apb, loop, None
 
@@ -319,18 +324,14 @@ async def calibration_failures(dut):
     await cal_fail_case(dut, log, curves("tt"), "tt dead oscillator", 2.97e9, dead=True)
 
 
-@cocotb.test()
-async def lock_failure(dut):
-    """A pump with no current cannot lock, so lock_fail follows 20 us after the loop closes."""
-    log = CheckLog("lock_fail")
-    table = curves("tt")
+async def lock_fail_case(dut, log, table, label, freq_hz):
     params = loop_plant.LoopParams(icp_a=0.0)
     apb, loop = await start(dut, table, params)
-    n_int, frac = word(2.97e9)
+    n_int, frac = word(freq_hz)
     await enable(apb, n_int, frac)
 
     t_closed = await wait_high(dut.pump_en, 20e-6)
-    log.check("loop closes", t_closed is not None)
+    log.check(f"{label} loop closes", t_closed is not None)
     t_closed = t_closed or now_s()
     t_flag = None
     for _ in range(30):
@@ -342,13 +343,28 @@ async def lock_failure(dut):
     await wait_us(2)
     flags = await status(apb)
     wait = (t_flag - t_closed) * 1e6 if t_flag else float("nan")
-    log.check("lock_fail 20 us after closing", t_flag is not None and 19.5 <= wait <= 21.5,
-              f"{wait:.1f} us, STATUS 0x{flags:X}")
-    log.check("lock_fail holds the loop open",
+    offset = table.freq(value(dut.band) or 0, VMID) / word_freq(n_int, frac) - 1
+    log.check(f"{label} lock_fail 20 us after closing", t_flag is not None and 19.5 <= wait <= 21.5,
+              f"{wait:.1f} us, STATUS 0x{flags:X}, band {value(dut.band)} at vmid {offset * 1e6:+.0f} ppm")
+    log.check(f"{label} lock_fail holds the loop open",
               value(dut.pump_en) == 0 and value(dut.preset) == 1 and value(dut.locked) == 0
               and reg.state(flags) == reg.STATE_LOCK_FAIL,
               f"pump_en {value(dut.pump_en)}, preset {value(dut.preset)}, state {reg.state(flags)}")
     loop.stop()
+
+
+@cocotb.test()
+async def lock_failure(dut):
+    """A pump with no current cannot lock, so lock_fail follows 20 us after the loop closes.
+
+    At 2.970 GHz the band found at vmid lies within one count a window of the
+    word, and at the band boundary half a band step away.
+    """
+    log = CheckLog("lock_fail")
+    table = curves("tt")
+    await lock_fail_case(dut, log, table, "tt 2.970 GHz, no pump current", 2.97e9)
+    boundary = (table.freq(7, VMID) + table.freq(8, VMID)) / 2
+    await lock_fail_case(dut, log, table, f"tt {boundary / 1e9:.4f} GHz, no pump current", boundary)
 
 
 # ----------------------------------------------------------------------------
