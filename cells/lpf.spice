@@ -1,18 +1,22 @@
 * ============================================================================
 * lpf.spice   Passive third-order loop filter
 * ============================================================================
+* The oscillator's vtune input loads vtune with 0.66 to 1.75 pF through its
+* 10 kOhm feed, and the varactor node behind that feed is what tunes. R3 and
+* C3 are sized with that load in place. Crossover 0.5 to 1.05 MHz over every
+* band, corner and R, C +-10 %, at 660 A Hz/V for Icp Kvco / N.
 .subckt lpf vcp vtune vss
 
-* C1, pole at 7 fc with C2 in series (Icp 120 uA, Kvco 130 MHz/V, N 24)
-xc1  vcp   vss   cap_cmim w=28u l=28u m=2           $ 2.36 pF
+* C1, pole at 7 fc with C2 in series
+xc1  vcp   vss   cap_cmim w=31.35u l=31.35u m=2     $ 2.95 pF, Ct/49
 
-* R2 with C2, zero at fc/7
-xr2  vcp   nz    vss  rppd w=1u l=37.8u             $ 9.78 kOhm
-xc2  nz    vss   cap_cmim w=30u l=30u m=84          $ 113.8 pF, 84 units of 1.35 pF
+* R2 with C2, zero at fc/7 (fc 0.90 MHz at 660 A Hz/V)
+xr2  vcp   nz    vss  rppd w=1u l=33.8u             $ 8.75 kOhm
+xc2  nz    vss   cap_cmim w=30u l=30u m=105         $ 141.8 pF, 105 units of 1.35 pF
 
-* R3 with C3, pole at 5 MHz against the bleed's reference spur
-xr3  vcp   vtune vss  rppd w=0.5u l=103.7u          $ 52.8 kOhm
-xc3  vtune vss   cap_cmim w=20u l=20u               $ 0.60 pF, C1/4
+* R3 with C3, against the bleed's reference spur
+xr3  vcp   vtune vss  rppd w=1u l=15.3u             $ 4.0 kOhm, pole near 20 MHz with the varactor load
+xc3  vtune vss   cap_cmim w=23.1u l=23.1u           $ 0.80 pF, 145.5 pF of MIM in all
 
 * wire loads
 xw1  vcp   vss   cparasitic c=30f
