@@ -217,6 +217,10 @@ class Filter:
         return rates[rates > 1e-3 * rates.max()] / (2 * np.pi)
 
 
+# cells/lpf.spice as drawn, values of the kit at tt, load at vtune 0.6 V
+LPF = Filter(c1=2.958e-12, r2=8.754e3, c2=142.25e-12, r3=4.001e3, c3=0.804e-12, rt=10.30e3, c_load=1.13e-12)
+
+
 # ----------------------------------------------------------------------------
 # Sizing
 # ----------------------------------------------------------------------------
@@ -238,11 +242,11 @@ def second_order(icp_a, kvco_hz_v, n, fc_hz, ratio):
 # Fit to an AC run
 # ----------------------------------------------------------------------------
 
-def fit_to_table(nominal, ac_table, f_low=1e4, f_high=1e8, rounds=6):
-    """nominal with its capacitors scaled and c_load set to match the table.
+def fit_to_table(nominal, ac_table, f_low=1e4, f_high=1e8, rounds=6, points=9):
+    """nominal with R and C scaled and c_load set to match an AC table.
 
-    The error is the rms of log Z_vt(f) over f_low to f_high, both the
-    magnitude and the phase. The search refines a grid of 15 x 15 six times.
+    The error is the rms of log Z_vt(f) over f_low to f_high, magnitude and
+    phase together. A grid of points^3 is refined rounds times.
     Returns (filter, rms error).
     """
     table = checked_table(ac_table if isinstance(ac_table, np.ndarray) else read_ac_table(ac_table))
@@ -252,17 +256,30 @@ def fit_to_table(nominal, ac_table, f_low=1e4, f_high=1e8, rounds=6):
     f = table[inside, 0]
     measured = np.log(table[inside, 1] + 1j * table[inside, 2])
 
-    def error(c_scale, c_load):
-        model = nominal.scaled(c=c_scale).with_load(c_load)
+    def error(r_scale, c_scale, c_load):
+        model = nominal.scaled(r_scale, c_scale).with_load(c_load)
         difference = np.log(model(f)) - measured
         difference = difference.real + 1j * np.angle(np.exp(1j * difference.imag))
         return np.sqrt(np.mean(np.abs(difference) ** 2))
 
-    scales, loads = (0.8, 1.2), (0.05e-12, 5e-12)
+    ranges = [(0.75, 1.25), (0.75, 1.25), (0.05e-12, 5e-12)]
     for _ in range(rounds):
-        grid = [(error(s, c), s, c) for s in np.linspace(*scales, 15) for c in np.linspace(*loads, 15)]
-        best, s, c = min(grid)
-        half_s, half_c = (scales[1] - scales[0]) / 7, (loads[1] - loads[0]) / 7
-        scales = (s - half_s, s + half_s)
-        loads = (max(c - half_c, 1e-15), c + half_c)
-    return nominal.scaled(c=s).with_load(c), best
+        axes = [np.linspace(low, high, points) for low, high in ranges]
+        best = min((error(r, c, load), r, c, load) for r in axes[0] for c in axes[1] for load in axes[2])
+        ranges = [(max(value - (high - low) / (points - 1), 1e-15), value + (high - low) / (points - 1))
+                  for value, (low, high) in zip(best[1:], ranges)]
+    _, r, c, load = best
+    return nominal.scaled(r, c).with_load(load), best[0]
+
+
+def third_pole_hz(ac_table, nominal=None):
+    """Third pole of the filter with its load, the integrator counted first.
+
+    Taken from the drawn filter fitted to the AC table, it is the pole that
+    R3 makes with C3 and the varactor load.
+    """
+    fitted, _ = fit_to_table(LPF if nominal is None else nominal, ac_table)
+    poles = fitted.poles_hz()
+    if poles.size < 2:
+        raise ValueError("fitted filter has fewer than three poles")
+    return poles[1]

@@ -133,12 +133,14 @@ def step_response(p, t_s, step_s, output="phase_error", f_resolution=5e3, f_max=
     f[0] = f_resolution * 1e-6
     g, z = _response_grid(p, f)
 
+    infinite = np.isinf(g)
+    g[infinite] = 0.0
     if output == "phase_error":
         # e(t) = step (1 - step response of T)
-        h = np.where(np.isinf(g), 1.0, g / (1 + g))
+        h = np.where(infinite, 1.0, g / (1 + g))
         scale, offset = -step_s, step_s
     elif output == "vt":
-        h = np.where(np.isinf(g), 0.0, z / (1 + g))
+        h = np.where(infinite, 0.0, z / (1 + g))
         scale, offset = step_s * p.icp_a * F_REF, 0.0
     else:
         raise ValueError(f"output must be phase_error or vt, not {output}")

@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from model import filter as lpf
 from model import loop, mash
 
 MODULUS = mash.HK16.moduli[0]
@@ -92,7 +93,7 @@ class PumpCurve:
         return np.interp(lead, self.lead, self.charge)
 
 
-def pump_curve(points, vctrl_v):
+def curve_from_points(points, vctrl_v):
     """PumpCurve at vctrl_v from lead_sweep points, linear between vctrl runs."""
     runs = {}
     for point in points:
@@ -132,6 +133,28 @@ def _convolve(h, x):
     return np.fft.irfft(np.fft.rfft(h, size) * np.fft.rfft(x, size), size)[:x.size]
 
 
+def network(z, nominal=lpf.LPF, tolerance=0.1):
+    """z as a network: itself, or the drawn filter fitted to its AC table."""
+    if hasattr(z, "discrete"):
+        return z
+    if not hasattr(z, "table"):
+        raise TypeError("the fractional spur needs a filter.Filter or a filter.TableTransfer")
+    fitted, error = lpf.fit_to_table(nominal, z.table)
+    if error > tolerance:
+        raise ValueError(f"drawn filter fits the AC table only to {error:.3f} rms in log Z")
+    return fitted
+
+
+def as_curve(pump, vctrl_v=None):
+    """PumpCurve from itself or from lead_sweep points, at vctrl_v or the middle run."""
+    if isinstance(pump, PumpCurve):
+        return pump
+    levels = sorted({float(point["vctrl_v"]) for point in pump})
+    if not levels:
+        raise ValueError("no pump curve points")
+    return curve_from_points(pump, levels[len(levels) // 2] if vctrl_v is None else vctrl_v)
+
+
 def loop_phase(p, curve, ratios, n_mean, f_ref=loop.F_REF, impulse=1 << 14, tolerance=1e-17, rounds=60):
     """Oscillator phase theta[n] in s at each reference edge, and the lead.
 
@@ -141,9 +164,7 @@ def loop_phase(p, curve, ratios, n_mean, f_ref=loop.F_REF, impulse=1 << 14, tole
     pump curve is split into K (lead - L0) inside the linear loop and a rest
     u(lead), which is iterated until the lead moves less than tolerance.
     """
-    if not hasattr(p.z, "discrete"):
-        raise TypeError("the fractional spur needs the filter as a network (filter.Filter)")
-    Ad, Phi, B, c_vt = p.z.discrete(1 / f_ref)
+    Ad, Phi, B, c_vt = network(p.z).discrete(1 / f_ref)
     f0 = n_mean * f_ref
     gain = p.kvco_hz_v / f0 * (c_vt @ Phi)
 
@@ -216,13 +237,14 @@ def phase_spectrum(phase_rad, f_ref=loop.F_REF, lobe=2, threshold_db=10.0, block
                     10 * np.log10(np.maximum(floor, 1e-300)), lines)
 
 
-def fractional_spectrum(p, curve, word, n_int=23, cycles=1 << 17, settle=1 << 13, f_ref=loop.F_REF):
+def fractional_spectrum(p, curve, word, n_int=None, cycles=1 << 17, settle=1 << 13, f_ref=loop.F_REF):
     """Spectrum of the output phase for one word.
 
     The record is a whole number of modulator periods M - a_1, three or more,
     so that the line at f_ref/(M - a_1) falls on a bin clear of the window's
     main lobe at zero.
     """
+    n_int = int(p.n) if n_int is None else n_int
     record = max(3, -(-cycles // MODULUS)) * MODULUS
     ratios = mash.divider_ratios(n_int, word, settle + record)
     n_mean = n_int + word / MODULUS
@@ -234,13 +256,13 @@ def fractional_spectrum(p, curve, word, n_int=23, cycles=1 << 17, settle=1 << 13
     return phase_spectrum(phase, f_ref)
 
 
-def fractional_spur(p, pump_curve, word, cycles=1 << 17, n_int=23, f_ref=loop.F_REF):
+def fractional_spur(p, pump_curve, word, cycles=1 << 17, n_int=None, f_ref=loop.F_REF):
     """(worst_dbc, f_spur_hz) of the loudest line for one word.
 
     Where no line stands clear of the noise, the loudest lobe anywhere is
     returned, which bounds every line from above.
     """
-    spectrum = fractional_spectrum(p, pump_curve, word, n_int, cycles, f_ref=f_ref)
+    spectrum = fractional_spectrum(p, as_curve(pump_curve), word, n_int, cycles, f_ref=f_ref)
     if spectrum.lines:
         return spectrum.lines[0].dbc, spectrum.lines[0].f_hz
     k = 3 + int(np.argmax(spectrum.lobe_dbc[3:]))
@@ -254,7 +276,9 @@ def worst_spur(results):
     return max(results, key=lambda result: result[0])
 
 
-def frac_sweep(words, p, pump_curve, cycles=1 << 17, n_int=23, f_ref=loop.F_REF):
+def frac_sweep(words, p, pump_curve, cycles=1 << 17, n_int=None, f_ref=loop.F_REF):
     """(worst_dbc, f_spur_hz, word) over the words."""
+    pump_curve = as_curve(pump_curve)
+    p = loop.LoopParams(p.icp_a, p.kvco_hz_v, p.n, network(p.z))
     return worst_spur([(*fractional_spur(p, pump_curve, word, cycles, n_int, f_ref), word)
                        for word in words])
