@@ -275,6 +275,19 @@ async def boundaries_fast(dut):
 
 
 @cocotb.test()
+async def band_centres_tt(dut):
+    """A word at a band's vmid frequency must find that band, not a neighbour."""
+    log = CheckLog("centres tt")
+    table = curves("tt")
+    for band in range(loop_plant.BANDS):
+        label = f"tt centre of band {band}"
+        _, loop, t_lock = await lock_case(dut, log, table, label, table.freq(band, VMID))
+        found = value(dut.band) if t_lock is not None else None
+        log.check(f"{label} found", found == band, f"band {found}")
+        loop.stop()
+
+
+@cocotb.test()
 async def band0_top_slow(dut):
     """The highest word that band 0 holds inside the vctrl window at slow must lock."""
     log = CheckLog("band 0 top")
