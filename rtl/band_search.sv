@@ -20,11 +20,14 @@ module band_search #(
 
   localparam int DiffWidth = CountWidth + 23;
 
-  typedef enum logic [1:0] {
-    Idle   = 2'd0,
-    Settle = 2'd1,
-    Count  = 2'd2,
-    Done   = 2'd3
+  typedef enum logic [2:0] {
+    Idle    = 3'd0,
+    Wake    = 3'd1,
+    Settle  = 3'd2,
+    Count   = 3'd3,
+    Scale   = 3'd4,
+    Decide  = 3'd5,
+    Done    = 3'd6
   } phase_t;
 
   // ---------------------------------------------------------------------------
@@ -34,19 +37,19 @@ module band_search #(
   // The divider runs at 16 during the search, so a window of 2^w reference
   // cycles expects 2^w (n_int + frac/65521) / 16 edges. Both sides are scaled
   // by 16 x 65521 to stay in integers, and 16 x 65521 = 2^20 - 2^8 + 2^4.
-  logic [CountWidth-1:0] count_start;
-  logic [CountWidth-1:0] count;
-  logic [22:0]           word;
-  logic [DiffWidth-1:0]  count_scaled;
-  logic [DiffWidth-1:0]  word_scaled;
+  // The count and its difference are registered in turn, so that no path
+  // holds more than two of the wide adders.
+  logic [CountWidth-1:0]       count_start;
+  logic [CountWidth-1:0]       count;
+  logic [22:0]                 word;
+  logic [DiffWidth-1:0]        count_scaled;
+  logic [DiffWidth-1:0]        word_scaled;
   logic signed [DiffWidth-1:0] diff;
 
-  assign count        = edge_count - count_start;
   assign word         = (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac);
   assign count_scaled = (DiffWidth'(count) << 20) - (DiffWidth'(count) << 8)
                       + (DiffWidth'(count) << 4);
   assign word_scaled  = DiffWidth'(word) << count_window;
-  assign diff         = $signed(count_scaled - word_scaled);
 
   // ---------------------------------------------------------------------------
   // Search steps
@@ -104,6 +107,8 @@ module band_search #(
       diff_first   <= '0;
       first_is_low <= 1'b0;
       count_start  <= '0;
+      count        <= '0;
+      diff         <= '0;
       done         <= 1'b0;
       fail         <= 1'b0;
     end else if (!run) begin
@@ -112,13 +117,29 @@ module band_search #(
     end else begin
       case (phase)
         Idle: begin
-          step   <= '0;
-          result <= '0;
-          band   <= 4'd8;
-          timer  <= 16'(settle_wait);
-          done   <= 1'b0;
-          fail   <= 1'b0;
-          phase  <= Settle;
+          step        <= '0;
+          result      <= '0;
+          band        <= 4'd8;
+          count_start <= edge_count;
+          timer       <= (16'(1) << count_window) - 16'd1;
+          done        <= 1'b0;
+          fail        <= 1'b0;
+          phase       <= Wake;
+        end
+
+        // The first count waits for the oscillator, which starts some time
+        // after the bias, so that no window is cut short by its start. A
+        // whole window with no divider edge is a dead oscillator.
+        Wake: begin
+          if (edge_count != count_start) begin
+            timer <= 16'(settle_wait);
+            phase <= Settle;
+          end else if (timer == '0) begin
+            count <= '0;
+            phase <= Decide;
+          end else begin
+            timer <= timer - 16'd1;
+          end
         end
 
         Settle: begin
@@ -134,7 +155,19 @@ module band_search #(
         Count: begin
           if (timer != '0) begin
             timer <= timer - 16'd1;
-          end else if (count == '0) begin
+          end else begin
+            count <= edge_count - count_start;
+            phase <= Scale;
+          end
+        end
+
+        Scale: begin
+          diff  <= $signed(count_scaled - word_scaled);
+          phase <= Decide;
+        end
+
+        Decide: begin
+          if (count == '0) begin
             fail  <= 1'b1;
             done  <= 1'b1;
             phase <= Done;

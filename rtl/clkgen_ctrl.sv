@@ -161,10 +161,8 @@ module clkgen_ctrl (
     end
   end
 
-  always_comb begin
-    edge_count[CountWidth-1] = gray_sync[CountWidth-1];
-    for (int i = CountWidth - 2; i >= 0; i--)
-      edge_count[i] = edge_count[i+1] ^ gray_sync[i];
+  for (genvar i = 0; i < CountWidth; i++) begin : g_binary
+    assign edge_count[i] = ^gray_sync[CountWidth-1:i];
   end
 
   // ---------------------------------------------------------------------------
@@ -265,7 +263,6 @@ module clkgen_ctrl (
     .clk          (ref_clk),
     .rst_n        (ref_rst_n),
     .enable       (lock_run),
-    .count_window (count_window),
     .edge_count   (edge_count),
     .locked       (lock_seen),
     .lost         (lock_lost)

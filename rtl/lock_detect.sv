@@ -3,36 +3,38 @@
 // ============================================================================
 module lock_detect #(
   parameter int CountWidth  = 18,
-  parameter int Tolerance   = 1,
-  parameter int LockWindows = 2,
+  parameter int WindowLog2  = 8,
+  parameter int LockWindows = 6,
   parameter int LostWindows = 2
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic                  enable,
-  input  logic [3:0]            count_window,
   input  logic [CountWidth-1:0] edge_count,
   output logic                  locked,
   output logic                  lost
 );
 
+  // In lock the reference leads the divider by the bleed's offset, so every
+  // divider edge falls well after the reference edge that samples the count,
+  // and each window holds exactly as many divider edges as reference cycles.
+  // A free-running oscillator slips one edge in 1 / error cycles, so six
+  // windows of 256 without a slip refuse any error above 650 ppm, where a
+  // tolerance of one count would pass up to 3900 ppm.
+  localparam logic [CountWidth-1:0] WindowEdges = CountWidth'(1) << WindowLog2;
+
   // window timer
-  logic [15:0] timer;
-  logic        window_end;
-  logic        running;
+  logic [WindowLog2-1:0] timer;
+  logic                  running;
+  logic                  window_end;
 
   assign window_end = running && (timer == '0);
 
-  // divider edges over the window against its length
+  // divider edges over the window
   logic [CountWidth-1:0] count_start;
-  logic [CountWidth-1:0] count;
-  logic [CountWidth-1:0] error;
   logic                  match;
 
-  assign count = edge_count - count_start;
-  assign error = count - (CountWidth'(1) << count_window);
-  assign match = ($signed(error) <= $signed(CountWidth'(Tolerance)))
-              && ($signed(error) >= -$signed(CountWidth'(Tolerance)));
+  assign match = (edge_count - count_start) == WindowEdges;
 
   // consecutive windows that agree or differ
   logic [2:0] agree;
@@ -58,7 +60,7 @@ module lock_detect #(
       end else if (!running || window_end) begin
         running     <= 1'b1;
         count_start <= edge_count;
-        timer       <= (16'(1) << count_window) - 16'(1);
+        timer       <= '1;
 
         if (window_end && match) begin
           differ <= '0;
@@ -73,7 +75,7 @@ module lock_detect #(
           end
         end
       end else begin
-        timer <= timer - 16'd1;
+        timer <= timer - 1'b1;
       end
     end
   end
