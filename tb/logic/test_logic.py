@@ -68,6 +68,12 @@ async def lock_case(dut, log, table, label, freq_hz, params=None, **fields):
               f"{f_out / 1e9:.6f} GHz")
     log.check(f"{label} icp_sel", value(dut.icp_sel) == ICP_BY_BAND[band or 0],
               f"{value(dut.icp_sel)} in band {band}")
+
+    flags = await status(apb)
+    bands = await apb.read(reg.BAND)
+    want  = reg.LOCKED | reg.CAL_DONE | (reg.STATE_LOCKED << reg.STATE_SHIFT)
+    log.check(f"{label} STATUS and BAND", flags == want and bands == band * 0x11,
+              f"STATUS 0x{flags:X}, BAND 0x{bands:X}")
     return apb, loop, t_lock
 
 
@@ -208,6 +214,39 @@ async def register_access(dut):
     # pready
     _, _, ready = await apb.transfer(reg.STATUS)
     log.check("pready", ready == 1, f"pready {ready}")
+
+
+@cocotb.test()
+async def timing_fields(dut):
+    """bias_wait sets the start of the search, count_window its windows."""
+    log = CheckLog("timing")
+    table = curves("tt")
+    apb, loop = await start(dut, table)
+    await apb.write(reg.TIMING, reg.timing(bias_wait=40, count_window=7))
+    t_enable = await enable(apb, *word(2.97e9))
+
+    searched = None
+    for _ in range(800):
+        await wait_us(0.01)
+        if reg.state(await status(apb)) == reg.STATE_SEARCH:
+            searched = now_s()
+            break
+    wait = (searched - t_enable) * 1e6 if searched else float("nan")
+    log.check("search starts after bias_wait", searched and 40 * 16 * 8e-3 - 0.1 <= wait <= 40 * 16 * 8e-3 + 0.2,
+              f"{wait:.2f} us, {40 * 16 * 8e-3:.2f} us asked")
+
+    done = None
+    for _ in range(2000):
+        await wait_us(0.02)
+        if reg.state(await status(apb)) != reg.STATE_SEARCH:
+            done = now_s()
+            break
+    search = (done - searched) * 1e6 if done and searched else float("nan")
+    log.check("five windows of 128 cycles", 5 * 128 * 8e-3 <= search <= 5 * 128 * 8e-3 + 2,
+              f"search {search:.2f} us")
+    t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
+    log.check("locks with short windows", t_lock is not None)
+    loop.stop()
 
 
 @cocotb.test()
