@@ -55,6 +55,16 @@ class ModulatorSequence:
     segment: int = 4096
 
 
+@dataclass(frozen=True)
+class Output:
+    """Output phase noise already through the loop, dBc/Hz on its own offsets.
+
+    For the modulator through the measured pump curve (spurs.fractional_noise).
+    """
+    f_hz:     np.ndarray
+    l_dbc_hz: np.ndarray
+
+
 def _on_grid(f, f_source, values, name):
     f_source = np.asarray(f_source, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -129,6 +139,8 @@ def noise_by_source(p, sources, f_hz=OFFSETS, f_ref=loop.F_REF):
             # vt noise moves the frequency by Kvco v, phase Kvco v / (j f)
             phase = psd / 2 * (p.kvco_hz_v / f) ** 2
             out[name] = _dbc(phase * np.abs(s) ** 2)
+        elif isinstance(source, Output):
+            out[name] = _on_grid(f, source.f_hz, source.l_dbc_hz, name)
         elif isinstance(source, Reference):
             out[name] = source.floor_dbc_hz + _dbc(p.n ** 2 * np.abs(t) ** 2)
         elif isinstance(source, Modulator):

@@ -256,6 +256,28 @@ def fractional_spectrum(p, curve, word, n_int=None, cycles=1 << 17, settle=1 << 
     return phase_spectrum(phase, f_ref)
 
 
+def fractional_noise(p, pump_curve, word, f_hz, n_int=None, cycles=1 << 17, f_ref=loop.F_REF):
+    """Output phase noise of the modulator through the pump curve, dBc/Hz.
+
+    The lobes of the record's spectrum are averaged over a tenth of each
+    offset (20 bins or more) and divided by the five bins' width. Folding
+    by the pump's nonlinearity is in it, the shaped formula has none.
+    """
+    network_p = loop.LoopParams(p.icp_a, p.kvco_hz_v, p.n, network(p.z))
+    spectrum = fractional_spectrum(network_p, as_curve(pump_curve), word, n_int, cycles, f_ref=f_ref)
+    bin_width = spectrum.f_hz[1]
+    f = np.asarray(f_hz, dtype=float)
+    if f.min() < 10 * bin_width or f.max() > f_ref / 2:
+        raise ValueError(f"offsets must lie in {10 * bin_width:.3g} to {f_ref / 2:.3g} Hz")
+    power = 10 ** (spectrum.lobe_dbc / 10)
+    level = []
+    for offset in f:
+        k = int(round(offset / bin_width))
+        half = max(20, k // 10)
+        level.append(np.mean(power[max(3, k - half):k + half + 1]) / (5 * bin_width))
+    return 10 * np.log10(np.array(level))
+
+
 def fractional_spur(p, pump_curve, word, cycles=1 << 17, n_int=None, f_ref=loop.F_REF):
     """(worst_dbc, f_spur_hz) of the loudest line for one word.
 

@@ -154,3 +154,23 @@ def test_sweep_from_an_ac_table_and_sweep_points():
     assert word in (1, 65520)
     assert f_spur == pytest.approx(F_REF / spurs.MODULUS, abs=1.0)
     assert -95 < worst < -85
+
+
+def test_noise_through_a_linear_pump_follows_the_shaped_formula():
+    from model import noise
+    p = loop.LoopParams(120e-6, 140e6, 23.76, lpf.LPF)
+    curve = spurs.PumpCurve(LEADS, 118e-6 * (LEADS - 1e-9))
+    f = np.array([1e6, 3e6, 10e6, 20e6])
+    simulated = spurs.fractional_noise(p, curve, 32761, f)
+    formula = noise.noise_by_source(p, {"m": noise.Modulator(3)}, f)["m"]
+    assert np.all(np.abs(simulated - formula) < 2.0)
+
+
+def test_bent_pump_raises_the_in_band_noise():
+    p = loop.LoopParams(120e-6, 140e6, 23.76, lpf.LPF)
+    slope = np.interp(LEADS, [0.2e-9, 1.1e-9, 2e-9], [130e-6, 118e-6, 106e-6])
+    charge = np.concatenate(([0], np.cumsum((slope[1:] + slope[:-1]) / 2 * np.diff(LEADS))))
+    bent = spurs.PumpCurve(LEADS, charge - np.interp(1e-9, LEADS, charge))
+    linear = spurs.PumpCurve(LEADS, 118e-6 * (LEADS - 1e-9))
+    f = np.array([100e3])
+    assert spurs.fractional_noise(p, bent, 32761, f)[0] > spurs.fractional_noise(p, linear, 32761, f)[0] + 30
