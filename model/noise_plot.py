@@ -27,8 +27,7 @@ BOLTZMANN_4KT = 4 * 1.380649e-23 * 300.15
 # the loop at band 8 (Icp 120 uA, Kvco 140 MHz/V, 2.97 GHz). The oscillator is
 # the -108 dBc/Hz budget at 1 MHz with a 100 kHz flicker corner, the pump and
 # the bleed are 4kT gm at 0.18 and 0.15 mS, the reference is a -150 dBc/Hz floor.
-FIRST_CUT_FILTER = lpf.Filter(c1=2.958e-12, r2=8.754e3, c2=142.25e-12, r3=4.0e3, c3=0.804e-12,
-                              rt=10.3e3, c_load=1.13e-12)
+FIRST_CUT_FILTER = lpf.LPF
 FIRST_CUT_LOOP   = loop.LoopParams(icp_a=120e-6, kvco_hz_v=140e6, n=23.76, z=FIRST_CUT_FILTER)
 CARRIER          = 2.97e9
 
@@ -80,6 +79,6 @@ if __name__ == "__main__":
     offsets = noise.OFFSETS
     levels = noise.noise_by_source(FIRST_CUT_LOOP, first_cut_sources(offsets), offsets)
     rms = plot(offsets, levels, CARRIER, image,
-               "Output phase noise by source at tt, model estimate from first-cut inputs, not measured\n"
-               "(oscillator -108 dBc/Hz at 1 MHz assumed, pump and bleed 4kT gm, reference floor -150 dBc/Hz)")
+               "Output phase noise by source at tt (model/noise_plot.py), model estimate from first-cut inputs\n"
+               "not measured: oscillator -108 dBc/Hz at 1 MHz, pump and bleed 4kT gm, reference -150 dBc/Hz")
     print(f"jitter_ps = {rms:.3f}")
