@@ -61,7 +61,12 @@ def sensitivity(f_hz, p):
 # ----------------------------------------------------------------------------
 
 def crossover(p, f_low=1e3, f_high=1e9, points=4000):
-    """Highest frequency at which |G| falls through 1, refined by bisection."""
+    """Highest frequency at which |G| falls through 1, refined by bisection.
+
+    The search keeps inside the range of a table transfer.
+    """
+    low, high = getattr(p.z, "f_range", (f_low, f_high))
+    f_low, f_high = max(f_low, low), min(f_high, high)
     f = np.geomspace(f_low, f_high, points)
     level = np.log(np.abs(open_loop(f, p)))
     if not np.all(np.isfinite(level)):

@@ -95,3 +95,12 @@ def test_icp_from_the_band():
     assert loop.icp_for_band(15) == pytest.approx(180e-6)
     with pytest.raises(ValueError):
         loop.icp_for_band(16)
+
+
+def test_phase_margin_of_a_table_matches_the_network_within_its_range():
+    table = lpf.read_ac_table(ROOT / "tests" / "cases" / "lpf_ac_table.csv")
+    shorter = lpf.TableTransfer(table[table[:, 0] >= 1e4])
+    pm, fc = loop.phase_margin(loop.LoopParams(120e-6, 130e6, 24, shorter))
+    pm_network, fc_network = loop.phase_margin(loop.LoopParams(120e-6, 130e6, 24, lpf.LPF))
+    assert pm == pytest.approx(pm_network, abs=0.2)
+    assert fc == pytest.approx(fc_network, rel=0.005)
