@@ -30,6 +30,7 @@ T_SETTLE      = 2e-9                         # amplitude within 1 % by then at e
 KICK          = 0.04                         # initial imbalance of the tank, V
 LOAD          = "30f"                        # divider clock pair and obuf, each output
 COLUMNS       = 10                           # wrdata: time and nine vectors
+VTUNE_NOISE   = 0.60                         # amplitude figures at mid vtune
 
 
 class MeasureError(RuntimeError):
@@ -102,13 +103,13 @@ def pair_peaks(time, tp, tn, bp, bn, tail, start):
     """Largest collector-emitter and collector-base voltage of either core transistor
     after start. q1 has collector tp and base bp, q2 collector tn and base bn."""
     time, tp = _checked(time, tp)
+    nodes = [np.asarray(node, dtype=float) for node in (tp, tn, bp, bn, tail)]
+    if any(node.shape != time.shape or not np.all(np.isfinite(node)) for node in nodes):
+        raise MeasureError("core pair waveforms differ in length or hold NaN")
     keep = time >= start
     if keep.sum() < 3:
         raise MeasureError(f"no samples after {start:.3g} s")
-    nodes = [np.asarray(node, dtype=float)[keep] for node in (tp, tn, bp, bn, tail)]
-    if any(node.shape != nodes[0].shape or not np.all(np.isfinite(node)) for node in nodes):
-        raise MeasureError("core pair waveforms differ in length or hold NaN")
-    tp, tn, bp, bn, tail = nodes
+    tp, tn, bp, bn, tail = (node[keep] for node in nodes)
     return {"vce_peak_v": float(max(np.max(tp - tail), np.max(tn - tail))),
             "vcb_peak_v": float(max(np.max(tp - bp), np.max(tn - bn)))}
 
@@ -376,6 +377,14 @@ def tuning_table(header, netlist, folder, bands=BANDS, vtunes=VTUNES, temperatur
     return table, points, vmid
 
 
+def amplitude_at(points, band, vtune):
+    """Tank amplitude of one band at the sample nearest vtune."""
+    rows = [point for point in points if point["band"] == band]
+    if not rows:
+        raise MeasureError(f"band {band} was not simulated")
+    return min(rows, key=lambda point: abs(point["vtune"] - vtune))["amplitude_v"]
+
+
 def write_csv(path, points):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(points[0]))
@@ -408,7 +417,7 @@ def main():
     # bands near the output range, at both temperature extremes
     near = [band for band in BANDS
             if TARGETS[0] - NEAR <= frequency_at(table, band, vmid) <= TARGETS[1] + NEAR]
-    tables, vmids = {}, {}
+    tables, vmids, every_point = {}, {}, list(points)
     for extreme in EXTREMES:
         if abs(extreme - corner_temp) < 0.01:
             tables[extreme], vmids[extreme] = table, vmid
@@ -417,6 +426,7 @@ def main():
         tables[extreme], rows, found = tuning_table(header, netlist, folder, near, VTUNES_DRIFT,
                                                     temperature=extreme, stem=stem)
         write_csv(folder / f"{stem}.csv", rows)
+        every_point += rows
         vmids[extreme] = found if with_bias else VMID
 
     # calibrated at one extreme, running at the other
@@ -438,6 +448,15 @@ def main():
     if not inside:
         raise MeasureError("no band reaches the output range")
 
+    # phase noise estimate and vtune load at the highest and lowest band used
+    centres = {band: frequency_at(table, band, vmid) for band in near}
+    ends = {"high": max(centres, key=centres.get), "low": min(centres, key=centres.get)}
+    noise = {}
+    for name, band in ends.items():
+        noise[name] = vco_noise.phase_noise(header, netlist, folder / f"noise_{name}", band, vmid)
+        vco_noise.write_result(folder / f"phase_noise_{name}.csv", noise[name])
+    loads = vco_noise.vtune_load(header, netlist, folder / "load", ends["high"])
+
     # figures
     used = os.times()
     figures = {
@@ -454,8 +473,17 @@ def main():
         "amplitude_range_v": min(point["amplitude_v"] for point in inside),
         "buf_swing_range_v": min(point["buf_swing_v"] for point in inside),
         "buf_current_ma":    float(np.mean([point["buf_current_ma"] for point in points])),
-        "vce_peak_v":        max(point["vce_peak_v"] for point in points),
-        "vcb_peak_v":        max(point["vcb_peak_v"] for point in points),
+        "vce_peak_v":        max(point["vce_peak_v"] for point in every_point),
+        "vcb_peak_v":        max(point["vcb_peak_v"] for point in every_point),
+        "amplitude_top_v":   amplitude_at(points, 0, VTUNE_NOISE),
+        "amplitude_bottom_v": amplitude_at(points, BANDS[-1], VTUNE_NOISE),
+        "pn_1m_dbc":         max(vco_noise.level_at(result, 1e6) for result in noise.values()),
+        "pn_1m_high_dbc":    vco_noise.level_at(noise["high"], 1e6),
+        "pn_1m_low_dbc":     vco_noise.level_at(noise["low"], 1e6),
+        "pn_band_high":      ends["high"],
+        "pn_band_low":       ends["low"],
+        "vtune_c_max_pf":    max(load for _, load in loads) * 1e12,
+        "vtune_c_min_pf":    min(load for _, load in loads) * 1e12,
         "vmid_v":            vmid,
         "vmid_cold_v":       vmids[cold],
         "vmid_hot_v":        vmids[hot],
@@ -468,8 +496,10 @@ def main():
 
 
 if __name__ == "__main__":
+    import vco_noise
     try:
         main()
-    except (MeasureError, SimulationError, KeyError, OSError) as error:
+    except (MeasureError, SimulationError, vco_noise.MeasureError, vco_noise.SimulationError,
+            KeyError, OSError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

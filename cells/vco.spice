@@ -9,23 +9,29 @@
 
 * tail mirror
 xrr  ib   ng   vss  rppd w=1u l=8u                        $ 2 kOhm lifts ib above 0.5 V
-xmr  ng   ng   vss  vss  sg13_lv_nmos w=4u   l=0.5u ng=2  $ 100 uA reference
-xmt  tail ng   vss  vss  sg13_lv_nmos w=200u l=0.5u ng=100 $ 5 mA, 50x, Vds 0.25 V at tt
+xmr  ng   ng   vss  vss  sg13_lv_nmos w=8u   l=1u  ng=2   $ 100 uA reference, 8x Lmin for flicker
+xrl  ng   nf   vss  rppd w=0.5u l=250u                    $ 125 kOhm gate line filter
+xcl  nf   vss  cap_cmim w=115.5u l=115.5u                 $ 20 pF, below 60 kHz with the gates
+xmt  tail nf   vss  vss  sg13_lv_nmos w=400u l=1u  ng=100 $ 5 mA, 50x, Vds 0.25 V at tt
 
 * base bias, a fixed drop below vcc for the collector-base margin
-xmb  vb   ng   vss  vss  sg13_lv_nmos w=4u   l=0.5u ng=2  $ 100 uA
+xmb  vb   nf   vss  vss  sg13_lv_nmos w=8u   l=1u  ng=2   $ 100 uA
 xrb  vcc  vb   vss  rppd w=1u l=11.5u                     $ 0.35 V below vcc
 
 * varactor gate bias
-xmn  pd   ng   vss  vss  sg13_lv_nmos w=1u   l=0.5u       $ 25 uA, quarter of the reference
+xmn  pd   nf   vss  vss  sg13_lv_nmos w=2u   l=1u         $ 25 uA, quarter of the reference
 xmpd pd   pd   vcc  vcc  sg13_lv_pmos w=20u  l=1u  ng=4   $ weak inversion, 0.1 V headroom
-xmps vg2  pd   vcc  vcc  sg13_lv_pmos w=20u  l=1u  ng=4
-xro  vg2  vr   vss  rppd w=0.5u l=20.5u                   $ with xrh, 0.38 V between the sections
-xrh  vr   vg1  vss  rhigh w=1u l=3.5u                     $ -2300 ppm/K, so vg2 falls as fast as vg1
-xrx  vg1  vy   vss  rppd w=0.5u l=8u                      $ vg1 0.85 V at 27 C
+xmps vs2  pd   vcc  vcc  sg13_lv_pmos w=20u  l=1u  ng=4
+xro  vs2  vr   vss  rppd w=0.5u l=20.5u                   $ with xrh, 0.38 V between the sections
+xrh  vr   vs1  vss  rhigh w=1u l=3.5u                     $ -2300 ppm/K, so vg2 falls as fast as vg1
+xrx  vs1  vy   vss  rppd w=0.5u l=8u                      $ vg1 0.85 V at 27 C
 xqd  vy   vy   vss  vss  npn13G2 Nx=1                     $ Vbe at 25 uA, -1.1 mV/K
-xcd1 vg1  vss  cap_cmim w=20u l=20u                       $ 0.6 pF decoupling
-xcd2 vg2  vss  cap_cmim w=20u l=20u
+
+* varactor bias filters, no dc current
+xrd1 vs1  vg1  vss  rppd w=0.5u l=250u                    $ 125 kOhm
+xcd1 vg1  vss  cap_cmim w=115.5u l=115.5u                 $ 20 pF, corner 51 to 78 kHz over the corners
+xrd2 vs2  vg2  vss  rppd w=0.5u l=250u
+xcd2 vg2  vss  cap_cmim w=115.5u l=115.5u
 
 * cross-coupled pair
 xq1  tp   bp   tail vss  npn13G2 Nx=4                     $ 5 mA tail, below peak-fT density

@@ -162,3 +162,42 @@ def test_drift_needs_the_band_in_the_running_table():
     table = linear_table({0: 3.03e9, 1: 3.00e9})
     with pytest.raises(vco.MeasureError):
         vco.drift_vtunes(table, 0.6, {0: table[0]}, [3.0e9])
+
+
+# ----------------------------------------------------------------------------
+# Core pair peak voltages
+# ----------------------------------------------------------------------------
+def pair_waveforms(swing_p=0.30, swing_n=0.30, freq=3e9):
+    time = np.arange(2001) / (freq * 200)
+    phase = 2 * np.pi * freq * time
+    tp = 1.5 + swing_p * np.sin(phase)
+    tn = 1.5 - swing_n * np.sin(phase)
+    bp = 1.15 - 0.6 * swing_n * np.sin(phase)
+    bn = 1.15 + 0.6 * swing_p * np.sin(phase)
+    tail = 0.25 + 0.05 * np.cos(2 * phase)
+    return time, tp, tn, bp, bn, tail
+
+
+def test_pair_peaks_known():
+    time, tp, tn, bp, bn, tail = pair_waveforms()
+    peaks = vco.pair_peaks(time, tp, tn, bp, bn, tail, start=0)
+    assert peaks["vce_peak_v"] == pytest.approx(1.5 + 0.30 - 0.20, abs=2e-3)
+    assert peaks["vcb_peak_v"] == pytest.approx(0.35 + 0.30 + 0.18, abs=2e-3)
+
+
+@pytest.mark.parametrize("swings", [(0.40, 0.30), (0.30, 0.40)])
+def test_pair_peaks_worst_side_either_order(swings):
+    time, tp, tn, bp, bn, tail = pair_waveforms(*swings)
+    peaks = vco.pair_peaks(time, tp, tn, bp, bn, tail, start=0)
+    assert peaks["vcb_peak_v"] == pytest.approx(0.35 + 0.40 + 0.6 * 0.30, abs=2e-3)
+    assert peaks["vce_peak_v"] == pytest.approx(1.5 + 0.40 - 0.20, abs=2e-3)
+
+
+def test_pair_peaks_garbled_raise():
+    time, tp, tn, bp, bn, tail = pair_waveforms()
+    with pytest.raises(vco.MeasureError):
+        vco.pair_peaks(time, tp, tn, bp[:-3], bn, tail, start=0)
+    with pytest.raises(vco.MeasureError):
+        vco.pair_peaks(time, tp, tn, bp, np.full(bn.shape, np.nan), tail, start=0)
+    with pytest.raises(vco.MeasureError):
+        vco.pair_peaks(time, tp, tn, bp, bn, tail, start=time[-1] + 1)
