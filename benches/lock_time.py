@@ -76,6 +76,7 @@ def plot(result, corner, path):
     axes[0].set_ylabel("vctrl (V)")
     axes[1].step(t, band, where="post", color="C1")
     axes[1].set_ylabel("band")
+    axes[1].set_yticks([0, 4, 8, 12, 15])
     axes[1].invert_yaxis()
     axes[2].step(t, [x or 0 for x in locked], where="post", color="C2")
     axes[2].set_ylabel("locked")
@@ -89,8 +90,9 @@ def plot(result, corner, path):
     frequency = (result["n_int"] + result["frac"] / 65521) * plant.F_REF / 1e9
     figure.suptitle(f"Lock from reset at {corner}, {frequency:.3f} GHz, "
                     f"locked at {lock:.1f} us" if lock is not None else "no lock", fontsize=10)
-    axes[0].set_title("model: clkgen_ctrl RTL in Icarus around the phase-domain plant "
-                      f"(benches/lock_time.py, curves {corner})", fontsize=8)
+    axes[0].set_title("model: clkgen_ctrl RTL in Icarus around the phase-domain plant\n"
+                      f"vco bench curves at {corner}, drawn lpf, Icp 120 uA at icp_sel 10, "
+                      "bias start 2 us", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
