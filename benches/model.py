@@ -20,6 +20,10 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT))
 import vco as oscillator  # noqa: E402
 
+# Bound to the model package now, because a bench module that puts benches/
+# first on the path would make this file shadow it.
+importlib.import_module("model")
+
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
@@ -34,8 +38,8 @@ T_REF         = 1 / F_REF
 
 AC_VTUNES     = tuple(np.round(np.arange(0.25, 0.9001, 0.05), 3))
 AC_SPAN       = (1e3, 1e9, 20)               # start, stop, points a decade
-NOISE_SPAN    = (1e4, 3e7, 10)
-HOLD          = "1e9"                        # DC feed of the floating filter, pole near 1 Hz
+NOISE_SPAN    = (1e4, 3.2e7, 10)            # last point 31.6 MHz
+HOLD          = "1e6"                        # henry, DC feed of the floating filter, 15 Hz with C2
 SENSE         = "100"                        # noiseless pump load, 10 mV at the largest current
 ICP_CODES     = ((0, 0), (0, 1), (1, 0), (1, 1))   # (sel1, sel0) for icp_sel 00 .. 11
 NOMINAL_CODE  = 2                            # icp_sel 10, 120 uA
@@ -44,6 +48,16 @@ BIAS_STOP     = 4e-6
 BIAS_ENABLE   = 0.2e-6
 BIAS_BAND     = 0.02                         # every output within 2 %
 BIAS_OUTPUTS  = ("ib_vco", "ib_buf", "ib_div", "ib_cp", "ib_obuf")
+
+PUMP_VCTRL    = 0.60                         # pump curve and locked current
+PUMP_LEADS    = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0)   # ns, the modulator's wander around 1 ns
+PUMP_CYCLES   = 10                           # reference cycles a lead
+REFERENCE_DBC = -150.0                       # reference floor, dBc/Hz at 125 MHz, an assumption
+MODULATOR     = 3                            # MASH order of the quantisation noise
+LOCK_TARGET   = 2.97e9                       # lock from reset, middle of the range
+NOISE_GRID    = np.geomspace(1e4, 3e7, 241)
+FIT_SPAN      = (1e4, 1e6)                   # filter fit for the plant, up to the crossover
+FIT_RESIDUAL  = 0.05
 
 STAGE         = "CLKGEN_MODEL_STAGE"         # "tables" stops after the tuning curves
 CURVES        = ROOT / "model/curves"
@@ -245,6 +259,22 @@ def locked_duty(lead_ns):
     return lead_ns * 1e-9 / T_REF
 
 
+def closed_period(t_s, i_a, period=T_REF, gap=0.05):
+    """One period of a periodic waveform whose samples stop short of the period's end:
+    the first sample is repeated one period later."""
+    t_s, i_a = np.asarray(t_s, dtype=float), np.asarray(i_a, dtype=float)
+    if t_s.ndim != 1 or t_s.shape != i_a.shape or t_s.size < 16:
+        raise MeasureError("locked current needs 16 samples or more of one length")
+    if not (np.all(np.isfinite(t_s)) and np.all(np.isfinite(i_a))) or np.any(np.diff(t_s) <= 0):
+        raise MeasureError("locked current holds NaN, or its time does not rise")
+    short = period - (t_s[-1] - t_s[0])
+    if short < 0 or short > gap * period:
+        raise MeasureError(f"locked current spans {t_s[-1] - t_s[0]:.4g} s, not one period of {period:.4g} s")
+    if short == 0:
+        return t_s, i_a
+    return np.append(t_s, t_s[0] + period), np.append(i_a, i_a[0])
+
+
 def gated_noise(on, off, duty):
     """Mean power density of a source that is on for duty of each cycle."""
     on, off = np.asarray(on, dtype=float), np.asarray(off, dtype=float)
@@ -272,6 +302,61 @@ def settle_time(time, signals, finals, start, band=BIAS_BAND):
     return float(time[last + 1] - start)
 
 
+def fit_filter(freq, vcp, nz, vtune, vt, span=FIT_SPAN):
+    """Element values of the lpf and the vtune input from node voltages of an AC run
+    with 1 A into vcp, by linear least squares on the node equations inside span:
+      1                      = s C1 vcp + s C2 nz + G3 (vcp - vtune)
+      G2 (vcp - nz)          = s C2 nz
+      G3 (vcp - vtune)       = s C3 vtune + Gt (vtune - vt)
+      Gt (vtune - vt)        = (s Cvar + Gvar) vt
+    Wire loads fold into the capacitor of their node. Gvar is the varactor
+    network's leakage and loss, which the plant leaves out."""
+    freq = np.asarray(freq, dtype=float)
+    keep = (freq >= span[0]) & (freq <= span[1])
+    if keep.sum() < 4:
+        raise MeasureError(f"{keep.sum()} AC points inside {span[0]:g} to {span[1]:g} Hz")
+    s_ = 2j * np.pi * freq[keep]
+    vcp, nz, vtune, vt = (np.asarray(node)[keep] for node in (vcp, nz, vtune, vt))
+
+    def solve(columns, target):
+        matrix = np.column_stack(columns)
+        scale = np.abs(target)
+        if np.any(scale == 0):
+            raise MeasureError("a node equation has a zero side")
+        matrix = matrix / scale[:, None]
+        target = target / scale
+        real = np.vstack([matrix.real, matrix.imag])
+        values, *_ = np.linalg.lstsq(real, np.concatenate([target.real, target.imag]), rcond=None)
+        residual = np.abs(matrix @ values - target)
+        if residual.max() > FIT_RESIDUAL:
+            raise MeasureError(f"the filter does not fit its node equations (residual {residual.max():.3g})")
+        return values
+
+    c1, c2, g3 = solve([s_ * vcp, s_ * nz, vcp - vtune], np.ones_like(s_))
+    (g2,) = solve([vcp - nz], s_ * c2 * nz)
+    c3, gt = solve([s_ * vtune, vtune - vt], g3 * (vcp - vtune))
+    c_var, g_var = solve([s_ * vt, vt], gt * (vtune - vt))
+    values = {"c1_f": c1, "r2_ohm": 1 / g2, "c2_f": c2, "r3_ohm": 1 / g3, "c3_f": c3,
+              "r_feed_ohm": 1 / gt, "c_var_f": c_var}
+    for name, value in values.items():
+        if not value > 0:
+            raise MeasureError(f"fitted {name} = {value:.3g}")
+    return values, g_var
+
+
+def pump_gain(points, vctrl):
+    """Slope of net charge against lead at one vctrl, A (fC/ns), by a straight-line fit."""
+    rows = sorted((point["lead_ns"], point["charge_fc"]) for point in points
+                  if abs(point["vctrl_v"] - vctrl) < 1e-6)
+    if len(rows) < 3:
+        raise MeasureError(f"{len(rows)} pump curve points at {vctrl} V, 3 needed")
+    leads, charges = np.array(rows).T
+    slope = np.polyfit(leads, charges, 1)[0] * 1e-6
+    if not slope > 0:
+        raise MeasureError(f"pump charge falls with lead ({slope:.3g} A)")
+    return float(slope)
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -297,7 +382,8 @@ def ngspice(folder, stem, text, outputs):
     done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{stem}.log").write_text(log)
-    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|segmentation).*$", log)
+    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|segmentation|no such command|"
+                        r"not a valid|undefined parameter|unable to open|too (few|many) parameters).*$", log)
     if done.returncode or trouble:
         raise SimulationError(f"{stem}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
     for name in outputs:
@@ -334,11 +420,11 @@ def transfer_deck(header, netlist, vdd, vtunes):
                  f"let vt_dc = v(xvco.vt)",
                  f'echo "vt_{index} = $&vt_dc"',
                  f"ac dec {AC_SPAN[2]} {AC_SPAN[0]:g} {AC_SPAN[1]:g}",
-                 f"wrdata ac_{index}.dat v(vcp) v(vtune) v(xvco.vt)"]
+                 f"wrdata ac_{index}.dat v(vcp) v(xlpf.nz) v(vtune) v(xvco.vt)"]
     middle = int(np.argmin(np.abs(np.asarray(vtunes) - 0.6)))
     runs += [f"alter vhold dc={vtunes[middle]}",
              f"noise v(xvco.vt) ipump dec {NOISE_SPAN[2]} {NOISE_SPAN[0]:g} {NOISE_SPAN[1]:g}",
-             "setplot noise1",
+             "setplot previous",
              "wrdata filter_noise.dat onoise_spectrum"]
     body = "\n".join(runs)
     return f"""model bench: transfer from pump current to the varactor node
@@ -358,7 +444,7 @@ vdd    vdd 0 {{vdd}}
 * pump current into the filter
 ipump  0 vcp dc 0 ac 1
 vhold  hold 0 0.6
-rhold  hold vcp {HOLD} noisy=0
+lhold  hold vcp {HOLD}
 
 * filter, oscillator, coil and buffer
 {lpf}
@@ -380,19 +466,18 @@ set wr_singlescale
 def pump_noise_deck(header, netlist, vdd, vctrl):
     """.noise of the pump output current, up on and all off, at each icp_sel code."""
     pump = instance(netlist, "cpump", "xcp", {"out": "out", "ib": "ib_cp", "vss": "0"})
-    runs, plot = [], 0
+    runs = []
     for code, (sel1, sel0) in enumerate(ICP_CODES):
         for state, up in (("on", 1), ("off", 0)):
-            plot += 1
             runs += [f"alter vsel0 dc={sel0 * vdd}",
                      f"alter vsel1 dc={sel1 * vdd}",
                      f"alter vup dc={up * vdd}",
                      f"alter vupb dc={(1 - up) * vdd}",
                      "op",
-                     "let i_out = -i(vhold)",
+                     "let i_out = i(vhold)",
                      f'echo "i_{code}_{state} = $&i_out"',
                      f"noise v(out) vhold dec {NOISE_SPAN[2]} {NOISE_SPAN[0]:g} {NOISE_SPAN[1]:g}",
-                     f"setplot noise{2 * plot - 1}",
+                     "setplot previous",
                      f"wrdata pump_noise_{code}_{state}.dat onoise_spectrum"]
     body = "\n".join(runs)
     return f"""model bench: pump and bleed current noise
@@ -418,7 +503,7 @@ vpre   preset 0 0
 
 * pump into vctrl through a noiseless sense resistor
 {pump}
-vhold  hold 0 {vctrl}
+vhold  hold 0 dc {vctrl} ac 1
 rsense hold out {SENSE} noisy=0
 
 .control
@@ -464,17 +549,19 @@ wrdata bias_start.dat {currents}
 # Block measurements
 # ----------------------------------------------------------------------------
 def measure_transfer(header, netlist, folder, vdd, vtunes=AC_VTUNES):
-    """AC tables of Z(f) from pump current to vt, and of vt against vcp, by vtune at vt."""
+    """By the DC of vt: AC tables of Z(f) from pump current to vt, vt against vcp, and
+    the node voltages. Also the open-loop noise density at vt, V^2/Hz."""
     outputs = [f"ac_{index}.dat" for index in range(len(vtunes))] + ["filter_noise.dat"]
     log = ngspice(folder, "transfer", transfer_deck(header, netlist, vdd, vtunes), outputs)
-    impedances, ratios = {}, {}
+    impedances, ratios, nodes = {}, {}, {}
     for index, _ in enumerate(vtunes):
         vt = read_echoed(log, f"vt_{index}")
-        freq, (vcp, vtune, vt_ac) = read_ac(Path(folder) / f"ac_{index}.dat", 3)
+        freq, (vcp, nz, vtune, vt_ac) = read_ac(Path(folder) / f"ac_{index}.dat", 4)
         impedances[vt] = np.column_stack([freq, vt_ac.real, vt_ac.imag])
         ratios[vt] = (freq, vt_ac / vcp)
+        nodes[vt] = (freq, vcp, nz, vtune, vt_ac)
     noise_freq, noise = read_noise(Path(folder) / "filter_noise.dat")
-    return impedances, ratios, (noise_freq, noise ** 2)
+    return impedances, ratios, nodes, (noise_freq, noise ** 2)
 
 
 def measure_pump_noise(header, netlist, folder, vdd, vctrl):
@@ -487,18 +574,19 @@ def measure_pump_noise(header, netlist, folder, vdd, vctrl):
         for state in ("on", "off"):
             freq, density = read_noise(Path(folder) / f"pump_noise_{code}_{state}.dat")
             spectra[state] = density / float(SENSE)
-        i_up = read_echoed(log, f"i_{code}_on") - read_echoed(log, f"i_{code}_off")
-        if i_up <= 0:
-            raise MeasureError(f"icp_sel {code}: up current {i_up:.3g} A")
-        result[code] = {"freq": freq, "i_up": i_up, **spectra}
+        i_bleed = -read_echoed(log, f"i_{code}_off")
+        i_up = read_echoed(log, f"i_{code}_on") + i_bleed
+        if i_up <= 0 or i_bleed <= 0:
+            raise MeasureError(f"icp_sel {code}: up current {i_up:.3g} A, bleed {i_bleed:.3g} A")
+        result[code] = {"freq": freq, "i_up": i_up, "i_bleed": i_bleed, **spectra}
     return result
 
 
 def measure_bias_start(header, netlist, folder, vdd):
     ngspice(folder, "bias_start", bias_start_deck(header, netlist, vdd), ["bias_start.dat"])
-    data = read_columns(Path(folder) / "bias_start.dat", 2 * len(BIAS_OUTPUTS), rows_min=10)
+    data = read_columns(Path(folder) / "bias_start.dat", 1 + len(BIAS_OUTPUTS), rows_min=10)
     time = data[:, 0]
-    signals = [data[:, 2 * k + 1] for k in range(len(BIAS_OUTPUTS))]
+    signals = [data[:, k + 1] for k in range(len(BIAS_OUTPUTS))]
     finals = [signal[-1] for signal in signals]
     return settle_time(time, signals, finals, BIAS_ENABLE)
 
@@ -536,7 +624,7 @@ def bench():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     vdd = oscillator.supply(header, "vdd")
-    figures, unwired = {}, []
+    figures, unwired, failures = {}, [], []
 
     # tuning curves of every band
     table, _, vmid = oscillator.tuning_table(header, netlist, folder, BANDS, VTUNES)
@@ -551,26 +639,157 @@ def bench():
     points = lock_points(table, vmid, targets)
     figures["vctrl_min_v"], figures["vctrl_max_v"] = vctrl_range(points)
 
-    # filter and vtune input
-    impedances, ratios, filter_noise = measure_transfer(header, netlist, folder, vdd)
+    # filter with the vtune input
+    impedances, ratios, nodes, filter_noise = measure_transfer(header, netlist, folder, vdd)
     poles = [corner_frequency(*nearest_table(ratios, vtune)) for _, _, vtune in points]
     figures["third_pole_mhz"] = min(poles) / 1e6
     figures["third_pole_max_mhz"] = max(poles) / 1e6
 
-    # bias start
+    # bias start, pump current and noise
     figures["bias_start_us"] = 1e6 * measure_bias_start(header, netlist, folder, vdd)
-
-    # pump noise and current by code
-    pump = measure_pump_noise(header, netlist, folder, vdd, vmid)
+    pump = measure_pump_noise(header, netlist, folder, vdd, PUMP_VCTRL)
     for code in pump:
         figures[f"icp{code}_ua"] = 1e6 * pump[code]["i_up"]
+    figures["bleed_ua"] = 1e6 * pump[NOMINAL_CODE]["i_bleed"]
+
+    # pump curve and locked current
+    curve = locked = None
+    gain = 1.0
+    try:
+        sub = folder / "pump"
+        curve = call("pump_curve", "lead_sweep", header, netlist, sub, vctrls=(PUMP_VCTRL,),
+                     leads_ns=PUMP_LEADS, cycles=PUMP_CYCLES, sel=ICP_CODES[NOMINAL_CODE])
+        lead = call("pump_curve", "zero_charge_lead", curve, PUMP_VCTRL)
+        locked = call("pump_curve", "locked_current", header, netlist, sub, vctrl=PUMP_VCTRL,
+                      sel=ICP_CODES[NOMINAL_CODE], lead_ns=lead)
+        figures["zero_lead_ns"] = lead
+        figures["pump_gain_ua"] = 1e6 * pump_gain(curve, PUMP_VCTRL)
+        gain = pump_gain(curve, PUMP_VCTRL) / pump[NOMINAL_CODE]["i_up"]
+    except Unwired as error:
+        unwired.append(f"pump curve: {error}")
+    except Exception as error:
+        failures.append(f"pump curve: {error}")
+
+    # oscillator noise and vtune load at the band nearest the middle of the range
+    middle = min((point for point in points), key=lambda point: abs(point[0] - LOCK_TARGET))
+    oscillator_noise = None
+    try:
+        sub = folder / "vco"
+        sub.mkdir(exist_ok=True)
+        loads = call("vco_noise", "vtune_load", header, netlist, sub, middle[1])
+        figures["vtune_load_min_pf"] = 1e12 * min(c for _, c in loads)
+        figures["vtune_load_max_pf"] = 1e12 * max(c for _, c in loads)
+        oscillator_noise = call("vco_noise", "phase_noise", header, netlist, sub, middle[1], middle[2])
+    except Unwired as error:
+        unwired.append(f"oscillator noise: {error}")
+    except Exception as error:
+        failures.append(f"oscillator noise: {error}")
+
+    # loop at every lock point, with the icp_sel the sequencer sets
+    loops = {}
+    if curve is not None:
+        try:
+            loop = part("model.loop")
+            filter_model = part("model.filter")
+            for target, band, vtune in points:
+                code = loop.icp_sel(band)
+                loops[(target, band)] = loop.LoopParams(
+                    icp_a=pump[code]["i_up"] * gain,
+                    kvco_hz_v=kvco_at(table, band, vtune),
+                    n=target / F_REF,
+                    z=filter_model.TableTransfer(nearest_table(impedances, vtune)))
+            pm, fc, worst = loop.worst_phase_margin(loops)
+            crossovers = [loop.phase_margin(p)[1] for p in loops.values()]
+            figures["phase_margin_deg"] = pm
+            figures["phase_margin_band"] = worst[1]
+            figures["crossover_min_mhz"] = min(crossovers) / 1e6
+            figures["crossover_max_mhz"] = max(crossovers) / 1e6
+        except Unwired as error:
+            unwired.append(f"phase margin: {error}")
+        except Exception as error:
+            failures.append(f"phase margin: {error}")
+    else:
+        unwired.append("phase margin: needs the pump curve")
+
+    # jitter estimate at the middle of the range
+    if loops and oscillator_noise is not None:
+        try:
+            noise = part("model.noise")
+            p = loops[middle[:2]]
+            code = part("model.loop").icp_sel(middle[1])
+            z = np.abs(p.z(NOISE_GRID)) ** 2
+            current = gated_noise(np.interp(NOISE_GRID, pump[code]["freq"], pump[code]["on"]),
+                                  np.interp(NOISE_GRID, pump[code]["freq"], pump[code]["off"]),
+                                  locked_duty(figures["zero_lead_ns"]))
+            sources = {
+                "oscillator": noise.Oscillator(oscillator_noise["f_hz"], oscillator_noise["total"]),
+                "pump":       noise.VtVoltage(NOISE_GRID, current * z),
+                "filter":     noise.VtVoltage(*filter_noise),
+                "reference":  noise.Reference(REFERENCE_DBC),
+                "modulator":  noise.Modulator(MODULATOR),
+            }
+            by_source = noise.noise_by_source(p, sources, NOISE_GRID)
+            level = noise.total(by_source)
+            figures["jitter_ps"] = noise.jitter_ps(NOISE_GRID, level, carrier_hz=middle[0])
+            for name, source in by_source.items():
+                figures[f"jitter_{name}_ps"] = noise.jitter_ps(NOISE_GRID, source, carrier_hz=middle[0])
+            figures["phase_noise_1mhz_dbc"] = float(np.interp(np.log(1e6), np.log(NOISE_GRID), level))
+        except Unwired as error:
+            unwired.append(f"jitter: {error}")
+        except Exception as error:
+            failures.append(f"jitter: {error}")
+    else:
+        unwired.append("jitter: needs the pump curve, the oscillator noise and the loop")
+
+    # spurs
+    if loops and locked is not None:
+        try:
+            spurs = part("model.spurs")
+            loop = part("model.loop")
+            t_s, i_a = closed_period(*locked)
+            worst = []
+            for (target, band), p in loops.items():
+                scale = pump[loop.icp_sel(band)]["i_up"] / pump[NOMINAL_CODE]["i_up"]
+                worst.append(spurs.reference_spur_dbc(np.asarray(t_s), scale * np.asarray(i_a), p, f_ref=F_REF))
+            figures["ref_spur_dbc"] = max(worst)
+            p = loops[middle[:2]]
+            spur, spur_hz, word = spurs.frac_sweep(spurs.SWEEP_WORDS, p, curve, n_int=int(p.n))
+            figures["frac_spur_dbc"] = float(spur)
+            figures["frac_spur_mhz"] = spur_hz / 1e6
+            figures["frac_spur_word"] = word
+        except Unwired as error:
+            unwired.append(f"spurs: {error}")
+        except Exception as error:
+            failures.append(f"spurs: {error}")
+    else:
+        unwired.append("spurs: need the pump curve, its locked current and the loop")
+
+    # lock from reset, RTL around this corner's fitted plant
+    try:
+        fitted, leakage = fit_filter(*nearest_table(nodes, middle[2]))
+        figures["fit_g_var_ns"] = 1e9 * leakage
+        params = {**fitted, "icp_a": pump[NOMINAL_CODE]["i_up"] * gain,
+                  "bleed_ratio": pump[NOMINAL_CODE]["i_bleed"] / pump[NOMINAL_CODE]["i_up"],
+                  "vmid_v": vmid, "vdd_v": vdd,
+                  "bias_start_s": figures["bias_start_us"] * 1e-6}
+        for name, value in fitted.items():
+            figures[f"fit_{name}"] = value
+        result = call("lock_time", "run", folder / "curves.csv", params, LOCK_TARGET, folder / "lock")
+        if result.get("lock_time_us") is None:
+            raise MeasureError(f"no lock from reset at {LOCK_TARGET / 1e9:.3f} GHz")
+        figures["lock_time_us"] = float(result["lock_time_us"])
+    except Unwired as error:
+        unwired.append(f"lock time: {error}")
+    except Exception as error:
+        failures.append(f"lock time: {error}")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
+    if failures:
+        raise MeasureError("; ".join(failures + unwired))
     if unwired:
-        raise Unwired("; ".join(unwired))
-    raise Unwired("the loop model is not wired yet")
+        raise Unwired("not wired: " + "; ".join(unwired))
 
 
 if __name__ == "__main__":

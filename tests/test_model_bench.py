@@ -1,16 +1,17 @@
 # ============================================================================
 # test_model_bench.py   Tests of the model bench measurements
 # ============================================================================
-import sys
+import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import model  # noqa: E402
-
-CASES = Path(__file__).resolve().parent / "cases"
+# loaded by path, since the name model is the model package's
+_spec = importlib.util.spec_from_file_location(
+    "model_bench", Path(__file__).resolve().parents[1] / "benches" / "model.py")
+model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model)
 
 
 def linear_table(centres, slope=150e6, vtunes=model.VTUNES, vmid=0.6):
@@ -240,3 +241,78 @@ def test_settle_time_unsettled_fails():
     time = np.linspace(0, 4e-6, 401)
     with pytest.raises(model.MeasureError):
         model.settle_time(time, [time], [2 * time[-1]], 0.2e-6)
+
+
+# ----------------------------------------------------------------------------
+# Filter fit and pump gain
+# ----------------------------------------------------------------------------
+ELEMENTS = {"c1_f": 2.95e-12, "r2_ohm": 8.75e3, "c2_f": 141.8e-12, "r3_ohm": 4.0e3,
+            "c3_f": 0.8e-12, "r_feed_ohm": 10e3, "c_var_f": 1.2e-12}
+
+
+def node_voltages(freq, e, g_var=0.0):
+    """vcp, nz, vtune, vt with 1 A into vcp."""
+    s = 2j * np.pi * freq
+    g2, g3, gt = 1 / e["r2_ohm"], 1 / e["r3_ohm"], 1 / e["r_feed_ohm"]
+    voltages = []
+    for sk in s:
+        y = np.array([
+            [sk * e["c1_f"] + g2 + g3, -g2,                  -g3,                       0],
+            [-g2,                      g2 + sk * e["c2_f"],  0,                         0],
+            [-g3,                      0,                    g3 + gt + sk * e["c3_f"], -gt],
+            [0,                        0,                    -gt,                       gt + sk * e["c_var_f"] + g_var],
+        ])
+        voltages.append(np.linalg.solve(y, [1, 0, 0, 0]))
+    return np.array(voltages).T
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_fit_filter_known(scale):
+    elements = dict(ELEMENTS, r2_ohm=ELEMENTS["r2_ohm"] * scale, c_var_f=ELEMENTS["c_var_f"] * scale)
+    freq = np.logspace(3, 9, 121)
+    fitted, leakage = model.fit_filter(freq, *node_voltages(freq, elements, g_var=scale * 8e-9))
+    for name, value in elements.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6), name
+    assert leakage == pytest.approx(scale * 8e-9, rel=1e-4)
+
+
+def test_fit_filter_swapped_nodes_fail():
+    freq = np.logspace(3, 9, 121)
+    vcp, nz, vtune, vt = node_voltages(freq, ELEMENTS)
+    with pytest.raises(model.MeasureError):
+        model.fit_filter(freq, vcp, vtune, nz, vt)
+
+
+def curve_points(gain_ua, offset_fc=-15.0, vctrl=0.6, leads=(0.2, 0.6, 1.0, 1.4, 1.8)):
+    return [{"vctrl_v": vctrl, "lead_ns": lead, "charge_fc": offset_fc + gain_ua * lead} for lead in leads]
+
+
+@pytest.mark.parametrize("gain", [60.0, 120.0])
+def test_pump_gain_known(gain):
+    points = curve_points(gain) + curve_points(3 * gain, vctrl=0.4)
+    assert model.pump_gain(points, 0.6) == pytest.approx(gain * 1e-6)
+    assert model.pump_gain(points[::-1], 0.4) == pytest.approx(3 * gain * 1e-6)
+
+
+def test_pump_gain_falling_or_short_fails():
+    with pytest.raises(model.MeasureError):
+        model.pump_gain(curve_points(-100.0), 0.6)
+    with pytest.raises(model.MeasureError):
+        model.pump_gain(curve_points(100.0)[:2], 0.6)
+
+
+def test_closed_period():
+    t = np.arange(79) * 0.1e-9
+    i = np.where(t < 1e-9, -15e-6, 0.0)
+    closed_t, closed_i = model.closed_period(t, i)
+    assert closed_t[-1] - closed_t[0] == pytest.approx(8e-9)
+    assert closed_i[-1] == closed_i[0]
+    whole_t, _ = model.closed_period(np.linspace(0, 8e-9, 81), np.zeros(81))
+    assert whole_t.size == 81
+
+
+@pytest.mark.parametrize("stop", [6e-9, 8.4e-9])
+def test_closed_period_wrong_span_fails(stop):
+    t = np.linspace(0, stop, 81)
+    with pytest.raises(model.MeasureError):
+        model.closed_period(t, np.zeros(81))
