@@ -7,16 +7,16 @@
 * every band and corner with Icp Kvco / N near 660 A Hz/V.
 .subckt lpf vcp vtune vss
 
-* C1, pole at 7 fc with C2 in series
-xc1  vcp   vss   cap_cmim w=31.35u l=31.35u m=2     $ 2.95 pF, Ct/49
+* C1, pole at 6.5 fc with C2 in series
+xc1  vcp   vss   cap_cmim w=34u l=34u m=2           $ 3.48 pF, Ct/42
 
-* R2 with C2, zero at fc/7 (fc 0.90 MHz at 660 A Hz/V)
-xr2  vcp   nz    vss  rppd w=1u l=33.8u             $ 8.75 kOhm
-xc2  nz    vss   cap_cmim w=30u l=30u m=105         $ 141.8 pF, 105 units of 1.35 pF
+* R2 with C2, zero at fc/6.5 (fc 0.86 MHz at 660 A Hz/V)
+xr2  vcp   nz    vss  rppd w=1u l=32.4u             $ 8.39 kOhm
+xc2  nz    vss   cap_cmim w=30u l=30u m=106         $ 143.1 pF, 106 units of 1.35 pF
 
 * R3 with C3, against the bleed's reference spur
-xr3  vcp   vtune vss  rppd w=1u l=15.3u             $ 4.0 kOhm, third pole 14 to 22 MHz at tt with the load
-xc3  vtune vss   cap_cmim w=23.1u l=23.1u           $ 0.80 pF, 145.5 pF of MIM in all
+xr3  vcp   vtune vss  rppd w=1u l=13.35u            $ 3.5 kOhm, third pole 15 to 24 MHz at tt with the load
+xc3  vtune vss   cap_cmim w=20u l=20u               $ 0.60 pF, 147.2 pF of MIM in all
 
 * wire loads
 xw1  vcp   vss   cparasitic c=30f

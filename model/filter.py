@@ -218,7 +218,7 @@ class Filter:
 
 
 # cells/lpf.spice as drawn, values of the kit at tt, load at vtune 0.6 V
-LPF = Filter(c1=2.958e-12, r2=8.754e3, c2=142.25e-12, r3=4.001e3, c3=0.804e-12, rt=10.30e3, c_load=1.13e-12)
+LPF = Filter(c1=3.479e-12, r2=8.394e3, c2=143.61e-12, r3=3.500e3, c3=0.603e-12, rt=10.30e3, c_load=1.13e-12)
 
 
 # ----------------------------------------------------------------------------

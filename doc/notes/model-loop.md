@@ -35,15 +35,15 @@ The figures below come from the model with first-cut inputs at tt (band 8, Icp 1
 
 | Source | Jitter, 10 kHz to 30 MHz |
 |---|---|
-| Oscillator | 497 fs |
-| Pump | 158 fs |
-| Bleed | 144 fs |
-| Filter resistors | 202 fs |
-| Reference | 78 fs |
-| Modulator, shaped formula | 340 fs |
+| Oscillator | 505 fs |
+| Pump | 155 fs |
+| Bleed | 141 fs |
+| Filter resistors | 203 fs |
+| Reference | 77 fs |
+| Modulator, shaped formula | 327 fs |
 | Total | 0.67 ps rms |
 
-The modulator term holds only for a straight pump curve. A curve whose slope moves 5 % over the modulator's lead range folds the modulator noise into the loop band (see model-pump-folding.md). The modulator term is then 0.58 ps, and 1.3 ps with the curve measured before the pump's repair.
+The modulator term holds only for a straight pump curve. A curve whose slope moves 5 % over the modulator's lead range folds the modulator noise into the loop band (see model-pump-folding.md). The modulator term is then 0.57 ps, and 1.3 ps with the curve measured before the pump's repair.
 
 Over the word sweep (1, 2, 3, 16, 255, 4096, 16380, 32760, 32761, 49141, 65504, 65519, 65520 at n_int 23), a straight pump curve of 117.6 uA gives no line above -89 dBc. The line at f_ref / 65521 (1.908 kHz) stands at -90.1 dBc for the words one LSB above and below an integer, where the modulator's running phase averaged over its own period gives -90.3 dBc. With a curve whose slope moves 5 % no line stands clear of the folded noise at word 32761, whose loudest five-bin lobe is -65.1 dBc. Each word costs about 0.6 CPU s.
 
