@@ -3,7 +3,7 @@
 * ============================================================================
 * The oscillator's vtune input loads vtune with 0.66 to 1.75 pF through its
 * 10 kOhm feed, and the varactor node behind that feed is what tunes. R3 and
-* C3 are sized with that load in place, for a crossover of 0.5 to 1.05 MHz over
+* C3 are sized with that load in place, for a crossover of 0.5 to 1.0 MHz over
 * every band and corner with Icp Kvco / N near 660 A Hz/V.
 .subckt lpf vcp vtune vss
 
