@@ -41,7 +41,7 @@ Kvco at the typical corner spans 109 to 197 MHz/V, far less than the f cubed spr
 
 The kit's slow and fast corners move rppd and cap_cmim by +9.9 % and -9.9 % together (measured at 27 C), so the corner runs above already hold R and C at +-10 %. With R and C each at 0.9, 1.0 and 1.1 times typical on the tt tuning tables, the worst band keeps 56.8 deg (band 10, R and C +10 %) in the analytic network. Stacked a further 10 % beyond the kit's own corner it keeps 51.7 deg at slow and 57.7 deg at fast.
 
-The margin falls with the load. Growing the load at slow in the analytic network, the worst band reaches 50 deg when the third pole falls to about 9.0 MHz (load near 2.6 pF at vtune 0.30 V).
+The margin falls with the load. Growing the load at slow in the analytic network, the worst band keeps 56.0, 53.5 and 51.1 deg at 1.6, 2.0 and 2.4 pF at vtune 0.30 V, and reaches 50 deg near 2.6 pF. The -3 dB frequency of vt against vcp is then 6.35, 5.12, 4.29 and 3.97 MHz, and the third pole 11.0, 9.9, 9.2 and 9.0 MHz.
 
 ## 3. Reference spur
 
