@@ -12,11 +12,11 @@ xc1  vcp   vss   cap_cmim w=34u l=34u m=2           $ 3.48 pF, Ct/42
 
 * R2 with C2, zero at fc/6.5 (fc 0.86 MHz at 660 A Hz/V)
 xr2  vcp   nz    vss  rppd w=1u l=32.4u             $ 8.39 kOhm
-xc2  nz    vss   cap_cmim w=30u l=30u m=106         $ 143.1 pF, 106 units of 1.35 pF
+xc2  nz    vss   cap_cmim w=30u l=30u m=106         $ 143.6 pF, 106 units of 1.35 pF
 
 * R3 with C3, against the bleed's reference spur
-xr3  vcp   vtune vss  rppd w=1u l=13.35u            $ 3.5 kOhm, third pole 15 to 24 MHz at tt with the load
-xc3  vtune vss   cap_cmim w=20u l=20u               $ 0.60 pF, 147.2 pF of MIM in all
+xr3  vcp   vtune vss  rppd w=1u l=13.35u            $ 3.5 kOhm, third pole 13 to 22 MHz at tt with the load
+xc3  vtune vss   cap_cmim w=20u l=20u               $ 0.60 pF, 147.7 pF of MIM in all
 
 * wire loads
 xw1  vcp   vss   cparasitic c=30f
