@@ -35,7 +35,7 @@ def rtl_sources():
     return sources
 
 
-def run_cocotb(folder, module, environment, testcase=None):
+def run_cocotb(folder, module, environment, testcase=None, sources=None):
     """Build the RTL in folder and run one test module, returning the tests that failed."""
     from cocotb_tools.runner import get_runner
 
@@ -49,7 +49,7 @@ def run_cocotb(folder, module, environment, testcase=None):
             sys.path.insert(0, path)
 
     runner = get_runner("icarus")
-    runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build",
+    runner.build(sources=sources or rtl_sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build",
                  timescale=("1ns", "1ps"), log_file=folder / "build.log")
     runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                 test_dir=folder, results_xml=str(xml), testcase=testcase, seed=1,

@@ -103,3 +103,11 @@ def test_no_pump_current_gives_no_lock(tmp_path):
     time_us = lock_time.lock_time_us(CURVES, {"icp_a": 0.0, "bias_start_s": 1e-6},
                                      freq_hz=frequency, folder=tmp_path)
     assert math.isinf(time_us)
+
+
+def test_reset_test_counts_unknown_bits(tmp_path):
+    # band[3:0] and locked are left undriven in the stand-in
+    logic.run_cocotb(tmp_path, "test_logic", {}, testcase="reset_outputs",
+                     sources=[ROOT / "tests" / "cases" / "clkgen_ctrl_unknown.sv"])
+    result = logic.summary(logic.read_results(tmp_path / "test_logic.jsonl"), [])
+    assert (result["unknown_outputs"], result["failures"]) == (5, 1)
