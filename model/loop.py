@@ -13,7 +13,7 @@ ICP_NOMINAL = 120e-6
 ICP_SCALE   = (0.5, 0.75, 1.0, 1.5)
 
 # icp_sel from the band the search finds
-ICP_TABLE = ((range(0, 4), 0), (range(4, 9), 1), (range(9, 13), 2), (range(13, 16), 3))
+ICP_TABLE = ((range(0, 10), 1), (range(10, 16), 2))
 
 
 @dataclass(frozen=True)

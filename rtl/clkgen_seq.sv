@@ -195,10 +195,8 @@ module clkgen_seq #(
 
   always_comb begin
     if (icp_override)        icp_sel = icp_set;
-    else if (band <= 4'd3)   icp_sel = 2'b00;
-    else if (band <= 4'd8)   icp_sel = 2'b01;
-    else if (band <= 4'd12)  icp_sel = 2'b10;
-    else                     icp_sel = 2'b11;
+    else if (band <= 4'd9)   icp_sel = 2'b01;
+    else                     icp_sel = 2'b10;
   end
 
 endmodule

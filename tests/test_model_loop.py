@@ -91,8 +91,10 @@ def test_step_response_of_a_table_transfer_matches_the_network():
 
 
 def test_icp_from_the_band():
-    assert loop.icp_for_band(0) == pytest.approx(60e-6)
-    assert loop.icp_for_band(15) == pytest.approx(180e-6)
+    assert loop.icp_for_band(0) == pytest.approx(90e-6)
+    assert loop.icp_for_band(9) == pytest.approx(90e-6)
+    assert loop.icp_for_band(10) == pytest.approx(120e-6)
+    assert loop.icp_for_band(15) == pytest.approx(120e-6)
     with pytest.raises(ValueError):
         loop.icp_for_band(16)
 

@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, Timer
+from cocotb.triggers import FallingEdge, ReadOnly
 
 import registers as reg
 from harness import (OUTPUTS, Apb, CheckLog, loop_plant, now_s, reset, start, value,
@@ -15,11 +15,11 @@ CORNERS   = ("tt", "slow", "fast")
 VMID      = 0.6
 VCTRL_LOW = 0.35
 VCTRL_TOP = 0.80
-LOCK_US   = 45          # enable to locked, with margin over the 40 us of the specification
+LOCK_US   = 45          # enable to locked
 SETTLE_US = 2           # after locked, before vctrl and frequency are read
 
-# icp_sel by the band found: 0-3, 4-8, 9-12, 13-15
-ICP_BY_BAND = [0] * 4 + [1] * 5 + [2] * 4 + [3] * 3
+# icp_sel by the band found: 90 uA for bands 0-9, 120 uA for 10-15
+ICP_BY_BAND = [1] * 10 + [2] * 6
 
 
 def curves(corner):
@@ -231,9 +231,10 @@ async def timing_fields(dut):
         if reg.state(await status(apb)) == reg.STATE_SEARCH:
             searched = now_s()
             break
-    wait = (searched - t_enable) * 1e6 if searched else float("nan")
-    log.check("search starts after bias_wait", searched and 40 * 16 * 8e-3 - 0.1 <= wait <= 40 * 16 * 8e-3 + 0.2,
-              f"{wait:.2f} us, {40 * 16 * 8e-3:.2f} us asked")
+    wait  = (searched - t_enable) * 1e6 if searched else float("nan")
+    asked = 40 * 16 * 8e-3
+    log.check("search starts after bias_wait", asked - 0.1 <= wait <= asked + 0.2,
+              f"{wait:.2f} us, {asked:.2f} us asked")
 
     done = None
     for _ in range(2000):
@@ -241,9 +242,10 @@ async def timing_fields(dut):
         if reg.state(await status(apb)) != reg.STATE_SEARCH:
             done = now_s()
             break
-    search = (done - searched) * 1e6 if done and searched else float("nan")
-    log.check("five windows of 128 cycles", 5 * 128 * 8e-3 <= search <= 5 * 128 * 8e-3 + 2,
-              f"search {search:.2f} us")
+    search  = (done - searched) * 1e6 if done and searched else float("nan")
+    windows = 5 * 128 * 8e-3
+    log.check("five windows of 128 cycles", windows <= search <= windows + 2,
+              f"search {search:.2f} us, windows {windows:.2f} us")
     t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
     log.check("locks with short windows", t_lock is not None)
     loop.stop()
