@@ -73,7 +73,7 @@ xpreinv1 pre   prea vdd1 0 sg13g2_inv_1
 xpreinv2 preb  pre  vdd1 0 sg13g2_inv_1
 xtgn     vmid1 pre  cfilt 0    sg13_lv_nmos w=20u l=0.13u ng=4
 xtgp     vmid1 preb cfilt vdd1 sg13_lv_pmos w=40u l=0.13u ng=8
-xcfilt   cfilt 0 cap_cmim w=283u l=283u
+xcfilt   cfilt 0 cap_cmim w=314u l=314u                $ 148 pF, the whole loop filter
 xcmid1   vmid1 0 cparasitic c=200f
 
 * ----------------------------------------------------------------------------
