@@ -25,16 +25,21 @@ module hk_efm #(
   // comes from the top bits of the register and would otherwise delay the
   // start of the carry chain. With y set, e + a is v - M + a, so the second
   // sum adds the top bits all ones and a below them.
+  // The clear is folded into the two selects, which settle early, so the
+  // sums pass one and-or gate to the register.
   logic [StateWidth-1:0] v_hold;
   logic [StateWidth-1:0] v_carry;
+  logic                  take_hold;
+  logic                  take_carry;
 
-  assign v_hold  = x + v;
-  assign v_carry = x + v + {{(StateWidth-Width){1'b1}}, a};
+  assign v_hold     = x + v;
+  assign v_carry    = x + v + {{(StateWidth-Width){1'b1}}, a};
+  assign take_hold  = !clear && !y;
+  assign take_carry = !clear &&  y;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)     v <= '0;
-    else if (clear) v <= '0;
-    else            v <= y ? v_carry : v_hold;
+    if (!rst_n) v <= '0;
+    else        v <= ({StateWidth{take_hold}} & v_hold) | ({StateWidth{take_carry}} & v_carry);
   end
 
 endmodule
