@@ -2,7 +2,7 @@
 # plant.py   Phase-domain plant of the analog loop
 # ============================================================================
 import math
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
