@@ -18,7 +18,8 @@ module band_search #(
   output logic                  fail
 );
 
-  localparam int DiffWidth = CountWidth + 23;
+  localparam int Fraction  = 8;
+  localparam int DiffWidth = CountWidth + Fraction + 1;
 
   typedef enum logic [2:0] {
     Idle    = 3'd0,
@@ -35,21 +36,29 @@ module band_search #(
   // ---------------------------------------------------------------------------
 
   // The divider runs at 16 during the search, so a window of 2^w reference
-  // cycles expects 2^w (n_int + frac/65521) / 16 edges. Both sides are scaled
-  // by 16 x 65521 to stay in integers, and 16 x 65521 = 2^20 - 2^8 + 2^4.
-  // The count and its difference are registered in turn, so that no path
-  // holds more than two of the wide adders.
+  // cycles expects E = 2^w (n_int x 65521 + frac) / (16 x 65521) edges. E is
+  // formed with 8 fraction bits from 1/65521 ~ 2^-16 (1 + 15 x 2^-16), and
+  // lies within 0.04 counts of the exact value for every word and window.
+  // Word, E, count and difference are registered in turn, so that no path
+  // holds more than two adders. The word cannot change during a search.
   logic [CountWidth-1:0]       count_start;
   logic [CountWidth-1:0]       count;
   logic [22:0]                 word;
-  logic [DiffWidth-1:0]        count_scaled;
-  logic [DiffWidth-1:0]        word_scaled;
+  logic [22:0]                 word_adjusted;
+  logic [DiffWidth-1:0]        expected;
   logic signed [DiffWidth-1:0] diff;
 
-  assign word         = (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac);
-  assign count_scaled = (DiffWidth'(count) << 20) - (DiffWidth'(count) << 8)
-                      + (DiffWidth'(count) << 4);
-  assign word_scaled  = DiffWidth'(word) << count_window;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      word     <= '0;
+      expected <= '0;
+    end else begin
+      word     <= (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac);
+      expected <= DiffWidth'((38'(word_adjusted) << count_window) >> (20 - Fraction));
+    end
+  end
+
+  assign word_adjusted = word + 23'(((27'(word) << 4) - 27'(word)) >> 16);
 
   // ---------------------------------------------------------------------------
   // Search steps
@@ -162,7 +171,7 @@ module band_search #(
         end
 
         Scale: begin
-          diff  <= $signed(count_scaled - word_scaled);
+          diff  <= $signed({1'b0, count, Fraction'(0)} - expected);
           phase <= Decide;
         end
 
