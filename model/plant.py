@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .filter import LPF
+
 F_REF      = 125e6
 T_REF      = 1 / F_REF
 BANDS      = 16
@@ -114,17 +116,20 @@ def straight_curves(f_low=2.72e9, f_high=3.22e9, kvco=140e6, name="straight"):
 # Loop parameters
 # ----------------------------------------------------------------------------
 
+# drawn lpf with its wire loads, and the varactor feed
+DRAWN = {name: value for name, _, _, _, value in LPF.elements()}
+
 @dataclass
 class LoopParams:
     icp_a:        float = 120e-6      # icp_sel 10
     bleed_ratio:  float = 1 / 8
-    c1_f:         float = 2.958e-12   # drawn lpf with its wire loads
-    r2_ohm:       float = 8.754e3
-    c2_f:         float = 142.25e-12
-    r3_ohm:       float = 4.001e3
-    c3_f:         float = 0.804e-12
-    r_feed_ohm:   float = 10.30e3     # vtune to the varactor node
-    c_var_f:      float = 1.13e-12    # varactor network, seen at its node
+    c1_f:         float = DRAWN["c1"]
+    r2_ohm:       float = DRAWN["r2"]
+    c2_f:         float = DRAWN["c2"]
+    r3_ohm:       float = DRAWN["r3"]
+    c3_f:         float = DRAWN["c3"]
+    r_feed_ohm:   float = DRAWN["rt"]        # vtune to the varactor node
+    c_var_f:      float = DRAWN["c_load"]    # varactor network, seen at its node
     vmid_v:       float = 0.6
     r_preset_ohm: float = 1e3
     vdd_v:        float = 1.2

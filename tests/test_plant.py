@@ -120,7 +120,8 @@ def test_pump_slope(curves, icp_a):
     loop.advance(loop.t + 0.5e-6)
     v_start = loop.vctrl
     loop.advance(loop.t + 0.2e-6)
-    c_total = 2.958e-12 + 142.25e-12 + 0.804e-12 + 1.13e-12
+    p = loop.p
+    c_total = p.c1_f + p.c2_f + p.c3_f + p.c_var_f
     assert (loop.vctrl - v_start) / 0.2e-6 == pytest.approx(icp_a * 7 / 8 / c_total, rel=0.03)
 
 
