@@ -50,10 +50,10 @@ BIAS_BAND     = 0.02                         # every output within 2 %
 BIAS_OUTPUTS  = ("ib_vco", "ib_buf", "ib_div", "ib_cp", "ib_obuf")
 
 PUMP_VCTRL    = 0.60                         # pump curve and locked current
-PUMP_LEADS    = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0)   # ns, the modulator's wander around 1 ns
-PUMP_CYCLES   = 10                           # reference cycles a lead
+PUMP_LEADS    = (0.2, 0.65, 1.1, 1.55, 2.0)  # ns, the modulator's wander around 1 ns
+PUMP_CYCLES   = 10                           # reference cycles a lead, the fewest the pump bench takes
 REFERENCE_DBC = -150.0                       # reference floor, dBc/Hz at 125 MHz, an assumption
-MODULATOR     = 3                            # MASH order of the quantisation noise
+MODULUS       = 65521
 LOCK_TARGET   = 2.97e9                       # lock from reset, middle of the range
 NOISE_GRID    = np.geomspace(1e4, 3e7, 241)
 FIT_SPAN      = (1e4, 1e6)                   # filter fit for the plant, up to the crossover
@@ -253,15 +253,25 @@ def nearest_table(tables, vtune):
     return tables[key]
 
 
+def word_for(target, f_ref=F_REF, modulus=MODULUS):
+    """Fractional word of the modulator for a target frequency (n_int from int(target / f_ref))."""
+    ratio = target / f_ref
+    word = int(round((ratio - int(ratio)) * modulus))
+    if not 0 <= word < modulus:
+        raise MeasureError(f"word {word} for {target:.6g} Hz")
+    return word
+
+
 def locked_duty(lead_ns):
     if not 0 < lead_ns < T_REF * 1e9:
         raise MeasureError(f"zero-charge lead {lead_ns} ns is outside one reference period")
     return lead_ns * 1e-9 / T_REF
 
 
-def closed_period(t_s, i_a, period=T_REF, gap=0.05):
-    """One period of a periodic waveform whose samples stop short of the period's end:
-    the first sample is repeated one period later."""
+def closed_period(t_s, i_a, period=T_REF, gap=0.1, settled=0.05):
+    """One period of a periodic waveform whose samples stop short of the period's end.
+    The first sample is repeated one period later, which holds where the waveform
+    is settled at both ends (within settled of its largest magnitude)."""
     t_s, i_a = np.asarray(t_s, dtype=float), np.asarray(i_a, dtype=float)
     if t_s.ndim != 1 or t_s.shape != i_a.shape or t_s.size < 16:
         raise MeasureError("locked current needs 16 samples or more of one length")
@@ -272,6 +282,9 @@ def closed_period(t_s, i_a, period=T_REF, gap=0.05):
         raise MeasureError(f"locked current spans {t_s[-1] - t_s[0]:.4g} s, not one period of {period:.4g} s")
     if short == 0:
         return t_s, i_a
+    if abs(i_a[-1] - i_a[0]) > settled * np.max(np.abs(i_a)):
+        raise MeasureError(f"locked current ends at {i_a[-1]:.4g} A and starts at {i_a[0]:.4g} A, "
+                           "so its missing end cannot be filled")
     return np.append(t_s, t_s[0] + period), np.append(i_a, i_a[0])
 
 
@@ -625,6 +638,12 @@ def bench():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = oscillator.supply(header, "vdd")
     figures, unwired, failures = {}, [], []
+    clock = [cpu_seconds()]
+
+    def spent(stage):
+        now = cpu_seconds()
+        print(f"note: {stage} took {now - clock[0]:.1f} CPU s")
+        clock[0] = now
 
     # tuning curves of every band
     table, _, vmid = oscillator.tuning_table(header, netlist, folder, BANDS, VTUNES)
@@ -633,6 +652,8 @@ def bench():
         print(f"tables_cpu_s = {cpu_seconds():.1f}")
         return
     figures.update(band_figures(table))
+
+    spent("tuning")
 
     # lock points over the output range
     targets = np.arange(TARGETS[0], TARGETS[1] + 1e3, TARGET_STEP)
@@ -645,12 +666,16 @@ def bench():
     figures["third_pole_mhz"] = min(poles) / 1e6
     figures["third_pole_max_mhz"] = max(poles) / 1e6
 
+    spent("filter")
+
     # bias start, pump current and noise
     figures["bias_start_us"] = 1e6 * measure_bias_start(header, netlist, folder, vdd)
     pump = measure_pump_noise(header, netlist, folder, vdd, PUMP_VCTRL)
     for code in pump:
         figures[f"icp{code}_ua"] = 1e6 * pump[code]["i_up"]
     figures["bleed_ua"] = 1e6 * pump[NOMINAL_CODE]["i_bleed"]
+
+    spent("bias and pump noise")
 
     # pump curve and locked current
     curve = locked = None
@@ -670,6 +695,8 @@ def bench():
     except Exception as error:
         failures.append(f"pump curve: {error}")
 
+    spent("pump curve")
+
     # oscillator noise and vtune load at the band nearest the middle of the range
     middle = min((point for point in points), key=lambda point: abs(point[0] - LOCK_TARGET))
     oscillator_noise = None
@@ -684,6 +711,8 @@ def bench():
         unwired.append(f"oscillator noise: {error}")
     except Exception as error:
         failures.append(f"oscillator noise: {error}")
+
+    spent("oscillator noise")
 
     # loop at every lock point, with the icp_sel the sequencer sets
     loops = {}
@@ -726,7 +755,8 @@ def bench():
                 "pump":       noise.VtVoltage(NOISE_GRID, current * z),
                 "filter":     noise.VtVoltage(*filter_noise),
                 "reference":  noise.Reference(REFERENCE_DBC),
-                "modulator":  noise.Modulator(MODULATOR),
+                "modulator":  noise.Output(NOISE_GRID, call("model.spurs", "fractional_noise", p, curve,
+                                                            word_for(middle[0]), NOISE_GRID)),
             }
             by_source = noise.noise_by_source(p, sources, NOISE_GRID)
             level = noise.total(by_source)
@@ -740,6 +770,8 @@ def bench():
             failures.append(f"jitter: {error}")
     else:
         unwired.append("jitter: needs the pump curve, the oscillator noise and the loop")
+
+    spent("loop and jitter")
 
     # spurs
     if loops and locked is not None:
@@ -764,6 +796,8 @@ def bench():
     else:
         unwired.append("spurs: need the pump curve, its locked current and the loop")
 
+    spent("spurs")
+
     # lock from reset, RTL around this corner's fitted plant
     try:
         fitted, leakage = fit_filter(*nearest_table(nodes, middle[2]))
@@ -783,6 +817,7 @@ def bench():
     except Exception as error:
         failures.append(f"lock time: {error}")
 
+    spent("lock time")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_seconds():.1f}")

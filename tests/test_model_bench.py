@@ -303,7 +303,7 @@ def test_pump_gain_falling_or_short_fails():
 
 def test_closed_period():
     t = np.arange(79) * 0.1e-9
-    i = np.where(t < 1e-9, -15e-6, 0.0)
+    i = np.where((t > 1e-9) & (t < 2e-9), 100e-6, -15e-6)
     closed_t, closed_i = model.closed_period(t, i)
     assert closed_t[-1] - closed_t[0] == pytest.approx(8e-9)
     assert closed_i[-1] == closed_i[0]
@@ -311,8 +311,20 @@ def test_closed_period():
     assert whole_t.size == 81
 
 
+def test_closed_period_unsettled_end_fails():
+    t = np.arange(76) * 0.1e-9
+    i = np.where(t > 7.0e-9, 100e-6, -15e-6)
+    with pytest.raises(model.MeasureError, match="missing end"):
+        model.closed_period(t, i)
+
+
 @pytest.mark.parametrize("stop", [6e-9, 8.4e-9])
 def test_closed_period_wrong_span_fails(stop):
     t = np.linspace(0, stop, 81)
     with pytest.raises(model.MeasureError):
         model.closed_period(t, np.zeros(81))
+
+
+@pytest.mark.parametrize("target, word", [(2.97e9, 49796), (2.90e9, 13104), (3.0e9, 0)])
+def test_word_for(target, word):
+    assert model.word_for(target) == word

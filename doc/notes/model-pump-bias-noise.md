@@ -1,0 +1,7 @@
+# Model: bias cell noise through the charge pump sets the jitter
+
+The first whole run of the model bench at tt (schematic, estimated wire loads) gave a jitter estimate of 3.09 ps from 10 kHz to 30 MHz, of which 3.06 ps came from the pump. The pump's output current noise at icp_sel 10, up on and vctrl 0.6 V, was 90 pA/rtHz at 1 MHz in the bench's .noise run (bias cell, pump, output held through a noiseless 100 Ohm sense resistor). The per-device contributions of that run put the bias cell's devices first (xbias.xm_ia and xm_ib, then xm_la, xm_lb, xm_b and the resistors xr1a to xr1d), ahead of every pump device.
+
+The pump's reference was then fed from an ideal, noiseless 20 uA source in place of the bias cell's ib_cp, every other line unchanged. The output noise at 1 MHz fell from 90 to 19 pA/rtHz, and the largest contributors became the pump's own reference devices (xcp.xm4, xm25, xm3). The bias cell's noise therefore reaches the pump output unfiltered through ib_cp and the pump's reference mirror, scaled by the mirror ratio.
+
+The fix is in the pump or the bias cell and is not made here: an RC filter on the pump's reference gate lines (vbr and vbp) with its corner well below the loop bandwidth, as the oscillator's tail and varactor lines got (vco-bias-line-noise.md), or a quieter ib_cp. By the ratio above, the pump's share of the jitter would fall to about 0.65 ps with the reference noise removed. That figure is scaled from the two .noise runs, not simulated through the model.
