@@ -11,14 +11,20 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.append(str(BENCHES))
+sys.path.insert(0, str(ROOT))
 import loop_measure as measure  # noqa: E402
 import vco as oscillator        # noqa: E402
+from model import mash          # noqa: E402
+from model import filter as loop_filter  # noqa: E402
+from model import loop as loop_model     # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -35,16 +41,22 @@ FIT_ORDER      = 2
 SEARCH_RUNS    = 8                     # oscillator runs allowed for the band search
 ICP_SETTINGS   = {(0, 0): 60e-6, (0, 1): 90e-6, (1, 0): 120e-6, (1, 1): 180e-6}
 LOOP_GAIN      = 120e-6 * 130e6        # Icp x Kvco the filter is sized for, A Hz/V
+LOAD_FREQ      = 1e6                   # AC run of the vtune input
+MODEL_SPAN     = 1e-6                  # step response compared over this span
+JOBS           = int(os.environ.get("LOOP_JOBS", "3"))
 
-MASH_SOURCES   = ["tb/mash_cosim.sv", "rtl/hk_mash.sv", "rtl/hk_efm.sv"]
+LOGIC_SOURCES  = ["benches/loop_cosim.sv", "tb/mash_cosim.sv", "rtl/hk_mash.sv", "rtl/hk_efm.sv"]
 MASH_WORD      = {"NInt": NINT, "Frac": FRAC, "Mode": 0, "LogWords": 1}
 
 STEPS_CYCLE    = 50
 EDGE           = 50e-12                # rise and fall of the bench sources
 COSIM_DELAY    = 300e-12               # clock to output of the modulator flip-flops
+BRIDGE_LOW     = 0.45                  # logic bridge thresholds, share of vdd
+BRIDGE_HIGH    = 0.55
 
-DELAY_STOP     = 22e-9                 # divider delay run
-DELAY_START    = 10e-9
+START_UP       = 3e-9                  # divider run: first edge from the DC state
+DIVIDER_CYCLES = 1                     # modulator cycles after the reset count
+FIT_SPAN       = 8e-9                  # oscillator edges that set the predicted frequency
 
 FIRST_REF      = 2e-9                  # settling run
 LEAD           = 1e-9                  # reference lead that the bleed sets in lock
@@ -52,19 +64,27 @@ PHASE_ERROR    = 1e-9                  # divider later than in lock at the first
 RESET_RATIO    = 16                    # ratio of the divider cycles before the first word
 RESET_CYCLES   = 2
 LATENCY        = 1                     # cycles from a word's div edge to the cycle it sets
-LOCK_WINDOW    = (2.5e-6, 4e-6)
-STEP_TIME      = 4e-6
+LOCK_WINDOW    = (2e-6, 3.5e-6)
+STEP_TIME      = 3.5e-6
 STEP           = 100e-12
-SETTLE_STOP    = 5.5e-6
-SETTLE_MAX_STEP = 200e-12                # 500 ps stopped on a divider edge, timestep too small
+SETTLE_STOP    = 4.5e-6
+SETTLE_MAX_STEP = 200e-12              # 500 ps stopped on a divider edge, timestep too small
 SETTLE_BAND    = 20e-12
 SETTLE_AVERAGE = 16                    # divider cycles averaged for the settling time
+SLEW_CURRENT   = 100e-6                # behavioural divider edge, 10 V/ns into 10 fF
 
-TEN_CYCLES     = 10                    # ten-cycle runs
-OFFSET         = 100e-12
-TEN_START      = 24e-9                 # first divider edge of the window after this
-ENABLE_LEAD    = 5e-9                  # pump and detector enabled this long before the window
-CHARGE_LEAD    = 4e-9
+SWEEP_LEADS    = (0.7e-9, 1.0e-9, 1.3e-9, 1.6e-9)
+SWEEP_CYCLES   = 12                    # zero-charge lead, cycles a lead
+SWEEP_AVERAGE  = 4                     # last cycles averaged
+SWEEP_FIRST    = 4e-9
+SHAPE_HALF     = 250e-12               # divider edge copied this far each side
+SHAPE_STEP     = 10e-12
+
+SIGN_FIRST     = 3e-9                  # sign runs: first compared divider edge after this
+PRECONDITION   = 10                    # cycles at the zero-charge lead
+SIGN_CYCLES    = 10
+SIGN_OFFSET    = 400e-12
+CHARGE_LEAD    = 4e-9                  # charge windows begin this far ahead of a reference edge
 LOAD_OUT       = "50f"
 
 
@@ -89,7 +109,9 @@ class Corner:
         if init.is_file() and not (self.folder / ".spiceinit").exists():
             shutil.copy(init, self.folder / ".spiceinit")
         self.cpu = {}
-        self.nodeset = ""
+        self.bias_set = ""
+        self.loop_set = ""
+        self.load = None
 
     def includes(self, parents=()):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
@@ -106,6 +128,17 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def check_log(folder, stem, returncode, outputs):
+    text = (folder / f"{stem}.log").read_text(errors="replace")
+    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|segmentation).*$", text)
+    if returncode or trouble:
+        raise SimulationError(f"{stem}: {trouble[0].strip() if trouble else f'exit {returncode}'}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise SimulationError(f"{stem}: ngspice wrote no {name}")
+    return text
+
+
 def ngspice(corner, stem, text, outputs):
     """Run one deck in the corner's folder; every named output must be written."""
     folder = corner.folder
@@ -115,14 +148,28 @@ def ngspice(corner, stem, text, outputs):
     with open(folder / f"{stem}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
                               stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{stem}.log").read_text(errors="replace")
-    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|segmentation).*$", text)
-    if done.returncode or trouble:
-        raise SimulationError(f"{stem}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise SimulationError(f"{stem}: ngspice wrote no {name}")
-    return text
+    return check_log(folder, stem, done.returncode, outputs)
+
+
+def ngspice_apart(corner, stem, text, outputs, files=()):
+    """Run one deck in a folder of its own under the corner's folder, so that
+    decks can run side by side; returns the folder and the run's CPU seconds."""
+    folder = corner.folder / stem
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir()
+    for name in (".spiceinit",) + tuple(files):
+        if (corner.folder / name).is_file():
+            shutil.copy(corner.folder / name, folder / name)
+    (folder / f"{stem}.sp").write_text(text)
+    with open(folder / f"{stem}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    check_log(folder, stem, process.returncode, outputs)
+    corner.cpu[stem] = usage.ru_utime + usage.ru_stime
+    return folder
 
 
 def compile_logic(corner, image, top, sources, parameters):
@@ -164,10 +211,10 @@ def reference_pwl(edges, vdd, t_stop):
     return f"vref_src ref_src 0 pwl(\n{pairs})\n"
 
 
-def bias_block(corner):
+def bias_block(nodeset):
     return f"""* bias, unused outputs into diode loads
 xbias  vcc 0 en_bias vmid ib_vco ib_buf ib_div ib_cp ib_obuf bias
-{corner.nodeset}
+{nodeset}
 """
 
 
@@ -215,8 +262,18 @@ def sel_bits(sel):
     return driven("sel1", "{vdd}" if sel[0] else 0) + driven("sel0", "{vdd}" if sel[1] else 0)
 
 
+def logic_bridge():
+    """Bridge into the logic with a band between its thresholds.
+
+    A node inside the band reaches the logic as unknown, and loop_cosim keeps
+    the last known level, so the logic sees one clean edge with hysteresis.
+    """
+    return (f".model logic_in adc_bridge in_low={{{BRIDGE_LOW}*vdd}} in_high={{{BRIDGE_HIGH}*vdd}} "
+            f"rise_delay=1p fall_delay=1p\n")
+
+
 # ----------------------------------------------------------------------------
-# Oscillator fit
+# Oscillator fit and vtune load
 # ----------------------------------------------------------------------------
 def band_frequency(corner, band, vtune, cache):
     if band not in cache:
@@ -292,15 +349,115 @@ def frequency_expression(fit, node="vtune"):
     return " + ".join(terms)
 
 
+def feed_resistor():
+    """Geometry of the vco's vtune feed resistor, read from its cell."""
+    text = (ROOT / "cells/vco.spice").read_text()
+    found = re.search(r"(?m)^xrt\s+vtune\s+vt\s+\S+\s+(rppd\s[^$\n]*)", text)
+    if not found:
+        raise SimulationError("cells/vco.spice has no feed resistor xrt from vtune to vt")
+    return found[1].strip()
+
+
+def vtune_load(corner, band):
+    """Capacitance behind the vco's feed resistor at each vtune (F), from an AC
+    run of the vtune input with the oscillator at its operating point."""
+    stem = "loop_vtune_load"
+    table = corner.folder / f"{stem}.txt"
+    table.unlink(missing_ok=True)
+    steps = "\n".join(
+        f"alter vsrc dc={vtune}\nac lin 1 {LOAD_FREQ:g} {LOAD_FREQ:g}\n"
+        f"let zin = 1/(-i(vsrc))\nlet cin = -1/(2*pi*{LOAD_FREQ:g}*imag(zin))\nlet rin = real(zin)\n"
+        f"echo {vtune} $&cin $&rin >> {stem}.txt"
+        for vtune in VTUNES)
+    text = f"""loop bench: vtune load of the oscillator, band {band}
+{corner.includes()}
+
+* supplies
+vdd    vdd  0 {{vdd}}
+vcc    vcc  0 {{vcc}}
+
+{bias_block(corner.bias_set)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_buf", "ib_div", "ib_cp", "ib_obuf"])}
+* band
+{band_bits(band)}
+* vtune input at its operating point
+vsrc   vtune 0 dc 0.6 ac 1
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc vdd 0 vco
+xcoil  tp tn vcc coil
+
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+    ngspice(corner, stem, text, [table.name])
+    rows = []
+    for line in table.read_text().splitlines():
+        try:
+            vtune, c_f, r_ohm = (float(field) for field in line.split())
+        except ValueError:
+            raise measure.MeasureError(f"{table}: not 'vtune c r': {line!r}") from None
+        rows.append((vtune, c_f, r_ohm))
+    if [row[0] for row in rows] != list(VTUNES) or not all(0.1e-12 < row[1] < 10e-12 for row in rows):
+        raise measure.MeasureError(f"{table}: vtune load outside 0.1 to 10 pF or points missing: {rows}")
+    coefficients = np.polyfit([row[0] for row in rows], [row[1] for row in rows], 2)
+    return {"points": rows, "coefficients": coefficients}
+
+
+def load_lines(load, vctrl, node="vtune"):
+    """The vco's vtune input in a deck without the oscillator: its feed resistor
+    and the measured capacitance behind it at vctrl.
+
+    A capacitance that follows the voltage (c = expression) stopped a detector
+    and pump run at tt with "timestep too small" where a fixed one ran through,
+    and vctrl moves only tens of mV in these runs.
+    """
+    c_f = float(np.polyval(load["coefficients"], vctrl))
+    return (f"* vco vtune input: feed resistor and the capacitance behind it at {vctrl:.3f} V (AC run)\n"
+            f"xrload {node} {node}_load 0 {feed_resistor()}\n"
+            f"cload_vt {node}_load 0 {c_f:.4e}\n")
+
+
+def filter_table(corner, vctrl):
+    """Transfer from pump current to the varactor node (V/A), AC run of the
+    filter cell with the vco's vtune input as the settling run carries it."""
+    stem = "loop_filter_ac"
+    text = f"""loop bench: filter to the varactor node
+{corner.includes()}
+
+* pump current into the filter, held at vctrl through 1 TOhm
+iac    0 vcp dc 0 ac 1
+rdc    vcp vdc 1e12
+vdc    vdc 0 {vctrl:.6f}
+xlpf   vcp vtune 0 lpf
+xwt    vtune 0 cparasitic c=20f
+{load_lines(corner.load, vctrl)}
+.control
+set num_threads=1
+set wr_singlescale
+ac dec 10 1k 1g
+wrdata {stem}.txt real(v(vtune_load)) imag(v(vtune_load))
+.endc
+.end
+"""
+    ngspice(corner, stem, text, [f"{stem}.txt"])
+    data = np.loadtxt(corner.folder / f"{stem}.txt", ndmin=2)
+    if data.shape[1] != 3:
+        raise measure.MeasureError(f"{stem}.txt: {data.shape[1]} columns, 3 expected")
+    return loop_filter.TableTransfer(data)
+
+
 # ----------------------------------------------------------------------------
-# Divider delay
+# Decks with every block on transistors
 # ----------------------------------------------------------------------------
-def divider_delay(corner, fit):
-    """Delay from the last clock rising crossing to each div rising edge, at a fixed ratio."""
-    ratio_bits = NINT - 16
-    stem = "loop_divider"
-    step = 1 / (STEPS_CYCLE * max(fit["f_vmid"], F_TARGET))
-    text = f"""loop bench: divider delay, band {fit['band']}
+def transistor_deck(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop, nodeset=None, pump=True):
+    """Every block on transistors, the modulator through d_cosim; the detector
+    is held off, or enabled at t_on, and the pump is on from the start or off."""
+    step = 1 / (STEPS_CYCLE * F_TARGET)
+    enable = driven("en_pfd", 0) if t_on is None else driven_pwl("en_pfd", step_pwl(t_on, corner.vdd))
+    reference = reference_pwl(ref_edges, corner.vdd, t_stop + T_REF) if len(ref_edges) else "vref_src ref_src 0 0\n"
+    count_bits = " ".join(f"dq{bit}" for bit in range(19, -1, -1))
+    return f"""loop bench: every block on transistors, {stem}
 {corner.includes(("mmd",))}
 .option method=trap
 
@@ -309,44 +466,268 @@ vdd    vdd  0 {{vdd}}
 vcc    vcc  0 {{vcc}}
 vdrv   vdrv 0 {{vdd}}
 
-{bias_block(corner)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_cp"])}
-* band and ratio
-{band_bits(fit['band'])}{"".join(driven(f"p{bit}", "{vdd}" if ratio_bits >> bit & 1 else 0) for bit in range(4))}
-* oscillator at vmid
-xvco   tp tn vmid b0 b1 b2 b3 ib_vco vcc 0 vco
+{bias_block(corner.loop_set if nodeset is None else nodeset)}{driven("en_bias", "{vdd}")}
+* controls
+{driven("en", "{vdd}" if pump else 0)}{enable}{sel_bits(sel)}{driven("preset", 0)}{band_bits(fit['band'])}{driven_pwl("rst_n", step_pwl(1e-9, corner.vdd))}
+* reference through kit inverters
+{reference}xref_a ref_n ref_src vdrv 0 sg13g2_inv_1
+xref_b ref ref_n vdrv 0 sg13g2_inv_1
+
+* detector, pump and filter
+xpfd   ref div up upb dn dnb en_pfd vdd 0 pfd
+xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd 0 cpump
+vsense pout vcp 0
+xlpf   vcp vtune 0 lpf
+
+* oscillator, coil, buffer, divider and output
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc vdd 0 vco
 xcoil  tp tn vcc coil
 xbuf   tp tn op on ib_buf vcc 0 vco_buf
-
-* divider and output buffer
 xmmd   op on p0 p1 p2 p3 div ib_div vcc vdd 0 mmd
 xobuf  op on clk_out en_bias ib_obuf vcc vdd 0 obuf
 cload  clk_out 0 {LOAD_OUT}
-cdiv   div 0 10f
 
-.ic v(tp)={{vcc-0.02}}
+* modulator, program bits through kit buffers
+amash_in  [rst_n div] [drst ddiv] logic_in
+amash     [drst ddiv] [dp3 dp2 dp1 dp0 {count_bits}] mash
+amash_out [dp3 dp2 dp1 dp0] [p3_d p2_d p1_d p0_d] logic_out
+{logic_bridge()}.model mash      d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay={COSIM_DELAY:.4g}
+.model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
+{"".join(f"xp{bit}_a p{bit}_n p{bit}_d vdrv 0 sg13g2_inv_1{chr(10)}xp{bit}_b p{bit} p{bit}_n vdrv 0 sg13g2_inv_1{chr(10)}" for bit in range(4))}
+.ic v(tp)={{vcc-0.02}} v(vcp)={vctrl:.6f} v(vtune)={vctrl:.6f}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {step:.4g} {DELAY_STOP:.4g} 0 {step:.4g}
-wrdata loop_divider.txt v(op) v(on) v(div)
+save v(ref) v(div) v(op) v(on) v(vtune) i(vsense) i(vdd) i(vcc)
+tran {step:.4g} {t_stop:.4g} 0 {step:.4g}
+wrdata {stem}.txt v(ref) v(div) v(op) v(on) v(vtune) i(vsense) i(vdd) i(vcc)
 .endc
 .end
 """
-    ngspice(corner, stem, text, ["loop_divider.txt"])
-    waves = measure.read_wrdata(corner.folder / "loop_divider.txt")
+
+
+def loop_nodeset(corner, fit, sel, vctrl):
+    """Operating point of the whole deck with a diode load in place of the
+    pump and sources at vctrl in place of the detector and filter, as a .nodeset.
+
+    The whole deck finds no operating point from the bias .nodeset alone
+    (gmin and source stepping fail, tt); this reduced one converges and leads
+    the whole deck to its own by gmin stepping.
+    """
+    text = transistor_deck(corner, fit, sel, vctrl, "loop_op", [], None, 1e-9, corner.bias_set)
+    text, removed = re.subn(r"(?m)^(xpfd|xcp|vsense|xlpf) .*$", "", text)
+    if removed != 4:
+        raise SimulationError("transistor deck without detector, pump or filter line")
+    reduced = (f"xld_ib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u\n"
+               f"vtune_op vtune 0 {vctrl:.6f}\nvcp_op vcp 0 {vctrl:.6f}\n")
+    text = text[:text.index(".control")].replace("* detector, pump and filter\n", reduced)
+    text += ".control\nset num_threads=1\nop\nprint all > loop_op.txt\n.endc\n.end\n"
+    ngspice(corner, "loop_op", text, ["loop_op.txt"])
+    values = []
+    for line in (corner.folder / "loop_op.txt").read_text().splitlines():
+        found = re.match(r"\s*([^\s#()]+)\s*=\s*(\S+)\s*$", line)
+        if found and found[1] not in ("vtune", "vcp"):
+            values.append(f"v({found[1]})={float(found[2]):.6g}")
+    if len(values) < 100:
+        raise SimulationError(f"whole-deck operating point printed {len(values)} nodes")
+    return ".nodeset " + " ".join(values)
+
+
+def transistor_waves(folder, stem, vdd):
+    """Waveforms, divider and oscillator edges and commanded ratios of one run."""
+    waves = measure.read_wrdata(folder / f"{stem}.txt")
     time = waves["time"]
+    div = measure.edge_times(time, waves["v(div)"], vdd / 2)
     clock = measure.edge_times(time, waves["v(op)"] - waves["v(on)"], 0.0)
-    div = measure.edge_times(time, waves["v(div)"], corner.vdd / 2)
-    div = div[div > DELAY_START]
-    if div.size < 2 or clock.size < 10:
-        raise measure.MeasureError("divider gave fewer than two edges after start-up")
-    last = np.searchsorted(clock, div) - 1
+    word_times, words = measure.read_words(folder / "mash_words.txt")
+    ratios = measure.ratios_for_edges(div, word_times, words, LATENCY)
+    return {"waves": waves, "div": div, "clock": clock, "ratios": ratios,
+            "word_times": word_times, "words": words}
+
+
+# ----------------------------------------------------------------------------
+# Divider run: every block on transistors, detector off
+# ----------------------------------------------------------------------------
+def divider_run(corner, fit, sel, vctrl):
+    """Clock-to-output delay of the divider, its counts, where its edges fall
+    and the shape of its edge, with the detector and the pump off.
+
+    The run lasts the start-up, the reset count and DIVIDER_CYCLES modulator
+    cycles at the commanded ratio, from the oscillator's frequency at vctrl.
+    The pump is off so that vctrl holds: with its bleed alone, vtune fell by
+    70 mV in 38 ns (tt), and divider edges predicted from the frequency at the
+    end came up to 0.3 ns late in the sign runs.
+    """
+    f_osc = float(np.polyval(fit["coefficients"], vctrl))
+    t_stop = START_UP + (RESET_CYCLES * RESET_RATIO + (DIVIDER_CYCLES + 1) * (NINT + 1)) / f_osc
+    stem = "loop_divider"
+    folder = ngspice_apart(corner, stem, transistor_deck(corner, fit, sel, vctrl, stem, [], None, t_stop,
+                                                         pump=False),
+                           [f"{stem}.txt", "mash_words.txt"], ["loop_cosim.vvp"])
+    run = transistor_waves(folder, stem, corner.vdd)
+    div, clock, ratios = run["div"], run["clock"], run["ratios"]
+
+    # every cycle from the first commanded one counts its ratio
+    first = measure.commanded_cycles(div, ratios, RESET_CYCLES - 1 + DIVIDER_CYCLES, t_stop)
+    last = np.searchsorted(clock, div[first:]) - 1
     if np.any(last < 0):
         raise measure.MeasureError("no clock edge before a divider edge")
-    delays = div - clock[last]
-    return float(np.mean(delays)), float(np.max(delays) - np.min(delays))
+    delays = div[first:] - clock[last]
+    delay = float(np.mean(delays))
+    run["count_errors"] = measure.count_errors(clock, div[first:], ratios[first:],
+                                               shift=delay - 0.5 / F_TARGET)
+    run["cycles_counted"] = div.size - first - 1
+    run["counts"] = np.diff(np.searchsorted(clock, np.concatenate(([0.0], div)) - delay + 0.5 / F_TARGET))
+    run["delay"] = delay
+    run["delay_spread"] = float(np.max(delays) - np.min(delays))
+    run["t_stop"] = t_stop
+
+    # shape of the last whole divider pulse
+    time, value = run["waves"]["time"], run["waves"]["v(div)"]
+    falls = measure.edge_times(time, value, corner.vdd / 2, rising=False)
+    rise = div[div < time[-1] - T_REF][-1]
+    fall = falls[falls > rise][0]
+    run["rise_shape"] = measure.edge_shape(time, value, rise, SHAPE_HALF, SHAPE_STEP)
+    run["fall_shape"] = measure.edge_shape(time, value, fall, SHAPE_HALF, SHAPE_STEP)
+    run["high"] = float(fall - rise)
+    return run
+
+
+def predicted_edges(run, plan):
+    """Divider edges of a run that starts as the divider run did: measured up to
+    its end and then extended by the modulator's words (`plan`, from its first
+    logged word) at the oscillator's frequency over the run's last FIT_SPAN."""
+    div, clock = run["div"], run["clock"]
+    clocked = measure.ratios_for_edges(div, run["word_times"], run["words"], latency=0)
+    logged = np.nonzero(clocked >= 0)[0]
+    if logged.size < 2 or not np.array_equal(clocked[logged], plan[:logged.size]):
+        raise measure.MeasureError("the modulator words differ from the model's")
+    recent = clock[clock >= clock[-1] - FIT_SPAN]
+    if recent.size < 20:
+        raise measure.MeasureError("too few oscillator edges to predict the divider")
+    f_osc = (recent.size - 1) / (recent[-1] - recent[0])
+    edges = list(div[logged[0]:])
+    while len(edges) < plan.size:
+        cycle = len(edges) - 1
+        edges.append(edges[-1] + plan[cycle - LATENCY] / f_osc)
+    return np.array(edges), f_osc
+
+
+# ----------------------------------------------------------------------------
+# Zero-charge lead: detector and pump driven by the divider's own edge
+# ----------------------------------------------------------------------------
+def divider_pwl(run, edges, vdd):
+    """The measured divider pulse repeated at the given rising crossings."""
+    rise_offsets, rise_values = run["rise_shape"]
+    fall_offsets, fall_values = run["fall_shape"]
+    points = [(0.0, float(rise_values[0]))]
+    for edge in edges:
+        points += list(zip(edge + rise_offsets, rise_values))
+        points += list(zip(edge + run["high"] + fall_offsets, fall_values))
+    pairs = "\n".join(f"+ {time:.7e} {value:.5g}" for time, value in points)
+    return f"vdiv_src div 0 pwl(\n{pairs})\n"
+
+
+def sweep_deck(corner, sel, vctrl, run, lead, stem):
+    div_edges = SWEEP_FIRST + lead + T_REF * np.arange(SWEEP_CYCLES + 1)
+    ref_edges = div_edges - lead
+    t_on = ref_edges[0] - 1.5e-9
+    t_stop = div_edges[-1] + 1e-9
+    return f"""loop bench: detector and pump driven by the divider's edge, {stem}
+{corner.includes()}
+.option method=trap
+
+* supplies
+vdd    vdd  0 {{vdd}}
+vcc    vcc  0 {{vcc}}
+vdrv   vdrv 0 {{vdd}}
+
+{bias_block(corner.bias_set)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_vco", "ib_buf", "ib_div", "ib_obuf"])}
+* controls
+{driven("en", "{vdd}")}{driven_pwl("en_pfd", step_pwl(t_on, corner.vdd))}{sel_bits(sel)}{driven("preset", 0)}
+* reference through kit inverters, {lead * 1e9:.2f} ns ahead of the divider
+{reference_pwl(ref_edges, corner.vdd, t_stop + T_REF)}xref_a ref_n ref_src vdrv 0 sg13g2_inv_1
+xref_b ref ref_n vdrv 0 sg13g2_inv_1
+
+* divider output as measured on the whole deck
+{divider_pwl(run, div_edges, corner.vdd)}
+* detector, pump and filter with the vco's vtune input
+xpfd   ref div up upb dn dnb en_pfd vdd 0 pfd
+xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd 0 cpump
+vsense pout vcp 0
+xlpf   vcp vtune 0 lpf
+{load_lines(corner.load, vctrl)}
+.ic v(vcp)={vctrl:.6f} v(vtune)={vctrl:.6f} v(vtune_load)={vctrl:.6f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref) v(div) i(vsense)
+tran 10p {t_stop:.4g} 0 100p
+wrdata {stem}.txt v(ref) v(div) i(vsense)
+.endc
+.end
+"""
+
+
+def sweep_result(corner, folder, stem, ref_src):
+    waves = measure.read_wrdata(folder / f"{stem}.txt")
+    time = waves["time"]
+    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
+    div = measure.edge_times(time, waves["v(div)"], corner.vdd / 2)
+    if ref.size != SWEEP_CYCLES + 1 or div.size != SWEEP_CYCLES + 1:
+        raise measure.MeasureError(f"{stem}: {ref.size} reference and {div.size} divider edges, "
+                                   f"{SWEEP_CYCLES + 1} each expected")
+    charges = measure.cycle_charges(time, waves["i(vsense)"], ref, CHARGE_LEAD)
+    last = slice(-SWEEP_AVERAGE, None)
+    return {"lead": float(np.mean((div - ref)[:-1][last])), "charge": float(np.mean(charges[last])),
+            "inverters": float(np.mean(ref - ref_src))}
+
+
+# ----------------------------------------------------------------------------
+# Sign runs: every block on transistors, from the same state
+# ----------------------------------------------------------------------------
+def sign_plan(edges, lead, inverters):
+    """Reference edges: PRECONDITION cycles at the zero-charge lead, then
+    SIGN_CYCLES at lead +- SIGN_OFFSET; each leads its own predicted divider
+    edge, so that the modulator's wander cannot move the offset."""
+    anchor = max(1, int(np.searchsorted(edges, SIGN_FIRST)))
+    total = PRECONDITION + SIGN_CYCLES
+    if anchor + total > edges.size:
+        raise measure.MeasureError("the modulator plan is too short for the sign runs")
+    plans = {}
+    for name, offset in (("plus", SIGN_OFFSET), ("minus", -SIGN_OFFSET)):
+        leads = np.concatenate((np.full(PRECONDITION, lead), np.full(SIGN_CYCLES, lead + offset)))
+        ref = edges[anchor:anchor + total] - leads - inverters
+        plans[name] = {"ref_src": ref, "t_on": 0.5 * (edges[anchor - 1] + ref[0]),
+                       "start": ref[PRECONDITION] + inverters - CHARGE_LEAD}
+        plans[name]["t_stop"] = plans[name]["start"] + SIGN_CYCLES * T_REF + 1e-9
+        plans[name]["first"] = ref[0] + inverters - CHARGE_LEAD
+    return plans
+
+
+def sign_result(corner, folder, stem, plan, edges, delay):
+    run = transistor_waves(folder, stem, corner.vdd)
+    waves, div, clock, ratios = run["waves"], run["div"], run["clock"], run["ratios"]
+    time = waves["time"]
+    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
+    start, stop = plan["start"], plan["start"] + SIGN_CYCLES * T_REF
+    result = {"charge": measure.net_charge(time, waves["i(vsense)"], start, stop),
+              "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop),
+              "power": measure.power_mw(time, [(corner.vdd, -waves["i(vdd)"]),
+                                               (corner.vcc, -waves["i(vcc)"])],
+                                        plan["first"], T_REF, PRECONDITION)}
+    first = measure.commanded_cycles(div, ratios, PRECONDITION + SIGN_CYCLES, time[-1])
+    result["count_errors"] = measure.count_errors(clock, div[first:], ratios[first:],
+                                                  shift=delay - 0.5 / F_TARGET)
+    result["cycles_counted"] = div.size - first - 1
+    inside = div[(div >= plan["first"]) & (div <= stop)]
+    nearest = np.argmin(np.abs(edges[None, :] - inside[:, None]), axis=1)
+    result["prediction"] = float(np.max(np.abs(inside - edges[nearest])))
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -374,7 +755,7 @@ vdd    vdd  0 {{vdd}}
 vcc    vcc  0 {{vcc}}
 vdrv   vdrv 0 {{vdd}}
 
-{bias_block(corner)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_vco", "ib_buf", "ib_div", "ib_obuf"])}
+{bias_block(corner.bias_set)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_vco", "ib_buf", "ib_div", "ib_obuf"])}
 * controls
 {driven("en", "{vdd}")}{driven_pwl("en_pfd", step_pwl(t_enable, corner.vdd))}{sel_bits(sel)}{driven("preset", 0)}{driven_pwl("rst_n", step_pwl(0.5e-9, corner.vdd))}
 * reference through kit inverters, {STEP * 1e12:.0f} ps earlier from {STEP_TIME * 1e6:.1f} us
@@ -387,29 +768,28 @@ xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd 0 cpump
 vsense pout vcp 0
 xlpf   vcp vtune 0 lpf
 xwt    vtune 0 cparasitic c=20f
-
-* oscillator phase in cycles, band {fit['band']} fitted at this corner
-bfreq  0 theta i = 1e-9*({frequency_expression(fit)})
+{load_lines(corner.load, vpreset)}
+* oscillator phase in cycles from the varactor node, band {fit['band']} fitted at this corner
+bfreq  0 theta i = 1e-9*({frequency_expression(fit, 'vtune_load')})
 ctheta theta 0 1e-9
 
 * modulator and divider count
 amash_in  [rst_n div] [drst ddiv] logic_in
 acosim    [drst ddiv] [dp3 dp2 dp1 dp0 {" ".join(count_bits)}] cosim
 acount    [{" ".join(count_bits)}] [{" ".join(count_nodes)}] count_out
-.model logic_in  adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-.model cosim     d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay={COSIM_DELAY:.4g}
+{logic_bridge()}.model cosim     d_cosim simulation="ivlng" sim_args=["loop_cosim.vvp"] delay={COSIM_DELAY:.4g}
 .model count_out dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
 bcount count 0 v = {count_sum}
 
 * divider edge {delay * 1e12:.1f} ps after the threshold crossing, through a kit inverter
-* The crossing ramps over a tenth of a cycle into an RC of 20 ps, so that the
-* time step follows the edge; a sharper one is stepped over and rings under trap.
+* The comparator drives a capacitor with a limited current, so both edges
+* ramp at 10 V/ns whatever the step of the count, and the time step follows them.
 bcmp   cmp_src 0 v = 0.5*vdd*(1 - tanh((v(theta) - {F_TARGET * delay:.6f} - v(count))/0.1))
-rcmp   cmp_src cmp 2k
+bslew  0 cmp i = {SLEW_CURRENT:.3g}*tanh((v(cmp_src) - v(cmp))/0.1)
 ccmp   cmp 0 10f
 xdiv   div cmp vdd 0 sg13g2_inv_1
 
-.ic v(theta)={theta0:.6f} v(vcp)={vpreset:.6f} v(vtune)={vpreset:.6f}
+.ic v(theta)={theta0:.6f} v(vcp)={vpreset:.6f} v(vtune)={vpreset:.6f} v(vtune_load)={vpreset:.6f} v(cmp)={{vdd}}
 
 .control
 set num_threads=1
@@ -423,21 +803,14 @@ wrdata loop_settle.txt v(ref) v(div) v(vtune) v(vcp) i(vsense)
 """
 
 
-def settling_run(corner, fit, sel, delay):
-    compile_logic(corner, "loop_cosim.vvp", "loop_cosim",
-                  ["benches/loop_cosim.sv"] + MASH_SOURCES, MASH_WORD)
-    before = children_cpu()
-    ngspice(corner, "loop_settle", settling_deck(corner, fit, sel, delay),
-            ["loop_settle.txt", "mash_words.txt"])
-    corner.cpu["settle"] = children_cpu() - before
-    shutil.copy(corner.folder / "mash_words.txt", corner.folder / "loop_settle_words.txt")
-
-    waves = measure.read_wrdata(corner.folder / "loop_settle.txt")
+def settling_result(corner, folder):
+    shutil.copy(folder / "mash_words.txt", corner.folder / "loop_settle_words.txt")
+    waves = measure.read_wrdata(folder / "loop_settle.txt")
     time = waves["time"]
     threshold = corner.vdd / 2
     ref = measure.edge_times(time, waves["v(ref)"], threshold)
     div = measure.edge_times(time, waves["v(div)"], threshold)
-    word_times, words = measure.read_words(corner.folder / "loop_settle_words.txt")
+    word_times, words = measure.read_words(folder / "mash_words.txt")
     ratios = measure.ratios_for_edges(div, word_times, words, LATENCY)
 
     error_ppm = measure.frequency_error_ppm(ref, div, ratios, F_TARGET, F_REF, *LOCK_WINDOW)
@@ -462,218 +835,141 @@ def settling_run(corner, fit, sel, delay):
         for when, level, value in zip(step_times, step_vctrl, step_error):
             writer.writerow([f"{when * 1e6:.6f}", f"{level:.6f}", f"{(value - settled) * 1e12:.3f}",
                              f"{STEP * 1e12 if when >= STEP_TIME else 0:.0f}"])
-    return {"freq_error_ppm": error_ppm, "settle_us": settle * 1e6, "lead": lead, "vctrl": vctrl}
+    return {"freq_error_ppm": error_ppm, "settle_us": (settle - ref_times[0]) * 1e6, "lead": lead,
+            "vctrl": vctrl, "times": step_times, "error": step_error}
 
 
 # ----------------------------------------------------------------------------
-# Ten reference cycles on transistors
+# Model against the settling run
 # ----------------------------------------------------------------------------
-def ten_cycle_deck(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop):
-    step = 1 / (STEPS_CYCLE * F_TARGET)
-    enable = driven("en_pfd", 0) if t_on is None else driven_pwl("en_pfd", step_pwl(t_on, corner.vdd))
-    reference = reference_pwl(ref_edges, corner.vdd, t_stop) if len(ref_edges) else "vref_src ref_src 0 0\n"
-    return f"""loop bench: ten reference cycles on transistors, {stem}
-{corner.includes(("mmd",))}
-.option method=trap
+def model_error_pct(settled, params):
+    """Largest difference over MODEL_SPAN after the step between the settling
+    run's corrected detector error and the model's step response, as a share
+    of the step.
 
-* supplies
-vdd    vdd  0 {{vdd}}
-vcc    vcc  0 {{vcc}}
-vdrv   vdrv 0 {{vdd}}
-
-{bias_block(corner)}{driven("en_bias", "{vdd}")}
-* controls
-{driven("en", "{vdd}")}{enable}{sel_bits(sel)}{driven("preset", 0)}{band_bits(fit['band'])}{driven_pwl("rst_n", step_pwl(1e-9, corner.vdd))}
-* reference through kit inverters
-{reference}xref_a ref_n ref_src vdrv 0 sg13g2_inv_1
-xref_b ref ref_n vdrv 0 sg13g2_inv_1
-
-* detector, pump and filter
-xpfd   ref div up upb dn dnb en_pfd vdd 0 pfd
-xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd 0 cpump
-vsense pout vcp 0
-xlpf   vcp vtune 0 lpf
-
-* oscillator, coil, buffer, divider and output
-xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc 0 vco
-xcoil  tp tn vcc coil
-xbuf   tp tn op on ib_buf vcc 0 vco_buf
-xmmd   op on p0 p1 p2 p3 div ib_div vcc vdd 0 mmd
-xobuf  op on clk_out en_bias ib_obuf vcc vdd 0 obuf
-cload  clk_out 0 {LOAD_OUT}
-
-* modulator, program bits through kit buffers
-amash_in  [rst_n div] [drst ddiv] logic_in
-amash     [drst ddiv] [dp3 dp2 dp1 dp0] mash
-amash_out [dp3 dp2 dp1 dp0] [p3_d p2_d p1_d p0_d] logic_out
-.model logic_in  adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-.model mash      d_cosim simulation="ivlng" sim_args=["mash_cosim.vvp"] delay={COSIM_DELAY:.4g}
-.model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
-{"".join(f"xp{bit}_a p{bit}_n p{bit}_d vdrv 0 sg13g2_inv_1{chr(10)}xp{bit}_b p{bit} p{bit}_n vdrv 0 sg13g2_inv_1{chr(10)}" for bit in range(4))}
-.ic v(tp)={{vcc-0.02}} v(vcp)={vctrl:.6f} v(vtune)={vctrl:.6f}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(ref) v(div) v(op) v(on) v(vtune) i(vsense) i(vdd) i(vcc)
-tran {step:.4g} {t_stop:.4g} 0 {step:.4g}
-wrdata {stem}.txt v(ref) v(div) v(op) v(on) v(vtune) i(vsense) i(vdd) i(vcc)
-.endc
-.end
-"""
-
-
-def loop_nodeset(corner, fit, sel, vctrl):
-    """Operating point of the ten-cycle deck with a diode load in place of the
-    pump and sources at vctrl in place of the detector and filter, as a .nodeset.
-
-    The whole deck finds no operating point from the bias .nodeset alone
-    (gmin and source stepping fail, tt); this reduced one converges and leads
-    the whole deck to its own by gmin stepping.
+    The run's own drift over the lock window before the step (its slowest
+    mode, still settling) is fitted by a line and removed. The quantization of
+    the divider is taken out by the correction and is not replayed: replaying
+    it through T(f) raised the spread before the step from 3.8 to 6.1 ps at tt.
     """
-    text = ten_cycle_deck(corner, fit, sel, vctrl, "loop_ten_op", [], None, 1e-9)
-    text, removed = re.subn(r"(?m)^(xpfd|xcp|vsense|xlpf) .*$", "", text)
-    if removed != 4:
-        raise SimulationError("ten-cycle deck without detector, pump or filter line")
-    reduced = (f"xld_ib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=1u\n"
-               f"vtune_op vtune 0 {vctrl:.6f}\nvcp_op vcp 0 {vctrl:.6f}\n")
-    text = text[:text.index(".control")].replace("* detector, pump and filter\n", reduced)
-    text += ".control\nset num_threads=1\nop\nprint all > loop_ten_op.txt\n.endc\n.end\n"
-    ngspice(corner, "loop_ten_op", text, ["loop_ten_op.txt"])
-    values = []
-    for line in (corner.folder / "loop_ten_op.txt").read_text().splitlines():
-        found = re.match(r"\s*([^\s#()]+)\s*=\s*(\S+)\s*$", line)
-        if found and found[1] not in ("vtune", "vcp"):
-            values.append(f"v({found[1]})={float(found[2]):.6g}")
-    if len(values) < 100:
-        raise SimulationError(f"ten-cycle operating point printed {len(values)} nodes")
-    return ".nodeset " + " ".join(values)
-
-
-def ten_cycle_pass(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop):
-    ngspice(corner, stem, ten_cycle_deck(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop),
-            [f"{stem}.txt", "mash_words.txt"])
-    shutil.copy(corner.folder / "mash_words.txt", corner.folder / f"{stem}_words.txt")
-    waves = measure.read_wrdata(corner.folder / f"{stem}.txt")
-    time = waves["time"]
-    div = measure.edge_times(time, waves["v(div)"], corner.vdd / 2)
-    clock = measure.edge_times(time, waves["v(op)"] - waves["v(on)"], 0.0)
-    word_times, words = measure.read_words(corner.folder / f"{stem}_words.txt")
-    ratios = measure.ratios_for_edges(div, word_times, words, LATENCY)
-    return waves, div, clock, ratios
-
-
-def predicted_edges(div, clock, word_times, words, plan, t_fit):
-    """Divider edges from the first logged one, measured and then extended.
-
-    The modulator starts from reset in every run, so the words of the
-    settling run (`plan`) give the ratio of every later cycle, and the
-    oscillator keeps the frequency of its clock after t_fit.
-    """
-    clocked = measure.ratios_for_edges(div, word_times, words, latency=0)
-    logged = np.nonzero(clocked >= 0)[0]
-    if logged.size < 2 or not np.array_equal(clocked[logged], plan[:logged.size]):
-        raise measure.MeasureError("the modulator words differ from those of the settling run")
-    edges = list(div[logged[0]:])
-    recent = clock[clock >= t_fit]
-    if recent.size < 20:
-        raise measure.MeasureError("too few oscillator edges to predict the divider")
-    f_osc = (recent.size - 1) / (recent[-1] - recent[0])
-    while len(edges) < plan.size:
-        cycle = len(edges) - 1
-        edges.append(edges[-1] + plan[cycle - LATENCY] / f_osc)
-    return np.array(edges)
-
-
-def ten_cycle_runs(corner, fit, sel, vctrl, lead, delay):
-    compile_logic(corner, "mash_cosim.vvp", "mash_cosim", MASH_SOURCES, MASH_WORD)
-    before = children_cpu()
-    _, plan = measure.read_words(corner.folder / "loop_settle_words.txt")
-    corner.nodeset = loop_nodeset(corner, fit, sel, vctrl)
-
-    # pump off up to the window: where the divider edges fall
-    t_off = TEN_START + 2 * T_REF
-    _, div, clock, _ = ten_cycle_pass(corner, fit, sel, vctrl, "loop_ten_off", [], None, t_off)
-    word_times, words = measure.read_words(corner.folder / "loop_ten_off_words.txt")
-    edges = predicted_edges(div, clock, word_times, words, plan, t_off - 2 * T_REF)
-    start = int(np.searchsorted(edges, TEN_START))
-    if start + 2 * TEN_CYCLES > edges.size:
-        raise measure.MeasureError("the settling run logged too few words for the ten-cycle run")
-
-    # reference: ten cycles at the locked offset plus OFFSET, then ten at minus OFFSET
-    # Each edge leads its own divider edge, so that the modulator's wander, over
-    # only ten cycles, cannot move the mean offset through the pump's curve.
-    windows = [edges[start:start + TEN_CYCLES] - (lead + OFFSET),
-               edges[start + TEN_CYCLES:start + 2 * TEN_CYCLES] - (lead - OFFSET)]
-    firsts = [float(window[0]) for window in windows]
-    ref_edges = np.concatenate([firsts[0] + T_REF * np.arange(-int(firsts[0] / T_REF), 0),
-                                windows[0], windows[1], [windows[1][-1] + T_REF]])
-    t_stop = firsts[1] + TEN_CYCLES * T_REF + 2e-9
-    waves, div, clock, ratios = ten_cycle_pass(corner, fit, sel, vctrl, "loop_ten", ref_edges,
-                                               firsts[0] - ENABLE_LEAD, t_stop)
-    time = waves["time"]
-
-    figures = {"charge": [], "power": []}
-    for first in firsts:
-        t_start = first - CHARGE_LEAD
-        t_end = t_start + TEN_CYCLES * T_REF
-        figures["charge"].append(measure.net_charge(time, waves["i(vsense)"], t_start, t_end))
-        figures["power"].append(measure.power_mw(
-            time, [(corner.vdd, -waves["i(vdd)"]), (corner.vcc, -waves["i(vcc)"])],
-            t_start, T_REF, TEN_CYCLES))
-    counted = div >= firsts[0] - CHARGE_LEAD - T_REF
-    figures["count_errors"] = measure.count_errors(clock, div[counted], ratios[counted],
-                                                   shift=delay - 0.5 / F_TARGET)
-    figures["cycles_counted"] = int(np.count_nonzero(counted)) - 1
-    inside = div[(div >= firsts[0]) & (div <= t_stop - 2e-9)]
-    nearest = np.argmin(np.abs(edges[None, :] - inside[:, None]), axis=1)
-    figures["prediction_ps"] = float(np.max(np.abs(inside - edges[nearest]))) * 1e12
-    corner.cpu["ten"] = children_cpu() - before
-    return figures
+    times, error = settled["times"], settled["error"]
+    start = STEP_TIME - STEP
+    response = np.where(times >= start, loop_model.step_response(params, np.clip(times - start, 0.0, None), STEP),
+                        0.0)
+    before = (times >= LOCK_WINDOW[0]) & (times < start)
+    compared = (times >= start) & (times <= STEP_TIME + MODEL_SPAN)
+    if np.count_nonzero(before) < 8 or np.count_nonzero(compared) < 8:
+        raise measure.MeasureError("too few divider edges before or after the step to compare")
+    difference = error - response
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("detector error is not finite")
+    difference -= np.polyval(np.polyfit(times[before], difference[before], 1), times)
+    return float(np.max(np.abs(difference[compared])) / STEP * 100)
 
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    figures.clear()
+
+
 def main():
+    started = time.monotonic()
     corner = Corner()
     figures = {}
 
-    before = children_cpu()
-    corner.nodeset = bias_nodeset(corner)
+    # oscillator fit, its vtune load, operating points
+    corner.bias_set = bias_nodeset(corner)
     fit = fit_oscillator(corner)
     sel, kvco = pump_setting(fit)
-    delay, delay_spread = divider_delay(corner, fit)
-    corner.cpu["fit"] = children_cpu() - before
+    vpreset = lock_vtune(fit)
+    corner.load = vtune_load(corner, fit["band"])
+    transfer = filter_table(corner, vpreset)
+    compile_logic(corner, "loop_cosim.vvp", "loop_cosim", LOGIC_SOURCES, MASH_WORD)
+    corner.loop_set = loop_nodeset(corner, fit, sel, vpreset)
+    loads = ", ".join(f"{vtune:.2f} V {c_f * 1e12:.2f} pF" for vtune, c_f, _ in corner.load["points"])
     print(f"note: band {fit['band']} gives {fit['f_vmid'] / 1e9:.4f} GHz at vmid {fit['vmid']:.3f} V, "
           f"fit residual {fit['residual'] / 1e6:.2f} MHz, Kvco {kvco / 1e6:.0f} MHz/V, "
-          f"icp_sel {sel[0]}{sel[1]}, divider delay {delay * 1e12:.0f} ps "
-          f"(spread {delay_spread * 1e12:.1f} ps)", flush=True)
+          f"icp_sel {sel[0]}{sel[1]}, vctrl preset {vpreset:.4f} V; vtune load {loads}", flush=True)
 
-    settled = settling_run(corner, fit, sel, delay)
+    # divider on the whole deck, detector off
+    divider = divider_run(corner, fit, sel, vpreset)
+    print(f"note: divider delay {divider['delay'] * 1e12:.0f} ps (spread "
+          f"{divider['delay_spread'] * 1e12:.1f} ps), {divider['count_errors']} of "
+          f"{divider['cycles_counted']} cycles off their ratio in {divider['t_stop'] * 1e9:.1f} ns; "
+          f"clocks a cycle from the start {' '.join(str(count) for count in divider['counts'])}, "
+          f"ratios {' '.join(str(ratio) for ratio in divider['ratios'])}", flush=True)
+    plan = mash.register_words(NINT, FRAC, int(divider["t_stop"] / T_REF) + PRECONDITION + SIGN_CYCLES + 8)
+    edges, f_osc = predicted_edges(divider, plan)
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        settling = pool.submit(ngspice_apart, corner, "loop_settle",
+                               settling_deck(corner, fit, sel, divider["delay"]),
+                               ["loop_settle.txt", "mash_words.txt"], ["loop_cosim.vvp"])
+
+        # zero-charge lead with the divider's measured edge
+        sweeps = {}
+        for lead in SWEEP_LEADS:
+            stem = f"loop_sweep_{lead * 1e12:.0f}"
+            sweeps[stem] = pool.submit(ngspice_apart, corner, stem,
+                                       sweep_deck(corner, sel, vpreset, divider, lead, stem), [f"{stem}.txt"])
+        points = []
+        for (stem, future), lead in zip(sweeps.items(), SWEEP_LEADS):
+            ref_src = SWEEP_FIRST + T_REF * np.arange(SWEEP_CYCLES + 1)
+            points.append(sweep_result(corner, future.result(), stem, ref_src))
+        zero_lead = measure.zero_charge_lead([point["lead"] for point in points],
+                                             [point["charge"] for point in points])
+        inverters = float(np.mean([point["inverters"] for point in points]))
+        listed = ", ".join(f"{point['lead'] * 1e9:.3f} ns {point['charge'] * 1e15:+.1f} fC" for point in points)
+        print(f"note: charge a cycle against lead, divider edge as measured: {listed}", flush=True)
+
+        # sign runs from the same state, side by side
+        plans = sign_plan(edges, zero_lead, inverters)
+        signs = {}
+        for name, plan_run in plans.items():
+            stem = f"loop_sign_{name}"
+            deck = transistor_deck(corner, fit, sel, vpreset, stem, plan_run["ref_src"],
+                                   plan_run["t_on"], plan_run["t_stop"])
+            signs[name] = pool.submit(ngspice_apart, corner, stem, deck,
+                                      [f"{stem}.txt", "mash_words.txt"], ["loop_cosim.vvp"])
+        results = {name: sign_result(corner, future.result(), f"loop_sign_{name}", plans[name],
+                                     edges, divider["delay"])
+                   for name, future in signs.items()}
+        settled = settling_result(corner, settling.result())
+
     figures["freq_error_ppm"] = abs(settled["freq_error_ppm"])
     figures["settle_us"] = settled["settle_us"]
     figures["locked_offset_ns"] = settled["lead"] * 1e9
     figures["vctrl_locked_v"] = settled["vctrl"]
     figures["band"] = fit["band"]
-    figures["cpu_settle_s"] = corner.cpu["settle"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    figures.clear()
+    params = loop_model.LoopParams(icp_a=ICP_SETTINGS[sel],
+                                   kvco_hz_v=float(np.polyval(np.polyder(fit["coefficients"]), settled["vctrl"])),
+                                   n=NINT + FRAC / MODULUS, z=transfer)
+    figures["model_error_pct"] = model_error_pct(settled, params)
+    show(figures)
 
-    ten = ten_cycle_runs(corner, fit, sel, settled["vctrl"], settled["lead"], delay)
-    print(f"note: {ten['cycles_counted']} divider cycles counted, divider edges within "
-          f"{ten['prediction_ps']:.1f} ps of the prediction from the pump-off run")
-    figures["count_errors"] = ten["count_errors"]
-    figures["correction_sign"] = measure.correction_sign(*ten["charge"])
-    figures["charge_lead_fc"] = ten["charge"][0] * 1e15
-    figures["charge_lag_fc"] = ten["charge"][1] * 1e15
-    figures["power_mw"] = measure.worst(ten["power"])
-    figures["cpu_ten_cycles_s"] = corner.cpu["ten"]
-    figures["cpu_fit_s"] = corner.cpu["fit"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    plus, minus = results["plus"], results["minus"]
+    print(f"note: sign runs at {plus['lead'] * 1e9:.3f} and {minus['lead'] * 1e9:.3f} ns after "
+          f"{PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider edges within "
+          f"{max(plus['prediction'], minus['prediction']) * 1e12:.1f} ps of the prediction "
+          f"at {f_osc / 1e9:.5f} GHz", flush=True)
+    figures["zero_charge_lead_ns"] = zero_lead * 1e9
+    figures["charge_plus_fc"] = plus["charge"] * 1e15
+    figures["charge_minus_fc"] = minus["charge"] * 1e15
+    figures["correction_sign"] = measure.correction_sign(plus["charge"], minus["charge"])
+    figures["incremental_gain_ua"] = measure.incremental_gain(
+        plus["charge"], minus["charge"], plus["lead"], minus["lead"], SIGN_CYCLES) * 1e6
+    figures["count_errors"] = divider["count_errors"] + plus["count_errors"] + minus["count_errors"]
+    figures["cycles_counted"] = divider["cycles_counted"] + plus["cycles_counted"] + minus["cycles_counted"]
+    figures["power_mw"] = measure.worst([plus["power"], minus["power"]])
+    for stem in ("loop_divider", "loop_settle", "loop_sign_plus", "loop_sign_minus"):
+        figures[f"cpu_{stem[5:]}_s"] = corner.cpu[stem]
+    figures["cpu_s"] = children_cpu()
+    figures["wall_s"] = time.monotonic() - started
+    show(figures)
 
 
 if __name__ == "__main__":

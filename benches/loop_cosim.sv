@@ -14,6 +14,20 @@ module loop_cosim #(
   output logic [Width+3:0]   out     // {p[3:0], count}
 );
 
+  // divider edge, last known level
+  // The bridge passes a node between its two thresholds as unknown. Holding
+  // the last known level gives the logic one clean edge with hysteresis,
+  // where 0 to x and x to 1 would be two rising edges. rst_n is a slow step
+  // and passes as it is, so that the modulator still sees its first negedge.
+  logic       held_div;
+  logic [1:0] clean;
+
+  always @(in[0]) begin
+    if (in[0] === 1'b0 || in[0] === 1'b1) held_div = in[0];
+  end
+
+  assign clean = {in[1], held_div};
+
   // modulator
   logic [3:0] p;
 
@@ -23,7 +37,7 @@ module loop_cosim #(
     .Mode     (Mode),
     .LogWords (LogWords)
   ) modulator (
-    .in_vec  (in),
+    .in_vec  (clean),
     .out_vec (p)
   );
 
@@ -37,7 +51,7 @@ module loop_cosim #(
 
   initial count = '0;
 
-  always @(posedge in[0]) begin
+  always @(posedge held_div) begin
     held = p;
     #(HoldPs);
     count <= count + Width'(16) + Width'(held);

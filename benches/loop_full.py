@@ -13,7 +13,7 @@ import numpy as np
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.append(str(BENCHES))
-sys.path.append(str(BENCHES.parent))
+sys.path.insert(0, str(BENCHES.parent))
 import loop                     # noqa: E402
 import loop_measure as measure  # noqa: E402
 import vco as oscillator        # noqa: E402
@@ -23,7 +23,6 @@ from model import mash          # noqa: E402
 # Settings
 # ----------------------------------------------------------------------------
 STOP_TIME      = 0.65e-6               # about 4.7 CPU s a simulated ns at tt
-PRERUN_STOP    = 32e-9                 # detector off, to find the divider phase
 ANCHOR_AFTER   = 5e-9                  # oscillator started
 PHASE_EDGES    = 3                     # divider edges averaged for that phase
 OFFSET         = 100e-12               # reference lead beyond the locked one
@@ -95,23 +94,23 @@ def settling(time, error, band, average, tail_start):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+def first_logged(div, word_times, words, stem):
+    logged = np.nonzero(measure.ratios_for_edges(div, word_times, words, latency=0) >= 0)[0]
+    if logged.size == 0:
+        raise measure.MeasureError(f"{stem}: no divider edge clocked a modulator word")
+    return int(logged[0])
+
+
 def full_pass(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop):
-    text = loop.ten_cycle_deck(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop)
+    text = loop.transistor_deck(corner, fit, sel, vctrl, stem, ref_edges, t_on, t_stop)
     title = f"loop-full bench: closed loop on transistors, {stem}"
     text = title + text[text.index("\n"):]
     loop.ngspice(corner, stem, text, [f"{stem}.txt", "mash_words.txt"])
     shutil.copy(corner.folder / "mash_words.txt", corner.folder / f"{stem}_words.txt")
-    waves = measure.read_wrdata(corner.folder / f"{stem}.txt")
-    time = waves["time"]
-    div = measure.edge_times(time, waves["v(div)"], corner.vdd / 2)
-    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
-    clock = measure.edge_times(time, waves["v(op)"] - waves["v(on)"], 0.0)
-    word_times, words = measure.read_words(corner.folder / f"{stem}_words.txt")
-    ratios = measure.ratios_for_edges(div, word_times, words, loop.LATENCY)
-    logged = np.nonzero(measure.ratios_for_edges(div, word_times, words, latency=0) >= 0)[0]
-    if logged.size == 0:
-        raise measure.MeasureError(f"{stem}: no divider edge clocked a modulator word")
-    return waves, ref, div, clock, ratios, int(logged[0])
+    run = loop.transistor_waves(corner.folder, stem, corner.vdd)
+    ref = measure.edge_times(run["waves"]["time"], run["waves"]["v(ref)"], corner.vdd / 2)
+    logged = first_logged(run["div"], run["word_times"], run["words"], stem)
+    return run["waves"], ref, run["div"], run["clock"], run["ratios"], logged
 
 
 def main():
@@ -126,20 +125,21 @@ def main():
     corner = loop.Corner()
     before = loop.children_cpu()
 
-    # oscillator fit and divider delay
-    corner.nodeset = loop.bias_nodeset(corner)
+    # oscillator fit, operating points
+    corner.bias_set = loop.bias_nodeset(corner)
     fit = loop.fit_oscillator(corner)
     sel, kvco = loop.pump_setting(fit)
-    delay, _ = loop.divider_delay(corner, fit)
     vpreset = loop.lock_vtune(fit)
-    loop.compile_logic(corner, "mash_cosim.vvp", "mash_cosim", loop.MASH_SOURCES, loop.MASH_WORD)
-    corner.nodeset = loop.loop_nodeset(corner, fit, sel, vpreset)
+    loop.compile_logic(corner, "loop_cosim.vvp", "loop_cosim", loop.LOGIC_SOURCES, loop.MASH_WORD)
+    corner.loop_set = loop.loop_nodeset(corner, fit, sel, vpreset)
+
+    # detector off: divider delay and where the divider edges fall
+    divider = loop.divider_run(corner, fit, sel, vpreset)
+    delay = divider["delay"]
+    div, clock, ratios = divider["div"], divider["clock"], divider["ratios"]
+    logged = first_logged(div, divider["word_times"], divider["words"], "loop_divider")
     print(f"note: band {fit['band']}, Kvco {kvco / 1e6:.0f} MHz/V, icp_sel {sel[0]}{sel[1]}, "
           f"vctrl preset {vpreset:.4f} V, divider delay {delay * 1e12:.0f} ps", flush=True)
-
-    # detector off: where the divider edges fall
-    _, _, div, clock, ratios, logged = full_pass(corner, fit, sel, vpreset, "loop_full_off", [], None,
-                                                 PRERUN_STOP)
     late = div >= ANCHOR_AFTER
     anchor, phase = divider_phase(div[late], ratios[late], loop.F_TARGET, loop.RESET_RATIO)
     anchor += int(np.argmax(late))

@@ -228,6 +228,34 @@ def count_errors(osc_edges, div_edges, ratios, shift=0.0):
     return int(np.count_nonzero(counts != ratios[:-1]))
 
 
+def commanded_cycles(div_edges, ratios, needed, span):
+    """Index of the first divider edge that begins a commanded cycle, checked to
+    be followed by `needed` commanded cycles; the error names the edges found
+    in the run's span (s)."""
+    div_edges = np.asarray(div_edges, dtype=float)
+    ratios = np.asarray(ratios)
+    if ratios.shape != div_edges.shape:
+        raise MeasureError("one commanded ratio is needed for each divider edge")
+    known = np.nonzero(ratios >= 16)[0]
+    if known.size == 0 or known[0] + needed >= div_edges.size or np.any(ratios[known[0]:known[0] + needed] < 16):
+        raise MeasureError(f"divider gave {div_edges.size} rising edges in {span * 1e9:.1f} ns, "
+                           f"{known.size} of them beginning a commanded cycle; "
+                           f"{needed} commanded cycles and their closing edge are needed")
+    return int(known[0])
+
+
+def edge_shape(time, value, crossing, half_width, step):
+    """Samples (offset from the crossing, value) of a waveform around one edge."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two samples or more")
+    if crossing - half_width < time[0] or crossing + half_width > time[-1]:
+        raise MeasureError(f"edge at {crossing:.4e} s lies too near the end of the waveform")
+    offsets = np.arange(-half_width, half_width + step / 2, step)
+    return offsets, np.interp(crossing + offsets, time, value)
+
+
 # ----------------------------------------------------------------------------
 # Pump correction
 # ----------------------------------------------------------------------------
@@ -248,6 +276,47 @@ def net_charge(time, current, t_start, t_stop, bleed=0.0):
     values = np.interp(grid, time, current)
     charge = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
     return charge - bleed * (t_stop - t_start)
+
+
+def cycle_charges(time, current, ref_edges, before):
+    """Net charge of each reference cycle (C), from `before` ahead of one
+    reference edge to the same point ahead of the next."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2 or np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("two increasing reference edges or more are needed")
+    return np.array([net_charge(time, current, start - before, stop - before)
+                     for start, stop in zip(ref_edges[:-1], ref_edges[1:])])
+
+
+def zero_charge_lead(leads, charges):
+    """Reference lead (s) at which the net charge a cycle crosses zero upwards,
+    interpolated linearly between the two leads that bracket it."""
+    leads = np.asarray(leads, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if leads.shape != charges.shape or leads.size < 2:
+        raise MeasureError("one charge is needed for each of two leads or more")
+    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges))):
+        raise MeasureError("lead or charge is not finite")
+    if np.any(np.diff(leads) <= 0):
+        raise MeasureError("leads must increase")
+    crossing = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
+    if crossing.size != 1:
+        listed = ", ".join(f"{lead * 1e9:.2f} ns {charge * 1e15:+.1f} fC"
+                           for lead, charge in zip(leads, charges))
+        raise MeasureError(f"{crossing.size} upward zero crossings of the charge over the leads ({listed})")
+    k = int(crossing[0])
+    return float(leads[k] - charges[k] * (leads[k + 1] - leads[k]) / (charges[k + 1] - charges[k]))
+
+
+def incremental_gain(charge_plus, charge_minus, lead_plus, lead_minus, cycles):
+    """Pump gain (A) from the net charges of two runs of `cycles` cycles each
+    at two reference leads (s)."""
+    values = (charge_plus, charge_minus, lead_plus, lead_minus)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("charge or lead is not finite")
+    if cycles < 1 or lead_plus <= lead_minus:
+        raise MeasureError("the leading run needs the larger lead and one cycle or more")
+    return (charge_plus - charge_minus) / (cycles * (lead_plus - lead_minus))
 
 
 def correction_sign(charge_lead, charge_lag):

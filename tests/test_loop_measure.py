@@ -170,6 +170,34 @@ def test_count_errors_rejects_missing_inputs():
         measure.count_errors(osc, div[:1], ratios[:1])
 
 
+def test_commanded_cycles_from_the_first_word():
+    div = np.arange(8) * 8e-9
+    ratios = np.array([-1, 16, 16, 23, 26, 21, 24, -1])
+    assert measure.commanded_cycles(div, ratios, 5, 64e-9) == 1
+    assert measure.commanded_cycles(div, ratios, 6, 64e-9) == 1
+
+
+def test_commanded_cycles_names_the_edge_count():
+    div = np.array([3e-9, 10e-9])
+    with pytest.raises(measure.MeasureError, match="2 rising edges in 12.0 ns"):
+        measure.commanded_cycles(div, np.array([-1, 16]), 2, 12e-9)
+    div = np.arange(8) * 8e-9
+    with pytest.raises(measure.MeasureError):
+        measure.commanded_cycles(div, np.array([-1, 16, 16, 23, -1, 21, 24, -1]), 5, 64e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.commanded_cycles(div, np.array([16, 23]), 1, 64e-9)
+
+
+def test_edge_shape_samples_the_edge():
+    time = np.linspace(0, 2e-9, 201)
+    value = np.clip((time - 1e-9) / 100e-12 + 0.5, 0, 1) * 1.2
+    offsets, shape = measure.edge_shape(time, value, 1e-9, 100e-12, 10e-12)
+    assert offsets.size == 21 and offsets[0] == pytest.approx(-100e-12)
+    assert shape[10] == pytest.approx(0.6) and shape[0] == pytest.approx(0.0) and shape[-1] == pytest.approx(1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_shape(time, value, 1.95e-9, 100e-12, 10e-12)
+
+
 # ----------------------------------------------------------------------------
 # Pump correction
 # ----------------------------------------------------------------------------
@@ -203,6 +231,54 @@ def test_correction_sign_both_orders():
         measure.correction_sign(float("nan"), lag)
     with pytest.raises(measure.MeasureError):
         measure.net_charge(*pump_current(1.1e-9), 0.0, 200e-9)
+
+
+def test_cycle_charges_known_answer():
+    time, current = pump_current(1.1e-9)
+    ref = 4e-9 + np.arange(11) * 8e-9
+    charges = measure.cycle_charges(time, current, ref, 4e-9)
+    assert charges.size == 10
+    assert charges == pytest.approx(120e-6 * 1.1e-9 - 15e-6 * 8e-9, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(time, current, ref[:1], 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(time, current, ref[::-1], 4e-9)
+
+
+def test_zero_charge_lead_known_answer():
+    leads = np.array([0.5, 0.8, 1.1, 1.4]) * 1e-9
+    charges = 120e-6 * leads - 15e-6 * 8e-9          # zero at 1.0 ns
+    assert measure.zero_charge_lead(leads, charges) == pytest.approx(1.0e-9, abs=1e-15)
+    bent = np.where(leads < 1e-9, 150e-6, 45e-6) * (leads - 1.05e-9)   # straight between 0.8 and 1.1 ns
+    assert measure.zero_charge_lead(leads, bent) == pytest.approx(0.8e-9 + 0.3e-9 * 37.5 / 39.75, abs=1e-15)
+
+
+def test_zero_charge_lead_rejects_a_swapped_pump_and_garbage():
+    leads = np.array([0.5, 0.8, 1.1, 1.4]) * 1e-9
+    charges = 120e-6 * leads - 15e-6 * 8e-9
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_lead(leads, -charges)
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_lead(leads, charges + 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_lead(leads[::-1], charges[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_lead(leads, np.array([charges[0], np.nan, charges[2], charges[3]]))
+    with pytest.raises(measure.MeasureError):
+        measure.zero_charge_lead(leads[:3], charges)
+
+
+def test_incremental_gain_known_answer():
+    plus = 10 * 120e-6 * 0.4e-9
+    minus = -10 * 120e-6 * 0.4e-9
+    gain = measure.incremental_gain(plus, minus, 1.4e-9, 0.6e-9, 10)
+    assert gain == pytest.approx(120e-6, rel=1e-9)
+    assert measure.incremental_gain(2 * plus, 2 * minus, 1.4e-9, 0.6e-9, 10) == pytest.approx(240e-6)
+    assert measure.incremental_gain(minus, plus, 1.4e-9, 0.6e-9, 10) == pytest.approx(-120e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.incremental_gain(plus, minus, 0.6e-9, 1.4e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.incremental_gain(float("nan"), minus, 1.4e-9, 0.6e-9, 10)
 
 
 # ----------------------------------------------------------------------------

@@ -1,3 +1,5 @@
 # Loop bench: settling run at the fast corner stops at 1.99 us
 
-In the first whole sign-off run the settling run at the fast corner (band 12, Kvco 136 MHz/V, divider delay 276 ps) stopped at 1.987 us with "Timestep too small", the trouble being node xbias.enb, the inner node of the bias cell's enable level shifter. At tt the same deck stopped in the same way once when the largest time step was raised from 200 ps to 500 ps (loop-settle-timestep.md), and the fast corner fails at 200 ps. The node is driven by a weak, long pmos whose gate sits at vdd while the cell is on, so it is nearly floating and its charge is set by leakage. The fix is not made yet. A stronger level shifter or a keeper on enb is the likely cure, and the rows lock, lock_count and lock_sign stay pending at this corner.
+In the first whole sign-off run the settling run at the fast corner (band 12, Kvco 136 MHz/V, divider delay 276 ps) stopped at 1.987 us with "Timestep too small", naming the node xbias.enb. That node holds 11 uV through 580 Ohm while the bias is on, and ngspice names it only because it is the first node in its own order that has not converged. Moving the bias instance in the deck, or running gear, passes that point (review runs of the same deck). The stop falls on the step into the behavioural divider edge, a tanh comparator whose output fed a kit inverter and, through it, an adc_bridge with in_low equal to in_high. The earlier reading of this note, a floating enable node in the bias cell, was wrong, and the bias cell needs no change.
+
+The comparator now charges a 10 fF capacitor through a limited current of 100 uA, so both divider edges ramp at 10 V/ns whatever the step of the cycle count, the bridges have 10 % of vdd between their thresholds, and loop_cosim keeps the last known level of div (loop-cosim-edges.md).
