@@ -2,13 +2,16 @@
 * clkgen.spice   Analog top of the clock generator
 * ============================================================================
 .subckt clkgen vdd vcc vss ref_clk div clk_out p0 p1 p2 p3 b0 b1 b2 b3
-+ sel0 sel1 en preset vctrl
++ sel0 sel1 en en_pfd preset vctrl
 
 * bias
 xbias  vcc  vss  en  vmid ib_vco ib_buf ib_div ib_cp ib_obuf bias
 
 * detector, pump and filter
-xpfd   ref_clk div up upb dn dnb en vdd vss pfd
+* The detector has an enable of its own, so that the pump and its bleed can
+* settle before the first compared edge (a pump enabled with the detector
+* came out of its off state over the first ten cycles).
+xpfd   ref_clk div up upb dn dnb en_pfd vdd vss pfd
 xcp    up upb dn dnb vcp en sel0 sel1 preset vmid ib_cp vdd vss cpump
 xlpf   vcp vctrl vss lpf
 
