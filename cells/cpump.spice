@@ -8,7 +8,7 @@
 * Neither input pair alone covers 0.3 to 0.85 V at a supply of 1.14 V. Both
 * pairs fold into mirrors, so that the output can sit near 0.3 V while the
 * inputs are at 0.85 V.
-.subckt cpump_ota inp inn out vbr vbp vdd vss tails=1
+.subckt cpump_ota inp inn out vbr vbp vdd vss tails=1 drive=1
 
 * nmos pair
 xm1  da   inp  tn   vss  sg13_lv_nmos w=8u  l=0.5u ng=2              $ weak inversion, low Vgs
@@ -30,11 +30,11 @@ xm12 de   de   vss  vss  sg13_lv_nmos w=3u  l=3u
 xm13 df   dd   vss  vss  sg13_lv_nmos w=3u  l=3u
 xm14 df   df   vdd  vdd  sg13_lv_pmos w=4u  l=2u
 
-* output
-xm15 out  da   vdd  vdd  sg13_lv_pmos w=4u  l=2u
-xm16 out  df   vdd  vdd  sg13_lv_pmos w=4u  l=2u
-xm17 out  de   vss  vss  sg13_lv_nmos w=3u  l=3u
-xm18 out  dc   vss  vss  sg13_lv_nmos w=3u  l=3u
+* output, drive times the pair currents
+xm15 out  da   vdd  vdd  sg13_lv_pmos w=4u  l=2u m={drive}
+xm16 out  df   vdd  vdd  sg13_lv_pmos w=4u  l=2u m={drive}
+xm17 out  de   vss  vss  sg13_lv_nmos w=3u  l=3u m={drive}
+xm18 out  dc   vss  vss  sg13_lv_nmos w=3u  l=3u m={drive}
 
 * wire loads
 xw1  out  vss  cparasitic c=5f
@@ -139,8 +139,14 @@ xm56 out   dn   nc    vss  sg13_lv_nmos w=1.5u l=0.13u
 xm57 dummy dnb  nc    vss  sg13_lv_nmos w=1.5u l=0.13u
 
 * dummy follows out
-xa2  out   dummy dummy vbr vbp vdd vss cpump_ota tails=2
-xc2  dummy vss  cap_cmim w=30u l=30u m=2                             $ 2.7 pF, 44 mV droop in a 1 ns pulse
+xa2  out   dummy dummy vbr vbp vdd vss cpump_ota tails=2 drive=4        $ 80 uA either way
+xc2  dummy vss  cap_cmim w=30u l=30u m=6                             $ 8.1 pF, 15 mV droop in a 1 ns pulse
+
+* Icp/8 into the dummy, which loses Icp for the 1 ns lead in lock
+xm64 dummy vbp  vdd   vdd  sg13_lv_pmos w=18u  l=1.5u ng=6            $ quarter pump fingers
+xm65 dummy gpa  vdd   vdd  sg13_lv_pmos w=9u   l=1.5u ng=3
+xm66 dummy gpb  vdd   vdd  sg13_lv_pmos w=18u  l=1.5u ng=6
+xm67 dummy gpc  vdd   vdd  sg13_lv_pmos w=9u   l=1.5u ng=3
 
 * bleed, Icp/8 in quarter fingers of W=2.6u L=4u
 xm58 out   vbn  vss   vss  sg13_lv_nmos w=15.6u l=4u ng=6            $ narrow, widened to 1.25 uA a unit
