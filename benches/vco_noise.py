@@ -289,7 +289,8 @@ def run_ngspice(folder, stem, text):
     done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{stem}.log").write_text(log)
-    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix).*$", log)
+    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|no such command|not a valid|"
+                        r"undefined parameter|unable to open|too (few|many) parameters).*$", log)
     if done.returncode != 0 or trouble:
         raise SimulationError(f"{stem}.log: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
     return log
