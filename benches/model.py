@@ -51,7 +51,7 @@ BIAS_OUTPUTS  = ("ib_vco", "ib_buf", "ib_div", "ib_cp", "ib_obuf")
 
 PUMP_VCTRL    = 0.60                         # pump curve and locked current
 PUMP_LEADS    = (0.2, 0.65, 1.1, 1.55, 2.0)  # ns, the modulator's wander around 1 ns
-PUMP_CYCLES   = 10                           # reference cycles a lead, the fewest the pump bench takes
+PUMP_CYCLES   = 15                           # reference cycles a lead, 10 leave 0.2 ns unsettled at slow
 REFERENCE_DBC = -150.0                       # reference floor, dBc/Hz at 125 MHz, an assumption
 MODULUS       = 65521
 LOCK_TARGET   = 2.97e9                       # lock from reset, middle of the range
@@ -640,6 +640,14 @@ def bench():
     figures, unwired, failures = {}, [], []
     clock = [cpu_seconds()]
 
+    def trouble(stage, error):
+        """A simulator that fails fails the bench. A model stage that cannot give its
+        figure for the circuit it was given leaves the figure out, so its row fails."""
+        if type(error).__name__ == "SimulationError" or isinstance(error, OSError):
+            failures.append(f"{stage}: {error}")
+        else:
+            print(f"note: {stage} gave no figure: {type(error).__name__}: {error}")
+
     def spent(stage):
         now = cpu_seconds()
         print(f"note: {stage} took {now - clock[0]:.1f} CPU s")
@@ -693,7 +701,7 @@ def bench():
     except Unwired as error:
         unwired.append(f"pump curve: {error}")
     except Exception as error:
-        failures.append(f"pump curve: {error}")
+        trouble("pump curve", error)
 
     spent("pump curve")
 
@@ -710,7 +718,7 @@ def bench():
     except Unwired as error:
         unwired.append(f"oscillator noise: {error}")
     except Exception as error:
-        failures.append(f"oscillator noise: {error}")
+        trouble("oscillator noise", error)
 
     spent("oscillator noise")
 
@@ -736,9 +744,9 @@ def bench():
         except Unwired as error:
             unwired.append(f"phase margin: {error}")
         except Exception as error:
-            failures.append(f"phase margin: {error}")
+            trouble("phase margin", error)
     else:
-        unwired.append("phase margin: needs the pump curve")
+        print("note: phase margin gave no figure without the pump curve")
 
     # jitter estimate at the middle of the range
     if loops and oscillator_noise is not None:
@@ -767,9 +775,9 @@ def bench():
         except Unwired as error:
             unwired.append(f"jitter: {error}")
         except Exception as error:
-            failures.append(f"jitter: {error}")
+            trouble("jitter", error)
     else:
-        unwired.append("jitter: needs the pump curve, the oscillator noise and the loop")
+        print("note: jitter gave no figure without the pump curve, the oscillator noise and the loop")
 
     spent("loop and jitter")
 
@@ -792,9 +800,9 @@ def bench():
         except Unwired as error:
             unwired.append(f"spurs: {error}")
         except Exception as error:
-            failures.append(f"spurs: {error}")
+            trouble("spurs", error)
     else:
-        unwired.append("spurs: need the pump curve, its locked current and the loop")
+        print("note: spurs gave no figure without the pump curve, its locked current and the loop")
 
     spent("spurs")
 
@@ -810,12 +818,12 @@ def bench():
             figures[f"fit_{name}"] = value
         result = call("lock_time", "run", folder / "curves.csv", params, LOCK_TARGET, folder / "lock")
         if result.get("lock_time_us") is None:
-            raise MeasureError(f"no lock from reset at {LOCK_TARGET / 1e9:.3f} GHz")
+            raise MeasureError(f"no lock from reset at {LOCK_TARGET / 1e9:.3f} GHz within the run")
         figures["lock_time_us"] = float(result["lock_time_us"])
     except Unwired as error:
         unwired.append(f"lock time: {error}")
     except Exception as error:
-        failures.append(f"lock time: {error}")
+        trouble("lock time", error)
 
     spent("lock time")
     for name, value in figures.items():
