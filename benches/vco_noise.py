@@ -82,10 +82,10 @@ def kick_phase_steps(time, signal, kick_times, skip=SKIP, settle_start=None):
 
     The crossings between kicks, less skip cycles after each, are fitted with one
     time offset a segment and a common smooth timeline, a polynomial in the
-    crossing count, because the varactor gates and bank plates settle over tens
-    of ns and the period drifts meanwhile. A delay of the crossings is a negative
-    phase step. The kick phase is measured from the unperturbed rising crossing
-    before it, in cycles. Returns (period at the first kick, phases, steps_rad)."""
+    crossing count, because the period still drifts for tens of ns after the
+    amplitude has settled. A delay of the crossings is a negative phase step. The
+    kick phase is measured from the unperturbed rising crossing before it, in
+    cycles. Returns (period at the start of the fit, phases, steps_rad)."""
     kick_times = np.sort(np.asarray(kick_times, dtype=float))
     times, rising = crossings_both(time, signal)
     half = np.median(np.diff(times))
