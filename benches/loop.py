@@ -72,6 +72,7 @@ SETTLE_MAX_STEP = 200e-12              # 500 ps stopped on a divider edge, times
 SETTLE_BAND    = 20e-12
 SETTLE_AVERAGE = 16                    # divider cycles averaged for the settling time
 SLEW_CURRENT   = 100e-6                # behavioural divider edge, 10 V/ns into 10 fF
+EDGE_WIDTH     = 0.5                   # cycles of the oscillator over which the comparator turns
 
 SWEEP_LEADS    = (0.7e-9, 1.0e-9, 1.3e-9, 1.6e-9)
 SWEEP_CYCLES   = 12                    # zero-charge lead, cycles a lead
@@ -782,9 +783,10 @@ acount    [{" ".join(count_bits)}] [{" ".join(count_nodes)}] count_out
 bcount count 0 v = {count_sum}
 
 * divider edge {delay * 1e12:.1f} ps after the threshold crossing, through a kit inverter
-* The comparator drives a capacitor with a limited current, so both edges
-* ramp at 10 V/ns whatever the step of the count, and the time step follows them.
-bcmp   cmp_src 0 v = 0.5*vdd*(1 - tanh((v(theta) - {F_TARGET * delay:.6f} - v(count))/0.1))
+* The comparator turns over half an oscillator cycle and drives a capacitor
+* with a limited current, so both edges ramp at 10 V/ns whatever the step of
+* the count. Turning over a tenth of a cycle stopped the fast corner at 1.05 us.
+bcmp   cmp_src 0 v = 0.5*vdd*(1 - tanh((v(theta) - {F_TARGET * delay:.6f} - v(count))/{EDGE_WIDTH}))
 bslew  0 cmp i = {SLEW_CURRENT:.3g}*tanh((v(cmp_src) - v(cmp))/0.1)
 ccmp   cmp 0 10f
 xdiv   div cmp vdd 0 sg13g2_inv_1
