@@ -382,7 +382,7 @@ vcc    vcc  0 {{vcc}}
 {band_bits(band)}
 * vtune input at its operating point
 vsrc   vtune 0 dc 0.6 ac 1
-xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc vdd 0 vco
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco 0 vcc vdd 0 vco
 xcoil  tp tn vcc coil
 
 .control
@@ -481,7 +481,7 @@ vsense pout vcp 0
 xlpf   vcp vtune 0 lpf
 
 * oscillator, coil, buffer, divider and output
-xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc vdd 0 vco
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco 0 vcc vdd 0 vco
 xcoil  tp tn vcc coil
 xbuf   tp tn op on ib_buf vcc 0 vco_buf
 xmmd   op on p0 p1 p2 p3 div ib_div vcc vdd 0 mmd
