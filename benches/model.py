@@ -422,7 +422,7 @@ def band_lines(vdd, band=0):
 
 def transfer_deck(header, netlist, vdd, vtunes):
     """AC of lpf into the oscillator's vtune input at each vtune, and .noise at vt."""
-    vco = instance(netlist, "vco", "xvco", {"ib": "ib_vco", "vss": "0"})
+    vco = instance(netlist, "vco", "xvco", {"ib": "ib_vco", "start": "0", "vss": "0"})
     lpf = instance(netlist, "lpf", "xlpf", {"vss": "0"})
     buffer = instance(netlist, "vco_buf", "xbuf", {"op": "op", "on": "on", "ib": "ib_buf", "vss": "0"})
     coil = instance(netlist, "coil", "xcoil", {"ct": "vcc"})

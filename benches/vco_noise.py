@@ -274,7 +274,7 @@ xrib2  vcc ib_buf 0 rppd w=1u l=68u
 vtn    vtune 0 dc {vtune}{' ac 1' if ac else ''}
 
 * oscillator, coil and buffer
-xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc vdd 0 vco
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco 0 vcc vdd 0 vco
 xcoil  tp tn vcc coil
 xbuf   tp tn op on ib_buf vcc 0 vco_buf
 xlp    op 0 cparasitic c=30f

@@ -2,7 +2,7 @@
 * clkgen.spice   Analog top of the clock generator
 * ============================================================================
 .subckt clkgen vdd vcc vss ref_clk div clk_out p0 p1 p2 p3 b0 b1 b2 b3
-+ sel0 sel1 en en_pfd preset vctrl
++ sel0 sel1 en en_pfd preset vctrl start
 
 * bias
 xbias  vcc  vss  en  vmid ib_vco ib_buf ib_div ib_cp ib_obuf bias
@@ -16,7 +16,7 @@ xcp    up upb dn dnb vcp en sel0 sel1 preset vmid ib_cp vdd vss cpump
 xlpf   vcp vctrl vss lpf
 
 * oscillator, centre tap on vcc
-xvco   tp tn vctrl b0 b1 b2 b3 ib_vco vcc vdd vss vco
+xvco   tp tn vctrl b0 b1 b2 b3 ib_vco start vcc vdd vss vco
 xcoil  tp tn vcc coil
 xbuf   tp tn ckp ckn ib_buf vcc vss vco_buf
 

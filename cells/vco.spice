@@ -5,7 +5,7 @@
 * gate bias is one Vbe above ground plus constant-current offsets, so it falls
 * about 1.1 mV/K. That cancels the drift of the varactor threshold and of the
 * coil's Q over temperature, so a band found cold still holds the word hot.
-.subckt vco tp tn vtune b0 b1 b2 b3 ib vcc vdd vss
+.subckt vco tp tn vtune b0 b1 b2 b3 ib start vcc vdd vss
 
 * tail mirror
 xrr  ib   ng   vss  rppd w=1u l=8u                        $ 2 kOhm lifts ib above 0.5 V
@@ -19,19 +19,29 @@ xmb  vb   nf   vss  vss  sg13_lv_nmos w=8u   l=1u  ng=2   $ 100 uA
 xrb  vcc  vb   vss  rppd w=1u l=11.5u                     $ 0.35 V below vcc
 
 * varactor gate bias
-xmn  pd   nf   vss  vss  sg13_lv_nmos w=2u   l=1u         $ 25 uA, quarter of the reference
-xmpd pd   pd   vcc  vcc  sg13_lv_pmos w=20u  l=1u  ng=4   $ weak inversion, 0.1 V headroom
-xmps vs2  pd   vcc  vcc  sg13_lv_pmos w=20u  l=1u  ng=4
-xro  vs2  vr   vss  rppd w=0.5u l=20.5u                   $ with xrh, 0.38 V between the sections
-xrh  vr   vs1  vss  rhigh w=1u l=3.5u                     $ -2300 ppm/K, so vg2 falls as fast as vg1
-xrx  vs1  vy   vss  rppd w=0.5u l=8u                      $ vg1 0.85 V at 27 C
-xqd  vy   vy   vss  vss  npn13G2 Nx=1                     $ Vbe at 25 uA, -1.1 mV/K
+xmn  pd   nf   vss  vss  sg13_lv_nmos w=7.5u l=1u  ng=2   $ 100 uA at its higher Vds, fills 40 pF in 0.4 us
+xmpd pd   pd   vcc  vcc  sg13_lv_pmos w=80u  l=1u  ng=16  $ weak inversion, 0.1 V headroom
+xmps vs2  pd   vcc  vcc  sg13_lv_pmos w=80u  l=1u  ng=16
+xro  vs2  vr   vss  rppd w=2u   l=20.5u                   $ with xrh, 0.38 V between the sections
+xrh  vr   vs1  vss  rhigh w=4u l=3.5u                     $ -2300 ppm/K, so vg2 falls as fast as vg1
+xrx  vs1  vy   vss  rppd w=2u   l=8u                      $ vg1 0.85 V at 27 C
+xqd  vy   vy   vss  vss  npn13G2 Nx=4                     $ Vbe at 25 uA a unit, -1.1 mV/K
 
 * varactor bias filters, no dc current
 xrd1 vs1  vg1  vss  rppd w=0.5u l=250u                    $ 125 kOhm
 xcd1 vg1  vss  cap_cmim w=115.5u l=115.5u                 $ 20 pF, corner 51 to 78 kHz over the corners
 xrd2 vs2  vg2  vss  rppd w=0.5u l=250u
 xcd2 vg2  vss  cap_cmim w=115.5u l=115.5u
+
+* start bypass of the bias filters
+* While start is high the switches short the three 125 kOhm resistors, so the
+* lines settle within the bias wait instead of the filters' 30 us. The pmos
+* gates swing to vcc, because vg2 sits above vdd.
+xmsp startb start  vcc  vcc  sg13_lv_pmos w=0.5u l=2u     $ weak, leaks with its gate at vdd
+xmsn startb start  vss  vss  sg13_lv_nmos w=1u   l=0.13u
+xssl ng     start  nf   vss  sg13_lv_nmos w=4u   l=0.13u  $ 0.1 mV injection on 20 pF, nf settles at ss
+xss1 vs1    startb vg1  vcc  sg13_lv_pmos w=8u   l=0.13u  $ wide for the body effect at 0.75 V
+xss2 vs2    startb vg2  vcc  sg13_lv_pmos w=4u   l=0.13u  $ off above 1 GOhm at ff and 125 C
 
 * cross-coupled pair
 xq1  tp   bp   tail vss  npn13G2 Nx=4                     $ 5 mA tail, below peak-fT density
