@@ -22,6 +22,7 @@ module clkgen_ctrl (
   output logic        div_en,
   output logic        pump_en,
   output logic        preset,
+  output logic        vco_start,
   output logic        locked
 );
 
@@ -295,6 +296,7 @@ module clkgen_ctrl (
     .div_en          (div_en),
     .pump_en         (pump_en),
     .preset          (preset),
+    .vco_start       (vco_start),
     .modulator_run   (modulator_run),
     .state           (state),
     .busy            (busy),

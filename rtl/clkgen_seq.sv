@@ -36,6 +36,7 @@ module clkgen_seq #(
   output logic       div_en,
   output logic       pump_en,
   output logic       preset,
+  output logic       vco_start,
   output logic       modulator_run,
 
   // status
@@ -153,6 +154,7 @@ module clkgen_seq #(
       div_en          <= 1'b0;
       pump_en         <= 1'b0;
       preset          <= 1'b0;
+      vco_start       <= 1'b0;
       modulator_run   <= 1'b0;
       busy            <= 1'b0;
       locked          <= 1'b0;
@@ -170,6 +172,9 @@ module clkgen_seq #(
       div_en          <= (state_next != StateOff);
       pump_en         <= loop_closed;
       preset          <= (state_next != StateOff) && !loop_closed;
+      // The one-cycle bias wait of a restart leaves the filter bypass
+      // open, because the bias lines have long settled by then.
+      vco_start       <= (state_next == StateBiasWait) && ((state == StateOff) || vco_start);
       modulator_run   <= (state_next == StateSettle) || loop_closed
                       || (state_next == StateLockFail);
       busy            <= searching;

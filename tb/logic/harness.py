@@ -26,7 +26,7 @@ APB_WAITS  = 4
 
 CONTROLS = ("band", "icp_sel", "bleed_sel", "bias_en", "vco_en", "div_en", "pump_en", "preset")
 OUTPUTS  = ("prdata", "pready", "pslverr", "p", "band", "icp_sel", "bleed_sel", "bias_en",
-            "vco_en", "div_en", "pump_en", "preset", "locked")
+            "vco_en", "div_en", "pump_en", "preset", "vco_start", "locked")
 
 
 def now_s():

@@ -216,6 +216,13 @@ async def register_access(dut):
     log.check("pready", ready == 1, f"pready {ready}")
 
 
+async def start_levels(dut, pairs, cycles):
+    """Sequencer state and vco_start at each falling reference edge."""
+    for _ in range(cycles):
+        await FallingEdge(dut.ref_clk)
+        pairs.add((value(dut.u_seq.state), value(dut.vco_start)))
+
+
 @cocotb.test()
 async def timing_fields(dut):
     """bias_wait sets the start of the search, count_window its windows."""
@@ -223,6 +230,8 @@ async def timing_fields(dut):
     table = curves("tt")
     apb, loop = await start(dut, table)
     await apb.write(reg.TIMING, reg.timing(bias_wait=40, count_window=7))
+    pairs = set()
+    watch = cocotb.start_soon(start_levels(dut, pairs, cycles=1500))
     t_enable = await enable(apb, *word(2.97e9))
 
     searched = None
@@ -246,6 +255,12 @@ async def timing_fields(dut):
     windows = 5 * 128 * 8e-3
     log.check("five windows of 128 cycles", windows <= search <= windows + 2,
               f"search {search:.2f} us, windows {windows:.2f} us")
+    await watch
+    levels = {state: {level for seen, level in pairs if seen == state}
+              for state in (reg.STATE_OFF, reg.STATE_BIAS_WAIT, reg.STATE_SEARCH)}
+    log.check("vco_start high in the bias wait only",
+              levels == {reg.STATE_OFF: {0}, reg.STATE_BIAS_WAIT: {1}, reg.STATE_SEARCH: {0}},
+              f"levels by state {levels}")
     t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
     log.check("locks with short windows", t_lock is not None)
     loop.stop()

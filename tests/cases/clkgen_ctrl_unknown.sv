@@ -22,6 +22,7 @@ module clkgen_ctrl (
   output logic        div_en,
   output logic        pump_en,
   output logic        preset,
+  output logic        vco_start,
   output logic        locked
 );
 
@@ -37,5 +38,6 @@ module clkgen_ctrl (
   assign div_en    = 1'b0;
   assign pump_en   = 1'b0;
   assign preset    = 1'b0;
+  assign vco_start = 1'b0;
 
 endmodule
