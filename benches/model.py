@@ -380,9 +380,14 @@ def ports(netlist, cell):
     return [word for word in found[1].split() if "=" not in word]
 
 
-def instance(netlist, cell, name, nets):
-    """One instance line, its ports looked up by name in nets (name itself by default)."""
+def instance(netlist, cell, name, nets, same=()):
+    """One instance line. Each port goes to its net in nets, or to the net of its own
+    name if listed in same. A port that is in neither fails, so a new port of a cell
+    is never left floating."""
     pins = ports(netlist, cell)
+    loose = [pin for pin in pins if pin not in nets and pin not in same]
+    if loose:
+        raise SimulationError(f"{cell} has ports {', '.join(loose)} that the model bench does not drive")
     return f"{name} {' '.join(nets.get(pin, pin) for pin in pins)} {cell}"
 
 
@@ -407,7 +412,7 @@ def ngspice(folder, stem, text, outputs):
 
 def bias_lines(netlist, en="vdd", loaded=BIAS_OUTPUTS):
     """Bias cell with its outputs into diode loads, except those given to a cell."""
-    lines = [instance(netlist, "bias", "xbias", {"vss": "0", "en": en})]
+    lines = [instance(netlist, "bias", "xbias", {"vss": "0", "en": en}, ("vcc", "vmid") + BIAS_OUTPUTS)]
     for output in BIAS_OUTPUTS:
         if output in loaded:
             lines.append(f"xld_{output} {output} {output} 0 0 sg13_lv_nmos w=4u l=1u")
@@ -422,10 +427,11 @@ def band_lines(vdd, band=0):
 
 def transfer_deck(header, netlist, vdd, vtunes):
     """AC of lpf into the oscillator's vtune input at each vtune, and .noise at vt."""
-    vco = instance(netlist, "vco", "xvco", {"ib": "ib_vco", "start": "0", "vss": "0"})
-    lpf = instance(netlist, "lpf", "xlpf", {"vss": "0"})
-    buffer = instance(netlist, "vco_buf", "xbuf", {"op": "op", "on": "on", "ib": "ib_buf", "vss": "0"})
-    coil = instance(netlist, "coil", "xcoil", {"ct": "vcc"})
+    vco = instance(netlist, "vco", "xvco", {"ib": "ib_vco", "start": "0", "vss": "0"},
+                   ("tp", "tn", "vtune", "b0", "b1", "b2", "b3", "vcc", "vdd"))
+    lpf = instance(netlist, "lpf", "xlpf", {"vss": "0"}, ("vcp", "vtune"))
+    buffer = instance(netlist, "vco_buf", "xbuf", {"ib": "ib_buf", "vss": "0"}, ("tp", "tn", "op", "on", "vcc"))
+    coil = instance(netlist, "coil", "xcoil", {"ct": "vcc"}, ("tp", "tn"))
     runs = []
     for index, vtune in enumerate(vtunes):
         runs += [f"alter vhold dc={vtune}",
@@ -478,7 +484,8 @@ set wr_singlescale
 
 def pump_noise_deck(header, netlist, vdd, vctrl):
     """.noise of the pump output current, up on and all off, at each icp_sel code."""
-    pump = instance(netlist, "cpump", "xcp", {"out": "out", "ib": "ib_cp", "vss": "0"})
+    pump = instance(netlist, "cpump", "xcp", {"ib": "ib_cp", "vss": "0"},
+                    ("up", "upb", "dn", "dnb", "out", "en", "sel0", "sel1", "preset", "vmid", "vdd"))
     runs = []
     for code, (sel1, sel0) in enumerate(ICP_CODES):
         for state, up in (("on", 1), ("off", 0)):
@@ -535,7 +542,7 @@ def bias_start_deck(header, netlist, vdd):
     loads = "\n".join(f"vm_{output} {output} d_{output} 0\n"
                       f"xld_{output} d_{output} d_{output} 0 0 sg13_lv_nmos w=4u l=1u"
                       for output in BIAS_OUTPUTS)
-    bias = instance(netlist, "bias", "xbias", {"vss": "0", "en": "en"})
+    bias = instance(netlist, "bias", "xbias", {"vss": "0"}, ("vcc", "en", "vmid") + BIAS_OUTPUTS)
     return f"""model bench: bias start from en
 .include "{header}"
 .include "{netlist}"

@@ -328,3 +328,27 @@ def test_closed_period_wrong_span_fails(stop):
 @pytest.mark.parametrize("target, word", [(2.97e9, 49796), (2.90e9, 13104), (3.0e9, 0)])
 def test_word_for(target, word):
     assert model.word_for(target) == word
+
+
+# ----------------------------------------------------------------------------
+# Deck instances
+# ----------------------------------------------------------------------------
+def test_instance_ports(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco tp tn vtune ib start vss w=1\n.ends vco\n")
+    line = model.instance(netlist, "vco", "xvco", {"ib": "ib_vco", "start": "0", "vss": "0"}, ("tp", "tn", "vtune"))
+    assert line == "xvco tp tn vtune ib_vco 0 0 vco"
+
+
+def test_instance_new_port_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco tp tn vtune ib start vss\n.ends vco\n")
+    with pytest.raises(model.SimulationError, match="start"):
+        model.instance(netlist, "vco", "xvco", {"ib": "ib_vco", "vss": "0"}, ("tp", "tn", "vtune"))
+
+
+def test_instance_missing_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lpf vcp vtune vss\n.ends lpf\n")
+    with pytest.raises(model.SimulationError, match="no subcircuit vco"):
+        model.instance(netlist, "vco", "xvco", {}, ())
