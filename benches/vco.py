@@ -31,6 +31,12 @@ KICK          = 0.04                         # initial imbalance of the tank, V
 LOAD          = "30f"                        # divider clock pair and obuf, each output
 COLUMNS       = 10                           # wrdata: time and nine vectors
 VTUNE_NOISE   = 0.60                         # amplitude figures at mid vtune
+START_LINES   = ("nf", "vg1", "vg2")         # filtered bias lines of the oscillator
+START_EN      = 10e-9                        # bias enable in the start run
+START_HIGH    = 2.0e-6                       # start bypass on after the enable
+START_STOP    = 4.0e-6
+START_STEP    = 5e-9                         # largest step, see start_deck
+START_BAND    = 2e-3                         # every line within this of its final value
 
 
 class MeasureError(RuntimeError):
@@ -112,6 +118,37 @@ def pair_peaks(time, tp, tn, bp, bn, tail, start):
     tp, tn, bp, bn, tail = (node[keep] for node in nodes)
     return {"vce_peak_v": float(max(np.max(tp - tail), np.max(tn - tail))),
             "vcb_peak_v": float(max(np.max(tp - bp), np.max(tn - bn)))}
+
+
+def settle_time(time, lines, finals, band, start):
+    """Time after start from which every line stays within band of its final value.
+    None when a line is still outside the band at its last sample."""
+    time = np.asarray(time, dtype=float)
+    if set(lines) != set(finals) or not lines:
+        raise MeasureError("each line needs one final value")
+    latest = start
+    for name, values in lines.items():
+        time, values = _checked(time, values)
+        if not np.isfinite(finals[name]):
+            raise MeasureError(f"final value of {name} is not finite")
+        outside = np.flatnonzero(np.abs(values - finals[name]) > band)
+        if outside.size == 0:
+            continue
+        if outside[-1] == time.size - 1:
+            return None
+        latest = max(latest, time[outside[-1] + 1])
+    return float(latest - start)
+
+
+def release_step(time, lines, release, before=10e-9, after=50e-9):
+    """Largest change of a line across the bypass release (V)."""
+    steps = []
+    for name, values in lines.items():
+        time, values = _checked(time, values)
+        if release - before < time[0] or release + after > time[-1]:
+            raise MeasureError(f"{name} does not span the release")
+        steps.append(abs(np.interp(release + after, time, values) - np.interp(release - before, time, values)))
+    return float(max(steps))
 
 
 # ----------------------------------------------------------------------------
@@ -288,7 +325,7 @@ xrt    vsrc vtune 0 rppd w=0.5u l=20u
 xct    vtune 0 cap_cmim w=20u l=20u
 
 * oscillator, coil and buffer
-xvco   tp tn vtune b0 b1 b2 b3 ib_vco vcc_osc vdd 0 vco
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco 0 vcc_osc vdd 0 vco
 xcoil  tp tn vcc_osc coil
 xbuf   tp tn op on ib_buf vcc_buf 0 vco_buf
 xlp    op 0 cparasitic c={LOAD}
@@ -377,6 +414,84 @@ def tuning_table(header, netlist, folder, bands=BANDS, vtunes=VTUNES, temperatur
     return table, points, vmid
 
 
+def start_deck(header, netlist, stem):
+    """Text of the start run: bias from en, start high for START_HIGH, then low.
+    Gear with 5 ns steps damps the tank, so only the bias lines move."""
+    vdd = supply(header, "vdd")
+    release = START_EN + START_HIGH
+    lines = " ".join(f"v(xvco.{name})" for name in START_LINES)
+    return f"""vco bench: start run
+.include "{header}"
+.include "{netlist}"
+.option method=gear
+
+* supplies
+vcc    vcc 0 {{vcc}}
+vdd    vdd 0 {{vdd}}
+
+* enable and start through kit inverters, dc values give the final state
+venb   enb    0 dc 0 pwl(0 {vdd} {START_EN:.6g} {vdd} {START_EN + 0.1e-9:.6g} 0)
+xinve  en     enb    vdd 0 sg13g2_inv_1
+vstb   startb 0 dc {vdd} pwl(0 {vdd} {START_EN:.6g} {vdd} {START_EN + 0.1e-9:.6g} 0 {release:.6g} 0 {release + 0.1e-9:.6g} {vdd})
+xinvs  start  startb vdd 0 sg13g2_inv_1
+
+* bias, unused outputs into diode loads
+xbias  vcc 0 en vmid ib_vco ib_buf ib_div ib_cp ib_obuf bias
+xld0   ib_buf  ib_buf  0 0 sg13_lv_nmos w=4u l=1u
+xld1   ib_div  ib_div  0 0 sg13_lv_nmos w=4u l=1u
+xld2   ib_cp   ib_cp   0 0 sg13_lv_nmos w=4u l=1u
+xld3   ib_obuf ib_obuf 0 0 sg13_lv_nmos w=4u l=1u
+xcmid  vmid 0 cap_cmim w=20u l=20u
+
+* band 0, vtune through the filter's output resistor and capacitor
+vsrc   vsrc 0 0.6
+xrt    vsrc vtune 0 rppd w=0.5u l=20u
+xct    vtune 0 cap_cmim w=20u l=20u
+
+* oscillator and coil
+xvco   tp tn vtune 0 0 0 0 ib_vco start vcc vdd 0 vco
+xcoil  tp tn vcc coil
+
+.control
+set num_threads=1
+set wr_singlescale
+op
+wrdata {stem}_final.dat {lines}
+tran {START_STEP:.4g} {START_STOP:.4g} 0 {START_STEP:.4g}
+wrdata {stem}.dat {lines}
+.endc
+.end
+"""
+
+
+def start_run(header, netlist, folder, stem="start"):
+    """Start of the bias lines from en. Returns (settle time from en or None,
+    largest line step at the bypass release), in s and V."""
+    folder = Path(folder)
+    for old in folder.glob(f"{stem}*.dat"):
+        old.unlink()
+    (folder / f"{stem}.sp").write_text(start_deck(header, netlist, stem))
+    done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{stem}.log").write_text(log)
+    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|non-increasing).*$", log)
+    if done.returncode != 0 or trouble:
+        raise SimulationError(f"{stem}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
+    count = len(START_LINES)
+    paths = [folder / f"{stem}_final.dat", folder / f"{stem}.dat"]
+    for path in paths:
+        if not path.exists():
+            raise SimulationError(f"ngspice wrote no {path.name}")
+    final, wave = (np.loadtxt(path, ndmin=2) for path in paths)
+    if final.shape != (1, count + 1) or wave.shape[1] != count + 1 or wave.shape[0] < 3:
+        raise SimulationError(f"{stem}: waveform files hold {final.shape} and {wave.shape} values")
+    time = wave[:, 0]
+    lines = {name: wave[:, index + 1] for index, name in enumerate(START_LINES)}
+    finals = {name: final[0, index + 1] for index, name in enumerate(START_LINES)}
+    settle = settle_time(time, lines, finals, START_BAND, START_EN)
+    return settle, release_step(time, lines, START_EN + START_HIGH)
+
+
 def amplitude_at(points, band, vtune):
     """Tank amplitude of one band at the sample nearest vtune."""
     rows = [point for point in points if point["band"] == band]
@@ -457,6 +572,14 @@ def main():
         vco_noise.write_result(folder / f"phase_noise_{name}.csv", noise[name])
     loads = vco_noise.vtune_load(header, netlist, folder / "load", ends["high"])
 
+    # bias lines from en with the start bypass
+    if not with_bias:
+        raise SimulationError("the start run needs the bias cell")
+    settle, release = start_run(header, netlist, folder)
+    if settle is None:
+        settle = START_STOP - START_EN
+        print(f"note: a bias line is still moving at {START_STOP * 1e6:g} us, start_settle_us is a lower bound")
+
     # figures
     used = os.times()
     figures = {
@@ -489,6 +612,8 @@ def main():
         "vmid_hot_v":        vmids[hot],
         "drift_vtune_max_v": worst_up,
         "drift_vtune_min_v": worst_down,
+        "start_settle_us":   settle * 1e6,
+        "start_step_mv":     release * 1e3,
         "cpu_s":             sum(used[:4]) - sum(started[:4]),
     }
     for name, value in figures.items():

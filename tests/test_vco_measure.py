@@ -201,3 +201,61 @@ def test_pair_peaks_garbled_raise():
         vco.pair_peaks(time, tp, tn, bp, np.full(bn.shape, np.nan), tail, start=0)
     with pytest.raises(vco.MeasureError):
         vco.pair_peaks(time, tp, tn, bp, bn, tail, start=time[-1] + 1)
+
+
+# ----------------------------------------------------------------------------
+# Start run of the bias lines
+# ----------------------------------------------------------------------------
+def exponential(tau, final=1.2, start=10e-9, stop=4e-6, points=4001):
+    time = np.linspace(0, stop, points)
+    return time, np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+def test_settle_time_known_exponential():
+    time, line = exponential(0.2e-6)
+    settle = vco.settle_time(time, {"vg2": line}, {"vg2": 1.2}, 2e-3, 10e-9)
+    assert settle == pytest.approx(0.2e-6 * np.log(1.2 / 2e-3), rel=0.01)
+
+
+@pytest.mark.parametrize("order", [("nf", "vg2"), ("vg2", "nf")])
+def test_settle_time_takes_the_slowest_line_either_order(order):
+    time, fast = exponential(0.1e-6, final=0.5)
+    _, slow = exponential(0.3e-6, final=0.5)
+    lines = dict(zip(order, (fast, slow)))
+    settle = vco.settle_time(time, lines, {name: 0.5 for name in order}, 2e-3, 10e-9)
+    assert settle == pytest.approx(0.3e-6 * np.log(0.5 / 2e-3), rel=0.01)
+
+
+def test_settle_time_none_while_still_moving():
+    time, line = exponential(2.5e-6)
+    assert vco.settle_time(time, {"vg1": line}, {"vg1": 1.2}, 2e-3, 10e-9) is None
+
+
+def test_settle_time_counts_a_late_step():
+    time, line = exponential(0.1e-6)
+    line = line + np.where(time > 2.0e-6, 5e-3 * np.exp(-(time - 2.0e-6) / 0.2e-6), 0.0)
+    settle = vco.settle_time(time, {"vg1": line}, {"vg1": 1.2}, 2e-3, 10e-9)
+    assert settle == pytest.approx(2.0e-6 + 0.2e-6 * np.log(5 / 2) - 10e-9, rel=0.01)
+
+
+def test_settle_time_garbled_raise():
+    time, line = exponential(0.2e-6)
+    with pytest.raises(vco.MeasureError):
+        vco.settle_time(time, {"vg1": line}, {"vg2": 1.2}, 2e-3, 10e-9)
+    with pytest.raises(vco.MeasureError):
+        vco.settle_time(time, {"vg1": line}, {"vg1": float("nan")}, 2e-3, 10e-9)
+    with pytest.raises(vco.MeasureError):
+        vco.settle_time(time, {"vg1": line[:-5]}, {"vg1": 1.2}, 2e-3, 10e-9)
+
+
+@pytest.mark.parametrize("steps", [(1e-3, -3e-3), (-3e-3, 1e-3)])
+def test_release_step_largest_either_sign(steps):
+    time = np.linspace(0, 4e-6, 4001)
+    lines = {name: 0.8 + np.where(time > 2e-6, step, 0.0) for name, step in zip(("vg1", "vg2"), steps)}
+    assert vco.release_step(time, lines, 2e-6) == pytest.approx(3e-3, rel=1e-6)
+
+
+def test_release_step_outside_the_run_raises():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(vco.MeasureError):
+        vco.release_step(time, {"vg1": np.ones(101)}, 2e-6)
