@@ -50,7 +50,7 @@ BIAS_BAND     = 0.02                         # every output within 2 %
 BIAS_OUTPUTS  = ("ib_vco", "ib_buf", "ib_div", "ib_cp", "ib_obuf")
 
 PUMP_VCTRL    = 0.60                         # pump curve and locked current
-PUMP_LEADS    = (0.2, 0.65, 1.1, 1.55, 2.0)  # ns, the modulator's wander around 1 ns
+PUMP_LEADS    = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0)  # ns, 0.45 ns steps leave slow unsettled
 PUMP_CYCLES   = 15                           # reference cycles a lead, 10 leave 0.2 ns unsettled at slow
 REFERENCE_DBC = -150.0                       # reference floor, dBc/Hz at 125 MHz, an assumption
 MODULUS       = 65521
