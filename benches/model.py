@@ -50,8 +50,8 @@ BIAS_BAND     = 0.02                         # every output within 2 %
 BIAS_OUTPUTS  = ("ib_vco", "ib_buf", "ib_div", "ib_cp", "ib_obuf")
 
 PUMP_VCTRL    = 0.60                         # pump curve and locked current
-PUMP_LEADS    = (0.2, 0.5, 0.8, 1.1, 1.4, 1.7, 2.0)  # ns, 0.45 ns steps leave slow unsettled
-PUMP_CYCLES   = 15                           # reference cycles a lead, 10 leave 0.2 ns unsettled at slow
+PUMP_LEADS    = tuple(round(0.2 * step, 1) for step in range(1, 11))   # ns
+PUMP_CYCLES   = 15                           # the pump's ringing outlasts 10 cycles, and 0.3 ns steps
 REFERENCE_DBC = -150.0                       # reference floor, dBc/Hz at 125 MHz, an assumption
 MODULUS       = 65521
 LOCK_TARGET   = 2.97e9                       # lock from reset, middle of the range
