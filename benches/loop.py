@@ -86,6 +86,7 @@ PRECONDITION   = 10                    # cycles at the zero-charge lead
 SIGN_CYCLES    = 10
 SIGN_OFFSET    = 400e-12
 CHARGE_LEAD    = 4e-9                  # charge windows begin this far ahead of a reference edge
+POWER_CYCLES   = 8                     # last preconditioning cycles, locked
 LOAD_OUT       = "50f"
 
 
@@ -706,7 +707,6 @@ def sign_plan(edges, lead, inverters):
         plans[name] = {"ref_src": ref, "t_on": 0.5 * (edges[anchor - 1] + ref[0]),
                        "start": ref[PRECONDITION] + inverters - CHARGE_LEAD}
         plans[name]["t_stop"] = plans[name]["start"] + SIGN_CYCLES * T_REF + 1e-9
-        plans[name]["first"] = ref[0] + inverters - CHARGE_LEAD
     return plans
 
 
@@ -720,12 +720,12 @@ def sign_result(corner, folder, stem, plan, edges, delay):
               "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop),
               "power": measure.power_mw(time, [(corner.vdd, -waves["i(vdd)"]),
                                                (corner.vcc, -waves["i(vcc)"])],
-                                        plan["first"], T_REF, PRECONDITION)}
+                                        start - POWER_CYCLES * T_REF, T_REF, POWER_CYCLES)}
     first = measure.commanded_cycles(div, ratios, PRECONDITION + SIGN_CYCLES, time[-1])
     result["count_errors"] = measure.count_errors(clock, div[first:], ratios[first:],
                                                   shift=delay - 0.5 / F_TARGET)
     result["cycles_counted"] = div.size - first - 1
-    inside = div[(div >= plan["first"]) & (div <= stop)]
+    inside = div[(div >= plan["t_on"]) & (div <= stop)]
     nearest = np.argmin(np.abs(edges[None, :] - inside[:, None]), axis=1)
     result["prediction"] = float(np.max(np.abs(inside - edges[nearest])))
     return result
