@@ -721,7 +721,7 @@ def sign_result(corner, folder, stem, plan, edges, delay):
               "power": measure.power_mw(time, [(corner.vdd, -waves["i(vdd)"]),
                                                (corner.vcc, -waves["i(vcc)"])],
                                         start - POWER_CYCLES * T_REF, T_REF, POWER_CYCLES)}
-    first = measure.commanded_cycles(div, ratios, PRECONDITION + SIGN_CYCLES, time[-1])
+    first = measure.commanded_cycles(div, ratios, PRECONDITION + SIGN_CYCLES - 1, time[-1])
     result["count_errors"] = measure.count_errors(clock, div[first:], ratios[first:],
                                                   shift=delay - 0.5 / F_TARGET)
     result["cycles_counted"] = div.size - first - 1
