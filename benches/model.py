@@ -38,7 +38,7 @@ T_REF         = 1 / F_REF
 
 AC_VTUNES     = tuple(np.round(np.arange(0.25, 0.9001, 0.05), 3))
 AC_SPAN       = (1e3, 1e9, 20)               # start, stop, points a decade
-NOISE_SPAN    = (1e4, 3.2e7, 10)            # last point 31.6 MHz
+NOISE_SPAN    = (1e4, 3.2e7, 10)             # last point 31.6 MHz
 HOLD          = "1e6"                        # henry, DC feed of the floating filter, 15 Hz with C2
 SENSE         = "100"                        # noiseless pump load, 10 mV at the largest current
 ICP_CODES     = ((0, 0), (0, 1), (1, 0), (1, 1))   # (sel1, sel0) for icp_sel 00 .. 11
