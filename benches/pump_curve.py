@@ -84,6 +84,21 @@ def window_charge(time, current, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
+def one_period(time, current, start, name="waveform"):
+    """Current over one reference period from start, ends interpolated.
+    Returns (t_s, i_a) with t_s from start."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    stop = start + PERIOD
+    if time.size < 3 or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"{name}: the period from {start:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    if inside.sum() < 10:
+        raise MeasureError(f"{name}: {inside.sum()} samples in the period")
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return grid - start, np.interp(grid, time, current)
+
+
 def schedule(leads_ns, cycles=CYCLES, start_cycles=START_CYCLES):
     """Lead of every reference cycle (s), the first lead held longer."""
     leads = [leads_ns[0] * 1e-9] * start_cycles
@@ -352,10 +367,7 @@ def locked_current(header, netlist, folder, vctrl=0.6, sel=(1, 0), lead_ns=None)
     path = run_deck(folder, stem, transient_deck(header, netlist, vctrl, leads, sel, stem))
     wave = read_wrdata(path, ("time", "i(vsense)", "v(vcp)", "v(xcp.dummy)"))
     start = FIRST_EDGE + (len(leads) - 1) * PERIOD - WINDOW_BEFORE
-    keep = (wave["time"] >= start) & (wave["time"] <= start + PERIOD)
-    if keep.sum() < 10:
-        raise MeasureError(f"{path.name}: {keep.sum()} samples in the last period")
-    return wave["time"][keep] - start, wave["i(vsense)"][keep]
+    return one_period(wave["time"], wave["i(vsense)"], start, name=path.name)
 
 
 # ----------------------------------------------------------------------------

@@ -78,6 +78,18 @@ def test_short_waveform_raises():
         curve.lead_charges(time[keep], current[keep], leads)
 
 
+def test_one_period_spans_the_period_and_keeps_its_charge():
+    leads = (1.5,)
+    time, current = pulse_train(leads, start=0)
+    start = curve.FIRST_EDGE + 5 * curve.PERIOD - curve.WINDOW_BEFORE + 2.5e-12
+    t, i = curve.one_period(time, current, start)
+    assert t[0] == 0 and t[-1] == pytest.approx(curve.PERIOD)
+    expected = IUP * 1.5e-9 - BLEED * curve.PERIOD
+    assert np.trapezoid(i, t) == pytest.approx(expected, abs=0.01e-15)
+    with pytest.raises(curve.MeasureError):
+        curve.one_period(time, current, time[-1] - curve.PERIOD / 2)
+
+
 # ----------------------------------------------------------------------------
 # Zero-charge lead and slopes
 # ----------------------------------------------------------------------------
