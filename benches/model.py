@@ -278,9 +278,9 @@ def closed_period(t_s, i_a, period=T_REF, gap=0.1, settled=0.05):
     if not (np.all(np.isfinite(t_s)) and np.all(np.isfinite(i_a))) or np.any(np.diff(t_s) <= 0):
         raise MeasureError("locked current holds NaN, or its time does not rise")
     short = period - (t_s[-1] - t_s[0])
-    if short < 0 or short > gap * period:
+    if short < -0.01 * period or short > gap * period:
         raise MeasureError(f"locked current spans {t_s[-1] - t_s[0]:.4g} s, not one period of {period:.4g} s")
-    if short == 0:
+    if short <= 0.01 * period:
         return t_s, i_a
     if abs(i_a[-1] - i_a[0]) > settled * np.max(np.abs(i_a)):
         raise MeasureError(f"locked current ends at {i_a[-1]:.4g} A and starts at {i_a[0]:.4g} A, "

@@ -309,6 +309,8 @@ def test_closed_period():
     assert closed_i[-1] == closed_i[0]
     whole_t, _ = model.closed_period(np.linspace(0, 8e-9, 81), np.zeros(81))
     assert whole_t.size == 81
+    over_t, _ = model.closed_period(np.linspace(0, 8e-9 * (1 + 1e-9), 81), np.zeros(81))
+    assert over_t.size == 81
 
 
 def test_closed_period_unsettled_end_fails():
