@@ -1,6 +1,6 @@
 # Model: bias cell noise through the charge pump sets the jitter
 
-The first whole run of the model bench at tt (schematic, estimated wire loads) gave a jitter estimate of 3.09 ps from 10 kHz to 30 MHz, of which 3.06 ps came from the pump. The pump's output current noise at icp_sel 10, up on and vctrl 0.6 V, was 90 pA/rtHz at 1 MHz in the bench's .noise run (bias cell, pump, output held through a noiseless 100 Ohm sense resistor). The per-device contributions of that run put the bias cell's devices first (xbias.xm_ia and xm_ib, then xm_la, xm_lb, xm_b and the resistors xr1a to xr1d), ahead of every pump device.
+The model bench at tt (signoff sim, schematic with estimated wire loads) gives a jitter estimate of 3.16 ps from 10 kHz to 30 MHz, of which 3.12 ps comes from the pump, and 3.34 and 3.13 ps at slow and fast. The pump's output current noise at icp_sel 10, up on and vctrl 0.6 V, was 90 pA/rtHz at 1 MHz in the bench's pump .noise deck at tt (bias cell, pump, output held through a noiseless 100 Ohm sense resistor). The per-device contributions of that run put the bias cell's devices first (xbias.xm_ia and xm_ib, then xm_la, xm_lb, xm_b and the resistors xr1a to xr1d), ahead of every pump device.
 
 The pump's reference was then fed from an ideal, noiseless 20 uA source in place of the bias cell's ib_cp, every other line unchanged. The output noise at 1 MHz fell from 90 to 19 pA/rtHz, and the largest contributors became the pump's own reference devices (xcp.xm4, xm25, xm3). The bias cell's noise therefore reaches the pump output unfiltered through ib_cp and the pump's reference mirror, scaled by the mirror ratio.
 
