@@ -19,3 +19,5 @@ The first run of this method at tt (band 8, icp_sel 10, signoff sim of the loop 
 At slow (band 4, icp_sel 10, signoff sim of the loop bench, charges measured again after a fix to the bench's power window) the zero-charge lead was 1.023 ns, the two runs reached 1.392 and 0.632 ns, and the charges were +360.1 and -398.3 fC, correction_sign 1, incremental gain 99.7 uA, with every divider edge within 72 ps of its prediction.
 
 At fast (band 13, icp_sel 10, measured in the same way) the zero-charge lead was 0.968 ns, the two runs reached 1.370 and 0.628 ns, and the charges were +527.9 and -460.2 fC, correction_sign 1, incremental gain 133 uA, with every divider edge within 118 ps of its prediction.
+
+The rerun at tt with the pump held off in the divider run found the zero-charge lead at 1.008 ns and gave +425.2 and -445.6 fC, correction_sign 1, incremental gain 115.6 uA, 0 of 41 divider cycles off their ratio and 21.1 mW.
