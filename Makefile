@@ -6,7 +6,7 @@ CONFIG   := signoff/clkgen.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all setup test signoff loop-tt loop-behavioural loop-full mash bench plots curves clean
+.PHONY: all setup test signoff loop-tt loop-corners loop-behavioural loop-full mash bench plots curves clean
 
 all: test signoff
 
@@ -51,6 +51,9 @@ curves: setup
 # ----------------------------------------------------------------------------
 loop-behavioural: setup
 	$(PYTHON) benches/loop_behavioural.py
+
+loop-corners: setup
+	$(SIGNOFF) sim $(CONFIG) loop_corners --corner slow,fast --out build/loop-corners
 
 loop-full: setup
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
