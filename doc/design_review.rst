@@ -31,9 +31,11 @@ would carry the test is not built, and the item stands in signoff/pending.
      - Blocks the specification
      - Divider held at 16 during the search, a fifth count keeps the nearer
        of the final band and its neighbour, each band tunes at least 2 steps.
-     - Band tuning (``tuning_steps_min``) in the ``vco`` bench. The logic
-       bench with words at every band boundary is not covered yet (logic
-       not built).
+     - Band tuning (``tuning_steps_min``) in the ``vco`` bench, and the
+       ``logic`` bench cases ``boundaries_tt``, ``boundaries_slow``,
+       ``boundaries_fast`` and ``band_centres_tt`` (every band boundary and
+       both ends of the range at each corner's tuning curves, lock with
+       vctrl inside 0.35 to 0.80 V).
    * - R2
      - A four-step MSB-first search never counts band 0, so a word above the
        band set or a dead oscillator ends at band 0 with no flag raised.
@@ -41,7 +43,9 @@ would carry the test is not built, and the item stands in signoff/pending.
      - The fifth count decides ``cal_fail`` at both ends, a dead oscillator
        raises ``cal_fail``, ``lock_fail`` follows 20 us without lock, an
        ``n_int`` outside 19 to 27 raises ``word_error``.
-     - Not covered yet (logic not built).
+     - ``logic`` bench cases ``calibration_failures`` (a word above and
+       below the band set at every corner, a dead oscillator),
+       ``band0_top_slow`` and the ``n_int`` checks of ``register_access``.
    * - R3
      - Band 15 at 0.3 V rose above 2.90 GHz at the fast corner once the tank
        is mostly MIM and wiring, and the top edge kept only 11 MHz at slow.
@@ -75,8 +79,9 @@ would carry the test is not built, and the item stands in signoff/pending.
      - Blocks the phase margin row
      - Icp 120 uA nominal, ``icp_sel`` from the band found, zero and pole a
        factor of 7 from crossover, R3C3 near 5 MHz.
-     - Not covered yet (the ``model`` bench that takes the worst band at
-       every corner is not built).
+     - ``phase_margin`` of the ``model`` bench, the worst over every band
+       with the ``icp_sel`` that the sequencer sets, at every corner, and
+       ``ref_spur`` at every corner.
    * - R7
      - The bleed holds the reference about 1 ns ahead, so an offset applied
        from zero phase is really a -800 ps step and the net charge is
@@ -86,16 +91,18 @@ would carry the test is not built, and the item stands in signoff/pending.
      - Offsets relative to the locked offset, sign judged on the net charge
        less the bleed over ten cycles at +100 and -100 ps, step applied
        after lock, modulator words replayed.
-     - ``loop`` bench (``correction_sign``), which is still missed at tt
-       and stands in signoff/pending. The planted pump swap and the model
-       comparison are not covered yet.
+     - ``loop`` bench (``correction_sign``, ``model_error_pct``) at tt in
+       CI and at slow and fast in ``make loop-corners``, and the planted
+       fault ``pfd_pump_swap``, caught by ``pfd_locked_charge``.
    * - R8
      - The whole transistor loop needs 34 to 40 CPU minutes a corner, about
        55 with the fit.
      - Costs the CI time aim
      - CI uses the settling run and the ten-cycle run at every corner, and
        ``make loop-full`` is recorded.
-     - ``loop`` bench at every corner, and the recorded ``loop-full`` run.
+     - ``loop`` bench at tt in CI, at slow and fast in ``make
+       loop-corners`` (the two corners cost about 120 CPU minutes, over the
+       CI budget), and the recorded ``loop-full`` run.
 
 2. Cases of the second plan review
 ==================================
@@ -141,3 +148,158 @@ The varactor gates are now biased one Vbe above ground plus fixed offsets, so
 they fall about 1.1 mV/K and cancel both drifts. vmid stays flat at 0.60 V.
 The rows ``vco_drift_up`` (at most 0.85 V) and ``vco_drift_down`` (at least
 0.3 V) hold this at every corner.
+
+4. Findings of the review of the first closed loop
+==================================================
+
+The first closed loop was reviewed by reading every netlist and the loop
+benches and by short simulations at the slow and fast corners. The table
+gives each finding, its fix in this tree and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The varactor network loads vtune with 0.66 to 1.75 pF through its
+       feed, which pulled the third pole to 1.3 to 1.7 MHz and the worst band
+       to 33 to 42 deg.
+     - Blocks phase_margin
+     - The filter was resized with the load in the third pole (C1 3.48 pF, R2
+       8.39 kOhm, C2 143.6 pF, R3 3.5 kOhm, C3 0.60 pF, 147.7 pF in all). The
+       model takes the transfer to vt from an AC run at each corner, and the
+       settling run carries the measured load through the feed resistor.
+     - ``phase_margin`` and the own row ``third_pole`` of the ``model`` bench
+       at every corner, and the ``loop`` bench's settling run.
+   * - F2
+     - The dummy-node amplifier could not carry its lock current, so the
+       pump's incremental gain fell from 103 to 82 uA between 1.0 and 2.0 ns
+       of lead.
+     - Blocks lock_sign, puts frac_spur at risk
+     - An Icp/8 pmos source into the dummy, segmented like the bleed, and the
+       dummy follower at 80 uA output.
+     - ``pulse`` bench rows ``pump_slope``, ``pump_zero_lead_low`` and
+       ``pump_zero_lead_high`` at every corner. Met at tt and fast. At slow
+       the slope error is 13.0 % and the zero-charge lead 1.103 ns, both in
+       signoff/pending.
+   * - F3
+     - The correction-sign run started out of lock, with a zero-charge lead
+       taken from another run, so both offsets gave a negative charge.
+     - Blocks lock_sign
+     - The zero-charge lead comes from the detector and pump driven by the
+       transistor divider's measured edge. Two all-transistor runs start from
+       the same operating point, precondition ten cycles at that lead and
+       then apply +400 and -400 ps.
+     - ``lock_sign`` of the ``loop`` bench (tt: +425 and -446 fC, 116 uA), at
+       tt in CI and at slow and fast in ``make loop-corners``.
+   * - F4
+     - The varactor gate bias and the tail mirror's gate line carried
+       unfiltered noise, about -107 dBc/Hz at 1 MHz from that network alone.
+     - Costs jitter margin
+     - RC filters of 125 kOhm and 20 pF on vg1, vg2 and the tail gate line
+       (40 to 67 kHz), tail devices 1 um long, and a start bypass driven by
+       ``vco_start`` during the bias wait, because the filters alone took 19
+       to 31 us to settle.
+     - Own rows ``vco_phase_noise_1m`` (-114.8, -111.0 and -118.1 dBc/Hz at
+       tt, slow and fast) and ``vco_start_settle`` (1.28, 1.85 and 0.91 us)
+       of the ``vco`` bench, and the oscillator term of ``jitter``.
+   * - F5
+     - The plates of an off band capacitor followed the swing down to -0.28
+       to -0.4 V, so the off switch conducted at the negative peak.
+     - Costs tank Q
+     - The plates of an off capacitor are held at vdd from the inverted band
+       bit.
+     - ``vco`` bench at every corner (``amplitude_top_v`` against
+       ``amplitude_bottom_v``, phase noise of the highest and lowest band).
+   * - F6
+     - The core pair's peak Vce approached BVCEO at the fast corner.
+     - Costs reliability margin
+     - The peak is measured at every corner and both temperature extremes,
+       and held to the smallest BVCEO and BVCBO of the kit's process
+       specification.
+     - Own rows ``vco_vce_peak`` (at most 1.4 V, worst 1.386 V) and
+       ``vco_vcb_peak`` (at most 3.8 V, worst 1.341 V).
+   * - F7
+     - The always-on bleed and the pump's bias lines set much of the in-band
+       noise.
+     - Costs jitter margin
+     - Not fixed in the bleed itself. A .noise run showed that most of the
+       pump's noise comes from the bias chain through vbn and ib_cp, so the
+       pump's bias lines are filtered instead (see doc/notes/pump-bleed-
+       noise.md and pump-bias-filter.md).
+     - The pump terms of ``jitter`` in the ``model`` bench, which is still
+       missed and stands in signoff/pending.
+   * - F8
+     - At slow the divider run counted over 12 ns, and at fast the settling
+       run stopped on a hard divider edge into an adc_bridge.
+     - Blocks lock at two corners
+     - The divider run's window comes from the ratio, every cycle is counted,
+       and the behavioural edge turns over half an oscillator cycle with
+       hysteresis in the bridges. Both notes were corrected.
+     - ``loop`` bench at every corner (tt in CI, slow and fast in ``make
+       loop-corners``).
+   * - F9
+     - n_int 29 or 1 wrapped in the modulator without a flag.
+     - Blocks R2
+     - clkgen_regs refuses n_int outside 19 to 27 with word_error and
+       pslverr.
+     - ``logic`` bench case ``register_access`` (n_int 18, 28, 0 and 31).
+   * - F10
+     - The word was taken once after reset, so a new word needed a restart.
+     - Blocks the spread-spectrum mode
+     - hk_mash takes the word at every divider edge from a register loaded by
+       a toggle handshake.
+     - ``mash`` bench (random word every edge, RTL against the model) and the
+       ``logic`` bench case ``word_change``.
+   * - F11
+     - The feed resistor adds a pole at 9 to 24 MHz that the impedance at
+       vtune hides, so a model on that impedance would pass a loop with 46 to
+       49 deg.
+     - Blocks phase_margin
+     - The model takes the transfer from pump current to vt from the AC run,
+       and the filter is centred on it. The feed stays at 10 kOhm, since 5
+       kOhm gained under 0.5 deg.
+     - ``phase_margin`` of the ``model`` bench at every corner and band, and
+       tests/test_model_filter.py.
+   * - F12
+     - A spread-spectrum profile that moves only frac cannot cross an integer
+       ratio.
+     - Blocks the spread-spectrum mode
+     - The profile will move the whole word. The register block refuses every
+       SSC write until the mode is built.
+     - Not covered yet (spread-spectrum mode not built).
+   * - F13
+     - The spread-spectrum depth was not in the vctrl budget.
+     - Blocks the mode at 0.4 and 0.5 %
+     - The search will be made at the profile's centre word, and a depth that
+       the band cannot hold will be refused.
+     - Not covered yet (spread-spectrum mode not built).
+   * - F14
+     - A restart drove the divider at 16 while locked.
+     - Costs a loss of lock per write
+     - A change of n_int or mode clears only the stages, and the ratio runs
+       on.
+     - ``mash`` bench (n_int and mode changes, RTL against the model) and the
+       ``logic`` bench case ``mode_and_int_change`` (no divider cycle outside
+       20 to 28).
+   * - F15
+     - A change to frac 0 could freeze an HK stage above its modulus and
+       overflow the state.
+     - Costs spur and noise margin
+     - A zero HK word clears the stages at the next edge.
+     - Own row ``mash_state_bound`` (24.99 % of the state's range, at most 50
+       %) and the ``logic`` bench case ``frac_to_zero``.
+   * - F16
+     - The word counts 65536ths in the conventional and dithered modes, a 0/1
+       dither adds half an LSB, and the zero-charge lead had 32 ps left at
+       slow.
+     - Smaller points
+     - The dithered mode is refused until it is built. The zero-charge lead
+       is held by its own rows.
+     - Partly: ``pump_zero_lead_low`` and ``pump_zero_lead_high`` of the
+       ``pulse`` bench. The dithered mode is not covered yet.
