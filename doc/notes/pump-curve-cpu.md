@@ -16,6 +16,9 @@ Each setting was run once at tt on a short deck at 0.8 V with leads 0.4, 0.6, 0.
 | trap, chgtol 1e-15, 2 ns | 7567 | 38051 | 55 | -69.75 / -47.59 / -26.07 / -4.14 | 110.8, 107.6, 109.6 |
 | trap, chgtol 1e-15, 400 ps, 1 ns falling edges of the bench sources | 6944 | 36431 | 48 | -69.86 / -47.37 / -25.96 / -4.26 | 112.5, 107.0, 108.5 |
 | trap, chgtol 3e-15, 400 ps | 5692 | 27563 | 55 | -69.17 / -46.79 / -25.00 / -3.11 | 111.9, 108.9, 109.4 |
+| trap, chgtol 1e-15, reltol 3e-3, 400 ps | 5121 | 23127 | 37 | -68.97 / -46.77 / -25.11 / -3.19 | 111.0, 108.3, 109.6 |
+| trap, chgtol 3e-15, reltol 3e-3, 2 ns | 4077 | 26070 | 58 | -74.00 / -50.95 / -28.99 / -7.03 | 115.3, 109.8, 109.8 |
+| trap, chgtol 1e-15, abstol 1e-10, vntol 1e-5, 400 ps | 7986 | 39010 | 62 | -69.76 / -47.53 / -26.05 / -4.15 | 111.2, 107.4, 109.5 |
 | trap, default tolerances, 400 ps | 4228 | 23030 | 32 to 49 | -75.56 / -45.50 / -24.05 / -2.04 | 150.3, 107.3, 110.0 |
 | gear, chgtol 1e-15, 400 ps | 10651 | | 103 | -69.50 / -47.36 / -25.66 / -4.09 | 110.7, 108.5, 107.9 |
 | gear, default tolerances, 400 ps | 5322 | | 47 | -67.70 / -48.74 / -25.03 / -4.85 | 94.8, 118.6, 100.9 |
@@ -28,4 +31,4 @@ The current sensor rows feed the pump's output current, scaled by the gain, into
 
 ## 3. Result
 
-Gear costs more at equal accuracy and is less accurate at default tolerances. A largest step of 2 ns saves 3 % of the iterations, and 1 ns falling edges of the bench sources save 7 % but move one slope by 0.9 uA. Chgtol 3e-15 saves 30 % but moves the charges by up to 1 fC and one slope by 1.2 uA (1 point). Even default tolerances take 460 iterations a cycle against 785, which would give about 380 CPU s a corner at the bench's present rate, above the 250 s budget, with charges up to 5.6 fC off. Reltol, abstol and a reduced filter load were not tried. The bench keeps trap, chgtol 1e-15 and 400 ps, with its figures and CPU times unchanged (tt 8.4 %, 0.973 to 1.041 ns, 118.8 uA, 648 s).
+Gear costs more at equal accuracy and is less accurate at default tolerances. A largest step of 2 ns saves 3 % of the iterations, and 1 ns falling edges of the bench sources save 7 % but move one slope by 0.9 uA. A looser abstol and vntol change nothing. Chgtol 3e-15 saves 30 % of the iterations and reltol 3e-3 saves 41 %, but each moves every charge up by about 1 fC (about 9 ps of zero-charge lead) and one slope by 0.5 to 1.2 uA (up to 1 point), at the edge of the accuracy the bench must keep. Both together with a 2 ns largest step save nothing more and leave the charges 3 to 4 fC off, with one lead not steady. Even at reltol 3e-3 the deck takes about 460 iterations a cycle, which would give about 380 CPU s a corner. Default tolerances take as many iterations, with charges up to 5.6 fC off. A reduced filter load was not tried. The bench keeps trap, chgtol 1e-15 and 400 ps, with its figures and CPU times unchanged (tt 8.4 %, 0.973 to 1.041 ns, 118.8 uA, 648 s).
