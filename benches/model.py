@@ -30,6 +30,7 @@ importlib.import_module("model")
 CORNERS       = ("tt", "slow", "fast")
 BANDS         = tuple(range(16))
 VTUNES        = (0.30, 0.45, 0.60, 0.75, 0.85)
+BENCH_VTUNES  = (0.30, 0.60, 0.85)      # ends and middle of the window, for the CPU budget
 WINDOW        = (0.30, 0.85)                 # pump window of vtune, V
 TARGETS       = (2.90e9, 3.04e9)             # output range
 TARGET_STEP   = 2e6                          # spacing of the lock targets, Hz
@@ -661,9 +662,13 @@ def bench():
         clock[0] = now
 
     # tuning curves of every band
-    table, _, vmid = oscillator.tuning_table(header, netlist, folder, BANDS, VTUNES)
+    # The tables for the logic bench hold five points a band; the bench's own
+    # fit needs three, which halves the cost of every rerun under a fault.
+    tables = os.environ.get(STAGE) == "tables"
+    table, _, vmid = oscillator.tuning_table(header, netlist, folder, BANDS,
+                                             VTUNES if tables else BENCH_VTUNES)
     write_table(folder / "curves.csv", table, corner)
-    if os.environ.get(STAGE) == "tables":
+    if tables:
         print(f"tables_cpu_s = {cpu_seconds():.1f}")
         return
     figures.update(band_figures(table))

@@ -66,16 +66,20 @@ class TuningCurves:
             except (ValueError, IndexError):
                 raise CurveError(f"{path} line {number} is not band,vtune_v,freq_hz: {line!r}")
             key = (band, round(vtune, 3))
-            if not 0 <= band < BANDS or key[1] not in VTUNES or key in points:
+            if not 0 <= band < BANDS or key in points:
                 raise CurveError(f"{path} line {number} has an unknown or repeated point: {line!r}")
             points[key] = freq
 
-        missing = [(b, v) for b in range(BANDS) for v in VTUNES if (b, v) not in points]
+        # every band at the same vtunes, at least three of them
+        vtunes = sorted({v for _, v in points})
+        if len(vtunes) < 3:
+            raise CurveError(f"{path} holds {len(vtunes)} vtunes, 3 or more needed")
+        missing = [(b, v) for b in range(BANDS) for v in vtunes if (b, v) not in points]
         if missing:
             raise CurveError(f"{path} lacks {len(missing)} points, first band {missing[0][0]} "
                              f"at {missing[0][1]} V")
-        table = [[points[(b, v)] for v in VTUNES] for b in range(BANDS)]
-        return cls(table, VTUNES, name=str(path))
+        table = [[points[(b, v)] for v in vtunes] for b in range(BANDS)]
+        return cls(table, tuple(vtunes), name=str(path))
 
     def write_csv(self, path, generator):
         rows = [f"{FIRST_LINE}{generator}", HEADER]

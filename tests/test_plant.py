@@ -160,3 +160,32 @@ def test_bleed_sets_locked_lead(curves):
     run(loop, 20e-6, 24)
     lead = [(edge.t_s - loop.t0) % plant.T_REF for edge in loop.cycles[-8:]]
     assert lead == pytest.approx([plant.T_REF / 8] * 8, abs=20e-12)
+
+
+def test_three_point_table_reads_back(tmp_path):
+    full = plant.straight_curves()
+    keep = [0, 2, 4]
+    three = plant.TuningCurves(full.freq_hz[:, keep], tuple(full.vtune_v[keep]))
+    path = tmp_path / "three.csv"
+    three.write_csv(path, "a test")
+    back = plant.TuningCurves.from_csv(path)
+    assert tuple(back.vtune_v) == pytest.approx((0.30, 0.60, 0.85))
+    assert back.freq(7, 0.45) == pytest.approx(full.freq(7, 0.45))
+
+
+def test_table_with_a_band_short_of_a_vtune_fails(tmp_path):
+    path = tmp_path / "uneven.csv"
+    plant.straight_curves().write_csv(path, "a test")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if line != lines[3]) + "\n")
+    with pytest.raises(plant.CurveError, match="lacks"):
+        plant.TuningCurves.from_csv(path)
+
+
+def test_table_of_two_vtunes_fails(tmp_path):
+    full = plant.straight_curves()
+    two = plant.TuningCurves(full.freq_hz[:, [0, 4]], (0.30, 0.85))
+    path = tmp_path / "two.csv"
+    two.write_csv(path, "a test")
+    with pytest.raises(plant.CurveError, match="3 or more"):
+        plant.TuningCurves.from_csv(path)
