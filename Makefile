@@ -6,7 +6,7 @@ CONFIG   := signoff/clkgen.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all setup test signoff loop-tt loop-corners loop-behavioural loop-full mash bench plots curves clean
+.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves clean
 
 all: test signoff
 
@@ -54,6 +54,9 @@ loop-behavioural: setup
 
 loop-corners: setup
 	$(SIGNOFF) sim $(CONFIG) loop_corners --corner slow,fast --out build/loop-corners
+
+pump-pulse: setup
+	$(SIGNOFF) sim $(CONFIG) pulse_corners --corner slow,fast --out build/pump-pulse
 
 loop-full: setup
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt

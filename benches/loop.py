@@ -20,6 +20,7 @@ BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.append(str(BENCHES))
 sys.path.insert(0, str(ROOT))
+import ci_corners               # noqa: E402
 import loop_measure as measure  # noqa: E402
 import vco as oscillator        # noqa: E402
 from model import mash          # noqa: E402
@@ -974,26 +975,11 @@ def main():
     show(figures)
 
 
-def corners_in_ci(argv):
-    """Corners named after --corners, or None for every corner."""
-    if "--corners" not in argv:
-        return None
-    index = argv.index("--corners")
-    if index + 1 >= len(argv) or not argv[index + 1]:
-        raise ValueError("--corners needs a list such as tt or tt,slow")
-    return argv[index + 1].split(",")
-
-
 if __name__ == "__main__":
     # The transistor runs cost 45 to 75 CPU minutes a corner, so CI runs them
     # at the corners named here and make loop-corners runs the rest. A corner
     # left out fails its rows, which stand in signoff/pending.
-    allowed = corners_in_ci(sys.argv[1:])
-    corner_name = os.environ.get("SIGNOFF_CORNER", "")
-    if allowed is not None and corner_name not in allowed:
-        print(f"loop bench not run at {corner_name}: CI runs it at {','.join(allowed)} only, "
-              f"for the CPU budget; make loop-corners runs this corner", file=sys.stderr)
-        sys.exit(1)
+    ci_corners.leave_unless_named(sys.argv[1:], "loop", "loop-corners")
     try:
         main()
     except (SimulationError, measure.MeasureError, oscillator.MeasureError,

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+import ci_corners
+
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
@@ -416,6 +418,9 @@ def main():
 
 
 if __name__ == "__main__":
+    # About 12 CPU minutes a corner, so CI runs the tt corner and make
+    # pump-pulse runs the others. A corner left out fails its rows.
+    ci_corners.leave_unless_named(sys.argv[1:], "pulse", "pump-pulse")
     try:
         main()
     except (MeasureError, SimulationError, KeyError, OSError) as error:
