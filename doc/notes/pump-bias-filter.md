@@ -99,3 +99,12 @@ them the pump gain fell from 113.1 to 110.7 uA and the phase margin moved from 6
 
 The model bench took 517 CPU s, the pump bench 206 s and the detector bench 77 s. The model bench was not run at slow or
 fast.
+
+## 4. Status
+
+The filtered cell is not in this release. The closed loop with it has not been run at any corner, and a loop bench run at
+fast that picked up an earlier version of it from the working tree stopped at the operating point of its divider run
+(source stepping failed, then "Transient op failed, timestep too small" in loop_divider). The same run with the unfiltered
+cell passes that point. Whether the filtered version caused the stop was not isolated. The filtered cell is kept in the
+project's history (the commit that adds this note), and the jitter row stays in signoff/pending until the loop bench,
+the model bench at slow and fast, and the pump bench's mismatch samples at slow and fast pass with it.

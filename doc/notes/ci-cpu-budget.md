@@ -1,0 +1,19 @@
+# CI: CPU budget of the whole sign-off
+
+One whole CI run must stay under 200 CPU minutes. The bench runs made while designing, each with `signoff sim` at one corner on one core, gave the CPU times below (children's CPU as the benches print it, or user time of the run).
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 3483 s | about 2700 s | about 4400 s |
+| model | 584 s | 596 s | 612 s |
+| pulse | 648 s | 725 s | 740 s |
+| vco | 529 s | 529 s | 501 s |
+| divider | 519 s | not timed | not timed |
+| logic (no corners) | 164 s | | |
+| pump, one sample | about 10 s | | |
+
+The three planted faults rerun their rows at every corner, so the model bench runs six times and the pfd and logic benches twice. With every bench at every corner the sum came to about 300 CPU minutes, of which the loop bench alone took about 175.
+
+The loop bench therefore runs at tt in CI (`--corners tt`), and the same bench runs at slow and fast in `make loop-corners`. The pulse bench runs at tt in CI and at slow and fast in `make pump-pulse`. A corner left out exits with a message that names its make target, so its rows fail there and stand in signoff/pending with the recorded figures. The model bench fits its tuning curves at three vtunes a band in place of five (the tables for the logic bench keep five), which saves about 80 s a run. With these changes the sum is estimated at about 195 CPU minutes. The last CI run's figure is printed by .ci/run.
+
+Lowering the pulse bench's own cost was tried with solver settings and an exact charge integral (doc/notes/pump-curve-cpu.md). No setting reached 250 s a corner at equal accuracy.
