@@ -228,12 +228,13 @@ gives each finding, its fix in this tree and the run that covers it.
      - The always-on bleed and the pump's bias lines set much of the in-band
        noise.
      - Costs jitter margin
-     - Not fixed in the bleed itself. A .noise run showed that most of the
-       pump's noise comes from the bias chain through vbn and ib_cp, so the
-       pump's bias lines are filtered instead (see doc/notes/pump-bleed-
-       noise.md and pump-bias-filter.md).
-     - The pump terms of ``jitter`` in the ``model`` bench, which is still
-       missed and stands in signoff/pending.
+     - Not fixed yet. A .noise run showed that most of the pump's noise comes
+       from the bias chain through vbn and ib_cp. A pump with 1 kHz filters
+       on its gate lines, shorted while preset is high, gave 0.58 ps at tt in
+       the model, but its closed loop is not run, so it is not in this
+       release (doc/notes/pump-bias-filter.md).
+     - The pump terms of ``jitter`` in the ``model`` bench, which is missed
+       and stands in signoff/pending.
    * - F8
      - At slow the divider run counted over 12 ns, and at fast the settling
        run stopped on a hard divider edge into an adc_bridge.
