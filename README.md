@@ -20,25 +20,28 @@ The signal path and the control inputs are drawn below.
 
 ## 2. Results
 
-The table below gives the main figures of the whole sign-off run `signoff run signoff/clkgen.toml` at commit c6b1ea7 (the run that .ci/run makes), all from schematic simulation with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. The full table of every row is doc/signoff_table.md, and the blocks are described in doc/datasheet.md.
+The table below gives the main figures at the three corners. The block and model figures come from the bench runs made with `signoff sim` on the final cells (the model bench at slow and fast from runs that fitted five vtunes a band, before the bench moved to three), and the loop figures at slow and fast from `make loop-corners` (doc/loop_corners.md). All are from schematic simulation with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run, and doc/signoff_table.md holds the table of the last whole sign-off run.
 
-| Figure | Limit | Result | Corners | Source |
-|---|---|---|---|---|
-| Settled frequency error, closed loop | at most 10 ppm | 1.44 ppm | tt | loop bench, settling run (transistor detector, pump, filter and bias, phase-domain oscillator and divider fitted at tt) |
-| Power of the locked loop | at most 90 mW | 20.6 mW | tt | loop bench, ten reference cycles, every block on transistors |
-| Divider cycles off the commanded ratio | 0 | 0 of 21 | tt | loop bench, ten reference cycles on transistors |
-| Pump correction sign at +100 and -100 ps | 1 | 0, missed (pending) | tt | loop bench, ten reference cycles on transistors |
-| HK-MASH period, 8 bits, one-LSB input | 14,457,349 | 14,457,349 | none | mash bench (model) |
-| RTL words that differ from the model | 0 | 0 | none | mash bench (Icarus against the model) |
-| Pump up/down mismatch, untrimmed | at most 3 % | 0.17 % | all | pump bench |
-| Pump mismatch, 20 seeds a corner | at most 3 % | 1.79 % | all | pump bench |
-| Band set, lowest and highest frequency | 2.90 and 3.04 GHz | 2.607 to 2.861, 3.099 to 3.378 GHz | all | vco bench |
-| Least band overlap inside the range | at least 0 MHz | 39.3 MHz | all | vco bench |
-| vtune after a full temperature swing | 0.3 to 0.85 V | 0.407 to 0.805 V | all | vco bench |
-| Divider ratio errors, 98 commands at 3.5 GHz | 0 | 0 | all | divider bench |
-| Output duty at 3.04 GHz | 45 to 55 % | 49.2 to 51.0 % | all | obuf bench |
+| Figure | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Lowest and highest frequency of the band set (GHz) | at most 2.90, at least 3.04 | 2.736, 3.271 | 2.620, 3.140 | 2.874, 3.426 | model bench (transistors) |
+| Least band overlap inside the range (MHz) | at least 0 | 43.9 | 41.2 | 26.2 | model bench (transistors) |
+| Phase margin, worst band (deg) | at least 50 | 62.8 | 61.3 | 61.3 | model |
+| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 3.14, missed | 3.34, missed | 3.13, missed | model, estimate |
+| Reference spur (dBc) | at most -45 | -69.5 | -72.7 | -66.2 | pump bench with the measured oscillator gain |
+| Worst fractional spur (dBc) | at most -40 | -53.4 | -57.2 | -65.4 | model with the measured pump curve |
+| Lock from reset, band search included (us) | at most 40 | 27.5 | 25.4 | 27.5 | RTL under cocotb with the fitted model |
+| Pump mismatch, untrimmed / 20 seeds (%) | at most 3 | 0.13 / 1.53 | 0.09 / 1.31 | 0.17 / 1.79 | pump bench (transistors) |
+| Settled frequency error, closed loop (ppm) | at most 10 | 6.04 | see loop_corners | see loop_corners | loop bench, settling run |
+| Divider cycles off the commanded ratio | 0 | 0 of 41 | see loop_corners | see loop_corners | loop bench, all transistors |
+| Net charge at +400 / -400 ps (fC) | opposite signs | +425 / -446 | see loop_corners | see loop_corners | loop bench, all transistors |
+| Model against transistors, phase step (%) | at most 20 | 13.3 | see loop_corners | see loop_corners | loop bench and model |
+| Power of the locked loop (mW) | at most 90 at tt | 21.05 | see loop_corners | see loop_corners | loop bench, all transistors |
+| HK-MASH period, 8 bits, one-LSB input | 14,457,349 | 14,457,349 | | | mash bench (model) |
+| RTL words that differ from the model | 0 | 0 | | | mash bench (Icarus against the model) |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 474 / 0 | | | logic bench (Icarus under cocotb) |
 
-The loop bench stops at the slow and fast corners in this run (doc/notes/loop-slow-divider-start.md and loop-fast-settle-timestep.md), so the rows lock, lock_count and lock_sign stand in signoff/pending there. Phase margin, jitter, spurs and lock time need the loop model, which is not built yet. Every row not met is listed with its reason in signoff/pending, which `signoff run` prints.
+The jitter is missed at every corner, because the pump's current noise from its bias chain reaches the loop unfiltered (doc/notes/model-pump-bias-noise.md). The pump's slope and zero-charge lead rows are missed at slow. The transistor loop runs cost about 45 and 74 CPU minutes at slow and fast, so CI runs the loop bench at tt and `make loop-corners` runs the other two. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
 
 ## 3. Use
 
@@ -49,11 +52,11 @@ make loop-tt
 make test
 ```
 
-The whole sign-off is `make signoff` (about 40 minutes on 8 cores, most of it the loop bench), and `.ci/run` runs the tests and then the sign-off. `make bench BENCH=divider CORNER=slow` runs one bench at one corner.
+The whole sign-off is `make signoff`, and `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at slow and fast, and `make curves` regenerates the tuning tables in model/curves.
 
 ## 4. Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of signoff/clkgen.toml at the typical, slow and fast corners. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under $PDK_ROOT, Icarus Verilog 13, Python 3 with the packages of requirements.txt, and GNU make.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of signoff/clkgen.toml at the typical, slow and fast corners. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under $PDK_ROOT, Icarus Verilog 13, Python 3 with the packages of requirements.txt (cocotb 2.1.0 among them), and GNU make.
 
 ## 5. Files
 

@@ -10,11 +10,11 @@ Every figure below is from a schematic simulation with the kit's device models, 
 
 ## 2. Pins
 
-The analog top (cells/clkgen.spice) has the pins below. The logic that drives the control pins is not built yet, so the benches drive them.
+The analog top (cells/clkgen.spice) has the pins below. In the product the logic top (rtl/clkgen_ctrl.sv, section 8) drives every control pin. The benches drive them from kit inverters.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| vdd | supply | 1.2 V | detector, pump, CMOS divider cells, output buffer |
+| vdd | supply | 1.2 V | detector, pump, CMOS divider cells, output buffer, band plate drivers |
 | vcc | supply | 1.5 V | oscillator, buffer, CML divider cells, bias |
 | vss | supply | 0 V | ground |
 | ref_clk | in | CMOS | 125 MHz reference |
@@ -23,8 +23,10 @@ The analog top (cells/clkgen.spice) has the pins below. The logic that drives th
 | p0 to p3 | in | CMOS | ratio less 16, from the modulator |
 | b0 to b3 | in | CMOS | band, 0 is the highest frequency |
 | sel0, sel1 | in | CMOS | pump current 60, 90, 120 or 180 uA |
-| en | in | CMOS | bias, detector, pump and output buffer on |
+| en | in | CMOS | bias, pump and output buffer on |
+| en_pfd | in | CMOS | detector on, so that the pump and bleed settle before the first compared edge |
 | preset | in | CMOS | ties the filter to vmid (0.6 V) |
+| start | in | CMOS | shorts the oscillator's bias filters during the bias wait |
 | vctrl | out | analog | filter output, for test |
 
 ## 3. Operating conditions
@@ -39,45 +41,56 @@ The sign-off corners are listed below. The crossings of the ranges (slow process
 
 ## 4. Oscillator
 
-The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of 12 at 27 C with the top metal's temperature coefficient) with 2.08 pF of fixed MIM, a binary bank of 16 bands and two varactor sections biased 0.38 V apart to flatten Kvco over vtune. The 5 mA tail is a mirror of the 100 uA bias current. The varactor gates sit one Vbe above ground plus fixed offsets, so they fall about 1.1 mV/K. That cancels the drift of the varactor threshold and of the coil's Q, and a band found at one temperature extreme still reaches its word at the other with vmid held flat at 0.60 V.
+The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of 12 at 27 C with the top metal's temperature coefficient) with 2.08 pF of fixed MIM, a binary bank of 16 bands and two varactor sections biased 0.38 V apart to flatten Kvco over vtune. The plates of an off bank capacitor are held at vdd from the inverted band bit, so the off switch stays off at the negative peak of the swing. The 5 mA tail is a mirror of the bias current with 1 um devices. The varactor gates sit one Vbe above ground plus fixed offsets, so they fall about 1.1 mV/K and cancel the drift of the varactor threshold and of the coil's Q.
 
-The table below gives the figures of the bench `vco` (benches/vco.py), which runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V.
+The varactor gate lines and the tail's gate line are filtered by 125 kOhm and 20 pF (40 to 67 kHz over the corners), because their noise otherwise sets the phase noise at 1 MHz. The filters would take 19 to 31 us to settle from en, so `start` shorts their resistors during the bias wait and the lines settle within 2 us.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Lowest frequency of the set (GHz) | 2.725 | 2.607 | 2.861 |
-| Highest frequency of the set (GHz) | 3.233 | 3.099 | 3.378 |
-| Least band overlap inside 2.90 to 3.04 GHz (MHz) | 43.8 | 40.8 | 39.3 |
-| Kvco, least and largest (MHz/V) | 109 / 192 | 80 / 173 | 92 / 204 |
-| Least band tuning, in band steps | 2.53 | 2.29 | 2.65 |
-| vtune after a full temperature swing, up / down (V) | 0.775 / 0.428 | 0.805 / 0.407 | 0.760 / 0.430 |
-| Oscillator current (mA) | 4.92 | 4.09 | 5.75 |
+The table below gives the figures of the bench `vco` (benches/vco.py, schematic), run with `signoff sim` at each corner on the final oscillator cell. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
 
-The tuning curves at tt are plotted in vco_tuning_tt.png (generator benches/vco_plot.py). Phase noise has not been simulated yet.
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Lowest frequency of the set (GHz) | 2.736 | 2.620 | 2.874 | at most 2.90 |
+| Highest frequency of the set (GHz) | 3.272 | 3.140 | 3.427 | at least 3.04 |
+| Least band overlap inside 2.90 to 3.04 GHz (MHz) | 43.8 | 40.9 | 26.1 | at least 0 |
+| Least band tuning, in band steps | 2.46 | 2.19 | 2.60 | at least 2 |
+| vtune after a full temperature swing, up / down (V) | 0.782 / 0.428 | 0.794 / 0.399 | 0.753 / 0.437 | 0.3 to 0.85 |
+| Kvco, band 0 and band 15, mean (MHz/V) | 175 / 115 | 154 / 104 | 191 / 124 | |
+| Peak Vce / Vcb of the core pair (V) | 1.363 / 1.087 | 1.386 / 1.038 | 1.366 / 1.341 | 1.4 / 3.8 |
+| Phase noise at 1 MHz, worst band used, estimate (dBc/Hz) | -114.8 | -111.0 | -118.1 | at most -108 |
+| Bias lines settled from en (us) | 1.28 | 1.85 | 0.91 | at most 2.05 |
+| vtune load, 0.30 to 0.85 V (pF) | 1.77 to 0.74 | 1.57 to 0.54 | 1.89 to 1.09 | |
+
+The limits on the peak Vce and Vcb are the smallest BVCEO (1.4 V, base open) and BVCBO (3.8 V) of the npn13G2 in the kit's SG13G2 Process Specification, section 3.1. The pair's bases are never open, so the real limit lies above BVCEO, but the slow corner at -40 C leaves only 14 mV to the smallest open-base value. At 1 MHz the largest part of the phase noise at every corner is the thermal noise of the 10 kOhm feed between vtune and the varactors (-117.8 dBc/Hz at tt).
+
+The tuning curves at tt are plotted in vco_tuning_tt.png (generator benches/vco_plot.py).
 
 ## 5. Detector, pump and filter
 
-The detector uses kit flip-flops (sg13g2_dfrbp_1) with a reset delay of an rppd and gate delays, and its outputs are gated by the reset line so that a pulse ends before the flip-flops' own slow reset. The pump is built of 5 uA fingers switched in segments for the four currents, with a servo amplifier that sets the nmos bias from a replica at vctrl and a second amplifier that holds the dummy node at vctrl.
+The detector uses kit flip-flops (sg13g2_dfrbp_1) with a reset delay of an rppd and gate delays. The pump is built of 5 uA fingers switched in segments for the four currents, with a servo amplifier that sets the nmos bias from a replica at vctrl and a follower that holds the dummy node at vctrl. An Icp/8 pmos source into the dummy, segmented like the bleed, cancels the current that the down segments draw from it during the up pulse in lock, so the dummy carries no average current, and the follower's output stage runs at 80 uA.
 
-The filter values are given below for Icp 120 uA, Kvco 130 MHz/V, N 24 and a 1 MHz crossover.
+The filter is centred on the transfer from pump current to the varactor node behind the 10 kOhm feed, with the varactor network's load of 0.7 to 1.8 pF counted in the third pole. The values are given below.
 
 | Element | Value | Purpose |
 |---|---|---|
-| C1 | 2.36 pF | pole at 7 times the crossover, with C2 in series |
-| R2 | 9.78 kOhm | zero at a seventh of the crossover |
-| C2 | 113.8 pF | 84 units of 1.35 pF |
-| R3 | 52.8 kOhm | pole near 5 MHz against the bleed's reference spur |
-| C3 | 0.60 pF | C1/4 |
+| C1 | 3.48 pF | pole at 6.5 times the crossover, with C2 in series |
+| R2 | 8.39 kOhm | zero at the crossover over 6.5 |
+| C2 | 143.6 pF | sets the loop gain at the crossover |
+| R3 | 3.5 kOhm | third pole with C3 and the varactor load |
+| C3 | 0.60 pF | 147.7 pF of MIM in all |
 
-The benches `pump` and `pfd` give the figures below. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
+The benches `pump` and `pfd` give the static figures, and the bench `pulse` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. All are schematic runs made with `signoff sim` at each corner on the final pump cell. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Up/down mismatch at icp_sel 10 (%) | 0.13 | 0.09 | 0.17 |
-| Worst of 20 seeds (%) | 1.53 | 1.31 | 1.79 |
-| Up current at 0.6 V (uA) | 118.8 | 116.1 | 123.1 |
-| Bleed at 0.6 V (uA) | 14.9 | 15.5 | 14.7 |
-| Reset delay (ps) | 218.6 | 283.6 | 164.4 |
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Up/down mismatch at icp_sel 10 (%) | 0.13 | 0.09 | 0.17 | at most 3 |
+| Worst of 20 seeds (%) | 1.53 | 1.31 | 1.79 | at most 3 |
+| Up current at 0.6 V (uA) | 118.8 | 116.1 | 123.1 | 108 to 132 |
+| Bleed at 0.6 V (uA) | 14.9 | 15.5 | 14.7 | 13 to 17 |
+| Reset delay (ps) | 218 | 283 | 164 | 150 to 300 |
+| Worst slope between adjacent leads, off the static current (%) | 8.4 | 13.0 | 6.2 | at most 10 |
+| Zero-charge lead, least and largest (ns) | 0.973 / 1.041 | 1.012 / 1.103 | 0.947 / 0.994 | 0.90 to 1.10 |
+
+The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py). At the slow corner and vctrl 0.8 V the slope is 99.8 uA against 114.7 uA static, so two pulse rows are missed there (doc/notes/pump-dynamic-gain.md).
 
 ## 6. Divider
 
@@ -103,33 +116,74 @@ The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too littl
 | Output duty at 3.04 GHz (%) | 50.9 to 51.0 | 49.2 to 50.7 | 50.8 to 50.9 |
 | Output buffer current (mA) | 2.30 to 2.38 | 1.95 to 2.05 | 2.62 to 2.68 |
 
-## 8. Modulator
+## 8. Modulator and logic
 
-The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. One register sits between the stages, so y[n] reaches the ratio on div edge n + 4. Mode 1 is the conventional MASH 1-1-1 (modulus 2^16) and modes 2 and 3 give the integer n_int. The stage registers hold v in three bits above the word, because a later stage's input can take v past twice the modulus.
+The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. The word is taken at every divider edge from a register that the reference domain loads by a toggle handshake. A change of n_int or mode clears only the stages, so the ratio never falls to 16 while the loop runs, and a zero word in HK mode clears the stages at the next edge.
 
-The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. The 8-bit model with a one-LSB input repeats after 14,457,349 cycles (251 x 241 x 239), where the conventional MASH repeats after 512. Over nine 16-bit words of 100,000 cycles each from reset, and five conventional words, the RTL and the model gave no differing word.
+The rest of the logic runs on ref_clk. The modules are listed below.
 
-## 9. Closed loop
-
-The bench `loop` (benches/loop.py) runs the two loop runs at each corner. It first fits the oscillator on transistors at the corner (the band nearest 2.970 GHz at vmid and its tuning curve) and measures the divider's clock-to-output delay. The settling run then keeps the bias, detector, pump and filter on transistors, with a phase-domain oscillator and divider fitted from those runs and no carrier, and the HK-MASH acting through d_cosim. It starts from the preset band and vctrl with a phase error, locks, and takes a 100 ps reference step at 4 us. The second run puts every block on transistors for ten reference cycles at the locked offset plus 100 ps and ten more at the locked offset less 100 ps. The target word is n_int 23 with frac 49796 (2.970 GHz).
-
-The table below gives the figures of the whole sign-off run at commit c6b1ea7 at tt (schematic). The settled frequency error is the drift of the detector time error over 2.5 to 4 us, after each divider edge is corrected for the modulator's accumulated quantization. No noise source is in either run.
-
-| Figure | tt |
+| Module | Function |
 |---|---|
-| Settled frequency error | 1.44 ppm |
-| Locked reference lead | 1.139 ns |
-| vctrl in lock | 0.635 V |
-| Band, icp_sel | 7, 10 |
-| Divider cycles off the commanded ratio | 0 of 21 |
-| Net charge, offset +100 ps and -100 ps | -2.9 fC and -99.6 fC |
-| Power of the locked loop | 20.6 mW |
-| CPU of fit, settling run and ten cycles | 67 s, 1024 s, 1128 s |
+| clkgen_regs | APB registers, refuses n_int outside 19 to 27, mode 2 and any SSC write with word_error and pslverr |
+| clkgen_seq | bias wait, band search, settling, lock wait with lock_fail after 20 us, icp_sel from the band, restart on loss of lock with auto_recal |
+| band_search | divider at 16, pump off, vctrl preset; four binary counts of 256 reference cycles and a fifth that keeps the nearer of the final band and its neighbour |
+| lock_detect | locked after six windows of 256 reference cycles with an exact divider count, lost after two inexact windows |
+| clkgen_ctrl | top, reset synchronisers, Gray-coded edge count from div_clk, word handshake |
 
-The net charge at +100 ps should be positive, so the sign row is missed at tt (doc/notes/loop-correction-sign.md). At the slow corner the divider delay run gave too few divider edges, and at the fast corner the settling run stopped at 1.99 us on a time step too small, so neither corner has loop figures yet (doc/notes/loop-slow-divider-start.md, doc/notes/loop-fast-settle-timestep.md).
+The registers are listed below. Mode 2 (dithered) and the spread-spectrum register are refused until those modes are built.
 
-The whole loop on transistors at tt (make loop-full) was run once for 0.65 us from the fitted vctrl with the reference 100 ps from the design lead. It did not settle within that time. Its figures and CPU time are in loop_full.md.
+| Offset | Name | Fields |
+|---|---|---|
+| 0x00 | CTRL | enable[0], restart[1], mash_mode[3:2], band_override[4], auto_recal[5] |
+| 0x04 | FREQ | frac[15:0], n_int[20:16] (reset 24) |
+| 0x08 | BAND | band_set[3:0] (write, reset 8), band[3:0] and band found[7:4] (read) |
+| 0x0C | PUMP | icp_override[0], icp_sel[2:1], bleed_sel[4:3] |
+| 0x10 | STATUS | locked[0], lost_lock[1], cal_done[2], cal_fail[3], lock_fail[4], word_error[5], state[10:8] |
+| 0x14 | TIMING | bias_wait[7:0] (x 16 cycles), settle_wait[15:8], count_window[19:16] |
+| 0x18 | SSC | every write refused |
 
-## 10. Not characterised yet
+The sequencer sets icp_sel 01 (90 uA) for bands 0 to 9 and 10 (120 uA) for bands 10 to 15, which holds Icp x Kvco close enough that the worst band keeps its phase margin at every corner.
 
-The figures below are not simulated yet, and each stands in signoff/pending: phase noise and jitter, phase margin, reference and fractional spurs, lock time through the band search, and the model comparison. The logic, the layout of the CML divider cells and the four planted faults are not built yet, and no bench has been run at the crossings except cml2cmos, bias and obuf.
+The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. The 8-bit model with a one-LSB input repeats after 14,457,349 cycles (251 x 241 x 239). Over 16-bit words from reset, and over 530,000 edges with random words every edge, changes to zero and changes of n_int and mode, the RTL and the model gave no differing word, and the largest stage state was 25.0 % of its range. The bench `logic` runs the RTL in Icarus under cocotb 2.1.0, closed around a phase-domain plant with the tuning tables of the three corners (model/curves, generated by benches/model.py). It made 474 checks with no failure and found no unknown output after reset. Its cases cover every band boundary and both ends of the range at each corner, words above and below the band set and a dead oscillator (cal_fail), band 0 at slow, lock_fail, loss of lock after a drifting curve with and without auto_recal, changes of word, mode, n_int and a change to frac 0 while locked, and every register.
+
+## 9. Loop model
+
+The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the runs made with `signoff sim` at each corner; the tt run fitted the tuning curves at three vtunes a band, as the bench now does, and the slow and fast runs at five.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Phase margin, worst band (deg) | 62.8 | 61.3 | 61.3 | at least 50 |
+| Third pole with the varactor load (MHz) | 7.62 | 7.62 | 7.19 | at least 5 |
+| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 3.14 | 3.34 | 3.13 | at most 1.5 |
+| Reference spur (dBc) | -69.5 | -72.7 | -66.2 | at most -45 |
+| Worst fractional spur (dBc) | -53.4 | -57.2 | -65.4 | at most -40 |
+| Lock from reset, band search included (us) | 27.5 | 25.4 | 27.5 | at most 40 |
+| vctrl in lock over the output range (V) | 0.435 to 0.755 | 0.412 to 0.767 | 0.432 to 0.744 | 0.35 to 0.80 |
+
+The jitter is missed at every corner. Over 3 ps of it is the pump's current noise, which the bias chain sets through the pump's bias lines (doc/notes/model-pump-bias-noise.md). The phase noise by source at tt is plotted in phase_noise_tt.png (generator model/noise_plot.py), and lock from reset at tt in lock_from_reset.png (generator benches/lock_time.py).
+
+## 10. Closed loop
+
+The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's. The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. Two runs with every block on transistors then start from the same operating point, precondition ten cycles at that lead, and apply +400 ps in one and -400 ps in the other for ten cycles. The target word is n_int 23 with frac 49796 (2.970 GHz).
+
+The transistor runs cost about 58 CPU minutes at tt, 45 at slow and 74 at fast, so CI runs the bench at tt only and `make loop-corners` runs slow and fast. The figures below are schematic, from the bench run at tt made with `signoff sim` on the final cells. No noise source is in any run.
+
+| Figure | tt | Limit |
+|---|---|---|
+| Settled frequency error (ppm) | 6.04 | at most 10 |
+| Model against transistors, phase step (%) | 13.3 | at most 20 |
+| Zero-charge lead with the divider's own edge (ns) | 1.008 | |
+| Net charge at +400 / -400 ps (fC) | +425.2 / -445.6 | opposite signs |
+| Incremental pump gain (uA) | 115.6 | |
+| Divider cycles off the commanded ratio | 0 of 41 | 0 |
+| Power of the locked loop (mW) | 21.05 | at most 90 |
+| Band, icp_sel | 8, 10 | |
+| CPU of the bench (s) | 3483 | |
+
+The figures at slow and fast are in loop_corners.md.
+
+The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in an earlier version of the design and did not settle within that time (loop_full.md).
+
+## 11. Not met and not characterised
+
+These rows are missed and stand in signoff/pending: the jitter at every corner, and the pump's slope and zero-charge lead at slow. The loop rows at slow and fast are run outside CI. The dithered mode and the spread-spectrum profile, the flow of the logic, the layout of the CML divider cells and its fault, and the crossings of every block's shortest bench are not built or run yet.
