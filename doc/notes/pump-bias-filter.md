@@ -69,11 +69,14 @@ sources held on, in which the dummy node rises to 1.13 V. With the old cell vbn 
 are the suspect, since their drains follow the dummy, but the path was not isolated. In the detector's pulses the
 follower holds the dummy near out.
 
-The pulse bench (`signoff sim signoff/clkgen.toml pulse --corner tt -j 1`) had finished its static currents (116.88,
-116.52 and 115.08 uA at vctrl 0.4, 0.6 and 0.8 V, against 119.13, 118.79 and 117.42 uA before) and its sweep at 0.4 V
-when this note was written. Its charges at 0.4 V, read with the bench's own functions, give a zero-charge lead of
-0.966 ns (0.973 ns before) and a worst slope error of 5.4 % at 0.7 ns. The sweeps at 0.6 and 0.8 V, where the bench's
-worst figures were found before (8.4 % and 1.041 ns), had not finished.
+The pulse bench (`signoff sim signoff/clkgen.toml pulse --corner tt -j 1`) gave the figures below. Its static up
+current was 116.88, 116.52 and 115.08 uA at vctrl 0.4, 0.6 and 0.8 V.
+
+| Figure                     | Before | After  | Limit       |
+|----------------------------|--------|--------|-------------|
+| pulse.slope_error_pct (%)  | 8.38   | 8.31   | at most 10  |
+| pulse.zero_lead_min_ns     | 0.9725 | 0.9663 | at least 0.9 |
+| pulse.zero_lead_max_ns     | 1.041  | 1.036  | at most 1.1 |
 
 The model bench's pump .noise deck holds preset low, so it sees the filters. Its pump output noise at icp_sel 10 is
 given below in pA/rtHz, with up on and with every source off (bleed).
@@ -97,7 +100,7 @@ them the pump gain fell from 113.1 to 110.7 uA and the phase margin moved from 6
 | jitter_filter_ps    | 0.24   | 0.24  |
 | jitter_modulator_ps | 0.30   | 0.29  |
 
-The model bench took 517 CPU s, the pump bench 206 s and the detector bench 77 s. The model bench was not run at slow or
+The model bench took 517 CPU s, the pump bench 206 s, the detector bench 77 s and the pulse bench 843 s. The model bench was not run at slow or
 fast.
 
 ## 4. Status
