@@ -32,16 +32,16 @@ The table below gives the main figures at the three corners. The block and model
 | Worst fractional spur (dBc) | at most -40 | -53.4 | -57.2 | -65.4 | model with the measured pump curve |
 | Lock from reset, band search included (us) | at most 40 | 27.5 | 25.4 | 27.5 | RTL under cocotb with the fitted model |
 | Pump mismatch, untrimmed / 20 seeds (%) | at most 3 | 0.13 / 1.53 | 0.09 / 1.31 | 0.17 / 1.79 | pump bench (transistors) |
-| Settled frequency error, closed loop (ppm) | at most 10 | 6.04 | see loop_corners | see loop_corners | loop bench, settling run |
-| Divider cycles off the commanded ratio | 0 | 0 of 41 | see loop_corners | see loop_corners | loop bench, all transistors |
-| Net charge at +400 / -400 ps (fC) | opposite signs | +425 / -446 | see loop_corners | see loop_corners | loop bench, all transistors |
-| Model against transistors, phase step (%) | at most 20 | 13.3 | see loop_corners | see loop_corners | loop bench and model |
-| Power of the locked loop (mW) | at most 90 at tt | 21.05 | see loop_corners | see loop_corners | loop bench, all transistors |
+| Settled frequency error, closed loop (ppm) | at most 10 | 6.04 | 5.37 | 3.70 | loop bench, settling run |
+| Divider cycles off the commanded ratio | 0 | 0 of 41 | 0 of 41 | 0 of 40 | loop bench, all transistors |
+| Net charge at +400 / -400 ps (fC) | opposite signs | +425 / -446 | +360 / -398 | +528 / -460 | loop bench, all transistors |
+| Model against transistors, phase step (%) | at most 20 | 13.3 | 15.2 | 8.3 | loop bench and model |
+| Power of the locked loop (mW) | at most 90 at tt | 21.05 | 17.3 | 25.3 | loop bench, all transistors |
 | HK-MASH period, 8 bits, one-LSB input | 14,457,349 | 14,457,349 | | | mash bench (model) |
 | RTL words that differ from the model | 0 | 0 | | | mash bench (Icarus against the model) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 474 / 0 | | | logic bench (Icarus under cocotb) |
 
-The jitter is missed at every corner, because the pump's current noise from its bias chain reaches the loop unfiltered (doc/notes/model-pump-bias-noise.md). The pump's slope and zero-charge lead rows are missed at slow. The transistor loop runs cost about 45 and 74 CPU minutes at slow and fast, so CI runs the loop bench at tt and `make loop-corners` runs the other two. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
+The jitter is missed at every corner, because the pump's current noise from its bias chain reaches the loop unfiltered (doc/notes/model-pump-bias-noise.md). The pump's slope and zero-charge lead rows are missed at slow. The transistor loop runs cost about 48 and 86 CPU minutes at slow and fast, so CI runs the loop bench at tt and `make loop-corners` runs the other two. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
 
 ## 3. Use
 

@@ -166,7 +166,7 @@ The jitter is missed at every corner. Over 3 ps of it is the pump's current nois
 
 The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's. The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. Two runs with every block on transistors then start from the same operating point, precondition ten cycles at that lead, and apply +400 ps in one and -400 ps in the other for ten cycles. The target word is n_int 23 with frac 49796 (2.970 GHz).
 
-The transistor runs cost about 58 CPU minutes at tt, 45 at slow and 74 at fast, so CI runs the bench at tt only and `make loop-corners` runs slow and fast. The figures below are schematic, from the bench run at tt made with `signoff sim` on the final cells. No noise source is in any run.
+The transistor runs cost about 58 CPU minutes at tt, 48 at slow and 86 at fast, so CI runs the bench at tt only and `make loop-corners` runs slow and fast. The figures below are schematic, from the bench run at tt made with `signoff sim` on the final cells. No noise source is in any run.
 
 | Figure | tt | Limit |
 |---|---|---|

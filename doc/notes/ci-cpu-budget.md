@@ -4,7 +4,7 @@ One whole CI run must stay under 200 CPU minutes. The bench runs made while desi
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| loop | 3483 s | about 2700 s | about 4400 s |
+| loop | 3483 s | 2874 s | 5141 s (machine shared with a CI run) |
 | model | 584 s | 596 s | 612 s |
 | pulse | 648 s | 725 s | 740 s |
 | vco | 529 s | 529 s | 501 s |
