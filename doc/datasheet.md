@@ -78,7 +78,7 @@ The filter is centred on the transfer from pump current to the varactor node beh
 | R3 | 3.5 kOhm | third pole with C3 and the varactor load |
 | C3 | 0.60 pF | 147.7 pF of MIM in all |
 
-The benches `pump` and `pfd` give the static figures, and the bench `pulse` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. All are schematic runs made with `signoff sim` at each corner on the final pump cell. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
+The benches `pump` and `pfd` give the static figures, and the bench `pulse` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. All are schematic runs made with `signoff sim` at each corner on the final pump cell. CI runs the pulse bench at tt only, for its CPU time, and `make pump-pulse` runs it at slow and fast. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
