@@ -20,17 +20,17 @@ The signal path and the control inputs are drawn below.
 
 ## 2. Results
 
-The table below gives the main figures at the three corners. The block and model figures come from the bench runs made with `signoff sim` on the final cells (the model bench at slow and fast from runs that fitted five vtunes a band, before the bench moved to three), and the loop figures at slow and fast from `make loop-corners` (doc/loop_corners.md). All are from schematic simulation with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run, and doc/signoff_table.md holds the table of the last whole sign-off run.
+The table below gives the main figures at the three corners. The model and loop figures at tt come from the whole sign-off run that .ci/run made on a clean clone of commit 0c80798 (doc/signoff_table.md), as do the model figures at slow and fast. The loop figures at slow and fast come from `make loop-corners` (doc/loop_corners.md), and the pump figures from the bench runs made with `signoff sim` on the final pump cell. All are from schematic simulation with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run, and doc/signoff_table.md holds the table of the last whole sign-off run.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | Lowest and highest frequency of the band set (GHz) | at most 2.90, at least 3.04 | 2.736, 3.271 | 2.620, 3.140 | 2.874, 3.426 | model bench (transistors) |
 | Least band overlap inside the range (MHz) | at least 0 | 43.9 | 41.2 | 26.2 | model bench (transistors) |
-| Phase margin, worst band (deg) | at least 50 | 62.8 | 61.3 | 61.3 | model |
-| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 3.14, missed | 3.34, missed | 3.13, missed | model, estimate |
-| Reference spur (dBc) | at most -45 | -69.5 | -72.7 | -66.2 | pump bench with the measured oscillator gain |
+| Phase margin, worst band (deg) | at least 50 | 62.8 | 62.3 | 61.2 | model |
+| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 3.14, missed | 3.30, missed | 3.11, missed | model, estimate |
+| Reference spur (dBc) | at most -45 | -69.5 | -71.4 | -66.3 | pump bench with the measured oscillator gain |
 | Worst fractional spur (dBc) | at most -40 | -53.4 | -57.2 | -65.4 | model with the measured pump curve |
-| Lock from reset, band search included (us) | at most 40 | 27.5 | 25.4 | 27.5 | RTL under cocotb with the fitted model |
+| Lock from reset, band search included (us) | at most 40 | 27.5 | 27.5 | 27.5 | RTL under cocotb with the fitted model |
 | Pump mismatch, untrimmed / 20 seeds (%) | at most 3 | 0.13 / 1.53 | 0.09 / 1.31 | 0.17 / 1.79 | pump bench (transistors) |
 | Settled frequency error, closed loop (ppm) | at most 10 | 6.04 | 5.37 | 3.70 | loop bench, settling run |
 | Divider cycles off the commanded ratio | 0 | 0 of 41 | 0 of 41 | 0 of 40 | loop bench, all transistors |

@@ -148,17 +148,17 @@ The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. Th
 
 ## 9. Loop model
 
-The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the runs made with `signoff sim` at each corner; the tt run fitted the tuning curves at three vtunes a band, as the bench now does, and the slow and fast runs at five.
+The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 0c80798 (doc/signoff_table.md). Lock from reset is the same at every corner, because the loop settles within the first lock window, so the time is set by the sequencer's schedule of bias wait, five counts and six lock windows.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Phase margin, worst band (deg) | 62.8 | 61.3 | 61.3 | at least 50 |
-| Third pole with the varactor load (MHz) | 7.62 | 7.62 | 7.19 | at least 5 |
-| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 3.14 | 3.34 | 3.13 | at most 1.5 |
-| Reference spur (dBc) | -69.5 | -72.7 | -66.2 | at most -45 |
+| Phase margin, worst band (deg) | 62.8 | 62.3 | 61.2 | at least 50 |
+| Third pole with the varactor load (MHz) | 7.62 | 7.62 | 6.94 | at least 5 |
+| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 3.14 | 3.30 | 3.11 | at most 1.5 |
+| Reference spur (dBc) | -69.5 | -71.4 | -66.3 | at most -45 |
 | Worst fractional spur (dBc) | -53.4 | -57.2 | -65.4 | at most -40 |
-| Lock from reset, band search included (us) | 27.5 | 25.4 | 27.5 | at most 40 |
-| vctrl in lock over the output range (V) | 0.435 to 0.755 | 0.412 to 0.767 | 0.432 to 0.744 | 0.35 to 0.80 |
+| Lock from reset, band search included (us) | 27.5 | 27.5 | 27.5 | at most 40 |
+| vctrl in lock over the output range (V) | 0.435 to 0.755 | 0.425 to 0.785 | 0.418 to 0.744 | 0.35 to 0.80 |
 
 The jitter is missed at every corner. Over 3 ps of it is the pump's current noise, which the bias chain sets through the pump's bias lines (doc/notes/model-pump-bias-noise.md). The phase noise by source at tt is plotted in phase_noise_tt.png (generator model/noise_plot.py), and lock from reset at tt in lock_from_reset.png (generator benches/lock_time.py).
 
@@ -166,7 +166,7 @@ The jitter is missed at every corner. Over 3 ps of it is the pump's current nois
 
 The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's. The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. Two runs with every block on transistors then start from the same operating point, precondition ten cycles at that lead, and apply +400 ps in one and -400 ps in the other for ten cycles. The target word is n_int 23 with frac 49796 (2.970 GHz).
 
-The transistor runs cost about 58 CPU minutes at tt, 48 at slow and 86 at fast, so CI runs the bench at tt only and `make loop-corners` runs slow and fast. The figures below are schematic, from the bench run at tt made with `signoff sim` on the final cells. No noise source is in any run.
+The transistor runs cost about 58 CPU minutes at tt, 48 at slow and 86 at fast, so CI runs the bench at tt only and `make loop-corners` runs slow and fast. The figures below are schematic, from the whole sign-off run on a clean clone of commit 0c80798. No noise source is in any run.
 
 | Figure | tt | Limit |
 |---|---|---|
@@ -178,7 +178,7 @@ The transistor runs cost about 58 CPU minutes at tt, 48 at slow and 86 at fast, 
 | Divider cycles off the commanded ratio | 0 of 41 | 0 |
 | Power of the locked loop (mW) | 21.05 | at most 90 |
 | Band, icp_sel | 8, 10 | |
-| CPU of the bench (s) | 3483 | |
+| CPU of the bench (s) | 3791 | |
 
 The figures at slow and fast are in loop_corners.md.
 
