@@ -17,3 +17,9 @@ The three planted faults rerun their rows at every corner, so the model bench ru
 The loop bench therefore runs at tt in CI (`--corners tt`), and the same bench runs at slow and fast in `make loop-corners`. The pulse bench runs at tt in CI and at slow and fast in `make pump-pulse`. A corner left out exits with a message that names its make target, so its rows fail there and stand in signoff/pending with the recorded figures. The model bench fits its tuning curves at three vtunes a band in place of five (the tables for the logic bench keep five), which saves about 80 s a run. With these changes the sum is estimated at about 195 CPU minutes. The last CI run's figure is printed by .ci/run.
 
 Lowering the pulse bench's own cost was tried with solver settings and an exact charge integral (doc/notes/pump-curve-cpu.md). No setting reached 250 s a corner at equal accuracy.
+
+## Result of the whole run
+
+The CI run on a clean clone of commit 0c80798 took 49 min 51 s of wall time and 227.1 CPU minutes, so both aims (45 minutes and 200 CPU minutes) are missed. Under the full load of that run every bench took 10 to 30 % more CPU than in the single runs above: the loop bench 3791 s at tt, the model bench 637 to 663 s a corner, the vco bench 559 to 590 s and the pulse bench 838 s. The specification's rows took 1918 s of wall time and the three faults 1044 s, most of it the model bench rerun at three corners under the filter fault. A loop bench run of `make loop-corners` at fast shared the machine for the first 20 minutes of the CI run, which lengthened its wall time but does not count in its CPU.
+
+The cause of the CPU figure is the sum of the benches, not one fault. The cuts not yet made are: running the model bench's stages side by side (wall time of the fault phase), taking the locked current for the reference spur from the pump sweep's own cycle at 1.0 ns in place of a run of its own, 40 steps an oscillator cycle in the loop bench's all-transistor runs, and the pulse bench out of CI altogether. None of them was run here.
