@@ -5,3 +5,5 @@ The model bench at tt (signoff sim, schematic with estimated wire loads) gives a
 The pump's reference was then fed from an ideal, noiseless 20 uA source in place of the bias cell's ib_cp, every other line unchanged. The output noise at 1 MHz fell from 90 to 19 pA/rtHz, and the largest contributors became the pump's own reference devices (xcp.xm4, xm25, xm3). The bias cell's noise therefore reaches the pump output unfiltered through ib_cp and the pump's reference mirror, scaled by the mirror ratio.
 
 The fix is in the pump or the bias cell and is not made here: an RC filter on the pump's reference gate lines (vbr and vbp) with its corner well below the loop bandwidth, as the oscillator's tail and varactor lines got (vco-bias-line-noise.md), or a quieter ib_cp. By the ratio above, the pump's share of the jitter would fall to about 0.65 ps with the reference noise removed. That figure is scaled from the two .noise runs, not simulated through the model.
+
+A pump with 1 kHz filters on its gate lines and a preset bypass was built afterwards. The model bench at tt gave 0.58 ps with it, 0.34 ps of it from the pump (pump-bias-filter.md). It is not in the release, because its closed loop and its slow and fast corners are not run yet.
