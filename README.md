@@ -66,8 +66,8 @@ The tree keeps one block a file and one bench a deck.
 |---|---|
 | cells/ | Subcircuits of the blocks, the divider chain (mmd) and the analog top (clkgen) |
 | benches/ | ngspice decks and the bench scripts |
-| rtl/, tb/ | Modulator RTL, its testbench and the d_cosim wrapper |
-| model/ | Bit-exact HK-MASH and MASH 1-1-1 |
+| rtl/, tb/ | Logic RTL (registers, sequencer, band search, lock detector, modulator), its cocotb bench and the d_cosim wrappers |
+| model/ | Bit-exact HK-MASH and MASH 1-1-1, the loop, noise and spur model, the phase-domain plant and the tuning tables |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | Tests of the measurement code and the model |
+| tests/ | Tests of the measurement code and the model, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | Datasheet, design review table, design notes |
