@@ -96,7 +96,7 @@ The charge a cycle against lead at the three corners is plotted in pump_charge.p
 
 The first two cells are CML on vcc, with one level of npn13G2 pairs over sg13_lv_nmos clock switches, and the clock is AC-coupled into them. The last two are static CMOS. Each cell reads its program bit only during its own modulus pulse and holds it for the rest of the cycle, so a bit may change anywhere from the div edge to 3.36 ns after it (worst corner, ratio 16). A word that arrives after div edge k sets the cycle from edge k+1 to k+2. The output is set by the first cell's modulus output and cleared from the last cell, so it is stretched to 45 to 61 % over ratios 20 to 28 before it leaves the CML domain through emitter followers into cml2cmos.
 
-The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. Its figures are below.
+The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. Its figures below are from the schematic, in the whole sign-off run on a clean clone of commit 0c80798 (doc/signoff_table.md).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -107,7 +107,7 @@ The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from
 
 ## 7. Bias and output buffer
 
-The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too little of a 1.14 V supply. It sources every block's reference current from pmos mirrors and gives vmid through a buffer strong enough to preset the filter. The output buffer takes the CML clock through two CML stages and a CMOS chain into 50 fF.
+The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too little of a 1.14 V supply. It sources every block's reference current from pmos mirrors and gives vmid through a buffer strong enough to preset the filter. The output buffer takes the CML clock through two CML stages and a CMOS chain into 50 fF. The figures below are from the schematic, in the benches `bias` and `obuf` of the whole sign-off run on a clean clone of commit 0c80798.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
