@@ -1,6 +1,6 @@
 # clkgen sign-off table
 
-This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.toml`) in the run that .ci/run made on a clean clone of commit 0c80798 with an empty HOME, and is copied here unchanged. Every figure is from schematic simulation with estimated wire loads. The run ended SIGNOFF OPEN with every missed row in signoff/pending, and the three planted faults were caught. It took 49 min 51 s of wall time and 227.1 CPU minutes, over the aims of 45 minutes and 200 CPU minutes (doc/notes/ci-cpu-budget.md). The commits after 0c80798 change documents, the reason texts of signoff/pending and nothing that CI runs.
+This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.toml`) in the run that .ci/run made on a clean clone of commit 0c80798 with an empty HOME, and is copied here unchanged. Every figure is from schematic simulation with estimated wire loads. The run ended SIGNOFF OPEN with every missed row in signoff/pending, and the three planted faults were caught. It took 49 min 51 s of wall time and 227.1 CPU minutes while another loop run shared the machine. A second whole run on a clean clone of commit 8669563, alone on the machine, took 36 min 55 s and 187.0 CPU minutes with the same verdict (doc/notes/ci-cpu-budget.md). The commits after 0c80798 change documents, the reason texts of signoff/pending and nothing that CI runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -23,3 +23,5 @@ Lowering the pulse bench's own cost was tried with solver settings and an exact 
 The CI run on a clean clone of commit 0c80798 took 49 min 51 s of wall time and 227.1 CPU minutes, so both aims (45 minutes and 200 CPU minutes) are missed. Under the full load of that run every bench took 10 to 30 % more CPU than in the single runs above: the loop bench 3791 s at tt, the model bench 637 to 663 s a corner, the vco bench 559 to 590 s and the pulse bench 838 s. The specification's rows took 1918 s of wall time and the three faults 1044 s, most of it the model bench rerun at three corners under the filter fault. A loop bench run of `make loop-corners` at fast shared the machine for the first 20 minutes of the CI run, which lengthened its wall time but does not count in its CPU.
 
 The cause of the CPU figure is the sum of the benches, not one fault. The cuts not yet made are: running the model bench's stages side by side (wall time of the fault phase), taking the locked current for the reference spur from the pump sweep's own cycle at 1.0 ns in place of a run of its own, 40 steps an oscillator cycle in the loop bench's all-transistor runs, and the pulse bench out of CI altogether. None of them was run here.
+
+A second whole run, on a clean clone of commit 8669563 (the same benches and cells, with ../shared beside it) on a machine that nothing else shared, took 36 min 55 s of wall time and 187.0 CPU minutes, inside both aims, and ended SIGNOFF OPEN with the same 59 of 70 items and all three faults caught. The margin to 200 CPU minutes is small, so the cuts above are still worth making.
