@@ -137,6 +137,32 @@ def lead_charges(time, current, leads_ns, cycles=CYCLES, start_cycles=START_CYCL
     return charges
 
 
+def last_periods(time, current, leads_ns, cycles=CYCLES, start_cycles=START_CYCLES, name="waveform"):
+    """Current over the last reference period of each lead of one walking
+    transient. Returns {lead_ns: (t_s, i_a)} as one_period does."""
+    periods = {}
+    for index, lead in enumerate(leads_ns):
+        last = start_cycles + (index + 1) * cycles - 1
+        start = FIRST_EDGE + last * PERIOD - WINDOW_BEFORE
+        periods[lead] = one_period(time, current, start, name=f"{name} at {lead} ns")
+    return periods
+
+
+def interpolated_period(periods, lead_ns):
+    """Current over one period at lead_ns, linear in the lead between the two
+    measured leads around it. Returns (t_s, i_a) on the union of their samples."""
+    leads = sorted(periods)
+    if len(leads) < 2 or not leads[0] <= lead_ns <= leads[-1]:
+        raise MeasureError(f"lead {lead_ns} ns lies outside the measured periods {leads}")
+    upper = next(index for index, lead in enumerate(leads) if lead >= lead_ns and index > 0)
+    low, high = leads[upper - 1], leads[upper]
+    weight = (lead_ns - low) / (high - low)
+    grid = np.union1d(periods[low][0], periods[high][0])
+    current = ((1 - weight) * np.interp(grid, *periods[low])
+               + weight * np.interp(grid, *periods[high]))
+    return grid, current
+
+
 def zero_charge_lead(points, vctrl_v):
     """Lead (ns) at which the charge a cycle crosses zero upwards at one vctrl."""
     chosen = sorted((point["lead_ns"], point["charge_fc"]) for point in points
@@ -332,13 +358,15 @@ def run_deck(folder, stem, text):
 # ----------------------------------------------------------------------------
 # Interface
 # ----------------------------------------------------------------------------
-def lead_sweep(header, netlist, folder, vctrls=VCTRLS, leads_ns=LEADS_NS, cycles=CYCLES, sel=(1, 0)):
-    """Steady net charge a reference cycle, bleed included, at each vctrl and lead.
-    One transient a vctrl walks through the leads. sel is icp_sel as (sel1, sel0)."""
+def sweep_periods(header, netlist, folder, vctrls=VCTRLS, leads_ns=LEADS_NS, cycles=CYCLES, sel=(1, 0)):
+    """Steady net charge a reference cycle, bleed included, at each vctrl and lead,
+    and the current over each lead's last period. One transient a vctrl walks
+    through the leads. sel is icp_sel as (sel1, sel0). Returns (points, periods)
+    with periods as {vctrl: {lead_ns: (t_s, i_a)}}."""
     leads_ns = tuple(float(lead) for lead in leads_ns)
     if any(b <= a for a, b in zip(leads_ns, leads_ns[1:])):
         raise MeasureError("leads must increase")
-    points = []
+    points, periods = [], {}
     for vctrl in vctrls:
         stem = f"curve_{vctrl * 1000:.0f}mv"
         leads = schedule(leads_ns, cycles)
@@ -347,7 +375,13 @@ def lead_sweep(header, netlist, folder, vctrls=VCTRLS, leads_ns=LEADS_NS, cycles
         charges = lead_charges(wave["time"], wave["i(vsense)"], leads_ns, cycles, name=path.name)
         points += [{"vctrl_v": vctrl, "lead_ns": lead, "charge_fc": charge * 1e15}
                    for lead, charge in zip(leads_ns, charges)]
-    return points
+        periods[vctrl] = last_periods(wave["time"], wave["i(vsense)"], leads_ns, cycles, name=path.name)
+    return points, periods
+
+
+def lead_sweep(header, netlist, folder, vctrls=VCTRLS, leads_ns=LEADS_NS, cycles=CYCLES, sel=(1, 0)):
+    """Steady net charge a reference cycle at each vctrl and lead, as sweep_periods."""
+    return sweep_periods(header, netlist, folder, vctrls, leads_ns, cycles, sel)[0]
 
 
 def static_currents(header, netlist, folder, vctrls=VCTRLS, sel=(1, 0)):

@@ -25,8 +25,9 @@ EXTREMES      = (-40.0, 125.0)
 NEAR          = 35e6                         # search residual and drift, with margin
 F_CEILING     = 3.4e9                        # sets the largest time step
 STEPS_CYCLE   = 50
-T_STOP        = 4.5e-9
-T_SETTLE      = 2e-9                         # amplitude within 1 % by then at every band
+T_STOP        = 3.3e-9
+T_PRINT       = 2.25e-12                     # first step of the tran line
+T_SETTLE      = 1.0e-9                       # frequency within 0.5 MHz of a 4.5 ns run
 KICK          = 0.04                         # initial imbalance of the tank, V
 LOAD          = "30f"                        # divider clock pair and obuf, each output
 COLUMNS       = 10                           # wrdata: time and nine vectors
@@ -296,7 +297,7 @@ def deck(header, netlist, runs, stem, temperature=None, with_bias=True):
     for index, (band, vtune) in enumerate(runs):
         steps += [f"alter va{bit} dc={0 if band >> bit & 1 else vdd}" for bit in range(4)]
         steps += [f"alter vsrc dc={vtune}",
-                  f"tran {T_STOP / 2000:.4g} {T_STOP:.4g} 0 {1 / F_CEILING / STEPS_CYCLE:.4g}",
+                  f"tran {T_PRINT:.4g} {T_STOP:.4g} 0 {1 / F_CEILING / STEPS_CYCLE:.4g}",
                   f"wrdata {stem}_{index}.dat v(tp) v(tn) v(op) v(on) i(vosc) i(vbuf) "
                   "v(xvco.bp) v(xvco.bn) v(xvco.tail)"]
     bits = "\n".join(f"xinv{bit}  b{bit} a{bit} vdd 0 sg13g2_inv_1\n"

@@ -90,6 +90,47 @@ def test_one_period_spans_the_period_and_keeps_its_charge():
         curve.one_period(time, current, time[-1] - curve.PERIOD / 2)
 
 
+def test_last_periods_hold_each_leads_charge():
+    leads = (0.4, 1.2)
+    time, current = pulse_train(leads)
+    periods = curve.last_periods(time, current, leads)
+    assert sorted(periods) == list(leads)
+    for lead in leads:
+        t, i = periods[lead]
+        assert t[-1] == pytest.approx(curve.PERIOD)
+        assert np.trapezoid(i, t) == pytest.approx(IUP * lead * 1e-9 - BLEED * curve.PERIOD, abs=0.01e-15)
+
+
+def test_last_periods_of_a_short_waveform_raise():
+    leads = (0.4, 1.2)
+    time, current = pulse_train(leads)
+    keep = time < time[-1] - 2 * curve.PERIOD
+    with pytest.raises(curve.MeasureError):
+        curve.last_periods(time[keep], current[keep], leads)
+
+
+def test_interpolated_period_weights_the_nearer_lead():
+    leads = (0.8, 1.0, 1.2)
+    periods = curve.last_periods(*pulse_train(leads), leads)
+    for lead, low, high in ((0.85, 0.8, 1.0), (1.15, 1.0, 1.2)):
+        t, i = curve.interpolated_period(periods, lead)
+        weight = (lead - low) / (high - low)
+        expected = ((1 - weight) * np.trapezoid(periods[low][1], periods[low][0])
+                    + weight * np.trapezoid(periods[high][1], periods[high][0]))
+        assert np.trapezoid(i, t) == pytest.approx(expected, abs=0.01e-15)
+        assert np.trapezoid(i, t) == pytest.approx(IUP * lead * 1e-9 - BLEED * curve.PERIOD, abs=0.01e-15)
+
+
+def test_interpolated_period_outside_the_leads_raises():
+    leads = (0.8, 1.0)
+    periods = curve.last_periods(*pulse_train(leads), leads)
+    for lead in (0.7, 1.1):
+        with pytest.raises(curve.MeasureError):
+            curve.interpolated_period(periods, lead)
+    with pytest.raises(curve.MeasureError):
+        curve.interpolated_period({0.8: periods[0.8]}, 0.8)
+
+
 # ----------------------------------------------------------------------------
 # Zero-charge lead and slopes
 # ----------------------------------------------------------------------------
