@@ -72,8 +72,21 @@ xc1  vbn  cz   cap_cmim w=30u l=30u m=2                              $ Miller, 2
 xr2  cz   rep  vss  rppd w=1u l=8u                                   $ 2.1 kOhm, above 1/gm of xm11, zero to the left
 xm6  vbn  enb  vss  vss  sg13_lv_nmos w=1u  l=0.13u
 
+* gate line filters, 11 kHz, shorted while preset is high
+* The up and dummy sources and the replica take vbpf, so the servo copies the
+* filtered up current into vbn. The down sources stay on vbn, because leakage
+* through a filter resistor offsets its line, which the replica would not see.
+* The bleed has no match to keep and takes vbnf.
+xr3  vbn  vbnf vss  rppd w=0.5u l=96u b=4                           $ 250 kOhm, leakage offset under 0.5 mV
+xc3  vbnf vss  cap_cmim w=30u l=30u m=41                            $ 55 pF, 11 kHz, a decade under the loop zero
+xm68 vbn  preset vbnf vss  sg13_lv_nmos w=2u l=0.13u                $ vbn sits below 0.5 V
+xr4  vbp  vbpf vss  rppd w=0.5u l=96u b=4
+xc4  vbpf vdd  cap_cmim w=30u l=30u m=41                            $ to vdd, holds the pmos Vgs
+xm69 vbp  preset vbpf vss  sg13_lv_nmos w=2u l=0.13u
+xm70 vbp  prb  vbpf vdd  sg13_lv_pmos w=4u l=0.13u                  $ vbp sits near 0.75 V
+
 * replica branch, 12 fingers a side
-xm7  rp   vbp  vdd  vdd  sg13_lv_pmos w=144u l=1.5u ng=12
+xm7  rp   vbpf vdd  vdd  sg13_lv_pmos w=144u l=1.5u ng=12
 xm8  rep  vss  rp   vdd  sg13_lv_pmos w=6u   l=0.13u ng=2            $ as a 12-finger steering switch
 xm9  rep  vdd  rn   vss  sg13_lv_nmos w=3u   l=0.13u ng=2
 xm10 rn   en   rn0  vss  sg13_lv_nmos w=6u   l=0.13u ng=2            $ as a 12-finger segment switch
@@ -89,18 +102,27 @@ xm17 gnb  s1b  vss  vss  sg13_lv_nmos w=1u  l=0.13u
 xm18 gnc  s01  vbn  vss  sg13_lv_nmos w=2u  l=0.13u
 xm19 gnc  s01b vbn  vdd  sg13_lv_pmos w=2u  l=0.13u
 xm20 gnc  s01b vss  vss  sg13_lv_nmos w=1u  l=0.13u
-xm21 gpa  sel0 vbp  vss  sg13_lv_nmos w=2u  l=0.13u
-xm22 gpa  s0b  vbp  vdd  sg13_lv_pmos w=2u  l=0.13u
+xm21 gpa  sel0 vbpf vss  sg13_lv_nmos w=2u  l=0.13u
+xm22 gpa  s0b  vbpf vdd  sg13_lv_pmos w=2u  l=0.13u
 xm23 gpa  sel0 vdd  vdd  sg13_lv_pmos w=1u  l=0.13u
-xm24 gpb  sel1 vbp  vss  sg13_lv_nmos w=2u  l=0.13u
-xm25 gpb  s1b  vbp  vdd  sg13_lv_pmos w=2u  l=0.13u
+xm24 gpb  sel1 vbpf vss  sg13_lv_nmos w=2u  l=0.13u
+xm25 gpb  s1b  vbpf vdd  sg13_lv_pmos w=2u  l=0.13u
 xm26 gpb  sel1 vdd  vdd  sg13_lv_pmos w=1u  l=0.13u
-xm27 gpc  s01  vbp  vss  sg13_lv_nmos w=2u  l=0.13u
-xm28 gpc  s01b vbp  vdd  sg13_lv_pmos w=2u  l=0.13u
+xm27 gpc  s01  vbpf vss  sg13_lv_nmos w=2u  l=0.13u
+xm28 gpc  s01b vbpf vdd  sg13_lv_pmos w=2u  l=0.13u
 xm29 gpc  s01  vdd  vdd  sg13_lv_pmos w=1u  l=0.13u
+xm71 gla  sel0 vbnf vss  sg13_lv_nmos w=2u  l=0.13u
+xm72 gla  s0b  vbnf vdd  sg13_lv_pmos w=2u  l=0.13u
+xm73 gla  s0b  vss  vss  sg13_lv_nmos w=1u  l=0.13u
+xm74 glb  sel1 vbnf vss  sg13_lv_nmos w=2u  l=0.13u
+xm75 glb  s1b  vbnf vdd  sg13_lv_pmos w=2u  l=0.13u
+xm76 glb  s1b  vss  vss  sg13_lv_nmos w=1u  l=0.13u
+xm77 glc  s01  vbnf vss  sg13_lv_nmos w=2u  l=0.13u
+xm78 glc  s01b vbnf vdd  sg13_lv_pmos w=2u  l=0.13u
+xm79 glc  s01b vss  vss  sg13_lv_nmos w=1u  l=0.13u
 
 * up sources
-xm30 pbase vbp  vdd   vdd  sg13_lv_pmos w=144u l=1.5u ng=12
+xm30 pbase vbpf vdd   vdd  sg13_lv_pmos w=144u l=1.5u ng=12
 xm31 pa    gpa  vdd   vdd  sg13_lv_pmos w=72u  l=1.5u ng=6
 xm32 pb    gpb  vdd   vdd  sg13_lv_pmos w=144u l=1.5u ng=12
 xm33 pc    gpc  vdd   vdd  sg13_lv_pmos w=72u  l=1.5u ng=6
@@ -143,16 +165,16 @@ xa2  out   dummy dummy vbr vbp vdd vss cpump_ota tails=2 drive=4        $ 80 uA 
 xc2  dummy vss  cap_cmim w=30u l=30u m=6                             $ 8.1 pF, 15 mV droop in a 1 ns pulse
 
 * Icp/8 into the dummy, which loses Icp for the 1 ns lead in lock
-xm64 dummy vbp  vdd   vdd  sg13_lv_pmos w=18u  l=1.5u ng=6            $ quarter pump fingers
+xm64 dummy vbpf vdd   vdd  sg13_lv_pmos w=18u  l=1.5u ng=6            $ quarter pump fingers
 xm65 dummy gpa  vdd   vdd  sg13_lv_pmos w=9u   l=1.5u ng=3
 xm66 dummy gpb  vdd   vdd  sg13_lv_pmos w=18u  l=1.5u ng=6
 xm67 dummy gpc  vdd   vdd  sg13_lv_pmos w=9u   l=1.5u ng=3
 
 * bleed, Icp/8 in quarter fingers of W=2.6u L=4u
-xm58 out   vbn  vss   vss  sg13_lv_nmos w=15.6u l=4u ng=6            $ narrow, widened to 1.25 uA a unit
-xm59 out   gna  vss   vss  sg13_lv_nmos w=7.8u  l=4u ng=3
-xm60 out   gnb  vss   vss  sg13_lv_nmos w=15.6u l=4u ng=6
-xm61 out   gnc  vss   vss  sg13_lv_nmos w=7.8u  l=4u ng=3
+xm58 out   vbnf vss   vss  sg13_lv_nmos w=15.6u l=4u ng=6            $ narrow, widened to 1.25 uA a unit
+xm59 out   gla  vss   vss  sg13_lv_nmos w=7.8u  l=4u ng=3
+xm60 out   glb  vss   vss  sg13_lv_nmos w=15.6u l=4u ng=6
+xm61 out   glc  vss   vss  sg13_lv_nmos w=7.8u  l=4u ng=3
 
 * preset switch
 xm62 out   preset vmid vss sg13_lv_nmos w=20u l=0.13u ng=4           $ presets 120 pF within 1 us at slow-cold
@@ -169,4 +191,6 @@ xw7  rep   vss  cparasitic c=10f
 xw8  vbn   vss  cparasitic c=20f
 xw9  vbp   vss  cparasitic c=20f
 xw10 ib    vss  cparasitic c=20f
+xw11 vbnf  vss  cparasitic c=20f
+xw12 vbpf  vss  cparasitic c=20f
 .ends cpump
