@@ -553,6 +553,21 @@ def transistor_waves(folder, stem, vdd):
 # ----------------------------------------------------------------------------
 # Divider run: every block on transistors, detector off
 # ----------------------------------------------------------------------------
+def split_supply(text):
+    """A whole deck whose detector and pump draw from vdd_loop, so that their
+    power shows apart."""
+    replacements = [(r"(?m)^(xpfd .* en_pfd )vdd( 0 pfd)$", r"\1vdd_loop\2"),
+                    (r"(?m)^(xcp .* ib_cp )vdd( 0 cpump)$", r"\1vdd_loop\2"),
+                    (r"(?m)^(vdrv .*)$", r"\1\nvloop  vdd_loop 0 {vdd}"),
+                    (r"(?m)^(save .*)$", r"\1 i(vloop)"),
+                    (r"(?m)^(wrdata .*)$", r"\1 i(vloop)")]
+    for pattern, replacement in replacements:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise SimulationError(f"whole deck has {count} lines for {pattern}")
+    return text
+
+
 def divider_run(corner, fit, sel, vctrl):
     """Clock-to-output delay of the divider, its counts, where its edges fall
     and the shape of its edge, with the detector and the pump off.
@@ -566,11 +581,18 @@ def divider_run(corner, fit, sel, vctrl):
     f_osc = float(np.polyval(fit["coefficients"], vctrl))
     t_stop = START_UP + (RESET_CYCLES * RESET_RATIO + (DIVIDER_CYCLES + 1) * (NINT + 1)) / f_osc
     stem = "loop_divider"
-    folder = ngspice_apart(corner, stem, transistor_deck(corner, fit, sel, vctrl, stem, [], None, t_stop,
-                                                         pump=False),
+    folder = ngspice_apart(corner, stem, split_supply(transistor_deck(corner, fit, sel, vctrl, stem, [], None,
+                                                                      t_stop, pump=False)),
                            [f"{stem}.txt", "mash_words.txt"], ["loop_cosim.vvp"])
     run = transistor_waves(folder, stem, corner.vdd)
     div, clock, ratios = run["div"], run["clock"], run["ratios"]
+
+    # power of the last whole reference period, all blocks and the idle detector and pump
+    waves, t_power = run["waves"], t_stop - 1e-9 - T_REF
+    run["power"] = measure.power_mw(waves["time"], [(corner.vdd, -waves["i(vdd)"]), (corner.vcc, -waves["i(vcc)"]),
+                                                    (corner.vdd, -waves["i(vloop)"])], t_power, T_REF, 1)
+    run["pump_power"] = measure.supply_power_mw(waves["time"], [(corner.vdd, -waves["i(vloop)"])],
+                                                t_power, T_REF, 1)
 
     # every cycle from the first commanded one counts its ratio
     first = measure.commanded_cycles(div, ratios, RESET_CYCLES - 1 + DIVIDER_CYCLES, t_stop)
@@ -633,11 +655,11 @@ def divider_pwl(run, edges, vdd):
     return f"vdiv_src div 0 pwl(\n{pairs})\n"
 
 
-def sweep_deck(corner, sel, vctrl, run, lead, stem):
-    div_edges = SWEEP_FIRST + lead + T_REF * np.arange(SWEEP_CYCLES + 1)
-    ref_edges = div_edges - lead
+def detector_deck(corner, sel, vctrl, run, ref_edges, div_edges, t_stop, stem, title):
+    """Detector, pump and filter on transistors, the divider output copied
+    from the divider run at div_edges and the reference source at ref_edges;
+    the detector and pump draw from vdd_loop, so that their power shows apart."""
     t_on = ref_edges[0] - 1.5e-9
-    t_stop = div_edges[-1] + 1e-9
     return f"""loop bench: detector and pump driven by the divider's edge, {stem}
 {corner.includes()}
 .option method=trap
@@ -646,19 +668,20 @@ def sweep_deck(corner, sel, vctrl, run, lead, stem):
 vdd    vdd  0 {{vdd}}
 vcc    vcc  0 {{vcc}}
 vdrv   vdrv 0 {{vdd}}
+vloop  vdd_loop 0 {{vdd}}
 
 {bias_block(corner.bias_set)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_vco", "ib_buf", "ib_div", "ib_obuf"])}
 * controls
 {driven("en", "{vdd}")}{driven_pwl("en_pfd", step_pwl(t_on, corner.vdd))}{sel_bits(sel)}{driven("preset", 0)}
-* reference through kit inverters, {lead * 1e9:.2f} ns ahead of the divider
+* reference through kit inverters, {title}
 {reference_pwl(ref_edges, corner.vdd, t_stop + T_REF)}xref_a ref_n ref_src vdrv 0 sg13g2_inv_1
 xref_b ref ref_n vdrv 0 sg13g2_inv_1
 
 * divider output as measured on the whole deck
 {divider_pwl(run, div_edges, corner.vdd)}
 * detector, pump and filter with the vco's vtune input
-xpfd   ref div up upb dn dnb en_pfd vdd 0 pfd
-xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd 0 cpump
+xpfd   ref div up upb dn dnb en_pfd vdd_loop 0 pfd
+xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd_loop 0 cpump
 vsense pout vcp 0
 xlpf   vcp vtune 0 lpf
 {load_lines(corner.load, vctrl)}
@@ -668,12 +691,18 @@ xlpf   vcp vtune 0 lpf
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(div) i(vsense)
+save v(ref) v(div) i(vsense) i(vloop)
 tran 10p {t_stop:.4g} 0 100p
-wrdata {stem}.txt v(ref) v(div) i(vsense)
+wrdata {stem}.txt v(ref) v(div) i(vsense) i(vloop)
 .endc
 .end
 """
+
+
+def sweep_deck(corner, sel, vctrl, run, lead, stem):
+    div_edges = SWEEP_FIRST + lead + T_REF * np.arange(SWEEP_CYCLES + 1)
+    return detector_deck(corner, sel, vctrl, run, div_edges - lead, div_edges, div_edges[-1] + 1e-9, stem,
+                         f"{lead * 1e9:.2f} ns ahead of the divider")
 
 
 def sweep_result(corner, folder, stem, ref_src):
@@ -688,6 +717,39 @@ def sweep_result(corner, folder, stem, ref_src):
     last = slice(-SWEEP_AVERAGE, None)
     return {"lead": float(np.mean((div - ref)[:-1][last])), "charge": float(np.mean(charges[last])),
             "inverters": float(np.mean(ref - ref_src))}
+
+
+# ----------------------------------------------------------------------------
+# Sign runs: detector and pump driven by the divider's edge, from the same state
+# ----------------------------------------------------------------------------
+def reduced_sign_plan(lead, inverters):
+    """Divider edges a reference period apart; reference edges PRECONDITION
+    cycles at the zero-charge lead, then SIGN_CYCLES at lead +- SIGN_OFFSET."""
+    div_edges = SWEEP_FIRST + lead + T_REF * np.arange(PRECONDITION + SIGN_CYCLES)
+    plans = {}
+    for name, offset in (("plus", SIGN_OFFSET), ("minus", -SIGN_OFFSET)):
+        leads = np.concatenate((np.full(PRECONDITION, lead), np.full(SIGN_CYCLES, lead + offset)))
+        ref = div_edges - leads - inverters
+        start = ref[PRECONDITION] + inverters - CHARGE_LEAD
+        plans[name] = {"ref_src": ref, "div": div_edges, "start": start,
+                       "t_stop": start + SIGN_CYCLES * T_REF + 1e-9}
+    return plans
+
+
+def reduced_sign_result(corner, folder, stem, plan):
+    waves = measure.read_wrdata(folder / f"{stem}.txt")
+    time = waves["time"]
+    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
+    div = measure.edge_times(time, waves["v(div)"], corner.vdd / 2)
+    expected = PRECONDITION + SIGN_CYCLES
+    if ref.size != expected or div.size != expected:
+        raise measure.MeasureError(f"{stem}: {ref.size} reference and {div.size} divider edges, "
+                                   f"{expected} each expected")
+    start, stop = plan["start"], plan["start"] + SIGN_CYCLES * T_REF
+    return {"charge": measure.net_charge(time, waves["i(vsense)"], start, stop),
+            "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop),
+            "pump_power": measure.power_mw(time, [(corner.vdd, -waves["i(vloop)"])],
+                                           start - POWER_CYCLES * T_REF, T_REF, POWER_CYCLES)}
 
 
 # ----------------------------------------------------------------------------
@@ -879,7 +941,7 @@ def show(figures):
     figures.clear()
 
 
-def main():
+def main(sign):
     started = time.monotonic()
     corner = Corner()
     figures = {}
@@ -930,17 +992,29 @@ def main():
         print(f"note: charge a cycle against lead, divider edge as measured: {listed}", flush=True)
 
         # sign runs from the same state, side by side
-        plans = sign_plan(edges, zero_lead, inverters)
-        signs = {}
-        for name, plan_run in plans.items():
-            stem = f"loop_sign_{name}"
-            deck = transistor_deck(corner, fit, sel, vpreset, stem, plan_run["ref_src"],
-                                   plan_run["t_on"], plan_run["t_stop"])
-            signs[name] = pool.submit(ngspice_apart, corner, stem, deck,
-                                      [f"{stem}.txt", "mash_words.txt"], ["loop_cosim.vvp"])
-        results = {name: sign_result(corner, future.result(), f"loop_sign_{name}", plans[name],
-                                     edges, divider["delay"])
-                   for name, future in signs.items()}
+        if sign == "transistor":
+            plans = sign_plan(edges, zero_lead, inverters)
+            decks = {name: transistor_deck(corner, fit, sel, vpreset, f"loop_sign_{name}", plan_run["ref_src"],
+                                           plan_run["t_on"], plan_run["t_stop"])
+                     for name, plan_run in plans.items()}
+            outputs, inputs = ["mash_words.txt"], ["loop_cosim.vvp"]
+        else:
+            plans = reduced_sign_plan(zero_lead, inverters)
+            decks = {name: detector_deck(corner, sel, vpreset, divider, plan_run["ref_src"], plan_run["div"],
+                                         plan_run["t_stop"], f"loop_sign_{name}",
+                                         f"{PRECONDITION} cycles at the zero-charge lead")
+                     for name, plan_run in plans.items()}
+            outputs, inputs = [], []
+        signs = {name: pool.submit(ngspice_apart, corner, f"loop_sign_{name}", deck,
+                                   [f"loop_sign_{name}.txt"] + outputs, inputs)
+                 for name, deck in decks.items()}
+        if sign == "transistor":
+            results = {name: sign_result(corner, future.result(), f"loop_sign_{name}", plans[name],
+                                         edges, divider["delay"])
+                       for name, future in signs.items()}
+        else:
+            results = {name: reduced_sign_result(corner, future.result(), f"loop_sign_{name}", plans[name])
+                       for name, future in signs.items()}
         settled = settling_result(corner, settling.result())
 
     figures["freq_error_ppm"] = abs(settled["freq_error_ppm"])
@@ -955,33 +1029,57 @@ def main():
     show(figures)
 
     plus, minus = results["plus"], results["minus"]
-    print(f"note: sign runs at {plus['lead'] * 1e9:.3f} and {minus['lead'] * 1e9:.3f} ns after "
-          f"{PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider edges within "
-          f"{max(plus['prediction'], minus['prediction']) * 1e12:.1f} ps of the prediction "
-          f"at {f_osc / 1e9:.5f} GHz", flush=True)
+    if sign == "transistor":
+        print(f"note: sign from every block on transistors, runs at {plus['lead'] * 1e9:.3f} and "
+              f"{minus['lead'] * 1e9:.3f} ns after {PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider "
+              f"edges within {max(plus['prediction'], minus['prediction']) * 1e12:.1f} ps of the prediction "
+              f"at {f_osc / 1e9:.5f} GHz", flush=True)
+    else:
+        print(f"note: sign from the detector, pump and filter on transistors driven by the divider's edge as "
+              f"measured, runs at {plus['lead'] * 1e9:.3f} and {minus['lead'] * 1e9:.3f} ns after "
+              f"{PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider cycles counted in the divider run "
+              f"alone; power from the divider run, its idle detector and pump "
+              f"({divider['pump_power']:.3f} mW) replaced by the locked ones", flush=True)
     figures["zero_charge_lead_ns"] = zero_lead * 1e9
     figures["charge_plus_fc"] = plus["charge"] * 1e15
     figures["charge_minus_fc"] = minus["charge"] * 1e15
     figures["correction_sign"] = measure.correction_sign(plus["charge"], minus["charge"])
     figures["incremental_gain_ua"] = measure.incremental_gain(
         plus["charge"], minus["charge"], plus["lead"], minus["lead"], SIGN_CYCLES) * 1e6
-    figures["count_errors"] = divider["count_errors"] + plus["count_errors"] + minus["count_errors"]
-    figures["cycles_counted"] = divider["cycles_counted"] + plus["cycles_counted"] + minus["cycles_counted"]
-    figures["power_mw"] = measure.worst([plus["power"], minus["power"]])
+    if sign == "transistor":
+        figures["count_errors"] = divider["count_errors"] + plus["count_errors"] + minus["count_errors"]
+        figures["cycles_counted"] = divider["cycles_counted"] + plus["cycles_counted"] + minus["cycles_counted"]
+        figures["power_mw"] = measure.worst([plus["power"], minus["power"]])
+    else:
+        figures["count_errors"] = divider["count_errors"]
+        figures["cycles_counted"] = divider["cycles_counted"]
+        figures["power_mw"] = measure.loop_power_mw(divider["power"], divider["pump_power"],
+                                                    measure.worst([plus["pump_power"], minus["pump_power"]]))
     for stem in ("loop_divider", "loop_settle", "loop_sign_plus", "loop_sign_minus"):
         figures[f"cpu_{stem[5:]}_s"] = corner.cpu[stem]
+    figures["cpu_sweep_s"] = sum(corner.cpu[stem] for stem in corner.cpu if stem.startswith("loop_sweep_"))
     figures["cpu_s"] = children_cpu()
     figures["wall_s"] = time.monotonic() - started
     show(figures)
 
 
+def sign_deck_named(argv):
+    """Deck of the sign runs named after --sign: reduced (default) or transistor."""
+    if "--sign" not in argv:
+        return "reduced"
+    index = argv.index("--sign")
+    if index + 1 >= len(argv) or argv[index + 1] not in ("reduced", "transistor"):
+        raise ValueError("--sign needs reduced or transistor")
+    return argv[index + 1]
+
+
 if __name__ == "__main__":
-    # The transistor runs cost 45 to 75 CPU minutes a corner, so CI runs them
-    # at the corners named here and make loop-corners runs the rest. A corner
-    # left out fails its rows, which stand in signoff/pending.
+    # A corner that --corners leaves out fails its rows. The sign runs on the
+    # whole deck (--sign transistor) cost about 2000 CPU s a corner, so CI
+    # runs them on the detector and pump deck and make loop-corners on the whole one.
     ci_corners.leave_unless_named(sys.argv[1:], "loop", "loop-corners")
     try:
-        main()
+        main(sign_deck_named(sys.argv[1:]))
     except (SimulationError, measure.MeasureError, oscillator.MeasureError,
             oscillator.SimulationError, KeyError, OSError, ValueError) as problem:
         print(f"loop bench failed: {problem}", file=sys.stderr)

@@ -331,8 +331,9 @@ def correction_sign(charge_lead, charge_lag):
 # Power
 # ----------------------------------------------------------------------------
 
-def power_mw(time, supplies, t_start, period, cycles):
-    """Mean power (mW) over whole reference cycles from (voltage, drawn current) pairs."""
+def supply_power_mw(time, supplies, t_start, period, cycles):
+    """Mean power (mW) over whole reference cycles from (voltage, drawn current)
+    pairs, of either sign."""
     if cycles < 1 or period <= 0:
         raise MeasureError("power needs one whole reference cycle or more")
     if not supplies:
@@ -342,9 +343,28 @@ def power_mw(time, supplies, t_start, period, cycles):
     for voltage, current in supplies:
         charge = net_charge(time, current, t_start, t_stop)
         total += voltage * charge / (t_stop - t_start)
-    if total <= 0:
-        raise MeasureError(f"supplies deliver {total:.3e} W; a current sign is swapped")
     return total * 1e3
+
+
+def power_mw(time, supplies, t_start, period, cycles):
+    """Mean power (mW) over whole reference cycles from (voltage, drawn current) pairs."""
+    total = supply_power_mw(time, supplies, t_start, period, cycles)
+    if total <= 0:
+        raise MeasureError(f"supplies deliver {total * 1e-3:.3e} W; a current sign is swapped")
+    return total
+
+
+def loop_power_mw(whole_mw, idle_mw, locked_mw):
+    """Power of the locked loop (mW) from a whole run with the detector and pump
+    idle, their idle power in it, and their locked power from a run of their own."""
+    values = (whole_mw, idle_mw, locked_mw)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("a power is not finite")
+    if whole_mw <= 0 or locked_mw <= 0:
+        raise MeasureError(f"whole {whole_mw:.4g} mW and locked {locked_mw:.4g} mW must be positive")
+    if not -0.01 * whole_mw < idle_mw < whole_mw:
+        raise MeasureError(f"idle detector and pump {idle_mw:.4g} mW outside the whole run's {whole_mw:.4g} mW")
+    return whole_mw - idle_mw + locked_mw
 
 
 def worst(values, higher_is_worse=True):

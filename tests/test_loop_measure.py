@@ -300,6 +300,30 @@ def test_power_over_whole_cycles():
         measure.power_mw(time, [], 3e-9, 8e-9, 10)
 
 
+def test_supply_power_keeps_the_sign():
+    time = np.linspace(0, 100e-9, 100001)
+    drawn = 2e-3 + 1e-3 * np.sin(2 * np.pi * F_REF * time)
+    assert measure.supply_power_mw(time, [(1.2, drawn)], 3e-9, 8e-9, 2) == pytest.approx(2.4, rel=1e-4)
+    assert measure.supply_power_mw(time, [(1.2, -drawn)], 3e-9, 8e-9, 2) == pytest.approx(-2.4, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_power_mw(time, [(1.2, drawn)], 3e-9, 8e-9, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_power_mw(time, [(1.2, drawn * np.nan)], 3e-9, 8e-9, 2)
+
+
+def test_loop_power_replaces_the_idle_pump():
+    assert measure.loop_power_mw(20.0, 0.5, 1.5) == pytest.approx(21.0)
+    assert measure.loop_power_mw(20.0, -0.01, 1.5) == pytest.approx(21.51)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_power_mw(0.5, 20.0, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_power_mw(20.0, 1.5, -0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_power_mw(20.0, -1.0, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_power_mw(float("nan"), 0.5, 1.5)
+
+
 def test_worst_in_both_orders():
     assert measure.worst([41.0, 43.5]) == 43.5
     assert measure.worst([43.5, 41.0]) == 43.5
