@@ -53,7 +53,7 @@ loop-behavioural: setup
 	$(PYTHON) benches/loop_behavioural.py
 
 loop-corners: setup
-	$(SIGNOFF) sim $(CONFIG) loop_corners --corner slow,fast --out build/loop-corners
+	$(SIGNOFF) sim $(CONFIG) loop_corners --corner tt,slow,fast --out build/loop-corners
 
 pump-pulse: setup
 	$(SIGNOFF) sim $(CONFIG) pulse_corners --corner slow,fast --out build/pump-pulse
