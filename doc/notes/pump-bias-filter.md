@@ -2,112 +2,156 @@
 
 ## 1. Design
 
-The pump's up sources, its dummy sources and the replica's pmos take their gates from vbpf, a copy of vbp through
-2.5 MOhm of rppd (w 0.5 um, 49 bends) with 55 pF of cap_cmim to vdd. The bleed takes vbnf, a copy of vbn through the same
-resistor with 55 pF to vss, and its three segments get gate lines of their own (gla, glb, glc) from vbnf. The down sources
-stay on vbn. Because the replica sits behind the filter, the servo copies the filtered up current into vbn, so the down
-current carries the same filtered noise. A switch across each resistor shorts it while preset is high: an nmos of 2 um on
-vbnf, and an nmos of 2 um with a pmos of 4 um on vbpf (all 0.13 um long). The added capacitance is 110 pF.
+Most of the pump's output noise came from the bias chain (ib_cp, the pump's reference mirror and the vbn servo), carried
+to the sources on their gate lines (model-pump-bias-noise.md). Each gate line is therefore split into a raw line and a
+filtered copy. The up sources, the dummy's sources and the replica's pmos take vbpf, a copy of vbp through rppd with
+cap_cmim to vdd. The bleed takes vbnf, a copy of vbn through the same resistor with cap_cmim to vss, and its three
+segments get gate lines of their own (gla, glb, glc) from vbnf. The down sources stay on vbn. Because the replica sits
+behind the filter, the servo copies the filtered up current into vbn, so the down current carries the same filtered
+noise and the up/down match holds. A switch across each resistor shorts it while preset is high, so that the filtered
+lines follow their sources while the bias starts: an nmos of 2 um on vbnf, and an nmos of 2 um with a pmos of 4 um on
+vbpf (all 0.13 um long). The pump's en is the top's en, so the sources are biased while preset is high.
 
-The down sources were first put on the filtered vbnf as well, with the replica's nmos on vbn. The pump bench at tt
-then gave a nominal mismatch of 1.72 % (0.13 % before) and 3.03 % in the worst of the 20 mismatch samples, which fails the
-3 % row. Leakage into each filtered line flows through its resistor and offsets the line from its source, by up to
-1.6 mV at tt and fast and 4.6 mV at slow, and the replica did not see that offset. The gates of the large sources and the
-small switches on the line were not separated as sources of that leakage.
+Two sizes were built. The table gives both.
 
-The filter response from the raw line to the filtered line, taken from an AC run of the pump alone (ideal 20 uA
-reference, icp_sel 10, out at 0.6 V, preset low), is given below with the static offset of each filtered line.
+| Part                          | Attempt 1              | Attempt 2 (in the cell)   |
+|-------------------------------|------------------------|---------------------------|
+| Resistor (rppd, w 0.5 um)     | 2.5 MOhm, 49 bends     | 250 kOhm, 4 bends         |
+| Capacitor a line (cap_cmim)   | 55 pF (41 of 30 x 30 um) | 55 pF (41 of 30 x 30 um) |
+| Corner at tt                  | 1.1 kHz                | 11 kHz                    |
+| Time constant after release   | about 150 us           | about 14 us               |
+| Added capacitance, both lines | 110 pF, 0.074 mm2      | 110 pF, 0.074 mm2         |
+
+Attempt 2 keeps the capacitor and cuts the resistor by ten. The corner then sits a decade under the loop's zero (about
+150 kHz) and two decades under its 0.6 to 0.9 MHz crossover, where the pump's noise sets the jitter. Leakage into a
+filtered line (gate leakage of the sources and the junctions of the switches) flows through the resistor, so the static
+offset of each line and its time constant after the release both fall by ten. The resistors add about 500 um2.
+
+## 2. Attempt 1: 1 kHz
+
+The first cell (2.5 MOhm) gave a jitter estimate of 0.58 ps at tt, 0.34 ps of it from the pump, in the model bench.
+Leakage offset vbpf from vbp by +1.44, +4.56 and +1.61 mV at tt, slow and fast, about 2 % of the up current at tt,
+and after the release the lines moved to that offset with a time constant of about 150 us. A first version with the down
+sources on vbnf gave 3.03 % in the worst of the 20 mismatch samples at tt, because the replica did not see the offset of
+the down sources' line, so the down sources went back to vbn. A loop bench run at fast that picked up an early version of
+this cell from the working tree stopped at the operating point of its divider run, and the cause was not isolated. The
+closed loop and the slow and fast corners were not run, so that cell was taken out again.
+
+## 3. Attempt 2: 11 kHz
+
+The filter response from the raw line to the filtered line comes from an AC run of the pump alone (ideal 20 uA reference,
+icp_sel 10, out at 0.6 V, preset low). The table gives the corner and the static offset of each filtered line.
 
 | Corner | vbpf corner (kHz) | vbnf corner (kHz) | vbpf offset (mV) | vbnf offset (mV) |
 |--------|-------------------|-------------------|------------------|------------------|
-| tt     | 1.05              | 1.14              | +1.44            | -0.17            |
-| slow   | 0.86              | 0.93              | +4.56            | +0.46            |
-| fast   | 1.27              | 1.42              | +1.61            | -0.01            |
+| tt     | 10.6              | 11.5              | +0.146           | -0.002           |
+| slow   | 8.7               | 9.3               | +0.460           | +0.044           |
+| fast   | 13.0              | 14.3              | +0.164           | -0.018           |
 
-The bleed's line sits above 1 kHz at tt and fast, because it carries less gate capacitance than vbpf.
+The model bench's pump .noise deck holds preset low, so it sees the filters. Its pump output noise at icp_sel 10 and tt
+is given below in pA/rtHz, with up on and with every source off (bleed only).
 
-## 2. Start and release
+| Frequency | Up on, no filter | Up on, 1 kHz | Up on, 11 kHz | Off, no filter | Off, 1 kHz | Off, 11 kHz |
+|-----------|------------------|--------------|---------------|----------------|------------|-------------|
+| 10 kHz    | 232              | 49           | 193           | 38             | 6.2        | 24.9        |
+| 100 kHz   | 119              | 11.9         | 21.2          | 19.5           | 2.0        | 2.6         |
+| 1 MHz     | 90               | 9.7          | 9.9           | 15.0           | 1.7        | 1.7         |
+| 10 MHz    | 14.1             | 9.2          | 9.3           | 4.2            | 1.7        | 1.7         |
 
-The lines were run from en with the bias cell (schematic with estimated wire loads, trap, largest step 5 ns), en and
-preset rising at 0.2 us and preset falling at 12.2 us, out held at 0.6 V. The table gives the time from en until each
-filtered line stays within 0.2 mV of its value at the release, and the step of the line over the 1.5 us after the
-release, which includes the switch's charge.
+Above 1 MHz both filters leave the sources' own noise.
 
-| Corner | vbpf settled (us) | vbnf settled (us) | vbpf step (mV) | vbnf step (mV) |
-|--------|-------------------|-------------------|----------------|----------------|
-| tt     | 3.17              | 3.20              | +0.032         | -0.032         |
-| slow   | 4.78              | 4.88              | +0.051         | -0.021         |
-| fast   | 2.26              | 2.36              | +0.044         | -0.039         |
+## 4. Start and release
 
-While preset is high, each filtered line equals its source, so after the release it moves to its static offset with the
-filter's time constant of about 150 us. The up current at tt is 118.8 uA without the filters and 116.5 uA with them
-(pump bench), so it falls by about 2 % after the release. At slow the offset of vbpf is three times larger, and the
-current there was not run. Whether the closed loop follows this drift without a slip was not simulated. With
-band_override the preset lasts only the bias wait and the settle wait (about 2.2 us at the reset values), so at tt and
-slow the lines are still settling when the loop closes. These runs are check decks outside CI, and no bench row holds
-the settling yet.
+The lines were run from en with the bias cell in a check deck outside CI (schematic with estimated wire loads, trap,
+largest step 10 ns, up held on, out held at 0.6 V). en and preset rise at 0.2 us, preset falls at 12.2 us, and the run
+ends 80 us later. A normal start holds preset through the bias wait, the band search and the settle wait, about 12.4 us
+at the reset values (256 + 5 x 256 + 13 reference cycles), so the release at 12 us after en stands for it. The table
+gives the time from en until each line stays within 1 mV and within 0.2 mV of its value at the release.
 
-## 3. Results
+| Corner | vbp 1 mV (us) | vbpf 1 mV (us) | vbn 1 mV (us) | vbnf 1 mV (us) | vbpf 0.2 mV (us) | vbnf 0.2 mV (us) |
+|--------|---------------|----------------|---------------|----------------|------------------|------------------|
+| tt     | 2.67          | 2.74           | 3.07          | 3.10           | 3.15             | 3.19             |
+| slow   | 3.77          | 3.97           | 4.08          | 4.14           | 4.74             | 4.83             |
+| fast   | 1.90          | 1.93           | 2.29          | 2.25           | 2.05             | 2.36             |
 
-Every run below is from `signoff sim signoff/clkgen.toml BENCH --corner tt -j 1` on the schematic with estimated wire
-loads. The rows of the pump and detector benches before and after the filters are listed here.
+With the bypass, each filtered line settles within 0.2 us of its raw line, and every line is settled well inside the
+12.4 us of a normal start. After the release each filtered line steps by the switch's charge and then drifts to its
+leakage offset. The table gives the step over the first 1.5 us, the drift over 80 us, the time to 63 % of the drift, and
+the change of the output current (up minus bleed) from 1.5 us after the release to the end.
 
-| Figure                                   | Before | After | Limit      |
-|------------------------------------------|--------|-------|------------|
-| pump.mismatch_pct (%)                    | 0.13   | 0.98  | at most 3  |
-| pump.mismatch_pct, 20 samples, worst (%) | 1.53   | 1.98  | at most 3  |
-| pump.mismatch_all_pct, 20 samples (%)    | 1.58   | 2.30  | at most 3  |
-| pump.iup_ua                              | 118.8  | 116.5 | 108 to 132 |
-| pump.ibleed_ua                           | 14.87  | 14.52 | 13 to 17   |
-| pfd.reset_delay_ps                       | 218.2  | 218.2 | 150 to 300 |
-| pfd.gain_p100_ps                         | 101.7  | 101.6 | 80 to 140  |
-| pfd.gain_m100_ps                         | 118.0  | 118.0 | 80 to 140  |
-| pfd.locked_charge_pct                    | 4.09   | 4.87  | -20 to 20  |
+| Corner | vbpf step (mV) | vbpf drift (mV) | vbpf 63 % (us) | vbnf step (mV) | vbnf drift (mV) | Current drift (%) |
+|--------|----------------|-----------------|----------------|----------------|-----------------|-------------------|
+| tt     | +0.029         | +0.144          | 13.1           | -0.032         | -0.160          | -0.17             |
+| slow   | +0.048         | +0.442          | 17.5           | -0.022         | -0.422          | -0.51             |
+| fast   | +0.040         | +0.173          | 10.6           | -0.038         | -0.163          | -0.12             |
 
-In operating points of each state at tt, vbn moved by 0.45 mV between the idle state and the state with the down
-sources held on, in which the dummy node rises to 1.13 V. With the old cell vbn did not move. The dummy sources on vbpf
-are the suspect, since their drains follow the dummy, but the path was not isolated. In the detector's pulses the
-follower holds the dummy near out.
+vbn drifts with vbnf, because the servo follows the replica on vbpf. The current moves by at most 0.5 % over about
+20 us, which the loop follows as a slow change of its gain.
 
-The pulse bench (`signoff sim signoff/clkgen.toml pulse --corner tt -j 1`) gave the figures below. Its static up
-current was 116.88, 116.52 and 115.08 uA at vctrl 0.4, 0.6 and 0.8 V.
+With band_override set, preset lasts only the bias wait and the settle wait (2.15 us at the reset values). The same
+deck with the release at 2.35 us (2.15 us after en) gives the net current below, with and without the filters. The raw
+lines are not settled at that release either, but without a filter they catch up within 0.5 us.
 
-| Figure                     | Before | After  | Limit       |
-|----------------------------|--------|--------|-------------|
-| pulse.slope_error_pct (%)  | 8.38   | 8.31   | at most 10  |
-| pulse.zero_lead_min_ns     | 0.9725 | 0.9663 | at least 0.9 |
-| pulse.zero_lead_max_ns     | 1.041  | 1.036  | at most 1.1 |
+| Corner | Error 0.5 us after release, no filter (%) | Error 0.5 us after release, filtered (%) | Filtered, within 1 % after (us) |
+|--------|-------------------------------------------|-------------------------------------------|---------------------------------|
+| tt     | +0.02                                     | -1.83                                     | 2.8                             |
+| slow   | -0.03                                     | -43.0                                     | 60                              |
+| fast   | -0.07                                     | -0.93                                     | 0.04                            |
 
-The model bench's pump .noise deck holds preset low, so it sees the filters. Its pump output noise at icp_sel 10 is
-given below in pA/rtHz, with up on and with every source off (bleed).
+At slow the up current starts 43 % low after a short preset and needs about 35 us to come within 5 %. A start with
+band_override therefore needs a bias wait of at least 5 us (bias_wait 40 or more at 125 MHz), so that the lines settle
+while preset is high. The reset value of bias_wait (16, 2.05 us) is shorter than that.
 
-| Frequency | Up on, before | Up on, after | Off, before | Off, after |
-|-----------|---------------|--------------|-------------|------------|
-| 10 kHz    | 232           | 49           | 38          | 6.2        |
-| 100 kHz   | 119           | 11.9         | 19.5        | 2.0        |
-| 1 MHz     | 90            | 9.7          | 15.0        | 1.7        |
-| 10 MHz    | 14.1          | 9.2          | 4.2         | 1.7        |
+## 5. Results of attempt 2
 
-The model bench at tt then estimates the jitter as below. The jitter is a model estimate from ngspice .noise, not a
-measured figure. The earlier run fitted the tuning curves at five vtunes a band and the later one at three. Between
-them the pump gain fell from 113.1 to 110.7 uA and the phase margin moved from 62.7 to 62.9 degrees.
+Every run below is from `signoff sim signoff/clkgen.toml BENCH --corner C -j 1` on the schematic with estimated wire
+loads, with the cell of commit b89237d. The figures before are those of the whole CI run of commit 0c80798, which had the
+unfiltered cell. The model bench gives the jitter estimates below, by source. They are model estimates from ngspice
+.noise, not measured figures.
 
-| Figure (ps)         | Before | After |
-|---------------------|--------|-------|
-| jitter_ps           | 3.16   | 0.58  |
-| jitter_pump_ps      | 3.12   | 0.34  |
-| jitter_oscillator_ps| 0.27   | 0.28  |
-| jitter_filter_ps    | 0.24   | 0.24  |
-| jitter_modulator_ps | 0.30   | 0.29  |
+| Figure (ps)          | tt before | tt after | slow before | slow after | fast before | fast after |
+|----------------------|-----------|----------|-------------|------------|-------------|------------|
+| jitter_ps            | 3.142     | 0.776    | 3.299       | 0.818      | 3.105       | 0.760      |
+| jitter_pump_ps       | 3.106     | 0.616    | 3.249       | 0.588      | 3.083       | 0.662      |
+| jitter_oscillator_ps | 0.274     | 0.274    | 0.384       | 0.384      | 0.189       | 0.189      |
+| jitter_filter_ps     | 0.237     | 0.237    | 0.293       | 0.293      | 0.168       | 0.169      |
+| jitter_modulator_ps  | 0.294     | 0.293    | 0.294       | 0.291      | 0.260       | 0.265      |
+| jitter_reference_ps  | 0.065     | 0.065    | 0.069       | 0.069      | 0.069       | 0.069      |
 
-The model bench took 517 CPU s, the pump bench 206 s, the detector bench 77 s and the pulse bench 843 s. The model bench was not run at slow or
-fast.
+The other rows of the model bench stay met. They are listed here as before and after.
 
-## 4. Status
+| Row                 | tt before | tt after | slow before | slow after | fast before | fast after | Limit        |
+|---------------------|-----------|----------|-------------|------------|-------------|------------|--------------|
+| phase_margin (deg)  | 62.83     | 62.84    | 62.30       | 62.53      | 61.21       | 61.20      | at least 50  |
+| frac_spur (dBc)     | -53.37    | -53.36   | -57.21      | -60.24     | -65.45      | -56.89     | at most -40  |
+| ref_spur (dBc)      | -69.55    | -69.58   | -71.40      | -71.60     | -66.26      | -66.31     | at most -45  |
+| lock_time (us)      | 27.48     | 27.48    | 27.48       | 27.48      | 27.48       | 27.48      | at most 40   |
+| third_pole (MHz)    | 7.62      | 7.62     | 7.62        | 8.47       | 6.94        | 6.94       | at least 5   |
+| vctrl_low (V)       | 0.435     | 0.435    | 0.425       | 0.425      | 0.418       | 0.419      | at least 0.35 |
+| vctrl_high (V)      | 0.755     | 0.755    | 0.785       | 0.779      | 0.744       | 0.744      | at most 0.8  |
+| pump_gain_ua        | 113.1     | 112.7    | 109.9       | 109.2      | 117.0       | 116.5      |              |
 
-The filtered cell is not in this release. The closed loop with it has not been run at any corner, and a loop bench run at
-fast that picked up an earlier version of it from the working tree stopped at the operating point of its divider run
-(source stepping failed, then "Transient op failed, timestep too small" in loop_divider). The same run with the unfiltered
-cell passes that point. Whether the filtered version caused the stop was not isolated. The filtered cell is kept in the
-project's history (the commit that adds this note), and the jitter row stays in signoff/pending until the loop bench,
-the model bench at slow and fast, and the pump bench's mismatch samples at slow and fast pass with it.
+The model bench changed between the two commits, which moved third_pole and frac_spur at slow. To separate the cell from
+the bench at fast, the bench of the same commit was run on a copy of the project with the unfiltered cell. It gave
+-65.44 dBc of fractional spur (same word 255 and line at 0.486 MHz) and 3.110 ps of jitter, so the 8.5 dB rise of the
+fractional spur at fast comes with the filtered cell. The pump's charge against lead in the two runs differs by under
+0.6 fC at every lead, and its step between 0.6 and 0.8 ns of lead is 23.11 fC against 23.30 fC. Which feature of the
+curve the spur follows was not isolated. It stays 16.9 dB inside its limit.
+
+The pump bench with 20 mismatch samples and the detector bench give the rows below.
+
+| Row                          | tt before | tt after | slow before | slow after | fast before | fast after | Limit      |
+|------------------------------|-----------|----------|-------------|------------|-------------|------------|------------|
+| pump_mismatch (%)            | 0.132     | 0.066    | 0.094       | 0.062      | 0.172       | 0.104      | at most 3  |
+| pump_mismatch, worst sample  | 1.534     | 1.051    | 1.310       | 0.821      | 1.793       | 1.222      | at most 3  |
+| pump_mismatch_codes, worst   | 1.576     | 1.141    |             | 0.943      |             | 1.281      | at most 3  |
+| pump_current (uA)            | 118.79    | 118.56   | 116.09      | 115.49     | 123.11      | 122.80     | 108 to 132 |
+| pump_bleed (uA)              | 14.87     | 14.84    | 15.51       | 15.44      | 14.73       | 14.69      | 13 to 17   |
+| pfd_reset_delay (ps)         | 218.20    | 218.18   | 282.82      | 282.78     | 164.13      | 164.12     | 150 to 300 |
+| pfd_gain_up (ps)             | 101.65    | 101.62   | 103.03      | 102.99     | 100.52      | 100.51     | 80 to 140  |
+| pfd_gain_down (ps)           | 118.01    | 118.03   | 126.01      | 126.03     | 113.74      | 113.75     | 80 to 140  |
+| pfd_locked_charge (%)        | 4.09      | 4.36     | -1.50       | -1.35      | 8.10        | 8.42       | -20 to 20  |
+
+The mismatch samples draw over a different set of devices with the new cell, so the worst samples before and after are
+not the same draws. The bias bench does not include the pump (its preset switch is a copy in the bench), and its rows
+are unchanged at the three corners.
