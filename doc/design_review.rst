@@ -228,13 +228,16 @@ gives each finding, its fix in this tree and the run that covers it.
      - The always-on bleed and the pump's bias lines set much of the in-band
        noise.
      - Costs jitter margin
-     - Not fixed yet. A .noise run showed that most of the pump's noise comes
-       from the bias chain through vbn and ib_cp. A pump with 1 kHz filters
-       on its gate lines, shorted while preset is high, gave 0.58 ps at tt in
-       the model, but its closed loop is not run, so it is not in this
-       release (doc/notes/pump-bias-filter.md).
-     - The pump terms of ``jitter`` in the ``model`` bench, which is missed
-       and stands in signoff/pending.
+     - A .noise run showed that most of the pump's noise comes from the bias
+       chain through vbn and ib_cp. The up, replica and dummy sources and the
+       bleed now take gate lines filtered at about 11 kHz (250 kOhm of rppd,
+       55 pF of cap_cmim a line), shorted while preset is high. The bleed's
+       own line is filtered, which covers the bleed. The bleed's noise at
+       1 MHz fell from 15.0 to 1.7 pA/rtHz (doc/notes/pump-bias-filter.md).
+     - ``jitter`` in the ``model`` bench: 0.776, 0.818 and 0.760 ps at tt,
+       slow and fast, of which the pump gives 0.616, 0.588 and 0.662 ps
+       (model estimates). The ``loop`` bench at fast with the filtered cell
+       met every row.
    * - F8
      - At slow the divider run counted over 12 ns, and at fast the settling
        run stopped on a hard divider edge into an adc_bridge.
