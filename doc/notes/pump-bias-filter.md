@@ -155,3 +155,43 @@ The pump bench with 20 mismatch samples and the detector bench give the rows bel
 The mismatch samples draw over a different set of devices with the new cell, so the worst samples before and after are
 not the same draws. The bias bench does not include the pump (its preset switch is a copy in the bench), and its rows
 are unchanged at the three corners.
+
+## 6. Closed loop
+
+The loop bench of commit 5b579e0 was run at fast with the filtered cell (`signoff sim signoff/clkgen.toml loop --corner
+fast -j 1`). Its divider run passed its operating point and counted its cycles, so the stop met with the early version of
+attempt 1 did not recur. Every row of the bench was met, as listed below.
+
+| Figure                                     | fast   | Limit       |
+|--------------------------------------------|--------|-------------|
+| Settled frequency error (ppm)              | 4.12   | at most 10  |
+| Divider cycles off the commanded ratio     | 0 of 2 | 0           |
+| Net charge at +400 / -400 ps (fC)          | +494.7 / -501.0 | opposite signs |
+| Model against transistors, phase step (%)  | 10.8   | at most 20  |
+| Locked reference lead, settling run (ns)   | 0.951  |             |
+| vctrl in lock, settling run (V)            | 0.692  |             |
+| Incremental pump gain (uA)                 | 124.5  |             |
+| Power of the locked loop (mW)              | 25.3   | at most 90  |
+
+The bench took 1138 CPU s and 904 s of wall time. It holds preset low from its operating point, so the start and release
+of section 4 are not part of it, and it was not run at tt or slow with this cell.
+
+The pulse bench at tt (`signoff sim signoff/clkgen.toml pulse --corner tt -j 1`) gives the rows below, before from the
+CI run of commit 0c80798. The bench itself changed between the two runs (838 CPU s then, 497 s now).
+
+| Row                            | Before | After  | Limit        |
+|--------------------------------|--------|--------|--------------|
+| pump_slope (%)                 | 8.11   | 8.32   | at most 10   |
+| pump_zero_lead_low (ns)        | 0.973  | 0.971  | at least 0.9 |
+| pump_zero_lead_high (ns)       | 1.041  | 1.041  | at most 1.1  |
+
+The CPU time of each run, user and system, is given below in seconds.
+
+| Bench                   | tt    | slow  | fast  |
+|-------------------------|-------|-------|-------|
+| model                   | 377   | 335   | 313   |
+| pump, 20 samples        | 151   | 151   | 155   |
+| pfd                     | 54    | 54    | 50    |
+| bias                    | 10    | 8     | 8     |
+| pulse                   | 497   |       |       |
+| loop                    |       |       | 1141  |
