@@ -81,6 +81,7 @@ SWEEP_AVERAGE  = 4                     # last cycles averaged
 SWEEP_FIRST    = 4e-9
 SHAPE_HALF     = 250e-12               # divider edge copied this far each side
 SHAPE_STEP     = 10e-12
+FIRST_STEP     = 1e-12                # 10 ps stopped the 1.0 ns sweep at tt, timestep too small
 
 SIGN_FIRST     = 3e-9                  # sign runs: first compared divider edge after this
 PRECONDITION   = 10                    # cycles at the zero-charge lead
@@ -692,7 +693,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(div) i(vsense) i(vloop)
-tran 10p {t_stop:.4g} 0 100p
+tran {FIRST_STEP:.4g} {t_stop:.4g} 0 100p
 wrdata {stem}.txt v(ref) v(div) i(vsense) i(vloop)
 .endc
 .end
