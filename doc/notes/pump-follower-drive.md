@@ -1,0 +1,32 @@
+# Charge pump: dummy follower drive at slow and high vctrl
+
+## 1. Symptom
+
+The pulse bench at slow gave a charge slope error of 12.87 % (worst slope 99.4 uA at vctrl 0.8 V and 0.7 ns of lead,
+against 114.1 uA static) and a largest zero-charge lead of 1.103 ns, against limits of 10 % and 1.10 ns. That run
+(`signoff sim signoff/clkgen.toml pulse_corners --corner slow -j 1`) had the gate line filters of pump-bias-filter.md
+and the dummy follower xa2 at drive 4.
+
+## 2. Cause and change
+
+An ideal unity buffer in place of xa2 had raised the slope at slow and 0.8 V by about 7 points (pump-dynamic-gain.md).
+At 0.8 V and 1.14 V the follower's pmos input pair has no headroom, so only its nmos half drives the output, with half
+of the 80 uA that the output stage gives at drive 4. Doubling the input current (tails 4) had not helped. The output
+stage was therefore doubled (drive 8), so that the nmos half alone gives 80 uA. The pump's supply current at slow with up
+on rose from 308 to 354 uA (operating point with the bias cell).
+
+## 3. Results
+
+The same bench at slow with drive 8 gave the figures below. Both runs are on the schematic with estimated wire loads.
+
+| Figure                          | Drive 4 | Drive 8 | Limit        |
+|---------------------------------|---------|---------|--------------|
+| pump_slope (%)                  | 12.87   | 9.00    | at most 10   |
+| Worst slope at 0.8 V (uA)       | 99.4    | 103.8   |              |
+| pump_zero_lead_low (ns)         | 1.012   | 1.013   | at least 0.9 |
+| pump_zero_lead_high (ns)        | 1.103   | 1.101   | at most 1.1  |
+| CPU (s)                         | 562     | 631     |              |
+
+The slope row is met at slow. The zero-charge lead at 0.8 V barely moved and still exceeds 1.10 ns by 1.4 ps, so that
+row is not fixed by the follower. Its cause is not found. The bleed at slow is 15.4 uA at 0.6 V (pump bench), 13.5 % of the static up current at
+0.8 V against 12.5 % by design, which would lengthen the lead, but no run has moved the bleed to confirm it.
