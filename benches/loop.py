@@ -81,7 +81,7 @@ SWEEP_AVERAGE  = 4                     # last cycles averaged
 SWEEP_FIRST    = 4e-9
 SHAPE_HALF     = 250e-12               # divider edge copied this far each side
 SHAPE_STEP     = 10e-12
-FIRST_STEP     = 1e-12                # 10 ps stopped the 1.0 ns sweep at tt, timestep too small
+FIRST_STEP     = 1e-12                 # 10 ps stopped the 1.0 ns sweep at tt, timestep too small
 
 SIGN_FIRST     = 3e-9                  # sign runs: first compared divider edge after this
 PRECONDITION   = 10                    # cycles at the zero-charge lead
