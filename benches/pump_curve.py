@@ -31,7 +31,6 @@ WINDOW_BEFORE = 1e-9                   # charge window opens this far ahead of a
 STEADY_FC     = 0.5                    # largest drift between the last two groups of a lead
 MAX_STEP      = 400e-12                # with chgtol 1e-15, 0.3 fC of 10 ps steps
 IREF          = 20e-6                  # in place of ib_cp of the bias cell
-LOCKED_LEADS  = (0.8, 1.0, 1.2)        # coarse sweep that finds the locked lead
 
 
 class MeasureError(ValueError):
@@ -389,21 +388,6 @@ def static_currents(header, netlist, folder, vctrls=VCTRLS, sel=(1, 0)):
     path = run_deck(folder, "static", static_deck(header, netlist, vctrls, sel, "static"))
     table = read_static(path)
     return {vctrl: static_up_current(table, vctrl) for vctrl in vctrls}
-
-
-def locked_current(header, netlist, folder, vctrl=0.6, sel=(1, 0), lead_ns=None):
-    """Pump output current over one reference period in steady lock at the
-    zero-charge lead, found from a coarse sweep unless given. Returns (t_s, i_a)
-    with t_s from the reference edge less WINDOW_BEFORE."""
-    if lead_ns is None:
-        coarse = lead_sweep(header, netlist, folder, (vctrl,), LOCKED_LEADS, CYCLES, sel)
-        lead_ns = zero_charge_lead(coarse, vctrl)
-    leads = schedule((lead_ns,), CYCLES)
-    stem = f"locked_{vctrl * 1000:.0f}mv"
-    path = run_deck(folder, stem, transient_deck(header, netlist, vctrl, leads, sel, stem))
-    wave = read_wrdata(path, ("time", "i(vsense)", "v(vcp)", "v(xcp.dummy)"))
-    start = FIRST_EDGE + (len(leads) - 1) * PERIOD - WINDOW_BEFORE
-    return one_period(wave["time"], wave["i(vsense)"], start, name=path.name)
 
 
 # ----------------------------------------------------------------------------
