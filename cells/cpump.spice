@@ -161,7 +161,7 @@ xm56 out   dn   nc    vss  sg13_lv_nmos w=1.5u l=0.13u
 xm57 dummy dnb  nc    vss  sg13_lv_nmos w=1.5u l=0.13u
 
 * dummy follows out
-xa2  out   dummy dummy vbr vbp vdd vss cpump_ota tails=2 drive=8        $ 160 uA, 80 from the nmos half at slow and 0.8 V
+xa2  out   dummy dummy vbr vbp vdd vss cpump_ota tails=2 drive=4        $ 80 uA either way
 xc2  dummy vss  cap_cmim w=30u l=30u m=6                             $ 8.1 pF, 15 mV droop in a 1 ns pulse
 
 * Icp/8 into the dummy, which loses Icp for the 1 ns lead in lock
