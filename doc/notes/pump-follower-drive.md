@@ -1,4 +1,4 @@
-# Charge pump: dummy follower drive at slow and high vctrl
+# Charge pump: dummy follower drive at slow and high vctrl (not kept)
 
 ## 1. Symptom
 
@@ -31,3 +31,16 @@ The slope row is met at slow. The zero-charge lead at 0.8 V barely moved and sti
 row is not fixed by the follower. Its cause is not found. The bleed at slow is 15.4 uA at 0.6 V (pump bench), 13.5 % of
 the static up current at 0.8 V against 12.5 % by design, which would lengthen the lead, but no run has moved the bleed
 to confirm it.
+
+## 4. Closed loop and status
+
+The loop bench at fast (`signoff sim signoff/clkgen.toml loop --corner fast -j 1`, commit 94d2274) with drive 8 stopped
+in its settling run: "Timestep too small; time = 3.94783e-07 ... trouble with xbias.xq4". The settling deck of that run,
+rerun alone with ngspice and stopped at 0.6 us, stopped at the same time with drive 8 and ran through with drive 4, every
+other line the same (138 CPU s). The change of drive therefore moves the stop. The bias cell's npn named in the message
+is only the first node that did not converge, and why the larger output stage stalls the step was not found.
+
+Drive 8 was therefore taken out again, and the cell keeps drive 4. With drive 8 the other benches had stayed met: the
+model bench at tt gave 0.770 ps of jitter (0.608 ps from the pump), 62.76 deg of phase margin and 114.4 uA of pump gain,
+the pump bench gave a worst mismatch sample of 1.02, 0.81 and 1.09 % at tt, slow and fast, and the detector bench's rows
+moved by under 1 ps (locked charge 4.94, -1.58 and 8.94 %). The pump_slope row at slow stays open.
