@@ -5,12 +5,14 @@ One whole CI run must stay under 200 CPU minutes. The bench runs made while desi
 | Bench | tt | slow | fast |
 |---|---|---|---|
 | loop | 3483 s | 2874 s | 5141 s (machine shared with a CI run) |
-| model | 584 s | 596 s | 612 s |
+| model | 377 s | 356 s | 312 s |
 | pulse | 648 s | 725 s | 740 s |
-| vco | 529 s | 529 s | 501 s |
-| divider | 519 s | not timed | not timed |
+| vco | 350 s | 313 s | 253 s |
+| divider | 332 s | not timed | not timed |
 | logic (no corners) | 164 s | | |
 | pump, one sample | about 10 s | | |
+
+The model, vco and divider rows are the runs after the CPU cuts of the bench CPU note (Bench CPU: model, vco and divider benches, section 2), made on a machine loaded to 3 to 8, which scatters them by up to 25 %. Paired with runs of the benches before the cuts, the model bench took 16 % less at tt and 21 % less at fast, and the vco bench 19, 22 and 30 % less at tt, slow and fast. The divider deck is unchanged.
 
 The three planted faults rerun their rows at every corner, so the model bench runs six times and the pfd and logic benches twice. With every bench at every corner the sum came to about 300 CPU minutes, of which the loop bench alone took about 175.
 
