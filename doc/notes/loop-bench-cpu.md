@@ -1,0 +1,67 @@
+# Loop bench: CPU of the sign and settling runs
+
+The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge. The settling run could not be cut with its figures held and is unchanged.
+
+## 1. Sign runs
+
+The CI bench (`python3 benches/loop.py`) makes each sign run on the deck of the zero-charge sweep: bias, detector, pump and filter on transistors, the vco's vtune input as measured, and the divider output copied from the divider run. Ten cycles at the zero-charge lead with the detector on are followed by ten at that lead plus or minus 400 ps, in two runs from the same start. `--sign transistor` keeps the runs with every block on transistors, and make loop-corners runs them.
+
+On this deck the divider cycles are counted in the divider run alone (2 or 3 commanded cycles in place of about 40). The power is the divider run's total over its last reference period (every block, detector and pump idle) with the detector and pump's idle draw replaced by their locked draw over the sign runs' last eight preconditioning cycles. Both draw from a supply of their own in these decks.
+
+A first test of the two decks at tt (the tt run's divider edge, the pump before its gate line filters) gave the figures below against the whole deck's runs of the same corner.
+
+| Figure | Detector and pump deck | Every block on transistors |
+|---|---|---|
+| Net charge at +400 / -400 ps (fC) | +458.9 / -471.2 | +425.2 / -445.6 |
+| Leads reached (ns) | 1.408 / 0.608 | 1.372 / 0.619 |
+| Incremental gain (uA) | 116.3 | 115.6 |
+| CPU of the two runs (s) | 47 + 54 | 1002 + 990 |
+
+## 2. Settling run
+
+The settling run (4.5 us, about 84 000 time points at tt) was cut to 0.5 us and run with one change at a time, at tt, one ngspice run each on the deck of the last tt run before this change. The machine was shared with other runs, so CPU seconds moved by up to a third between equal runs (the itl4 run repeated the base run's iterations exactly in 63 s against 88 s), and the iteration counts below are the firmer comparison.
+
+| Change, 0.5 us at tt | Iterations | Accepted points | Rejected points | CPU (s) | Divider edges |
+|---|---|---|---|---|---|
+| none | 48 596 | 9 346 | 2 936 | 88.5 | 63 |
+| largest step 400 ps | 46 683 | 8 681 | 2 875 | 73.5 | 63 |
+| largest step 800 ps | stopped at 31.9 ns, time reversal in d_cosim's Icarus interface | | | | |
+| bias replaced by sources at its operating point | 48 824 | 9 343 | 2 964 | 62.8 | 63 |
+| falling reference ramp 500 ps | 50 518 | 9 163 | 3 156 | 76.2 | 63 |
+| reference from a tanh of a sine, no breakpoints | 49 579 | 8 013 | 3 413 | 79.5 | 63 |
+| comparator turning over a whole cycle | 48 162 | 9 220 | 2 878 | 66.4 | 63 |
+| count ramps 300 ps | 48 681 | 9 352 | 2 935 | 65.1 | 63 |
+| count ramps 1 ns | 16 741 | 4 699 | 276 | 29.0 | 1 |
+| d_cosim replaced by a fixed count | 24 527 | 4 347 | 510 | 30.8 | 25 |
+| trtol 14, or itl4 30 | 48 596 | 9 346 | 2 936 | 63 to 92 | 63 |
+| reltol 2e-3 | 39 497 | 7 340 | 1 961 | 75.8 | 63 |
+
+The bias row only apportions the cost (about a quarter of the device evaluation) and is not a deck the rules allow. The two rows with fewer divider edges broke the divider count, so their savings are not real. Every other change moved the iterations by 5 % or less, except reltol.
+
+The whole settling run with reltol 2e-3 changed the figures past use, so it was dropped.
+
+| Figure | tt, reltol 1e-3 | tt, reltol 2e-3 | fast, reltol 1e-3 | fast, reltol 2e-3 |
+|---|---|---|---|---|
+| Settled frequency error (ppm) | 6.04 | 6.54 | 3.63 | 2.85 |
+| Settling time (us) | 1.152 | 1.152 | 1.280 | 1.024 |
+| Model against transistors (%) | 13.3 | 35.5 | 8.4 | 28.3 |
+| CPU (s) | 1064 | 494 | 1177 | 511 |
+
+The lock window and the span after the step were also cut from the tt, slow and fast waveforms without a run. Each earlier or shorter window raised the frequency error (6.0 to 7.6 ppm at tt for 2.0 to 3.0 us, up to 12.1 ppm at fast for 1.5 to 2.5 us), since the slowest mode is still settling, and a shorter span after the step lowered the model error at tt (13.3 % over 1 us, 9.2 % over 0.6 us), which would loosen that row. Both stay as they were.
+
+The cost is device evaluation: about 265 MOS transistors (bias 55, detector with its flip-flops about 100, pump about 105) at 1.3 to 1.9 ms an iteration, and about 150 points a reference cycle, most of them at the reference, divider and pump edges.
+
+## 3. CPU of the bench
+
+The bench's CPU by part, before the change (CI bench at tt, make loop-corners at slow and fast, every block on transistors in the sign runs) and after it (`signoff sim signoff/clkgen.toml loop`, tt and fast side by side on commit 6261a18, slow after them on 9c37647 with the same bench code), is listed below.
+
+| Part (CPU s) | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| Divider run | 190 | 159 | 134 | 114 | 275 | 223 |
+| Settling run | 1064 | 773 | 1061 | 837 | 1177 | 809 |
+| Four zero-charge sweeps | not printed | 163 | not printed | 127 | not printed | 145 |
+| Two sign runs | 1002 + 990 | 51 + 57 | 712 + 735 | 42 + 44 | 1707 + 1770 | 63 + 63 |
+| Whole bench | 3483 | 1233 | 2874 | 1191 | 5141 | 1336 |
+| Wall time of the bench | 1337 | 966 | 1245 | 983 | 2534 | 1070 |
+
+The settling run's CPU moved from about 1100 s to about 800 s with no change to the bench's settling deck (the pump cell gained its gate line filters in between). The runs before shared the machine with the two whole-deck sign runs and with other benches, and the settling run's CPU moves with the machine's load (section 2). A first round of the same bench, before the sweeps' first step was cut to 1 ps (doc/notes/loop-sweep-timestep.md), took 1050 s at tt (pump before its gate line filter), 1053 s at slow and 1147 s at fast.
