@@ -88,8 +88,12 @@ PRECONDITION   = 10                    # cycles at the zero-charge lead
 SIGN_CYCLES    = 10
 SIGN_OFFSET    = 400e-12
 CHARGE_LEAD    = 4e-9                  # charge windows begin this far ahead of a reference edge
-POWER_CYCLES   = 8                     # last preconditioning cycles, locked
+POWER_CYCLES   = 8                     # last locked cycles
 LOAD_OUT       = "50f"
+
+LOCKED_CYCLES  = 10                    # ten-cycle run: cycles after the reset count
+LOCK_TAIL      = 1e-9                  # run past the last compared divider edge
+LEAD_TOLERANCE = 300e-12               # reference lead held within this of the plan
 
 
 class SimulationError(RuntimeError):
@@ -554,21 +558,6 @@ def transistor_waves(folder, stem, vdd):
 # ----------------------------------------------------------------------------
 # Divider run: every block on transistors, detector off
 # ----------------------------------------------------------------------------
-def split_supply(text):
-    """A whole deck whose detector and pump draw from vdd_loop, so that their
-    power shows apart."""
-    replacements = [(r"(?m)^(xpfd .* en_pfd )vdd( 0 pfd)$", r"\1vdd_loop\2"),
-                    (r"(?m)^(xcp .* ib_cp )vdd( 0 cpump)$", r"\1vdd_loop\2"),
-                    (r"(?m)^(vdrv .*)$", r"\1\nvloop  vdd_loop 0 {vdd}"),
-                    (r"(?m)^(save .*)$", r"\1 i(vloop)"),
-                    (r"(?m)^(wrdata .*)$", r"\1 i(vloop)")]
-    for pattern, replacement in replacements:
-        text, count = re.subn(pattern, replacement, text)
-        if count != 1:
-            raise SimulationError(f"whole deck has {count} lines for {pattern}")
-    return text
-
-
 def divider_run(corner, fit, sel, vctrl):
     """Clock-to-output delay of the divider, its counts, where its edges fall
     and the shape of its edge, with the detector and the pump off.
@@ -582,18 +571,10 @@ def divider_run(corner, fit, sel, vctrl):
     f_osc = float(np.polyval(fit["coefficients"], vctrl))
     t_stop = START_UP + (RESET_CYCLES * RESET_RATIO + (DIVIDER_CYCLES + 1) * (NINT + 1)) / f_osc
     stem = "loop_divider"
-    folder = ngspice_apart(corner, stem, split_supply(transistor_deck(corner, fit, sel, vctrl, stem, [], None,
-                                                                      t_stop, pump=False)),
+    folder = ngspice_apart(corner, stem, transistor_deck(corner, fit, sel, vctrl, stem, [], None, t_stop, pump=False),
                            [f"{stem}.txt", "mash_words.txt"], ["loop_cosim.vvp"])
     run = transistor_waves(folder, stem, corner.vdd)
     div, clock, ratios = run["div"], run["clock"], run["ratios"]
-
-    # power of the last whole reference period, all blocks and the idle detector and pump
-    waves, t_power = run["waves"], t_stop - 1e-9 - T_REF
-    run["power"] = measure.power_mw(waves["time"], [(corner.vdd, -waves["i(vdd)"]), (corner.vcc, -waves["i(vcc)"]),
-                                                    (corner.vdd, -waves["i(vloop)"])], t_power, T_REF, 1)
-    run["pump_power"] = measure.supply_power_mw(waves["time"], [(corner.vdd, -waves["i(vloop)"])],
-                                                t_power, T_REF, 1)
 
     # every cycle from the first commanded one counts its ratio
     first = measure.commanded_cycles(div, ratios, RESET_CYCLES - 1 + DIVIDER_CYCLES, t_stop)
@@ -748,9 +729,7 @@ def reduced_sign_result(corner, folder, stem, plan):
                                    f"{expected} each expected")
     start, stop = plan["start"], plan["start"] + SIGN_CYCLES * T_REF
     return {"charge": measure.net_charge(time, waves["i(vsense)"], start, stop),
-            "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop),
-            "pump_power": measure.power_mw(time, [(corner.vdd, -waves["i(vloop)"])],
-                                           start - POWER_CYCLES * T_REF, T_REF, POWER_CYCLES)}
+            "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop)}
 
 
 # ----------------------------------------------------------------------------
@@ -792,6 +771,51 @@ def sign_result(corner, folder, stem, plan, edges, delay):
     inside = div[(div >= plan["t_on"]) & (div <= stop)]
     nearest = np.argmin(np.abs(edges[None, :] - inside[:, None]), axis=1)
     result["prediction"] = float(np.max(np.abs(inside - edges[nearest])))
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Ten-cycle run: every block on transistors, started in lock
+# ----------------------------------------------------------------------------
+def lock_plan(edges, lead, inverters):
+    """Reference edges at the zero-charge lead ahead of the predicted divider
+    edges, from the first after SIGN_FIRST, over the reset cycles left and
+    LOCKED_CYCLES cycles at the modulator's ratios; power over the last
+    POWER_CYCLES reference periods, from the sign runs' charge phase."""
+    anchor = max(1, int(np.searchsorted(edges, SIGN_FIRST)))
+    cycles = LOCKED_CYCLES + max(0, RESET_CYCLES - anchor)
+    if anchor + cycles >= len(edges):
+        raise measure.MeasureError("the modulator plan is too short for the ten-cycle run")
+    div = np.asarray(edges[anchor:anchor + cycles + 1], dtype=float)
+    ref = div - lead - inverters
+    power_start = ref[-1] + inverters - CHARGE_LEAD - POWER_CYCLES * T_REF
+    if power_start < ref[0] + inverters:
+        raise measure.MeasureError("the ten-cycle run is too short for its power window")
+    return {"ref_src": ref, "div": div, "lead": lead, "cycles": cycles,
+            "t_on": 0.5 * (edges[anchor - 1] + ref[0]), "power_start": power_start,
+            "t_stop": div[-1] + LOCK_TAIL}
+
+
+def lock_result(corner, folder, stem, plan, edges, delay):
+    """Count of every commanded divider cycle, power of the last locked cycles
+    and distance of the divider edges from their prediction."""
+    run = transistor_waves(folder, stem, corner.vdd)
+    waves, div, clock, ratios = run["waves"], run["div"], run["clock"], run["ratios"]
+    time = waves["time"]
+    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
+    _, led = measure.led_cycles(ref, div, plan["lead"], LEAD_TOLERANCE)
+    if led < plan["cycles"]:
+        raise measure.MeasureError(f"{stem}: {led} divider cycles led by the reference at "
+                                   f"{plan['lead'] * 1e9:.3f} ns, {plan['cycles']} needed")
+    first = measure.commanded_cycles(div, ratios, plan["cycles"], time[-1])
+    result = {"count_errors": measure.count_errors(clock, div[first:], ratios[first:],
+                                                   shift=delay - 0.5 / F_TARGET),
+              "cycles_counted": div.size - first - 1,
+              "power": measure.power_mw(time, [(corner.vdd, -waves["i(vdd)"]), (corner.vcc, -waves["i(vcc)"])],
+                                        plan["power_start"], T_REF, POWER_CYCLES)}
+    inside = div[(div >= plan["t_on"]) & (div <= plan["div"][-1] + LEAD_TOLERANCE)]
+    nearest = np.argmin(np.abs(np.asarray(edges)[None, :] - inside[:, None]), axis=1)
+    result["prediction"] = float(np.max(np.abs(inside - np.asarray(edges)[nearest])))
     return result
 
 
@@ -1000,6 +1024,11 @@ def main(sign):
                      for name, plan_run in plans.items()}
             outputs, inputs = ["mash_words.txt"], ["loop_cosim.vvp"]
         else:
+            lock = lock_plan(edges, zero_lead, inverters)
+            locked = pool.submit(ngspice_apart, corner, "loop_lock",
+                                 transistor_deck(corner, fit, sel, vpreset, "loop_lock", lock["ref_src"],
+                                                 lock["t_on"], lock["t_stop"]),
+                                 ["loop_lock.txt", "mash_words.txt"], ["loop_cosim.vvp"])
             plans = reduced_sign_plan(zero_lead, inverters)
             decks = {name: detector_deck(corner, sel, vpreset, divider, plan_run["ref_src"], plan_run["div"],
                                          plan_run["t_stop"], f"loop_sign_{name}",
@@ -1016,6 +1045,7 @@ def main(sign):
         else:
             results = {name: reduced_sign_result(corner, future.result(), f"loop_sign_{name}", plans[name])
                        for name, future in signs.items()}
+            results["lock"] = lock_result(corner, locked.result(), "loop_lock", lock, edges, divider["delay"])
         settled = settling_result(corner, settling.result())
 
     figures["freq_error_ppm"] = abs(settled["freq_error_ppm"])
@@ -1039,8 +1069,9 @@ def main(sign):
         print(f"note: sign from the detector, pump and filter on transistors driven by the divider's edge as "
               f"measured, runs at {plus['lead'] * 1e9:.3f} and {minus['lead'] * 1e9:.3f} ns after "
               f"{PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider cycles counted in the divider run "
-              f"alone; power from the divider run, its idle detector and pump "
-              f"({divider['pump_power']:.3f} mW) replaced by the locked ones", flush=True)
+              f"and in {lock['cycles']} cycles on every block on transistors from lock at {zero_lead * 1e9:.3f} ns "
+              f"(divider edges within {results['lock']['prediction'] * 1e12:.1f} ps of the prediction at "
+              f"{f_osc / 1e9:.5f} GHz), power over its last {POWER_CYCLES} reference periods", flush=True)
     figures["zero_charge_lead_ns"] = zero_lead * 1e9
     figures["charge_plus_fc"] = plus["charge"] * 1e15
     figures["charge_minus_fc"] = minus["charge"] * 1e15
@@ -1052,12 +1083,12 @@ def main(sign):
         figures["cycles_counted"] = divider["cycles_counted"] + plus["cycles_counted"] + minus["cycles_counted"]
         figures["power_mw"] = measure.worst([plus["power"], minus["power"]])
     else:
-        figures["count_errors"] = divider["count_errors"]
-        figures["cycles_counted"] = divider["cycles_counted"]
-        figures["power_mw"] = measure.loop_power_mw(divider["power"], divider["pump_power"],
-                                                    measure.worst([plus["pump_power"], minus["pump_power"]]))
-    for stem in ("loop_divider", "loop_settle", "loop_sign_plus", "loop_sign_minus"):
-        figures[f"cpu_{stem[5:]}_s"] = corner.cpu[stem]
+        figures["count_errors"] = divider["count_errors"] + results["lock"]["count_errors"]
+        figures["cycles_counted"] = divider["cycles_counted"] + results["lock"]["cycles_counted"]
+        figures["power_mw"] = results["lock"]["power"]
+    for stem in ("loop_divider", "loop_settle", "loop_lock", "loop_sign_plus", "loop_sign_minus"):
+        if stem in corner.cpu:
+            figures[f"cpu_{stem[5:]}_s"] = corner.cpu[stem]
     figures["cpu_sweep_s"] = sum(corner.cpu[stem] for stem in corner.cpu if stem.startswith("loop_sweep_"))
     figures["cpu_s"] = children_cpu()
     figures["wall_s"] = time.monotonic() - started

@@ -244,6 +244,29 @@ def commanded_cycles(div_edges, ratios, needed, span):
     return int(known[0])
 
 
+def led_cycles(ref_edges, div_edges, lead, tolerance):
+    """First divider edge that a reference edge leads by lead +- tolerance, and
+    the number of cycles after it whose closing edges are all led the same way."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    values = np.concatenate((ref_edges, div_edges, [lead, tolerance]))
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("edge, lead or tolerance is not finite")
+    if tolerance <= 0 or ref_edges.size == 0 or div_edges.size == 0:
+        raise MeasureError("a positive tolerance and reference and divider edges are needed")
+    nearest = np.searchsorted(ref_edges, div_edges - lead)
+    below = ref_edges[np.clip(nearest - 1, 0, ref_edges.size - 1)]
+    above = ref_edges[np.clip(nearest, 0, ref_edges.size - 1)]
+    led = np.minimum(np.abs(div_edges - lead - below), np.abs(div_edges - lead - above)) <= tolerance
+    found = np.nonzero(led)[0]
+    if found.size == 0:
+        raise MeasureError(f"no divider edge is led by a reference edge by {lead * 1e9:.3f} ns")
+    first = int(found[0])
+    missed = np.nonzero(~led[first:])[0]
+    last = first + (int(missed[0]) - 1 if missed.size else led.size - 1 - first)
+    return first, last - first
+
+
 def edge_shape(time, value, crossing, half_width, step):
     """Samples (offset from the crossing, value) of a waveform around one edge."""
     time = np.asarray(time, dtype=float)
@@ -352,19 +375,6 @@ def power_mw(time, supplies, t_start, period, cycles):
     if total <= 0:
         raise MeasureError(f"supplies deliver {total * 1e-3:.3e} W; a current sign is swapped")
     return total
-
-
-def loop_power_mw(whole_mw, idle_mw, locked_mw):
-    """Power of the locked loop (mW) from a whole run with the detector and pump
-    idle, their idle power in it, and their locked power from a run of their own."""
-    values = (whole_mw, idle_mw, locked_mw)
-    if not all(math.isfinite(value) for value in values):
-        raise MeasureError("a power is not finite")
-    if whole_mw <= 0 or locked_mw <= 0:
-        raise MeasureError(f"whole {whole_mw:.4g} mW and locked {locked_mw:.4g} mW must be positive")
-    if not -0.01 * whole_mw < idle_mw < whole_mw:
-        raise MeasureError(f"idle detector and pump {idle_mw:.4g} mW outside the whole run's {whole_mw:.4g} mW")
-    return whole_mw - idle_mw + locked_mw
 
 
 def worst(values, higher_is_worse=True):

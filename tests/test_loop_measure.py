@@ -311,19 +311,6 @@ def test_supply_power_keeps_the_sign():
         measure.supply_power_mw(time, [(1.2, drawn * np.nan)], 3e-9, 8e-9, 2)
 
 
-def test_loop_power_replaces_the_idle_pump():
-    assert measure.loop_power_mw(20.0, 0.5, 1.5) == pytest.approx(21.0)
-    assert measure.loop_power_mw(20.0, -0.01, 1.5) == pytest.approx(21.51)
-    with pytest.raises(measure.MeasureError):
-        measure.loop_power_mw(0.5, 20.0, 1.5)
-    with pytest.raises(measure.MeasureError):
-        measure.loop_power_mw(20.0, 1.5, -0.5)
-    with pytest.raises(measure.MeasureError):
-        measure.loop_power_mw(20.0, -1.0, 1.5)
-    with pytest.raises(measure.MeasureError):
-        measure.loop_power_mw(float("nan"), 0.5, 1.5)
-
-
 def test_worst_in_both_orders():
     assert measure.worst([41.0, 43.5]) == 43.5
     assert measure.worst([43.5, 41.0]) == 43.5

@@ -67,7 +67,6 @@ def test_result_known_answer_and_swapped_pump(tmp_path):
     assert results["plus"]["charge"] == pytest.approx(expected, rel=0.02)
     assert results["minus"]["charge"] == pytest.approx(-expected, rel=0.02)
     assert results["plus"]["lead"] == pytest.approx(LEAD + loop.SIGN_OFFSET, abs=2e-12)
-    assert results["plus"]["pump_power"] == pytest.approx(1.5, rel=1e-6)
     assert measure.correction_sign(results["plus"]["charge"], results["minus"]["charge"]) == 1
 
     swapped = {}
@@ -102,14 +101,3 @@ def test_sign_deck_is_named_or_reduced():
         with pytest.raises(ValueError):
             loop.sign_deck_named(argv)
 
-
-def test_split_supply_moves_the_detector_and_pump():
-    text = "\n".join(["vdrv   vdrv 0 {vdd}",
-                      "xpfd   ref div up upb dn dnb en_pfd vdd 0 pfd",
-                      "xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd 0 cpump",
-                      "save v(div) i(vdd)", "wrdata run.txt v(div) i(vdd)"])
-    split = loop.split_supply(text)
-    assert "en_pfd vdd_loop 0 pfd" in split and "ib_cp vdd_loop 0 cpump" in split
-    assert "vloop  vdd_loop 0 {vdd}" in split and split.count("i(vloop)") == 2
-    with pytest.raises(loop.SimulationError):
-        loop.split_supply(text.replace("xcp ", "* xcp "))
