@@ -188,6 +188,34 @@ def test_commanded_cycles_names_the_edge_count():
         measure.commanded_cycles(div, np.array([16, 23]), 1, 64e-9)
 
 
+def test_led_cycles_from_the_first_led_edge():
+    div = 4e-9 + np.arange(14) * 8e-9
+    ref = div[2:12] - 1e-9
+    assert measure.led_cycles(ref, div, 1e-9, 0.3e-9) == (2, 9)
+    gap = np.delete(ref, 4)
+    assert measure.led_cycles(gap, div, 1e-9, 0.3e-9) == (2, 3)
+    late = ref.copy()
+    late[-1] += 0.5e-9
+    assert measure.led_cycles(late, div, 1e-9, 0.3e-9) == (2, 8)
+    assert measure.led_cycles(ref, div, 1.2e-9, 0.3e-9) == (2, 9)
+    with pytest.raises(measure.MeasureError):
+        measure.led_cycles(ref, div, 1.4e-9, 0.3e-9)
+    assert measure.led_cycles(ref + 8e-9, div, 1e-9, 0.3e-9) == (3, 9)
+
+
+def test_led_cycles_rejects_missing_inputs():
+    div = 4e-9 + np.arange(14) * 8e-9
+    ref = div[2:12] - 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.led_cycles(ref, div, -1e-9, 0.3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.led_cycles(ref, div, 1e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.led_cycles(ref[:0], div, 1e-9, 0.3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.led_cycles(ref * np.nan, div, 1e-9, 0.3e-9)
+
+
 def test_edge_shape_samples_the_edge():
     time = np.linspace(0, 2e-9, 201)
     value = np.clip((time - 1e-9) / 100e-12 + 0.5, 0, 1) * 1.2
