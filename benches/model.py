@@ -254,6 +254,25 @@ def nearest_table(tables, vtune):
     return tables[key]
 
 
+def middle_point(points, target=LOCK_TARGET):
+    """Lock point nearest target, the first band listed where several bands share it."""
+    if not points:
+        raise MeasureError("no lock points")
+    return min(points, key=lambda point: abs(point[0] - target))
+
+
+def lock_loop(table, impedances, pump, gain, target, band, vtune):
+    """Loop at one lock point, with the up current of the icp_sel the sequencer sets
+    for band, scaled by gain."""
+    loop = part("model.loop")
+    filter_model = part("model.filter")
+    code = loop.icp_sel(band)
+    return loop.LoopParams(icp_a=pump[code]["i_up"] * gain,
+                           kvco_hz_v=kvco_at(table, band, vtune),
+                           n=target / F_REF,
+                           z=filter_model.TableTransfer(nearest_table(impedances, vtune)))
+
+
 def word_for(target, f_ref=F_REF, modulus=MODULUS):
     """Fractional word of the modulator for a target frequency (n_int from int(target / f_ref))."""
     ratio = target / f_ref
@@ -720,7 +739,7 @@ def bench():
     spent("pump curve")
 
     # oscillator noise and vtune load at the band nearest the middle of the range
-    middle = min((point for point in points), key=lambda point: abs(point[0] - LOCK_TARGET))
+    middle = middle_point(points)
     oscillator_noise = None
     try:
         sub = folder / "vco"
@@ -741,14 +760,8 @@ def bench():
     if curve is not None:
         try:
             loop = part("model.loop")
-            filter_model = part("model.filter")
             for target, band, vtune in points:
-                code = loop.icp_sel(band)
-                loops[(target, band)] = loop.LoopParams(
-                    icp_a=pump[code]["i_up"] * gain,
-                    kvco_hz_v=kvco_at(table, band, vtune),
-                    n=target / F_REF,
-                    z=filter_model.TableTransfer(nearest_table(impedances, vtune)))
+                loops[(target, band)] = lock_loop(table, impedances, pump, gain, target, band, vtune)
             pm, fc, worst = loop.worst_phase_margin(loops)
             crossovers = [loop.phase_margin(p)[1] for p in loops.values()]
             figures["phase_margin_deg"] = pm
