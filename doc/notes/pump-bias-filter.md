@@ -14,18 +14,18 @@ vbpf (all 0.13 um long). The pump's en is the top's en, so the sources are biase
 
 Two sizes were built. The table gives both.
 
-| Part                          | Attempt 1              | Attempt 2 (in the cell)   |
-|-------------------------------|------------------------|---------------------------|
-| Resistor (rppd, w 0.5 um)     | 2.5 MOhm, 49 bends     | 250 kOhm, 4 bends         |
+| Part                          | Attempt 1                | Attempt 2 (in the cell)  |
+|-------------------------------|--------------------------|--------------------------|
+| Resistor (rppd, w 0.5 um)     | 2.5 MOhm, 49 bends       | 250 kOhm, 4 bends        |
 | Capacitor a line (cap_cmim)   | 55 pF (41 of 30 x 30 um) | 55 pF (41 of 30 x 30 um) |
-| Corner at tt                  | 1.1 kHz                | 11 kHz                    |
-| Time constant after release   | about 150 us           | about 14 us               |
-| Added capacitance, both lines | 110 pF, 0.074 mm2      | 110 pF, 0.074 mm2         |
+| Corner at tt                  | 1.1 kHz                  | 11 kHz                   |
+| Time constant after release   | about 150 us             | about 14 us              |
+| Added capacitance, both lines | 110 pF, 0.074 mm2        | 110 pF, 0.074 mm2        |
 
 Attempt 2 keeps the capacitor and cuts the resistor by ten. The corner then sits a decade under the loop's zero (about
 150 kHz) and two decades under its 0.6 to 0.9 MHz crossover, where the pump's noise sets the jitter. Leakage into a
-filtered line (gate leakage of the sources and the junctions of the switches) flows through the resistor, so the static
-offset of each line and its time constant after the release both fall by ten. The resistors add about 500 um2.
+filtered line flows through the resistor, so the static offset of each line and its time constant after the release both
+fall by ten. Which devices leak was not separated. The two resistors add about 500 um2.
 
 ## 2. Attempt 1: 1 kHz
 
@@ -162,16 +162,16 @@ The loop bench of commit 5b579e0 was run at fast with the filtered cell (`signof
 fast -j 1`). Its divider run passed its operating point and counted its cycles, so the stop met with the early version of
 attempt 1 did not recur. Every row of the bench was met, as listed below.
 
-| Figure                                     | fast   | Limit       |
-|--------------------------------------------|--------|-------------|
-| Settled frequency error (ppm)              | 4.12   | at most 10  |
-| Divider cycles off the commanded ratio     | 0 of 2 | 0           |
-| Net charge at +400 / -400 ps (fC)          | +494.7 / -501.0 | opposite signs |
-| Model against transistors, phase step (%)  | 10.8   | at most 20  |
-| Locked reference lead, settling run (ns)   | 0.951  |             |
-| vctrl in lock, settling run (V)            | 0.692  |             |
-| Incremental pump gain (uA)                 | 124.5  |             |
-| Power of the locked loop (mW)              | 25.3   | at most 90  |
+| Figure                                    | fast            | Limit          |
+|-------------------------------------------|-----------------|----------------|
+| Settled frequency error (ppm)             | 4.12            | at most 10     |
+| Divider cycles off the commanded ratio    | 0 of 2          | 0              |
+| Net charge at +400 / -400 ps (fC)         | +494.7 / -501.0 | opposite signs |
+| Model against transistors, phase step (%) | 10.8            | at most 20     |
+| Locked reference lead, settling run (ns)  | 0.951           |                |
+| vctrl in lock, settling run (V)           | 0.692           |                |
+| Incremental pump gain (uA)                | 124.5           |                |
+| Power of the locked loop (mW)             | 25.3            | at most 90     |
 
 The bench took 1138 CPU s and 904 s of wall time. It holds preset low from its operating point, so the start and release
 of section 4 are not part of it, and it was not run at tt or slow with this cell.
