@@ -158,23 +158,25 @@ are unchanged at the three corners.
 
 ## 6. Closed loop
 
-The loop bench of commit 5b579e0 was run at fast with the filtered cell (`signoff sim signoff/clkgen.toml loop --corner
-fast -j 1`). Its divider run passed its operating point and counted its cycles, so the stop met with the early version of
-attempt 1 did not recur. Every row of the bench was met, as listed below.
+The loop bench was run at fast with the filtered cell (`signoff sim signoff/clkgen.toml loop --corner fast -j 1`), first
+with the bench of commit 5b579e0 and again with that of commit d44dba1, whose cell is the same. In both runs the divider
+run passed its operating point and counted its cycles, so the stop met with the early version of attempt 1 did not recur.
+Every row of the bench was met, as listed below.
 
-| Figure                                    | fast            | Limit          |
-|-------------------------------------------|-----------------|----------------|
-| Settled frequency error (ppm)             | 4.12            | at most 10     |
-| Divider cycles off the commanded ratio    | 0 of 2          | 0              |
-| Net charge at +400 / -400 ps (fC)         | +494.7 / -501.0 | opposite signs |
-| Model against transistors, phase step (%) | 10.8            | at most 20     |
-| Locked reference lead, settling run (ns)  | 0.951           |                |
-| vctrl in lock, settling run (V)           | 0.692           |                |
-| Incremental pump gain (uA)                | 124.5           |                |
-| Power of the locked loop (mW)             | 25.3            | at most 90     |
+| Figure                                    | fast, 5b579e0   | fast, d44dba1   | Limit          |
+|-------------------------------------------|-----------------|-----------------|----------------|
+| Settled frequency error (ppm)             | 4.12            | 4.09            | at most 10     |
+| Divider cycles off the commanded ratio    | 0 of 2          | 0 of 2          | 0              |
+| Net charge at +400 / -400 ps (fC)         | +494.7 / -501.0 | +495.8 / -499.9 | opposite signs |
+| Model against transistors, phase step (%) | 10.8            | 7.3             | at most 20     |
+| Locked reference lead, settling run (ns)  | 0.951           | 0.951           |                |
+| vctrl in lock, settling run (V)           | 0.692           | 0.692           |                |
+| Incremental pump gain (uA)                | 124.5           | 124.5           |                |
+| Power of the locked loop (mW)             | 25.3            | 25.3            | at most 90     |
+| CPU and wall time (s)                     | 1141, 904       | 1574, 1265      |                |
 
-The bench took 1138 CPU s and 904 s of wall time. It holds preset low from its operating point, so the start and release
-of section 4 are not part of it, and it was not run at tt or slow with this cell.
+The second run shared the machine with more runs, hence its longer time. The bench holds preset low from its operating
+point, so the start and release of section 4 are not part of it. It was not run at tt or slow by this work.
 
 The pulse bench at tt (`signoff sim signoff/clkgen.toml pulse --corner tt -j 1`) gives the rows below, before from the
 CI run of commit 0c80798. The bench itself changed between the two runs (838 CPU s then, 497 s now).
@@ -185,6 +187,11 @@ CI run of commit 0c80798. The bench itself changed between the two runs (838 CPU
 | pump_zero_lead_low (ns)        | 0.973  | 0.971  | at least 0.9 |
 | pump_zero_lead_high (ns)       | 1.041  | 1.041  | at most 1.1  |
 
+The same sweep at slow and fast (`signoff sim signoff/clkgen.toml pulse_corners --corner C -j 1`) gave a slope error of
+12.87 and 6.26 %, and zero-charge leads of 1.012 to 1.103 ns and 0.946 to 0.993 ns, against 13.0 %, 1.012 to 1.103 ns and
+0.947 to 0.994 ns without the filters (make pump-pulse). The slope at slow and the largest lead at slow stay missed, as
+before the filters (pump-follower-drive.md).
+
 The CPU time of each run, user and system, is given below in seconds.
 
 | Bench                   | tt    | slow  | fast  |
@@ -193,5 +200,5 @@ The CPU time of each run, user and system, is given below in seconds.
 | pump, 20 samples        | 151   | 151   | 155   |
 | pfd                     | 54    | 54    | 50    |
 | bias                    | 10    | 8     | 8     |
-| pulse                   | 497   |       |       |
-| loop                    |       |       | 1141  |
+| pulse                   | 497   | 562   | 695   |
+| loop                    |       |       | 1141, 1574 |
