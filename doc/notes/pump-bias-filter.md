@@ -194,11 +194,20 @@ before the filters (pump-follower-drive.md).
 
 The CPU time of each run, user and system, is given below in seconds.
 
-| Bench                   | tt    | slow  | fast  |
-|-------------------------|-------|-------|-------|
-| model                   | 377   | 335   | 313   |
-| pump, 20 samples        | 151   | 151   | 155   |
-| pfd                     | 54    | 54    | 50    |
-| bias                    | 10    | 8     | 8     |
-| pulse                   | 497   | 562   | 695   |
-| loop                    |       |       | 1141, 1574 |
+| Bench            | tt  | slow | fast       |
+|------------------|-----|------|------------|
+| model            | 377 | 335  | 313        |
+| pump, 20 samples | 151 | 151  | 155        |
+| pfd              | 54  | 54   | 50         |
+| bias             | 10  | 8    | 8          |
+| pulse            | 497 | 562  | 695        |
+| loop             |     |      | 1141, 1574 |
+
+## 7. Status
+
+The filtered cell is in the release. The jitter row is met at the three corners in the model bench (0.776, 0.818 and
+0.760 ps, model estimates) and left signoff/pending. The pump, detector, bias and model rows stay met at the three
+corners, the pulse rows at tt, and the loop bench at fast. Not run with this cell by this work: the loop bench at tt and
+slow. A start with band_override and the reset bias_wait leaves the up current 43 % low at slow for tens of
+microseconds after the release (section 4), which a longer bias_wait avoids. The drift after release and this case are
+shown by check decks outside CI, and no bench row holds them.
