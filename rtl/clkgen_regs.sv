@@ -101,7 +101,9 @@ module clkgen_regs (
   localparam logic [4:0] IntReset    = 5'd24;
   localparam logic [3:0] BandReset   = 4'd8;
   localparam logic [1:0] IcpReset    = 2'b10;
-  localparam logic [7:0] BiasReset   = 8'd16;
+  // 640 cycles (5.1 us): the pump's filtered gate lines settle at slow before
+  // preset falls, also when band_override skips the search
+  localparam logic [7:0] BiasReset   = 8'd40;
   localparam logic [7:0] SettleReset = 8'd13;
   localparam logic [3:0] WindowReset = 4'd8;
 

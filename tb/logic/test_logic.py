@@ -229,7 +229,7 @@ async def timing_fields(dut):
     log = CheckLog("timing")
     table = curves("tt")
     apb, loop = await start(dut, table)
-    await apb.write(reg.TIMING, reg.timing(bias_wait=40, count_window=7))
+    await apb.write(reg.TIMING, reg.timing(bias_wait=24, count_window=7))
     pairs = set()
     watch = cocotb.start_soon(start_levels(dut, pairs, cycles=1500))
     t_enable = await enable(apb, *word(2.97e9))
@@ -241,7 +241,7 @@ async def timing_fields(dut):
             searched = now_s()
             break
     wait  = (searched - t_enable) * 1e6 if searched else float("nan")
-    asked = 40 * 16 * 8e-3
+    asked = 24 * 16 * 8e-3
     log.check("search starts after bias_wait", asked - 0.1 <= wait <= asked + 0.2,
               f"{wait:.2f} us, {asked:.2f} us asked")
 
