@@ -100,7 +100,9 @@ lines are not settled at that release either, but without a filter they catch up
 
 At slow the up current starts 43 % low after a short preset and needs about 35 us to come within 5 %. A start with
 band_override therefore needs a bias wait of at least 5 us (bias_wait 40 or more at 125 MHz), so that the lines settle
-while preset is high. The reset value of bias_wait (16, 2.05 us) is shorter than that.
+while preset is high. The reset value of bias_wait was 16 (2.05 us). It is now 40 (640 reference cycles, 5.1 us,
+rtl/clkgen_regs.sv), against the 4.8 us that vbnf took at slow to come within 0.2 mV in the start run above. The start
+deck was not rerun with its release at 5.2 us.
 
 ## 5. Results of attempt 2
 
@@ -208,6 +210,6 @@ The CPU time of each run, user and system, is given below in seconds.
 The filtered cell is in the release. The jitter row is met at the three corners in the model bench (0.776, 0.818 and
 0.760 ps, model estimates) and left signoff/pending. The pump, detector, bias and model rows stay met at the three
 corners, the pulse rows at tt, and the loop bench at fast. Not run with this cell by this work: the loop bench at tt and
-slow. A start with band_override and the reset bias_wait leaves the up current 43 % low at slow for tens of
-microseconds after the release (section 4), which a longer bias_wait avoids. The drift after release and this case are
-shown by check decks outside CI, and no bench row holds them.
+slow. A start with band_override and the old reset bias_wait (2.05 us) left the up current 43 % low at slow for tens of
+microseconds after the release (section 4), so the reset value of bias_wait is now 40 (5.1 us). The drift after release
+and this case are shown by check decks outside CI, and no bench row holds them.
