@@ -6,4 +6,4 @@ The pump's reference was then fed from an ideal, noiseless 20 uA source in place
 
 The fix is in the pump or the bias cell and is not made here: an RC filter on the pump's reference gate lines (vbr and vbp) with its corner well below the loop bandwidth, as the oscillator's tail and varactor lines got (vco-bias-line-noise.md), or a quieter ib_cp. By the ratio above, the pump's share of the jitter would fall to about 0.65 ps with the reference noise removed. That figure is scaled from the two .noise runs, not simulated through the model.
 
-A pump with 1 kHz filters on its gate lines and a preset bypass was built afterwards. The model bench at tt gave 0.58 ps with it, 0.34 ps of it from the pump (pump-bias-filter.md). It is not in the release, because its closed loop and its slow and fast corners are not run yet.
+A pump with 1 kHz filters on its gate lines and a preset bypass was built afterwards and gave 0.58 ps at tt in the model bench, but its leakage offsets and 150 us time constant were too large. The pump in the release filters the same lines at about 11 kHz (250 kOhm and 55 pF a line) with the preset bypass. The model bench gave 0.776, 0.818 and 0.760 ps at tt, slow and fast with it, 0.59 to 0.66 ps of it from the pump, all model estimates (pump-bias-filter.md).

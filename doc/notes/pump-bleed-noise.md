@@ -11,4 +11,4 @@ The bleed is always on, so it sets the pump's output noise between pulses. A .no
 
 About three quarters of the noise power reaches the bleed through vbn from the reference chain, mostly as flicker, and the rest is the bleed's own channel noise. Degenerating the bleed is not open, because vbn sits at 0.30 V at tt and a source resistor would leave the bleed in deep weak inversion. Feeding the bleed gate from vbn through an RC filter was tried in the same run. Weighted by a second-order loop response at 0.9 MHz over 10 kHz to 10 MHz, the idle noise power was 1.66e-17 A2 without the filter, 2.19e-17 A2 with 200 kOhm and 10 pF (corner 80 kHz), 1.48e-17 A2 with 100 kOhm and 20 pF, and 9.7e-18 A2 with 50 kOhm and 80 pF. A filter with its corner near 80 kHz adds the resistor's noise below the corner and passes the chain's flicker, so it gains at most 0.5 dB at an area that can be built. A corner near 1 kHz (2 MOhm of rhigh and 80 pF) gave 2.2e-19 A2, but settles in about 1 ms and left the bleed gate unsettled in ngspice's transient operating point, so it needs a bypass switch for start-up. None of these filters was kept, and the bleed is fed from vbn as before.
 
-The same chain carries the bias cell's noise into the up and down currents (model-pump-bias-noise). A filter on the reference gate lines vbr and vbp, with a switch that shorts its resistor while preset is high, would quiet the bleed, the replica and every pump segment at once. Such a filter was built and run at tt afterwards, and is not in the release until its closed loop is run (pump-bias-filter.md).
+The same chain carries the bias cell's noise into the up and down currents (model-pump-bias-noise). A filter on the reference gate lines vbr and vbp, with a switch that shorts its resistor while preset is high, would quiet the bleed, the replica and every pump segment at once. Such a filter is in the release: the bleed's segments take vbnf, a copy of vbn through 250 kOhm with 55 pF (about 11 kHz), shorted while preset is high (pump-bias-filter.md).
