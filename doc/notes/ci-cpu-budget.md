@@ -6,6 +6,7 @@ One whole CI run must stay under 200 CPU minutes. The bench runs made while desi
 |---|---|---|---|
 | loop | 3483 s | 2874 s | 5141 s (machine shared with a CI run) |
 | model | 377 s | 356 s | 312 s |
+| margin | 29 s | 44 s | 35 s |
 | pulse | 648 s | 725 s | 740 s |
 | vco | 350 s | 313 s | 253 s |
 | divider | 332 s | not timed | not timed |
@@ -14,7 +15,7 @@ One whole CI run must stay under 200 CPU minutes. The bench runs made while desi
 
 The model, vco and divider rows are the runs after the CPU cuts of the bench CPU note (Bench CPU: model, vco and divider benches, section 2), made on a machine loaded to 3 to 8, which scatters them by up to 25 %. Paired with runs of the benches before the cuts, the model bench took 16 % less at tt and 21 % less at fast, and the vco bench 19, 22 and 30 % less at tt, slow and fast. The divider deck is unchanged.
 
-The three planted faults rerun their rows at every corner, so the model bench runs six times and the pfd and logic benches twice. With every bench at every corner the sum came to about 300 CPU minutes, of which the loop bench alone took about 175.
+The three planted faults rerun their rows at every corner. The filter fault is caught by the row phase_margin_mid of the margin bench (section Margin bench), so the model bench runs three times in place of six, and the pfd and logic benches twice. With every bench at every corner the sum came to about 300 CPU minutes, of which the loop bench alone took about 175.
 
 The loop bench therefore runs at tt in CI (`--corners tt`), and the same bench runs at slow and fast in `make loop-corners`. The pulse bench runs at tt in CI and at slow and fast in `make pump-pulse`. A corner left out exits with a message that names its make target, so its rows fail there and stand in signoff/pending with the recorded figures. The model bench fits its tuning curves at three vtunes a band in place of five (the tables for the logic bench keep five), which saves about 80 s a run. With these changes the sum is estimated at about 195 CPU minutes. The last CI run's figure is printed by .ci/run.
 
@@ -27,3 +28,21 @@ The CI run on a clean clone of commit 0c80798 took 49 min 51 s of wall time and 
 The cause of the CPU figure is the sum of the benches, not one fault. The cuts not yet made are: running the model bench's stages side by side (wall time of the fault phase), taking the locked current for the reference spur from the pump sweep's own cycle at 1.0 ns in place of a run of its own, 40 steps an oscillator cycle in the loop bench's all-transistor runs, and the pulse bench out of CI altogether. None of them was run here.
 
 A second whole run, on a clean clone of commit 8669563 (the same benches and cells, with ../shared beside it) on a machine that nothing else shared, took 36 min 55 s of wall time and 187.0 CPU minutes, inside both aims, and ended SIGNOFF OPEN with the same 59 of 70 items and all three faults caught. The margin to 200 CPU minutes is small, so the cuts above are still worth making.
+
+## Margin bench
+
+The filter fault (R2 drawn at a tenth of its length) is caught by the margin bench, which gives the model's phase margin at 2.97 GHz alone. It calls the model bench's own filter stage (transfer from pump current to the varactor node with the vtune input's load), its static pump stage and the tuning runs of one band at the model bench's three vtunes, and builds the loop with the model bench's own function. The band is the one the model bench takes for 2.97 GHz (the first band the search may keep), picked from the corner's stored tuning table in model/curves at the bias cell's vmid. The bench fails if the band's own runs do not reach 2.97 GHz inside the pump window, so a stale table cannot pass. At slow the nominal vmid of 0.60 V keeps band 4 alone and the bias cell's 0.597 V keeps bands 3 and 4, so the bench reruns with band 3, which is why it costs most there.
+
+The loop gain takes the static up current of the band's icp_sel in place of the pump curve's slope, since the pump sweep alone costs 150 to 190 CPU s. The table below compares the two at the same band, computed from the outputs of the model bench runs, and the margin bench printed exactly the static figures (schematic with estimated wire loads).
+
+| Corner | Band | Kvco (MHz/V) | Static current (uA) | Margin, static (deg) | Slope current (uA) | Margin, slope (deg) | Difference (deg) | Model bench, worst band (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 138.5 | 89.71 | 63.57 | 84.54 | 63.79 | -0.21 | 62.83 (band 5) |
+| slow | 3 | 148.6 | 79.86 | 63.18 | 81.90 | 62.95 | +0.22 | 62.57 (band 1) |
+| fast | 12 | 121.5 | 136.24 | 61.40 | 116.47 | 61.80 | -0.40 | 61.21 (band 12) |
+
+The static current therefore moves the margin by at most 0.4 deg at the band used. At the second band the search may keep for 2.97 GHz (8, 4 and 13) the difference is -0.15, +0.15 and -0.72 deg.
+
+The runs were `signoff sim signoff/clkgen.toml margin --corner CORNER -j 1 --out build/sim-margin-CORNER` and the same for the model bench into build/sim-margin-model-CORNER, with the benches of commit 882538d and the cells of commit d44dba1. The margin bench took 29, 44 and 35 CPU s at tt, slow and fast, against 353, 379 and 371 s for the model bench in the same hour. The fault's reruns therefore fall from about 18 to 2 CPU minutes, and the margin bench's own rows add about 2.
+
+With the fault applied in a copy of the project, the margin bench gave 11.15, 12.97 and 10.27 deg at tt, slow and fast (14, 23 and 23 CPU s), against the row's 50 deg. The model bench at tt printed its 41 figures identically before and after its loop and middle point were split out as functions for the margin bench (the earlier run from a copy at the commit before, with the same cells).
