@@ -1,6 +1,6 @@
 # Bench CPU: model, vco and divider benches
 
-The model bench runs six times in one CI run (three corners, and again under the filter fault), the vco and divider benches three times. Their CPU was cut by shorter oscillator transients, fewer time steps in the oscillator noise runs and a locked pump current taken from the pump sweep. Every printed figure stays within the tolerances of section 3, apart from two choices among nearly equal candidates explained there.
+When these cuts were made, the model bench ran six times in one CI run (three corners, and again under the filter fault), and the vco and divider benches three times. The filter fault now reruns the short margin bench in its place (ci-cpu-budget.md), so the model bench runs three times. Their CPU was cut by shorter oscillator transients, fewer time steps in the oscillator noise runs and a locked pump current taken from the pump sweep. Every printed figure stays within the tolerances of section 3, apart from two choices among nearly equal candidates explained there.
 
 ## 1. Changes
 
