@@ -346,7 +346,10 @@ set wr_singlescale
 def _read(path):
     if not path.exists():
         raise SimulationError(f"ngspice wrote no {path.name}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path.name} is not a table of numbers: {error}") from None
     if data.shape[1] != COLUMNS or data.shape[0] < 3:
         raise SimulationError(f"{path.name} holds {data.shape} values, not {COLUMNS} columns")
     return data

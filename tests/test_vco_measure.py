@@ -74,6 +74,10 @@ def test_missing_or_short_waveform_file_raises(tmp_path):
     short.write_text("0 1 0 2\n1 1 1 2\n2 1 2 2\n")
     with pytest.raises(vco.SimulationError):
         vco._read(short)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" ".join(["1e-9"] * vco.COLUMNS) + "\n" + "nan? " * vco.COLUMNS + "\n")
+    with pytest.raises(vco.SimulationError):
+        vco._read(garbled)
 
 
 # ----------------------------------------------------------------------------
