@@ -1,29 +1,31 @@
 # clkgen loop bench at the three corners
 
-CI runs the loop bench (benches/loop.py, bench loop) at tt, slow and fast. Its sign runs use the detector, pump and filter on transistors driven by the divider's edge as measured on the whole deck, which cut the bench from 2900 to 5100 CPU s a corner to about 1200 to 1350 (doc/notes/loop-bench-cpu.md). `make loop-corners` runs the same bench with the sign runs on every block on transistors (bench loop_corners, `--sign transistor`) at all three corners.
+CI runs the loop bench (benches/loop.py, bench loop) at tt, slow and fast. Its sign runs use the detector, pump and filter on transistors driven by the divider's edge as measured on the whole deck, which cut the bench from 2900 to 5100 CPU s a corner (doc/notes/loop-bench-cpu.md). The divider count and the power come from the divider run and a ten-cycle run with every block on transistors, started in lock. `make loop-corners` runs the same bench with the sign runs on every block on transistors (bench loop_corners, `--sign transistor`) at all three corners, and there the two sign runs also give the count and the power.
 
 ## 1. CI bench
 
-The runs below were made with `signoff sim signoff/clkgen.toml loop --corner CORNER -j 1`, one each, tt and fast side by side on commit 6261a18 and slow after them on commit 9c37647, whose bench code and cells are the same (the pump with its gate lines filtered at 11 kHz). The figures of the three runs are listed below. Every figure is from the schematic with estimated wire loads, and no run holds a noise source.
+The runs below were made with `signoff sim signoff/clkgen.toml loop --corner CORNER -j 1`, tt and fast side by side and slow after them, on bench commit ac6a798 with the cells of commit d44dba1 (the pump with its gate lines filtered at 11 kHz). The figures of the three runs are listed below. Every figure is from the schematic with estimated wire loads, and no run holds a noise source.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Band, icp_sel | 8, 10 | 4, 10 | 13, 10 |  |
-| Settled frequency error (ppm) | 6.51 | 5.36 | 4.09 | at most 10 |
-| Settling time of the settling run (us) | 1.152 | 1.024 | 1.280 |  |
-| Locked reference lead, settling run (ns) | 0.976 | 1.007 | 0.951 |  |
-| vctrl in lock, settling run (V) | 0.693 | 0.656 | 0.692 |  |
-| Model against transistors, phase step (%) | 13.9 | 15.5 | 7.3 | at most 20 |
-| Zero-charge lead with the divider's own edge (ns) | 1.010 | 1.018 | 0.970 |  |
-| Net charge at +400 / -400 ps (fC) | +431.6 / -436.6 | +381.6 / -409.6 | +495.8 / -499.9 | opposite signs |
-| Incremental pump gain (uA) | 108.5 | 98.9 | 124.5 |  |
-| Divider cycles off the commanded ratio, divider run | 0 of 3 | 0 of 3 | 0 of 2 | 0 |
-| Power of the locked loop (mW) | 21.0 | 17.3 | 25.3 | at most 90 at tt |
-| CPU of the divider run, settling run, four sweeps (s) | 159, 773, 163 | 114, 837, 127 | 223, 809, 145 |  |
-| CPU of the two sign runs (s) | 51 + 57 | 42 + 44 | 63 + 63 |  |
-| CPU and wall time of the bench (s) | 1233, 966 | 1191, 983 | 1336, 1070 |  |
+| Figure | Run | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| Band, icp_sel | oscillator fit | 8, 10 | 4, 10 | 13, 10 |  |
+| Settled frequency error (ppm) | settling | 6.51 | 5.50 | 4.09 | at most 10 |
+| Settling time (us) | settling | 1.152 | 1.024 | 1.280 |  |
+| Locked reference lead (ns) | settling | 0.976 | 1.007 | 0.951 |  |
+| vctrl in lock (V) | settling | 0.693 | 0.656 | 0.692 |  |
+| Model against transistors, phase step (%) | settling | 13.9 | 19.0 | 7.3 | at most 20 |
+| Zero-charge lead with the divider's own edge (ns) | four sweeps | 1.010 | 1.021 | 0.970 |  |
+| Net charge at +400 / -400 ps (fC) | two sign runs | +431.6 / -436.6 | +374.2 / -394.0 | +495.5 / -499.9 | opposite signs |
+| Incremental pump gain (uA) | two sign runs | 108.5 | 96.0 | 124.4 |  |
+| Divider cycles off the commanded ratio | divider and ten-cycle | 0 of 14 | 0 of 14 | 0 of 13 | 0 |
+| Power of the locked loop (mW) | ten-cycle | 21.05 | 17.26 | 25.30 | at most 90 at tt |
+| Divider edges against their prediction (ps) | ten-cycle | 12.4 | 11.2 | 24.5 |  |
+| CPU of the divider run, settling run, four sweeps (s) | | 183, 896, 147 | 91, 817, 137 | 256, 885, 162 |  |
+| CPU of the ten-cycle run (s) | | 457 | 358 | 679 |  |
+| CPU of the two sign runs (s) | | 60 + 71 | 67 + 70 | 63 + 62 |  |
+| CPU and wall time of the bench (s) | | 1846, 1120 | 1564, 936 | 2145, 1187 |  |
 
-Every row of the loop bench holds at all three corners in these runs. On the detector and pump deck the divider cycles are counted in the divider run alone, its two or three commanded cycles, where the whole-deck sign runs count about 40. The power is the divider run's total over its last reference period with the idle detector and pump's draw replaced by their locked draw in the sign runs.
+Every row of the loop bench holds at all three corners in these runs. The model error at slow (19.0 %) lies near its limit, against 15.5 % in the slow run of doc/notes/loop-bench-cpu.md section 3, whose settling deck differs from this one only in its include paths; the cause is not found, and a run at slow with the pump's dummy follower at drive 8 gave the same figures. The count covers the divider run's commanded cycles (3 at tt and slow, 2 at fast) and the ten-cycle run's eleven: the reset count's cycle of 16 and ten cycles at the modulator's words, every block on transistors, from lock at the zero-charge lead. The sign comes from the detector and pump deck. The power is the ten-cycle run's over its last eight reference periods, and it agrees with the whole-deck sign runs of section 2 to 0.1 mW.
 
 ## 2. Whole-deck sign runs
 

@@ -1,12 +1,12 @@
 # Loop bench: CPU of the sign and settling runs
 
-The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge. The settling run could not be cut with its figures held and is unchanged.
+The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged.
 
 ## 1. Sign runs
 
 The CI bench (`python3 benches/loop.py`) makes each sign run on the deck of the zero-charge sweep: bias, detector, pump and filter on transistors, the vco's vtune input as measured, and the divider output copied from the divider run. Ten cycles at the zero-charge lead with the detector on are followed by ten at that lead plus or minus 400 ps, in two runs from the same start. `--sign transistor` keeps the runs with every block on transistors, and make loop-corners runs them.
 
-On this deck the divider cycles are counted in the divider run alone (2 or 3 commanded cycles in place of about 40). The power is the divider run's total over its last reference period (every block, detector and pump idle) with the detector and pump's idle draw replaced by their locked draw over the sign runs' last eight preconditioning cycles. Both draw from a supply of their own in these decks.
+This deck has no oscillator or divider, so it gives neither the divider count nor the power. For a first round of runs the count came from the divider run alone (2 or 3 commanded cycles in place of about 40), which is too few for the count row. The ten-cycle run of section 4 gives both now.
 
 A first test of the two decks at tt (the tt run's divider edge, the pump before its gate line filters) gave the figures below against the whole deck's runs of the same corner.
 
@@ -65,3 +65,23 @@ The bench's CPU by part, before the change (CI bench at tt, make loop-corners at
 | Wall time of the bench | 1337 | 966 | 1245 | 983 | 2534 | 1070 |
 
 The settling run's CPU moved from about 1100 s to about 800 s with no change to the bench's settling deck (the pump cell gained its gate line filters in between). The runs before shared the machine with the two whole-deck sign runs and with other benches, and the settling run's CPU moves with the machine's load (section 2). A first round of the same bench, before the sweeps' first step was cut to 1 ps (doc/notes/loop-sweep-timestep.md), took 1050 s at tt (pump before its gate line filter), 1053 s at slow and 1147 s at fast.
+
+## 4. Ten-cycle run
+
+The CI bench adds one run with every block on transistors (loop_lock, the deck of the whole-deck sign runs), started in lock as those were. vtune and the filter start at the lock vctrl of the oscillator fit, the pump is on, and the detector turns on between the first divider edge and the first reference edge. Each reference edge leads its predicted divider edge by the zero-charge lead of the sweeps, with no offset.
+
+The first divider edge after reset (1.4 ns) closes a partial count with no word during the oscillator's start, so the first compared edge is the second (4.1 ns). It begins the reset count's cycle of 16, the first with a commanded ratio. Ten cycles at the modulator's words follow, and the run stops 1 ns after the last compared edge, at 89.5 ns at tt against 156 ns for a whole-deck sign run. The count covers all eleven commanded cycles of the run with the divider run's own. The power is the mean of vdd and vcc over the last eight reference periods, from 4 ns ahead of a reference edge, as in the sign runs.
+
+The run needs the sweeps' lead, so it starts when they end, 75 to 85 s after the divider run, ahead of the two sign runs on the bench's pool of three and beside the settling run. It ended 6.1 min (tt), 6.5 min (slow) and 2.1 min (fast) before the settling run, which sets the bench's wall time.
+
+The runs below were made with `signoff sim signoff/clkgen.toml loop --corner CORNER -j 1`, tt and fast side by side and slow after them, on bench commit ac6a798 with the cells of commit d44dba1. The machine was shared with other benches, and the settling run took 16 % (tt) and 9 % (fast) more CPU than in section 3 with the same deck. The CPU of each part is listed below.
+
+| Part (CPU s) | tt | slow | fast |
+|---|---|---|---|
+| Divider run | 183 | 91 | 256 |
+| Settling run | 896 | 817 | 885 |
+| Four zero-charge sweeps | 147 | 137 | 162 |
+| Ten-cycle run | 457 | 358 | 679 |
+| Two sign runs | 60 + 71 | 67 + 70 | 63 + 62 |
+| Whole bench | 1846 | 1564 | 2145 |
+| Wall time of the bench | 1120 | 936 | 1187 |
