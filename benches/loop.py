@@ -1053,13 +1053,19 @@ def main(sign):
     figures["locked_offset_ns"] = settled["lead"] * 1e9
     figures["vctrl_locked_v"] = settled["vctrl"]
     figures["band"] = fit["band"]
-    params = loop_model.LoopParams(icp_a=ICP_SETTINGS[sel],
-                                   kvco_hz_v=float(np.polyval(np.polyder(fit["coefficients"]), settled["vctrl"])),
-                                   n=NINT + FRAC / MODULUS, z=transfer)
-    figures["model_error_pct"] = model_error_pct(settled, params)
+
+    # model with the pump's incremental gain from the sign runs
+    plus, minus = results["plus"], results["minus"]
+    gain = measure.incremental_gain(plus["charge"], minus["charge"], plus["lead"], minus["lead"], SIGN_CYCLES)
+    if gain > 0:
+        params = loop_model.LoopParams(icp_a=gain,
+                                       kvco_hz_v=float(np.polyval(np.polyder(fit["coefficients"]), settled["vctrl"])),
+                                       n=NINT + FRAC / MODULUS, z=transfer)
+        figures["model_error_pct"] = model_error_pct(settled, params)
+    else:
+        print(f"note: no model comparison, the pump's incremental gain is {gain * 1e6:.1f} uA", flush=True)
     show(figures)
 
-    plus, minus = results["plus"], results["minus"]
     if sign == "transistor":
         print(f"note: sign from every block on transistors, runs at {plus['lead'] * 1e9:.3f} and "
               f"{minus['lead'] * 1e9:.3f} ns after {PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider "
@@ -1076,8 +1082,7 @@ def main(sign):
     figures["charge_plus_fc"] = plus["charge"] * 1e15
     figures["charge_minus_fc"] = minus["charge"] * 1e15
     figures["correction_sign"] = measure.correction_sign(plus["charge"], minus["charge"])
-    figures["incremental_gain_ua"] = measure.incremental_gain(
-        plus["charge"], minus["charge"], plus["lead"], minus["lead"], SIGN_CYCLES) * 1e6
+    figures["incremental_gain_ua"] = gain * 1e6
     if sign == "transistor":
         figures["count_errors"] = divider["count_errors"] + plus["count_errors"] + minus["count_errors"]
         figures["cycles_counted"] = divider["cycles_counted"] + plus["cycles_counted"] + minus["cycles_counted"]
