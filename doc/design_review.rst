@@ -91,18 +91,18 @@ would carry the test is not built, and the item stands in signoff/pending.
      - Offsets relative to the locked offset, sign judged on the net charge
        less the bleed over ten cycles at +100 and -100 ps, step applied
        after lock, modulator words replayed.
-     - ``loop`` bench (``correction_sign``, ``model_error_pct``) at tt in
-       CI and at slow and fast in ``make loop-corners``, and the planted
-       fault ``pfd_pump_swap``, caught by ``pfd_locked_charge``.
+     - ``loop`` bench (``correction_sign``, ``model_error_pct``) at every
+       corner in CI, and the planted fault ``pfd_pump_swap``, caught by
+       ``pfd_locked_charge``.
    * - R8
      - The whole transistor loop needs 34 to 40 CPU minutes a corner, about
        55 with the fit.
      - Costs the CI time aim
      - CI uses the settling run and the ten-cycle run at every corner, and
        ``make loop-full`` is recorded.
-     - ``loop`` bench at tt in CI, at slow and fast in ``make
-       loop-corners`` (the two corners cost about 120 CPU minutes, over the
-       CI budget), and the recorded ``loop-full`` run.
+     - ``loop`` bench at every corner in CI (1471 to 1986 CPU s a corner,
+       the whole run 175.2 CPU minutes on a clean clone of 33fd87a), and the
+       recorded ``loop-full`` run.
 
 2. Cases of the second plan review
 ==================================
@@ -194,11 +194,15 @@ gives each finding, its fix in this tree and the run that covers it.
        taken from another run, so both offsets gave a negative charge.
      - Blocks lock_sign
      - The zero-charge lead comes from the detector and pump driven by the
-       transistor divider's measured edge. Two all-transistor runs start from
-       the same operating point, precondition ten cycles at that lead and
-       then apply +400 and -400 ps.
-     - ``lock_sign`` of the ``loop`` bench (tt: +425 and -446 fC, 116 uA), at
-       tt in CI and at slow and fast in ``make loop-corners``.
+       transistor divider's measured edge. Two runs of the detector, pump
+       and filter on transistors, driven by that edge, start from the same
+       state, precondition ten cycles at that lead and then apply +400 and
+       -400 ps. A run of every block on transistors, started in lock at
+       that lead, counts ten reference cycles. ``make loop-corners`` makes
+       the two sign runs on every block on transistors.
+     - ``lock_sign`` and ``lock_count`` of the ``loop`` bench at every
+       corner in CI (tt: +431.6 and -436.6 fC, 108.5 uA, 0 of 14 cycles
+       off; clean clone of 33fd87a).
    * - F4
      - The varactor gate bias and the tail mirror's gate line carried
        unfiltered noise, about -107 dBc/Hz at 1 MHz from that network alone.
@@ -247,8 +251,7 @@ gives each finding, its fix in this tree and the run that covers it.
      - The divider run's window comes from the ratio, every cycle is counted,
        and the behavioural edge turns over half an oscillator cycle with
        hysteresis in the bridges. Both notes were corrected.
-     - ``loop`` bench at every corner (tt in CI, slow and fast in ``make
-       loop-corners``).
+     - ``loop`` bench at every corner in CI.
    * - F9
      - n_int 29 or 1 wrapped in the modulator without a flag.
      - Blocks R2

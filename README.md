@@ -20,28 +20,28 @@ The signal path and the control inputs are drawn below.
 
 ## 2. Results
 
-The table below gives the main figures at the three corners. The model and loop figures at tt come from the whole sign-off run that .ci/run made on a clean clone of commit 0c80798 (doc/signoff_table.md), as do the model figures at slow and fast. The loop figures at slow and fast come from `make loop-corners` (doc/loop_corners.md), and the pump figures from the bench runs made with `signoff sim` on the final pump cell. All are from schematic simulation with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run, and doc/signoff_table.md holds the table of the last whole sign-off run.
+The table below gives the main figures at the three corners, from the whole sign-off run that .ci/run made on a clean clone of commit 33fd87a (doc/signoff_table.md). All are from schematic simulation with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest and highest frequency of the band set (GHz) | at most 2.90, at least 3.04 | 2.736, 3.271 | 2.620, 3.140 | 2.874, 3.426 | model bench (transistors) |
-| Least band overlap inside the range (MHz) | at least 0 | 43.9 | 41.2 | 26.2 | model bench (transistors) |
-| Phase margin, worst band (deg) | at least 50 | 62.8 | 62.3 | 61.2 | model |
-| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 3.14, missed | 3.30, missed | 3.11, missed | model, estimate |
-| Reference spur (dBc) | at most -45 | -69.5 | -71.4 | -66.3 | pump bench with the measured oscillator gain |
-| Worst fractional spur (dBc) | at most -40 | -53.4 | -57.2 | -65.4 | model with the measured pump curve |
-| Lock from reset, band search included (us) | at most 40 | 27.5 | 27.5 | 27.5 | RTL under cocotb with the fitted model |
-| Pump mismatch, untrimmed / 20 seeds (%) | at most 3 | 0.13 / 1.53 | 0.09 / 1.31 | 0.17 / 1.79 | pump bench (transistors) |
-| Settled frequency error, closed loop (ppm) | at most 10 | 6.04 | 5.37 | 3.70 | loop bench, settling run |
-| Divider cycles off the commanded ratio | 0 | 0 of 41 | 0 of 41 | 0 of 40 | loop bench, all transistors |
-| Net charge at +400 / -400 ps (fC) | opposite signs | +425 / -446 | +360 / -398 | +528 / -460 | loop bench, all transistors |
-| Model against transistors, phase step (%) | at most 20 | 13.3 | 15.2 | 8.3 | loop bench and model |
-| Power of the locked loop (mW) | at most 90 at tt | 21.05 | 17.3 | 25.3 | loop bench, all transistors |
+| Lowest and highest frequency of the band set (GHz) | at most 2.90, at least 3.04 | 2.736, 3.272 | 2.620, 3.139 | 2.874, 3.427 | model bench (transistors) |
+| Least band overlap inside the range (MHz) | at least 0 | 44.1 | 41.1 | 26.3 | model bench (transistors) |
+| Phase margin, worst band (deg) | at least 50 | 62.8 | 62.6 | 61.2 | model |
+| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 0.78 | 0.82 | 0.76 | model, estimate |
+| Reference spur (dBc) | at most -45 | -69.6 | -71.6 | -66.3 | pump bench with the measured oscillator gain |
+| Worst fractional spur (dBc) | at most -40 | -53.4 | -60.2 | -56.9 | model with the measured pump curve |
+| Lock from reset, band search included (us) | at most 40 | 28.5 | 30.5 | 28.5 | RTL under cocotb with the fitted model |
+| Pump mismatch, untrimmed / worst of 20 seeds (%) | at most 3 | 0.07 / 1.05 | 0.06 / 0.82 | 0.10 / 1.22 | pump bench (transistors) |
+| Settled frequency error, closed loop (ppm) | at most 10 | 6.51 | 5.50 | 4.09 | loop bench, settling run |
+| Divider cycles off the commanded ratio | 0 | 0 of 14 | 0 of 14 | 0 of 13 | loop bench, divider run and ten cycles on all transistors |
+| Net charge over ten cycles at +400 / -400 ps (fC) | opposite signs | +432 / -437 | +374 / -394 | +496 / -500 | loop bench, detector and pump on transistors with the divider's edge |
+| Model against transistors, phase step (%) | at most 20 | 12.4 | 16.2 | 7.9 | loop bench and model |
+| Power of the locked loop (mW) | at most 90 at tt | 21.05 | 17.26 | 25.30 | loop bench, all transistors |
 | HK-MASH period, 8 bits, one-LSB input | 14,457,349 | 14,457,349 | | | mash bench (model) |
 | RTL words that differ from the model | 0 | 0 | | | mash bench (Icarus against the model) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 474 / 0 | | | logic bench (Icarus under cocotb) |
 
-The jitter is missed at every corner, because the pump's current noise from its bias chain reaches the loop unfiltered (doc/notes/model-pump-bias-noise.md). The pump's slope and zero-charge lead rows are missed at slow. The transistor loop runs cost about 48 and 86 CPU minutes at slow and fast, so CI runs the loop bench at tt and `make loop-corners` runs the other two. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
+Every row of the table is met at every corner in that run. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which CI runs the pulse bench, for its CPU time. `make pump-pulse` gave a slope error of 12.87 % and a largest zero-charge lead of 1.103 ns at slow, both missed, and met them at fast (doc/notes/pump-dynamic-gain.md, doc/notes/pump-follower-drive.md). The flow of the logic, the layout of the CML divider cells, the crossings and the dithered and spread-spectrum modes are not built yet. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
 
 ## 3. Use
 
@@ -52,7 +52,7 @@ make loop-tt
 make test
 ```
 
-The whole sign-off is `make signoff`, and `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at slow and fast, and `make curves` regenerates the tuning tables in model/curves.
+The whole sign-off is `make signoff`, and `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at every corner with its sign runs on every block on transistors, and `make curves` regenerates the tuning tables in model/curves.
 
 ## 4. Tools
 

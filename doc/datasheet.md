@@ -66,7 +66,7 @@ The tuning curves at tt are plotted in vco_tuning_tt.png (generator benches/vco_
 
 ## 5. Detector, pump and filter
 
-The detector uses kit flip-flops (sg13g2_dfrbp_1) with a reset delay of an rppd and gate delays. The pump is built of 5 uA fingers switched in segments for the four currents, with a servo amplifier that sets the nmos bias from a replica at vctrl and a follower that holds the dummy node at vctrl. An Icp/8 pmos source into the dummy, segmented like the bleed, cancels the current that the down segments draw from it during the up pulse in lock, so the dummy carries no average current, and the follower's output stage runs at 80 uA.
+The detector uses kit flip-flops (sg13g2_dfrbp_1) with a reset delay of an rppd and gate delays. The pump is built of 5 uA fingers switched in segments for the four currents, with a servo amplifier that sets the nmos bias from a replica at vctrl and a follower that holds the dummy node at vctrl. An Icp/8 pmos source into the dummy, segmented like the bleed, cancels the current that the down segments draw from it during the up pulse in lock, so the dummy carries no average current, and the follower's output stage runs at 80 uA. The up sources, the dummy's sources and the replica take their gates from vbpf, a copy of vbp through 250 kOhm of rppd with 55 pF of cap_cmim to vdd, and the bleed's segments from vbnf, a copy of vbn filtered in the same way to vss. Both corners lie near 11 kHz (8.7 to 14.3 kHz over the corners), a decade under the loop's zero, because the bias chain's noise on these lines set over 3 ps of jitter without them. The down sources stay on vbn, which the servo sets from the filtered replica, so up and down carry the same filtered noise and keep their match. A switch across each resistor shorts it while preset is high, so the filtered lines follow their sources while the bias starts (doc/notes/pump-bias-filter.md). The two filters add 110 pF of MIM.
 
 The filter is centred on the transfer from pump current to the varactor node behind the 10 kOhm feed, with the varactor network's load of 0.7 to 1.8 pF counted in the third pole. The values are given below.
 
@@ -78,19 +78,19 @@ The filter is centred on the transfer from pump current to the varactor node beh
 | R3 | 3.5 kOhm | third pole with C3 and the varactor load |
 | C3 | 0.60 pF | 147.7 pF of MIM in all |
 
-The benches `pump` and `pfd` give the static figures, and the bench `pulse` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. All are schematic runs made with `signoff sim` at each corner on the final pump cell. CI runs the pulse bench at tt only, for its CPU time, and `make pump-pulse` runs it at slow and fast. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
+The benches `pump` and `pfd` give the static figures, and the bench `pulse` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit 33fd87a (doc/signoff_table.md). CI runs the pulse bench at tt only, for its CPU time, and the pulse figures at slow and fast come from `make pump-pulse` on the same pump cell. All are schematic. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Up/down mismatch at icp_sel 10 (%) | 0.13 | 0.09 | 0.17 | at most 3 |
-| Worst of 20 seeds (%) | 1.53 | 1.31 | 1.79 | at most 3 |
-| Up current at 0.6 V (uA) | 118.8 | 116.1 | 123.1 | 108 to 132 |
-| Bleed at 0.6 V (uA) | 14.9 | 15.5 | 14.7 | 13 to 17 |
+| Up/down mismatch at icp_sel 10 (%) | 0.07 | 0.06 | 0.10 | at most 3 |
+| Worst of 20 seeds (%) | 1.05 | 0.82 | 1.22 | at most 3 |
+| Up current at 0.6 V (uA) | 118.6 | 115.5 | 122.8 | 108 to 132 |
+| Bleed at 0.6 V (uA) | 14.8 | 15.4 | 14.7 | 13 to 17 |
 | Reset delay (ps) | 218 | 283 | 164 | 150 to 300 |
-| Worst slope between adjacent leads, off the static current (%) | 8.4 | 13.0 | 6.2 | at most 10 |
-| Zero-charge lead, least and largest (ns) | 0.973 / 1.041 | 1.012 / 1.103 | 0.947 / 0.994 | 0.90 to 1.10 |
+| Worst slope between adjacent leads, off the static current (%) | 8.32 | 12.87 | 6.26 | at most 10 |
+| Zero-charge lead, least and largest (ns) | 0.971 / 1.041 | 1.012 / 1.103 | 0.946 / 0.993 | 0.90 to 1.10 |
 
-The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py). At the slow corner and vctrl 0.8 V the slope is 99.8 uA against 114.7 uA static, so two pulse rows are missed there (doc/notes/pump-dynamic-gain.md).
+The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py). At the slow corner and vctrl 0.8 V the slope is 99.4 uA against 114.1 uA static, so two pulse rows are missed there (doc/notes/pump-dynamic-gain.md). Twice the dummy follower's output drive gave 9.00 % at slow but stopped the loop bench's settling run at fast, and was taken out again (doc/notes/pump-follower-drive.md).
 
 ## 6. Divider
 
@@ -148,42 +148,45 @@ The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. Th
 
 ## 9. Loop model
 
-The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 0c80798 (doc/signoff_table.md). Lock from reset is the same at every corner, because the loop settles within the first lock window, so the time is set by the sequencer's schedule of bias wait, five counts and six lock windows.
+The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 33fd87a (doc/signoff_table.md). Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 17 to 22 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Phase margin, worst band (deg) | 62.8 | 62.3 | 61.2 | at least 50 |
-| Third pole with the varactor load (MHz) | 7.62 | 7.62 | 6.94 | at least 5 |
-| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 3.14 | 3.30 | 3.11 | at most 1.5 |
-| Reference spur (dBc) | -69.5 | -71.4 | -66.3 | at most -45 |
-| Worst fractional spur (dBc) | -53.4 | -57.2 | -65.4 | at most -40 |
-| Lock from reset, band search included (us) | 27.5 | 27.5 | 27.5 | at most 40 |
-| vctrl in lock over the output range (V) | 0.435 to 0.755 | 0.425 to 0.785 | 0.418 to 0.744 | 0.35 to 0.80 |
+| Phase margin, worst band (deg) | 62.8 | 62.6 | 61.2 | at least 50 |
+| Third pole with the varactor load (MHz) | 7.62 | 8.47 | 6.94 | at least 5 |
+| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 0.776 | 0.817 | 0.760 | at most 1.5 |
+| Jitter from the pump, estimate (ps) | 0.616 | 0.588 | 0.662 | |
+| Reference spur (dBc) | -69.6 | -71.6 | -66.3 | at most -45 |
+| Worst fractional spur (dBc) | -53.4 | -60.2 | -56.9 | at most -40 |
+| Lock from reset, band search included (us) | 28.5 | 30.5 | 28.5 | at most 40 |
+| vctrl in lock over the output range (V) | 0.435 to 0.755 | 0.426 to 0.785 | 0.418 to 0.743 | 0.35 to 0.80 |
 
-The jitter is missed at every corner. Over 3 ps of it is the pump's current noise, which the bias chain sets through the pump's bias lines (doc/notes/model-pump-bias-noise.md). The phase noise by source at tt is plotted in phase_noise_tt.png (generator model/noise_plot.py), and lock from reset at tt in lock_from_reset.png (generator benches/lock_time.py).
+The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the phase noise by source from the first-cut inputs of the plan, none of them measured, and is not redrawn from the model bench's runs. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us; the model bench's fitted plant gave 28.5 us.
 
 ## 10. Closed loop
 
-The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's. The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. Two runs with every block on transistors then start from the same operating point, precondition ten cycles at that lead, and apply +400 ps in one and -400 ps in the other for ten cycles. The target word is n_int 23 with frac 49796 (2.970 GHz).
+The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's at the pump's incremental gain measured by the sign runs (doc/notes/loop-model-gain.md). The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. A run with every block on transistors then starts in lock at that lead and runs ten reference cycles at the modulator's words, which gives the divider count and the power. The sign runs drive the detector, pump and filter on transistors with the divider's measured edge, precondition ten cycles at the zero-charge lead, and apply +400 ps in one and -400 ps in the other for ten cycles from the same state. `make loop-corners` makes the sign runs on every block on transistors instead. The target word is n_int 23 with frac 49796 (2.970 GHz).
 
-The transistor runs cost about 58 CPU minutes at tt, 48 at slow and 86 at fast, so CI runs the bench at tt only and `make loop-corners` runs slow and fast. The figures below are schematic, from the whole sign-off run on a clean clone of commit 0c80798. No noise source is in any run.
+CI runs the bench at every corner. The figures below are schematic, from the whole sign-off run on a clean clone of commit 33fd87a (doc/signoff_table.md). No noise source is in any run.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Settled frequency error (ppm) | 6.04 | at most 10 |
-| Model against transistors, phase step (%) | 13.3 | at most 20 |
-| Zero-charge lead with the divider's own edge (ns) | 1.008 | |
-| Net charge at +400 / -400 ps (fC) | +425.2 / -445.6 | opposite signs |
-| Incremental pump gain (uA) | 115.6 | |
-| Divider cycles off the commanded ratio | 0 of 41 | 0 |
-| Power of the locked loop (mW) | 21.05 | at most 90 |
-| Band, icp_sel | 8, 10 | |
-| CPU of the bench (s) | 3791 | |
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Settled frequency error (ppm) | 6.51 | 5.50 | 4.09 | at most 10 |
+| Settling time to 20 ps (us) | 1.15 | 1.02 | 1.28 | |
+| vctrl in lock (V) | 0.693 | 0.656 | 0.692 | |
+| Model against transistors, phase step (%) | 12.4 | 16.2 | 7.9 | at most 20 |
+| Zero-charge lead with the divider's own edge (ns) | 1.010 | 1.021 | 0.970 | |
+| Net charge over ten cycles at +400 / -400 ps (fC) | +431.6 / -436.6 | +374.2 / -394.0 | +495.5 / -499.9 | opposite signs |
+| Incremental pump gain (uA) | 108.5 | 96.0 | 124.4 | |
+| Divider cycles off the commanded ratio | 0 of 14 | 0 of 14 | 0 of 13 | 0 |
+| Power of the locked loop (mW) | 21.05 | 17.26 | 25.30 | at most 90 at tt |
+| Band, icp_sel | 8, 10 | 4, 10 | 13, 10 | |
+| CPU and wall time of the bench (s) | 1671, 1246 | 1471, 1155 | 1986, 1295 | |
 
-The figures at slow and fast are in loop_corners.md.
+The all-transistor sign runs of `make loop-corners` were last run before the pump's gate-line filters (loop_corners.md).
 
 The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in an earlier version of the design and did not settle within that time (loop_full.md).
 
 ## 11. Not met and not characterised
 
-These rows are missed and stand in signoff/pending: the jitter at every corner, and the pump's slope and zero-charge lead at slow. The loop rows at slow and fast are run outside CI. The dithered mode and the spread-spectrum profile, the flow of the logic, the layout of the CML divider cells and its fault, and the crossings of every block's shortest bench are not built or run yet.
+These rows stand in signoff/pending: the pump's charge slope (12.87 %) and largest zero-charge lead (1.103 ns) at slow, missed there in `make pump-pulse`, and the three pulse rows at slow and fast, which CI does not run for the CPU budget. The flow of the logic, the layout of the CML divider cells and its fault, the crossings of every block's shortest bench, the datasheet over temperature and the dithered and spread-spectrum modes are not built or run yet.

@@ -1,27 +1,27 @@
 # clkgen sign-off table
 
-This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.toml`) in the run that .ci/run made on a clean clone of commit 0c80798 with an empty HOME, and is copied here unchanged. Every figure is from schematic simulation with estimated wire loads. The run ended SIGNOFF OPEN with every missed row in signoff/pending, and the three planted faults were caught. It took 49 min 51 s of wall time and 227.1 CPU minutes while another loop run shared the machine. A second whole run on a clean clone of commit 8669563, alone on the machine, took 36 min 55 s and 187.0 CPU minutes with the same verdict (doc/notes/ci-cpu-budget.md). The commits after 0c80798 change documents, the reason texts of signoff/pending and nothing that CI runs.
+This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.toml`) in the run that .ci/run made on a clean clone of commit 33fd87a with an empty HOME, alone on the machine, and is copied here unchanged. Every figure is from schematic simulation with estimated wire loads, and jitter is a model estimate. The run ended SIGNOFF OPEN with 65 of 71 items met and every missed row in signoff/pending, and the three planted faults were caught. It took 26 min 12 s of wall time and 175.2 CPU minutes. The commits after 33fd87a change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency of the band set (transistors) | at most 2.9 | 2.8738 | GHz | fast | 2.6195 | 2.8738 | met on the schematic |
-| Highest frequency of the band set (transistors) | at least 3.04 | 3.1397 | GHz | slow | 3.1397 | 3.4262 | met on the schematic |
-| Least overlap of adjacent bands inside 2.90 to 3.04 GHz (transistors) | at least 0 | 26.211 | MHz | fast | 26.211 | 43.859 | met on the schematic |
+| Lowest frequency of the band set (transistors) | at most 2.9 | 2.8737 | GHz | fast | 2.6196 | 2.8737 | met on the schematic |
+| Highest frequency of the band set (transistors) | at least 3.04 | 3.1394 | GHz | slow | 3.1394 | 3.4266 | met on the schematic |
+| Least overlap of adjacent bands inside 2.90 to 3.04 GHz (transistors) | at least 0 | 26.287 | MHz | fast | 26.287 | 44.06 | met on the schematic |
 | Phase margin (model) | at least 50 | 61.206 | deg | fast | 61.206 | 62.83 | met on the schematic |
-| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 | 3.2988 | ps | slow | 3.105 | 3.2988 | missed on the schematic |
-| Integrated jitter, stretch goal (model estimate) | at most 1.2 | 3.2988 | ps | slow | 3.105 | 3.2988 | missed on the schematic (stretch) |
-| Worst fractional spur over the word sweep (model, measured pump curve) | at most -40 | -53.374 | dBc | tt | -65.447 | -53.374 | met on the schematic |
-| Worst fractional spur, stretch goal (model, measured pump curve) | at most -45 | -53.374 | dBc | tt | -65.447 | -53.374 | met on the schematic (stretch) |
-| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 | -66.258 | dBc | fast | -71.402 | -66.258 | met on the schematic |
-| Lock from reset, band search included (model) | at most 40 | 27.476 | us | tt | 27.476 | 27.476 | met on the schematic |
-| Untrimmed up/down current mismatch over the control window | at most 3 | 0.17164 | % | fast | 0.094334 | 0.17164 | met on the schematic |
-| Untrimmed up/down current mismatch, 20 mismatch seeds at each corner | at most 3 | 1.7934 | % | fast sample 11 | 0.046541 | 1.7934 | met on the schematic |
-| Settled frequency error of the closed loop on transistors, typical corner | at most 10 | 6.0364 | ppm | tt | 6.0364 | 6.0364 | met on the schematic |
-| Settled frequency error of the closed loop on transistors | at most 10 |  | ppm |  |  |  | not measured |
-| Divider cycles whose oscillator count differs from the commanded modulus, ten reference cycles on transistors | at most 0 |  |  |  |  |  | not measured |
-| Pump correction opposes a phase offset, ten reference cycles on transistors (1 = right sign) | at least 1 |  |  |  |  |  | not measured |
-| Model against transistors on the response to a phase step | at most 20 |  | % |  |  |  | not measured |
-| Total power of the locked loop on transistors | at most 90 | 21.052 | mW | tt | 21.052 | 21.052 | met on the schematic |
+| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 | 0.81744 | ps | slow | 0.75973 | 0.81744 | met on the schematic |
+| Integrated jitter, stretch goal (model estimate) | at most 1.2 | 0.81744 | ps | slow | 0.75973 | 0.81744 | met on the schematic (stretch) |
+| Worst fractional spur over the word sweep (model, measured pump curve) | at most -40 | -53.363 | dBc | tt | -60.238 | -53.363 | met on the schematic |
+| Worst fractional spur, stretch goal (model, measured pump curve) | at most -45 | -53.363 | dBc | tt | -60.238 | -53.363 | met on the schematic (stretch) |
+| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 | -66.308 | dBc | fast | -71.608 | -66.308 | met on the schematic |
+| Lock from reset, band search included (model) | at most 40 | 30.548 | us | slow | 28.5 | 30.548 | met on the schematic |
+| Untrimmed up/down current mismatch over the control window | at most 3 | 0.10365 | % | fast | 0.062331 | 0.10365 | met on the schematic |
+| Untrimmed up/down current mismatch, 20 mismatch seeds at each corner | at most 3 | 1.2217 | % | fast sample 19 | 0.05338 | 1.2217 | met on the schematic |
+| Settled frequency error of the closed loop on transistors, typical corner | at most 10 | 6.5115 | ppm | tt | 6.5115 | 6.5115 | met on the schematic |
+| Settled frequency error of the closed loop on transistors | at most 10 | 6.5115 | ppm | tt | 4.0887 | 6.5115 | met on the schematic |
+| Divider cycles whose oscillator count differs from the commanded modulus, ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Pump correction opposes a phase offset, ten reference cycles on transistors (1 = right sign) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 | 16.213 | % | slow | 7.9152 | 16.213 | met on the schematic |
+| Total power of the locked loop on transistors | at most 90 | 21.054 | mW | tt | 21.054 | 21.054 | met on the schematic |
 | HK-MASH period at 8 bits with a one-LSB input (model) | at least 1.445735e+07, at most 1.445735e+07 | 1.4457e+07 |  | tt | 1.4457e+07 | 1.4457e+07 | met |
 | RTL output words that differ from the model's bit-exact sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -32,23 +32,23 @@ This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.
 | RTL words that differ from the model in conventional mode | at most 0 | 0 |  | tt | 0 | 0 | met |
 | RTL words that differ from n_int in integer mode | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Largest stage state over random words every edge and every change to zero, share of the 19-bit range (model, bit-exact with the RTL) | at most 50 | 24.99 | % | tt | 24.99 | 24.99 | met |
-| vtune after calibration at one temperature extreme, running at the other, worst upward (transistors) | at most 0.85 | 0.80133 | V | slow | 0.74835 | 0.80133 | met on the schematic |
-| vtune after calibration at one temperature extreme, running at the other, worst downward (transistors) | at least 0.3 | 0.39338 | V | slow | 0.39338 | 0.43382 | met on the schematic |
-| Least band tuning range over vtune 0.3 to 0.85 V, in local band steps (transistors) | at least 2 | 2.2016 |  | slow | 2.2016 | 2.6065 | met on the schematic |
-| Least overlap of adjacent bands inside 2.90 to 3.04 GHz, oscillator bench (transistors) | at least 0 | 26.211 | MHz | fast | 26.211 | 43.859 | met on the schematic |
-| Least differential peak-to-peak clock from vco_buf inside the output range (transistors) | at least 0.5 | 0.70476 | V | slow | 0.70476 | 1.3175 | met on the schematic |
-| Clock common mode from vco_buf (transistors) | at least 0.55, at most 0.8 | 0.64772 | V | slow | 0.64772 | 0.67679 | met on the schematic |
-| Peak collector-emitter voltage of the core pair, every band, vtune and temperature run, against the least BVCEO (transistors) | at most 1.4 | 1.3857 | V | slow | 1.3628 | 1.3857 | met on the schematic |
-| Peak collector-base voltage of the core pair, every band, vtune and temperature run, against the least BVCBO (transistors) | at most 3.8 | 1.3407 | V | fast | 1.0365 | 1.3407 | met on the schematic |
-| Oscillator phase noise at 1 MHz, worse of the highest and lowest band used at vmid, estimate from .noise and the ISF (transistors) | at most -108 | -110.94 | dBc/Hz | slow | -118.21 | -110.94 | met on the schematic |
+| vtune after calibration at one temperature extreme, running at the other, worst upward (transistors) | at most 0.85 | 0.7951 | V | slow | 0.74963 | 0.7951 | met on the schematic |
+| vtune after calibration at one temperature extreme, running at the other, worst downward (transistors) | at least 0.3 | 0.39481 | V | slow | 0.39481 | 0.4346 | met on the schematic |
+| Least band tuning range over vtune 0.3 to 0.85 V, in local band steps (transistors) | at least 2 | 2.2031 |  | slow | 2.2031 | 2.6195 | met on the schematic |
+| Least overlap of adjacent bands inside 2.90 to 3.04 GHz, oscillator bench (transistors) | at least 0 | 26.287 | MHz | fast | 26.287 | 44.06 | met on the schematic |
+| Least differential peak-to-peak clock from vco_buf inside the output range (transistors) | at least 0.5 | 0.7041 | V | slow | 0.7041 | 1.3075 | met on the schematic |
+| Clock common mode from vco_buf (transistors) | at least 0.55, at most 0.8 | 0.64769 | V | slow | 0.64769 | 0.67671 | met on the schematic |
+| Peak collector-emitter voltage of the core pair, every band, vtune and temperature run, against the least BVCEO (transistors) | at most 1.4 | 1.3825 | V | slow | 1.3601 | 1.3825 | met on the schematic |
+| Peak collector-base voltage of the core pair, every band, vtune and temperature run, against the least BVCBO (transistors) | at most 3.8 | 1.3235 | V | fast | 1.0289 | 1.3235 | met on the schematic |
+| Oscillator phase noise at 1 MHz, worse of the highest and lowest band used at vmid, estimate from .noise and the ISF (transistors) | at most -108 | -110.94 | dBc/Hz | slow | -118.15 | -110.94 | met on the schematic |
 | Start from en with the bypass high for 2 us, every filtered bias line within 2 mV of its final value, within the sequencer's bias wait (transistors) | at most 2.05 | 1.846 | us | slow | 0.91322 | 1.846 | met on the schematic |
-| Untrimmed up/down mismatch, worst over every icp_sel code and vctrl 0.3 to 0.85 V, 20 mismatch seeds | at most 3 | 1.5758 | % | tt sample 11 | 0.28751 | 1.5758 | met on the schematic |
-| Up current at icp_sel 10 and vctrl 0.6 V | at least 108, at most 132 | 116.09 | uA | slow | 116.09 | 123.11 | met on the schematic |
-| Bleed at icp_sel 10 and vctrl 0.6 V (Icp/8) | at least 13, at most 17 | 15.515 | uA | slow | 14.731 | 15.515 | met on the schematic |
-| Shorter detector pulse at zero offset (reset delay) | at least 150, at most 300 | 164.13 | ps | fast | 164.13 | 282.82 | met on the schematic |
-| Up width less down width at +100 ps, no dead zone | at least 80, at most 140 | 100.52 | ps | fast | 100.52 | 103.03 | met on the schematic |
-| Down width less up width at -100 ps, no dead zone | at least 80, at most 140 | 126.01 | ps | slow | 113.74 | 126.01 | met on the schematic |
-| Net charge at a 1 ns reference lead with the bleed, share of one cycle's bleed charge | at least -20, at most 20 | 8.0961 | % | fast | -1.4972 | 8.0961 | met on the schematic |
+| Untrimmed up/down mismatch, worst over every icp_sel code and vctrl 0.3 to 0.85 V, 20 mismatch seeds | at most 3 | 1.1412 | % | tt sample 19 | 0.1884 | 1.1412 | met on the schematic |
+| Up current at icp_sel 10 and vctrl 0.6 V | at least 108, at most 132 | 115.49 | uA | slow | 115.49 | 122.8 | met on the schematic |
+| Bleed at icp_sel 10 and vctrl 0.6 V (Icp/8) | at least 13, at most 17 | 15.436 | uA | slow | 14.688 | 15.436 | met on the schematic |
+| Shorter detector pulse at zero offset (reset delay) | at least 150, at most 300 | 164.12 | ps | fast | 164.12 | 282.78 | met on the schematic |
+| Up width less down width at +100 ps, no dead zone | at least 80, at most 140 | 100.51 | ps | fast | 100.51 | 102.99 | met on the schematic |
+| Down width less up width at -100 ps, no dead zone | at least 80, at most 140 | 126.03 | ps | slow | 113.75 | 126.03 | met on the schematic |
+| Net charge at a 1 ns reference lead with the bleed, share of one cycle's bleed charge | at least -20, at most 20 | 8.4152 | % | fast | -1.3531 | 8.4152 | met on the schematic |
 | Worst charge slope between adjacent leads 0.2 to 2.0 ns against the static up current, vctrl 0.4 to 0.8 V, periodic reference | at most 10 |  | % |  |  |  | not measured |
 | Least zero-charge reference lead over vctrl 0.4 to 0.8 V, periodic reference | at least 0.9 |  | ns |  |  |  | not measured |
 | Largest zero-charge reference lead over vctrl 0.4 to 0.8 V, periodic reference | at most 1.1 |  | ns |  |  |  | not measured |
@@ -73,6 +73,7 @@ This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.
 | Least duty of cml2cmos over the CML common mode of the crossings | at least 44 | 46.244 | % | fast | 46.244 | 48.019 | met on the schematic |
 | Largest duty of cml2cmos over the CML common mode of the crossings | at most 56 | 48.652 | % | slow | 47.628 | 48.652 | met on the schematic |
 | Largest delay of cml2cmos over the CML common mode of the crossings | at most 400 | 357.98 | ps | slow | 215.44 | 357.98 | met on the schematic |
-| Least -3 dB frequency of the varactor node against vcp over the lock points, vtune load in place (transistors) | at least 5 | 6.9415 | MHz | fast | 6.9415 | 7.6219 | met on the schematic |
-| Least vctrl in lock over the output range and every band the search may keep (transistors) | at least 0.35 | 0.41812 | V | fast | 0.41812 | 0.43468 | met on the schematic |
-| Largest vctrl in lock over the output range and every band the search may keep (transistors) | at most 0.8 | 0.78489 | V | slow | 0.74384 | 0.78489 | met on the schematic |
+| Least -3 dB frequency of the varactor node against vcp over the lock points, vtune load in place (transistors) | at least 5 | 6.9415 | MHz | fast | 6.9415 | 8.4701 | met on the schematic |
+| Least vctrl in lock over the output range and every band the search may keep (transistors) | at least 0.35 | 0.41828 | V | fast | 0.41828 | 0.43533 | met on the schematic |
+| Largest vctrl in lock over the output range and every band the search may keep (transistors) | at most 0.8 | 0.78477 | V | slow | 0.74339 | 0.78477 | met on the schematic |
+| Phase margin at 2.97 GHz from the short margin bench (model, measured filter transfer, static pump current and oscillator gain) | at least 50 | 61.397 | deg | fast | 61.397 | 63.573 | met on the schematic |

@@ -46,3 +46,17 @@ The static current therefore moves the margin by at most 0.4 deg at the band use
 The runs were `signoff sim signoff/clkgen.toml margin --corner CORNER -j 1 --out build/sim-margin-CORNER` and the same for the model bench into build/sim-margin-model-CORNER, with the benches of commit 882538d and the cells of commit d44dba1. The margin bench took 29, 44 and 35 CPU s at tt, slow and fast, against 353, 379 and 371 s for the model bench in the same hour. The fault's reruns therefore fall from about 18 to 2 CPU minutes, and the margin bench's own rows add about 2.
 
 With the fault applied in a copy of the project, the margin bench gave 11.15, 12.97 and 10.27 deg at tt, slow and fast (14, 23 and 23 CPU s), against the row's 50 deg. The model bench at tt printed its 41 figures identically before and after its loop and middle point were split out as functions for the margin bench (the earlier run from a copy at the commit before, with the same cells).
+
+## Run with the loop bench at every corner
+
+The loop bench now runs at every corner in CI. Its sign runs drive the detector, pump and filter on transistors with the divider's measured edge, and a ten-cycle run of every block on transistors gives the count and the power (doc/notes/loop-bench-cpu.md). The whole run that .ci/run made on a clean clone of commit 33fd87a with an empty HOME, alone on the machine, took 26 min 12 s of wall time and 175.2 CPU minutes, and ended SIGNOFF OPEN with 65 of 71 items and the three faults caught (doc/signoff_table.md). The benches that print their own CPU gave the figures below in that run.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 1671 s | 1471 s | 1986 s |
+| model | 385 s | 397 s | 401 s |
+| vco | 318 s | 307 s | 288 s |
+| pulse | 555 s | not run | not run |
+| margin | 18 s | 22 s | 17 s |
+
+The pulse bench at slow and fast would add about 20 CPU minutes, which leaves too little margin to 200, so it stays in `make pump-pulse`.
