@@ -25,7 +25,7 @@ The runs below were made with `signoff sim signoff/clkgen.toml loop --corner COR
 | CPU of the two sign runs (s) | | 60 + 71 | 67 + 70 | 63 + 62 |  |
 | CPU and wall time of the bench (s) | | 1846, 1120 | 1564, 936 | 2145, 1187 |  |
 
-Every row of the loop bench holds at all three corners in these runs. The model error above takes the nominal pump current of icp_sel 10; the model now takes the incremental gain of the sign runs (doc/notes/loop-model-gain.md), and the whole sign-off run on a clean clone of commit 33fd87a gave 12.4, 16.2 and 7.9 % with every other loop figure of the table unchanged to the digits given (doc/signoff_table.md, CPU 1671, 1471 and 1986 s). The model error at slow with the nominal current (19.0 %) lay near its limit, against 15.5 % in the slow run of doc/notes/loop-bench-cpu.md section 3, whose settling deck differs from this one only in its include paths; the cause is not found, and a run at slow with the pump's dummy follower at drive 8 gave the same figures. The count covers the divider run's commanded cycles (3 at tt and slow, 2 at fast) and the ten-cycle run's eleven: the reset count's cycle of 16 and ten cycles at the modulator's words, every block on transistors, from lock at the zero-charge lead. The sign comes from the detector and pump deck. The power is the ten-cycle run's over its last eight reference periods, and it agrees with the whole-deck sign runs of section 2 to 0.1 mW.
+Every row of the loop bench holds at all three corners in these runs. The model error above takes the nominal pump current of icp_sel 10; the model now takes the incremental gain of the sign runs (doc/notes/loop-model-gain.md), and the whole sign-off run on a clean clone of commit 33fd87a gave 12.4, 16.2 and 7.9 % with the band, frequency error, settling, lead, vctrl, charge, gain, count and power figures of the table unchanged to the digits given (doc/signoff_table.md and the run's bench logs; CPU 1671, 1471 and 1986 s; the prediction row was not compared). The model error at slow with the nominal current (19.0 %) lay near its limit, against 15.5 % in the slow run of doc/notes/loop-bench-cpu.md section 3, whose settling deck differs from this one only in its include paths; the cause is not found, and a run at slow with the pump's dummy follower at drive 8 gave the same figures. The count covers the divider run's commanded cycles (3 at tt and slow, 2 at fast) and the ten-cycle run's eleven: the reset count's cycle of 16 and ten cycles at the modulator's words, every block on transistors, from lock at the zero-charge lead. The sign comes from the detector and pump deck. The power is the ten-cycle run's over its last eight reference periods, and it agrees with the whole-deck sign runs of section 2 to 0.1 mW.
 
 ## 2. Whole-deck sign runs
 
