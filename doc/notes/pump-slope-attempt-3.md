@@ -40,7 +40,7 @@ one with the change reproduced the bench's figures exactly. The table lists each
 | Settling deck of the loop bench alone, to 0.6 us         | fast   | drive 4, nmos half 16  | runs through                     | 90      |
 | Bench loop                                               | fast   | drive 4, nmos half 16  | stops at the divider run's start | 97      |
 | Divider deck of the loop bench alone, operating point    | fast   | drive 4, nmos half 16  | not found                        | 89      |
-| Bench loop                                               | fast   | drive 4, nmos half 8   | not finished (section 5)         |         |
+| Bench loop                                               | fast   | drive 4, nmos half 8   | every row met (section 5)        | 2211    |
 
 The settling deck is the one that stopped drive 8 at 394.8 ns and ran drive 4 through in 139 s. The pulse bench was not
 run at tt or fast, because the slope at slow was not met with the change.
@@ -105,8 +105,21 @@ The pump bench at slow with 20 mismatch samples stays met, as listed below.
 | pump_bleed (uA)               | 15.44       | 13 to 17   |
 
 The settling deck at fast ran through to 0.6 us with the change, and its vtune at the end (0.6891 V) lies within 0.1 mV
-of the drive 4 run. The divider deck of the loop bench at fast found its operating point with the change. The whole loop bench at fast
-with the change had not finished when this note was written.
+of the drive 4 run. The whole loop bench at fast with the change met every row (1212 s wall on three threads). Its figures are listed
+below.
+
+| Figure                                    | fast, nmos half 8 | Limit          |
+|-------------------------------------------|-------------------|----------------|
+| Settled frequency error (ppm)             | 3.83              | at most 10     |
+| Divider cycles off the commanded ratio    | 0 of 13           | 0              |
+| Net charge at +400 / -400 ps (fC)         | +500.6 / -505.0   | opposite signs |
+| Model against transistors, phase step (%) | 9.10              | at most 20     |
+| Locked reference lead, settling run (ns)  | 0.954             |                |
+| vctrl in lock, settling run (V)           | 0.692             |                |
+| Incremental pump gain (uA)                | 125.7             |                |
+| Power of the locked loop (mW)             | 25.3              | at most 90     |
+
+The loop bench was not run at tt or slow with the change.
 
 ## 6. Nmos half at 16
 
@@ -121,7 +134,8 @@ is lost was not found. That variant is not a candidate as it stands.
 ## 7. Status
 
 The change was not landed. The release was frozen for the whole of its sign-off run, a change of the cell needs that
-whole run again, and the change does not meet pump_slope or pump_zero_lead_high at slow in any case. The cell in the
+whole run again, and the change does not meet pump_slope or pump_zero_lead_high at slow in any case. Unlike drive 8, it
+keeps the loop bench at fast running. The cell in the
 release keeps drive 4, and the two rows stay in signoff/pending.
 
 Section 4 shows what a fix must do. The follower's transconductance at slow and 0.8 V must reach about 0.55 mS for the
