@@ -105,8 +105,8 @@ The pump bench at slow with 20 mismatch samples stays met, as listed below.
 | pump_bleed (uA)               | 15.44       | 13 to 17   |
 
 The settling deck at fast ran through to 0.6 us with the change, and its vtune at the end (0.6891 V) lies within 0.1 mV
-of the drive 4 run. The whole loop bench at fast with the change met every row (1212 s wall on three threads). Its figures are listed
-below.
+of the drive 4 run. The whole loop bench at fast with the change met every row (1212 s wall on three threads). Its
+figures are listed below.
 
 | Figure                                    | fast, nmos half 8 | Limit          |
 |-------------------------------------------|-------------------|----------------|
@@ -135,8 +135,8 @@ is lost was not found. That variant is not a candidate as it stands.
 
 The change was not landed. The release was frozen for the whole of its sign-off run, a change of the cell needs that
 whole run again, and the change does not meet pump_slope or pump_zero_lead_high at slow in any case. Unlike drive 8, it
-keeps the loop bench at fast running. The cell in the
-release keeps drive 4, and the two rows stay in signoff/pending.
+keeps the loop bench at fast running. The cell in the release keeps drive 4, and the two rows stay in
+signoff/pending.
 
 Section 4 shows what a fix must do. The follower's transconductance at slow and 0.8 V must reach about 0.55 mS for the
 worst step to meet 10 %, and about 0.8 mS for 2 points of margin, without the larger output stage that stopped the loop
