@@ -90,7 +90,7 @@ The benches `pump` and `pfd` give the static figures, and the bench `pulse` (ben
 | Worst slope between adjacent leads, off the static current (%) | 8.32 | 12.87 | 6.26 | at most 10 |
 | Zero-charge lead, least and largest (ns) | 0.971 / 1.041 | 1.012 / 1.103 | 0.946 / 0.993 | 0.90 to 1.10 |
 
-The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py). At the slow corner and vctrl 0.8 V the slope is 99.4 uA against 114.1 uA static, so two pulse rows are missed there (doc/notes/pump-dynamic-gain.md). Twice the dummy follower's output drive gave 9.00 % at slow but stopped the loop bench's settling run at fast, and was taken out again (doc/notes/pump-follower-drive.md).
+The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py). At the slow corner and vctrl 0.8 V the slope is 99.4 uA against 114.1 uA static, so two pulse rows are missed there (doc/notes/pump-dynamic-gain.md). Twice the dummy follower's output drive gave 9.00 % at slow but stopped the loop bench's settling run at fast, and was taken out again (doc/notes/pump-follower-drive.md). A third attempt, twice the follower's nmos half only, run in a scratch copy after the whole sign-off run, gave 10.37 % and 1.106 ns at slow and was not landed (doc/notes/pump-slope-attempt-3.md).
 
 ## 6. Divider
 
