@@ -639,8 +639,7 @@ def divider_pwl(run, edges, vdd):
 
 def detector_deck(corner, sel, vctrl, run, ref_edges, div_edges, t_stop, stem, title):
     """Detector, pump and filter on transistors, the divider output copied
-    from the divider run at div_edges and the reference source at ref_edges;
-    the detector and pump draw from vdd_loop, so that their power shows apart."""
+    from the divider run at div_edges and the reference source at ref_edges."""
     t_on = ref_edges[0] - 1.5e-9
     return f"""loop bench: detector and pump driven by the divider's edge, {stem}
 {corner.includes()}
@@ -650,7 +649,6 @@ def detector_deck(corner, sel, vctrl, run, ref_edges, div_edges, t_stop, stem, t
 vdd    vdd  0 {{vdd}}
 vcc    vcc  0 {{vcc}}
 vdrv   vdrv 0 {{vdd}}
-vloop  vdd_loop 0 {{vdd}}
 
 {bias_block(corner.bias_set)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_vco", "ib_buf", "ib_div", "ib_obuf"])}
 * controls
@@ -662,8 +660,8 @@ xref_b ref ref_n vdrv 0 sg13g2_inv_1
 * divider output as measured on the whole deck
 {divider_pwl(run, div_edges, corner.vdd)}
 * detector, pump and filter with the vco's vtune input
-xpfd   ref div up upb dn dnb en_pfd vdd_loop 0 pfd
-xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd_loop 0 cpump
+xpfd   ref div up upb dn dnb en_pfd vdd 0 pfd
+xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd 0 cpump
 vsense pout vcp 0
 xlpf   vcp vtune 0 lpf
 {load_lines(corner.load, vctrl)}
@@ -673,9 +671,9 @@ xlpf   vcp vtune 0 lpf
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(div) i(vsense) i(vloop)
+save v(ref) v(div) i(vsense)
 tran {FIRST_STEP:.4g} {t_stop:.4g} 0 100p
-wrdata {stem}.txt v(ref) v(div) i(vsense) i(vloop)
+wrdata {stem}.txt v(ref) v(div) i(vsense)
 .endc
 .end
 """

@@ -28,7 +28,7 @@ def pulse(time, edges, width):
     return VDD * value
 
 
-def write_run(folder, stem, plan, current_per_lead, pump_ma=1.5):
+def write_run(folder, stem, plan, current_per_lead):
     """A run whose pump current in each cycle is proportional to the lead over
     the zero-charge one, as a charge-pump deck would give it."""
     time = np.arange(0, plan["t_stop"], 5e-12)
@@ -37,11 +37,10 @@ def write_run(folder, stem, plan, current_per_lead, pump_ma=1.5):
     for ref_edge, div_edge in zip(ref, plan["div"]):
         window = (time >= ref_edge) & (time < ref_edge + 1e-9)
         current[window] = current_per_lead * (div_edge - ref_edge - LEAD) / 1e-9
-    columns = [time, pulse(time, ref, 4e-9), pulse(time, plan["div"], 2e-9), current,
-               np.full_like(time, -pump_ma * 1e-3 / VDD)]
+    columns = [time, pulse(time, ref, 4e-9), pulse(time, plan["div"], 2e-9), current]
     folder.mkdir(exist_ok=True)
     with open(folder / f"{stem}.txt", "w") as handle:
-        handle.write("time v(ref) v(div) i(vsense) i(vloop)\n")
+        handle.write("time v(ref) v(div) i(vsense)\n")
         np.savetxt(handle, np.column_stack(columns))
     return folder
 
@@ -86,7 +85,7 @@ def test_result_rejects_missing_edges_and_garbled_files(tmp_path):
 
     garbled = tmp_path / "garbled"
     garbled.mkdir()
-    (garbled / "loop_sign_plus.txt").write_text("time v(ref) v(div) i(vsense) i(vloop)\n0 0 0 zero 0\n")
+    (garbled / "loop_sign_plus.txt").write_text("time v(ref) v(div) i(vsense)\n0 0 0 zero\n")
     with pytest.raises(measure.MeasureError):
         loop.reduced_sign_result(Corner, garbled, "loop_sign_plus", plan)
     with pytest.raises(OSError):
