@@ -60,3 +60,7 @@ The loop bench now runs at every corner in CI. Its sign runs drive the detector,
 | margin | 18 s | 22 s | 17 s |
 
 The pulse bench at slow and fast would add about 20 CPU minutes, which leaves too little margin to 200, so it stays in `make pump-pulse`.
+
+## Second run of the same benches over the CPU aim
+
+After commit 744a6b3, which drops the detector deck's separate pump supply and changes nothing else that CI runs, .ci/run on a clean clone of that commit with an empty HOME took 34 min 24 s of wall time and 228.3 CPU minutes, over the 200-minute aim, and ended SIGNOFF OPEN with the same 65 of 71 items and the three faults caught. Every loop figure came out identical to the digits printed. Every bench took more CPU than in the run of 33fd87a: the loop bench 2207, 2000 and 2623 s against 1671, 1471 and 1986 s, the vco bench 396 to 419 s against 288 to 318 s, the pulse bench 811 s against 555 s. No other process was seen on the machine in the checks made during the run. The cause is not found. The same work therefore costs 175 to 228 CPU minutes on this machine, and the 200-minute aim is not held with margin; the cuts still open are the settling run of the loop bench (about 800 s a corner, section Run with the loop bench at every corner) and the divider bench.
