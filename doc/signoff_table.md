@@ -1,6 +1,6 @@
 # clkgen sign-off table
 
-This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.toml`) in the run that .ci/run made on a clean clone of commit 33fd87a with an empty HOME, alone on the machine, and is copied here unchanged. Every figure is from schematic simulation with estimated wire loads, and jitter is a model estimate. The run ended SIGNOFF OPEN with 65 of 71 items met and every missed row in signoff/pending, and the three planted faults were caught. It took 26 min 12 s of wall time and 175.2 CPU minutes. The commits after 33fd87a change documents only.
+This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.toml`) in the run that .ci/run made on a clean clone of commit 33fd87a with an empty HOME, alone on the machine, and is copied here unchanged. Every figure is from schematic simulation with estimated wire loads, and jitter is a model estimate. The run ended SIGNOFF OPEN with 65 of 71 items met and every missed row in signoff/pending, and the three planted faults were caught. It took 26 min 12 s of wall time and 175.2 CPU minutes. After 33fd87a, commit 744a6b3 dropped an unused supply from the loop bench's detector deck; a whole run of 744a6b3 gave the same verdict and loop figures in 34 min 24 s and 228.3 CPU minutes (doc/notes/ci-cpu-budget.md). The other later commits change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
