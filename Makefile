@@ -6,7 +6,7 @@ CONFIG   := signoff/clkgen.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves clean
+.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves layout layout-plot clean
 
 all: test signoff
 
@@ -60,6 +60,17 @@ pump-pulse: setup
 
 loop-full: setup
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
+
+# ----------------------------------------------------------------------------
+# Drawn CML divider cell and its picture
+# ----------------------------------------------------------------------------
+PYTHON_EXE ?= $(PYTHON)
+
+layout:
+	$(PYTHON_EXE) layout/div23_cml.py build/layout/div23_cml.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/div23_cml.gds doc/layout_div23_cml.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,18 @@
+# ============================================================================
+# plot.py   PNG of the drawn divider cell
+# ============================================================================
+import os
+import sys
+
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/div23_cml.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/layout_div23_cml.png"
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1200, 420)
