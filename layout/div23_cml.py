@@ -131,18 +131,19 @@ def connector(net, x, y_a, y_b):
 U_TAIL, U_REF, U_2, U_3, U_4, U_5, U_6 = 1.9, 2.4, 2.9, 3.4, 3.9, 4.4, 4.9
 # lower channel, under the hold row
 L_HOLD, L_TAIL, L_P, L_N, L_4 = -8.0, -8.5, -9.0, -9.5, -10.0
-# clock channel, shielded both sides
-C_SHIELD1, C_GP, C_SHIELD2, C_GN, C_SHIELD3 = -13.2, -13.7, -14.2, -14.7, -15.2
+# clock channel
+C_GP, C_GN = -13.7, -14.7
 # bias channel
 B_VBN, B_VBX, B_VSS, B_VCK = -19.0, -19.5, -20.2, -21.0
 Y_VCC = 11.3
 CLOCK = {"gp": C_GP, "gn": C_GN}
 
-UPPER = {"vref": U_REF, "cn": U_2, "sq": U_2,
-         "ep": U_3, "qn": U_3, "mon": U_3, "sqb": U_3,
-         "en": U_4, "ap": U_4, "fp": U_4, "cp": U_4, "rp": U_4,
-         "pn": U_5, "an": U_5, "fn": U_5, "min": U_5, "mop": U_5, "dn": U_5,
-         "qp": U_6, "dp": U_6}
+UPPER = {"vref": U_REF,
+         "sq": U_2, "mon": U_2, "min": U_2, "en": U_2, "an": U_2, "fn": U_2,
+         "sqb": U_3, "cp": U_3, "ep": U_3, "fp": U_3,
+         "rp": U_4, "mop": U_4, "pn": U_4, "ap": U_4,
+         "dn": U_5, "cn": U_5, "qp": U_5,
+         "dp": U_6, "qn": U_6}
 LOWER = {"ep": L_P, "ap": L_P, "qp": L_P, "fp": L_P, "cp": L_P, "mop": L_P,
          "en": L_N, "an": L_N, "qn": L_N, "fn": L_N, "cn": L_N, "mon": L_N, "sq": L_N,
          "dn": L_4}
@@ -314,16 +315,9 @@ def coupling(x_gn, clock_right):
         pin(net, x - 39.28, y + 0.25, track)
         pin("vck", x + 0.28, y + 0.25, B_VCK)
 
-    # clock lines of equal length between vss shields
+    # clock lines of equal length, side by side
     for net, y in CLOCK.items():
         tracks[(net, y)] += [CLOCK_LEFT, clock_right]
-    for y in (C_SHIELD1, C_SHIELD2, C_SHIELD3):
-        tracks[("vss", y)] = [CLOCK_LEFT, clock_right]
-    for x in (CLOCK_LEFT - 0.6, clock_right + 0.3):
-        box(METAL3, x - STRAP / 2, B_VSS - 0.15, x + STRAP / 2, C_SHIELD1 + 0.15, "vss")
-        for y in (C_SHIELD1, C_SHIELD2, C_SHIELD3, B_VSS):
-            square(VIA3, x, y, VIA)
-            tracks.setdefault(("vss", y), []).append(x)
 
 
 # ----------------------------------------------------------------------------
@@ -337,7 +331,7 @@ def label(net, layer, x, y):
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
-E, A, B, F, C, D, S = (BLOCK * k for k in range(7))
+S, D, C, E, A, B, F = (BLOCK * k for k in range(7))
 
 latch(E, ("ep", "en"),
       [("ep", "cn", "se"), ("en", "vref", "se"), ("ep", "pn", "se")],
@@ -361,7 +355,7 @@ latch(D, ("mop", "mon"),
       [("mon", "mop", "hd"), ("mop", "mon", "hd")],
       [("sd", "gp"), ("hd", "gn")], "td")
 stretch(S)
-coupling(E - 23.1, D + 7.0)
+coupling(S - 23.1, B + 7.0)
 
 # ports with no device, kept so the cell matches its symbol
 for k, net in enumerate(("mip", "pp", "rn")):
