@@ -180,6 +180,14 @@ def ngspice_apart(corner, stem, text, outputs, files=()):
     return folder
 
 
+def measured_run(corner, stem, deck, files, measurement, *arguments):
+    """One deck run apart and measured as soon as it ends; files holds the
+    outputs it must write beside its own table and the inputs it reads."""
+    outputs, inputs = files
+    folder = ngspice_apart(corner, stem, deck, [f"{stem}.txt"] + outputs, inputs)
+    return measurement(corner, folder, stem, *arguments)
+
+
 def compile_logic(corner, image, top, sources, parameters):
     command = ["iverilog", "-g2012", "-s", top, "-o", image]
     command += [f"-P{top}.{name}={value}" for name, value in parameters.items()]
@@ -733,6 +741,31 @@ def reduced_sign_result(corner, folder, stem, plan):
 # ----------------------------------------------------------------------------
 # Sign runs: every block on transistors, from the same state
 # ----------------------------------------------------------------------------
+def whole_deck_figures(corner, folder, stem, needed, power_start, edges, delay, window):
+    """Count of the commanded divider cycles of a run with every block on
+    transistors, its power over POWER_CYCLES reference periods from
+    power_start, and the largest distance of its divider edges inside window
+    from their prediction; with the waveforms and the reference and divider edges."""
+    run = transistor_waves(folder, stem, corner.vdd)
+    waves, div, clock, ratios = run["waves"], run["div"], run["clock"], run["ratios"]
+    time = waves["time"]
+    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
+    first = measure.commanded_cycles(div, ratios, needed, time[-1])
+    supplies = [(corner.vdd, -waves["i(vdd)"]), (corner.vcc, -waves["i(vcc)"])]
+    edges = np.asarray(edges, dtype=float)
+    inside = div[(div >= window[0]) & (div <= window[1])]
+    if inside.size == 0:
+        raise measure.MeasureError(f"{stem}: no divider edge between {window[0] * 1e9:.1f} and "
+                                   f"{window[1] * 1e9:.1f} ns")
+    nearest = np.argmin(np.abs(edges[None, :] - inside[:, None]), axis=1)
+    result = {"count_errors": measure.count_errors(clock, div[first:], ratios[first:],
+                                                   shift=delay - 0.5 / F_TARGET),
+              "cycles_counted": div.size - first - 1,
+              "power": measure.power_mw(time, supplies, power_start, T_REF, POWER_CYCLES),
+              "prediction": float(np.max(np.abs(inside - edges[nearest])))}
+    return result, waves, ref, div
+
+
 def sign_plan(edges, lead, inverters):
     """Reference edges: PRECONDITION cycles at the zero-charge lead, then
     SIGN_CYCLES at lead +- SIGN_OFFSET; each leads its own predicted divider
@@ -752,23 +785,11 @@ def sign_plan(edges, lead, inverters):
 
 
 def sign_result(corner, folder, stem, plan, edges, delay):
-    run = transistor_waves(folder, stem, corner.vdd)
-    waves, div, clock, ratios = run["waves"], run["div"], run["clock"], run["ratios"]
-    time = waves["time"]
-    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
     start, stop = plan["start"], plan["start"] + SIGN_CYCLES * T_REF
-    result = {"charge": measure.net_charge(time, waves["i(vsense)"], start, stop),
-              "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop),
-              "power": measure.power_mw(time, [(corner.vdd, -waves["i(vdd)"]),
-                                               (corner.vcc, -waves["i(vcc)"])],
-                                        start - POWER_CYCLES * T_REF, T_REF, POWER_CYCLES)}
-    first = measure.commanded_cycles(div, ratios, PRECONDITION + SIGN_CYCLES - 1, time[-1])
-    result["count_errors"] = measure.count_errors(clock, div[first:], ratios[first:],
-                                                  shift=delay - 0.5 / F_TARGET)
-    result["cycles_counted"] = div.size - first - 1
-    inside = div[(div >= plan["t_on"]) & (div <= stop)]
-    nearest = np.argmin(np.abs(edges[None, :] - inside[:, None]), axis=1)
-    result["prediction"] = float(np.max(np.abs(inside - edges[nearest])))
+    result, waves, ref, div = whole_deck_figures(corner, folder, stem, PRECONDITION + SIGN_CYCLES - 1,
+                                                 start - POWER_CYCLES * T_REF, edges, delay, (plan["t_on"], stop))
+    result["charge"] = measure.net_charge(waves["time"], waves["i(vsense)"], start, stop)
+    result["lead"] = measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop)
     return result
 
 
@@ -797,23 +818,12 @@ def lock_plan(edges, lead, inverters):
 def lock_result(corner, folder, stem, plan, edges, delay):
     """Count of every commanded divider cycle, power of the last locked cycles
     and distance of the divider edges from their prediction."""
-    run = transistor_waves(folder, stem, corner.vdd)
-    waves, div, clock, ratios = run["waves"], run["div"], run["clock"], run["ratios"]
-    time = waves["time"]
-    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
+    result, _, ref, div = whole_deck_figures(corner, folder, stem, plan["cycles"], plan["power_start"], edges, delay,
+                                             (plan["t_on"], plan["div"][-1] + LEAD_TOLERANCE))
     _, led = measure.led_cycles(ref, div, plan["lead"], LEAD_TOLERANCE)
     if led < plan["cycles"]:
         raise measure.MeasureError(f"{stem}: {led} divider cycles led by the reference at "
                                    f"{plan['lead'] * 1e9:.3f} ns, {plan['cycles']} needed")
-    first = measure.commanded_cycles(div, ratios, plan["cycles"], time[-1])
-    result = {"count_errors": measure.count_errors(clock, div[first:], ratios[first:],
-                                                   shift=delay - 0.5 / F_TARGET),
-              "cycles_counted": div.size - first - 1,
-              "power": measure.power_mw(time, [(corner.vdd, -waves["i(vdd)"]), (corner.vcc, -waves["i(vcc)"])],
-                                        plan["power_start"], T_REF, POWER_CYCLES)}
-    inside = div[(div >= plan["t_on"]) & (div <= plan["div"][-1] + LEAD_TOLERANCE)]
-    nearest = np.argmin(np.abs(np.asarray(edges)[None, :] - inside[:, None]), axis=1)
-    result["prediction"] = float(np.max(np.abs(inside - np.asarray(edges)[nearest])))
     return result
 
 
@@ -1015,35 +1025,29 @@ def main(sign):
         print(f"note: charge a cycle against lead, divider edge as measured: {listed}", flush=True)
 
         # sign runs from the same state, side by side
+        whole = (["mash_words.txt"], ["loop_cosim.vvp"])
         if sign == "transistor":
-            plans = sign_plan(edges, zero_lead, inverters)
-            decks = {name: transistor_deck(corner, fit, sel, vpreset, f"loop_sign_{name}", plan_run["ref_src"],
-                                           plan_run["t_on"], plan_run["t_stop"])
-                     for name, plan_run in plans.items()}
-            outputs, inputs = ["mash_words.txt"], ["loop_cosim.vvp"]
+            source = "every block on transistors"
+            runs = {}
+            for name, timing in sign_plan(edges, zero_lead, inverters).items():
+                stem = f"loop_sign_{name}"
+                deck = transistor_deck(corner, fit, sel, vpreset, stem, timing["ref_src"], timing["t_on"],
+                                       timing["t_stop"])
+                runs[name] = pool.submit(measured_run, corner, stem, deck, whole,
+                                         sign_result, timing, edges, divider["delay"])
         else:
+            source = "the detector, pump and filter on transistors driven by the divider's edge as measured"
             lock = lock_plan(edges, zero_lead, inverters)
-            locked = pool.submit(ngspice_apart, corner, "loop_lock",
-                                 transistor_deck(corner, fit, sel, vpreset, "loop_lock", lock["ref_src"],
-                                                 lock["t_on"], lock["t_stop"]),
-                                 ["loop_lock.txt", "mash_words.txt"], ["loop_cosim.vvp"])
-            plans = reduced_sign_plan(zero_lead, inverters)
-            decks = {name: detector_deck(corner, sel, vpreset, divider, plan_run["ref_src"], plan_run["div"],
-                                         plan_run["t_stop"], f"loop_sign_{name}",
-                                         f"{PRECONDITION} cycles at the zero-charge lead")
-                     for name, plan_run in plans.items()}
-            outputs, inputs = [], []
-        signs = {name: pool.submit(ngspice_apart, corner, f"loop_sign_{name}", deck,
-                                   [f"loop_sign_{name}.txt"] + outputs, inputs)
-                 for name, deck in decks.items()}
-        if sign == "transistor":
-            results = {name: sign_result(corner, future.result(), f"loop_sign_{name}", plans[name],
-                                         edges, divider["delay"])
-                       for name, future in signs.items()}
-        else:
-            results = {name: reduced_sign_result(corner, future.result(), f"loop_sign_{name}", plans[name])
-                       for name, future in signs.items()}
-            results["lock"] = lock_result(corner, locked.result(), "loop_lock", lock, edges, divider["delay"])
+            deck = transistor_deck(corner, fit, sel, vpreset, "loop_lock", lock["ref_src"], lock["t_on"],
+                                   lock["t_stop"])
+            runs = {"lock": pool.submit(measured_run, corner, "loop_lock", deck, whole,
+                                        lock_result, lock, edges, divider["delay"])}
+            for name, timing in reduced_sign_plan(zero_lead, inverters).items():
+                stem = f"loop_sign_{name}"
+                deck = detector_deck(corner, sel, vpreset, divider, timing["ref_src"], timing["div"], timing["t_stop"],
+                                     stem, f"{PRECONDITION} cycles at the zero-charge lead")
+                runs[name] = pool.submit(measured_run, corner, stem, deck, ([], []), reduced_sign_result, timing)
+        results = {name: future.result() for name, future in runs.items()}
         settled = settling_result(corner, settling.result())
 
     figures["freq_error_ppm"] = abs(settled["freq_error_ppm"])
@@ -1064,31 +1068,21 @@ def main(sign):
         print(f"note: no model comparison, the pump's incremental gain is {gain * 1e6:.1f} uA", flush=True)
     show(figures)
 
-    if sign == "transistor":
-        print(f"note: sign from every block on transistors, runs at {plus['lead'] * 1e9:.3f} and "
-              f"{minus['lead'] * 1e9:.3f} ns after {PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider "
-              f"edges within {max(plus['prediction'], minus['prediction']) * 1e12:.1f} ps of the prediction "
-              f"at {f_osc / 1e9:.5f} GHz", flush=True)
-    else:
-        print(f"note: sign from the detector, pump and filter on transistors driven by the divider's edge as "
-              f"measured, runs at {plus['lead'] * 1e9:.3f} and {minus['lead'] * 1e9:.3f} ns after "
-              f"{PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider cycles counted in the divider run "
-              f"and in {lock['cycles']} cycles on every block on transistors from lock at {zero_lead * 1e9:.3f} ns "
-              f"(divider edges within {results['lock']['prediction'] * 1e12:.1f} ps of the prediction at "
-              f"{f_osc / 1e9:.5f} GHz), power over its last {POWER_CYCLES} reference periods", flush=True)
+    counted = {name: result for name, result in results.items() if "count_errors" in result}
+    print(f"note: sign from {source}, runs at {plus['lead'] * 1e9:.3f} and {minus['lead'] * 1e9:.3f} ns after "
+          f"{PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider cycles counted in the divider run and in "
+          f"{' and '.join(counted)} on every block on transistors, their divider edges within "
+          f"{max(result['prediction'] for result in counted.values()) * 1e12:.1f} ps of the prediction at "
+          f"{f_osc / 1e9:.5f} GHz, power over their last {POWER_CYCLES} reference periods", flush=True)
     figures["zero_charge_lead_ns"] = zero_lead * 1e9
     figures["charge_plus_fc"] = plus["charge"] * 1e15
     figures["charge_minus_fc"] = minus["charge"] * 1e15
     figures["correction_sign"] = measure.correction_sign(plus["charge"], minus["charge"])
     figures["incremental_gain_ua"] = gain * 1e6
-    if sign == "transistor":
-        figures["count_errors"] = divider["count_errors"] + plus["count_errors"] + minus["count_errors"]
-        figures["cycles_counted"] = divider["cycles_counted"] + plus["cycles_counted"] + minus["cycles_counted"]
-        figures["power_mw"] = measure.worst([plus["power"], minus["power"]])
-    else:
-        figures["count_errors"] = divider["count_errors"] + results["lock"]["count_errors"]
-        figures["cycles_counted"] = divider["cycles_counted"] + results["lock"]["cycles_counted"]
-        figures["power_mw"] = results["lock"]["power"]
+    figures["count_errors"] = divider["count_errors"] + sum(result["count_errors"] for result in counted.values())
+    figures["cycles_counted"] = divider["cycles_counted"] + sum(result["cycles_counted"]
+                                                                for result in counted.values())
+    figures["power_mw"] = measure.worst([result["power"] for result in counted.values()])
     for stem in ("loop_divider", "loop_settle", "loop_lock", "loop_sign_plus", "loop_sign_minus"):
         if stem in corner.cpu:
             figures[f"cpu_{stem[5:]}_s"] = corner.cpu[stem]
