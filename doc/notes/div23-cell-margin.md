@@ -26,6 +26,8 @@ The table below gives the least clock and the highest frequency at which the cel
 | schematic | 0.35 V pp | 0.29 V pp | 5.5 GHz | not reached |
 | extracted | 0.39 V pp | 0.35 V pp | 4.5 GHz | 5.0 GHz |
 
-In every failure the cell divided by 2 where 3 was asked, and the divide-by-2 window had no error. At 0.35 V the extracted cell swallowed once in the 16 cycles and missed the rest. The switch gates then swung 0.28 V against 0.30 V in the schematic at the same pin swing. The extracted netlist holds 10.3 fF between gp and gn and 8.7 fF between qp and qn, the largest couplings among its signals. No run has yet moved either of them, so the cause of the lost margin is not found.
+In every failure the cell divided by 2 where 3 was asked, and the divide-by-2 window had no error. At 0.35 V the extracted cell swallowed once in the 16 cycles and missed the rest. The switch gates then swung 0.28 V against 0.30 V in the schematic at the same pin swing. The extracted netlist holds 10.3 fF between gp and gn and 8.7 fF between qp and qn, the largest couplings between two signals.
+
+Each of the two was cut to 1 aF in a copy of the extracted netlist, and the 0.35 V run repeated. Without the gp to gn coupling the gates swung 0.30 V and the cell divided by 3 without error, so that coupling is the cause of the lost swing margin. Without the qp to qn coupling the swallow was still missed, but the delay at 2 fell from 70 to 48 ps, near the schematic's 43 ps, so that coupling is most of what slows the extracted cell. No fix was tried here. It lies in the layout, by keeping gp apart from gn and qp apart from qn.
 
 The lower bound on the vco_buf clock is 0.5 V, and vco_buf gave at least 0.70 V at slow in the vco bench (schematic), so the extracted cell keeps at least 0.11 V of swing and 1 GHz of frequency in hand.
