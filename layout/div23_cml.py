@@ -128,13 +128,13 @@ def connector(net, x, y_a, y_b):
 # Track heights
 # ----------------------------------------------------------------------------
 # upper channel, over the input row
-U_TAIL, U_REF, U_2, U_3, U_4, U_5, U_6 = 1.9, 2.4, 2.9, 3.4, 3.9, 4.4, 4.9
+U_TAIL, U_REF, U_2, U_3, U_4, U_5, U_6, U_7 = 1.9, 2.4, 2.9, 3.4, 3.9, 4.4, 4.9, 5.9
 # lower channel, under the hold row
-L_HOLD, L_TAIL, L_P, L_N, L_4 = -8.0, -8.5, -9.0, -9.5, -10.0
-# clock channel
-C_GP, C_GN = -13.7, -14.7
+L_HOLD, L_TAIL, L_P, L_4, L_N = -8.0, -8.5, -9.0, -9.5, -10.0
+# clock channel, the two lines 3 um apart to keep their coupling low
+C_GP, C_GN = -13.7, -16.7
 # bias channel
-B_VBN, B_VBX, B_VSS, B_VCK = -19.0, -19.5, -20.2, -21.0
+B_VBN, B_VBX, B_VSS, B_VCK = -20.0, -20.5, -21.2, -22.0
 Y_VCC = 11.3
 CLOCK = {"gp": C_GP, "gn": C_GN}
 
@@ -143,14 +143,14 @@ UPPER = {"vref": U_REF,
          "sqb": U_3, "cp": U_3, "ep": U_3, "fp": U_3,
          "rp": U_4, "mop": U_4, "pn": U_4, "ap": U_4,
          "dn": U_5, "cn": U_5, "qp": U_5,
-         "dp": U_6, "qn": U_6}
+         "dp": U_6, "qn": U_7}
 LOWER = {"ep": L_P, "ap": L_P, "qp": L_P, "fp": L_P, "cp": L_P, "mop": L_P,
          "en": L_N, "an": L_N, "qn": L_N, "fn": L_N, "cn": L_N, "mon": L_N, "sq": L_N,
          "dn": L_4}
 
 Y_RESISTOR = 4.7    # load resistor origin
 Y_SWITCH   = -12.3  # clock switch origin
-Y_TAIL     = -18.0  # tail source origin
+Y_TAIL     = -19.0  # tail source origin
 
 
 # ----------------------------------------------------------------------------
@@ -310,7 +310,7 @@ def coupling(x_gn, clock_right):
         label(port, TOPMETAL1, centre, -6.0)
 
     # bias resistors, folded under the cell
-    for net, x, y, track in (("gp", 2.0, -22.25, C_GP), ("gn", 3.0, -23.85, C_GN)):
+    for net, x, y, track in (("gp", 2.0, -23.25, C_GP), ("gn", 3.0, -24.85, C_GN)):
         place(pcell("rppd", w="0.5u", l="39u"), x, y, rotation=1)
         pin(net, x - 39.28, y + 0.25, track)
         pin("vck", x + 0.28, y + 0.25, B_VCK)
