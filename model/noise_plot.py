@@ -106,9 +106,8 @@ def plot(table, image_path, run):
     axes.semilogx(f_hz, table["total"], color="black", linewidth=1.6,
                   label=f"total ({jitter['total']:.3f} ps rms, 10 kHz to 30 MHz)")
 
-    axes.axvspan(*JITTER_SPAN, color="0.94", zorder=0)
     axes.set_xlim(f_hz[0], f_hz[-1])
-    axes.set_ylim(-170, -80)
+    axes.set_ylim(-170, max(-80, 10 * np.ceil(table["total"].max() / 10)))
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Closed-loop phase noise by source at {table['corner']}, model estimate "

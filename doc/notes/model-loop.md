@@ -31,7 +31,7 @@ The table below lists what the model bench passes in.
 
 ## 3. First-cut estimates
 
-The figures below come from the model with first-cut inputs at tt (band 8, Icp 120 uA, Kvco 140 MHz/V, N 23.76, the drawn filter with 1.13 pF at vt). The oscillator is the -108 dBc/Hz at 1 MHz of the budget with a 100 kHz flicker corner, the pump and the bleed are 4kT gm at 0.18 and 0.15 mS, none of them measured. They are plotted in doc/phase_noise_tt.png (model/noise_plot.py).
+The figures below come from the model with first-cut inputs at tt (band 8, Icp 120 uA, Kvco 140 MHz/V, N 23.76, the drawn filter with 1.13 pF at vt). The oscillator is the -108 dBc/Hz at 1 MHz of the budget with a 100 kHz flicker corner, the pump and the bleed are 4kT gm at 0.18 and 0.15 mS, none of them measured. They are not plotted. The plot of section 4 replaces them.
 
 | Source | Jitter, 10 kHz to 30 MHz |
 |---|---|
@@ -48,3 +48,20 @@ The modulator term holds only for a straight pump curve. A curve whose slope mov
 Over the word sweep (1, 2, 3, 16, 255, 4096, 16380, 32760, 32761, 49141, 65504, 65519, 65520 at n_int 23), a straight pump curve of 117.6 uA gives no line above -89 dBc. The line at f_ref / 65521 (1.908 kHz) stands at -90.1 dBc for the words one LSB above and below an integer, where the modulator's running phase averaged over its own period gives -90.3 dBc. With a curve whose slope moves 5 % no line stands clear of the folded noise at word 32761, whose loudest five-bin lobe is -65.1 dBc. Each word costs about 0.6 CPU s.
 
 The phase margin and the reference spur with the resized filter are in lpf-varactor-load.md.
+
+## 4. Estimate from the model bench at tt
+
+The model bench writes the closed-loop phase noise of each source and the total, in dBc/Hz from 10 kHz to 30 MHz, as phase_noise.csv in its run folder. Its first line names the corner, the carrier and the band. The sources are those of section 2 at the middle of the output range, with the pump and the bleed together in one column gated at the locked duty. model/noise_plot.py reads that table and draws doc/phase_noise_tt.png, a model estimate on the schematic with estimated wire loads.
+
+The plot comes from `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b, at 2.970 GHz in band 7. Every figure that run printed equals, to the digits given there, the tt figure of the datasheet from the whole sign-off run on commit 33fd87a, and the run took 366 CPU s. The table below gives the jitter of each source, integrated from the table as the plot's legend does.
+
+| Source | Jitter, 10 kHz to 30 MHz |
+|---|---|
+| Oscillator | 273 fs |
+| Pump and bleed | 616 fs |
+| Filter resistors | 238 fs |
+| Reference, assumed -150 dBc/Hz | 65 fs |
+| Modulator, measured pump curve | 294 fs |
+| Total | 0.776 ps rms |
+
+The pump and the bleed give most of the jitter, and they are the largest source at every offset up to 2.2 MHz.
