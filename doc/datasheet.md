@@ -161,7 +161,7 @@ The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corne
 | Lock from reset, band search included (us) | 28.5 | 30.5 | 28.5 | at most 40 |
 | vctrl in lock over the output range (V) | 0.435 to 0.755 | 0.426 to 0.785 | 0.418 to 0.743 | 0.35 to 0.80 |
 
-The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the phase noise by source from the first-cut inputs of the plan, none of them measured, and is not redrawn from the model bench's runs. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us; the model bench's fitted plant gave 28.5 us.
+The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, whose figures equal the tt column above. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us; the model bench's fitted plant gave 28.5 us.
 
 ## 10. Closed loop
 
