@@ -1,6 +1,6 @@
 # Loop bench: CPU of the sign and settling runs
 
-The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged.
+The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged. Section 5 measures further cuts against an aim of 1000 CPU s a corner, which none of them reached.
 
 ## 1. Sign runs
 
@@ -85,3 +85,64 @@ The runs below were made with `signoff sim signoff/clkgen.toml loop --corner COR
 | Two sign runs | 60 + 71 | 67 + 70 | 63 + 62 |
 | Whole bench | 1846 | 1564 | 2145 |
 | Wall time of the bench | 1120 | 936 | 1187 |
+
+## 5. Cuts measured against an aim of 1000 CPU s a corner
+
+The aim was the whole bench at about 1000 CPU s a corner with every figure held. It is not met, and no cut that held the figures was found. The settling run, the four sweeps and the two sign runs alone took 1080 to 1150 s a corner in the runs below, before the divider and ten-cycle runs, and none of the three could be shortened with its figures held. The whole bench took 1759, 1483 and 1984 CPU s at tt, slow and fast.
+
+### 5.1 Runs
+
+Two tt runs were made side by side with `signoff sim signoff/clkgen.toml loop --corner tt -j 1` on the cells of commit d44dba1. One was the unchanged bench of commit cbc99b4 with a pool of one run (LOOP_JOBS=1), and the other the same bench with 40 steps an oscillator cycle in its divider and ten-cycle runs, with a pool of two. The machine's load average stayed between 5 and 7 on its 8 cores, these runs included. The slow and fast runs were made one after the other on commit 58a08c2 (section 5.5) with the same cells and pools of two and three. The CPU of each part is listed below.
+
+| Part (CPU s) | tt, 50 steps | tt, 40 steps | slow | fast |
+|---|---|---|---|---|
+| Divider run | 148 | 151 | 114 | 208 |
+| Settling run | 860 | 868 | 772 | 854 |
+| Four zero-charge sweeps | 185 | 153 | 178 | 119 |
+| Ten-cycle run | 437 | 438 | 265 | 668 |
+| Two sign runs | 52 + 53 | 71 + 58 | 66 + 65 | 50 + 54 |
+| Whole bench | 1759 | 1767 | 1483 | 1984 |
+| Wall time of the bench | 1770 | 1056 | 915 | 1098 |
+
+The unchanged bench at tt and the bench of commit 58a08c2 at slow and fast repeated every figure of the CI run of commit 33fd87a to the digits printed (doc/signoff_table.md, the datasheet's closed-loop section). The run with 40 steps gave the figures below.
+
+| Figure | tt, 50 steps | tt, 40 steps |
+|---|---|---|
+| Settled frequency error (ppm) | 6.5115 | 6.0090 |
+| Settling time (us) | 1.152 | 1.152 |
+| Reference lead in lock (ns) | 0.97628 | 0.97611 |
+| Model against transistors (%) | 12.433 | 12.279 |
+| Zero-charge lead (ns) | 1.0103 | 1.0087 |
+| Net charge at +400 / -400 ps (fC) | +431.55 / -436.62 | +430.23 / -439.04 |
+| Incremental gain (uA) | 108.52 | 108.66 |
+| Divider cycles off their ratio | 0 of 14 | 0 of 14 |
+| Power (mW) | 21.054 | 21.054 |
+
+### 5.2 Steps an oscillator cycle
+
+The step cap of the runs with every block on transistors does not set their time points, so 40 steps a cycle saved nothing. The divider run took 8235 points at 50 steps and 8230 at 40, with a median step of 3.52 ps in both against caps of 6.73 and 8.42 ps. The ten-cycle run took 25 051 points at either setting, with a median of 3.51 ps. On the first 8 ns of the divider deck, trtol 30, itl4 40 and a cap of 20 ps each left the points at 2119 accepted and 148 rejected (2111 and 176 with the 20 ps cap), and trtol 14 on the whole divider deck wrote a waveform file identical byte for byte to the unchanged run's. What sets the step is not found. The change was dropped.
+
+The 40-step divider run moved the divider delay by 0.3 fs, the only change in the settling deck, and moved the edge copied into the sweeps by as little. The frequency error still moved by 0.50 ppm and the model error by 0.15 points, the zero-charge lead by 1.6 ps and the charges by up to 0.6 %. These are the figures' scatter under a change far below any physical effect. A cut counts here as holding a figure when it stays within about twice that scatter, which is 1.0 ppm of frequency error, 0.3 points of model error, 3 ps of zero-charge lead and 1.2 % of charge. Power, which did not move, is held within 0.1 %, the settling time within one 16-cycle block (0.128 us), and the count and sign must not change.
+
+### 5.3 Divider run
+
+The ten-cycle run cannot go first in place of the divider run. Its reference is a PWL source written before the run, each edge placed ahead of a divider edge predicted from the divider run's measured start (first edge at 1.37 ns at tt) and the oscillator's frequency over that run's last 8 ns. The start comes from the oscillator's start-up and the divider's initial state, and only a run of the whole deck gives it. A divider run cut to the start-up and the reset count would save about half of its CPU, but it would move the delay, the edge shape and the predicted frequency that the later runs take. It was not run.
+
+### 5.4 Settling run
+
+The settling run already starts at the fit's lock vtune, with vcp, vtune and the vtune load set by .ic to 0.6939 V at tt against 0.6932 V over the lock window. What sets its length is the slow mode of the loop zero, R2 with C2 of the filter (8.39 kOhm and 143.6 pF, 1.2 us), which the 1 ns phase error at the first comparison excites. In the tt run of section 4 the corrected detector error, averaged over 16 divider cycles, holds within 4 ps of -3668 ps from 0.6 to 1.1 us and then drifts by 25 ps up to 3.4 us at a falling rate. The settling time of 1.15 us is where that drift enters the 20 ps band, so a start that did not excite the mode would change the settling time as well. The frequency error over shorter or earlier windows, cut from the same waveform, is listed below.
+
+| Lock window (us) | Frequency error (ppm) |
+|---|---|
+| 2.0 to 3.5 (bench) | 6.51 |
+| 1.5 to 3.5 | 7.74 |
+| 2.0 to 3.0 | 8.53 |
+| 1.5 to 3.0 | 9.30 |
+| 1.5 to 2.5 | 10.74 |
+| 1.0 to 2.5 | 14.07 |
+
+Every other window in the table raised the error by more than the 1.0 ppm tolerance, and the run stays at 4.5 us.
+
+### 5.5 Bench code
+
+lock_result and sign_result now take the count, the power and the distance from the predicted edges from one function, whole_deck_figures, and main() makes one branch on the sign deck. The decks are unchanged. The old and new code, run on the files of the 40-step tt run, gave the same count, power, prediction, zero-charge lead and charges to the last digit, and the slow and fast runs above repeated the CI figures. The whole-deck sign runs of make loop-corners were not run with the new code. Their measurement is tested in tests/test_loop_sign_whole.py on synthetic runs with a known charge, a swapped pump, a slipped divider edge, a short run and garbled or missing files.
