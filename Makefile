@@ -6,7 +6,7 @@ CONFIG   := signoff/clkgen.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves layout layout-plot clean
+.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves layout extracted layout-plot clean
 
 all: test signoff
 
@@ -25,8 +25,11 @@ test: setup
 # ----------------------------------------------------------------------------
 # Sign-off, whole
 # ----------------------------------------------------------------------------
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: extracted
+	status=0; \
+	$(SIGNOFF) run signoff/div23_cml.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # One bench at one corner (make bench BENCH=pump CORNER=slow)
@@ -68,6 +71,11 @@ PYTHON_EXE ?= $(PYTHON)
 
 layout:
 	$(PYTHON_EXE) layout/div23_cml.py build/layout/div23_cml.gds
+
+# Magic's netlist loses the schematic's selft=0, so every npn13G2 gets it back.
+extracted: layout
+	$(SIGNOFF) extract signoff/div23_cml.toml div23_cml -D netlist= --out build/layout/extract
+	sed -E '/ npn13g2 /s/$$/ selft=0/' build/extracted/div23_cml.spice > build/layout/div23_cml.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/div23_cml.gds doc/layout_div23_cml.png

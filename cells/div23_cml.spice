@@ -1,24 +1,6 @@
 * ============================================================================
 * div23_cml.spice   CML 2/3 divider cell on npn13G2
 * ============================================================================
-* Ports
-*   ckp ckn   clock, AC-coupled inside and rebiased at vck
-*   mip min   modulus input, from the next cell
-*   pp pn     program bit, 1 swallows one clock in each output cycle
-*   qp qn     Qp, the cell's output clock
-*   fp fn     qp through emitter followers, clock of the next CML cell
-*   mop mon   modulus output
-*   rp rn     clears the stretched output
-*   dp dn     stretched output, set by mop and cleared by rp
-*   vbn       gate line of the 50 uA nmos mirror
-*   vbf vbs   same for the followers and the stretch, vss turns them off
-*   vck vref  clock bias, and the threshold of the single-ended gate inputs
-* Every signal swings from vcc down by 0.3 V, and vref sits 0.15 V under vcc.
-*
-* Qp toggles on every clock and holds for one more clock while Qe is set. Qm
-* is Qp and mod_in sampled together, and Qe is Qm and the program bit, so the
-* program bit is read only during the cell's own modulus pulse.
-*
 * Self-heating is off in every HBT (selft=0). It warms a junction by under 3 K
 * here, and with it on the kit's VBIC returns NaN in the operating point and
 * stalled the divider transient at the fast corner.
@@ -123,22 +105,4 @@ xqf2 vcc  qn   fn   vss  npn13G2 Nx=1 selft=0
 xmf1 fp   vbf  vss  vss  sg13_lv_nmos w=20u l=1u ng=10          $ 250 uA, slews 60 fF at 4 V/ns
 xmf2 fn   vbf  vss  vss  sg13_lv_nmos w=20u l=1u ng=10
 
-* wire loads
-xw1  ap   vss  cparasitic c=5f
-xw2  an   vss  cparasitic c=5f
-xw3  qp   vss  cparasitic c=8f
-xw4  qn   vss  cparasitic c=8f
-xw5  cp   vss  cparasitic c=5f
-xw6  cn   vss  cparasitic c=5f
-xw7  mop  vss  cparasitic c=8f
-xw8  mon  vss  cparasitic c=8f
-xw9  ep   vss  cparasitic c=5f
-xw10 en   vss  cparasitic c=5f
-xw11 gp   vss  cparasitic c=10f
-xw12 gn   vss  cparasitic c=10f
-xw13 fp   vss  cparasitic c=10f
-xw14 fn   vss  cparasitic c=10f
-xw15 dp   vss  cparasitic c=8f
-xw16 dn   vss  cparasitic c=8f
-xw17 sq   vss  cparasitic c=5f
 .ends div23_cml
