@@ -93,15 +93,15 @@ def tap(net, x, y, level=1, lean=0):
     return top_y
 
 
-def stub(net, x, y_from, y_to, via2_ends=(True, False)):
-    """Metal3 from y_from to the Metal4 track at y_to, or a second Metal2 pin."""
+def stub(net, x, y_from, y_to, to_metal2=False):
+    """Metal3 from y_from to the Metal4 track at y_to, or to a Metal2 pin there."""
     low, high = min(y_from, y_to), max(y_from, y_to)
     if high - low < 0.4 and y_to > y_from:
         low = high - 0.4
     elif high - low < 0.4:
         high = low + 0.4
     box(METAL3, x - STRAP / 2, low - 0.15, x + STRAP / 2, high + 0.15, net)
-    if via2_ends[1]:
+    if to_metal2:
         square(VIA2, x, y_to, VIA)
     else:
         square(VIA3, x, y_to, VIA)
@@ -114,7 +114,7 @@ def pin(net, x, y, y_track, level=1, lean=0):
 
 def jumper(net, x, y_from, y_to):
     square(VIA2, x, y_from, VIA)
-    stub(net, x, y_from, y_to, (True, True))
+    stub(net, x, y_from, y_to, to_metal2=True)
 
 
 def connector(net, x, y_a, y_b):
