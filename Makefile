@@ -72,10 +72,11 @@ PYTHON_EXE ?= $(PYTHON)
 layout:
 	$(PYTHON_EXE) layout/div23_cml.py build/layout/div23_cml.gds
 
-# Magic's netlist loses the schematic's selft=0, so every npn13G2 gets it back.
+# Magic's netlist loses the schematic's selft=0 and writes every MOS finger
+# as a device, which costs 2.4 times the CPU; both are put back.
 extracted: layout
 	$(SIGNOFF) extract signoff/div23_cml.toml div23_cml -D netlist= --out build/layout/extract
-	sed -E '/ npn13g2 /s/$$/ selft=0/' build/extracted/div23_cml.spice > build/layout/div23_cml.spice
+	$(PYTHON) layout/extracted.py build/extracted/div23_cml.spice build/layout/div23_cml.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/div23_cml.gds doc/layout_div23_cml.png
