@@ -69,6 +69,16 @@ meas dc iup_ua find iup at=0.6
 meas dc idn_ua find idn at=0.6
 meas dc ibleed_ua find ibleed at=0.6
 
+* bleed's share of the up current at both ends of vctrl
+meas dc ibleed_low_ua  find ibleed at=0.4
+meas dc ibleed_high_ua find ibleed at=0.8
+meas dc iup_low_ua     find iup    at=0.4
+meas dc iup_high_ua    find iup    at=0.8
+let bleed_share_low  = 100*ibleed_low_ua/iup_low_ua
+let bleed_share_high = 100*ibleed_high_ua/iup_high_ua
+echo "bleed_share_low_pct = $&bleed_share_low"
+echo "bleed_share_high_pct = $&bleed_share_high"
+
 * every code
 setplot $dnon0
 meas dc mismatch_sel0_pct max mismatch

@@ -170,11 +170,16 @@ xm65 dummy gpa  vdd   vdd  sg13_lv_pmos w=9u   l=1.5u ng=3
 xm66 dummy gpb  vdd   vdd  sg13_lv_pmos w=18u  l=1.5u ng=6
 xm67 dummy gpc  vdd   vdd  sg13_lv_pmos w=9u   l=1.5u ng=3
 
-* bleed, Icp/8 in quarter fingers of W=2.6u L=4u
-xm58 out   vbnf vss   vss  sg13_lv_nmos w=15.6u l=4u ng=6            $ narrow, widened to 1.25 uA a unit
-xm59 out   gla  vss   vss  sg13_lv_nmos w=7.8u  l=4u ng=3
-xm60 out   glb  vss   vss  sg13_lv_nmos w=15.6u l=4u ng=6
-xm61 out   glc  vss   vss  sg13_lv_nmos w=7.8u  l=4u ng=3
+* bleed, Icp/8 in quarter fingers of W=2.7u L=4u
+* A cascode holds the bleed's drain near the down sources' drains, which stay
+* near 0.43 V behind their switches at slow and vctrl 0.8 V. With its drain on
+* out, the bleed rose with vctrl and set a zero-charge lead of 1.10 ns there.
+* Its gate is at vdd, not en, so that bl never floats while en is low.
+xm58 bl    vbnf vss   vss  sg13_lv_nmos w=16.2u l=4u ng=6            $ narrow, widened to 1.25 uA a unit at tt
+xm59 bl    gla  vss   vss  sg13_lv_nmos w=8.1u  l=4u ng=3
+xm60 bl    glb  vss   vss  sg13_lv_nmos w=16.2u l=4u ng=6
+xm61 bl    glc  vss   vss  sg13_lv_nmos w=8.1u  l=4u ng=3
+xm80 out   vdd  bl    vss  sg13_lv_nmos w=0.75u l=0.13u               $ down steering switch density at code 10
 
 * preset switch
 xm62 out   preset vmid vss sg13_lv_nmos w=20u l=0.13u ng=4           $ presets 120 pF within 1 us at slow-cold
@@ -193,4 +198,5 @@ xw9  vbp   vss  cparasitic c=20f
 xw10 ib    vss  cparasitic c=20f
 xw11 vbnf  vss  cparasitic c=20f
 xw12 vbpf  vss  cparasitic c=20f
+xw13 bl    vss  cparasitic c=10f
 .ends cpump
