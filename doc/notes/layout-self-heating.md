@@ -8,4 +8,4 @@ The netlist that Magic extracts from the drawn div23_cml gives every npn13G2 onl
 
 `make extracted` runs `signoff extract` on the layout, and layout/extracted.py writes build/layout/div23_cml.spice with selft=0 added to every npn13G2 line (it also merges the MOS fingers, doc/notes/layout-extracted-fingers.md). Both configurations simulate that netlist: div23_cml.toml through its extracted key and clkgen.toml through the cell's netlist key. The lvs and pex checks of div23_cml.toml match it against the schematic and compare its capacitance with Magic's own extraction (291 fF in both at the time of the change).
 
-The bench of one cell at tt gave a delay of 56.22 ps with selft=0 and 56.24 ps without it, in 34 and 48 CPU seconds. The fast corner was not run with self-heating on.
+The bench of one cell at tt (second layout, fingers not merged) gave a delay of 56.22 ps with selft=0 and 56.24 ps without it, in 34 and 48 CPU seconds. The fast corner was not run with self-heating on.
