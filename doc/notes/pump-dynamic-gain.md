@@ -7,7 +7,7 @@ After the dummy fix (pump-dummy-current) the charge slope under a periodic refer
 | tt | 112.8 to 115.5 uA (119.1) | 112.5 to 114.1 uA (118.8) | 107.6 to 110.3 uA (117.4) |
 | slow | 110.8 to 113.8 uA (116.4) | 109.3 to 113.1 uA (116.1) | 99.8 to 103.1 uA (114.7) |
 
-The worst slope error reaches 13.0 % at slow and 0.8 V against the 10 % of the pump_slope row, and the zero-charge lead there (1.103 ns) passes the 1.10 ns limit, because the lower slope needs a longer pulse to return the bleed's charge. The static current comes from the same pump with its output forced and up held on, and falls by under 1.5 % from 0.8 to 0.85 V at tt and slow, so the up sources keep their headroom.
+The worst slope error reaches 13.0 % at slow and 0.8 V against the 10 % of the pump_slope row, and the zero-charge lead there (1.103 ns) passes the 1.10 ns limit. A later run showed that the bleed's share of the up current sets that lead, not the slope ("Charge pump: zero-charge lead at slow, third attempt", section 2). The static current comes from the same pump with its output forced and up held on, and falls by under 1.5 % from 0.8 to 0.85 V at tt and slow, so the up sources keep their headroom.
 
 What was tried, each with three leads (0.4, 0.8 and 1.2 ns) at 0.8 V:
 - vctrl held through 1 Ohm in place of 1 kOhm (tt): the slope rose from about 108 to 112.8 uA, so the ripple on C1 costs about 4 points.

@@ -30,7 +30,7 @@ The same bench at slow with drive 8 gave the figures below. Both runs are on the
 The slope row is met at slow. The zero-charge lead at 0.8 V barely moved and still exceeds 1.10 ns by 1.4 ps, so that
 row is not fixed by the follower. Its cause is not found. The bleed at slow is 15.4 uA at 0.6 V (pump bench), 13.5 % of
 the static up current at 0.8 V against 12.5 % by design, which would lengthen the lead, but no run has moved the bleed
-to confirm it.
+to confirm it. A later attempt moved it and found the cause ("Charge pump: zero-charge lead at slow, third attempt").
 
 ## 4. Closed loop and status
 

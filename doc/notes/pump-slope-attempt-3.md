@@ -141,4 +141,5 @@ signoff/pending.
 Section 4 shows what a fix must do. The follower's transconductance at slow and 0.8 V must reach about 0.55 mS for the
 worst step to meet 10 %, and about 0.8 mS for 2 points of margin, without the larger output stage that stopped the loop
 bench at fast with drive 8 and with the nmos half at 16. More input current does not do it (tails 4). The zero-charge
-lead at slow needs a change of its own, and its cause is not found.
+lead at slow needs a change of its own. Its cause was found later in the bleed's drain voltage ("Charge pump: zero-charge
+lead at slow, third attempt", section 2).
