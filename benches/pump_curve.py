@@ -278,6 +278,8 @@ vhold  hold 0    {vctrl}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* steps of 10 fs near an edge print equal times at nine digits
+set numdgt=14
 tran {MAX_STEP / 5:.3g} {stop:.6e} 0 {MAX_STEP:.3g}
 wrdata {stem}.dat i(vsense) v(vcp) v(xcp.dummy)
 .endc
