@@ -88,7 +88,7 @@ The runs below were made with `signoff sim signoff/clkgen.toml loop --corner COR
 
 ## 5. Cuts measured against an aim of 1000 CPU s a corner
 
-The aim was the whole bench at about 1000 CPU s a corner with every figure held. It is not met, and no cut that held the figures was found. The settling run, the four sweeps and the two sign runs alone took 1080 to 1150 s a corner in the runs below, before the divider and ten-cycle runs, and none of the three could be shortened with its figures held. The whole bench took 1759, 1483 and 1984 CPU s at tt, slow and fast.
+The aim was the whole bench at about 1000 CPU s a corner with every figure held. It is not met. The one cut found, a truncation tolerance of 7 in place of the 1 that ngspice imposes on decks with XSPICE devices, takes 42 % of the time points out of the divider and ten-cycle runs, but it was measured at tt alone and is not landed (section 5.2). The settling run, the four sweeps and the two sign runs alone took 1080 to 1150 s a corner in the runs below, before the divider and ten-cycle runs, and none of the three could be shortened with its figures held. The whole bench took 1759, 1483 and 1984 CPU s at tt, slow and fast.
 
 ### 5.1 Runs
 
@@ -118,11 +118,33 @@ The unchanged bench at tt and the bench of commit 58a08c2 at slow and fast repea
 | Divider cycles off their ratio | 0 of 14 | 0 of 14 |
 | Power (mW) | 21.054 | 21.054 |
 
-### 5.2 Steps an oscillator cycle
+### 5.2 Steps an oscillator cycle and the truncation tolerance
 
-The step cap of the runs with every block on transistors does not set their time points, so 40 steps a cycle saved nothing. The divider run took 8235 points at 50 steps and 8230 at 40, with a median step of 3.52 ps in both against caps of 6.73 and 8.42 ps. The ten-cycle run took 25 051 points at either setting, with a median of 3.51 ps. On the first 8 ns of the divider deck, trtol 30, itl4 40 and a cap of 20 ps each left the points at 2119 accepted and 148 rejected (2111 and 176 with the 20 ps cap), and trtol 14 on the whole divider deck wrote a waveform file identical byte for byte to the unchanged run's. What sets the step is not found. The change was dropped.
+The step cap of the runs with every block on transistors does not set their time points, so 40 steps a cycle saved nothing. The divider run took 8235 points at 50 steps and 8230 at 40, with a median step of 3.52 ps in both against caps of 6.73 and 8.42 ps. The ten-cycle run took 25 051 points at either setting, with a median of 3.51 ps. On the first 8 ns of the divider deck, trtol 30, itl4 40 and a cap of 20 ps each left the points at 2119 accepted and 148 rejected (2111 and 176 with the 20 ps cap), and trtol 14 on the whole divider deck wrote a waveform file identical byte for byte to the unchanged run's. The 40-step change was dropped.
+
+The cause is ngspice itself. It sets trtol to 1 in any deck that holds an XSPICE device, and says so in each log ("Reducing trtol to 1 for xspice 'A' devices"), so a trtol in .option has no effect on the divider, ten-cycle and settling decks, nor had it on the settling run of section 2. The variable xtrtol, set in .spiceinit before the deck is read, replaces that 1. On the same 8 ns of the divider deck, xtrtol 7 (ngspice's usual trtol) cut the accepted points from 2119 to 1289, the rejected from 148 to 1 and the iterations from 7270 to 4406. The deck with its XSPICE devices replaced by sources holding the program bits took 1284 points and 4407 iterations at the default trtol, the same as xtrtol 7.
 
 The 40-step divider run moved the divider delay by 0.3 fs, the only change in the settling deck, and moved the edge copied into the sweeps by as little. The frequency error still moved by 0.50 ppm and the model error by 0.15 points, the zero-charge lead by 1.6 ps and the charges by up to 0.6 %. These are the figures' scatter under a change far below any physical effect. A cut counts here as holding a figure when it stays within about twice that scatter, which is 1.0 ppm of frequency error, 0.3 points of model error, 3 ps of zero-charge lead and 1.2 % of charge. Power, which did not move, is held within 0.1 %, the settling time within one 16-cycle block (0.128 us), and the count and sign must not change.
+
+A tt run of the bench of commit 4656f8a with xtrtol 7 in the divider and ten-cycle runs only, on the same cells, gave the figures below beside the unchanged run of section 5.1. The settling run keeps ngspice's trtol of 1, because with xtrtol 7 it stopped at 0.347 us with a time step too small.
+
+| Figure or part | tt, trtol 1 | tt, xtrtol 7 |
+|---|---|---|
+| Divider run, time points | 8235 | 4806 |
+| Ten-cycle run, time points | 25 051 | 14 524 |
+| Divider run (CPU s) | 148 | 71 |
+| Ten-cycle run (CPU s) | 437 | 325 |
+| Settling run (CPU s) | 860 | 966 |
+| Two sign runs (CPU s) | 52 + 53 | 98 + 98 |
+| Settled frequency error (ppm) | 6.5115 | 6.2378 |
+| Settling time (us) | 1.152 | 1.152 |
+| Model against transistors (%) | 12.433 | 11.689 |
+| Zero-charge lead (ns) | 1.0103 | 1.0085 |
+| Net charge at +400 / -400 ps (fC) | +431.55 / -436.62 | +430.03 / -439.95 |
+| Divider cycles off their ratio | 0 of 14 | 0 of 14 |
+| Power (mW) | 21.054 | 21.052 |
+
+Both whole-deck runs took 42 % fewer time points. Their CPU fell by 52 % and 26 % while the unchanged settling and sign runs took 12 % and 87 % more than in section 5.1, so the machine's load rose during the run and the saving is better read from the points, about 250 s a corner at tt. Every figure stayed within the tolerances above except the model error, which moved by 0.74 points against 0.3. That tolerance rests on one pair of runs, and a second pair would show whether 0.74 points is scatter. The change was not landed, because it was run at tt alone and on the cells of commit d44dba1, while the extracted divider cell (commit 95f2556) and the pump's cascoded bleed (commit 2c43262) landed during this work. The change tried was a parameter of ngspice_apart that appends `set xtrtol=7` to the run's own .spiceinit, passed by the divider run and by every whole-deck run that reads loop_cosim.vvp, and never by the settling run. It needs runs at tt, slow and fast on the current cells before it lands.
 
 ### 5.3 Divider run
 
