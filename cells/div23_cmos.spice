@@ -1,15 +1,6 @@
 * ============================================================================
 * div23_cmos.spice   Static CMOS 2/3 divider cell
 * ============================================================================
-* Ports
-*   ck     clock
-*   mi     modulus input, from the next cell (vdd on the last cell)
-*   p      program bit, 1 swallows one clock in each output cycle
-*   o      Qp, buffered for the next cell's clock
-*   mo     modulus output
-*   h      Qp while ck is low, ends the stretched output of the first cell
-* The logic is that of div23_cml. Masters A and C are transparent while ck is
-* low, slaves B, D and E while it is high.
 .subckt div23_cmos ck mi p o mo h vdd vss
 
 * clock complement
