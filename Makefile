@@ -34,13 +34,13 @@ signoff: extracted
 # ----------------------------------------------------------------------------
 # One bench at one corner (make bench BENCH=pump CORNER=slow)
 # ----------------------------------------------------------------------------
-bench:
+bench: extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-loop-tt: setup
+loop-tt: setup extracted
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-mash:
+mash: extracted
 	$(SIGNOFF) sim $(CONFIG) mash
 
 # ----------------------------------------------------------------------------
@@ -55,13 +55,13 @@ curves: setup
 loop-behavioural: setup
 	$(PYTHON) benches/loop_behavioural.py
 
-loop-corners: setup
+loop-corners: setup extracted
 	$(SIGNOFF) sim $(CONFIG) loop_corners --corner tt,slow,fast --out build/loop-corners
 
-pump-pulse: setup
+pump-pulse: setup extracted
 	$(SIGNOFF) sim $(CONFIG) pulse_corners --corner slow,fast --out build/pump-pulse
 
-loop-full: setup
+loop-full: setup extracted
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
 
 # ----------------------------------------------------------------------------

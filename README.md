@@ -52,11 +52,11 @@ make loop-tt
 make test
 ```
 
-The whole sign-off is `make signoff`, and `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at every corner with its sign runs on every block on transistors, and `make curves` regenerates the tuning tables in model/curves.
+The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make layout-plot` redraws doc/layout_div23_cml.png. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at every corner with its sign runs on every block on transistors, and `make curves` regenerates the tuning tables in model/curves.
 
 ## 4. Tools
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of signoff/clkgen.toml at the typical, slow and fast corners. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under $PDK_ROOT, Icarus Verilog 13, Python 3 with the packages of requirements.txt (cocotb 2.1.0 among them), and GNU make.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of signoff/clkgen.toml at the typical, slow and fast corners. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. It also needs ngspice 45 with the OSDI models of the IHP SG13G2 PDK under $PDK_ROOT, Icarus Verilog 13, Magic and Netgen (which signoff calls for extraction and LVS), a Python with the klayout module in $PYTHON_EXE for the layout script, Python 3 with the packages of requirements.txt (cocotb 2.1.0 among them), and GNU make.
 
 ## 5. Files
 
@@ -68,6 +68,7 @@ The tree keeps one block a file and one bench a deck.
 | benches/ | ngspice decks and the bench scripts |
 | rtl/, tb/ | Logic RTL (registers, sequencer, band search, lock detector, modulator), its cocotb bench and the d_cosim wrappers |
 | model/ | Bit-exact HK-MASH and MASH 1-1-1, the loop, noise and spur model, the phase-domain plant and the tuning tables |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| layout/ | KLayout script of the CML divider cell, its picture and the preparation of its extracted netlist |
+| signoff/ | Sign-off configurations of the IP and of the drawn divider cell, the locked limits and the pending list |
 | tests/ | Tests of the measurement code and the model, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | Datasheet, design review table, design notes |
