@@ -94,6 +94,7 @@ LOAD_OUT       = "50f"
 LOCKED_CYCLES  = 10                    # ten-cycle run: cycles after the reset count
 LOCK_TAIL      = 1e-9                  # run past the last compared divider edge
 LEAD_TOLERANCE = 300e-12               # reference lead held within this of the plan
+WHOLE_TRTOL    = 7                     # runs with every block on transistors
 
 
 class SimulationError(RuntimeError):
@@ -159,7 +160,7 @@ def ngspice(corner, stem, text, outputs):
     return check_log(folder, stem, done.returncode, outputs)
 
 
-def ngspice_apart(corner, stem, text, outputs, files=()):
+def ngspice_apart(corner, stem, text, outputs, files=(), trtol=None):
     """Run one deck in a folder of its own under the corner's folder, so that
     decks can run side by side; returns the folder and the run's CPU seconds."""
     folder = corner.folder / stem
@@ -169,6 +170,12 @@ def ngspice_apart(corner, stem, text, outputs, files=()):
     for name in (".spiceinit",) + tuple(files):
         if (corner.folder / name).is_file():
             shutil.copy(corner.folder / name, folder / name)
+
+    # ngspice holds trtol at 1 in a deck with XSPICE devices unless xtrtol
+    # is set before the deck is read
+    if trtol is not None:
+        with open(folder / ".spiceinit", "a") as init:
+            init.write(f"set xtrtol={trtol}\n")
     (folder / f"{stem}.sp").write_text(text)
     with open(folder / f"{stem}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
@@ -180,11 +187,11 @@ def ngspice_apart(corner, stem, text, outputs, files=()):
     return folder
 
 
-def measured_run(corner, stem, deck, files, measurement, *arguments):
+def measured_run(corner, stem, deck, files, measurement, *arguments, trtol=None):
     """One deck run apart and measured as soon as it ends; files holds the
     outputs it must write beside its own table and the inputs it reads."""
     outputs, inputs = files
-    folder = ngspice_apart(corner, stem, deck, [f"{stem}.txt"] + outputs, inputs)
+    folder = ngspice_apart(corner, stem, deck, [f"{stem}.txt"] + outputs, inputs, trtol)
     return measurement(corner, folder, stem, *arguments)
 
 
@@ -580,7 +587,7 @@ def divider_run(corner, fit, sel, vctrl):
     t_stop = START_UP + (RESET_CYCLES * RESET_RATIO + (DIVIDER_CYCLES + 1) * (NINT + 1)) / f_osc
     stem = "loop_divider"
     folder = ngspice_apart(corner, stem, transistor_deck(corner, fit, sel, vctrl, stem, [], None, t_stop, pump=False),
-                           [f"{stem}.txt", "mash_words.txt"], ["loop_cosim.vvp"])
+                           [f"{stem}.txt", "mash_words.txt"], ["loop_cosim.vvp"], WHOLE_TRTOL)
     run = transistor_waves(folder, stem, corner.vdd)
     div, clock, ratios = run["div"], run["clock"], run["ratios"]
 
@@ -1034,14 +1041,14 @@ def main(sign):
                 deck = transistor_deck(corner, fit, sel, vpreset, stem, timing["ref_src"], timing["t_on"],
                                        timing["t_stop"])
                 runs[name] = pool.submit(measured_run, corner, stem, deck, whole,
-                                         sign_result, timing, edges, divider["delay"])
+                                         sign_result, timing, edges, divider["delay"], trtol=WHOLE_TRTOL)
         else:
             source = "the detector, pump and filter on transistors driven by the divider's edge as measured"
             lock = lock_plan(edges, zero_lead, inverters)
             deck = transistor_deck(corner, fit, sel, vpreset, "loop_lock", lock["ref_src"], lock["t_on"],
                                    lock["t_stop"])
             runs = {"lock": pool.submit(measured_run, corner, "loop_lock", deck, whole,
-                                        lock_result, lock, edges, divider["delay"])}
+                                        lock_result, lock, edges, divider["delay"], trtol=WHOLE_TRTOL)}
             for name, timing in reduced_sign_plan(zero_lead, inverters).items():
                 stem = f"loop_sign_{name}"
                 deck = detector_deck(corner, sel, vpreset, divider, timing["ref_src"], timing["div"], timing["t_stop"],

@@ -168,3 +168,23 @@ Every other window in the table raised the error by more than the 1.0 ppm tolera
 ### 5.5 Bench code
 
 lock_result and sign_result now take the count, the power and the distance from the predicted edges from one function, whole_deck_figures, and main() makes one branch on the sign deck. The decks are unchanged. The old and new code, run on the files of the 40-step tt run, gave the same count, power, prediction, zero-charge lead and charges to the last digit, and the slow and fast runs above repeated the CI figures. The whole-deck sign runs of make loop-corners were not run with the new code. Their measurement is tested in tests/test_loop_sign_whole.py on synthetic runs with a known charge, a swapped pump, a slipped divider edge, a short run and garbled or missing files.
+
+### 5.6 xtrtol 7 landed in the runs with every block on transistors
+
+The divider run and the ten-cycle run (and the whole-deck sign runs of make loop-corners) now read `set xtrtol=7` from their own .spiceinit (WHOLE_TRTOL in benches/loop.py). The settling run keeps ngspice's trtol of 1. A cut of it to 0.6 us at slow with xtrtol 2 and 3 took 26 % and 37 % less CPU than with 1, but moved the divider edges by up to 39 and 50 ps within those 0.6 us, so it was not taken.
+
+The bench was run with `signoff sim signoff/clkgen.toml loop --corner C -j 1` on the cells of commit 801692e (extracted divider cell, pump bleed behind its cascode), first unchanged at slow and fast (LOOP_JOBS=2), then with xtrtol 7 at tt (three jobs), slow and fast (two jobs each), all on a machine loaded to 3 to 7. The figures are listed below.
+
+| Figure | slow, trtol 1 | slow, xtrtol 7 | fast, trtol 1 | fast, xtrtol 7 | tt, xtrtol 7 |
+|---|---|---|---|---|---|
+| Settled frequency error (ppm) | 5.079 | 4.317 | 3.996 | 4.182 | 5.522 |
+| Model against transistors (%) | 12.545 | 10.863 | 10.248 | 10.569 | 11.595 |
+| Zero-charge lead (ns) | 1.0025 | 1.0024 | 0.97124 | 0.97018 | 0.99499 |
+| Net charge at +400 / -400 ps (fC) | +385.7 / -391.0 | +381.8 / -392.0 | +505.0 / -508.6 | +503.6 / -509.4 | +438.6 / -452.6 |
+| Divider cycles off their ratio | 0 of 14 | 0 of 14 | 0 of 13 | 0 of 13 | 0 of 14 |
+| Power (mW) | 17.259 | 17.262 | 25.295 | 25.297 | 21.048 |
+| Divider run (CPU s) | 125 | 125 | 227 | 154 | 109 |
+| Ten-cycle run (CPU s) | 410 | 353 | 757 | 477 | 298 |
+| Whole bench (CPU s) | 1928 | 1769 | 2387 | 1981 | 1776 |
+
+Every row stays met at every corner. The count, the sign and the power held. The frequency error moved by up to 0.76 ppm and the charges by up to 1.0 %, inside the tolerances of section 5.2. The model error moved by 1.68 points at slow, more than the 0.3 points that one pair of runs had suggested as its scatter, and stays 7 points inside its 20 % limit. No run separated how much of that move is the divider delay's change and how much is the model error's own sensitivity. The settling run took 964 to 1036 s in these runs, against 772 to 860 s on the cells of commit d44dba1 in section 5.1; the machine's load differed, and no run separated the cell change from the load.
