@@ -184,11 +184,12 @@ gives each finding, its fix in this tree and the run that covers it.
      - An Icp/8 pmos source into the dummy, segmented like the bleed, and the
        dummy follower at 80 uA output.
      - ``pulse`` bench rows ``pump_slope``, ``pump_zero_lead_low`` and
-       ``pump_zero_lead_high`` at every corner. Met at tt and fast. At slow,
-       with the filtered pump, the slope error is 12.87 % and the zero-charge
-       lead 1.103 ns, both in signoff/pending. Twice the follower's drive gave
-       9.00 % and 1.101 ns, but stopped the loop bench at fast and was taken
-       out (doc/notes/pump-follower-drive.md).
+       ``pump_zero_lead_high`` at every corner (tt in CI, slow and fast in
+       ``make pump-pulse``). The zero-charge lead is met at every corner
+       since the bleed drains through a cascode (1.023 to 1.048 ns at slow,
+       doc/notes/pump-zero-lead-attempt-3.md). The slope error at slow is
+       12.69 % after three recorded attempts and stands in signoff/pending
+       (doc/notes/pump-follower-drive.md, doc/notes/pump-slope-attempt-3.md).
    * - F3
      - The correction-sign run started out of lock, with a zero-charge lead
        taken from another run, so both offsets gave a negative charge.

@@ -6,7 +6,7 @@ clkgen multiplies a 125 MHz reference to 2.90 to 3.04 GHz in steps of 1.908 kHz.
 
 The tristate detector drives a replica-fed charge pump whose bleed of Icp/8 keeps the reference about 1 ns ahead of the divider in lock. Every comparison then lands on the up side, the pump works on one branch, and its up/down mismatch cannot fold the modulator noise into spurs. The filter is passive and third order, from rppd and cap_cmim.
 
-Every figure below is from a schematic simulation with the kit's device models, junction areas computed from the drawn widths and finger counts, and estimated wire loads as cparasitic. No block is drawn yet. Each table names the bench that made it. The benches are run by `signoff run signoff/clkgen.toml` at the corners of section 3, and doc/signoff_table.md holds the full table of the last whole run.
+Every figure below is from simulation with the kit's device models. The two CML divider cells are drawn (section 6), and every bench simulates them as extracted from that layout, with its wiring capacitance. The other blocks are schematics, with junction areas computed from the drawn widths and finger counts and estimated wire loads as cparasitic. Each table names the bench that made it. The benches are run by `signoff run signoff/clkgen.toml` at the corners of section 3, and doc/signoff_table.md holds the full table of the last whole run.
 
 ## 2. Pins
 
@@ -66,7 +66,7 @@ The tuning curves at tt are plotted in vco_tuning_tt.png (generator benches/vco_
 
 ## 5. Detector, pump and filter
 
-The detector uses kit flip-flops (sg13g2_dfrbp_1) with a reset delay of an rppd and gate delays. The pump is built of 5 uA fingers switched in segments for the four currents, with a servo amplifier that sets the nmos bias from a replica at vctrl and a follower that holds the dummy node at vctrl. An Icp/8 pmos source into the dummy, segmented like the bleed, cancels the current that the down segments draw from it during the up pulse in lock, so the dummy carries no average current, and the follower's output stage runs at 80 uA. The up sources, the dummy's sources and the replica take their gates from vbpf, a copy of vbp through 250 kOhm of rppd with 55 pF of cap_cmim to vdd, and the bleed's segments from vbnf, a copy of vbn filtered in the same way to vss. Both corners lie near 11 kHz (8.7 to 14.3 kHz over the corners), a decade under the loop's zero, because the bias chain's noise on these lines set over 3 ps of jitter without them. The down sources stay on vbn, which the servo sets from the filtered replica, so up and down carry the same filtered noise and keep their match. A switch across each resistor shorts it while preset is high, so the filtered lines follow their sources while the bias starts (doc/notes/pump-bias-filter.md). The two filters add 110 pF of MIM.
+The detector uses kit flip-flops (sg13g2_dfrbp_1) with a reset delay of an rppd and gate delays. The pump is built of 5 uA fingers switched in segments for the four currents, with a servo amplifier that sets the nmos bias from a replica at vctrl and a follower that holds the dummy node at vctrl. An Icp/8 pmos source into the dummy, segmented like the bleed, cancels the current that the down segments draw from it during the up pulse in lock, so the dummy carries no average current, and the follower's output stage runs at 80 uA. The up sources, the dummy's sources and the replica take their gates from vbpf, a copy of vbp through 250 kOhm of rppd with 55 pF of cap_cmim to vdd, and the bleed's segments from vbnf, a copy of vbn filtered in the same way to vss. Both corners lie near 11 kHz (8.7 to 14.3 kHz over the corners), a decade under the loop's zero, because the bias chain's noise on these lines set over 3 ps of jitter without them. The down sources stay on vbn, which the servo sets from the filtered replica, so up and down carry the same filtered noise and keep their match. A switch across each resistor shorts it while preset is high, so the filtered lines follow their sources while the bias starts (doc/notes/pump-bias-filter.md). The two filters add 110 pF of MIM. The bleed drains into a node of its own that a cascode (0.75 by 0.13 um, gate at vdd) joins to the output. Its drain therefore no longer follows vctrl while the down sources' drains stay clamped behind their switches, and its share of the up current holds over vctrl, which sets the zero-charge lead (doc/notes/pump-zero-lead-attempt-3.md).
 
 The filter is centred on the transfer from pump current to the varactor node behind the 10 kOhm feed, with the varactor network's load of 0.7 to 1.8 pF counted in the third pole. The values are given below.
 
