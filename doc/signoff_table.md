@@ -1,27 +1,40 @@
 # clkgen sign-off table
 
-This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.toml`) in the run that .ci/run made on a clean clone of commit 33fd87a with an empty HOME, alone on the machine, and is copied here unchanged. Every figure is from schematic simulation with estimated wire loads, and jitter is a model estimate. The run ended SIGNOFF OPEN with 65 of 71 items met and every missed row in signoff/pending, and the three planted faults were caught. It took 26 min 12 s of wall time and 175.2 CPU minutes. After 33fd87a, commit 744a6b3 dropped an unused supply from the loop bench's detector deck; a whole run of 744a6b3 gave the same verdict and loop figures in 34 min 24 s and 228.3 CPU minutes (doc/notes/ci-cpu-budget.md). The other later commits change documents only.
+The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit 31af289 with ../shared beside it, CI=true and an empty HOME, alone on the machine, and are copied here unchanged. The run took 30 min 8 s of wall time and 200.3 CPU minutes, 0.3 minutes over the 200-minute aim (doc/notes/ci-cpu-budget.md). Commits after 31af289 change documents only.
+
+## 1. Drawn CML divider cell
+
+signoff/div23_cml.toml ended SIGNOFF PASS: drc, lvs and pex passed, the planted layout fault was caught by lvs, the cell's area is 5659.5 um2 and its wiring capacitance 278.0 fF. Its two rows simulate the extracted cell.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Cycles of qp and mop off the commanded 2 or 3 clocks at 3.5 GHz, 16 of each at p = 0 and at p = 1, clock from vco_buf at 0.5 V peak to peak | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Clock edge to qp crossing at 3.5 GHz, worst edge of either polarity when dividing by 2 and by 3, next cell as load | at most 140 | 53.01 | ps | slow | 37.074 | 53.01 | met |
+
+## 2. Clock generator
+
+signoff/clkgen.toml ended SIGNOFF OPEN with 65 of 71 items met and every missed row in signoff/pending, and the three planted faults were caught. Every bench simulates the two CML divider cells from their extracted netlist (signoff notes "run with the configured netlist: div23_cml"); the other blocks are schematics with estimated wire loads. The status column says "on the schematic" for every row, since the configuration is of kind models and only that one cell is given a netlist. Jitter is a model estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency of the band set (transistors) | at most 2.9 | 2.8737 | GHz | fast | 2.6196 | 2.8737 | met on the schematic |
 | Highest frequency of the band set (transistors) | at least 3.04 | 3.1394 | GHz | slow | 3.1394 | 3.4266 | met on the schematic |
 | Least overlap of adjacent bands inside 2.90 to 3.04 GHz (transistors) | at least 0 | 26.287 | MHz | fast | 26.287 | 44.06 | met on the schematic |
-| Phase margin (model) | at least 50 | 61.206 | deg | fast | 61.206 | 62.83 | met on the schematic |
-| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 | 0.81744 | ps | slow | 0.75973 | 0.81744 | met on the schematic |
-| Integrated jitter, stretch goal (model estimate) | at most 1.2 | 0.81744 | ps | slow | 0.75973 | 0.81744 | met on the schematic (stretch) |
-| Worst fractional spur over the word sweep (model, measured pump curve) | at most -40 | -53.363 | dBc | tt | -60.238 | -53.363 | met on the schematic |
-| Worst fractional spur, stretch goal (model, measured pump curve) | at most -45 | -53.363 | dBc | tt | -60.238 | -53.363 | met on the schematic (stretch) |
-| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 | -66.308 | dBc | fast | -71.608 | -66.308 | met on the schematic |
+| Phase margin (model) | at least 50 | 61.204 | deg | fast | 61.204 | 62.818 | met on the schematic |
+| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 | 0.81441 | ps | slow | 0.76397 | 0.81441 | met on the schematic |
+| Integrated jitter, stretch goal (model estimate) | at most 1.2 | 0.81441 | ps | slow | 0.76397 | 0.81441 | met on the schematic (stretch) |
+| Worst fractional spur over the word sweep (model, measured pump curve) | at most -40 | -52.362 | dBc | tt | -60.025 | -52.362 | met on the schematic |
+| Worst fractional spur, stretch goal (model, measured pump curve) | at most -45 | -52.362 | dBc | tt | -60.025 | -52.362 | met on the schematic (stretch) |
+| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 | -66.13 | dBc | fast | -71.618 | -66.13 | met on the schematic |
 | Lock from reset, band search included (model) | at most 40 | 30.548 | us | slow | 28.5 | 30.548 | met on the schematic |
-| Untrimmed up/down current mismatch over the control window | at most 3 | 0.10365 | % | fast | 0.062331 | 0.10365 | met on the schematic |
-| Untrimmed up/down current mismatch, 20 mismatch seeds at each corner | at most 3 | 1.2217 | % | fast sample 19 | 0.05338 | 1.2217 | met on the schematic |
-| Settled frequency error of the closed loop on transistors, typical corner | at most 10 | 6.5115 | ppm | tt | 6.5115 | 6.5115 | met on the schematic |
-| Settled frequency error of the closed loop on transistors | at most 10 | 6.5115 | ppm | tt | 4.0887 | 6.5115 | met on the schematic |
+| Untrimmed up/down current mismatch over the control window | at most 3 | 0.10302 | % | fast | 0.06224 | 0.10302 | met on the schematic |
+| Untrimmed up/down current mismatch, 20 mismatch seeds at each corner | at most 3 | 1.2211 | % | fast sample 19 | 0.053155 | 1.2211 | met on the schematic |
+| Settled frequency error of the closed loop on transistors, typical corner | at most 10 | 5.5216 | ppm | tt | 5.5216 | 5.5216 | met on the schematic |
+| Settled frequency error of the closed loop on transistors | at most 10 | 5.5216 | ppm | tt | 4.1816 | 5.5216 | met on the schematic |
 | Divider cycles whose oscillator count differs from the commanded modulus, ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Pump correction opposes a phase offset, ten reference cycles on transistors (1 = right sign) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 | 16.213 | % | slow | 7.9152 | 16.213 | met on the schematic |
-| Total power of the locked loop on transistors | at most 90 | 21.054 | mW | tt | 21.054 | 21.054 | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 | 11.595 | % | tt | 10.569 | 11.595 | met on the schematic |
+| Total power of the locked loop on transistors | at most 90 | 21.048 | mW | tt | 21.048 | 21.048 | met on the schematic |
 | HK-MASH period at 8 bits with a one-LSB input (model) | at least 1.445735e+07, at most 1.445735e+07 | 1.4457e+07 |  | tt | 1.4457e+07 | 1.4457e+07 | met |
 | RTL output words that differ from the model's bit-exact sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -42,13 +55,13 @@ This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.
 | Peak collector-base voltage of the core pair, every band, vtune and temperature run, against the least BVCBO (transistors) | at most 3.8 | 1.3235 | V | fast | 1.0289 | 1.3235 | met on the schematic |
 | Oscillator phase noise at 1 MHz, worse of the highest and lowest band used at vmid, estimate from .noise and the ISF (transistors) | at most -108 | -110.94 | dBc/Hz | slow | -118.15 | -110.94 | met on the schematic |
 | Start from en with the bypass high for 2 us, every filtered bias line within 2 mV of its final value, within the sequencer's bias wait (transistors) | at most 2.05 | 1.846 | us | slow | 0.91322 | 1.846 | met on the schematic |
-| Untrimmed up/down mismatch, worst over every icp_sel code and vctrl 0.3 to 0.85 V, 20 mismatch seeds | at most 3 | 1.1412 | % | tt sample 19 | 0.1884 | 1.1412 | met on the schematic |
+| Untrimmed up/down mismatch, worst over every icp_sel code and vctrl 0.3 to 0.85 V, 20 mismatch seeds | at most 3 | 1.1411 | % | tt sample 19 | 0.18829 | 1.1411 | met on the schematic |
 | Up current at icp_sel 10 and vctrl 0.6 V | at least 108, at most 132 | 115.49 | uA | slow | 115.49 | 122.8 | met on the schematic |
-| Bleed at icp_sel 10 and vctrl 0.6 V (Icp/8) | at least 13, at most 17 | 15.436 | uA | slow | 14.688 | 15.436 | met on the schematic |
+| Bleed at icp_sel 10 and vctrl 0.6 V (Icp/8) | at least 13, at most 17 | 15.334 | uA | slow | 14.929 | 15.334 | met on the schematic |
 | Shorter detector pulse at zero offset (reset delay) | at least 150, at most 300 | 164.12 | ps | fast | 164.12 | 282.78 | met on the schematic |
 | Up width less down width at +100 ps, no dead zone | at least 80, at most 140 | 100.51 | ps | fast | 100.51 | 102.99 | met on the schematic |
 | Down width less up width at -100 ps, no dead zone | at least 80, at most 140 | 126.03 | ps | slow | 113.75 | 126.03 | met on the schematic |
-| Net charge at a 1 ns reference lead with the bleed, share of one cycle's bleed charge | at least -20, at most 20 | 8.4152 | % | fast | -1.3531 | 8.4152 | met on the schematic |
+| Net charge at a 1 ns reference lead with the bleed, share of one cycle's bleed charge | at least -20, at most 20 | 6.2629 | % | fast | -0.6727 | 6.2629 | met on the schematic |
 | Worst charge slope between adjacent leads 0.2 to 2.0 ns against the static up current, vctrl 0.4 to 0.8 V, periodic reference | at most 10 |  | % |  |  |  | not measured |
 | Least zero-charge reference lead over vctrl 0.4 to 0.8 V, periodic reference | at least 0.9 |  | ns |  |  |  | not measured |
 | Largest zero-charge reference lead over vctrl 0.4 to 0.8 V, periodic reference | at most 1.1 |  | ns |  |  |  | not measured |
@@ -67,13 +80,13 @@ This table was written by signoff (spec/table.md of `signoff run signoff/clkgen.
 | Output buffer current with en low | at most 20 | 1.1706 | uA | slow | 0.016525 | 1.1706 | met on the schematic |
 | Divider cycles off the commanded ratio at 3.5 GHz, every ratio 16 to 31 and every change 20 to 28 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Divider cycles compared with the commanded sequence | at least 98, at most 98 | 98 |  | tt | 98 | 98 | met on the schematic |
-| Mean high time of div over the sequence | at least 40, at most 65 | 61.189 | % | slow | 53.813 | 61.189 | met on the schematic |
-| Shortest high time of div over the sequence | at least 25 | 32.23 | % | fast | 32.23 | 43.045 | met on the schematic |
-| Power of the divider chain from vcc and vdd at 3.5 GHz | at most 8 | 6.374 | mW | fast | 5.3828 | 6.374 | met on the schematic |
+| Mean high time of div over the sequence | at least 40, at most 65 | 61.513 | % | slow | 54.237 | 61.513 | met on the schematic |
+| Shortest high time of div over the sequence | at least 25 | 32.85 | % | fast | 32.85 | 43.531 | met on the schematic |
+| Power of the divider chain from vcc and vdd at 3.5 GHz | at most 8 | 6.3725 | mW | fast | 5.3808 | 6.3725 | met on the schematic |
 | Least duty of cml2cmos over the CML common mode of the crossings | at least 44 | 46.244 | % | fast | 46.244 | 48.019 | met on the schematic |
 | Largest duty of cml2cmos over the CML common mode of the crossings | at most 56 | 48.652 | % | slow | 47.628 | 48.652 | met on the schematic |
 | Largest delay of cml2cmos over the CML common mode of the crossings | at most 400 | 357.98 | ps | slow | 215.44 | 357.98 | met on the schematic |
 | Least -3 dB frequency of the varactor node against vcp over the lock points, vtune load in place (transistors) | at least 5 | 6.9415 | MHz | fast | 6.9415 | 8.4701 | met on the schematic |
 | Least vctrl in lock over the output range and every band the search may keep (transistors) | at least 0.35 | 0.41828 | V | fast | 0.41828 | 0.43533 | met on the schematic |
 | Largest vctrl in lock over the output range and every band the search may keep (transistors) | at most 0.8 | 0.78477 | V | slow | 0.74339 | 0.78477 | met on the schematic |
-| Phase margin at 2.97 GHz from the short margin bench (model, measured filter transfer, static pump current and oscillator gain) | at least 50 | 61.397 | deg | fast | 61.397 | 63.573 | met on the schematic |
+| Phase margin at 2.97 GHz from the short margin bench (model, measured filter transfer, static pump current and oscillator gain) | at least 50 | 61.396 | deg | fast | 61.396 | 63.572 | met on the schematic |
