@@ -20,28 +20,31 @@ The signal path and the control inputs are drawn below.
 
 ## 2. Results
 
-The table below gives the main figures at the three corners, from the whole sign-off run that .ci/run made on a clean clone of commit 33fd87a (doc/signoff_table.md). All are from schematic simulation with estimated wire loads. No block is drawn yet, so no figure is from an extracted layout. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run.
+The table below gives the main figures at the three corners, from the whole sign-off run that .ci/run made on a clean clone of commit 31af289 (doc/signoff_table.md). The two CML divider cells are drawn in KLayout, and every bench simulates them as extracted from that layout, so the divider, loop and model rows marked "extracted divider" below carry the cells' real wiring. Every other block is a schematic with estimated wire loads. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | Lowest and highest frequency of the band set (GHz) | at most 2.90, at least 3.04 | 2.736, 3.272 | 2.620, 3.139 | 2.874, 3.427 | model bench (transistors) |
 | Least band overlap inside the range (MHz) | at least 0 | 44.1 | 41.1 | 26.3 | model bench (transistors) |
-| Phase margin, worst band (deg) | at least 50 | 62.8 | 62.6 | 61.2 | model |
-| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 0.78 | 0.82 | 0.76 | model, estimate |
-| Reference spur (dBc) | at most -45 | -69.6 | -71.6 | -66.3 | pump bench with the measured oscillator gain |
-| Worst fractional spur (dBc) | at most -40 | -53.4 | -60.2 | -56.9 | model with the measured pump curve |
+| Phase margin, worst band (deg) | at least 50 | 62.8 | 62.5 | 61.2 | model |
+| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 0.78 | 0.81 | 0.76 | model, estimate |
+| Reference spur (dBc) | at most -45 | -69.5 | -71.6 | -66.1 | pump bench with the measured oscillator gain |
+| Worst fractional spur (dBc) | at most -40 | -52.4 | -60.0 | -57.0 | model with the measured pump curve |
 | Lock from reset, band search included (us) | at most 40 | 28.5 | 30.5 | 28.5 | RTL under cocotb with the fitted model |
 | Pump mismatch, untrimmed / worst of 20 seeds (%) | at most 3 | 0.07 / 1.05 | 0.06 / 0.82 | 0.10 / 1.22 | pump bench (transistors) |
-| Settled frequency error, closed loop (ppm) | at most 10 | 6.51 | 5.50 | 4.09 | loop bench, settling run |
-| Divider cycles off the commanded ratio | 0 | 0 of 14 | 0 of 14 | 0 of 13 | loop bench, divider run and ten cycles on all transistors |
-| Net charge over ten cycles at +400 / -400 ps (fC) | opposite signs | +432 / -437 | +374 / -394 | +496 / -500 | loop bench, detector and pump on transistors with the divider's edge |
-| Model against transistors, phase step (%) | at most 20 | 12.4 | 16.2 | 7.9 | loop bench and model |
-| Power of the locked loop (mW) | at most 90 at tt | 21.05 | 17.26 | 25.30 | loop bench, all transistors |
+| Divider cycles off the commanded ratio, of 98 | 0 | 0 | 0 | 0 | divider bench, extracted divider |
+| Settled frequency error, closed loop (ppm) | at most 10 | 5.52 | 4.32 | 4.18 | loop bench, settling run |
+| Divider cycles off the commanded ratio in lock | 0 | 0 of 14 | 0 of 14 | 0 of 13 | loop bench, all transistors, extracted divider |
+| Net charge over ten cycles at +400 / -400 ps (fC) | opposite signs | +439 / -453 | +382 / -392 | +504 / -509 | loop bench, detector and pump on transistors with the extracted divider's edge |
+| Model against transistors, phase step (%) | at most 20 | 11.6 | 10.9 | 10.6 | loop bench and model |
+| Power of the locked loop (mW) | at most 90 at tt | 21.05 | 17.26 | 25.30 | loop bench, all transistors, extracted divider |
+| CML divider cell alone at 3.5 GHz, count errors / delay (ps) | 0 / at most 140 | 0 / 42.9 | 0 / 53.0 | 0 / 37.1 | div23_cell bench, extracted |
+| CML divider cell area (um2) / wiring (fF) | | 5659.5 / 278.0 | | | signoff drc, lvs and pex of the layout |
 | HK-MASH period, 8 bits, one-LSB input | 14,457,349 | 14,457,349 | | | mash bench (model) |
 | RTL words that differ from the model | 0 | 0 | | | mash bench (Icarus against the model) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 474 / 0 | | | logic bench (Icarus under cocotb) |
 
-Every row of the table is met at every corner in that run. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which CI runs the pulse bench, for its CPU time. `make pump-pulse` gave a slope error of 12.87 % and a largest zero-charge lead of 1.103 ns at slow, both missed, and met them at fast (doc/notes/pump-dynamic-gain.md, doc/notes/pump-follower-drive.md). The flow of the logic, the layout of the CML divider cells, the crossings and the dithered and spread-spectrum modes are not built yet. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
+Every row of the table is met at every corner in that run, and signoff/div23_cml.toml ended SIGNOFF PASS. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which CI runs the pulse bench, for its CPU time. `make pump-pulse` met both zero-charge lead rows at slow and fast (1.023 to 1.048 ns and 0.969 to 0.979 ns) with the bleed behind its cascode, and gave a slope error of 12.69 % at slow, missed after three recorded attempts (doc/notes/pump-slope-attempt-3.md). The run took 200.3 CPU minutes, 0.3 minutes over the aim of 200 (doc/notes/ci-cpu-budget.md). The flow of the logic, the crossings and the dithered and spread-spectrum modes are not built yet. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
 
 ## 3. Use
 
