@@ -45,18 +45,18 @@ The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of
 
 The varactor gate lines and the tail's gate line are filtered by 125 kOhm and 20 pF (40 to 67 kHz over the corners), because their noise otherwise sets the phase noise at 1 MHz. The filters would take 19 to 31 us to settle from en, so `start` shorts their resistors during the bias wait and the lines settle within 2 us.
 
-The table below gives the figures of the bench `vco` (benches/vco.py, schematic), run with `signoff sim` at each corner on the final oscillator cell. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
+The table below gives the figures of the bench `vco` (benches/vco.py, schematic) in the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), except Kvco and the vtune load, which come from earlier runs with `signoff sim` at each corner on the same oscillator cell. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Lowest frequency of the set (GHz) | 2.736 | 2.620 | 2.874 | at most 2.90 |
 | Highest frequency of the set (GHz) | 3.272 | 3.140 | 3.427 | at least 3.04 |
-| Least band overlap inside 2.90 to 3.04 GHz (MHz) | 43.8 | 40.9 | 26.1 | at least 0 |
-| Least band tuning, in band steps | 2.46 | 2.19 | 2.60 | at least 2 |
-| vtune after a full temperature swing, up / down (V) | 0.782 / 0.428 | 0.794 / 0.399 | 0.753 / 0.437 | 0.3 to 0.85 |
+| Least band overlap inside 2.90 to 3.04 GHz (MHz) | 44.1 | 41.1 | 26.3 | at least 0 |
+| Least band tuning, in band steps | 2.47 | 2.20 | 2.62 | at least 2 |
+| vtune after a full temperature swing, up / down (V) | 0.766 / 0.431 | 0.795 / 0.395 | 0.750 / 0.435 | 0.3 to 0.85 |
 | Kvco, band 0 and band 15, mean (MHz/V) | 175 / 115 | 154 / 104 | 191 / 124 | |
-| Peak Vce / Vcb of the core pair (V) | 1.363 / 1.087 | 1.386 / 1.038 | 1.366 / 1.341 | 1.4 / 3.8 |
-| Phase noise at 1 MHz, worst band used, estimate (dBc/Hz) | -114.8 | -111.0 | -118.1 | at most -108 |
+| Peak Vce / Vcb of the core pair (V) | 1.360 / 1.076 | 1.382 / 1.029 | 1.363 / 1.323 | 1.4 / 3.8 |
+| Phase noise at 1 MHz, worst band used, estimate (dBc/Hz) | -114.8 | -110.9 | -118.2 | at most -108 |
 | Bias lines settled from en (us) | 1.28 | 1.85 | 0.91 | at most 2.05 |
 | vtune load, 0.30 to 0.85 V (pF) | 1.77 to 0.74 | 1.57 to 0.54 | 1.89 to 1.09 | |
 
@@ -78,36 +78,47 @@ The filter is centred on the transfer from pump current to the varactor node beh
 | R3 | 3.5 kOhm | third pole with C3 and the varactor load |
 | C3 | 0.60 pF | 147.7 pF of MIM in all |
 
-The benches `pump` and `pfd` give the static figures, and the bench `pulse` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit 33fd87a (doc/signoff_table.md). CI runs the pulse bench at tt only, for its CPU time, and the pulse figures at slow and fast come from `make pump-pulse` on the same pump cell. All are schematic. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
+The benches `pump` and `pfd` give the static figures, and the bench `pulse` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md). CI runs the pulse bench at tt only, for its CPU time, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit 2c43262). All are schematic. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Up/down mismatch at icp_sel 10 (%) | 0.07 | 0.06 | 0.10 | at most 3 |
 | Worst of 20 seeds (%) | 1.05 | 0.82 | 1.22 | at most 3 |
 | Up current at 0.6 V (uA) | 118.6 | 115.5 | 122.8 | 108 to 132 |
-| Bleed at 0.6 V (uA) | 14.8 | 15.4 | 14.7 | 13 to 17 |
+| Bleed at 0.6 V (uA) | 14.9 | 15.3 | 15.0 | 13 to 17 |
 | Reset delay (ps) | 218 | 283 | 164 | 150 to 300 |
-| Worst slope between adjacent leads, off the static current (%) | 8.32 | 12.87 | 6.26 | at most 10 |
-| Zero-charge lead, least and largest (ns) | 0.971 / 1.041 | 1.012 / 1.103 | 0.946 / 0.993 | 0.90 to 1.10 |
+| Worst slope between adjacent leads, off the static current (%) | 7.74 | 12.69 | 6.00 | at most 10 |
+| Zero-charge lead, least and largest (ns) | 0.987 / 1.001 | 1.023 / 1.048 | 0.969 / 0.979 | 0.90 to 1.10 |
 
-The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py). At the slow corner and vctrl 0.8 V the slope is 99.4 uA against 114.1 uA static, so two pulse rows are missed there (doc/notes/pump-dynamic-gain.md). Twice the dummy follower's output drive gave 9.00 % at slow but stopped the loop bench's settling run at fast, and was taken out again (doc/notes/pump-follower-drive.md). A third attempt, twice the follower's nmos half only, run in a scratch copy after the whole sign-off run, gave 10.37 % and 1.106 ns at slow and was not landed (doc/notes/pump-slope-attempt-3.md).
+The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py, from the pulse runs of the cell of commit 2c43262). At the slow corner and vctrl 0.8 V the slope is 99.6 uA against 114.1 uA static, so the slope row is missed there (doc/notes/pump-dynamic-gain.md). Three recorded attempts did not meet it: twice the dummy follower's output drive gave 9.00 % at slow but stopped the loop bench's settling run at fast (doc/notes/pump-follower-drive.md), and twice the follower's nmos half only gave 10.37 % in a scratch copy and was not landed (doc/notes/pump-slope-attempt-3.md). The zero-charge lead at slow was 1.103 ns before the bleed's cascode and is 1.048 ns with it.
 
 ## 6. Divider
 
 The first two cells are CML on vcc, with one level of npn13G2 pairs over sg13_lv_nmos clock switches, and the clock is AC-coupled into them. The last two are static CMOS. Each cell reads its program bit only during its own modulus pulse and holds it for the rest of the cycle, so a bit may change anywhere from the div edge to 3.36 ns after it (worst corner, ratio 16). A word that arrives after div edge k sets the cycle from edge k+1 to k+2. The output is set by the first cell's modulus output and cleared from the last cell, so it is stretched to 45 to 61 % over ratios 20 to 28 before it leaves the CML domain through emitter followers into cml2cmos.
 
-The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. Its figures below are from the schematic, in the whole sign-off run on a clean clone of commit 0c80798 (doc/signoff_table.md).
+The two CML cells are one drawn cell, div23_cml, placed twice in the chain. The layout (layout/div23_cml.py, run by KLayout's Python module) places the kit's fixed npn13G2 cell and the kit's PCells for sg13_lv_nmos, rppd and cap_cmim, and joins them with paths written for this cell. The five latches share one drawn shape. The blocks sit in the order stretch, D, C, E, A, B and followers, so that every latch is next to the latches it drives. Each latch's switching pair, its loads and its clock switches are drawn symmetrically, and the two clock lines run 3 um apart with the same length and neighbours. signoff/div23_cml.toml checks the cell with the kit's DRC deck, LVS and a capacitance extraction, and a planted slip (the jumpers from the clock switches to their tails drawn without their lower Via2) is caught by LVS. The netlist that every bench simulates is Magic's extraction with selft=0 restored on every HBT and the MOS fingers merged back into one device each (layout/extracted.py, doc/notes/layout-extracted-fingers.md). The figures of the drawn cell are listed below, from the whole sign-off run on a clean clone of commit 31af289.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Cycles off the commanded ratio, of 98 | 0 | 0 | 0 |
-| Mean div duty (%) | 56.8 | 61.2 | 53.8 |
-| Power at 3.5 GHz (mW) | 5.88 | 5.38 | 6.37 |
-| cml2cmos delay, worst common mode (ps) | 266 | 358 | 215 |
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Area (um2) | 5659.5 | | | |
+| Wiring capacitance, extracted (fF) | 278.0 | | | |
+| One cell at 3.5 GHz, cycles off 2 or 3 of 32 | 0 | 0 | 0 | 0 |
+| One cell at 3.5 GHz, clock to qp (ps) | 42.9 | 53.0 | 37.1 | at most 140 |
+
+The layout is drawn in doc/layout_div23_cml.png (generator layout/plot.py, `make layout-plot`). The first layout missed every swallow in the chain while the one-cell bench passed (doc/notes/layout-chain-swallow.md, cause not found), and the clock and output couplings cost clock margin (doc/notes/div23-cell-margin.md, doc/notes/layout-line-coupling.md).
+
+The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. The table below gives its figures with the schematic's estimated wire loads (whole sign-off run on a clean clone of commit 0c80798) beside those with both CML cells extracted (commit 31af289). cml2cmos is a schematic in both.
+
+| Figure | tt, schematic | tt, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
+|---|---|---|---|---|---|---|
+| Cycles off the commanded ratio, of 98 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Mean div duty (%) | 56.8 | 57.3 | 61.2 | 61.5 | 53.8 | 54.2 |
+| Power at 3.5 GHz (mW) | 5.88 | 5.88 | 5.38 | 5.38 | 6.37 | 6.37 |
+| cml2cmos delay, worst common mode (ps) | 266 | 266 | 358 | 358 | 215 | 215 |
 
 ## 7. Bias and output buffer
 
-The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too little of a 1.14 V supply. It sources every block's reference current from pmos mirrors and gives vmid through a buffer strong enough to preset the filter. The output buffer takes the CML clock through two CML stages and a CMOS chain into 50 fF. The figures below are from the schematic, in the benches `bias` and `obuf` of the whole sign-off run on a clean clone of commit 0c80798.
+The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too little of a 1.14 V supply. It sources every block's reference current from pmos mirrors and gives vmid through a buffer strong enough to preset the filter. The output buffer takes the CML clock through two CML stages and a CMOS chain into 50 fF. The figures below are from the schematic, in the benches `bias` and `obuf` of the whole sign-off run on a clean clone of commit 31af289, and equal those of the earlier run of commit 0c80798.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -148,40 +159,40 @@ The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. Th
 
 ## 9. Loop model
 
-The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 33fd87a (doc/signoff_table.md). Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 17 to 22 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
+The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md). Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 17 to 30 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Phase margin, worst band (deg) | 62.8 | 62.6 | 61.2 | at least 50 |
+| Phase margin, worst band (deg) | 62.8 | 62.5 | 61.2 | at least 50 |
 | Third pole with the varactor load (MHz) | 7.62 | 8.47 | 6.94 | at least 5 |
-| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 0.776 | 0.817 | 0.760 | at most 1.5 |
-| Jitter from the pump, estimate (ps) | 0.616 | 0.588 | 0.662 | |
-| Reference spur (dBc) | -69.6 | -71.6 | -66.3 | at most -45 |
-| Worst fractional spur (dBc) | -53.4 | -60.2 | -56.9 | at most -40 |
+| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 0.776 | 0.814 | 0.764 | at most 1.5 |
+| Jitter from the pump, estimate (ps) | 0.616 | 0.584 | 0.667 | |
+| Reference spur (dBc) | -69.5 | -71.6 | -66.1 | at most -45 |
+| Worst fractional spur (dBc) | -52.4 | -60.0 | -57.0 | at most -40 |
 | Lock from reset, band search included (us) | 28.5 | 30.5 | 28.5 | at most 40 |
 | vctrl in lock over the output range (V) | 0.435 to 0.755 | 0.426 to 0.785 | 0.418 to 0.743 | 0.35 to 0.80 |
 
-The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, whose figures equal the tt column above. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us; the model bench's fitted plant gave 28.5 us.
+The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, before the bleed's cascode, whose figures equal the tt column of the run of commit 33fd87a. The run of commit 31af289 gives the same 0.776 ps at tt. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us; the model bench's fitted plant gave 28.5 us.
 
 ## 10. Closed loop
 
 The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's at the pump's incremental gain measured by the sign runs (doc/notes/loop-model-gain.md). The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. A run with every block on transistors then starts in lock at that lead and runs ten reference cycles at the modulator's words, which gives the divider count and the power. The sign runs drive the detector, pump and filter on transistors with the divider's measured edge, precondition ten cycles at the zero-charge lead, and apply +400 ps in one and -400 ps in the other for ten cycles from the same state. `make loop-corners` makes the sign runs on every block on transistors instead. The target word is n_int 23 with frac 49796 (2.970 GHz).
 
-CI runs the bench at every corner. The figures below are schematic, from the whole sign-off run on a clean clone of commit 33fd87a (doc/signoff_table.md). No noise source is in any run.
+CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), with the two CML divider cells extracted from their layout and every other block a schematic. The divider run and the ten-cycle run read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Settled frequency error (ppm) | 6.51 | 5.50 | 4.09 | at most 10 |
-| Settling time to 20 ps (us) | 1.15 | 1.02 | 1.28 | |
+| Settled frequency error (ppm) | 5.52 | 4.32 | 4.18 | at most 10 |
+| Settling time to 20 ps (us) | 1.28 | 1.02 | 1.28 | |
 | vctrl in lock (V) | 0.693 | 0.656 | 0.692 | |
-| Model against transistors, phase step (%) | 12.4 | 16.2 | 7.9 | at most 20 |
-| Zero-charge lead with the divider's own edge (ns) | 1.010 | 1.021 | 0.970 | |
-| Net charge over ten cycles at +400 / -400 ps (fC) | +431.6 / -436.6 | +374.2 / -394.0 | +495.5 / -499.9 | opposite signs |
-| Incremental pump gain (uA) | 108.5 | 96.0 | 124.4 | |
+| Model against transistors, phase step (%) | 11.6 | 10.9 | 10.6 | at most 20 |
+| Zero-charge lead with the divider's own edge (ns) | 0.995 | 1.002 | 0.970 | |
+| Net charge over ten cycles at +400 / -400 ps (fC) | +438.6 / -452.6 | +381.8 / -392.0 | +503.6 / -509.4 | opposite signs |
+| Incremental pump gain (uA) | 111.4 | 96.7 | 126.6 | |
 | Divider cycles off the commanded ratio | 0 of 14 | 0 of 14 | 0 of 13 | 0 |
 | Power of the locked loop (mW) | 21.05 | 17.26 | 25.30 | at most 90 at tt |
 | Band, icp_sel | 8, 10 | 4, 10 | 13, 10 | |
-| CPU and wall time of the bench (s) | 1671, 1246 | 1471, 1155 | 1986, 1295 | |
+| CPU and wall time of the bench (s) | 1838, 1443 | 1816, 1411 | 2049, 1493 | |
 
 The all-transistor sign runs of `make loop-corners` were last run before the pump's gate-line filters (loop_corners.md).
 
@@ -189,4 +200,4 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-These rows stand in signoff/pending: the pump's charge slope (12.87 %) and largest zero-charge lead (1.103 ns) at slow, missed there in `make pump-pulse`, and the three pulse rows at slow and fast, which CI does not run for the CPU budget. The flow of the logic, the layout of the CML divider cells and its fault, the crossings of every block's shortest bench, the datasheet over temperature and the dithered and spread-spectrum modes are not built or run yet.
+These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the dithered and spread-spectrum modes are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200 (doc/notes/ci-cpu-budget.md).
