@@ -64,3 +64,19 @@ The pulse bench at slow and fast would add about 20 CPU minutes, which leaves to
 ## Second run of the same benches over the CPU aim
 
 After commit 744a6b3, which drops the detector deck's separate pump supply and changes nothing else that CI runs, .ci/run on a clean clone of that commit with an empty HOME took 34 min 24 s of wall time and 228.3 CPU minutes, over the 200-minute aim, and ended SIGNOFF OPEN with the same 65 of 71 items and the three faults caught. Every loop figure came out identical to the digits printed. Every bench took more CPU than in the run of 33fd87a: the loop bench 2207, 2000 and 2623 s against 1671, 1471 and 1986 s, the vco bench 396 to 419 s against 288 to 318 s, the pulse bench 811 s against 555 s. No other process was seen on the machine in the checks made during the run. The cause is not found. The same work therefore costs 175 to 228 CPU minutes on this machine, and the 200-minute aim is not held with margin; the cuts still open are the settling run of the loop bench (about 800 s a corner, section Run with the loop bench at every corner) and the divider bench.
+
+## Run with the extracted divider cells
+
+The whole run that .ci/run made on a clean clone of commit 31af289 (extracted CML divider cells, the pump's bleed behind its cascode, xtrtol 7 in the loop bench's whole-deck runs) with ../shared beside it, CI=true and an empty HOME, alone on the machine, took 30 min 8 s of wall time and 200.3 CPU minutes, 0.3 minutes over the aim. It ended SIGNOFF PASS for signoff/div23_cml.toml and SIGNOFF OPEN for signoff/clkgen.toml with 65 of 71 items and the three faults caught. The benches that print their own CPU gave the figures below in that run.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 1838 s | 1816 s | 2049 s |
+| model | 351 s | 389 s | 401 s |
+| vco | 396 s | 426 s | 402 s |
+| pulse | 724 s | not run | not run |
+| margin | 17 s | 22 s | 30 s |
+
+These five benches sum to 147.6 CPU minutes, and the rest of the run (divider, pump with its 20 seeds, detector, bias, buffer, cml2cmos, mash and logic benches, the faults, the drawn cell's checks and the tests) to about 53. Against the run of commit 33fd87a the loop bench took 3 to 23 % more although its divider and ten-cycle runs took fewer time points (section 5.6 of doc/notes/loop-bench-cpu.md). Its settling run, which the cell changes touch only through the pump, took 983 to 1032 s against about 800 s, and the vco bench, whose cells did not change, took 25 to 39 % more. The machine's speed therefore explains part of the rise, and no run separated it from the pump's cascode or from the extracted cells, which the divider bench took about 70 s more a corner to simulate at tt (401 s against 332 s).
+
+Two cuts were measured and taken before this run: the extracted cell's MOS fingers merged back into one device each, which halves the cell's CPU (doc/notes/layout-extracted-fingers.md), and xtrtol 7 in the loop bench's divider and ten-cycle runs. The cuts still open are the settling run of the loop bench (about 1000 s a corner, its truncation tolerance held at 1 by its XSPICE devices; xtrtol 2 and 3 moved its divider edges by tens of ps and were not taken), the tuning runs that the vco and model benches both make at every corner, and the pulse bench's sweep at tt (724 s).
