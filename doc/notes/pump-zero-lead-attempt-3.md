@@ -131,11 +131,11 @@ increase". Near 1.014 us, at a falling edge of the reference, ngspice took steps
 with nine significant digits as equal times (5 of 27505 rows). The same figures came from that run's data with the
 repeated rows dropped. With `set numdgt=14` in the control section of the transient deck, a scratch line in a copy of
 benches/pump_curve.py, the bench ran through with those figures, and every run of section 4 with the new cell used that
-line. The release bench needs such a line, or a reader that drops repeated times, before CI runs it on the new cell.
+line. The line was then landed in benches/pump_curve.py (commit b8e8cc1).
 
 ## 6. Status
 
 The new cell meets pump_zero_lead_low and pump_zero_lead_high at the three corners on the schematic, and the pump,
-detector and margin rows stay met. pump_slope at slow stays open at 12.69 %. The loop and model benches read the pump
-and were not run with the new cell. The model bench at the three corners (jitter, pump gain, phase margin, spurs) and
-the loop bench at the three corners need a rerun.
+detector and margin rows stay met. pump_slope at slow stays open at 12.69 %. The loop and model benches, which read the
+pump, were not run in this work. They were run later with the new cell in the whole sign-off run of commit 31af289,
+where every loop and model row stayed met at the three corners (doc/signoff_table.md).
