@@ -88,7 +88,7 @@ The runs below were made with `signoff sim signoff/clkgen.toml loop --corner COR
 
 ## 5. Cuts measured against an aim of 1000 CPU s a corner
 
-The aim was the whole bench at about 1000 CPU s a corner with every figure held. It is not met. The one cut found, a truncation tolerance of 7 in place of the 1 that ngspice imposes on decks with XSPICE devices, takes 42 % of the time points out of the divider and ten-cycle runs, but it was measured at tt alone and is not landed (section 5.2). The settling run, the four sweeps and the two sign runs alone took 1080 to 1150 s a corner in the runs below, before the divider and ten-cycle runs, and none of the three could be shortened with its figures held. The whole bench took 1759, 1483 and 1984 CPU s at tt, slow and fast.
+The aim was the whole bench at about 1000 CPU s a corner with every figure held. It is not met. The one cut found, a truncation tolerance of 7 in place of the 1 that ngspice imposes on decks with XSPICE devices, takes 42 % of the time points out of the divider and ten-cycle runs, and was landed after runs at tt, slow and fast on the current cells (sections 5.2 and 5.6). The settling run, the four sweeps and the two sign runs alone took 1080 to 1150 s a corner in the runs below, before the divider and ten-cycle runs, and none of the three could be shortened with its figures held. The whole bench took 1759, 1483 and 1984 CPU s at tt, slow and fast.
 
 ### 5.1 Runs
 
@@ -144,7 +144,7 @@ A tt run of the bench of commit 4656f8a with xtrtol 7 in the divider and ten-cyc
 | Divider cycles off their ratio | 0 of 14 | 0 of 14 |
 | Power (mW) | 21.054 | 21.052 |
 
-Both whole-deck runs took 42 % fewer time points. Their CPU fell by 52 % and 26 % while the unchanged settling and sign runs took 12 % and 87 % more than in section 5.1, so the machine's load rose during the run and the saving is better read from the points, about 250 s a corner at tt. Every figure stayed within the tolerances above except the model error, which moved by 0.74 points against 0.3. That tolerance rests on one pair of runs, and a second pair would show whether 0.74 points is scatter. The change was not landed, because it was run at tt alone and on the cells of commit d44dba1, while the extracted divider cell (commit 95f2556) and the pump's cascoded bleed (commit 2c43262) landed during this work. The change tried was a parameter of ngspice_apart that appends `set xtrtol=7` to the run's own .spiceinit, passed by the divider run and by every whole-deck run that reads loop_cosim.vvp, and never by the settling run. A fast run of the same change on the same cells was started after it. Its divider and ten-cycle runs ran through with 4928 and 15 847 points against 10 276 and 32 776 in the fast run of section 5.1 (52 % fewer). Against that run its frequency error moved from 4.0887 to 3.936 ppm, the model error from 7.915 to 7.817 %, the zero-charge lead by 1.1 ps and the charges to +491.72 / -503.05 fC, all inside the tolerances, with power 25.299 mW, 0 of 13 cycles off their ratio and a settling time of 1.28 us as before. The divider and ten-cycle runs took 114 and 484 CPU s against 208 and 668, while the unchanged settling run took 1040 s against 854. The change needs runs at tt, slow and fast on the current cells before it lands.
+Both whole-deck runs took 42 % fewer time points. Their CPU fell by 52 % and 26 % while the unchanged settling and sign runs took 12 % and 87 % more than in section 5.1, so the machine's load rose during the run and the saving is better read from the points, about 250 s a corner at tt. Every figure stayed within the tolerances above except the model error, which moved by 0.74 points against 0.3. That tolerance rests on one pair of runs, and a second pair would show whether 0.74 points is scatter. The change was not landed, because it was run at tt alone and on the cells of commit d44dba1, while the extracted divider cell (commit 95f2556) and the pump's cascoded bleed (commit 2c43262) landed during this work. The change tried was a parameter of ngspice_apart that appends `set xtrtol=7` to the run's own .spiceinit, passed by the divider run and by every whole-deck run that reads loop_cosim.vvp, and never by the settling run. A fast run of the same change on the same cells was started after it. Its divider and ten-cycle runs ran through with 4928 and 15 847 points against 10 276 and 32 776 in the fast run of section 5.1 (52 % fewer). Against that run its frequency error moved from 4.0887 to 3.936 ppm, the model error from 7.915 to 7.817 %, the zero-charge lead by 1.1 ps and the charges to +491.72 / -503.05 fC, all inside the tolerances, with power 25.299 mW, 0 of 13 cycles off their ratio and a settling time of 1.28 us as before. The divider and ten-cycle runs took 114 and 484 CPU s against 208 and 668, while the unchanged settling run took 1040 s against 854. Those runs were made later and the change landed (section 5.6).
 
 ### 5.3 Divider run
 
