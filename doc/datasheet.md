@@ -45,7 +45,7 @@ The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of
 
 The varactor gate lines and the tail's gate line are filtered by 125 kOhm and 20 pF (40 to 67 kHz over the corners), because their noise otherwise sets the phase noise at 1 MHz. The filters would take 19 to 31 us to settle from en, so `start` shorts their resistors during the bias wait and the lines settle within 2 us.
 
-The table below gives the figures of the bench `vco` (benches/vco.py, schematic) in the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), except Kvco and the vtune load, which come from earlier runs with `signoff sim` at each corner on the same oscillator cell. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
+The table below gives the figures of the bench `vco` (benches/vco.py, schematic) in the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), except the mean Kvco of bands 0 and 15, which comes from the vco bench run with `signoff sim` at each corner on the same oscillator cell before that run (schematic); the run of 31af289 prints only the least and largest Kvco over every band and vtune, 111 to 205, 83 to 176 and 95 to 229 MHz/V at tt, slow and fast. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
