@@ -44,7 +44,7 @@ The table below gives the main figures at the three corners, from the whole sign
 | RTL words that differ from the model | 0 | 0 | | | mash bench (Icarus against the model) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 474 / 0 | | | logic bench (Icarus under cocotb) |
 
-Every row of the table is met at every corner in that run, and signoff/div23_cml.toml ended SIGNOFF PASS. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which CI runs the pulse bench, for its CPU time. `make pump-pulse` met both zero-charge lead rows at slow and fast (1.023 to 1.048 ns and 0.969 to 0.979 ns) with the bleed behind its cascode, and gave a slope error of 12.69 % at slow, missed after three recorded attempts (doc/notes/pump-slope-attempt-3.md). The run took 200.3 CPU minutes, 0.3 minutes over the aim of 200 (doc/notes/ci-cpu-budget.md). The flow of the logic, the crossings and the dithered and spread-spectrum modes are not built yet. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
+Every row of the table is met at every corner in that run, and signoff/div23_cml.toml ended SIGNOFF PASS. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which CI runs the pulse bench, for its CPU time. `make pump-pulse` met both zero-charge lead rows at slow and fast (1.023 to 1.048 ns and 0.969 to 0.979 ns) with the bleed behind its cascode, and gave a slope error of 12.69 % at slow, missed after three recorded attempts (doc/notes/pump-slope-attempt-3.md). That run took 200.3 CPU minutes, 0.3 minutes over the aim of 200. A second whole run of the same benches on a clean clone of commit d02d8cf gave every figure identically in 27 min 55 s and 180.4 CPU minutes (doc/notes/ci-cpu-budget.md). The flow of the logic, the crossings and the dithered and spread-spectrum modes are not built yet. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
 
 ## 3. Use
 

@@ -200,4 +200,4 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the dithered and spread-spectrum modes are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200 (doc/notes/ci-cpu-budget.md).
+These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the dithered and spread-spectrum modes are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).

@@ -1,6 +1,6 @@
 # clkgen sign-off table
 
-The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit 31af289 with ../shared beside it, CI=true and an empty HOME, alone on the machine, and are copied here unchanged. The run took 30 min 8 s of wall time and 200.3 CPU minutes, 0.3 minutes over the 200-minute aim (doc/notes/ci-cpu-budget.md). Commits after 31af289 change documents only.
+The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit 31af289 with ../shared beside it, CI=true and an empty HOME, alone on the machine, and are copied here unchanged. The run took 30 min 8 s of wall time and 200.3 CPU minutes, 0.3 minutes over the 200-minute aim (doc/notes/ci-cpu-budget.md). A second whole run, on a clean clone of commit d02d8cf (the same benches and cells, two test files sharing a helper module), gave every figure of these tables identically, with 341 tests passed, in 27 min 55 s of wall time and 180.4 CPU minutes, inside both aims. Commits after d02d8cf change documents only.
 
 ## 1. Drawn CML divider cell
 

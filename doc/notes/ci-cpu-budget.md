@@ -80,3 +80,5 @@ The whole run that .ci/run made on a clean clone of commit 31af289 (extracted CM
 These five benches sum to 147.6 CPU minutes, and the rest of the run (divider, pump with its 20 seeds, detector, bias, buffer, cml2cmos, mash and logic benches, the faults, the drawn cell's checks and the tests) to about 53. Against the run of commit 33fd87a the loop bench took 3 to 23 % more although its divider and ten-cycle runs took fewer time points (section 5.6 of doc/notes/loop-bench-cpu.md). Its settling run, which the cell changes touch only through the pump, took 983 to 1032 s against about 800 s, and the vco bench, whose cells did not change, took 25 to 39 % more. The machine's speed therefore explains part of the rise, and no run separated it from the pump's cascode or from the extracted cells, which the divider bench took about 70 s more a corner to simulate at tt (401 s against 332 s).
 
 Two cuts were measured and taken before this run: the extracted cell's MOS fingers merged back into one device each, which halves the cell's CPU (doc/notes/layout-extracted-fingers.md), and xtrtol 7 in the loop bench's divider and ten-cycle runs. The cuts still open are the settling run of the loop bench (about 1000 s a corner, its truncation tolerance held at 1 by its XSPICE devices; xtrtol 2 and 3 moved its divider edges by tens of ps and were not taken), the tuning runs that the vco and model benches both make at every corner, and the pulse bench's sweep at tt (724 s).
+
+A second whole run, on a clean clone of commit d02d8cf (the same benches and cells; two test files then shared a helper module), alone on the machine, gave every sign-off figure identically, with 341 tests passed, in 27 min 55 s of wall time and 180.4 CPU minutes, inside both aims. Its loop bench took 1593, 1557 and 1784 CPU s, its settling runs 855, 817 and 866 s, the model bench 341 to 364 s, the vco bench 331 to 349 s and the pulse bench 625 s. The same work therefore took 180.4 and 200.3 CPU minutes in two runs, as 175.2 and 228.3 before, and the aim is not held with margin until the cuts above are made.
