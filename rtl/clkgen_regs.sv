@@ -93,9 +93,11 @@ module clkgen_regs (
   localparam int TimingWindowLow = 16;
 
   // legal values
-  localparam logic [1:0] ModeDithered = 2'd2;
-  localparam logic [4:0] IntMin       = 5'd19;
-  localparam logic [4:0] IntMax       = 5'd27;
+  localparam logic [1:0]  ModeHk       = 2'd0;
+  localparam logic [1:0]  ModeDithered = 2'd2;
+  localparam logic [4:0]  IntMin       = 5'd19;
+  localparam logic [4:0]  IntMax       = 5'd27;
+  localparam logic [15:0] HkFracMax    = 16'd65520;
 
   // reset values
   localparam logic [4:0] IntReset    = 5'd24;
@@ -121,11 +123,15 @@ module clkgen_regs (
   assign pready = 1'b1;
 
   // field values of the write
-  logic [1:0] new_mode;
-  logic [4:0] new_int;
+  logic        new_enable;
+  logic [1:0]  new_mode;
+  logic [4:0]  new_int;
+  logic [15:0] new_frac;
 
-  assign new_mode = pwdata[CtrlModeLow +: 2];
-  assign new_int  = pwdata[FreqIntLow  +: 5];
+  assign new_enable = pwdata[CtrlEnable];
+  assign new_mode   = pwdata[CtrlModeLow +: 2];
+  assign new_int    = pwdata[FreqIntLow  +: 5];
+  assign new_frac   = pwdata[FreqFracLow +: 16];
 
   // refusals
   logic reserved;
@@ -134,14 +140,28 @@ module clkgen_regs (
 
   assign reserved = (paddr[1:0] != 2'b00) || (paddr > AddressLast);
 
-  assign word_refused = pwrite && !reserved
-                     && (((paddr == AddressFreq) && ((new_int < IntMin) || (new_int > IntMax)))
-                      || ((paddr == AddressCtrl) && (new_mode == ModeDithered))
-                      ||  (paddr == AddressSsc));
+  // An HK word counts 65521ths, so frac 65521 to 65535 is refused in HK
+  // mode, both when it is written and when HK mode is enabled over it.
+  logic int_refused;
+  logic frac_refused;
+  logic mode_refused;
 
+  assign int_refused  = (paddr == AddressFreq) && ((new_int < IntMin) || (new_int > IntMax));
+  assign frac_refused = (paddr == AddressFreq) && (mash_mode == ModeHk) && (new_frac > HkFracMax);
+  assign mode_refused = (paddr == AddressCtrl)
+                     && ((new_mode == ModeDithered)
+                      || (new_enable && (new_mode == ModeHk) && (frac > HkFracMax)));
+
+  assign word_refused = pwrite && !reserved
+                     && (int_refused || frac_refused || mode_refused || (paddr == AddressSsc));
+
+  // While the search runs, every write that it reads is refused. A CTRL
+  // write that clears enable is taken, so that the block can always be
+  // turned off.
   assign busy_refused = pwrite && busy
                      && ((paddr == AddressFreq)
-                      || ((paddr == AddressCtrl) && (new_mode != mash_mode)));
+                      || (paddr == AddressTiming)
+                      || ((paddr == AddressCtrl) && new_enable && (new_mode != mash_mode)));
 
   // registered decision
   logic word_refused_q;

@@ -121,8 +121,10 @@ module clkgen_seq #(
     endcase
 
     // A restart passes through the bias wait for one cycle with the bias
-    // kept on, so that the band search starts afresh.
-    if (restart && (state != StateOff)) begin
+    // kept on, so that the band search starts afresh. It is ignored until
+    // the bias wait has ended, because it would cut the wait short and the
+    // search or the loop would then start on unsettled bias lines.
+    if (restart && (state != StateOff) && (state != StateBiasWait)) begin
       state_next = StateBiasWait;
       timer_next = '0;
     end
@@ -183,7 +185,8 @@ module clkgen_seq #(
       cal_fail        <= (state_next == StateCalFail);
       lock_fail       <= (state_next == StateLockFail);
 
-      if (searching || (state_next == StateOff)) cal_done <= 1'b0;
+      // cleared whenever the sequence starts over, with or without a search
+      if ((state_next == StateOff) || (state_next == StateBiasWait)) cal_done <= 1'b0;
       else if ((state == StateSearch) && search_done && !search_fail) cal_done <= 1'b1;
     end
   end

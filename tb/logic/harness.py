@@ -132,14 +132,22 @@ class Apb:
 # ----------------------------------------------------------------------------
 
 class ClosedLoop:
-    """The plant stepped beside the RTL, giving div_clk from the ratio on p."""
+    """The plant stepped beside the RTL, giving div_clk from the ratio on p.
+
+    The plant runs delay_s behind the RTL, as if ref_clk reached the logic
+    through a clock tree that much later than the detector. Raising the delay
+    delays every later plant event, and so moves the divider edge against the
+    RTL's reference edges without disturbing the loop.
+    """
 
     def __init__(self, dut, curves, params=None, dead=False, t0=None):
         self.dut      = dut
         self.t0       = now_s() if t0 is None else t0
         self.plant    = loop_plant.Plant(curves, params, t0=self.t0, dead=dead)
+        self.delay_s  = 0.0
         self.unknown  = 0
         self.samples  = []          # t, vctrl, band, locked, oscillator phase
+        self.rises    = []          # div_clk rising edges, RTL time
         self.pump_on  = []          # reference cycles with pump_en set
         self.div_high = False
         self.fall_at  = math.inf
@@ -164,8 +172,8 @@ class ClosedLoop:
             if self.div_high:
                 t_next, action = (self.fall_at, "fall") if self.fall_at < t_poll else (t_poll, "poll")
             else:
-                edge = plant.advance(t_poll)
-                t_next, action = (edge, "rise") if edge is not None else (t_poll, "poll")
+                edge = plant.advance(t_poll - self.delay_s)
+                t_next, action = (edge + self.delay_s, "rise") if edge is not None else (t_poll, "poll")
 
             steps = round(t_next * 1e12) - get_sim_time("ps")
             if steps > 0:
@@ -180,6 +188,7 @@ class ClosedLoop:
                 poll += 1
             elif action == "rise":
                 dut.div_clk.value = 1
+                self.rises.append(t_next)
                 self.div_high = True
                 self.fall_at  = t_next + DIV_HIGH
             else:
@@ -247,6 +256,21 @@ async def wait_high(signal, timeout_s):
     timer = Timer(round(timeout_s * 1e12), "ps")
     fired = await First(RisingEdge(signal), timer)
     return None if fired is timer else now_s()
+
+
+async def wait_low(signal, timeout_s):
+    """Time at which signal falls, or None after timeout_s."""
+    if value(signal) == 0:
+        return now_s()
+    timer = Timer(round(timeout_s * 1e12), "ps")
+    fired = await First(FallingEdge(signal), timer)
+    return None if fired is timer else now_s()
+
+
+async def wait_until(time_s):
+    steps = round(time_s * 1e12) - get_sim_time("ps")
+    if steps > 0:
+        await Timer(steps, "ps")
 
 
 async def wait_us(time_us):

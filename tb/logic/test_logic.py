@@ -8,8 +8,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly
 
 import registers as reg
-from harness import (OUTPUTS, Apb, CheckLog, loop_plant, now_s, reset, start, value,
-                     wait_high, wait_us, word, word_freq)
+from harness import (OUTPUTS, T_REF, Apb, CheckLog, loop_plant, now_s, reset, start, value,
+                     wait_high, wait_low, wait_until, wait_us, word, word_freq)
 
 CORNERS   = ("tt", "slow", "fast")
 VMID      = 0.6
@@ -20,6 +20,11 @@ SETTLE_US = 2           # after locked, before vctrl and frequency are read
 
 # icp_sel by the band found: 90 uA for bands 0-9, 120 uA for 10-15
 ICP_BY_BAND = [1] * 10 + [2] * 6
+
+# band search phase that counts, and the lock window with the sample that starts the next
+SEARCH_COUNT = 3
+WINDOW_S     = 257 * T_REF
+COUNT_BITS   = 18
 
 
 def curves(corner):
@@ -216,6 +221,63 @@ async def register_access(dut):
     log.check("pready", ready == 1, f"pready {ready}")
 
 
+@cocotb.test()
+async def hk_frac_range(dut):
+    """An HK word counts 65521ths, so frac 65521 to 65535 is refused in HK mode."""
+    log = CheckLog("frac range")
+    apb = Apb(dut)
+    await reset(dut)
+
+    error = await apb.write(reg.FREQ, reg.freq(24, 65520))
+    got = await apb.read(reg.FREQ)
+    log.check("HK frac 65520 taken", error == 0 and got == reg.freq(24, 65520),
+              f"pslverr {error}, FREQ 0x{got:X}")
+    for frac in (65521, 65528, 65535):
+        error = await apb.write(reg.FREQ, reg.freq(24, frac))
+        got = await apb.read(reg.FREQ)
+        flags = await status(apb)
+        log.check(f"HK frac {frac} refused", error == 1 and got == reg.freq(24, 65520)
+                  and flags & reg.WORD_ERROR,
+                  f"pslverr {error}, FREQ 0x{got:X}, STATUS 0x{flags:X}")
+        await apb.write(reg.STATUS, reg.WORD_ERROR)
+
+    # the conventional mode counts 65536ths
+    await apb.write(reg.CTRL, reg.ctrl(False, reg.MODE_CONVENTIONAL))
+    error = await apb.write(reg.FREQ, reg.freq(24, 65535))
+    got = await apb.read(reg.FREQ)
+    log.check("conventional frac 65535 taken", error == 0 and got == reg.freq(24, 65535),
+              f"pslverr {error}, FREQ 0x{got:X}")
+
+    # HK mode cannot be enabled over that word, but disabling in HK mode is taken
+    error = await apb.write(reg.CTRL, reg.ctrl())
+    got = await apb.read(reg.CTRL)
+    flags = await status(apb)
+    log.check("HK mode enabled over frac 65535 refused",
+              error == 1 and got == reg.ctrl(False, reg.MODE_CONVENTIONAL) and flags & reg.WORD_ERROR
+              and reg.state(flags) == reg.STATE_OFF,
+              f"pslverr {error}, CTRL 0x{got:X}, STATUS 0x{flags:X}")
+    await apb.write(reg.STATUS, reg.WORD_ERROR)
+    error = await apb.write(reg.CTRL, reg.ctrl(False))
+    got = await apb.read(reg.CTRL)
+    flags = await status(apb)
+    log.check("HK mode disabled over frac 65535 taken",
+              error == 0 and got == 0 and flags & reg.WORD_ERROR == 0,
+              f"pslverr {error}, CTRL 0x{got:X}, STATUS 0x{flags:X}")
+    error = await apb.write(reg.CTRL, reg.ctrl())
+    flags = await status(apb)
+    log.check("HK mode still refused over frac 65535", error == 1 and reg.state(flags) == reg.STATE_OFF,
+              f"pslverr {error}, STATUS 0x{flags:X}")
+    await apb.write(reg.STATUS, reg.WORD_ERROR)
+
+    error = await apb.write(reg.FREQ, reg.freq(24, 100))
+    error_ctrl = await apb.write(reg.CTRL, reg.ctrl())
+    flags = await status(apb)
+    log.check("HK mode taken after a legal frac",
+              error == 0 and error_ctrl == 0 and reg.state(flags) == reg.STATE_BIAS_WAIT,
+              f"pslverr {error} and {error_ctrl}, STATUS 0x{flags:X}")
+    await apb.write(reg.CTRL, 0)
+
+
 async def start_levels(dut, pairs, cycles):
     """Sequencer state and vco_start at each falling reference edge."""
     for _ in range(cycles):
@@ -297,6 +359,274 @@ async def write_while_busy(dut):
     log.check("locks after refused writes", t_lock is not None)
     error = await apb.write(reg.FREQ, reg.freq(n_int, frac + 20))
     log.check("FREQ taken when locked", error == 0, f"pslverr {error}")
+    loop.stop()
+
+
+async def wait_count(dut, step, cycles=5000):
+    """True at the first falling reference edge inside the search's count step."""
+    for _ in range(cycles):
+        await FallingEdge(dut.ref_clk)
+        if value(dut.u_search.phase) == SEARCH_COUNT and value(dut.u_search.step) == step:
+            return True
+    return False
+
+
+@cocotb.test()
+async def timing_and_disable_while_busy(dut):
+    """TIMING is refused during each of the five counts, and a disable is taken during a search."""
+    log = CheckLog("busy timing")
+    table = curves("tt")
+    band = 10
+    apb, loop = await start(dut, table)
+    n_int, frac = word(table.freq(band, VMID))
+    await enable(apb, n_int, frac)
+
+    short = reg.timing(count_window=7)
+    for step in range(5):
+        counting = await wait_count(dut, step)
+        error = await apb.write(reg.TIMING, short)
+        got = await apb.read(reg.TIMING)
+        log.check(f"TIMING refused during count {step}",
+                  counting and error == 1 and got == reg.timing(),
+                  f"in count {counting}, pslverr {error}, TIMING 0x{got:X}")
+
+    t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
+    flags = await status(apb)
+    log.check("band found after refused TIMING writes", t_lock is not None and value(dut.band) == band
+              and flags & reg.CAL_DONE,
+              f"band {value(dut.band)}, {band} expected, STATUS 0x{flags:X}")
+    error = await apb.write(reg.TIMING, short)
+    got = await apb.read(reg.TIMING)
+    log.check("TIMING taken when locked", error == 0 and got == short, f"pslverr {error}, TIMING 0x{got:X}")
+    await apb.write(reg.TIMING, reg.timing())
+
+    # a disable that leaves the mode, during the search of a restart
+    await apb.write(reg.CTRL, reg.ctrl(restart=True))
+    counting = await wait_count(dut, 2)
+    error = await apb.write(reg.CTRL, reg.ctrl(False))
+    await FallingEdge(dut.ref_clk)
+    flags = await status(apb)
+    log.check("disable taken during a search",
+              counting and error == 0 and reg.state(flags) == reg.STATE_OFF and value(dut.bias_en) == 0,
+              f"in count {counting}, pslverr {error}, STATUS 0x{flags:X}, bias_en {value(dut.bias_en)}")
+
+    # a disable that also changes the mode, during the search after enable
+    await apb.write(reg.CTRL, reg.ctrl())
+    counting = await wait_count(dut, 3)
+    error = await apb.write(reg.CTRL, reg.ctrl(False, reg.MODE_CONVENTIONAL))
+    await FallingEdge(dut.ref_clk)
+    got = await apb.read(reg.CTRL)
+    flags = await status(apb)
+    log.check("disable with a new mode taken during a search",
+              counting and error == 0 and got == reg.ctrl(False, reg.MODE_CONVENTIONAL)
+              and reg.state(flags) == reg.STATE_OFF and value(dut.bias_en) == 0 and value(dut.preset) == 0,
+              f"in count {counting}, pslverr {error}, CTRL 0x{got:X}, STATUS 0x{flags:X}, "
+              f"bias_en {value(dut.bias_en)}, preset {value(dut.preset)}")
+    error = await apb.write(reg.FREQ, reg.freq(n_int, frac))
+    log.check("FREQ taken after the disable", error == 0, f"pslverr {error}")
+    loop.stop()
+
+
+# ----------------------------------------------------------------------------
+# Restart
+# ----------------------------------------------------------------------------
+
+async def restart_run(dut, log, table, label, freq_hz, band_override, restart_us):
+    """Enable, and restart_us later a restart (None for none); the times of preset's fall and of lock."""
+    apb, loop = await start(dut, table)
+    n_int, frac = word(freq_hz)
+    if band_override:
+        await apb.write(reg.BAND, table_band(table, freq_hz))
+    t_enable = await enable(apb, n_int, frac, band_override=band_override)
+    await wait_high(dut.preset, 1e-6)
+    if restart_us is not None:
+        await wait_until(t_enable + restart_us * 1e-6)
+        t_write = now_s()
+        error = await apb.write(reg.CTRL, reg.ctrl(band_override=band_override, restart=True))
+        flags = await status(apb)
+        log.check(f"{label} restart written in the bias wait",
+                  error == 0 and reg.state(flags) == reg.STATE_BIAS_WAIT,
+                  f"{(t_write - t_enable) * 1e6:.2f} us after enable, pslverr {error}, STATUS 0x{flags:X}")
+    t_preset = await wait_low(dut.preset, LOCK_US * 1e-6)
+    t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
+    flags = await status(apb)
+    run = {
+        "preset": (t_preset - t_enable) * 1e6 if t_preset else float("nan"),
+        "lock":   (t_lock - t_enable) * 1e6 if t_lock else float("nan"),
+        "band":   value(dut.band),
+        "flags":  flags,
+    }
+    return apb, loop, run
+
+
+def table_band(table, freq_hz):
+    """Band whose vmid frequency lies nearest freq_hz."""
+    return min(range(loop_plant.BANDS), key=lambda band: abs(table.freq(band, VMID) - freq_hz))
+
+
+async def restart_case(dut, band_override):
+    label = "band_override" if band_override else "search"
+    log = CheckLog(f"restart in the bias wait, {label}")
+    table = curves("tt")
+    freq_hz = table.freq(6, VMID)
+    earliest = (16 * reg.BIAS_RESET + reg.SETTLE_RESET) * T_REF * 1e6
+
+    apb, loop, plain = await restart_run(dut, log, table, f"{label} without restart", freq_hz,
+                                         band_override, None)
+    log.check(f"{label} without restart locks", plain["lock"] < LOCK_US,
+              f"preset falls {plain['preset']:.2f} us, locked {plain['lock']:.2f} us after enable, "
+              f"band {plain['band']}")
+
+    # a restart with band_override clears cal_done
+    if not band_override and plain["lock"] < LOCK_US:
+        await apb.write(reg.BAND, plain["band"])
+        await apb.write(reg.CTRL, reg.ctrl(band_override=True, restart=True))
+        flags = await status(apb)
+        log.check("restart with band_override clears cal_done", flags & reg.CAL_DONE == 0,
+                  f"STATUS 0x{flags:X}")
+        t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
+        flags = await status(apb)
+        log.check("locked again with band_override and no cal_done",
+                  t_lock is not None and flags == reg.LOCKED | (reg.STATE_LOCKED << reg.STATE_SHIFT),
+                  f"STATUS 0x{flags:X}")
+    loop.stop()
+
+    _, loop, run = await restart_run(dut, log, table, f"{label} restart at 0.24 us", freq_hz,
+                                     band_override, 0.24)
+    want = reg.LOCKED | (reg.STATE_LOCKED << reg.STATE_SHIFT) | (0 if band_override else reg.CAL_DONE)
+    log.check(f"{label} band after the restart", run["band"] == plain["band"] and run["flags"] == want,
+              f"band {run['band']}, {plain['band']} without restart, STATUS 0x{run['flags']:X}")
+    log.check(f"{label} preset falls after the bias wait", run["preset"] >= earliest,
+              f"{run['preset']:.2f} us after enable, {earliest:.2f} us at the earliest")
+    log.check(f"{label} locks as without the restart",
+              abs(run["preset"] - plain["preset"]) < 0.05 and abs(run["lock"] - plain["lock"]) < 0.1,
+              f"preset falls {run['preset']:.2f} us, locked {run['lock']:.2f} us after enable, "
+              f"{plain['preset']:.2f} and {plain['lock']:.2f} us without restart")
+    loop.stop()
+
+
+@cocotb.test()
+async def restart_in_bias_wait(dut):
+    await restart_case(dut, band_override=False)
+
+
+@cocotb.test()
+async def restart_in_bias_wait_override(dut):
+    await restart_case(dut, band_override=True)
+
+
+# ----------------------------------------------------------------------------
+# Lock detector
+# ----------------------------------------------------------------------------
+
+def binary(code):
+    number = 0
+    while code:
+        number ^= code
+        code >>= 1
+    return number
+
+
+async def late_sample(dut, starts_window):
+    """Sets the count of both reference edges one divider edge late, at the sample that
+    ends a lock window or at the one that starts the next."""
+    for _ in range(1000):
+        await FallingEdge(dut.ref_clk)
+        if value(dut.u_lock.running) == 1 and value(dut.u_lock.timer) == 0:
+            break
+    else:
+        return False
+    if starts_window:
+        await FallingEdge(dut.ref_clk)
+    for register in (dut.gray_fall, dut.gray_rise):
+        late = (binary(value(register)) - 1) % (1 << COUNT_BITS)
+        register.value = late ^ (late >> 1)
+    return True
+
+
+async def watch_windows(dut, matches, cycles):
+    """match bits of the falling and rising edge at each window end."""
+    for _ in range(cycles):
+        await FallingEdge(dut.ref_clk)
+        await ReadOnly()
+        if value(dut.u_lock.running) == 1 and value(dut.u_lock.timer) == 0:
+            matches.append(value(dut.u_lock.match))
+
+
+def inexact_runs(matches, bit):
+    """Longest run of inexact windows on one reference edge."""
+    longest = run = 0
+    for match in matches:
+        run = 0 if match >> bit & 1 else run + 1
+        longest = max(longest, run)
+    return longest
+
+
+@cocotb.test()
+async def lock_late_sample(dut):
+    """A count read one edge late at a window boundary costs one window, never locked."""
+    log = CheckLog("late sample")
+    table = curves("tt")
+    apb, loop, t_lock = await lock_case(dut, log, table, "tt 2.970 GHz", 2.970e9)
+    if t_lock is None:
+        loop.stop()
+        return
+
+    for starts_window, label in ((False, "ends a window"), (True, "starts a window")):
+        t_from = now_s()
+        matches = []
+        watch = cocotb.start_soon(watch_windows(dut, matches, 4 * 257))
+        forced = await late_sample(dut, starts_window)
+        await watch
+        runs = [inexact_runs(matches, bit) for bit in (0, 1)]
+        log.check(f"late sample that {label} read as one inexact window", forced and runs == [1, 1],
+                  f"window boundary found {forced}, longest inexact run {runs[0]} on the falling "
+                  f"and {runs[1]} on the rising edge over {len(matches)} windows")
+        kept_lock(log, loop, f"late sample that {label}", t_from)
+    flags = await status(apb)
+    log.check("no lost_lock after late samples", flags & reg.LOST_LOCK == 0, f"STATUS 0x{flags:X}")
+    loop.stop()
+
+
+@cocotb.test()
+async def divider_edge_sweep(dut):
+    """locked holds with the divider edge moved across a whole reference period."""
+    log = CheckLog("edge sweep")
+    table = curves("tt")
+    apb, loop, t_lock = await lock_case(dut, log, table, "tt 2.970 GHz", 2.970e9)
+    if t_lock is None:
+        loop.stop()
+        return
+
+    # Each offset holds three windows, since a sampling edge inside the spread
+    # of the divider edge reads about half its windows one count off.
+    offsets = 16
+    t_from = now_s()
+    spans = []
+    for step in range(offsets):
+        loop.delay_s = step * T_REF / offsets
+        t_step = now_s()
+        await wait_us(3 * WINDOW_S * 1e6)
+        # edges after the rising reference edge, unwrapped around the lead
+        phases = [((t - loop.t0 - loop.delay_s + T_REF / 2) % T_REF - T_REF / 2 + loop.delay_s) * 1e9
+                  for t in loop.rises if t > t_step]
+        unlocked = any(locked != 1 for t, _, _, locked, _ in loop.samples if t > t_step)
+        spans.append((loop.delay_s * 1e9, min(phases), max(phases), unlocked))
+
+    def across(edge_ns):
+        return [f"{delay:.1f}" for delay, low, high, _ in spans
+                if low <= edge_ns <= high or low <= edge_ns + T_REF * 1e9 <= high]
+
+    falling, rising = across(T_REF * 0.5e9), across(0.0)
+    log.check("divider edges swept across both reference edges", len(falling) >= 2 and len(rising) >= 2,
+              f"edges {min(s[1] for s in spans):.2f} to {max(s[2] for s in spans):.2f} ns after the "
+              f"rising edge, across the falling edge at offsets {', '.join(falling)} ns and the "
+              f"rising edge at {', '.join(rising)} ns")
+    unlocked = [f"{delay:.1f} ns (edges {low:.2f} to {high:.2f} ns)" for delay, low, high, lost in spans if lost]
+    log.check("locked at every offset", not unlocked, f"unlocked at {', '.join(unlocked)}")
+    kept_lock(log, loop, "edge sweep", t_from)
+    flags = await status(apb)
+    log.check("no lost_lock over the sweep", flags & reg.LOST_LOCK == 0, f"STATUS 0x{flags:X}")
     loop.stop()
 
 
