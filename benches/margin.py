@@ -28,7 +28,7 @@ SimulationError = bench_model.SimulationError
 # Settings
 # ----------------------------------------------------------------------------
 TARGET        = bench_model.LOCK_TARGET          # 2.97 GHz
-VTUNES        = bench_model.BENCH_VTUNES         # the model bench's fit points
+VTUNES        = (0.30, 0.60, 0.85)               # ends and middle of the window
 WINDOW        = bench_model.WINDOW
 CURVES        = bench_model.CURVES               # stored tuning tables, one a corner
 LAG           = (45.0, 135.0)                    # phase lag of Z at the table's first frequency, deg
@@ -38,7 +38,7 @@ LAG           = (45.0, 135.0)                    # phase lag of Z at the table's
 # Band and margin
 # ----------------------------------------------------------------------------
 def stored_table(corner, folder=CURVES, vtunes=VTUNES):
-    """The corner's stored tuning table, cut to the model bench's fit points."""
+    """The corner's stored tuning table, cut to the points of the band's own run."""
     table = bench_model.read_table(Path(folder) / f"{corner}.csv")
     cut = {}
     for band, points in table.items():

@@ -392,6 +392,50 @@ def static_currents(header, netlist, folder, vctrls=VCTRLS, sel=(1, 0)):
     return {vctrl: static_up_current(table, vctrl) for vctrl in vctrls}
 
 
+def pulse_figures(points, iup_a, vctrls=VCTRLS, vctrl_nominal=0.6):
+    """Worst charge slope error against the static up current, the least and
+    largest zero-charge lead over vctrls, and the static up current at
+    vctrl_nominal. Returns (figures, slope rows, zero leads by vctrl)."""
+    found = sorted({point["vctrl_v"] for point in points})
+    if len(found) != len(vctrls) or not np.allclose(found, sorted(vctrls)):
+        raise MeasureError(f"sweep holds vctrl {found}, expected {sorted(vctrls)}")
+    if vctrl_nominal not in iup_a:
+        raise MeasureError(f"no static up current at vctrl {vctrl_nominal} V")
+    errors = slope_errors(points, iup_a)
+    zeros = {vctrl: zero_charge_lead(points, vctrl) for vctrl in vctrls}
+    worst = max(errors, key=lambda row: row["error_pct"])
+    figures = {"slope_error_pct":  worst["error_pct"],
+               "zero_lead_min_ns": min(zeros.values()),
+               "zero_lead_max_ns": max(zeros.values()),
+               "iup_ua":           iup_a[vctrl_nominal] * 1e6}
+    return figures, errors, zeros
+
+
+def pulse_sweep(header, netlist, folder, corner, vctrls=VCTRLS, leads_ns=LEADS_NS, cycles=CYCLES, sel=(1, 0)):
+    """Static up currents and the periodic sweep at every vctrl, with the pulse
+    figures. Writes the curve, its slopes and the corner into folder and prints
+    notes. Returns (figures, points, periods) as pulse_figures and sweep_periods."""
+    folder = Path(folder)
+
+    # static up current
+    iup = static_currents(header, netlist, folder, vctrls, sel)
+    for vctrl, current in iup.items():
+        print(f"note: static up current {current * 1e6:.2f} uA at {vctrl} V")
+
+    # periodic sweep
+    points, periods = sweep_periods(header, netlist, folder, vctrls, leads_ns, cycles, sel)
+    write_points(folder / "pump_curve.csv", points, ["vctrl_v", "lead_ns", "charge_fc"])
+    figures, errors, zeros = pulse_figures(points, iup, vctrls)
+    write_points(folder / "pump_slope.csv", errors, ["vctrl_v", "lead_ns", "slope_ua", "error_pct"])
+    (folder / "corner.txt").write_text(f"{corner}\n")
+
+    worst = max(errors, key=lambda row: row["error_pct"])
+    print(f"note: worst slope {worst['slope_ua']:.1f} uA at vctrl {worst['vctrl_v']} V, lead {worst['lead_ns']:.1f} ns")
+    for vctrl, zero in zeros.items():
+        print(f"note: zero-charge lead {zero:.4f} ns at vctrl {vctrl} V")
+    return figures, points, periods
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -408,38 +452,16 @@ def children_cpu():
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-
-    # static up current
-    iup = static_currents(header, netlist, folder)
-    for vctrl, current in iup.items():
-        print(f"note: static up current {current * 1e6:.2f} uA at {vctrl} V")
-
-    # periodic sweep
-    points = lead_sweep(header, netlist, folder)
-    write_points(folder / "pump_curve.csv", points, ["vctrl_v", "lead_ns", "charge_fc"])
-    errors = slope_errors(points, iup)
-    write_points(folder / "pump_slope.csv", errors, ["vctrl_v", "lead_ns", "slope_ua", "error_pct"])
-    zeros = [zero_charge_lead(points, vctrl) for vctrl in VCTRLS]
-    worst = max(errors, key=lambda row: row["error_pct"])
-    (folder / "corner.txt").write_text(f"{corner}\n")
-
-    print(f"note: worst slope {worst['slope_ua']:.1f} uA at vctrl {worst['vctrl_v']} V, lead {worst['lead_ns']:.1f} ns")
-    for vctrl, zero in zip(VCTRLS, zeros):
-        print(f"note: zero-charge lead {zero:.4f} ns at vctrl {vctrl} V")
-    print(f"slope_error_pct = {worst['error_pct']:.4g}")
-    print(f"zero_lead_min_ns = {min(zeros):.4g}")
-    print(f"zero_lead_max_ns = {max(zeros):.4g}")
-    print(f"iup_ua = {iup[0.6] * 1e6:.5g}")
+    figures, _, _ = pulse_sweep(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                os.environ["SIGNOFF_DIR"], os.environ.get("SIGNOFF_CORNER", "unknown"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
     print(f"cpu_s = {children_cpu():.4g}")
 
 
 if __name__ == "__main__":
-    # About 12 CPU minutes a corner, so CI runs the tt corner and make
-    # pump-pulse runs the others. A corner left out fails its rows.
+    # The model bench runs this sweep where its --pulse-corners names the corner,
+    # and make pump-pulse runs it alone. --corners still leaves a corner out.
     ci_corners.leave_unless_named(sys.argv[1:], "pulse", "pump-pulse")
     try:
         main()

@@ -36,7 +36,7 @@ def main(folders, output):
     axes.axhline(0, color="grey", linewidth=0.6)
     axes.set_xlabel("reference lead (ns)")
     axes.set_ylabel("net charge a cycle (fC)")
-    axes.set_title("Pump charge against lead, icp_sel 10 (schematic, bench pulse)", fontsize=9)
+    axes.set_title("Pump charge against lead, icp_sel 10 (schematic)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=3)
     figure.tight_layout()

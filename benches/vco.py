@@ -1,12 +1,9 @@
-#!/usr/bin/env python3
 # ============================================================================
 # vco.py   Oscillator tuning table, band overlap and temperature drift
 # ============================================================================
 import csv
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -512,123 +509,110 @@ def write_csv(path, points):
 
 
 # ----------------------------------------------------------------------------
-# Bench
+# Figures of one corner, for the model bench
 # ----------------------------------------------------------------------------
-def main():
-    started = os.times()
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    with_bias = has_bias(netlist)
-    if not with_bias:
-        print("note: no bias cell in the netlist, so ib_vco and ib_buf come from vcc through rppd")
-
-    # tuning table at the corner
-    table, points, found = tuning_table(header, netlist, folder)
-    write_csv(folder / "tuning.csv", points)
-    vmid = found if with_bias else VMID
-    edges = band_edges(table)
-    overlaps = band_overlaps(edges)
-    steps = tuning_steps(table, vmid)
-    kvco_min, kvco_max = kvco_range(table)
-
-    # bands near the output range, at both temperature extremes
-    near = [band for band in BANDS
+def near_bands(table, vmid):
+    """Bands whose frequency at vmid lies within NEAR of the output range."""
+    return [band for band in sorted(table)
             if TARGETS[0] - NEAR <= frequency_at(table, band, vmid) <= TARGETS[1] + NEAR]
-    tables, vmids, every_point = {}, {}, list(points)
+
+
+def end_bands(table, vmid):
+    """Highest and lowest band near the output range at vmid."""
+    centres = {band: frequency_at(table, band, vmid) for band in near_bands(table, vmid)}
+    if not centres:
+        raise MeasureError("no band lies near the output range")
+    return {"high": max(centres, key=centres.get), "low": min(centres, key=centres.get)}
+
+
+def table_figures(table, points, vmid, extreme_points=()):
+    """Figures of the corner's tuning runs. The core pair's peaks also cover the
+    runs at the temperature extremes."""
+    inside = [point for point in points if TARGETS[0] <= point["freq_hz"] <= TARGETS[1]]
+    if not inside:
+        raise MeasureError("no band reaches the output range")
+    every = list(points) + list(extreme_points)
+    kvco_min, kvco_max = kvco_range(table)
+    return {
+        "kvco_min_mhz_v":     kvco_min / 1e6,
+        "kvco_max_mhz_v":     kvco_max / 1e6,
+        "tuning_steps_min":   min(tuning_steps(table, vmid).values()),
+        "amplitude_v":        min(point["amplitude_v"] for point in points),
+        "vco_current_ma":     float(np.mean([point["vco_current_ma"] for point in points])),
+        "buf_cm_v":           float(np.mean([point["buf_cm_v"] for point in points])),
+        "buf_swing_v":        min(point["buf_swing_v"] for point in points),
+        "amplitude_range_v":  min(point["amplitude_v"] for point in inside),
+        "buf_swing_range_v":  min(point["buf_swing_v"] for point in inside),
+        "buf_current_ma":     float(np.mean([point["buf_current_ma"] for point in points])),
+        "vce_peak_v":         max(point["vce_peak_v"] for point in every),
+        "vcb_peak_v":         max(point["vcb_peak_v"] for point in every),
+        "amplitude_top_v":    amplitude_at(points, 0, VTUNE_NOISE),
+        "amplitude_bottom_v": amplitude_at(points, BANDS[-1], VTUNE_NOISE),
+        "vmid_v":             vmid,
+    }
+
+
+def extreme_tables(header, netlist, folder, table, vmid, corner_temp):
+    """Tuning tables of the bands near the output range at both temperature
+    extremes, the corner's own table standing for an extreme at its temperature.
+    Returns (tables, vmids, points), the first two by temperature and points
+    holding the runs made here."""
+    folder = Path(folder)
+    near = near_bands(table, vmid)
+    tables, vmids, points = {}, {}, []
     for extreme in EXTREMES:
         if abs(extreme - corner_temp) < 0.01:
             tables[extreme], vmids[extreme] = table, vmid
             continue
         stem = f"tuning_{extreme:+.0f}C"
-        tables[extreme], rows, found = tuning_table(header, netlist, folder, near, VTUNES_DRIFT,
-                                                    temperature=extreme, stem=stem)
+        tables[extreme], rows, vmids[extreme] = tuning_table(header, netlist, folder, near, VTUNES_DRIFT,
+                                                             temperature=extreme, stem=stem)
         write_csv(folder / f"{stem}.csv", rows)
-        every_point += rows
-        vmids[extreme] = found if with_bias else VMID
+        points += rows
+    if None in vmids.values():
+        raise SimulationError("the temperature runs need the bias cell for vmid")
+    return tables, vmids, points
 
-    # calibrated at one extreme, running at the other
-    targets = np.arange(TARGETS[0], TARGETS[1] + 1e3, 2e6)
+
+def drift_figures(tables, vmids, path, targets=None):
+    """Worst vtune over the output range after calibration at one temperature
+    extreme, running at the other. Every row is written to path."""
+    if targets is None:
+        targets = np.arange(TARGETS[0], TARGETS[1] + 1e3, 2e6)
     cold, hot = EXTREMES
     drift = []
     for calibrated, running in ((cold, hot), (hot, cold)):
         rows = drift_vtunes(tables[calibrated], vmids[calibrated], tables[running], targets)
         drift += [(calibrated, running, *row) for row in rows]
-    worst_up = max(row[-1] for row in drift)
-    worst_down = min(row[-1] for row in drift)
-    with open(folder / "drift.csv", "w", newline="") as handle:
+    if not drift:
+        raise MeasureError("no drift rows over the output range")
+    with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["calibrated_c", "running_c", "target_hz", "band", "vtune_v"])
         writer.writerows(drift)
+    return {"vmid_cold_v":       vmids[cold],
+            "vmid_hot_v":        vmids[hot],
+            "drift_vtune_max_v": max(row[-1] for row in drift),
+            "drift_vtune_min_v": min(row[-1] for row in drift)}
 
-    # points inside the output range, for the divider's clock
-    inside = [point for point in points if TARGETS[0] <= point["freq_hz"] <= TARGETS[1]]
-    if not inside:
-        raise MeasureError("no band reaches the output range")
 
-    # phase noise estimate and vtune load at the highest and lowest band used
-    centres = {band: frequency_at(table, band, vmid) for band in near}
-    ends = {"high": max(centres, key=centres.get), "low": min(centres, key=centres.get)}
-    noise = {}
-    for name, band in ends.items():
-        noise[name] = vco_noise.phase_noise(header, netlist, folder / f"noise_{name}", band, vmid)
-        vco_noise.write_result(folder / f"phase_noise_{name}.csv", noise[name])
-    loads = vco_noise.vtune_load(header, netlist, folder / "load", ends["high"])
+def noise_figures(levels, ends):
+    """Phase noise at 1 MHz of the highest and lowest band (dBc/Hz), and the worse."""
+    if set(levels) != {"high", "low"} or set(ends) != {"high", "low"}:
+        raise MeasureError("phase noise needs the highest and the lowest band")
+    if not all(np.isfinite(level) for level in levels.values()):
+        raise MeasureError("phase noise at 1 MHz is not finite")
+    return {"pn_1m_dbc":      max(levels.values()),
+            "pn_1m_high_dbc": levels["high"],
+            "pn_1m_low_dbc":  levels["low"],
+            "pn_band_high":   ends["high"],
+            "pn_band_low":    ends["low"]}
 
-    # bias lines from en with the start bypass
-    if not with_bias:
-        raise SimulationError("the start run needs the bias cell")
+
+def start_figures(header, netlist, folder):
+    """Settling of the bias lines from en and their step at the bypass release."""
     settle, release = start_run(header, netlist, folder)
     if settle is None:
         settle = START_STOP - START_EN
         print(f"note: a bias line is still moving at {START_STOP * 1e6:g} us, start_settle_us is a lower bound")
-
-    # figures
-    used = os.times()
-    figures = {
-        "band_low_ghz":      min(low for low, _ in edges.values()) / 1e9,
-        "band_high_ghz":     max(high for _, high in edges.values()) / 1e9,
-        "band_overlap_mhz":  min(overlaps.values()) / 1e6,
-        "kvco_min_mhz_v":    kvco_min / 1e6,
-        "kvco_max_mhz_v":    kvco_max / 1e6,
-        "tuning_steps_min":  min(steps.values()),
-        "amplitude_v":       min(point["amplitude_v"] for point in points),
-        "vco_current_ma":    float(np.mean([point["vco_current_ma"] for point in points])),
-        "buf_cm_v":          float(np.mean([point["buf_cm_v"] for point in points])),
-        "buf_swing_v":       min(point["buf_swing_v"] for point in points),
-        "amplitude_range_v": min(point["amplitude_v"] for point in inside),
-        "buf_swing_range_v": min(point["buf_swing_v"] for point in inside),
-        "buf_current_ma":    float(np.mean([point["buf_current_ma"] for point in points])),
-        "vce_peak_v":        max(point["vce_peak_v"] for point in every_point),
-        "vcb_peak_v":        max(point["vcb_peak_v"] for point in every_point),
-        "amplitude_top_v":   amplitude_at(points, 0, VTUNE_NOISE),
-        "amplitude_bottom_v": amplitude_at(points, BANDS[-1], VTUNE_NOISE),
-        "pn_1m_dbc":         max(vco_noise.level_at(result, 1e6) for result in noise.values()),
-        "pn_1m_high_dbc":    vco_noise.level_at(noise["high"], 1e6),
-        "pn_1m_low_dbc":     vco_noise.level_at(noise["low"], 1e6),
-        "pn_band_high":      ends["high"],
-        "pn_band_low":       ends["low"],
-        "vtune_c_max_pf":    max(load for _, load in loads) * 1e12,
-        "vtune_c_min_pf":    min(load for _, load in loads) * 1e12,
-        "vmid_v":            vmid,
-        "vmid_cold_v":       vmids[cold],
-        "vmid_hot_v":        vmids[hot],
-        "drift_vtune_max_v": worst_up,
-        "drift_vtune_min_v": worst_down,
-        "start_settle_us":   settle * 1e6,
-        "start_step_mv":     release * 1e3,
-        "cpu_s":             sum(used[:4]) - sum(started[:4]),
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    import vco_noise
-    try:
-        main()
-    except (MeasureError, SimulationError, vco_noise.MeasureError, vco_noise.SimulationError,
-            KeyError, OSError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    return {"start_settle_us": settle * 1e6, "start_step_mv": release * 1e3}

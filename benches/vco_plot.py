@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# vco_plot.py   Tuning curves of every band from a vco bench table
+# vco_plot.py   Tuning curves of every band from a tuning table
 # ============================================================================
 import csv
 import sys

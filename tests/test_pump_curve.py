@@ -178,6 +178,67 @@ def test_slope_error_needs_static_current():
 
 
 # ----------------------------------------------------------------------------
+# Pulse figures of the whole sweep
+# ----------------------------------------------------------------------------
+def sweep_points(zeros, slopes):
+    """Straight charge curves at each vctrl: slope in uA, zero-charge lead in ns."""
+    return [point for vctrl in zeros
+            for point in points_from(curve.LEADS_NS, [slopes[vctrl] * (lead - zeros[vctrl])
+                                                      for lead in curve.LEADS_NS], vctrl=vctrl)]
+
+
+STATIC = {0.4: 120e-6, 0.6: 118e-6, 0.8: 114e-6}
+
+
+def test_pulse_figures_known():
+    zeros = {0.4: 0.95, 0.6: 1.0, 0.8: 1.08}
+    points = sweep_points(zeros, {0.4: 120.0, 0.6: 118.0, 0.8: 102.6})
+    figures, errors, found = curve.pulse_figures(points, STATIC)
+    assert figures["slope_error_pct"] == pytest.approx(10.0)
+    assert figures["zero_lead_min_ns"] == pytest.approx(0.95)
+    assert figures["zero_lead_max_ns"] == pytest.approx(1.08)
+    assert figures["iup_ua"] == pytest.approx(118.0)
+    assert found == pytest.approx(zeros)
+    assert len(errors) == 3 * (len(curve.LEADS_NS) - 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_figures_worst_in_both_orders(order):
+    zeros = {0.4: 1.06, 0.6: 0.93, 0.8: 1.0}
+    points = sweep_points(zeros, {0.4: 60.0, 0.6: 118.0, 0.8: 114.0})[::order]
+    figures, _, _ = curve.pulse_figures(points, STATIC)
+    assert figures["slope_error_pct"] == pytest.approx(50.0)
+    assert (figures["zero_lead_min_ns"], figures["zero_lead_max_ns"]) == (pytest.approx(0.93), pytest.approx(1.06))
+
+
+def test_pulse_figures_missing_vctrl_or_current_fail():
+    zeros = {0.4: 1.0, 0.6: 1.0, 0.8: 1.0}
+    slopes = {0.4: 120.0, 0.6: 118.0, 0.8: 114.0}
+    points = sweep_points(zeros, slopes)
+    with pytest.raises(curve.MeasureError, match="sweep holds"):
+        curve.pulse_figures([point for point in points if point["vctrl_v"] != 0.8], STATIC)
+    with pytest.raises(curve.MeasureError, match="static up current"):
+        curve.pulse_figures(points, {0.4: 120e-6, 0.8: 114e-6})
+    with pytest.raises(curve.MeasureError):
+        curve.pulse_figures(sweep_points({**zeros, 0.6: 2.5}, slopes), STATIC)
+
+
+def test_pulse_sweep_writes_its_tables(tmp_path, monkeypatch):
+    zeros = {0.4: 0.98, 0.6: 1.0, 0.8: 1.02}
+    points = sweep_points(zeros, {0.4: 120.0, 0.6: 118.0, 0.8: 114.0})
+    periods = {vctrl: {} for vctrl in zeros}
+    monkeypatch.setattr(curve, "static_currents", lambda *arguments: STATIC)
+    monkeypatch.setattr(curve, "sweep_periods", lambda *arguments: (points, periods))
+    figures, back, back_periods = curve.pulse_sweep("header", "netlist", tmp_path, "slow")
+    assert back == points and back_periods is periods
+    assert figures["slope_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["zero_lead_max_ns"] == pytest.approx(1.02)
+    assert (tmp_path / "corner.txt").read_text() == "slow\n"
+    assert len((tmp_path / "pump_curve.csv").read_text().splitlines()) == 1 + len(points)
+    assert (tmp_path / "pump_slope.csv").is_file()
+
+
+# ----------------------------------------------------------------------------
 # Simulator output files
 # ----------------------------------------------------------------------------
 NAMES = ("time", "i(vsense)", "v(vcp)", "v(xcp.dummy)")

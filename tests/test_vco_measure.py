@@ -263,3 +263,114 @@ def test_release_step_outside_the_run_raises():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(vco.MeasureError):
         vco.release_step(time, {"vg1": np.ones(101)}, 2e-6)
+
+
+# ----------------------------------------------------------------------------
+# Figures of one corner
+# ----------------------------------------------------------------------------
+def corner_table():
+    """Sixteen bands 30 MHz apart, bands 3 to 9 near the output range at 0.6 V."""
+    return linear_table({band: 3.15e9 - 30e6 * band for band in vco.BANDS})
+
+
+def test_near_and_end_bands_known():
+    table = corner_table()
+    assert vco.near_bands(table, 0.6) == [3, 4, 5, 6, 7, 8, 9]
+    assert vco.end_bands(table, 0.6) == {"high": 3, "low": 9}
+    reversed_table = {15 - band: points for band, points in table.items()}
+    assert vco.end_bands(reversed_table, 0.6) == {"high": 12, "low": 6}
+
+
+def test_end_bands_none_near_the_range_fail():
+    table = linear_table({0: 3.4e9, 1: 3.3e9})
+    with pytest.raises(vco.MeasureError, match="near the output range"):
+        vco.end_bands(table, 0.6)
+
+
+def run_point(band, vtune, freq, amplitude=0.45, swing=0.9, vce=1.3, vcb=1.0):
+    return {"band": band, "vtune": vtune, "freq_hz": freq, "amplitude_v": amplitude,
+            "buf_cm_v": 0.65, "buf_swing_v": swing, "vco_current_ma": 5.0, "buf_current_ma": 2.4,
+            "vce_peak_v": vce, "vcb_peak_v": vcb}
+
+
+def corner_points(table):
+    """Each band's runs, amplitude and swing growing with the band number."""
+    return [run_point(band, vtune, freq, amplitude=0.3 + 0.01 * band, swing=0.6 + 0.02 * band)
+            for band, rows in table.items() for vtune, freq in rows]
+
+
+def test_table_figures_known():
+    table = corner_table()
+    points = corner_points(table)
+    figures = vco.table_figures(table, points, 0.6)
+    assert figures["kvco_min_mhz_v"] == pytest.approx(150) and figures["kvco_max_mhz_v"] == pytest.approx(150)
+    assert figures["tuning_steps_min"] == pytest.approx(150e6 * 0.55 / 30e6)
+    assert figures["amplitude_v"] == pytest.approx(0.30)
+    assert figures["amplitude_top_v"] == pytest.approx(0.30)
+    assert figures["amplitude_bottom_v"] == pytest.approx(0.45)
+    # band 2 at 0.30 V (3.045 GHz) lies outside the range, band 3 at 0.30 V (3.015 GHz) inside
+    assert figures["buf_swing_range_v"] == pytest.approx(0.6 + 0.02 * 3)
+    assert figures["buf_swing_v"] == pytest.approx(0.6)
+    assert figures["vmid_v"] == 0.6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_figures_peaks_cover_the_extremes_in_both_orders(order):
+    table = corner_table()
+    points = corner_points(table)
+    points[7] = dict(points[7], vce_peak_v=1.36)
+    extremes = [run_point(6, 0.3, 2.95e9, vce=1.32, vcb=1.09)]
+    figures = vco.table_figures(table, points[::order], 0.6, extremes)
+    assert figures["vce_peak_v"] == pytest.approx(1.36)
+    assert figures["vcb_peak_v"] == pytest.approx(1.09)
+
+
+def test_table_figures_outside_the_range_fail():
+    table = linear_table({0: 3.4e9, 1: 3.3e9})
+    with pytest.raises(vco.MeasureError, match="reaches the output range"):
+        vco.table_figures(table, corner_points(table), 0.6)
+
+
+def test_drift_figures_known(tmp_path):
+    centres = {band: 3.15e9 - 30e6 * band for band in vco.BANDS}
+    cold = linear_table(centres, slope=150e6)
+    hot = linear_table({band: centre - 15e6 for band, centre in centres.items()}, slope=150e6)
+    tables, vmids = {-40.0: cold, 125.0: hot}, {-40.0: 0.60, 125.0: 0.59}
+    figures = vco.drift_figures(tables, vmids, tmp_path / "drift.csv", targets=[3.0e9])
+
+    # calibrated cold, band 5 runs hot at 0.7 V; calibrated hot, the search may
+    # also keep band 4, which runs cold at 0.4 V
+    assert figures["drift_vtune_max_v"] == pytest.approx(0.7)
+    assert figures["drift_vtune_min_v"] == pytest.approx(0.4)
+    assert (figures["vmid_cold_v"], figures["vmid_hot_v"]) == (0.60, 0.59)
+    rows = (tmp_path / "drift.csv").read_text().splitlines()
+    assert rows[0] == "calibrated_c,running_c,target_hz,band,vtune_v" and len(rows) == 4
+
+
+def test_drift_figures_missing_extreme_fail(tmp_path):
+    table = corner_table()
+    with pytest.raises(KeyError):
+        vco.drift_figures({-40.0: table}, {-40.0: 0.6}, tmp_path / "drift.csv")
+
+
+@pytest.mark.parametrize("levels, worst", [({"high": -114.8, "low": -116.1}, -114.8),
+                                           ({"high": -116.1, "low": -114.8}, -114.8)])
+def test_noise_figures_take_the_worse_in_both_orders(levels, worst):
+    figures = vco.noise_figures(levels, {"high": 5, "low": 11})
+    assert figures["pn_1m_dbc"] == pytest.approx(worst)
+    assert figures["pn_1m_high_dbc"] == levels["high"] and figures["pn_1m_low_dbc"] == levels["low"]
+    assert (figures["pn_band_high"], figures["pn_band_low"]) == (5, 11)
+
+
+@pytest.mark.parametrize("levels", [{"high": -114.8}, {"high": -114.8, "low": float("nan")}])
+def test_noise_figures_missing_or_garbled_fail(levels):
+    with pytest.raises(vco.MeasureError):
+        vco.noise_figures(levels, {"high": 5, "low": 11})
+
+
+@pytest.mark.parametrize("settle, expected", [(1.2e-6, 1.2), (None, 3.99)])
+def test_start_figures(monkeypatch, settle, expected):
+    monkeypatch.setattr(vco, "start_run", lambda *arguments: (settle, 3.4e-4))
+    figures = vco.start_figures("header", "netlist", "folder")
+    assert figures["start_settle_us"] == pytest.approx(expected)
+    assert figures["start_step_mv"] == pytest.approx(0.34)
