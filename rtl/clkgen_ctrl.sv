@@ -148,38 +148,23 @@ module clkgen_ctrl (
   end
 
   // Only the Gray code crosses, one bit changes a divider edge. It is
-  // sampled on both reference edges. The falling edge lies 2.3 ns or more
-  // from every divider edge in lock, and the half cycle to the next rising
-  // edge lets its first flop settle while the loop is open. The rising-edge
-  // samples serve the lock detector alone.
-  logic [CountWidth-1:0] gray_fall_meta;
+  // sampled on the falling reference edge, which in lock lies 2.3 ns or more
+  // from every divider edge, and the half cycle to the rising edge lets the
+  // first flop settle while the loop is open.
   logic [CountWidth-1:0] gray_fall;
-  logic [CountWidth-1:0] gray_rise_meta;
-  logic [CountWidth-1:0] gray_rise;
+  logic [CountWidth-1:0] gray_sync;
+  logic [CountWidth-1:0] edge_count;
 
   always_ff @(negedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) gray_fall_meta <= '0;
-    else            gray_fall_meta <= edge_gray;
+    if (!ref_rst_n) gray_fall <= '0;
+    else            gray_fall <= edge_gray;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
-      gray_fall      <= '0;
-      gray_rise_meta <= '0;
-      gray_rise      <= '0;
-    end else begin
-      gray_fall      <= gray_fall_meta;
-      gray_rise_meta <= edge_gray;
-      gray_rise      <= gray_rise_meta;
-    end
-  end
-
-  // binary counts
-  logic [CountWidth-1:0] edge_count;
-  logic [CountWidth-1:0] edge_count_rise;
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) gray_sync <= '0;
+    else            gray_sync <= gray_fall;
 
   for (genvar i = 0; i < CountWidth; i++) begin : g_binary
-    assign edge_count[i]      = ^gray_fall[CountWidth-1:i];
-    assign edge_count_rise[i] = ^gray_rise[CountWidth-1:i];
+    assign edge_count[i] = ^gray_sync[CountWidth-1:i];
   end
 
   // ---------------------------------------------------------------------------
@@ -280,8 +265,7 @@ module clkgen_ctrl (
     .clk          (ref_clk),
     .rst_n        (ref_rst_n),
     .enable       (lock_run),
-    .count_fall   (edge_count),
-    .count_rise   (edge_count_rise),
+    .edge_count   (edge_count),
     .locked       (lock_seen),
     .lost         (lock_lost)
   );

@@ -527,44 +527,29 @@ def binary(code):
     return number
 
 
-async def late_sample(dut, starts_window):
-    """Sets the count of both reference edges one divider edge late, at the sample that
-    ends a lock window or at the one that starts the next."""
+async def late_sample(dut):
+    """Sets the divider count one edge late at the sample that ends a lock window."""
     for _ in range(1000):
         await FallingEdge(dut.ref_clk)
         if value(dut.u_lock.running) == 1 and value(dut.u_lock.timer) == 0:
-            break
-    else:
-        return False
-    if starts_window:
-        await FallingEdge(dut.ref_clk)
-    for register in (dut.gray_fall, dut.gray_rise):
-        late = (binary(value(register)) - 1) % (1 << COUNT_BITS)
-        register.value = late ^ (late >> 1)
-    return True
+            late = (binary(value(dut.gray_sync)) - 1) % (1 << COUNT_BITS)
+            dut.gray_sync.value = late ^ (late >> 1)
+            return True
+    return False
 
 
-async def watch_windows(dut, matches, cycles):
-    """match bits of the falling and rising edge at each window end."""
+async def watch_windows(dut, counts, cycles):
+    """Divider edges the lock detector reads in each window."""
     for _ in range(cycles):
         await FallingEdge(dut.ref_clk)
         await ReadOnly()
         if value(dut.u_lock.running) == 1 and value(dut.u_lock.timer) == 0:
-            matches.append(value(dut.u_lock.match))
-
-
-def inexact_runs(matches, bit):
-    """Longest run of inexact windows on one reference edge."""
-    longest = run = 0
-    for match in matches:
-        run = 0 if match >> bit & 1 else run + 1
-        longest = max(longest, run)
-    return longest
+            counts.append((value(dut.u_lock.edge_count) - value(dut.u_lock.count_start)) % (1 << COUNT_BITS))
 
 
 @cocotb.test()
 async def lock_late_sample(dut):
-    """A count read one edge late at a window boundary costs one window, never locked."""
+    """A count read one edge late at a window boundary leaves locked set."""
     log = CheckLog("late sample")
     table = curves("tt")
     apb, loop, t_lock = await lock_case(dut, log, table, "tt 2.970 GHz", 2.970e9)
@@ -572,17 +557,21 @@ async def lock_late_sample(dut):
         loop.stop()
         return
 
-    for starts_window, label in ((False, "ends a window"), (True, "starts a window")):
+    for boundaries, label in ((1, "at one window boundary"), (2, "at two window boundaries in a row")):
         t_from = now_s()
-        matches = []
-        watch = cocotb.start_soon(watch_windows(dut, matches, 4 * 257))
-        forced = await late_sample(dut, starts_window)
+        counts = []
+        watch = cocotb.start_soon(watch_windows(dut, counts, (boundaries + 3) * 257))
+        forced = [await late_sample(dut) for _ in range(boundaries)]
         await watch
-        runs = [inexact_runs(matches, bit) for bit in (0, 1)]
-        log.check(f"late sample that {label} read as one inexact window", forced and runs == [1, 1],
-                  f"window boundary found {forced}, longest inexact run {runs[0]} on the falling "
-                  f"and {runs[1]} on the rising edge over {len(matches)} windows")
-        kept_lock(log, loop, f"late sample that {label}", t_from)
+        inner = counts[:]
+        while inner and inner[0] == 256:
+            inner.pop(0)
+        while inner and inner[-1] == 256:
+            inner.pop()
+        want = [255] + [256] * (boundaries - 1) + [257]
+        log.check(f"late sample {label} read", all(forced) and inner == want,
+                  f"window boundary found {all(forced)}, windows read {counts}")
+        kept_lock(log, loop, f"late sample {label}", t_from)
     flags = await status(apb)
     log.check("no lost_lock after late samples", flags & reg.LOST_LOCK == 0, f"STATUS 0x{flags:X}")
     loop.stop()
@@ -764,6 +753,31 @@ async def lock_failure(dut):
     await lock_fail_case(dut, log, table, "tt 2.970 GHz, no pump current", 2.97e9)
     boundary = (table.freq(7, VMID) + table.freq(8, VMID)) / 2
     await lock_fail_case(dut, log, table, f"tt {boundary / 1e9:.4f} GHz, no pump current", boundary)
+
+
+@cocotb.test()
+async def lock_refused_near_word(dut):
+    """An oscillator held 700 to 800 ppm from the word never reads as locked."""
+    log = CheckLog("lock refused at 700 to 800 ppm")
+    table = curves("tt")
+    for band, error_ppm in ((4, 800), (8, 700), (8, -700)):
+        label = f"tt band {band}, word {error_ppm:+d} ppm from its vmid frequency, no pump current"
+        apb, loop = await start(dut, table, loop_plant.LoopParams(icp_a=0.0))
+        await apb.write(reg.BAND, band)
+        n_int, frac = word(table.freq(band, VMID) * (1 + error_ppm * 1e-6))
+        t_enable = await enable(apb, n_int, frac, band_override=True)
+        t_flag = None
+        for _ in range(40):
+            await wait_us(1)
+            if await status(apb) & reg.LOCK_FAIL:
+                t_flag = now_s()
+                break
+        seen = [t for t, _, _, locked, _ in loop.samples if t > t_enable and locked == 1]
+        offset = loop.freq_mean(now_s() - 5e-6, now_s()) / word_freq(n_int, frac) - 1
+        log.check(f"{label} never locked", t_flag is not None and not seen,
+                  f"lock_fail {'set' if t_flag else 'not set'}, locked high in {len(seen)} reference cycles, "
+                  f"oscillator {offset * 1e6:+.0f} ppm from the word")
+        loop.stop()
 
 
 # ----------------------------------------------------------------------------
