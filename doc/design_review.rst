@@ -313,3 +313,39 @@ gives each finding, its fix in this tree and the run that covers it.
        is held by its own rows.
      - Partly: ``pump_zero_lead_low`` and ``pump_zero_lead_high`` of the
        ``pulse`` bench. The dithered mode is not covered yet.
+   * - F17
+     - lock_detect declared loss after two inexact windows, and one sample
+       of the Gray count read one edge late at a window boundary made two
+       windows inexact and dropped locked.
+     - Costs lock, and can block it
+     - The count is sampled on the falling reference edge, 2.3 ns or more
+       from every divider edge in lock. Windows still share their boundary
+       sample, so every slip is counted, and two inexact windows in a row
+       that together hold exactly twice the edges do not count towards loss
+       (doc/notes/logic-lock-sampling-edge.md).
+     - ``logic`` bench cases ``lock_late_sample`` (one count one edge late at
+       one and at two window boundaries), ``divider_edge_sweep`` (the divider
+       edge moved across the reference period in lock, 16 steps of 0.5 ns)
+       and ``lock_refused_near_word`` (no lock 700 to 800 ppm from the word).
+   * - F18
+     - A restart written during the bias wait cut the wait short, so the
+       search counted an oscillator on unsettled bias lines and ended in
+       cal_fail, and with band_override preset fell long before the wait
+       had ended.
+     - Blocks start-up for this write sequence
+     - clkgen_seq ignores a restart in the off state and the bias wait. A
+       restart with band_override also clears cal_done.
+     - ``logic`` bench cases ``restart_in_bias_wait`` and
+       ``restart_in_bias_wait_override`` (a restart 0.24 us after enable
+       gives the band, preset fall and lock time of a run without it, and a
+       restart with band_override clears cal_done).
+   * - F19
+     - The busy refusal covered FREQ and a change of mode only, so a TIMING
+       write during a search changed the count window while it ran.
+     - Blocks lock in that case, with a good status
+     - clkgen_regs refuses FREQ, TIMING and a change of mode with pslverr
+       while the search runs, and always takes a CTRL write that clears
+       enable.
+     - ``logic`` bench cases ``timing_and_disable_while_busy`` (a TIMING
+       write during each of the five counts, a disable during a search with
+       and without a change of mode) and ``write_while_busy``.

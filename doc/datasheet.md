@@ -135,7 +135,7 @@ The rest of the logic runs on ref_clk. The modules are listed below.
 
 | Module | Function |
 |---|---|
-| clkgen_regs | APB registers, refuses n_int outside 19 to 27, mode 2 and any SSC write with word_error and pslverr |
+| clkgen_regs | APB registers, refuses n_int outside 19 to 27, an HK frac above 65520, mode 2 and any SSC write with word_error and pslverr, and FREQ, TIMING and a change of mode with pslverr while the search runs |
 | clkgen_seq | bias wait, band search, settling, lock wait with lock_fail after 20 us, icp_sel from the band, restart on loss of lock with auto_recal |
 | band_search | divider at 16, pump off, vctrl preset; four binary counts of 256 reference cycles and a fifth that keeps the nearer of the final band and its neighbour |
 | lock_detect | locked after six windows of 256 reference cycles with an exact divider count, lost after two inexact windows |
@@ -152,6 +152,8 @@ The registers are listed below. Mode 2 (dithered) and the spread-spectrum regist
 | 0x10 | STATUS | locked[0], lost_lock[1], cal_done[2], cal_fail[3], lock_fail[4], word_error[5], state[10:8] |
 | 0x14 | TIMING | bias_wait[7:0] (x 16 cycles, reset 40), settle_wait[15:8] (reset 13), count_window[19:16] (reset 8) |
 | 0x18 | SSC | every write refused |
+
+While the band search runs, a write to FREQ or TIMING and a CTRL write that changes the mode are refused with pslverr, because the search reads them. A CTRL write that clears enable is always taken. In HK mode frac counts 65521ths, so a frac of 65521 to 65535 is refused with word_error and pslverr, both when FREQ is written in HK mode and when HK mode is enabled over it. A restart is taken only after the bias wait has ended, and it clears cal_done also when band_override skips the search.
 
 The sequencer sets icp_sel 01 (90 uA) for bands 0 to 9 and 10 (120 uA) for bands 10 to 15, which holds Icp x Kvco close enough that the worst band keeps its phase margin at every corner. The bias wait of 640 reference cycles (5.1 us) at reset lets the pump's filtered gate lines settle at slow before preset falls, also when band_override skips the search (doc/notes/pump-bias-filter.md).
 
