@@ -81,16 +81,5 @@ meas tran skew_dn trig v(dn) val=$half td=8n rise=1 targ v(dnb) val=$half td=8n 
 let skew_up_ps = 1e12*skew_up
 let skew_dn_ps = 1e12*skew_dn
 print skew_up_ps skew_dn_ps
-
-* Locked point: ref leads by 1 ns and the filter is free. The net charge of
-* the fifth cycle is compared with the charge at zero offset (the bleed).
-alter rhold r = 1e12
-alterparam offset = 1n
-reset
-tran 10p 40n
-meas tran q_locked integ i(vsense) from=32n to=40n
-let locked_charge_fc = 1e15*q_locked
-let locked_charge_pct = 100*locked_charge_fc/abs({$plot_zero}.charge_zero_fc)
-print locked_charge_fc locked_charge_pct
 .endc
 .end
