@@ -138,7 +138,7 @@ The rest of the logic runs on ref_clk. The modules are listed below.
 | clkgen_regs | APB registers, refuses n_int outside 19 to 27, an HK frac above 65520, mode 2 and any SSC write with word_error and pslverr, and FREQ, TIMING and a change of mode with pslverr while the search runs |
 | clkgen_seq | bias wait, band search, settling, lock wait with lock_fail after 20 us, icp_sel from the band, restart on loss of lock with auto_recal |
 | band_search | divider at 16, pump off, vctrl preset; four binary counts of 256 reference cycles and a fifth that keeps the nearer of the final band and its neighbour |
-| lock_detect | locked after six windows of 256 reference cycles with an exact divider count, lost after two inexact windows |
+| lock_detect | Gray count sampled on the falling reference edge, locked after six windows of 256 reference cycles with an exact divider count, lost after two inexact windows in a row unless together they hold exactly twice the edges |
 | clkgen_ctrl | top, reset synchronisers, Gray-coded edge count from div_clk, word handshake |
 
 The registers are listed below. Mode 2 (dithered) and the spread-spectrum register are refused until those modes are built.
