@@ -77,7 +77,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 30p 712n
+
+* ngspice holds trtol at 1 beside the XSPICE devices. Leave xtrtol unset: at 7
+* it saved a sixth of the iterations at tt but moved the mean high time at fast
+* by 0.06 points, six times that figure's scatter.
+
+* The last compared cycle closes by 699.3 ns at every corner, and the power
+* window ends at 700 ns.
+tran 30p 702n
 
 * waveform for divider_check.py
 let clock = v(ckp)-v(ckn)

@@ -110,6 +110,23 @@ def test_change_of_ratio_in_both_orders(first, second):
     assert bad["ratio_errors"] == 2
 
 
+def cut(wave, end):
+    keep = wave["time"] < end
+    return {name: values[keep] for name, values in wave.items()}
+
+
+@pytest.mark.parametrize("after, checked", [(2, 98), (-2, 0)])
+def test_run_ending_near_the_last_compared_edge(after, checked):
+    commands = full(PATTERN)
+    closing = DELAY + PERIOD * (4 + sum(commands[:3 + len(PATTERN)]))
+    wave = cut(divider(commands), closing + after * PERIOD)
+    figures = divider_check.check(wave, PATTERN)
+    assert figures["ratios_checked"] == checked
+    if checked:
+        assert figures["ratio_errors"] == 0
+        assert figures["div_duty_pct"] == pytest.approx(50, abs=1)
+
+
 def test_short_run_checks_fewer_commands():
     commands = full(PATTERN)[:60]
     figures = divider_check.check(divider(commands), PATTERN)
