@@ -61,7 +61,7 @@ FIT_SPAN       = 8e-9                  # oscillator edges that set the predicted
 
 FIRST_REF      = 2e-9                  # settling run
 LEAD           = 1e-9                  # reference lead that the bleed sets in lock
-PHASE_ERROR    = 1e-9                  # divider later than in lock at the first comparison
+PHASE_ERROR    = 1e-9                  # divider later than LEAD at the first comparison
 RESET_RATIO    = 16                    # ratio of the divider cycles before the first word
 RESET_CYCLES   = 2
 LATENCY        = 1                     # cycles from a word's div edge to the cycle it sets
@@ -840,6 +840,9 @@ def lock_result(corner, folder, stem, plan, edges, delay):
 def settling_deck(corner, fit, sel, delay):
     # The first divider cycles count the reset ratio, so the detector is enabled
     # after them and first compares the reference and divider edges that follow.
+    # Over the lock window the modulator's words from reset sum to 2.3
+    # oscillator cycles short of the fraction, so this start lies 0.3 ns
+    # behind lock, not PHASE_ERROR, and the lock window sees that start's tail.
     vpreset = lock_vtune(fit)
     compared = FIRST_REF + RESET_CYCLES * T_REF + LEAD + PHASE_ERROR
     first_div = compared - RESET_CYCLES * RESET_RATIO / F_TARGET

@@ -1,6 +1,6 @@
 # Loop bench: CPU of the sign and settling runs
 
-The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged. Section 5 measures further cuts against an aim of 1000 CPU s a corner, which none of them reached.
+The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged. Section 5 measures further cuts against an aim of 1000 CPU s a corner, which none of them reached. Section 6 runs the settling run from the lock state and with a looser truncation tolerance, and no cut held its figures.
 
 ## 1. Sign runs
 
@@ -188,3 +188,81 @@ The bench was run with `signoff sim signoff/clkgen.toml loop --corner C -j 1` on
 | Whole bench (CPU s) | 1928 | 1769 | 2387 | 1981 | 1776 |
 
 Every row stays met at every corner. The count, the sign and the power held. The frequency error moved by up to 0.76 ppm and the charges by up to 1.0 %, inside the tolerances of section 5.2. The model error moved by 1.68 points at slow, more than the 0.3 points that one pair of runs had suggested as its scatter, and stays 7 points inside its 20 % limit. No run separated how much of that move is the divider delay's change and how much is the model error's own sensitivity. The settling run took 964 to 1036 s in these runs, against 772 to 860 s on the cells of commit d44dba1 in section 5.1; the machine's load differed, and no run separated the cell change from the load.
+
+## 6. Settling run from the lock state
+
+The settling run was tried from the lock state, so that its lock window and step could come earlier, and with a truncation tolerance above 1. No cut held the run's figures, and the run is unchanged. The runs show that the run starts 0.3 ns behind lock, not the 1 ns that section 5.4 took, and that the frequency error of the lock rows is the tail of that start (Loop bench: settling run starts 0.3 ns behind lock).
+
+### 6.1 Runs
+
+The unchanged bench was run with `LOOP_JOBS=2 signoff sim signoff/clkgen.toml loop --corner tt -j 1 --out build/loop-tt-before` on commit 7e1ee0c, and the same at fast into build/loop-fast-before on commit 8b21a89, whose loop bench and cells are those of 7e1ee0c (schematic, extracted divider cells). Both repeated the figures of section 5.6 at tt and fast to the digits printed. They took 1.8 and 1.6 times the CPU of those runs, on a machine that these and other runs loaded to 5 to 7.5. The figures and the CPU of each part are listed below.
+
+| Figure | tt | fast |
+|---|---|---|
+| Settled frequency error (ppm) | 5.5216 | 4.1816 |
+| Settling time (us) | 1.28 | 1.28 |
+| Reference lead in lock (ns) | 0.96043 | 0.95257 |
+| vctrl in lock (V) | 0.69320 | 0.69151 |
+| Model against transistors (%) | 11.595 | 10.569 |
+| Zero-charge lead (ns) | 0.99499 | 0.97018 |
+| Net charge at +400 / -400 ps (fC) | +438.6 / -452.6 | +503.6 / -509.4 |
+| Divider cycles off their ratio | 0 of 14 | 0 of 13 |
+| Power (mW) | 21.048 | 25.297 |
+
+| Part (CPU s) | tt | fast |
+|---|---|---|
+| Divider run | 209 | 239 |
+| Settling run | 1702 | 1673 |
+| Four zero-charge sweeps | 350 | 302 |
+| Ten-cycle run | 544 | 722 |
+| Two sign runs | 136 + 130 | 115 + 99 |
+| Whole bench | 3123 | 3205 |
+| Wall time of the bench | 2068 | 2042 |
+
+Three times the larger whole bench is 160 minutes, against the bench's 70 minutes in signoff/clkgen.toml.
+
+The trials below are `ngspice -b loop_settle.sp` on copies of the tt run's settling deck (build/loop-tt-before/spec/loop/tt/loop_settle), one change each, with that run's .spiceinit and loop_cosim.vvp. They were measured by settling_result and model_error_pct with the lock window, the step and the stop moved where the deck moved them, and with the tt run's incremental gain of 111.4 uA. Each took one core beside other runs, so the time points are the firmer measure of cost.
+
+### 6.2 Start
+
+The deck places the first compared divider edge 2 ns behind its reference edge, LEAD plus PHASE_ERROR, while the lead in lock is 0.96 ns. The modulator's words from reset begin with four words of 23 before they carry the fraction, and over the lock window its commanded ratios, summed from the first compared edge, run 2.28 oscillator cycles (0.77 ns) short of 23.76 a cycle. The quantization-corrected detector error, which follows the oscillator's phase, therefore starts 298 ps behind its mean over the last 0.5 us before the step at tt, and 315 ps at fast. The trials moved the start by shifting the oscillator's initial phase and the detector's enable by the same time. The run's figures follow the start as listed below.
+
+| Start at tt (ps behind lock) | Frequency error (ppm, signed) | Settling time (us) | Reference lead (ns) | vctrl (V) | Model error (%) | Time points | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 298 (bench) | -5.522 | 1.280 | 0.9604 | 0.69320 | 11.595 | 84 364 | 1702 |
+| -710 (first compared edge at LEAD) | +11.661 | 1.792 | 0.9792 | 0.69357 | 13.809 | 84 340 | 1717 |
+| 7 | -0.641 | 0.128 | 0.9661 | 0.69331 | 9.873 | 84 406 | 1755 |
+| 1025 | -18.585 | 2.048 | 0.9471 | 0.69290 | 22.868 | 84 350 | 1555 |
+
+The frequency error falls by 0.0174 ppm for each ps of start, within 0.25 ppm of a line through the four runs. The model error grows with the size of the start in either direction. A start 1 ns behind lock, as section 5.4 took it to be, misses both the 10 ppm of the lock rows and the 20 % of model_agreement.
+
+### 6.3 Start in lock, 3.0 us
+
+From the start 7 ps behind lock, the frequency error over any 1.5 us window that begins between 0.5 and 2.0 us lies between 0.06 and 0.97 ppm in size. The deck was therefore run from that start with the lock window at 0.5 to 2.0 us, the step at 2.0 us and the stop at 3.0 us, which keeps the window's length, the step and its 1 us span.
+
+| Figure | Bench, 4.5 us | Start in lock, 3.0 us |
+|---|---|---|
+| Settled frequency error (ppm) | 5.522 | 0.436 |
+| Settling time (us) | 1.280 | 0.128 |
+| Reference lead in lock (ns) | 0.9604 | 0.9649 |
+| vctrl in lock (V) | 0.69320 | 0.69329 |
+| Model against transistors (%) | 11.595 | 12.421 |
+| Time points | 84 364 | 56 300 |
+| CPU (s) | 1702 | 1141 |
+
+The run took a third fewer time points, and 27 to 35 % less CPU than the runs of 4.5 us beside it (1555 to 1755 s). The model error moved by 0.83 points, more than the 0.3 points of section 5.2 and less than the 1.68 points of section 5.6. The frequency error fell by 5.1 ppm against a tolerance of 1.0 ppm, and the settling time by nine blocks, because a run that starts in lock has no settling left to measure. The cut was not taken, since it would turn the lock rows from the tail of a start into the loop's error in lock.
+
+### 6.4 Truncation tolerance
+
+With the bench's start, xtrtol 2 and 3 over the whole run (section 5.6 ran them for 0.6 us at slow) took 22 % and 33 % fewer time points, and both moved the model error past its 20 % limit.
+
+| Figure | trtol 1 (bench) | xtrtol 2 | xtrtol 3 |
+|---|---|---|---|
+| Settled frequency error (ppm) | 5.522 | 5.426 | 7.950 |
+| Settling time (us) | 1.280 | 1.152 | 1.664 |
+| Reference lead in lock (ns) | 0.9604 | 0.9484 | 0.9508 |
+| Model against transistors (%) | 11.595 | 42.760 | 56.414 |
+| Time points | 84 364 | 66 087 | 56 859 |
+| CPU (s) | 1702 | 1446 | 1198 |
+
+Neither was taken. A looser tolerance for the start alone is not open either. In a small RC deck, ngspice 45 kept the time points of the old reltol after `stop when time > 5e-7`, `delete all`, `option reltol=0.05` and `resume`, although the same option given before `tran` cut the points from 86 to 25.
