@@ -55,7 +55,7 @@ Every run gave 0 of 98 cycles off the commanded ratio. The first three rows diff
 | Iterations | 130 642 | 109 577 | 102 098 | 97 936 | 170 828 | 125 602 |
 | Signoff run CPU (s) | 948.7 | 736.4 | 772.0 | 706.2 | 1160.4 | 819.4 |
 
-The xtrtol 7 column at tt is the signoff run of the deck with `set xtrtol=7` and an end at 702 ns, and its iterations are those of the rerun that ended at 712 ns. At slow and fast the iterations come from reruns of that same deck.
+The trtol 1 columns are the signoff runs of commit 7e1ee0c, with the iterations of their reruns. The xtrtol 7 columns are signoff runs of the bench with `set xtrtol=7` before the transient and an end at 702 ns, run from the work tree on commit f10c4fb and not committed. Their iterations come from reruns of that deck at slow and fast, and at tt from the rerun with xtrtol 7 that ended at 712 ns.
 
 At tt and slow every figure stays within its scatter. At fast it does not. Three runs of the unchanged deck (cap 30 and 31 ps, reltol 3e-3 and 2.9e-3) spread the mean duty over 0.010 points and the least duty over 0.023 points, and three runs with xtrtol (7 with caps of 29 and 30 ps, and 3) spread them over 0.005 and 0.050 points. Between the two groups the mean duty moves by 0.05 to 0.06 points, five to six times its scatter, and the falling edges of div by 5.5 ps on average. The unchanged deck takes steps of 26 ps median at fast, finer than the cap, so its edges are the more accurate ones. xtrtol is therefore left unset. At fast, a run of the unchanged deck with `tran 29p` stopped at 3.56 ns, again with a time step too small in xdut.x1.xqa2. The start-up of this deck therefore fails under small changes of the step, and the cause is not found.
 
@@ -67,13 +67,13 @@ The last compared cycle closes at 698.1, 699.3 and 698.3 ns at tt, slow and fast
 
 | Figure | tt, 712 ns | tt, 702 ns | slow, 712 ns | slow, 702 ns | fast, 712 ns | fast, 702 ns |
 |---|---|---|---|---|---|---|
-| Cycles off the commanded ratio | 0 of 98 | | 0 of 98 | | 0 of 98 | |
-| Mean duty (%) | 57.266 | | 61.513 | | 54.237 | |
-| Least duty (%) | 37.283 | | 43.531 | | 32.850 | |
-| Power (mW) | 5.8764 | | 5.3808 | | 6.3725 | |
-| Signoff run CPU (s) | 948.7 | | 772.0 | | 1160.4 | |
+| Cycles off the commanded ratio | 0 of 98 | 0 of 98 | 0 of 98 | 0 of 98 | 0 of 98 | 0 of 98 |
+| Mean duty (%) | 57.266 | 57.266 | 61.513 | 61.513 | 54.237 | 54.237 |
+| Least duty (%) | 37.283 | 37.283 | 43.531 | 43.531 | 32.850 | 32.850 |
+| Power (mW) | 5.8764 | 5.8764 | 5.3808 | 5.3808 | 6.3725 | 6.3725 |
+| Signoff run CPU (s) | 948.7 | 845.3 | 772.0 | 695.0 | 1160.4 | 1033.5 |
 
-The 712 ns columns are the signoff runs of commit 7e1ee0c, and the 702 ns columns the signoff runs of commit b611b5f.
+The 712 ns columns are the signoff runs of commit 7e1ee0c, and the 702 ns columns the signoff runs of the bench of commit b611b5f on commit 67f875e. Every figure and every edge of div before 700 ns came out the same to 0.001 ps. The 702 ns runs had a load of 3 to 5 against 7 to 9 for the others, which explains most of their 10 to 11 % less CPU; the work saved is the 1.4 % of the span.
 
 ### Program bits
 
