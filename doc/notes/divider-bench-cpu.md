@@ -22,7 +22,7 @@ Each bench ran once with `signoff sim CONFIG BENCH --corner C -j 1 --out build/s
 | drc, lvs, pex, div23_cell at three corners and the layout fault | div23_cml | all | 166.7 |
 | `make extracted` | | | 4.9 |
 
-The pump bench made 21 runs of about 16 s each, so the 20 seeds of the row pump_mismatch_seeds cost about 315 s of its 336 s at tt. That row holds tt, slow and fast, so a whole run pays for the seeds about three times; the seeds were not run here at slow or fast.
+The pump bench made 21 runs of about 16 s each, so the 20 seeds of the row pump_mismatch_seeds cost about 315 s of its 336 s at tt. That row holds tt, slow and fast, so a whole run pays for the seeds about three times. The seeds were not run here at slow or fast.
 
 Other sessions' simulations shared the machine during these runs, with a load of 7 to 9 on its 8 cores. That load raises the CPU of a run: the divider bench took 949 s at tt here, against 332 and 401 s in the runs of the note CI: CPU budget of the whole sign-off. The figures of this note are therefore upper bounds for an unloaded machine, and the Newton iterations that ngspice counts are the better measure of the work in a deck.
 
@@ -73,7 +73,7 @@ The last compared cycle closes at 698.1, 699.3 and 698.3 ns at tt, slow and fast
 | Power (mW) | 5.8764 | 5.8764 | 5.3808 | 5.3808 | 6.3725 | 6.3725 |
 | Signoff run CPU (s) | 948.7 | 845.3 | 772.0 | 695.0 | 1160.4 | 1033.5 |
 
-The 712 ns columns are the signoff runs of commit 7e1ee0c, and the 702 ns columns the signoff runs of the bench of commit b611b5f on commit 67f875e. Every figure and every edge of div before 700 ns came out the same to 0.001 ps. The 702 ns runs had a load of 3 to 5 against 7 to 9 for the others, which explains most of their 10 to 11 % less CPU; the work saved is the 1.4 % of the span.
+The 712 ns columns are the signoff runs of commit 7e1ee0c, and the 702 ns columns the signoff runs of the bench of commit b611b5f on commit 67f875e. Every figure and every edge of div before 700 ns came out the same to 0.001 ps. The 702 ns runs had a load of 3 to 5 against 7 to 9 for the others, which explains most of their 10 to 11 % less CPU. The work saved is the 1.4 % of the span.
 
 ### Program bits
 
