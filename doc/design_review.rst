@@ -31,7 +31,7 @@ would carry the test is not built, and the item stands in signoff/pending.
      - Blocks the specification
      - Divider held at 16 during the search, a fifth count keeps the nearer
        of the final band and its neighbour, each band tunes at least 2 steps.
-     - Band tuning (``tuning_steps_min``) in the ``vco`` bench, and the
+     - Band tuning (``vco_tuning_steps_min``) in the ``model`` bench, and the
        ``logic`` bench cases ``boundaries_tt``, ``boundaries_slow``,
        ``boundaries_fast`` and ``band_centres_tt`` (every band boundary and
        both ends of the range at each corner's tuning curves, lock with
@@ -51,9 +51,8 @@ would carry the test is not built, and the item stands in signoff/pending.
        is mostly MIM and wiring, and the top edge kept only 11 MHz at slow.
      - Costs margin
      - Nominal span 2.72 to 3.22 GHz.
-     - ``band_low_ghz`` and ``band_high_ghz`` of the ``vco`` bench at every
-       corner. The locked rows ``band_low`` and ``band_high`` wait for the
-       ``model`` bench.
+     - ``band_low_ghz`` and ``band_high_ghz`` of the ``model`` bench at
+       every corner (locked rows ``band_low`` and ``band_high``).
    * - R4
      - A program bit that moves 0.6 to 1.2 ns after the output edge turns a
        step from 23 to 24 into 27, and from 24 to 23 into 16.
@@ -127,8 +126,8 @@ by the shortest run that could show it.
        and vctrl must leave the pump window.
      - Blocks lock over temperature
      - See section 3.
-     - ``drift_vtune_max_v`` and ``drift_vtune_min_v`` of the ``vco`` bench
-       at every corner.
+     - ``vco_drift_vtune_max_v`` and ``vco_drift_vtune_min_v`` of the
+       ``model`` bench at every corner.
 
 3. Band and temperature
 =======================
@@ -137,7 +136,7 @@ The case S1 was checked on the first cut of the oscillator before any fix.
 At band 7 and vtune 0.6 V it ran 26 MHz lower at 125 C than at -40 C (vco
 cell at both temperatures, typical process). About 10 MHz came from the
 coil's Q and the rest from the threshold of the MOS varactor. The bench
-``vco`` then gained the check that the case asks for: at each corner's
+``vco`` (whose runs the ``model`` bench now makes) then gained the check that the case asks for: at each corner's
 process and supplies it keeps the band that the search would find at one
 temperature extreme (the nearest at vmid, with a residual of half a band step
 and one count of 7.8 MHz) and finds the vtune that the same word needs at the
@@ -183,9 +182,9 @@ gives each finding, its fix in this tree and the run that covers it.
      - Blocks lock_sign, puts frac_spur at risk
      - An Icp/8 pmos source into the dummy, segmented like the bleed, and the
        dummy follower at 80 uA output.
-     - ``pulse`` bench rows ``pump_slope``, ``pump_zero_lead_low`` and
-       ``pump_zero_lead_high`` at every corner (tt in CI, slow and fast in
-       ``make pump-pulse``). The zero-charge lead is met at every corner
+     - Rows ``pump_slope``, ``pump_zero_lead_low`` and
+       ``pump_zero_lead_high`` from the ``model`` bench's pump sweep (tt in
+       CI, slow and fast in ``make pump-pulse``). The zero-charge lead is met at every corner
        since the bleed drains through a cascode (1.023 to 1.048 ns at slow,
        doc/notes/pump-zero-lead-attempt-3.md). The slope error at slow is
        12.69 % after three recorded attempts and stands in signoff/pending
@@ -214,14 +213,14 @@ gives each finding, its fix in this tree and the run that covers it.
        to 31 us to settle.
      - Own rows ``vco_phase_noise_1m`` (-114.8, -111.0 and -118.1 dBc/Hz at
        tt, slow and fast) and ``vco_start_settle`` (1.28, 1.85 and 0.91 us)
-       of the ``vco`` bench, and the oscillator term of ``jitter``.
+       of the ``model`` bench, and the oscillator term of ``jitter``.
    * - F5
      - The plates of an off band capacitor followed the swing down to -0.28
        to -0.4 V, so the off switch conducted at the negative peak.
      - Costs tank Q
      - The plates of an off capacitor are held at vdd from the inverted band
        bit.
-     - ``vco`` bench at every corner (``amplitude_top_v`` against
+     - ``model`` bench at every corner (``vco_amplitude_top_v`` against
        ``amplitude_bottom_v``, phase noise of the highest and lowest band).
    * - F6
      - The core pair's peak Vce approached BVCEO at the fast corner.
@@ -312,7 +311,7 @@ gives each finding, its fix in this tree and the run that covers it.
      - The dithered mode is refused until it is built. The zero-charge lead
        is held by its own rows.
      - Partly: ``pump_zero_lead_low`` and ``pump_zero_lead_high`` of the
-       ``pulse`` bench. The dithered mode is not covered yet.
+       ``model`` bench's pump sweep. The dithered mode is not covered yet.
    * - F17
      - lock_detect declared loss after two inexact windows, and one sample
        of the Gray count read one edge late at a window boundary made two
@@ -349,3 +348,20 @@ gives each finding, its fix in this tree and the run that covers it.
      - ``logic`` bench cases ``timing_and_disable_while_busy`` (a TIMING
        write during each of the five counts, a disable during a search with
        and without a change of mode) and ``write_while_busy``.
+   * - F20
+     - One whole CI run took 180 to 200 CPU minutes on one machine and
+       374.6 on a slower one of the same kind, so it could not end within
+       two hours on a machine with two cores, and the loop bench's time-out
+       was sized on an eight-core wall time.
+     - Blocks landing on a small machine
+     - The model bench makes the tuning, noise and start runs that the
+       ``vco`` bench made, and the whole pump sweep of the ``pulse`` bench
+       at tt, from one set of runs a corner (doc/notes/bench-share.md). The
+       band search and detector faults rerun two short benches (``search``
+       and ``pfd_locked``) in place of the logic and detector benches. Every
+       bench's minutes are at least three times its most CPU minutes
+       measured here. The settling run and the divider bench could not be
+       cut with their figures held (doc/notes/loop-bench-cpu.md section 6,
+       doc/notes/divider-bench-cpu.md).
+     - The CPU minutes that .ci/run prints (doc/notes/ci-cpu-budget.md). The
+       aim of 100 is not met and stands in signoff/pending.
