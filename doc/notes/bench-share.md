@@ -55,7 +55,7 @@ The model bench's time-out is now 60 minutes. The first run at tt with the whole
 
 The table below gives every figure of the three benches before the change and of the model bench after it. The vco bench's band_low_ghz, band_high_ghz and band_overlap_mhz equalled the model bench's, and its vtune_c_min_pf and vtune_c_max_pf equalled vtune_load_min_pf and vtune_load_max_pf, at every corner before and after, so they are not repeated. The pulse bench printed four digits.
 
-| Figure (model.) | Before | tt before | tt after | slow before | slow after | fast before | fast after |
+| Figure (model.) | Figure before | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|---|
 | band_low_ghz | model.band_low_ghz | 2.73564 | 2.73564 | 2.61961 | 2.61961 | 2.87371 | 2.87371 |
 | band_high_ghz | model.band_high_ghz | 3.27151 | 3.27151 | 3.13937 | 3.13937 | 3.42664 | 3.42664 |
