@@ -1,6 +1,6 @@
 # Model bench: oscillator and pump runs shared
 
-The model bench now runs the tuning curves of all 16 bands once a corner, at the five vtunes 0.30, 0.45, 0.60, 0.75 and 0.85 V, and takes from the same runs its own figures and those that the vco bench printed. It also runs the pump sweep at vctrl 0.4, 0.6 and 0.8 V at each corner that its option `--pulse-corners` names (tt, slow and fast in signoff/clkgen.toml), prints the pulse figures, and takes the 0.6 V curve for the loop from that sweep. At a corner that the option leaves out it runs the 0.6 V curve alone, as before, and prints no pulse figure. The benches `vco` and `pulse` are gone from signoff/clkgen.toml. The bench `pulse_corners` remains for `make pump-pulse` and runs benches/pump_curve.py, which now shares its sweep function with the model bench.
+The model bench now runs the tuning curves of all 16 bands once a corner, at the five vtunes 0.30, 0.45, 0.60, 0.75 and 0.85 V, and takes from the same runs its own figures and those that the vco bench printed. It also runs the pump sweep at vctrl 0.4, 0.6 and 0.8 V at each corner that its option `--pulse-corners` names (tt in signoff/clkgen.toml), prints the pulse figures, and takes the 0.6 V curve for the loop from that sweep. At a corner that the option leaves out it runs the 0.6 V curve alone, as before, and prints no pulse figure. The benches `vco` and `pulse` are gone from signoff/clkgen.toml. The bench `pulse_corners` remains for `make pump-pulse`, which runs the sweep alone at slow and fast with benches/pump_curve.py, now sharing its sweep function with the model bench.
 
 ## What is shared
 
@@ -49,7 +49,7 @@ The estimates at slow and fast take the run with the whole sweep, less its sweep
 
 At tt the three benches before the change took 2949 s and the model bench after it 2102 s, 29 % less, with every oscillator and pulse figure unchanged. The second set at tt, whose four runs started within 20 minutes of each other, gave 2512 s against 1992 s, 21 % less. At slow and fast CI ran no pulse bench, so the model bench with the whole sweep costs more there (2047 s against 1432 s, and 1838 s against 1274 s) while it brings the pulse rows at slow and fast into CI. Over the three corners under this load, the CI share of these benches was 5655 s before, and is 5987 s with the whole sweep at every corner or about 4489 s with it at tt only. The vctrl 0.4 and 0.8 V runs and the static run are about two thirds of the sweep's cost (872 of 1277 s at tt).
 
-The model bench's time-out is now 60 minutes. The first run at tt with the whole sweep reached the former time-out of 35 minutes in its lock stage (build/model-tt-timeout), and the run that replaced it took 41 minutes of wall time under this load.
+The first run at tt with the whole sweep reached the former time-out of 35 minutes in its lock stage (build/model-tt-timeout). The runs here had 60 minutes, and the run that replaced it took 41 minutes of wall time under this load. signoff/clkgen.toml now gives the bench 110 minutes.
 
 ## Figures
 
