@@ -91,7 +91,7 @@ def plot(result, corner, path):
     figure.suptitle(f"Lock from reset at {corner}, {frequency:.3f} GHz, "
                     f"locked at {lock:.1f} us" if lock is not None else "no lock", fontsize=10)
     axes[0].set_title("model: clkgen_ctrl RTL in Icarus around the phase-domain plant\n"
-                      f"vco bench curves at {corner}, drawn lpf, Icp 120 uA at icp_sel 10 (code set by the band), "
+                      f"oscillator curves of the model bench at {corner}, drawn lpf, Icp 120 uA at icp_sel 10 (code set by the band), "
                       "bias start 2 us", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
