@@ -20,17 +20,17 @@ The signal path and the control inputs are drawn below.
 
 ## 2. Results
 
-The table below gives the main figures at the three corners, from the whole sign-off run that .ci/run made on a clean clone of commit 31af289 (doc/signoff_table.md). The two CML divider cells are drawn in KLayout, and every bench simulates them as extracted from that layout, so the divider, loop and model rows marked "extracted divider" below carry the cells' real wiring. Every other block is a schematic with estimated wire loads. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run.
+The table below gives the main figures at the three corners, from the whole sign-off run that .ci/run made on a clean clone of commit 9e14813 (doc/signoff_table.md). The two CML divider cells are drawn in KLayout, and every bench simulates them as extracted from that layout, so the divider, loop and model rows marked "extracted divider" below carry the cells' real wiring. Every other block is a schematic with estimated wire loads. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
 | Lowest and highest frequency of the band set (GHz) | at most 2.90, at least 3.04 | 2.736, 3.272 | 2.620, 3.139 | 2.874, 3.427 | model bench (transistors) |
 | Least band overlap inside the range (MHz) | at least 0 | 44.1 | 41.1 | 26.3 | model bench (transistors) |
-| Phase margin, worst band (deg) | at least 50 | 62.8 | 62.5 | 61.2 | model |
-| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 0.78 | 0.81 | 0.76 | model, estimate |
-| Reference spur (dBc) | at most -45 | -69.5 | -71.6 | -66.1 | pump bench with the measured oscillator gain |
-| Worst fractional spur (dBc) | at most -40 | -52.4 | -60.0 | -57.0 | model with the measured pump curve |
-| Lock from reset, band search included (us) | at most 40 | 28.5 | 30.5 | 28.5 | RTL under cocotb with the fitted model |
+| Phase margin, worst band (deg) | at least 50 | 62.7 | 61.4 | 61.3 | model |
+| Integrated jitter, 10 kHz to 30 MHz (ps) | at most 1.5 | 0.78 | 0.82 | 0.77 | model, estimate |
+| Reference spur (dBc) | at most -45 | -69.6 | -72.8 | -66.1 | model with the pump's locked current and the measured oscillator gain |
+| Worst fractional spur (dBc) | at most -40 | -52.4 | -60.0 | -56.9 | model with the measured pump curve |
+| Lock from reset, band search included (us) | at most 40 | 30.5 | 30.5 | 30.5 | RTL under cocotb with the fitted model |
 | Pump mismatch, untrimmed / worst of 20 seeds (%) | at most 3 | 0.07 / 1.05 | 0.06 / 0.82 | 0.10 / 1.22 | pump bench (transistors) |
 | Divider cycles off the commanded ratio, of 98 | 0 | 0 | 0 | 0 | divider bench, extracted divider |
 | Settled frequency error, closed loop (ppm) | at most 10 | 5.52 | 4.32 | 4.18 | loop bench, settling run |
@@ -42,9 +42,9 @@ The table below gives the main figures at the three corners, from the whole sign
 | CML divider cell area (um2) / wiring (fF) | | 5659.5 / 278.0 | | | signoff drc, lvs and pex of the layout |
 | HK-MASH period, 8 bits, one-LSB input | 14,457,349 | 14,457,349 | | | mash bench (model) |
 | RTL words that differ from the model | 0 | 0 | | | mash bench (Icarus against the model) |
-| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 474 / 0 | | | logic bench (Icarus under cocotb) |
+| Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 527 / 0 | | | logic bench (Icarus under cocotb) |
 
-Every row of the table is met at every corner in that run, and signoff/div23_cml.toml ended SIGNOFF PASS. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which CI runs the pulse bench, for its CPU time. `make pump-pulse` met both zero-charge lead rows at slow and fast (1.023 to 1.048 ns and 0.969 to 0.979 ns) with the bleed behind its cascode, and gave a slope error of 12.69 % at slow, missed after three recorded attempts (doc/notes/pump-slope-attempt-3.md). That run took 200.3 CPU minutes, 0.3 minutes over the aim of 200. A second whole run of the same benches on a clean clone of commit d02d8cf gave every figure identically in 27 min 55 s and 180.4 CPU minutes (doc/notes/ci-cpu-budget.md). The flow of the logic, the crossings and the dithered and spread-spectrum modes are not built yet. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
+Every row of the table is met at every corner in that run, and signoff/div23_cml.toml ended SIGNOFF PASS. signoff/clkgen.toml ended SIGNOFF OPEN with 66 of 72 items and the three planted faults caught. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which the model bench runs its whole pump sweep in CI, for its CPU time. `make pump-pulse` met both zero-charge lead rows at slow and fast (1.023 to 1.048 ns and 0.969 to 0.979 ns), and gave a slope error of 12.69 % at slow, missed after three recorded attempts (doc/notes/pump-slope-attempt-3.md). The model bench now makes the oscillator runs that the vco bench made and the pump sweep of the former pulse bench, so the oscillator and pump figures come from one set of runs a corner (doc/notes/bench-share.md). Lock from reset rose from 28.5 to 30.5 us with the lock detector's new loss rule and falling-edge sampling, and the phase margin at slow fell from 62.5 to 61.4 deg with the five-point tuning fit. The run took 52 min 16 s of wall time and 326.7 CPU minutes on this machine, loaded by other work for its first 15 minutes, against an aim of 100. The loop bench alone took 157 CPU minutes. That aim is missed after three recorded attempts, and a run pinned to two cores was not made, since at this cost it would take over two and a half hours (doc/notes/ci-cpu-budget.md). The settling run starts 0.3 ns from lock, closer than the bench meant, and from a 1 ns start the lock and model rows miss at tt (doc/notes/loop-settle-start.md). The flow of the logic, the crossings and the dithered and spread-spectrum modes are not built yet. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
 
 ## 3. Use
 

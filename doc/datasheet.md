@@ -45,7 +45,7 @@ The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of
 
 The varactor gate lines and the tail's gate line are filtered by 125 kOhm and 20 pF (40 to 67 kHz over the corners), because their noise otherwise sets the phase noise at 1 MHz. The filters would take 19 to 31 us to settle from en, so `start` shorts their resistors during the bias wait and the lines settle within 2 us.
 
-The table below gives the figures of the bench `vco` (benches/vco.py, schematic) in the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), except the mean Kvco of bands 0 and 15, which comes from the vco bench run with `signoff sim` at each corner on the same oscillator cell before that run (schematic); the run of 31af289 prints only the least and largest Kvco over every band and vtune, 111 to 205, 83 to 176 and 95 to 229 MHz/V at tt, slow and fast. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
+The table below gives the oscillator figures, which the bench `model` now measures with the functions of benches/vco.py (schematic). They come from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), when the bench `vco` still made these runs, and the model bench repeated every one of them to the digits printed at each corner (doc/notes/bench-share.md), except the mean Kvco of bands 0 and 15, which comes from the vco bench run with `signoff sim` at each corner on the same oscillator cell before that run (schematic); the run of 31af289 prints only the least and largest Kvco over every band and vtune, 111 to 205, 83 to 176 and 95 to 229 MHz/V at tt, slow and fast. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The filter is centred on the transfer from pump current to the varactor node beh
 | R3 | 3.5 kOhm | third pole with C3 and the varactor load |
 | C3 | 0.60 pF | 147.7 pF of MIM in all |
 
-The benches `pump` and `pfd` give the static figures, and the bench `pulse` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md). CI runs the pulse bench at tt only, for its CPU time, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit 2c43262). All are schematic. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
+The benches `pump` and `pfd` give the static figures, and the pump sweep of the bench `model` (benches/pump_curve.py, formerly the bench `pulse`) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md). CI runs the whole sweep at tt only, for its CPU time, and the run of commit 9e14813 repeated the tt figures, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit 2c43262). All are schematic. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -157,24 +157,24 @@ While the band search runs, a write to FREQ or TIMING and a CTRL write that chan
 
 The sequencer sets icp_sel 01 (90 uA) for bands 0 to 9 and 10 (120 uA) for bands 10 to 15, which holds Icp x Kvco close enough that the worst band keeps its phase margin at every corner. The bias wait of 640 reference cycles (5.1 us) at reset lets the pump's filtered gate lines settle at slow before preset falls, also when band_override skips the search (doc/notes/pump-bias-filter.md).
 
-The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. The figures of this paragraph come from the mash and logic benches of the whole sign-off run on a clean clone of commit 31af289 (model and RTL, no circuit). The 8-bit model with a one-LSB input repeats after 14,457,349 cycles (251 x 241 x 239). Over 16-bit words from reset, and over 530,000 edges with random words every edge, changes to zero and changes of n_int and mode, the RTL and the model gave no differing word, and the largest stage state was 25.0 % of its range. The bench `logic` runs the RTL in Icarus under cocotb 2.1.0, closed around a phase-domain plant with the tuning tables of the three corners (model/curves, generated by benches/model.py). It made 474 checks with no failure and found no unknown output after reset. Its cases cover every band boundary and both ends of the range at each corner, words above and below the band set and a dead oscillator (cal_fail), band 0 at slow, lock_fail, loss of lock after a drifting curve with and without auto_recal, changes of word, mode, n_int and a change to frac 0 while locked, and every register.
+The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. The figures of this paragraph come from the mash and logic benches of the whole sign-off run on a clean clone of commit 31af289 (model and RTL, no circuit). The 8-bit model with a one-LSB input repeats after 14,457,349 cycles (251 x 241 x 239). Over 16-bit words from reset, and over 530,000 edges with random words every edge, changes to zero and changes of n_int and mode, the RTL and the model gave no differing word, and the largest stage state was 25.0 % of its range. The bench `logic` runs the RTL in Icarus under cocotb 2.1.0, closed around a phase-domain plant with the tuning tables of the three corners (model/curves, generated by benches/model.py). In the whole run of commit 9e14813 it made 527 checks with no failure and found no unknown output after reset. Its cases cover every band boundary and both ends of the range at each corner, words above and below the band set and a dead oscillator (cal_fail), band 0 at slow, lock_fail, loss of lock after a drifting curve with and without auto_recal, changes of word, mode, n_int and a change to frac 0 while locked, and every register.
 
 ## 9. Loop model
 
-The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md). Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 17 to 30 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
+The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 9e14813 (doc/signoff_table.md), with the tuning fit on five vtunes a band. Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 30 to 41 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Phase margin, worst band (deg) | 62.8 | 62.5 | 61.2 | at least 50 |
-| Third pole with the varactor load (MHz) | 7.62 | 8.47 | 6.94 | at least 5 |
-| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 0.776 | 0.814 | 0.764 | at most 1.5 |
-| Jitter from the pump, estimate (ps) | 0.616 | 0.584 | 0.667 | |
-| Reference spur (dBc) | -69.5 | -71.6 | -66.1 | at most -45 |
-| Worst fractional spur (dBc) | -52.4 | -60.0 | -57.0 | at most -40 |
-| Lock from reset, band search included (us) | 28.5 | 30.5 | 28.5 | at most 40 |
-| vctrl in lock over the output range (V) | 0.435 to 0.755 | 0.426 to 0.785 | 0.418 to 0.743 | 0.35 to 0.80 |
+| Phase margin, worst band (deg) | 62.7 | 61.4 | 61.3 | at least 50 |
+| Third pole with the varactor load (MHz) | 7.62 | 7.62 | 7.19 | at least 5 |
+| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 0.779 | 0.821 | 0.766 | at most 1.5 |
+| Jitter from the pump, estimate (ps) | 0.617 | 0.588 | 0.668 | |
+| Reference spur (dBc) | -69.6 | -72.8 | -66.1 | at most -45 |
+| Worst fractional spur (dBc) | -52.4 | -60.0 | -56.9 | at most -40 |
+| Lock from reset, band search included (us) | 30.5 | 30.5 | 30.5 | at most 40 |
+| vctrl in lock over the output range (V) | 0.432 to 0.749 | 0.413 to 0.769 | 0.433 to 0.746 | 0.35 to 0.80 |
 
-The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, before the bleed's cascode, whose figures equal the tt column of the run of commit 33fd87a. The run of commit 31af289 gives the same 0.776 ps at tt. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us; the model bench's fitted plant gave 28.5 us.
+The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, before the bleed's cascode, whose figures equal the tt column of the run of commit 33fd87a. The run of commit 31af289 gives the same 0.776 ps at tt. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us, drawn before the lock detector's new loss rule. The model bench's fitted plant gave 28.5 us with the former detector and 30.5 us with the present one.
 
 ## 10. Closed loop
 

@@ -1,10 +1,10 @@
 # clkgen sign-off table
 
-The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit 31af289 with ../shared beside it, CI=true and an empty HOME, alone on the machine, and are copied here unchanged. The run took 30 min 8 s of wall time and 200.3 CPU minutes, 0.3 minutes over the 200-minute aim (doc/notes/ci-cpu-budget.md). A second whole run, on a clean clone of commit d02d8cf (the same benches and cells, two test files sharing a helper module), gave every figure of these tables identically, with 341 tests passed, in 27 min 55 s of wall time and 180.4 CPU minutes, inside both aims. Commits after d02d8cf change documents only.
+The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit 9e14813 with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 52 min 16 s of wall time and 326.7 CPU minutes on this machine, whose other work shared the first 15 minutes of the run (doc/notes/ci-cpu-budget.md). Commits after 9e14813 change documents and the lock plot's title only.
 
 ## 1. Drawn CML divider cell
 
-signoff/div23_cml.toml ended SIGNOFF PASS: drc, lvs and pex passed, the planted layout fault was caught by lvs, the cell's area is 5659.5 um2 and its wiring capacitance 278.0 fF. Its two rows simulate the extracted cell.
+signoff/div23_cml.toml ended SIGNOFF PASS: drc, lvs and pex passed, the planted layout fault was caught by lvs, and the cell's area is 5659.5 um2. Its two rows simulate the extracted cell.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -13,20 +13,20 @@ signoff/div23_cml.toml ended SIGNOFF PASS: drc, lvs and pex passed, the planted 
 
 ## 2. Clock generator
 
-signoff/clkgen.toml ended SIGNOFF OPEN with 65 of 71 items met and every missed row in signoff/pending, and the three planted faults were caught. Every bench simulates the two CML divider cells from their extracted netlist (signoff notes "run with the configured netlist: div23_cml"); the other blocks are schematics with estimated wire loads. The status column says "on the schematic" for every row, since the configuration is of kind models and only that one cell is given a netlist. Jitter is a model estimate.
+signoff/clkgen.toml ended SIGNOFF OPEN with 66 of 72 items met and every missed row in signoff/pending, and the three planted faults were caught. Every bench simulates the two CML divider cells from their extracted netlist (signoff notes "run with the configured netlist: div23_cml"); the other blocks are schematics with estimated wire loads. The status column says "on the schematic" for every row, since the configuration is of kind models and only that one cell is given a netlist. Jitter is a model estimate. The three pump sweep rows read "not measured" because the model bench runs the whole sweep at tt only; their tt figures were 7.74 %, 0.987 ns and 1.001 ns.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency of the band set (transistors) | at most 2.9 | 2.8737 | GHz | fast | 2.6196 | 2.8737 | met on the schematic |
 | Highest frequency of the band set (transistors) | at least 3.04 | 3.1394 | GHz | slow | 3.1394 | 3.4266 | met on the schematic |
 | Least overlap of adjacent bands inside 2.90 to 3.04 GHz (transistors) | at least 0 | 26.287 | MHz | fast | 26.287 | 44.06 | met on the schematic |
-| Phase margin (model) | at least 50 | 61.204 | deg | fast | 61.204 | 62.818 | met on the schematic |
-| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 | 0.81441 | ps | slow | 0.76397 | 0.81441 | met on the schematic |
-| Integrated jitter, stretch goal (model estimate) | at most 1.2 | 0.81441 | ps | slow | 0.76397 | 0.81441 | met on the schematic (stretch) |
-| Worst fractional spur over the word sweep (model, measured pump curve) | at most -40 | -52.362 | dBc | tt | -60.025 | -52.362 | met on the schematic |
-| Worst fractional spur, stretch goal (model, measured pump curve) | at most -45 | -52.362 | dBc | tt | -60.025 | -52.362 | met on the schematic (stretch) |
-| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 | -66.13 | dBc | fast | -71.618 | -66.13 | met on the schematic |
-| Lock from reset, band search included (model) | at most 40 | 30.548 | us | slow | 28.5 | 30.548 | met on the schematic |
+| Phase margin (model) | at least 50 | 61.341 | deg | fast | 61.341 | 62.734 | met on the schematic |
+| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 | 0.82146 | ps | slow | 0.76647 | 0.82146 | met on the schematic |
+| Integrated jitter, stretch goal (model estimate) | at most 1.2 | 0.82146 | ps | slow | 0.76647 | 0.82146 | met on the schematic (stretch) |
+| Worst fractional spur over the word sweep (model, measured pump curve) | at most -40 | -52.352 | dBc | tt | -60.028 | -52.352 | met on the schematic |
+| Worst fractional spur, stretch goal (model, measured pump curve) | at most -45 | -52.352 | dBc | tt | -60.028 | -52.352 | met on the schematic (stretch) |
+| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 | -66.086 | dBc | fast | -72.754 | -66.086 | met on the schematic |
+| Lock from reset, band search included (model) | at most 40 | 30.548 | us | tt | 30.548 | 30.548 | met on the schematic |
 | Untrimmed up/down current mismatch over the control window | at most 3 | 0.10302 | % | fast | 0.06224 | 0.10302 | met on the schematic |
 | Untrimmed up/down current mismatch, 20 mismatch seeds at each corner | at most 3 | 1.2211 | % | fast sample 19 | 0.053155 | 1.2211 | met on the schematic |
 | Settled frequency error of the closed loop on transistors, typical corner | at most 10 | 5.5216 | ppm | tt | 5.5216 | 5.5216 | met on the schematic |
@@ -45,6 +45,7 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 65 of 71 items met and every missed 
 | RTL words that differ from the model in conventional mode | at most 0 | 0 |  | tt | 0 | 0 | met |
 | RTL words that differ from n_int in integer mode | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Largest stage state over random words every edge and every change to zero, share of the 19-bit range (model, bit-exact with the RTL) | at most 50 | 24.99 | % | tt | 24.99 | 24.99 | met |
+| Failed checks of the logic bench's band search cases at the edge of band 0 and a TIMING write during each count | at most 0 | 0 |  | tt | 0 | 0 | met |
 | vtune after calibration at one temperature extreme, running at the other, worst upward (transistors) | at most 0.85 | 0.7951 | V | slow | 0.74963 | 0.7951 | met on the schematic |
 | vtune after calibration at one temperature extreme, running at the other, worst downward (transistors) | at least 0.3 | 0.39481 | V | slow | 0.39481 | 0.4346 | met on the schematic |
 | Least band tuning range over vtune 0.3 to 0.85 V, in local band steps (transistors) | at least 2 | 2.2031 |  | slow | 2.2031 | 2.6195 | met on the schematic |
@@ -86,7 +87,7 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 65 of 71 items met and every missed 
 | Least duty of cml2cmos over the CML common mode of the crossings | at least 44 | 46.244 | % | fast | 46.244 | 48.019 | met on the schematic |
 | Largest duty of cml2cmos over the CML common mode of the crossings | at most 56 | 48.652 | % | slow | 47.628 | 48.652 | met on the schematic |
 | Largest delay of cml2cmos over the CML common mode of the crossings | at most 400 | 357.98 | ps | slow | 215.44 | 357.98 | met on the schematic |
-| Least -3 dB frequency of the varactor node against vcp over the lock points, vtune load in place (transistors) | at least 5 | 6.9415 | MHz | fast | 6.9415 | 8.4701 | met on the schematic |
-| Least vctrl in lock over the output range and every band the search may keep (transistors) | at least 0.35 | 0.41828 | V | fast | 0.41828 | 0.43533 | met on the schematic |
-| Largest vctrl in lock over the output range and every band the search may keep (transistors) | at most 0.8 | 0.78477 | V | slow | 0.74339 | 0.78477 | met on the schematic |
+| Least -3 dB frequency of the varactor node against vcp over the lock points, vtune load in place (transistors) | at least 5 | 7.1862 | MHz | fast | 7.1862 | 7.6219 | met on the schematic |
+| Least vctrl in lock over the output range and every band the search may keep (transistors) | at least 0.35 | 0.41303 | V | slow | 0.41303 | 0.43319 | met on the schematic |
+| Largest vctrl in lock over the output range and every band the search may keep (transistors) | at most 0.8 | 0.7692 | V | slow | 0.74553 | 0.7692 | met on the schematic |
 | Phase margin at 2.97 GHz from the short margin bench (model, measured filter transfer, static pump current and oscillator gain) | at least 50 | 61.396 | deg | fast | 61.396 | 63.572 | met on the schematic |
