@@ -82,3 +82,24 @@ These five benches sum to 147.6 CPU minutes, and the rest of the run (divider, p
 Two cuts were measured and taken before this run: the extracted cell's MOS fingers merged back into one device each, which halves the cell's CPU (doc/notes/layout-extracted-fingers.md), and xtrtol 7 in the loop bench's divider and ten-cycle runs. The cuts still open are the settling run of the loop bench (about 1000 s a corner, its truncation tolerance held at 1 by its XSPICE devices; xtrtol 2 and 3 moved its divider edges by tens of ps and were not taken), the tuning runs that the vco and model benches both make at every corner, and the pulse bench's sweep at tt (724 s).
 
 A second whole run, on a clean clone of commit d02d8cf (the same benches and cells; two test files then shared a helper module), alone on the machine, gave every sign-off figure identically, with 341 tests passed, in 27 min 55 s of wall time and 180.4 CPU minutes, inside both aims. Its loop bench took 1593, 1557 and 1784 CPU s, its settling runs 855, 817 and 866 s, the model bench 341 to 364 s, the vco bench 331 to 349 s and the pulse bench 625 s. The same work therefore took 180.4 and 200.3 CPU minutes in two runs, as 175.2 and 228.3 before, and the aim is not held with margin until the cuts above are made.
+
+## Aim of 100 CPU minutes
+
+The aim is now 100 CPU minutes for one whole run, so that a run ends within two hours on a machine with two cores, and every bench's minutes are at least three times the most CPU minutes it took here. Every bench run of this section shared the machine with three to four other workers, at a load average of 4 to 14 on its 8 cores, and took 1.6 to 2.4 times the CPU of the same bench in the run of d02d8cf above. The unchanged loop bench took 3123 CPU s at tt and 3205 s at fast (doc/notes/loop-bench-cpu.md section 6), the unchanged divider bench 949, 772 and 1160 s, and the pump bench with its 20 seeds 336 s at tt (doc/notes/divider-bench-cpu.md).
+
+Three attempts were made at the cost.
+
+1. The model bench makes the tuning runs of every band at five vtunes, the temperature-extreme runs, the start run and the oscillator noise that the vco bench made, and takes its 0.6 V pump curve from the whole pump sweep that the pulse bench made. At tt the three benches fell from 2949 to 2102 CPU s, with every oscillator and pulse figure unchanged (doc/notes/bench-share.md). The whole sweep runs at tt only, because at slow and fast it adds about 25 CPU minutes. The five-point fit moved the phase margin at slow from 62.54 to 61.39 deg and the reference spur from -71.6 to -72.8 dBc.
+2. The settling run of the loop bench, about half of that bench, was tried from the lock state (3.0 us in place of 4.5 us, 27 to 35 % less CPU) and with xtrtol 2 and 3. None held its figures: the run from the lock state has nothing left to settle, so its frequency error fell to 0.44 ppm, and xtrtol 2 and 3 raised the model error to 42.8 and 56.4 % (doc/notes/loop-bench-cpu.md section 6).
+3. The divider bench was tried with xtrtol 7 and 3, step caps of 36 to 60 ps, looser Newton tolerances and a shorter span. Only the span cut (712 to 702 ns, 1.4 % of the work) held every figure at every corner, and it landed (doc/notes/divider-bench-cpu.md). The band search fault and the detector and pump fault now rerun two short benches, `search` (the reset test and two band search cases, 12 CPU s in place of 446 s) and `pfd_locked` (the locked-lead run alone, 54 s in place of 121 s a corner), with both faults still caught.
+
+The whole run that .ci/run made on a clean clone of commit 9e14813 with ../shared beside it, CI=true and an empty HOME took 52 min 16 s of wall time and 326.7 CPU minutes. A model bench run of another worker shared the machine for its first 15 minutes. It ended SIGNOFF PASS for signoff/div23_cml.toml and SIGNOFF OPEN for signoff/clkgen.toml with 66 of 72 items and the three faults caught. The benches that print their own CPU gave the figures below.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 3083 s | 2976 s | 3338 s |
+| loop, settling run | 1706 s | 1618 s | 1705 s |
+| model | 2095 s | 1273 s | 1242 s |
+| margin | 34 s | 41 s | 30 s |
+
+The loop and model benches alone took 234 of the 326.7 minutes. Every loop figure equals that of the run of d02d8cf to the digits printed. The aim of 100 CPU minutes is therefore missed after three attempts, and stands in signoff/pending with this figure. A run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made: at 326.7 CPU minutes it would take at least 163 minutes of wall time, over the two hours that a run may take. The bench minutes are 165 for the loop bench, 110 for the model bench, 60 for the divider bench and 25 for the logic bench, three times or more the most CPU minutes each took here, so a bench that gets one core still ends. The cuts still open are the loop bench's settling run, whose start the note on the settling start shows to need work of its own (doc/notes/loop-settle-start.md), and the program bits of the divider deck, whose kit flip-flops are 168 of its 384 transistors.
