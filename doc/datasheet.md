@@ -198,6 +198,8 @@ CI runs the bench at every corner. The figures below are from the whole sign-off
 
 The all-transistor sign runs of `make loop-corners` were last run before the pump's gate-line filters (loop_corners.md).
 
+The settling run starts with its first compared divider edge 0.30 ns behind the lock lead at tt and 0.32 ns at fast, not the 1 ns that the bench meant, because the modulator's first words after reset are 23. The settling time and the frequency error above are therefore those of a start close to lock. In copies of the tt deck with only the start moved, a start 1.03 ns from lock gave 18.59 ppm and a model error of 22.9 %, both over their limits (doc/notes/loop-settle-start.md). This stands open in signoff/pending. The whole run of commit 9e14813 repeated every figure of the table to the digits printed.
+
 The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in an earlier version of the design and did not settle within that time (loop_full.md).
 
 ## 11. Not met and not characterised
