@@ -249,22 +249,22 @@ async def start(dut, curves, params=None, dead=False):
     return Apb(dut), ClosedLoop(dut, curves, params, dead, t0=t0)
 
 
-async def wait_high(signal, timeout_s):
-    """Time at which signal rises, or None after timeout_s."""
-    if value(signal) == 1:
+async def wait_level(signal, level, timeout_s):
+    """Time at which signal reaches level (0 or 1), or None after timeout_s."""
+    if value(signal) == level:
         return now_s()
     timer = Timer(round(timeout_s * 1e12), "ps")
-    fired = await First(RisingEdge(signal), timer)
+    edge = RisingEdge(signal) if level else FallingEdge(signal)
+    fired = await First(edge, timer)
     return None if fired is timer else now_s()
+
+
+async def wait_high(signal, timeout_s):
+    return await wait_level(signal, 1, timeout_s)
 
 
 async def wait_low(signal, timeout_s):
-    """Time at which signal falls, or None after timeout_s."""
-    if value(signal) == 0:
-        return now_s()
-    timer = Timer(round(timeout_s * 1e12), "ps")
-    fired = await First(FallingEdge(signal), timer)
-    return None if fired is timer else now_s()
+    return await wait_level(signal, 0, timeout_s)
 
 
 async def wait_until(time_s):
