@@ -1,6 +1,6 @@
 # clkgen sign-off table
 
-The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit 9e14813 with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 52 min 16 s of wall time and 326.7 CPU minutes on this machine, whose other work shared the first 15 minutes of the run (doc/notes/ci-cpu-budget.md). Commits after 9e14813 change documents and the lock plot's title only.
+The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit 9e14813 with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 52 min 16 s of wall time and 326.7 CPU minutes on this machine, whose other work shared the first 15 minutes of the run (doc/notes/ci-cpu-budget.md). Commits after 9e14813 change documents, the lock plot's title, the two detector decks (their shared circuit moved into one included fixture) and the logic harness's level wait. After those changes the pfd, pfd_locked, logic and search benches were rerun at tt, one bench at a time, and gave the same figures. No whole run followed.
 
 ## 1. Drawn CML divider cell
 
