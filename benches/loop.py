@@ -523,9 +523,9 @@ amash_out [dp3 dp2 dp1 dp0] [p3_d p2_d p1_d p0_d] logic_out
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(div) v(op) v(on) v(vtune) i(vsense) i(vdd) i(vcc)
+save v(ref) v(div) v(op) v(on) v(xmmd.dvp) v(xmmd.dvn) v(vtune) i(vsense) i(vdd) i(vcc)
 tran {step:.4g} {t_stop:.4g} 0 {step:.4g}
-wrdata {stem}.txt v(ref) v(div) v(op) v(on) v(vtune) i(vsense) i(vdd) i(vcc)
+wrdata {stem}.txt v(ref) v(div) v(op) v(on) v(xmmd.dvp) v(xmmd.dvn) v(vtune) i(vsense) i(vdd) i(vcc)
 .endc
 .end
 """
@@ -598,6 +598,11 @@ def divider_run(corner, fit, sel, vctrl):
         raise measure.MeasureError("no clock edge before a divider edge")
     delays = div[first:] - clock[last]
     delay = float(np.mean(delays))
+
+    # the whole path, through the first cell's stretched output
+    waves = run["waves"]
+    stretched = measure.edge_times(waves["time"], waves["v(xmmd.dvp)"] - waves["v(xmmd.dvn)"], 0.0)
+    run["chain_delay"] = float(np.mean(measure.chain_delay(clock, stretched, div[first:])))
     run["count_errors"] = measure.count_errors(clock, div[first:], ratios[first:],
                                                shift=delay - 0.5 / F_TARGET)
     run["cycles_counted"] = div.size - first - 1
@@ -1005,7 +1010,8 @@ def main(sign):
 
     # divider on the whole deck, detector off
     divider = divider_run(corner, fit, sel, vpreset)
-    print(f"note: divider delay {divider['delay'] * 1e12:.0f} ps (spread "
+    print(f"note: divider delay {divider['chain_delay'] * 1e12:.0f} ps from the clock edge that sets it, "
+          f"its edge {divider['delay'] * 1e12:.0f} ps after the last clock edge (spread "
           f"{divider['delay_spread'] * 1e12:.1f} ps), {divider['count_errors']} of "
           f"{divider['cycles_counted']} cycles off their ratio in {divider['t_stop'] * 1e9:.1f} ns; "
           f"clocks a cycle from the start {' '.join(str(count) for count in divider['counts'])}, "

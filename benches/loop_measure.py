@@ -228,6 +228,34 @@ def count_errors(osc_edges, div_edges, ratios, shift=0.0):
     return int(np.count_nonzero(counts != ratios[:-1]))
 
 
+def chain_delay(clock_edges, stage_edges, div_edges, span=3e-9):
+    """Delay of each divider edge from the oscillator edge that sets it (s).
+
+    A delay longer than one oscillator period cannot be told from the
+    divider and oscillator edges alone, so the path is split at an inner
+    stage whose own delay from the clock is shorter than one period: each
+    divider edge is traced to the last stage edge before it, and that to the
+    last clock edge before it.  Both steps must lie within span.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    stage_edges = np.asarray(stage_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if div_edges.size == 0:
+        raise MeasureError("no divider edge to trace")
+    stage = np.searchsorted(stage_edges, div_edges) - 1
+    if np.any(stage < 0):
+        raise MeasureError("a divider edge has no stage edge before it")
+    stage_times = stage_edges[stage]
+    clock = np.searchsorted(clock_edges, stage_times) - 1
+    if np.any(clock < 0):
+        raise MeasureError("a stage edge has no clock edge before it")
+    output_part = div_edges - stage_times
+    stage_part = stage_times - clock_edges[clock]
+    if np.any(output_part > span) or np.any(stage_part > span):
+        raise MeasureError("a divider edge lies too far from the stage or clock edge before it")
+    return output_part + stage_part
+
+
 def commanded_cycles(div_edges, ratios, needed, span):
     """Index of the first divider edge that begins a commanded cycle, checked to
     be followed by `needed` commanded cycles; the error names the edges found

@@ -377,3 +377,43 @@ def test_files_read_and_garbled(tmp_path):
         words.write_text(text)
         with pytest.raises(measure.MeasureError):
             measure.read_words(words)
+
+
+# ----------------------------------------------------------------------------
+# Divider delay through the chain
+# ----------------------------------------------------------------------------
+
+def chain_edges(stage_delay, output_delay, period=337e-12, cycles=8, ratio=23):
+    clock = 1e-9 + period * np.arange(cycles * ratio + 40)
+    setting = clock[10::ratio][:cycles]
+    return clock, setting + stage_delay, setting + stage_delay + output_delay
+
+
+def test_chain_delay_longer_than_a_period():
+    clock, stage, div = chain_edges(68e-12, 274e-12)
+    delays = measure.chain_delay(clock, stage, div)
+    assert delays == pytest.approx(342e-12, abs=0.1e-12)
+
+
+def test_chain_delay_shorter_than_a_period():
+    clock, stage, div = chain_edges(50e-12, 120e-12)
+    assert measure.chain_delay(clock, stage, div) == pytest.approx(170e-12, abs=0.1e-12)
+
+
+def test_chain_delay_tells_stage_order():
+    # the two parts swapped give the same sum, but a stage later than the
+    # divider edge leaves no stage edge before the first divider edge
+    clock, stage, div = chain_edges(274e-12, 68e-12)
+    assert measure.chain_delay(clock, stage, div) == pytest.approx(342e-12, abs=0.1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.chain_delay(clock, div + 1e-9, stage[:1])
+
+
+def test_chain_delay_needs_edges():
+    clock, stage, div = chain_edges(68e-12, 274e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.chain_delay(clock, stage, [])
+    with pytest.raises(measure.MeasureError):
+        measure.chain_delay(clock[clock > stage[0]], stage, div)
+    with pytest.raises(measure.MeasureError):
+        measure.chain_delay(clock, stage, div + 5e-9)
