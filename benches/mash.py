@@ -9,6 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -26,7 +28,13 @@ N_INT  = 23
 HK_WORDS           = [1, 65520, 13104, 20967, 32760, 65519, 7, 52428, 65535]
 HK8_WORDS          = [1]
 CONVENTIONAL_WORDS = [1, 13104, 32768, 20967, 65535]
-INTEGER_CASES      = [(mash.MODE_INTEGER, 13104), (mash.MODE_DITHERED, 32760)]   # mode 2 acts as integer
+INTEGER_CASES      = [(mash.MODE_INTEGER, 13104)]
+
+# mode 2 counts 65536ths: one LSB above and below an integer, zero, which
+# takes no dither, a half and fifths
+DITHERED_WORDS     = [1, 65535, 0, 32768, 13107, 52429]
+DITHERED_RANDOM    = 3         # random words from the seed, added to the above
+MEAN_EDGES         = 1 << 20   # mean of the model's dithered sequence, 1/16 LSB a count
 
 # words that change at every edge
 SEED          = 20261220
@@ -36,6 +44,8 @@ ZERO_HOLD     = 2_048
 ZERO_LONG     = 40_000    # long enough for a frozen stage to wrap the state
 ZERO_RANDOM   = 2_000     # changes to zero at random edges
 CHANGE_EDGES  = 60_000
+DITHER_SEED   = 20261221
+DITHER_EDGES  = 40_000    # each of the dithered cases with words that change
 
 RTL_FILES = [ROOT / "tb" / "mash_tb.sv", ROOT / "rtl" / "hk_mash.sv", ROOT / "rtl" / "hk_efm.sv"]
 
@@ -193,6 +203,32 @@ def mode_changes(generator):
     return inputs
 
 
+def dithered_changes(generator):
+    """Mode 2 with random words every edge, runs of zero and of one word,
+    and changes of mode and n_int, each of which restarts the dither."""
+    inputs = []
+    while len(inputs) < DITHER_EDGES:
+        inputs += [(mash.MODE_DITHERED, N_INT, generator.randrange(1 << 16))
+                   for _ in range(generator.randrange(1, 300))]
+        inputs += [(mash.MODE_DITHERED, N_INT, 0)] * generator.randrange(1, 8)
+    modes = [mash.MODE_DITHERED, mash.MODE_CONVENTIONAL, mash.MODE_DITHERED, mash.MODE_HK,
+             mash.MODE_INTEGER]
+    changes = []
+    while len(changes) < DITHER_EDGES:
+        mode = modes[generator.randrange(len(modes))]
+        n_int = generator.choice([19, 23, 24, 27])
+        word = generator.randrange(1 << 16)
+        changes += [(mode, n_int, word)] * generator.randrange(50, 3000)
+    return inputs + changes
+
+
+def dithered_mean_error(words, count=MEAN_EDGES):
+    """Largest |mean(y) 65536 - word| over the words, in LSB, from the model."""
+    errors = [abs(float(mash.dithered_sequence(word, 16, count).astype(np.int64).mean()) * 65536 - word)
+              for word in words]
+    return max(errors)
+
+
 def state_max_pct(cases, mash_=mash.HK16, zero_clear=True):
     """Largest stage state over the cases, share of the state's range."""
     largest = 0
@@ -223,6 +259,14 @@ def main():
     integer = sum(rtl_mismatches(folder, tb16, mash.HK16, mode, [word])
                   for mode, word in INTEGER_CASES)
 
+    dither_generator = random.Random(DITHER_SEED)
+    dithered_words = DITHERED_WORDS + [dither_generator.randrange(1, 1 << 16)
+                                       for _ in range(DITHERED_RANDOM)]
+    dithered = rtl_mismatches(folder, tb16, mash.HK16, mash.MODE_DITHERED, dithered_words)
+    dithered_trace = dithered_changes(dither_generator)
+    dithered += trace_mismatches(folder, tb16, "dithered", dithered_trace)
+    mean_error = dithered_mean_error([word for word in dithered_words if word])
+
     generator = random.Random(SEED)
     changing = {
         "random":  random_words(generator, RANDOM_EDGES),
@@ -231,13 +275,15 @@ def main():
         "changes": mode_changes(generator),
     }
     hk += sum(trace_mismatches(folder, tb16, name, inputs) for name, inputs in changing.items())
-    state_pct = state_max_pct(changing.values())
+    state_pct = state_max_pct([*changing.values(), dithered_trace])
 
     print(f"hk_period = {hk_period}")
     print(f"conventional_period = {conventional_period}")
     print(f"rtl_mismatches = {hk}")
     print(f"rtl_mismatches_conventional = {conventional}")
     print(f"rtl_mismatches_integer = {integer}")
+    print(f"rtl_mismatches_dithered = {dithered}")
+    print(f"dithered_mean_error_lsb = {mean_error:.4f}")
     print(f"state_max_pct = {state_pct:.2f}")
     print(f"run folder: {folder}", file=sys.stderr)
 

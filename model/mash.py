@@ -12,8 +12,13 @@ import numpy as np
 
 MODE_HK           = 0
 MODE_CONVENTIONAL = 1
-MODE_DITHERED     = 2    # not built, the modulator takes a zero word
+MODE_DITHERED     = 2
 MODE_INTEGER      = 3
+
+# dither of mode 2, the LFSR x^23 + x^18 + 1 of hk_mash.sv
+DITHER_BITS = 23
+DITHER_TAPS = (22, 17)
+DITHER_SEED = 0x5D3A96
 
 # ratio register of hk_mash.sv
 RATIO_RESET = 16
@@ -131,6 +136,67 @@ def conventional_sequence(X, width=16, count=1000):
 
 
 # ----------------------------------------------------------------------------
+# Conventional MASH with an input sequence and dither
+# ----------------------------------------------------------------------------
+
+def dither_bits(count, seed=DITHER_SEED):
+    """Bit 0 of the dither LFSR at each div edge from its seed, 0 or 1."""
+    state = seed
+    mask = (1 << DITHER_BITS) - 1
+    high, low = DITHER_TAPS
+    bits = bytearray(count)
+    for n in range(count):
+        bits[n] = state & 1
+        state = ((state << 1) & mask) | (((state >> high) ^ (state >> low)) & 1)
+    return np.frombuffer(bytes(bits), dtype=np.uint8).astype(np.int64)
+
+
+def conventional_inputs(x, width, initial=(0, 0, 0)):
+    """y[1..count] of a MASH 1-1-1 of modulus 2^width for the inputs x[n].
+
+    Each stage's error is its running input sum modulo 2^width and its carry
+    the step of that sum's quotient, so the run is exact in integers. The
+    inputs must not be negative, and initial gives the stored errors at reset.
+    """
+    M = 1 << width
+    x = np.asarray(x, dtype=np.int64)
+    if x.size and (x.min() < 0 or x.max() >= M):
+        raise ValueError(f"inputs outside 0..{M - 1}")
+    if not all(0 <= e < M for e in initial):
+        raise ValueError(f"initial errors outside 0..{M - 1}")
+
+    carries = []
+    stage_in = x
+    for e0 in initial:
+        total = e0 + np.cumsum(stage_in)
+        quotient = total >> width
+        carries.append(np.diff(quotient, prepend=0))
+        stage_in = total - (quotient << width)
+    y1, y2, y3 = carries
+
+    # y[n] = y1[n] + (1 - z^-1) y2[n] + (1 - z^-1)^2 y3[n]
+    y = y1 + y2 + y3
+    y[1:] -= y2[:-1] + 2 * y3[:-1]
+    y[2:] += y3[:-2]
+    return y.astype(np.int8)
+
+
+def dithered_sequence(X, width=16, count=1000):
+    """Output of mode 2 from reset for a constant word X.
+
+    The word is carried with one more fractional bit, as 2X + d, and d is
+    +1 or -1 from the dither LFSR, so the dither has zero mean and the
+    output's mean is X / 2^width. A zero word takes no dither.
+    """
+    if not 0 <= X < 1 << width:
+        raise ValueError(f"word {X} outside 0..{(1 << width) - 1}")
+    x = np.full(count, 2 * X, dtype=np.int64)
+    if X:
+        x += 2 * dither_bits(count) - 1
+    return conventional_inputs(x, width + 1)
+
+
+# ----------------------------------------------------------------------------
 # Divider ratios
 # ----------------------------------------------------------------------------
 
@@ -141,6 +207,8 @@ def modulator_output(mode, X, count, mash=HK16):
         return sequence(min(X, mash.word_max), mash, count)
     if mode == MODE_CONVENTIONAL:
         return sequence(X, conventional(mash), count)
+    if mode == MODE_DITHERED:
+        return dithered_sequence(X, mash.width, count)
     return np.zeros(count, dtype=np.int8)
 
 
@@ -215,10 +283,11 @@ class Registers:
 
     Each edge takes (mode, n_int, frac) as hk_mash.sv's inputs before that
     edge. A change of n_int or mode, and the first edge after reset, clear
-    the stages and the cancellation delays and let the ratio run on. A zero
-    word in HK mode clears them on the edge after it is taken. The stage
-    state is kept without a wrap, so a state that leaves the register shows
-    in state_max instead of passing unseen.
+    the stages and the cancellation delays, restart the dither and let the
+    ratio run on. A zero word in HK mode clears them on the edge after it is
+    taken. The stage state is kept without a wrap, so a state that leaves
+    the register shows in state_max instead of passing unseen. Mode 2 runs
+    at twice the scale, and its state_max is halved and rounded up.
     """
 
     def __init__(self, mash=HK16, zero_clear=True):
@@ -228,6 +297,8 @@ class Registers:
         self.mode = MODE_HK
         self.n_int = RATIO_RESET
         self.hk = False
+        self.dithered = False
+        self.dither = DITHER_SEED
         self.word = 0
         self.word_zero = True
         self.v = [0, 0, 0]
@@ -240,14 +311,18 @@ class Registers:
     def word_taken(self, mode, frac):
         if mode == MODE_HK:
             return min(frac, self.mash.word_max)
-        if mode == MODE_CONVENTIONAL:
+        if mode in (MODE_CONVENTIONAL, MODE_DITHERED):
             return frac
         return 0
 
     def step(self, mode, n_int, frac):
-        M = self.mash.M
+        scale = 2 if self.dithered else 1
+        M = self.mash.M * scale
         v1, v2, v3 = self.v
         a1, a2, a3 = self.mash.a if self.hk else (0, 0, 0)
+        x = scale * self.word
+        if self.dithered and self.word:
+            x += 2 * (self.dither & 1) - 1
 
         # quantisers and errors from the registers before the edge
         y1, y2, y3 = int(v1 >= M), int(v2 >= M), int(v3 >= M)
@@ -265,17 +340,25 @@ class Registers:
             self.y2_delay = [0, 0]
             self.y3_delay = [0, 0]
         else:
-            self.v = [self.word + e1 + a1 * y1, e1 + e2 + a2 * y2, e2 + e3 + a3 * y3]
+            self.v = [x + e1 + a1 * y1, e1 + e2 + a2 * y2, e2 + e3 + a3 * y3]
             self.y1_delay = [y1, self.y1_delay[0]]
             self.y2_delay = [y2, self.y2_delay[0]]
             self.y3_delay = [y3, self.y3_delay[0]]
-        self.state_max = [max(top, v) for top, v in zip(self.state_max, self.v)]
+        self.state_max = [max(top, -(-v // scale)) for top, v in zip(self.state_max, self.v)]
+
+        if restart:
+            self.dither = DITHER_SEED
+        else:
+            high, low = DITHER_TAPS
+            feedback = ((self.dither >> high) ^ (self.dither >> low)) & 1
+            self.dither = ((self.dither << 1) & ((1 << DITHER_BITS) - 1)) | feedback
 
         word = self.word_taken(mode, frac)
         self.started = True
         self.mode = mode
         self.n_int = n_int
         self.hk = mode == MODE_HK
+        self.dithered = mode == MODE_DITHERED
         self.word = word
         self.word_zero = word == 0
         self.ratio = ratio

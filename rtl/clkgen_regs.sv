@@ -94,7 +94,6 @@ module clkgen_regs (
 
   // legal values
   localparam logic [1:0]  ModeHk       = 2'd0;
-  localparam logic [1:0]  ModeDithered = 2'd2;
   localparam logic [4:0]  IntMin       = 5'd19;
   localparam logic [4:0]  IntMax       = 5'd27;
   localparam logic [15:0] HkFracMax    = 16'd65520;
@@ -141,16 +140,16 @@ module clkgen_regs (
   assign reserved = (paddr[1:0] != 2'b00) || (paddr > AddressLast);
 
   // An HK word counts 65521ths, so frac 65521 to 65535 is refused in HK
-  // mode, both when it is written and when HK mode is enabled over it.
+  // mode, both when it is written and when HK mode is enabled over it. The
+  // conventional and dithered words count 65536ths and take every frac.
   logic int_refused;
   logic frac_refused;
   logic mode_refused;
 
   assign int_refused  = (paddr == AddressFreq) && ((new_int < IntMin) || (new_int > IntMax));
   assign frac_refused = (paddr == AddressFreq) && (mash_mode == ModeHk) && (new_frac > HkFracMax);
-  assign mode_refused = (paddr == AddressCtrl)
-                     && ((new_mode == ModeDithered)
-                      || (new_enable && (new_mode == ModeHk) && (frac > HkFracMax)));
+  assign mode_refused = (paddr == AddressCtrl) && new_enable && (new_mode == ModeHk)
+                     && (frac > HkFracMax);
 
   assign word_refused = pwrite && !reserved
                      && (int_refused || frac_refused || mode_refused || (paddr == AddressSsc));

@@ -18,9 +18,12 @@ module hk_mash #(
 
   localparam logic [1:0]       ModeHk           = 2'd0;
   localparam logic [1:0]       ModeConventional = 2'd1;
+  localparam logic [1:0]       ModeDithered     = 2'd2;
   localparam logic [4:0]       RatioReset       = 5'd16;
   localparam logic [Width-1:0] WordMax          = Width'((1 << Width) - A1 - 1);
-  localparam int               StateWidth       = Width + 3;
+  localparam int               StageWidth       = Width + 1;
+  localparam int               StateWidth       = StageWidth + 3;
+  localparam logic [22:0]      DitherSeed       = 23'h5D3A96;
 
   // word register
   // A new word is taken at every div edge. A change of n_int or mode, and
@@ -28,12 +31,13 @@ module hk_mash #(
   // stages and the cancellation delays but lets the ratio register run on,
   // so the divider never sees 16 while the loop is closed. The HK word is
   // limited to M - a1 - 1 so that the first stage cannot run away, and
-  // integer mode (and mode 2, which is not built) takes a zero word.
+  // integer mode takes a zero word.
   logic             started;
   logic             restart;
   logic [1:0]       mode_q;
   logic [4:0]       n_int_q;
   logic             hk_q;
+  logic             dithered_q;
   logic [Width-1:0] word_next;
   logic [Width-1:0] word_q;
   logic             word_zero_q;
@@ -44,6 +48,7 @@ module hk_mash #(
     case (mode)
       ModeHk:           word_next = (frac > WordMax) ? WordMax : frac;
       ModeConventional: word_next = frac;
+      ModeDithered:     word_next = frac;
       default:          word_next = '0;
     endcase
   end
@@ -54,6 +59,7 @@ module hk_mash #(
       mode_q      <= '0;
       n_int_q     <= RatioReset;
       hk_q        <= 1'b0;
+      dithered_q  <= 1'b0;
       word_q      <= '0;
       word_zero_q <= 1'b1;
     end else begin
@@ -61,6 +67,7 @@ module hk_mash #(
       mode_q      <= mode;
       n_int_q     <= n_int;
       hk_q        <= (mode == ModeHk);
+      dithered_q  <= (mode == ModeDithered);
       word_q      <= word_next;
       word_zero_q <= (word_next == '0);
     end
@@ -74,30 +81,51 @@ module hk_mash #(
 
   assign clear = restart || (hk_q && word_zero_q);
 
+  // dither of mode 2
+  // The stages run at 2M with the word carried as 2 frac + d, d = +1 or -1
+  // from bit 0 of an x^23 + x^18 + 1 LFSR, so the dither has zero mean and
+  // the word's mean is kept; a 0/1 dither would add half an LSB. A zero word
+  // takes no dither, since 2 frac - 1 would be negative. The other modes
+  // feed 2 frac and 2 a_i, which leaves y unchanged. The LFSR restarts from
+  // its seed with the modulator, so each start gives the same sequence.
+  logic [22:0]           dither;
+  logic                  dither_on;
+  logic [StageWidth-1:0] x1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)       dither <= DitherSeed;
+    else if (restart) dither <= DitherSeed;
+    else              dither <= {dither[21:0], dither[22] ^ dither[17]};
+  end
+
+  assign dither_on = dithered_q && !word_zero_q;
+  assign x1        = dither_on ? {word_q + Width'(dither[0]) - Width'(1), 1'b1}
+                               : {word_q, 1'b0};
+
   // error-feedback stages, one register apart
-  logic [Width-1:0]      a1, a2, a3;
+  logic [StageWidth-1:0] a1, a2, a3;
   logic [StateWidth-1:0] e1, e2, e3;
   logic                  y1, y2, y3;
 
-  assign a1 = hk_q ? Width'(A1) : '0;
-  assign a2 = hk_q ? Width'(A2) : '0;
-  assign a3 = hk_q ? Width'(A3) : '0;
+  assign a1 = hk_q ? StageWidth'(2 * A1) : '0;
+  assign a2 = hk_q ? StageWidth'(2 * A2) : '0;
+  assign a3 = hk_q ? StageWidth'(2 * A3) : '0;
 
   // the last stage's error is the shaped residue and goes nowhere
   logic unused_e3;
   assign unused_e3 = ^e3;
 
-  hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage1 (
+  hk_efm #(.Width(StageWidth), .StateWidth(StateWidth)) u_stage1 (
     .clk   (clk),
     .rst_n (rst_n),
     .clear (clear),
-    .x     (StateWidth'(word_q)),
+    .x     (StateWidth'(x1)),
     .a     (a1),
     .e     (e1),
     .y     (y1)
   );
 
-  hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage2 (
+  hk_efm #(.Width(StageWidth), .StateWidth(StateWidth)) u_stage2 (
     .clk   (clk),
     .rst_n (rst_n),
     .clear (clear),
@@ -107,7 +135,7 @@ module hk_mash #(
     .y     (y2)
   );
 
-  hk_efm #(.Width(Width), .StateWidth(StateWidth)) u_stage3 (
+  hk_efm #(.Width(StageWidth), .StateWidth(StateWidth)) u_stage3 (
     .clk   (clk),
     .rst_n (rst_n),
     .clear (clear),

@@ -82,6 +82,80 @@ def test_modes():
     assert np.array_equal(mash.modulator_output(mash.MODE_CONVENTIONAL, 65535, 300),
                           mash.conventional_sequence(65535, 16, 300))
     assert list(mash.divider_ratios(23, 13104, 8)) == [23, 23, 24, 23, 23, 24, 21, 25]
+    assert np.array_equal(mash.modulator_output(mash.MODE_DITHERED, 65535, 300),
+                          mash.dithered_sequence(65535, 16, 300))
+    assert not np.any(mash.modulator_output(mash.MODE_DITHERED, 0, 100))
+
+
+# ----------------------------------------------------------------------------
+# Dithered mode
+# ----------------------------------------------------------------------------
+
+def test_dither_bits_by_hand():
+    # seed 0x5D3A96: s0 is bit 0, then s(k+1) = bit(22 - k) ^ bit(17 - k) of
+    # the seed, 1^0, 0^1, 1^0, 1^0, 1^1 for k = 0..4
+    assert list(mash.dither_bits(6)) == [0, 1, 1, 1, 1, 0]
+    assert list(mash.dither_bits(3, seed=1)) == [1, 0, 0]
+
+
+def test_dithered_first_outputs_by_hand():
+    # X = 5 at width 3: stages of modulus 16 take 10 + d, d = -1 +1 +1 +1 +1 -1
+    #   n   S1 y1   S2 y2   S3 y3   y
+    #   1    9  0    9  0    9  0   0
+    #   2   20  1   13  0   22  1   2
+    #   3   31  0   28  1   34  1   0
+    #   4   42  1   38  1   40  0   0
+    #   5   53  1   43  0   51  1   2
+    #   6   62  0   57  1   60  0  -1
+    assert list(mash.dithered_sequence(5, width=3, count=6)) == [0, 2, 0, 0, 2, -1]
+
+
+def test_input_run_equals_stepped_conventional():
+    for X in (1, 20967, 65535):
+        y = mash.conventional_inputs(np.full(5000, X), 16)
+        assert np.array_equal(y, mash.conventional_sequence(X, 16, 5000))
+
+
+def test_odd_start_differs_and_keeps_mean():
+    even = mash.conventional_inputs(np.full(1 << 16, 4096), 16)
+    odd = mash.conventional_inputs(np.full(1 << 16, 4096), 16, initial=(1, 0, 0))
+    assert not np.array_equal(even, odd)
+    assert abs(int(odd.astype(np.int64).sum()) - 4096) <= 4
+
+
+@pytest.mark.parametrize("inputs, initial", [([3, -1, 3], (0, 0, 0)), ([3, 16, 3], (0, 0, 0)),
+                                             ([3, 3, 3], (0, 16, 0))])
+def test_input_run_outside_range_raises(inputs, initial):
+    with pytest.raises(ValueError):
+        mash.conventional_inputs(inputs, 4, initial)
+
+
+def test_dither_has_zero_mean():
+    # a 0/1 dither on the same input would sit half an LSB above the word
+    count = 1 << 20
+    bits = mash.dither_bits(count)
+    assert abs(float((2 * bits - 1).mean())) < 0.005
+    for X in (1, 65535, 32768):
+        y = mash.dithered_sequence(X, 16, count).astype(np.int64)
+        assert abs(y.mean() * 65536 - X) <= 1 / 16
+    biased = mash.conventional_inputs(2 * 32768 + 2 * bits, 17).astype(np.int64)
+    assert biased.mean() * 65536 - 32768 == pytest.approx(0.5, abs=1 / 16)
+
+
+def test_dither_reproducible_and_restarted():
+    first = mash.dithered_sequence(13107, 16, 4000)
+    assert np.array_equal(first, mash.dithered_sequence(13107, 16, 4000))
+    assert not np.array_equal(first, mash.conventional_sequence(13107, 16, 4000))
+    # a change of n_int at edge 3000 starts the same dither again
+    ratios, _ = mash.register_trace([(2, 23, 13107)] * 2999 + [(2, 24, 13107)] * 3001)
+    assert np.array_equal(ratios[3000:], mash.register_words(24, 13107, 3001, 2)[1:])
+
+
+def test_dithered_word_change_keeps_the_dither_running():
+    ratios, _ = mash.register_trace([(2, 23, 13107)] * 3000 + [(2, 23, 52429)] * 60000)
+    fresh = mash.register_words(23, 52429, 60000, 2)
+    assert not np.array_equal(ratios[3000:3100], fresh[1:101])
+    assert abs(ratios[3010:].mean() - (23 + 52429 / 65536)) < 3e-4
 
 
 def test_word_above_limit_raises():
@@ -146,7 +220,8 @@ def test_garbled_or_short_file_raises(tmp_path, text):
 
 @pytest.mark.parametrize("mode, X", [(mash.MODE_HK, 13104), (mash.MODE_HK, 65535),
                                      (mash.MODE_CONVENTIONAL, 20967), (mash.MODE_INTEGER, 13104),
-                                     (mash.MODE_DITHERED, 7), (mash.MODE_HK, 0)])
+                                     (mash.MODE_DITHERED, 7), (mash.MODE_DITHERED, 65535),
+                                     (mash.MODE_DITHERED, 0), (mash.MODE_HK, 0)])
 def test_trace_of_constant_word_equals_register_words(mode, X):
     ratios, _ = mash.register_trace([(mode, 23, X)] * 3000)
     assert np.array_equal(ratios, mash.register_words(23, X, 3000, mode))
@@ -164,7 +239,7 @@ def test_word_change_is_taken_without_restart():
     assert abs(ratios[5010:].mean() - (23 + first / 65521)) > 0.1
 
 
-@pytest.mark.parametrize("change", [(0, 24), (1, 23), (3, 23)])
+@pytest.mark.parametrize("change", [(0, 24), (1, 23), (2, 23), (3, 23)])
 def test_restart_holds_n_int_and_clears_stages(change):
     # edge k restarts like the first edge after reset, but the ratio runs on
     mode, n_int = change
@@ -225,6 +300,19 @@ def test_state_max_catches_a_frozen_stage():
     unfixed = bench.zero_changes(generator, zero_clear=False)
     assert bench.state_max_pct([fixed]) < 26
     assert bench.state_max_pct([unfixed], zero_clear=False) > 100
+
+
+def test_dithered_changes_restart_and_hold_zero():
+    inputs = bench.dithered_changes(random.Random(bench.DITHER_SEED))
+    modes = {mode for mode, _, _ in inputs}
+    assert mash.MODE_DITHERED in modes and len(modes) >= 3
+    assert (mash.MODE_DITHERED, bench.N_INT, 0) in inputs
+    assert len(inputs) >= 2 * bench.DITHER_EDGES
+
+
+def test_dithered_mean_error_catches_a_wrong_word():
+    assert bench.dithered_mean_error([1, 65535], count=1 << 20) <= 1 / 16
+    assert bench.dithered_mean_error([32768], count=1 << 16) <= 4
 
 
 def test_stimulus_file_round_trip(tmp_path):

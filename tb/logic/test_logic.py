@@ -192,9 +192,10 @@ async def register_access(dut):
     error = await apb.write(reg.CTRL, reg.ctrl(False, reg.MODE_DITHERED))
     got = await apb.read(reg.CTRL)
     flags = await status(apb)
-    log.check("mash_mode 2 refused", error == 1 and got == 0 and flags & reg.WORD_ERROR,
+    log.check("mash_mode 2 taken", error == 0 and got == reg.ctrl(False, reg.MODE_DITHERED)
+              and not flags & reg.WORD_ERROR,
               f"pslverr {error}, CTRL 0x{got:X}, STATUS 0x{flags:X}")
-    await apb.write(reg.STATUS, reg.WORD_ERROR)
+    await apb.write(reg.CTRL, 0)
 
     error = await apb.write(reg.SSC, 1)
     flags = await status(apb)
@@ -905,6 +906,9 @@ async def mode_and_int_change(dut):
     error = await apb.write(reg.FREQ, reg.freq(24, 500))
     log.check("n_int change taken", error == 0, f"pslverr {error}")
     await follows(log, loop, "n_int 24", 24, 500 * 65521 / 65536, now_s())
+    error = await apb.write(reg.CTRL, reg.ctrl(mode=reg.MODE_DITHERED))
+    log.check("dithered mode taken", error == 0, f"pslverr {error}")
+    await follows(log, loop, "dithered mode", 24, 500 * 65521 / 65536, now_s())
     error = await apb.write(reg.CTRL, reg.ctrl(mode=reg.MODE_INTEGER))
     await wait_us(10)
     ratios = loop.ratios(now_s() - 5e-6)
