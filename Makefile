@@ -64,6 +64,12 @@ pump-pulse: setup extracted
 loop-full: setup extracted
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
 
+# HK-MASH against the MASH 1-1-1 variants through the loop fitted at tt
+.PHONY: mash-compare
+mash-compare: setup extracted
+	$(SIGNOFF) sim $(CONFIG) mash_compare --corner tt -j 1 --out build/mash-compare
+	$(PYTHON) benches/mash_compare.py --plot build/mash-compare/spec/mash_compare/tt/compare.csv doc/mash_compare.png
+
 # ----------------------------------------------------------------------------
 # Drawn CML divider cell and its picture
 # ----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ============================================================================
 # spurs.py   Reference and fractional spurs of the loop
 # ============================================================================
-from typing import NamedTuple
+from typing import Callable, NamedTuple
 
 import numpy as np
 
@@ -11,6 +11,15 @@ from model import loop, mash
 MODULUS = mash.HK16.moduli[0]
 
 SWEEP_WORDS = (1, 2, 3, 16, 255, 4096, 16380, 32760, 32761, 49141, 65504, 65519, 65520)
+
+
+class Modulator(NamedTuple):
+    """Divide ratios (n_int, word, count) of one modulator and its word's modulus."""
+    modulus: int
+    ratios:  Callable
+
+
+HK = Modulator(MODULUS, mash.divider_ratios)
 
 
 class Line(NamedTuple):
@@ -237,17 +246,18 @@ def phase_spectrum(phase_rad, f_ref=loop.F_REF, lobe=2, threshold_db=10.0, block
                     10 * np.log10(np.maximum(floor, 1e-300)), lines)
 
 
-def fractional_spectrum(p, curve, word, n_int=None, cycles=1 << 17, settle=1 << 13, f_ref=loop.F_REF):
+def fractional_spectrum(p, curve, word, n_int=None, cycles=1 << 17, settle=1 << 13, f_ref=loop.F_REF,
+                        modulator=HK):
     """Spectrum of the output phase for one word.
 
-    The record is a whole number of modulator periods M - a_1, three or more,
-    so that the line at f_ref/(M - a_1) falls on a bin clear of the window's
-    main lobe at zero.
+    The record is a whole number of the word's modulus (M - a_1 for the
+    HK-MASH), three or more, so that the line at f_ref over the modulus falls
+    on a bin clear of the window's main lobe at zero.
     """
     n_int = int(p.n) if n_int is None else n_int
-    record = max(3, -(-cycles // MODULUS)) * MODULUS
-    ratios = mash.divider_ratios(n_int, word, settle + record)
-    n_mean = n_int + word / MODULUS
+    record = max(3, -(-cycles // modulator.modulus)) * modulator.modulus
+    ratios = modulator.ratios(n_int, word, settle + record)
+    n_mean = n_int + word / modulator.modulus
     try:
         theta, _ = loop_phase(p, curve, ratios, n_mean, f_ref)
     except ValueError as error:
@@ -256,7 +266,8 @@ def fractional_spectrum(p, curve, word, n_int=None, cycles=1 << 17, settle=1 << 
     return phase_spectrum(phase, f_ref)
 
 
-def fractional_noise(p, pump_curve, word, f_hz, n_int=None, cycles=1 << 17, f_ref=loop.F_REF):
+def fractional_noise(p, pump_curve, word, f_hz, n_int=None, cycles=1 << 17, f_ref=loop.F_REF,
+                     modulator=HK):
     """Output phase noise of the modulator through the pump curve, dBc/Hz.
 
     The lobes of the record's spectrum are averaged over a tenth of each
@@ -264,7 +275,8 @@ def fractional_noise(p, pump_curve, word, f_hz, n_int=None, cycles=1 << 17, f_re
     by the pump's nonlinearity is in it, the shaped formula has none.
     """
     network_p = loop.LoopParams(p.icp_a, p.kvco_hz_v, p.n, network(p.z))
-    spectrum = fractional_spectrum(network_p, as_curve(pump_curve), word, n_int, cycles, f_ref=f_ref)
+    spectrum = fractional_spectrum(network_p, as_curve(pump_curve), word, n_int, cycles, f_ref=f_ref,
+                                   modulator=modulator)
     bin_width = spectrum.f_hz[1]
     f = np.asarray(f_hz, dtype=float)
     if f.min() < 10 * bin_width or f.max() > f_ref / 2:
@@ -278,13 +290,14 @@ def fractional_noise(p, pump_curve, word, f_hz, n_int=None, cycles=1 << 17, f_re
     return 10 * np.log10(np.array(level))
 
 
-def fractional_spur(p, pump_curve, word, cycles=1 << 17, n_int=None, f_ref=loop.F_REF):
+def fractional_spur(p, pump_curve, word, cycles=1 << 17, n_int=None, f_ref=loop.F_REF, modulator=HK):
     """(worst_dbc, f_spur_hz) of the loudest line for one word.
 
     Where no line stands clear of the noise, the loudest lobe anywhere is
     returned, which bounds every line from above.
     """
-    spectrum = fractional_spectrum(p, as_curve(pump_curve), word, n_int, cycles, f_ref=f_ref)
+    spectrum = fractional_spectrum(p, as_curve(pump_curve), word, n_int, cycles, f_ref=f_ref,
+                                   modulator=modulator)
     if spectrum.lines:
         return spectrum.lines[0].dbc, spectrum.lines[0].f_hz
     k = 3 + int(np.argmax(spectrum.lobe_dbc[3:]))
@@ -298,9 +311,9 @@ def worst_spur(results):
     return max(results, key=lambda result: result[0])
 
 
-def frac_sweep(words, p, pump_curve, cycles=1 << 17, n_int=None, f_ref=loop.F_REF):
+def frac_sweep(words, p, pump_curve, cycles=1 << 17, n_int=None, f_ref=loop.F_REF, modulator=HK):
     """(worst_dbc, f_spur_hz, word) over the words."""
     pump_curve = as_curve(pump_curve)
     p = loop.LoopParams(p.icp_a, p.kvco_hz_v, p.n, network(p.z))
-    return worst_spur([(*fractional_spur(p, pump_curve, word, cycles, n_int, f_ref), word)
+    return worst_spur([(*fractional_spur(p, pump_curve, word, cycles, n_int, f_ref, modulator), word)
                        for word in words])
