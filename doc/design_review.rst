@@ -308,10 +308,18 @@ gives each finding, its fix in this tree and the run that covers it.
        dither adds half an LSB, and the zero-charge lead had 32 ps left at
        slow.
      - Smaller points
-     - The dithered mode is refused until it is built. The zero-charge lead
-       is held by its own rows.
-     - Partly: ``pump_zero_lead_low`` and ``pump_zero_lead_high`` of the
-       ``model`` bench's pump sweep. The dithered mode is not covered yet.
+     - Mode 2 takes 2 frac + d at one extra fractional bit, d = +1 or -1
+       from an LFSR, so its dither has zero mean. The conventional and
+       dithered words count 65536ths, which the register description says,
+       and each mode's sweep uses its own LSB. The zero-charge lead is held
+       by its own rows.
+     - ``pump_zero_lead_low`` and ``pump_zero_lead_high`` of the ``model``
+       bench's pump sweep. Own row ``mash_match_dithered`` (0 words, RTL
+       against the model) and the ``mash`` bench's mean of the dithered
+       sequence (each word to 1/16 LSB), in ``signoff sim
+       signoff/clkgen.toml mash --out build/dither-mash`` on commit 078cb17.
+       The sweeps in their own LSB are those of ``make mash-compare`` on
+       commit d9504b2 (model fitted at tt, datasheet section 9).
    * - F17
      - lock_detect declared loss after two inexact windows, and one sample
        of the Gray count read one edge late at a window boundary made two

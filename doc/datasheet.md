@@ -131,17 +131,19 @@ The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too littl
 
 The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. The word is taken at every divider edge from a register that the reference domain loads by a toggle handshake. A change of n_int or mode clears only the stages, so the ratio never falls to 16 while the loop runs, and a zero word in HK mode clears the stages at the next edge.
 
+The stages run at twice the scale, a modulus of 2^17, so that mode 2 can carry one more fractional bit. Mode 2 (dithered) is a conventional MASH 1-1-1 whose first stage takes 2 frac + d, with d = +1 or -1 from a 23-bit LFSR on div_clk that restarts with the modulator. The dither steps by one LSB and has zero mean, where a 0/1 dither would add half an LSB. A zero word takes no dither. The other modes take 2 frac and 2 a_i, which leaves their outputs unchanged (doc/notes/mash-dithered-mode.md).
+
 The rest of the logic runs on ref_clk. The modules are listed below.
 
 | Module | Function |
 |---|---|
-| clkgen_regs | APB registers, refuses n_int outside 19 to 27, an HK frac above 65520, mode 2 and any SSC write with word_error and pslverr, and FREQ, TIMING and a change of mode with pslverr while the search runs |
+| clkgen_regs | APB registers, refuses n_int outside 19 to 27, an HK frac above 65520 and any SSC write with word_error and pslverr, and FREQ, TIMING and a change of mode with pslverr while the search runs |
 | clkgen_seq | bias wait, band search, settling, lock wait with lock_fail after 20 us, icp_sel from the band, restart on loss of lock with auto_recal |
 | band_search | divider at 16, pump off, vctrl preset; four binary counts of 256 reference cycles and a fifth that keeps the nearer of the final band and its neighbour |
 | lock_detect | Gray count sampled on the falling reference edge, locked after six windows of 256 reference cycles with an exact divider count, lost after two inexact windows in a row unless together they hold exactly twice the edges |
 | clkgen_ctrl | top, reset synchronisers, Gray-coded edge count from div_clk, word handshake |
 
-The registers are listed below. Mode 2 (dithered) and the spread-spectrum register are refused until those modes are built.
+The registers are listed below. The spread-spectrum register is refused until that mode is built.
 
 | Offset | Name | Fields |
 |---|---|---|
@@ -153,11 +155,11 @@ The registers are listed below. Mode 2 (dithered) and the spread-spectrum regist
 | 0x14 | TIMING | bias_wait[7:0] (x 16 cycles, reset 40), settle_wait[15:8] (reset 13), count_window[19:16] (reset 8) |
 | 0x18 | SSC | every write refused |
 
-While the band search runs, a write to FREQ or TIMING and a CTRL write that changes the mode are refused with pslverr, because the search reads them. A CTRL write that clears enable is always taken. In HK mode frac counts 65521ths, so a frac of 65521 to 65535 is refused with word_error and pslverr, both when FREQ is written in HK mode and when HK mode is enabled over it. A restart is taken only after the bias wait has ended, and it clears cal_done also when band_override skips the search.
+While the band search runs, a write to FREQ or TIMING and a CTRL write that changes the mode are refused with pslverr, because the search reads them. A CTRL write that clears enable is always taken. In HK mode frac counts 65521ths, so a frac of 65521 to 65535 is refused with word_error and pslverr, both when FREQ is written in HK mode and when HK mode is enabled over it. In the conventional and dithered modes frac counts 65536ths, so a one-LSB word of one mode is 16 LSB of the other, and the same frac moves the output by up to 28.6 kHz when the mode changes. A restart is taken only after the bias wait has ended, and it clears cal_done also when band_override skips the search.
 
 The sequencer sets icp_sel 01 (90 uA) for bands 0 to 9 and 10 (120 uA) for bands 10 to 15, which holds Icp x Kvco close enough that the worst band keeps its phase margin at every corner. The bias wait of 640 reference cycles (5.1 us) at reset lets the pump's filtered gate lines settle at slow before preset falls, also when band_override skips the search (doc/notes/pump-bias-filter.md).
 
-The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. The figures of this paragraph come from the mash and logic benches of the whole sign-off run on a clean clone of commit 31af289 (model and RTL, no circuit). The 8-bit model with a one-LSB input repeats after 14,457,349 cycles (251 x 241 x 239). Over 16-bit words from reset, and over 530,000 edges with random words every edge, changes to zero and changes of n_int and mode, the RTL and the model gave no differing word, and the largest stage state was 25.0 % of its range. The bench `logic` runs the RTL in Icarus under cocotb 2.1.0, closed around a phase-domain plant with the tuning tables of the three corners (model/curves, generated by benches/model.py). In the whole run of commit 9e14813 it made 527 checks with no failure and found no unknown output after reset. Its cases cover every band boundary and both ends of the range at each corner, words above and below the band set and a dead oscillator (cal_fail), band 0 at slow, lock_fail, loss of lock after a drifting curve with and without auto_recal, changes of word, mode, n_int and a change to frac 0 while locked, and every register.
+The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. The figures of this paragraph come from the mash and logic benches of the whole sign-off run on a clean clone of commit 31af289 (model and RTL, no circuit). The 8-bit model with a one-LSB input repeats after 14,457,349 cycles (251 x 241 x 239). Over 16-bit words from reset, and over 530,000 edges with random words every edge, changes to zero and changes of n_int and mode, the RTL and the model gave no differing word, and the largest stage state was 25.0 % of its range. In mode 2, over nine words from reset and 80,000 edges of changing words, runs of zero and changes of mode and n_int, the RTL and the model gave no differing word, and the model's mean over 2^20 edges equalled each nonzero word to its resolution of 1/16 LSB (`signoff sim signoff/clkgen.toml mash --out build/dither-mash` on commit 078cb17, model and RTL, 207 CPU s, largest stage state 24.99 %). The bench `logic` runs the RTL in Icarus under cocotb 2.1.0, closed around a phase-domain plant with the tuning tables of the three corners (model/curves, generated by benches/model.py). In the whole run of commit 9e14813 it made 527 checks with no failure and found no unknown output after reset. Its cases cover every band boundary and both ends of the range at each corner, words above and below the band set and a dead oscillator (cal_fail), band 0 at slow, lock_fail, loss of lock after a drifting curve with and without auto_recal, changes of word, mode, n_int and a change to frac 0 while locked, and every register.
 
 ## 9. Loop model
 
@@ -175,6 +177,21 @@ The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corne
 | vctrl in lock over the output range (V) | 0.432 to 0.749 | 0.413 to 0.769 | 0.433 to 0.746 | 0.35 to 0.80 |
 
 The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, before the bleed's cascode, whose figures equal the tt column of the run of commit 33fd87a. The run of commit 31af289 gives the same 0.776 ps at tt. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us, drawn before the lock detector's new loss rule. The model bench's fitted plant gave 28.5 us with the former detector and 30.5 us with the present one.
+
+### Modulator variants
+
+`make mash-compare` (benches/mash_compare.py) makes the model bench's fit at tt again with the same functions (tuning curves, filter, pump noise, the pump curve at vctrl 0.6 V and the oscillator noise at the lock point) and passes four modulators through the loop fitted at 2.970 GHz in band 7. They are the HK-MASH (mode 0), the conventional MASH 1-1-1 (mode 1), the dithered one (mode 2), and the conventional one with its first stage started at one LSB, an odd initial state that the RTL does not have. Each runs the model bench's 13 words. The MASH 1-1-1 words keep each word's distance to the nearest integer in their own 65536ths, so one LSB above and below an integer stays one LSB (65520 becomes 65535). The phase noise at 100 kHz and the jitter add each modulator's noise through the measured pump curve, at the word of 2.970 GHz, to the model bench's other sources. A line must stand 10 dB above the model bench's floor and also above the median of the 16 bins on either side. The second test belongs to this comparison alone, because the dither's noise near the carrier passes the first. Where no line stands, the figure is the loudest five-bin lobe, as in the model bench.
+
+The figures come from the model fitted to the schematic at tt, in the run `make mash-compare` (`signoff sim signoff/clkgen.toml mash_compare --corner tt -j 1 --out build/mash-compare`) on commit d9504b2, which took 1074 CPU s. The jitter is an estimate. The HK-MASH row repeats the model bench's worst fractional spur and jitter at tt in the run of commit 9e14813 to the digits printed.
+
+| Modulator | Worst fractional spur (dBc) | Its word and offset | Phase noise at 100 kHz (dBc/Hz) | Modulator alone at 100 kHz (dBc/Hz) | Jitter, estimate (ps) |
+|---|---|---|---|---|---|
+| HK-MASH | -52.4 | 255, 486 kHz | -100.7 | -128.5 | 0.779 |
+| MASH 1-1-1 | -46.9 | 4096, 7.81 MHz | -100.7 | -127.9 | 0.779 |
+| MASH 1-1-1, dithered | -47.1, no line | 1, 1.9 kHz | -100.7 | -120.5 | 0.788 |
+| MASH 1-1-1, odd start | -52.4 | 255, 486 kHz | -100.7 | -128.4 | 0.779 |
+
+The HK-MASH, the plain MASH 1-1-1 and the odd start give a line of -52.4 to -53.8 dBc at the word's own offset for every word next to an integer (1, 2, 3, 16 and 255, and the three near the top), and these lines set the worst figure of the HK-MASH and of the odd start. The dithered one gives the same line where it stands above the dither's noise (words 2, 16 and 255, and the two below the top). The plain MASH 1-1-1 adds a line at f_ref/16 for word 4096 (-46.9 dBc) and lines of -68 to -71 dBc in the middle of the range. The odd start removes them and then stays within 1.1 dB of the HK-MASH at every word. The dither leaves no line at 8 of the 13 words. Its noise is white in frequency at the divider, so it rises 20 dB a decade towards the carrier and fills the lowest bins. The dithered figure of -47.1 dBc is that noise in five bins of 636 Hz at 1.9 kHz, not a line, and its loudest line, -50.8 dBc at word 2, carries the same noise in its lobe. The dither raises the modulator's own noise at 100 kHz by 8 dB, which the pump's noise still covers, and adds about 9 fs of jitter. The plot mash_compare.png (same run, `benches/mash_compare.py --plot`) draws each word's figure for the four, filled where a line stands and open where it is the loudest lobe of the noise.
 
 ## 10. Closed loop
 
@@ -204,4 +221,4 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the dithered and spread-spectrum modes are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
+These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the spread-spectrum mode are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
