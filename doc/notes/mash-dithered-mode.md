@@ -19,3 +19,5 @@ The dither reaches the divider unshaped, so its white frequency error of 2^-17 r
 ## Checks
 
 The mash bench compares the RTL with model/mash.py in mode 2 from reset for nine words (one LSB above and below an integer, zero, a half, a fifth, four fifths and three random words, 100,000 edges each) and over 80,000 edges of random words every edge, runs of zero, and changes of mode and n_int that restart the dither. In `signoff sim signoff/clkgen.toml mash --out build/dither-mash` on commit 078cb17 (model and RTL), no word differed (row mash_match_dithered), and the model's mean of the dithered sequence over 2^20 edges equalled each nonzero word to its resolution of 1/16 LSB. The bench took 207 CPU s.
+
+The logic bench's registers case now expects mode 2 to be taken, and its case of mode and n_int changes in lock switches to mode 2 and checks that the mean ratio follows the word. `python3 benches/logic.py` on commit 0ffec14 made 529 checks with no failure in 503 CPU s, three times which is 25.2 minutes, so the bench's minutes went from 25 to 30.
