@@ -214,8 +214,9 @@ class Registers:
     """The registers of hk_mash.sv, stepped one div edge at a time.
 
     Each edge takes (mode, n_int, frac) as hk_mash.sv's inputs before that
-    edge. A change of n_int or mode, and the first edge after reset, clear
-    the stages and the cancellation delays and let the ratio run on. A zero
+    edge. A change of mode, and the first edge after reset, clear the stages
+    and the cancellation delays and let the ratio run on, while a new n_int
+    is taken like a new word. A zero
     word in HK mode clears them on the edge after it is taken. The stage
     state is kept without a wrap, so a state that leaves the register shows
     in state_max instead of passing unseen.
@@ -253,7 +254,7 @@ class Registers:
         y1, y2, y3 = int(v1 >= M), int(v2 >= M), int(v3 >= M)
         e1, e2, e3 = v1 - M * y1, v2 - M * y2, v3 - M * y3
 
-        restart = (not self.started) or n_int != self.n_int or mode != self.mode
+        restart = (not self.started) or mode != self.mode
         clear = restart or (self.zero_clear and self.hk and self.word_zero)
 
         ratio = (self.n_int + self.y1_delay[1] + self.y2_delay[0] - self.y2_delay[1]

@@ -11,9 +11,11 @@ module band_search #(
   input  logic [7:0]            settle_wait,
   input  logic [4:0]            n_int,
   input  logic [15:0]           frac,
+  input  logic [13:0]           offset,
   input  logic [CountWidth-1:0] edge_count,
   output logic [3:0]            band,
   output logic [3:0]            band_found,
+  output logic signed [CountWidth+8:0] residual,
   output logic                  done,
   output logic                  fail
 );
@@ -36,7 +38,9 @@ module band_search #(
   // ---------------------------------------------------------------------------
 
   // The divider runs at 16 during the search, so a window of 2^w reference
-  // cycles expects E = 2^w (n_int x 65521 + frac) / (16 x 65521) edges. E is
+  // cycles expects E = 2^w W / (16 x 65521) edges for the whole word
+  // W = n_int x 65521 + frac - offset, where the offset moves the search to
+  // the spread-spectrum profile's centre word. E is
   // formed with 8 fraction bits from 1/65521 ~ 2^-16 (1 + 15 x 2^-16), and
   // lies within 0.04 counts of the exact value for every word and window.
   // Word, E, count and difference are registered in turn, so that no path
@@ -53,7 +57,7 @@ module band_search #(
       word     <= '0;
       expected <= '0;
     end else begin
-      word     <= (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac);
+      word     <= (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac) - 23'(offset);
       expected <= DiffWidth'((38'(word_adjusted) << count_window) >> (20 - Fraction));
     end
   end
@@ -112,6 +116,7 @@ module band_search #(
       result       <= '0;
       band         <= 4'd8;
       band_found   <= '0;
+      residual     <= '0;
       band_first   <= '0;
       diff_first   <= '0;
       first_is_low <= 1'b0;
@@ -196,6 +201,7 @@ module band_search #(
             phase        <= Settle;
           end else begin
             band_found <= keep_low ? band_low : band_low + 4'd1;
+            residual   <= keep_low ? diff_low : diff_high;
             band       <= keep_low ? band_low : band_low + 4'd1;
             fail       <= beyond_top || beyond_bottom;
             done       <= 1'b1;

@@ -27,7 +27,8 @@ module clkgen_ctrl (
 );
 
   localparam int CountWidth = 18;
-  localparam int WordWidth  = 23;
+  localparam int DiffWidth  = CountWidth + 9;
+  localparam int WordWidth  = 51;
 
   // ---------------------------------------------------------------------------
   // Resets
@@ -82,6 +83,9 @@ module clkgen_ctrl (
   logic [7:0]  bias_wait;
   logic [7:0]  settle_wait;
   logic [3:0]  count_window;
+  logic        ssc_enable;
+  logic [2:0]  ssc_depth;
+  logic [11:0] ssc_period;
 
   logic        busy;
   logic        lost_lock_event;
@@ -90,6 +94,8 @@ module clkgen_ctrl (
   logic        lock_fail;
   logic [2:0]  state;
   logic [3:0]  band_found;
+  logic        ssc_refuse;
+  logic        ssc_on;
 
   clkgen_regs u_regs (
     .clk             (ref_clk),
@@ -116,6 +122,9 @@ module clkgen_ctrl (
     .bias_wait       (bias_wait),
     .settle_wait     (settle_wait),
     .count_window    (count_window),
+    .ssc_enable      (ssc_enable),
+    .ssc_depth       (ssc_depth),
+    .ssc_period      (ssc_period),
     .busy            (busy),
     .locked          (locked),
     .lost_lock_event (lost_lock_event),
@@ -124,7 +133,9 @@ module clkgen_ctrl (
     .lock_fail       (lock_fail),
     .state           (state),
     .band            (band),
-    .band_found      (band_found)
+    .band_found      (band_found),
+    .ssc_refuse      (ssc_refuse),
+    .ssc_active      (ssc_on)
   );
 
   // ---------------------------------------------------------------------------
@@ -172,18 +183,23 @@ module clkgen_ctrl (
   // ---------------------------------------------------------------------------
 
   // The sent word is held until the divider side returns the toggle, so the
-  // receiving register samples a settled bus.
+  // receiving register samples a settled bus. It carries the profile's
+  // enable and steps with the modulator word.
+  localparam logic [WordWidth-1:0] WordReset = {28'd0, 2'd0, 5'd24, 16'd0};
+
   logic [WordWidth-1:0] word;
   logic [WordWidth-1:0] word_sent;
   logic                 request;
   logic [1:0]           acknowledge_sync;
   logic                 acknowledge;
+  logic [2:0]           ssc_quotient;
+  logic [11:0]          ssc_remainder;
 
-  assign word = {mash_mode, n_int, frac};
+  assign word = {ssc_on, ssc_period, ssc_quotient, ssc_remainder, mash_mode, n_int, frac};
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      word_sent        <= {2'd0, 5'd24, 16'd0};
+      word_sent        <= WordReset;
       request          <= 1'b0;
       acknowledge_sync <= '0;
     end else begin
@@ -197,13 +213,16 @@ module clkgen_ctrl (
 
   logic [2:0]           request_sync;
   logic [WordWidth-1:0] word_div;
+  logic                 word_new;
 
   always_ff @(posedge div_clk or negedge div_rst_n) begin
     if (!div_rst_n) begin
       request_sync <= '0;
-      word_div     <= {2'd0, 5'd24, 16'd0};
+      word_div     <= WordReset;
+      word_new     <= 1'b0;
     end else begin
       request_sync <= {request_sync[1:0], request};
+      word_new     <= (request_sync[2] != request_sync[1]);
       if (request_sync[2] != request_sync[1]) word_div <= word_sent;
     end
   end
@@ -211,8 +230,30 @@ module clkgen_ctrl (
   assign acknowledge = request_sync[2];
 
   // ---------------------------------------------------------------------------
-  // Modulator
+  // Spread-spectrum profile and modulator
   // ---------------------------------------------------------------------------
+
+  // Every new word restarts the profile from W0. While SSC is enabled only
+  // the SSC fields can change, since FREQ and the mode are refused.
+  logic [1:0]  profile_mode;
+  logic [4:0]  profile_int;
+  logic [15:0] profile_frac;
+
+  ssc_profile u_profile (
+    .clk       (div_clk),
+    .rst_n     (div_rst_n),
+    .enable    (word_div[50]),
+    .restart   (word_new),
+    .period    (word_div[49:38]),
+    .quotient  (word_div[37:35]),
+    .remainder (word_div[34:23]),
+    .mode_in   (word_div[22:21]),
+    .n_int_in  (word_div[20:16]),
+    .frac_in   (word_div[15:0]),
+    .mode      (profile_mode),
+    .n_int     (profile_int),
+    .frac      (profile_frac)
+  );
 
   // p carries the ratio's low bits, the top bit is always set
   logic [4:0] ratio;
@@ -223,9 +264,9 @@ module clkgen_ctrl (
   hk_mash u_mash (
     .clk   (div_clk),
     .rst_n (mash_rst_n),
-    .mode  (word_div[22:21]),
-    .n_int (word_div[20:16]),
-    .frac  (word_div[15:0]),
+    .mode  (profile_mode),
+    .n_int (profile_int),
+    .frac  (profile_frac),
     .ratio (ratio),
     .p     (p)
   );
@@ -242,6 +283,9 @@ module clkgen_ctrl (
   logic        lock_seen;
   logic        lock_lost;
   logic [15:0] search_frac;
+  logic [13:0] search_offset;
+  logic signed [DiffWidth-1:0] search_residual;
+  logic        search_again;
 
   // an integer-mode word is searched without its fraction
   assign search_frac = (mash_mode == 2'd3) ? 16'd0 : frac;
@@ -254,9 +298,11 @@ module clkgen_ctrl (
     .settle_wait  (settle_wait),
     .n_int        (n_int),
     .frac         (search_frac),
+    .offset       (search_offset),
     .edge_count   (edge_count),
     .band         (search_band),
     .band_found   (band_found),
+    .residual     (search_residual),
     .done         (search_done),
     .fail         (search_fail)
   );
@@ -270,11 +316,33 @@ module clkgen_ctrl (
     .lost         (lock_lost)
   );
 
+  ssc_span #(.DiffWidth(DiffWidth)) u_span (
+    .clk             (ref_clk),
+    .rst_n           (ref_rst_n),
+    .n_int           (n_int),
+    .frac            (frac),
+    .mash_mode       (mash_mode),
+    .ssc_enable      (ssc_enable),
+    .ssc_depth       (ssc_depth),
+    .ssc_period      (ssc_period),
+    .count_window    (count_window),
+    .search_done     (search_done),
+    .search_fail     (search_fail),
+    .search_residual (search_residual),
+    .cal_done        (cal_done),
+    .search_offset   (search_offset),
+    .refuse          (ssc_refuse),
+    .research        (search_again),
+    .ssc_on          (ssc_on),
+    .quotient        (ssc_quotient),
+    .remainder       (ssc_remainder)
+  );
+
   clkgen_seq u_seq (
     .clk             (ref_clk),
     .rst_n           (ref_rst_n),
     .enable          (enable),
-    .restart         (restart),
+    .restart         (restart || search_again),
     .band_override   (band_override),
     .auto_recal      (auto_recal),
     .band_set        (band_set),

@@ -30,6 +30,9 @@ module clkgen_regs (
   output logic [7:0]  bias_wait,
   output logic [7:0]  settle_wait,
   output logic [3:0]  count_window,
+  output logic        ssc_enable,
+  output logic [2:0]  ssc_depth,
+  output logic [11:0] ssc_period,
 
   // status from the sequencer
   input  logic        busy,
@@ -40,7 +43,11 @@ module clkgen_regs (
   input  logic        lock_fail,
   input  logic [2:0]  state,
   input  logic [3:0]  band,
-  input  logic [3:0]  band_found
+  input  logic [3:0]  band_found,
+
+  // spread-spectrum profile
+  input  logic        ssc_refuse,
+  input  logic        ssc_active
 );
 
   // ---------------------------------------------------------------------------
@@ -92,12 +99,23 @@ module clkgen_regs (
   localparam int TimingSettleLow = 8;
   localparam int TimingWindowLow = 16;
 
+  // SSC bits
+  localparam int SscEnable    = 0;
+  localparam int SscDepthLow  = 4;
+  localparam int SscActive    = 8;
+  localparam int SscPeriodLow = 16;
+
   // legal values
   localparam logic [1:0]  ModeHk       = 2'd0;
   localparam logic [1:0]  ModeDithered = 2'd2;
   localparam logic [4:0]  IntMin       = 5'd19;
   localparam logic [4:0]  IntMax       = 5'd27;
   localparam logic [15:0] HkFracMax    = 16'd65520;
+  localparam logic [2:0]  DepthMin     = 3'd1;
+  localparam logic [2:0]  DepthMax     = 3'd5;
+  localparam logic [11:0] PeriodMin    = 12'd1894;
+  localparam logic [11:0] PeriodMax    = 12'd2083;
+
 
   // reset values
   localparam logic [4:0] IntReset    = 5'd24;
@@ -125,13 +143,21 @@ module clkgen_regs (
   // field values of the write
   logic        new_enable;
   logic [1:0]  new_mode;
+  logic        new_override;
   logic [4:0]  new_int;
   logic [15:0] new_frac;
+  logic        new_ssc;
+  logic [2:0]  new_depth;
+  logic [11:0] new_period;
 
-  assign new_enable = pwdata[CtrlEnable];
-  assign new_mode   = pwdata[CtrlModeLow +: 2];
-  assign new_int    = pwdata[FreqIntLow  +: 5];
-  assign new_frac   = pwdata[FreqFracLow +: 16];
+  assign new_enable   = pwdata[CtrlEnable];
+  assign new_mode     = pwdata[CtrlModeLow +: 2];
+  assign new_override = pwdata[CtrlBandOverride];
+  assign new_int      = pwdata[FreqIntLow  +: 5];
+  assign new_frac     = pwdata[FreqFracLow +: 16];
+  assign new_ssc      = pwdata[SscEnable];
+  assign new_depth    = pwdata[SscDepthLow  +: 3];
+  assign new_period   = pwdata[SscPeriodLow +: 12];
 
   // refusals
   logic reserved;
@@ -152,8 +178,38 @@ module clkgen_regs (
                      && ((new_mode == ModeDithered)
                       || (new_enable && (new_mode == ModeHk) && (frac > HkFracMax)));
 
+  // SSC acts in HK mode and needs the band search's count, so it is refused
+  // in another mode or with band_override, and neither can be set while it
+  // is enabled. FREQ is refused while it is enabled, since the span and the
+  // headroom were checked for the word held.
+  logic        ssc_refused;
+  logic [22:0] whole_word;
+  logic [22:0] floor_limit;
+
+  assign whole_word  = (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac);
+  // smallest W0 whose profile W0 - S stays at or above 23.2 x 65521
+  always_comb begin
+    case (new_depth)
+      3'd1:    floor_limit = 23'd1521609;
+      3'd2:    floor_limit = 23'd1523134;
+      3'd3:    floor_limit = 23'd1524660;
+      3'd4:    floor_limit = 23'd1526192;
+      3'd5:    floor_limit = 23'd1527723;
+      default: floor_limit = '1;
+    endcase
+  end
+
+  assign ssc_refused = ((paddr == AddressSsc) && new_ssc
+                        && ((mash_mode != ModeHk) || band_override
+                         || (new_depth < DepthMin) || (new_depth > DepthMax)
+                         || (new_period < PeriodMin) || (new_period > PeriodMax)
+                         || (whole_word < floor_limit)))
+                    || ((paddr == AddressCtrl) && ssc_enable && new_enable
+                        && ((new_mode != ModeHk) || new_override))
+                    || ((paddr == AddressFreq) && ssc_enable);
+
   assign word_refused = pwrite && !reserved
-                     && (int_refused || frac_refused || mode_refused || (paddr == AddressSsc));
+                     && (int_refused || frac_refused || mode_refused || ssc_refused);
 
   // While the search runs, every write that it reads is refused. A CTRL
   // write that clears enable is taken, so that the block can always be
@@ -161,6 +217,7 @@ module clkgen_regs (
   assign busy_refused = pwrite && busy
                      && ((paddr == AddressFreq)
                       || (paddr == AddressTiming)
+                      || (paddr == AddressSsc)
                       || ((paddr == AddressCtrl) && new_enable && (new_mode != mash_mode)));
 
   // registered decision
@@ -203,6 +260,9 @@ module clkgen_regs (
       bias_wait     <= BiasReset;
       settle_wait   <= SettleReset;
       count_window  <= WindowReset;
+      ssc_enable    <= 1'b0;
+      ssc_depth     <= '0;
+      ssc_period    <= '0;
     end else begin
       restart <= 1'b0;
 
@@ -232,9 +292,17 @@ module clkgen_regs (
             settle_wait  <= pwdata[TimingSettleLow +: 8];
             count_window <= pwdata[TimingWindowLow +: 4];
           end
+          AddressSsc: begin
+            ssc_enable <= new_ssc;
+            ssc_depth  <= new_depth;
+            ssc_period <= new_period;
+          end
           default: ;
         endcase
       end
+
+      // a profile that the found band cannot hold is switched off
+      if (ssc_refuse) ssc_enable <= 1'b0;
     end
   end
 
@@ -257,7 +325,7 @@ module clkgen_regs (
       if (lost_lock_event)                                lost_lock <= 1'b1;
       else if (status_write && pwdata[StatusLostLock])    lost_lock <= 1'b0;
 
-      if (access && word_refused_q)                       word_error <= 1'b1;
+      if ((access && word_refused_q) || ssc_refuse)       word_error <= 1'b1;
       else if (status_write && pwdata[StatusWordError])   word_error <= 1'b0;
     end
   end
@@ -303,6 +371,12 @@ module clkgen_regs (
         read_value[TimingBiasLow   +: 8] = bias_wait;
         read_value[TimingSettleLow +: 8] = settle_wait;
         read_value[TimingWindowLow +: 4] = count_window;
+      end
+      AddressSsc: begin
+        read_value[SscEnable]           = ssc_enable;
+        read_value[SscDepthLow  +: 3]   = ssc_depth;
+        read_value[SscActive]           = ssc_active;
+        read_value[SscPeriodLow +: 12]  = ssc_period;
       end
       default: ;
     endcase

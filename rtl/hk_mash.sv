@@ -23,10 +23,11 @@ module hk_mash #(
   localparam int               StateWidth       = Width + 3;
 
   // word register
-  // A new word is taken at every div edge. A change of n_int or mode, and
-  // the first edge after reset, restart the modulator, which clears the
-  // stages and the cancellation delays but lets the ratio register run on,
-  // so the divider never sees 16 while the loop is closed. The HK word is
+  // A new word is taken at every div edge, a new n_int too, so that the
+  // spread-spectrum profile can step the whole word across an integer. A
+  // change of mode, and the first edge after reset, restart the modulator,
+  // which clears the stages and the cancellation delays but lets the ratio
+  // register run on, so the divider never sees 16 while the loop is closed. The HK word is
   // limited to M - a1 - 1 so that the first stage cannot run away, and
   // integer mode (and mode 2, which is not built) takes a zero word.
   logic             started;
@@ -38,7 +39,7 @@ module hk_mash #(
   logic [Width-1:0] word_q;
   logic             word_zero_q;
 
-  assign restart = !started || (n_int != n_int_q) || (mode != mode_q);
+  assign restart = !started || (mode != mode_q);
 
   always_comb begin
     case (mode)

@@ -164,7 +164,16 @@ def test_word_change_is_taken_without_restart():
     assert abs(ratios[5010:].mean() - (23 + first / 65521)) > 0.1
 
 
-@pytest.mark.parametrize("change", [(0, 24), (1, 23), (3, 23)])
+def test_int_change_is_taken_without_restart():
+    # the stages run on and only the integer part of the ratio moves
+    k = 4000
+    steady, _ = mash.register_trace([(0, 23, 13104)] * (k + 600))
+    ratios, _ = mash.register_trace([(0, 23, 13104)] * (k - 1) + [(0, 24, 13104)] * 601)
+    assert np.array_equal(ratios[:k], steady[:k])
+    assert np.array_equal(ratios[k:], steady[k:] + 1)
+
+
+@pytest.mark.parametrize("change", [(1, 24), (1, 23), (3, 23)])
 def test_restart_holds_n_int_and_clears_stages(change):
     # edge k restarts like the first edge after reset, but the ratio runs on
     mode, n_int = change

@@ -1,0 +1,102 @@
+// ============================================================================
+// ssc_profile.sv   Triangular down-spread of the modulator word
+// ============================================================================
+module ssc_profile (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        restart,
+  input  logic [11:0] period,
+  input  logic [2:0]  quotient,
+  input  logic [11:0] remainder,
+  input  logic [1:0]  mode_in,
+  input  logic [4:0]  n_int_in,
+  input  logic [15:0] frac_in,
+  output logic [1:0]  mode,
+  output logic [4:0]  n_int,
+  output logic [15:0] frac
+);
+
+  localparam logic [16:0] Modulus  = 17'd65521;
+  localparam logic [4:0]  IntReset = 5'd24;
+  localparam int          IntDelay = 3;
+
+  // ---------------------------------------------------------------------------
+  // Triangle
+  // ---------------------------------------------------------------------------
+
+  // The offset below W0 grows by the quotient every edge, and by one more
+  // wherever the remainder's error passes the period, so that it reaches
+  // S = quotient x period + remainder after one half-period and the error is
+  // back at zero. The falling half is the rising one mirrored.
+  logic [13:0] offset;
+  logic [11:0] count;
+  logic [11:0] error;
+  logic        falling;
+  logic [12:0] error_sum;
+  logic        carry;
+  logic [13:0] step;
+
+  assign error_sum = 13'(error) + 13'(remainder);
+  assign carry     = (error_sum >= 13'(period));
+  assign step      = 14'(quotient) + 14'(carry);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      offset  <= '0;
+      count   <= '0;
+      error   <= '0;
+      falling <= 1'b1;
+    end else if (!enable || restart) begin
+      offset  <= '0;
+      count   <= '0;
+      error   <= '0;
+      falling <= 1'b1;
+    end else begin
+      error  <= carry ? 12'(error_sum - 13'(period)) : error_sum[11:0];
+      offset <= falling ? offset + step : offset - step;
+      if (count == period - 12'd1) begin
+        count   <= '0;
+        falling <= ~falling;
+      end else begin
+        count   <= count + 12'd1;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Word
+  // ---------------------------------------------------------------------------
+
+  // W0 - offset as n_int and frac, with one borrow at most since S < 65521
+  logic [16:0] frac_less;
+  logic        borrow;
+
+  assign frac_less = {1'b0, frac_in} - {3'b0, offset};
+  assign borrow    = frac_less[16];
+
+  // The modulator adds n_int to the ratio on the next edge, but a new frac
+  // reaches it through the stages and the cancellation delays three edges
+  // later. n_int is held back by those three edges, so that a step across an
+  // integer moves the ratio's mean by the step alone.
+  logic [4:0] n_int_word;
+  logic [4:0] n_int_delay [IntDelay];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mode       <= '0;
+      n_int_word <= IntReset;
+      frac       <= '0;
+      for (int i = 0; i < IntDelay; i++) n_int_delay[i] <= IntReset;
+    end else begin
+      mode       <= mode_in;
+      n_int_word <= borrow ? n_int_in - 5'd1 : n_int_in;
+      frac       <= borrow ? 16'(frac_less + Modulus) : frac_less[15:0];
+      n_int_delay[0] <= n_int_word;
+      for (int i = 1; i < IntDelay; i++) n_int_delay[i] <= n_int_delay[i-1];
+    end
+  end
+
+  assign n_int = n_int_delay[IntDelay-1];
+
+endmodule
