@@ -115,7 +115,8 @@ class Profile:
     """The registers of ssc_profile.sv, stepped one div edge at a time.
 
     step() takes the inputs before the edge and returns (mode, n_int, frac)
-    after it. The offset runs from 0 up to S over period edges and back,
+    after it. While the profile runs, a word on an integer is given as frac
+    1, since the modulator clears its stages on a zero HK word. The offset runs from 0 up to S over period edges and back,
     growing by the quotient every edge and by one more wherever the
     remainder's error passes the period.
     """
@@ -134,7 +135,10 @@ class Profile:
         # output word from the offset before the edge
         less = frac - self.offset
         borrow = less < 0
-        word = (mode, n_int - 1 if borrow else n_int, less + MODULUS if borrow else less)
+        frac_word = less + MODULUS if borrow else less
+        if enable and frac_word == 0:
+            frac_word = 1
+        word = (mode, n_int - 1 if borrow else n_int, frac_word)
         self.n_delay = [self.n_int] + self.n_delay[:-1]
         self.mode, self.n_int, self.frac = word
 

@@ -68,12 +68,17 @@ module ssc_profile (
   // Word
   // ---------------------------------------------------------------------------
 
-  // W0 - offset as n_int and frac, with one borrow at most since S < 65521
+  // W0 - offset as n_int and frac, with one borrow at most since S < 65521.
+  // While the profile runs, a word on an integer is given as frac 1, because
+  // the modulator clears its stages on a zero HK word, which would throw away
+  // up to two cycles of accumulated phase each time the profile passes it.
   logic [16:0] frac_less;
   logic        borrow;
+  logic [15:0] frac_word;
 
   assign frac_less = {1'b0, frac_in} - {3'b0, offset};
   assign borrow    = frac_less[16];
+  assign frac_word = borrow ? 16'(frac_less + Modulus) : frac_less[15:0];
 
   // The modulator adds n_int to the ratio on the next edge, but a new frac
   // reaches it through the stages and the cancellation delays three edges
@@ -91,7 +96,7 @@ module ssc_profile (
     end else begin
       mode       <= mode_in;
       n_int_word <= borrow ? n_int_in - 5'd1 : n_int_in;
-      frac       <= borrow ? 16'(frac_less + Modulus) : frac_less[15:0];
+      frac       <= (enable && (frac_word == '0)) ? 16'd1 : frac_word;
       n_int_delay[0] <= n_int_word;
       for (int i = 1; i < IntDelay; i++) n_int_delay[i] <= n_int_delay[i-1];
     end

@@ -74,11 +74,11 @@ def test_span_of_3ghz():
 
 
 def test_span_within_depth_lsb():
-    # 8389 / 2^23 is 4.7e-6 above 1/1000, so S lies at most 0.01 depth above
+    # 8389 / 2^23 is 4.7e-5 above 1/1000, so S lies at most 0.09 depth above
     words = np.arange(23 * M, 27 * M + M, 97)
     for depth in ssc.DEPTHS:
         error = np.array([ssc.span(int(w), depth) for w in words]) - words * depth / 1000
-        assert error.max() <= 0.01 * depth and error.min() > -depth
+        assert error.max() <= 0.09 * depth and error.min() > -depth
 
 
 def test_triangle_reaches_span_and_returns():
@@ -95,7 +95,7 @@ def test_triangle_reaches_span_and_returns():
 def test_words_cross_the_integer_with_n_int_three_edges_late():
     words = ssc.profile_words(24, 0, 5, 2000, 2000)
     whole = [n * M + f for _, n, f in words]
-    assert words[1] == (0, 24, 65518) and words[4] == (0, 23, 65506)
+    assert words[0] == (0, 24, 1) and words[1] == (0, 24, 65518) and words[4] == (0, 23, 65506)
     assert min(n for _, n, _ in words) == 23
     assert whole[10] - whole[11] in (3, 4)
 

@@ -45,6 +45,12 @@ BIAS_SHIFT   = 0
 SETTLE_SHIFT = 8
 WINDOW_SHIFT = 16
 
+# SSC
+SSC_ENABLE   = 1 << 0
+DEPTH_SHIFT  = 4
+SSC_ACTIVE   = 1 << 8
+PERIOD_SHIFT = 16
+
 # sequencer states
 STATE_OFF       = 0
 STATE_BIAS_WAIT = 1
@@ -81,6 +87,10 @@ def freq(n_int, frac):
 
 def timing(bias_wait=BIAS_RESET, settle_wait=SETTLE_RESET, count_window=WINDOW_RESET):
     return (bias_wait << BIAS_SHIFT) | (settle_wait << SETTLE_SHIFT) | (count_window << WINDOW_SHIFT)
+
+
+def ssc(enable=True, depth=0, period=0):
+    return (SSC_ENABLE if enable else 0) | (depth << DEPTH_SHIFT) | (period << PERIOD_SHIFT)
 
 
 def state(status):

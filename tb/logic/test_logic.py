@@ -1,15 +1,18 @@
 # ============================================================================
 # test_logic.py   Self-checking cases of the logic around the loop plant
 # ============================================================================
+import math
 import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly
+import numpy as np
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 import registers as reg
-from harness import (OUTPUTS, T_REF, Apb, CheckLog, loop_plant, now_s, reset, start, value,
+from harness import (MODULUS, OUTPUTS, T_REF, Apb, CheckLog, loop_plant, now_s, reset, start, value,
                      wait_high, wait_low, wait_until, wait_us, word, word_freq)
+from model import ssc as ssc_model
 
 CORNERS   = ("tt", "slow", "fast")
 VMID      = 0.6
@@ -199,7 +202,7 @@ async def register_access(dut):
     error = await apb.write(reg.SSC, 1)
     flags = await status(apb)
     got = await apb.read(reg.SSC)
-    log.check("SSC write refused", error == 1 and got == 0 and flags & reg.WORD_ERROR,
+    log.check("SSC at depth 0 refused", error == 1 and got == 0 and flags & reg.WORD_ERROR,
               f"pslverr {error}, SSC 0x{got:X}, STATUS 0x{flags:X}")
     await apb.write(reg.STATUS, reg.WORD_ERROR)
 
@@ -352,6 +355,9 @@ async def write_while_busy(dut):
     got = await apb.read(reg.CTRL)
     log.check("mash_mode refused while busy", error == 1 and got == reg.ctrl(),
               f"pslverr {error}, CTRL 0x{got:X}")
+    error = await apb.write(reg.SSC, reg.ssc(depth=1, period=2000))
+    got = await apb.read(reg.SSC)
+    log.check("SSC refused while busy", error == 1 and got == 0, f"pslverr {error}, SSC 0x{got:X}")
     error = await apb.write(reg.CTRL, reg.ctrl(auto_recal=True))
     log.check("auto_recal taken while busy", error == 0, f"pslverr {error}")
 
@@ -938,3 +944,294 @@ async def frac_to_zero(dut):
     log.check("no ratio outside 20 to 28", not outside, f"ratios {sorted(set(outside))}")
     kept_lock(log, loop, "frac 0", t_change)
     loop.stop()
+
+
+# ----------------------------------------------------------------------------
+# Spread spectrum
+# ----------------------------------------------------------------------------
+
+SSC_PERIODS = {1: 1894, 2: 2083, 3: 2000, 4: 1950, 5: 2040}
+
+
+def profile_figures(ratios, period):
+    """Mean, span, full period and third harmonic against the fundamental of
+    the ratios over whole periods, the span from the fundamental of a triangle."""
+    x = np.asarray(ratios, dtype=float)
+    k = np.arange(x.size)
+    centred = x - x.mean()
+
+    def component(freq):
+        return abs(np.dot(centred, np.exp(-2j * np.pi * freq * k))) * 2 / x.size
+
+    # period of the sine that fits best, refined by a parabola
+    def misfit(cycles):
+        basis = np.column_stack([np.ones(x.size), np.cos(2 * np.pi * k / cycles),
+                                 np.sin(2 * np.pi * k / cycles)])
+        coefficients = np.linalg.lstsq(basis, x, rcond=None)[0]
+        return float(((x - basis @ coefficients) ** 2).sum())
+
+    trials = 2 * period * np.linspace(0.97, 1.03, 121)
+    errors = [misfit(cycles) for cycles in trials]
+    best = int(np.argmax(-np.asarray(errors)))
+    fitted = trials[best]
+    if 0 < best < trials.size - 1:
+        low, middle, high = errors[best - 1:best + 2]
+        fitted += 0.5 * (low - high) / (low - 2 * middle + high) * (trials[1] - trials[0])
+
+    fundamental = component(1 / (2 * period))
+    return {
+        "mean":   x.mean(),
+        "span":   fundamental * np.pi ** 2 / 4,
+        "period": fitted,
+        "third":  component(3 / (2 * period)) / fundamental if fundamental else math.inf,
+    }
+
+
+async def count_restarts(dut, counter):
+    """Edges on which the modulator restarts, for as long as the task runs."""
+    while True:
+        await RisingEdge(dut.div_clk)
+        await ReadOnly()
+        counter[0] += value(dut.u_mash.restart) == 1
+
+
+def check_profile(log, label, ratios, n_int, frac, depth, period, centre=None):
+    """Span, period and mean of the divider ratios against the profile asked."""
+    word = ssc_model.whole_word(n_int, frac)
+    span = ssc_model.span(word, depth) / MODULUS
+    centre = (word - ssc_model.span(word, depth) / 2) / MODULUS if centre is None else centre
+    if len(ratios) < 4 * period:
+        log.check(f"{label} cycles", False, f"{len(ratios)} cycles, {4 * period} needed")
+        return
+    figures = profile_figures(ratios[:4 * period], period)
+    log.check(f"{label} span", abs(figures["span"] / span - 1) < 0.05,
+              f"{figures['span']:.5f} against {span:.5f}")
+    # the modulator's own low-frequency error moves the fitted period by about
+    # 1 % at 0.1 %, and the periods asked differ by 3 % or more
+    log.check(f"{label} period", abs(figures["period"] / (2 * period) - 1) < 0.02,
+              f"{figures['period']:.1f} cycles against {2 * period}")
+    log.check(f"{label} triangle", 0.08 < figures["third"] < 0.14,
+              f"third harmonic {figures['third']:.3f} of the fundamental, 1/9 for a triangle")
+    log.check(f"{label} mean", abs(figures["mean"] - centre) < 0.0015,
+              f"{figures['mean']:.5f} against {centre:.5f}")
+
+
+@cocotb.test()
+async def ssc_depths_across_integer(dut):
+    """Every depth at 3.000 GHz, switched on and off while locked, crosses n_int 24 without a restart."""
+    log = CheckLog("ssc depths")
+    n_int, frac = 24, 0
+
+    # band 7 moved to half a count below W0, so that every depth holds
+    # whichever way the count rounds
+    tt = curves("tt")
+    shift = word_freq(n_int, frac) - ssc_model.COUNT_HZ / 2 - tt.freq(7, VMID)
+    table = loop_plant.TuningCurves(tt.freq_hz + shift, tt.vtune_v, name="tt moved")
+    apb, loop, t_lock = await lock_case(dut, log, table, "tt 3.000 GHz", word_freq(n_int, frac))
+    if t_lock is None:
+        loop.stop()
+        return
+    restarts = [0]
+    watch = cocotb.start_soon(count_restarts(dut, restarts))
+    t_from = now_s()
+
+    for depth, period in SSC_PERIODS.items():
+        label = f"depth {depth}, period {period}"
+        error = await apb.write(reg.SSC, reg.ssc(depth=depth, period=period))
+        t_on = now_s()
+        await wait_us(0.5)
+        got = await apb.read(reg.SSC)
+        log.check(f"{label} taken and active", error == 0 and got == reg.ssc(depth=depth, period=period)
+                  | reg.SSC_ACTIVE, f"pslverr {error}, SSC 0x{got:X}")
+        await wait_us(1 + 4 * period * 8e-3)
+        ratios = loop.ratios(t_on + 1e-6)
+        check_profile(log, label, ratios, n_int, frac, depth, period)
+        low = min(mean(ratios[i:i + period // 8]) for i in range(0, 2 * period, period // 8))
+        log.check(f"{label} below n_int", low < n_int - 0.7 * depth * 0.001 * n_int,
+                  f"lowest mean over {period // 8} cycles {low:.4f}")
+        error = await apb.write(reg.SSC, reg.ssc(False, depth, period))
+        got = await apb.read(reg.SSC)
+        log.check(f"{label} switched off", error == 0 and got == reg.ssc(False, depth, period),
+                  f"pslverr {error}, SSC 0x{got:X}")
+
+    t_off = now_s()
+    await wait_us(2 + 2000 * 8e-3)
+    ratios = loop.ratios(t_off + 1e-6)[:2000]
+    log.check("back at W0 after the last switch-off", abs(mean(ratios) - n_int) < 0.002,
+              f"mean ratio {mean(ratios):.5f} over {len(ratios)} cycles")
+    watch.cancel()
+    log.check("no modulator restart", restarts[0] == 0, f"{restarts[0]} restarts")
+    outside = [r for r in loop.ratios(t_lock) if not 20 <= r <= 28]
+    log.check("no ratio outside 20 to 28", not outside, f"ratios {sorted(set(outside))}")
+    kept_lock(log, loop, "ssc depths", t_from)
+    flags = await status(apb)
+    log.check("no lost_lock or word_error", flags & (reg.LOST_LOCK | reg.WORD_ERROR) == 0,
+              f"STATUS 0x{flags:X}")
+    loop.stop()
+
+
+def boundary(table, band):
+    return (table.freq(band, VMID) + table.freq(band + 1, VMID)) / 2
+
+
+async def search_word(dut):
+    """Whole word that the band search counts against, read during its first count."""
+    for _ in range(10000):
+        await FallingEdge(dut.ref_clk)
+        if value(dut.u_search.phase) == SEARCH_COUNT:
+            return value(dut.u_search.word)
+    return None
+
+
+@cocotb.test()
+async def ssc_search_at_centre(dut):
+    """SSC enabled before the loop starts: the band is searched at W0 - S/2.
+
+    Bands 16 MHz apart put W0 1 MHz above the boundary of bands 5 and 6 and
+    its centre word near band 6, with every headroom inside its limit by more
+    than the count's rounding.
+    """
+    log = CheckLog("ssc centre search")
+    table = loop_plant.straight_curves(2.80e9, 3.117e9, name="16 MHz steps")
+    depth, period = 5, 2000
+    n_int, frac = word(boundary(table, 5) + 1e6)
+    w0 = ssc_model.whole_word(n_int, frac)
+    centre = ssc_model.centre_word(w0, depth)
+    band_centre = table_band(table, centre / MODULUS * 125e6)
+    band_w0 = table_band(table, w0 / MODULUS * 125e6)
+    log.check("words on either side of a band boundary", band_centre != band_w0,
+              f"nearest band {band_w0} to W0, {band_centre} to the centre word")
+
+    apb, loop = await start(dut, table)
+    await apb.write(reg.FREQ, reg.freq(n_int, frac))
+    error = await apb.write(reg.SSC, reg.ssc(depth=depth, period=period))
+    await apb.write(reg.CTRL, reg.ctrl())
+    searched = await search_word(dut)
+    log.check("search counts at the centre word", searched == centre,
+              f"word {searched}, {centre} = W0 - S/2, W0 {w0}")
+    t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
+    log.check("locks with the profile on", error == 0 and t_lock is not None, f"pslverr {error}")
+    if t_lock is None:
+        loop.stop()
+        return
+    log.check("band of the centre word", value(dut.band) == band_centre,
+              f"band {value(dut.band)}, {band_centre} expected")
+    got = await apb.read(reg.SSC)
+    log.check("profile active", got & reg.SSC_ACTIVE, f"SSC 0x{got:X}")
+    await wait_us(2 + 4 * period * 8e-3)
+    check_profile(log, "centre search", loop.ratios(t_lock + 1e-6), n_int, frac, depth, period,
+                  centre=centre / MODULUS)
+    vctrl = [v for t, v, *_ in loop.samples if t > t_lock]
+    log.check("vctrl over the profile", 0.3 <= min(vctrl) and max(vctrl) <= 0.85,
+              f"{min(vctrl):.3f} to {max(vctrl):.3f} V")
+    kept_lock(log, loop, "centre search", t_lock)
+    loop.stop()
+
+
+@cocotb.test()
+async def ssc_headroom_refused(dut):
+    """A depth that the found band cannot hold is refused after the search and while locked.
+
+    Bands 50 MHz apart put the centre word on the boundary of bands 7 and 8,
+    where either band lies 3.2 counts or more outside the headroom.
+    """
+    log = CheckLog("ssc headroom")
+    table = loop_plant.straight_curves(2.55e9, 3.38e9, name="50 MHz steps")
+    depth, period = 5, 2000
+    n_int, frac = word(boundary(table, 7) / (1 - depth * 0.0005))
+    w0 = ssc_model.whole_word(n_int, frac)
+
+    apb, loop = await start(dut, table)
+    await apb.write(reg.FREQ, reg.freq(n_int, frac))
+    error = await apb.write(reg.SSC, reg.ssc(depth=depth, period=period))
+    await apb.write(reg.CTRL, reg.ctrl())
+    t_enable = now_s()
+    t_lock = await wait_high(dut.locked, LOCK_US * 1e-6)
+    flags = await status(apb)
+    got = await apb.read(reg.SSC)
+    log.check("refused after the search", error == 0 and flags & reg.WORD_ERROR
+              and got == reg.ssc(False, depth, period),
+              f"pslverr {error}, STATUS 0x{flags:X}, SSC 0x{got:X}")
+    band_w0 = table_band(table, w0 / MODULUS * 125e6)
+    log.check("searched again and locked at W0", t_lock is not None and value(dut.band) == band_w0,
+              f"locked {(t_lock - t_enable) * 1e6 if t_lock else math.nan:.1f} us after enable, "
+              f"band {value(dut.band)}, {band_w0} nearest to W0")
+    if t_lock is None:
+        loop.stop()
+        return
+    await wait_us(SETTLE_US)
+    f_out = loop.freq_mean(now_s() - 1e-6, now_s())
+    log.check("frequency of W0", abs(f_out / word_freq(n_int, frac) - 1) < 1e-4, f"{f_out / 1e9:.6f} GHz")
+
+    # while locked, depth 5 is refused after the write and the loop stays locked
+    await apb.write(reg.STATUS, reg.WORD_ERROR)
+    t_from = now_s()
+    error = await apb.write(reg.SSC, reg.ssc(depth=depth, period=period))
+    flags = await status(apb)
+    got = await apb.read(reg.SSC)
+    log.check("depth 5 refused while locked", error == 0 and flags & reg.WORD_ERROR
+              and got == reg.ssc(False, depth, period),
+              f"pslverr {error}, STATUS 0x{flags:X}, SSC 0x{got:X}")
+    await wait_us(5)
+    ratios = loop.ratios(t_from)
+    log.check("word held at W0", abs(mean(ratios) - w0 / MODULUS) < 0.003,
+              f"mean ratio {mean(ratios):.5f} over {len(ratios)} cycles, {w0 / MODULUS:.5f} asked")
+    kept_lock(log, loop, "headroom refusal", t_from)
+    loop.stop()
+
+
+@cocotb.test()
+async def ssc_register_refusals(dut):
+    """Depth, period, mode, band_override, the 23.2 floor and FREQ while enabled."""
+    log = CheckLog("ssc refusals")
+    apb = Apb(dut)
+    await reset(dut)
+
+    async def refused(label, address, data, read_address=reg.SSC, want=None):
+        before = await apb.read(read_address)
+        error = await apb.write(address, data)
+        after = await apb.read(read_address)
+        flags = await status(apb)
+        log.check(f"{label} refused", error == 1 and after == before and flags & reg.WORD_ERROR,
+                  f"pslverr {error}, 0x{before:X} then 0x{after:X}, STATUS 0x{flags:X}")
+        await apb.write(reg.STATUS, reg.WORD_ERROR)
+
+    async def taken(label, address, data):
+        error = await apb.write(address, data)
+        got = await apb.read(address)
+        flags = await status(apb)
+        log.check(f"{label} taken", error == 0 and got == data and flags & reg.WORD_ERROR == 0,
+                  f"pslverr {error}, read 0x{got:X}, STATUS 0x{flags:X}")
+
+    await apb.write(reg.FREQ, reg.freq(24, 0))
+    for depth in (0, 6, 7):
+        await refused(f"depth {depth}", reg.SSC, reg.ssc(depth=depth, period=2000))
+    for period in (1893, 2084, 0):
+        await refused(f"period {period}", reg.SSC, reg.ssc(depth=3, period=period))
+    await taken("switch-off with any fields", reg.SSC, reg.ssc(False, 7, 4095))
+    for period in (1894, 2083):
+        await taken(f"period {period}", reg.SSC, reg.ssc(depth=3, period=period))
+        await taken("switch-off", reg.SSC, reg.ssc(False, 3, period))
+
+    # the 23.2 floor, W0 of the smallest accepted word and one below
+    for depth, limit in zip(ssc_model.DEPTHS, ssc_model.FLOOR_LIMITS):
+        await apb.write(reg.FREQ, reg.freq(*ssc_model.split_word(limit - 1)))
+        await refused(f"depth {depth} below 23.2", reg.SSC, reg.ssc(depth=depth, period=2000))
+        await apb.write(reg.FREQ, reg.freq(*ssc_model.split_word(limit)))
+        await taken(f"depth {depth} at 23.2", reg.SSC, reg.ssc(depth=depth, period=2000))
+        await apb.write(reg.SSC, 0)
+
+    # other modes and band_override
+    await apb.write(reg.FREQ, reg.freq(24, 0))
+    await apb.write(reg.CTRL, reg.ctrl(False, reg.MODE_CONVENTIONAL))
+    await refused("mode 1", reg.SSC, reg.ssc(depth=3, period=2000))
+    await apb.write(reg.CTRL, reg.ctrl(False, band_override=True))
+    await refused("band_override", reg.SSC, reg.ssc(depth=3, period=2000))
+    await apb.write(reg.CTRL, 0)
+    await taken("HK mode", reg.SSC, reg.ssc(depth=3, period=2000))
+    await refused("mode 1 while enabled", reg.CTRL, reg.ctrl(mode=reg.MODE_CONVENTIONAL), reg.CTRL)
+    await refused("band_override while enabled", reg.CTRL, reg.ctrl(band_override=True), reg.CTRL)
+    await refused("FREQ while enabled", reg.FREQ, reg.freq(24, 100), reg.FREQ)
+    await apb.write(reg.SSC, 0)
+    error = await apb.write(reg.FREQ, reg.freq(24, 100))
+    log.check("FREQ taken after the switch-off", error == 0, f"pslverr {error}")
