@@ -276,23 +276,38 @@ gives each finding, its fix in this tree and the run that covers it.
      - ``phase_margin`` of the ``model`` bench at every corner and band, and
        tests/test_model_filter.py.
    * - F12
-     - A spread-spectrum profile that moves only frac cannot cross an integer
-       ratio.
+     - At n_int 24 and frac 0 (3.000 GHz) a 0.5 % down-spread needs ratios
+       down to 23.88, so a profile that moves only frac wraps, saturates or
+       restarts the modulator twice a period.
      - Blocks the spread-spectrum mode
-     - The profile will move the whole word. The register block refuses every
-       SSC write until the mode is built.
-     - Not covered yet (spread-spectrum mode not built).
+     - ssc_profile moves the whole word n_int x 65521 + frac, and hk_mash
+       takes a new n_int without a restart (only a change of mode restarts
+       it). n_int is held back three edges behind frac, so that a step across
+       an integer reaches the ratio as one step.
+     - ``logic`` bench case ``ssc_depths_across_integer`` (every depth at
+       3.000 GHz: span, period and mean from the divider ratios, ratios below
+       24, no restart, no ratio outside 20 to 28, locked held), the ``mash``
+       bench (n_int changes, RTL against the model), and
+       tests/test_ssc.py (model/ssc.py against an Icarus run of
+       ssc_profile).
    * - F13
-     - The spread-spectrum depth was not in the vctrl budget.
+     - A band searched at the nominal word leaves vctrl 0.16 to 0.28 V at the
+       trough of a 0.5 % profile, below the pump's window.
      - Blocks the mode at 0.4 and 0.5 %
-     - The search will be made at the profile's centre word, and a depth that
-       the band cannot hold will be refused.
-     - Not covered yet (spread-spectrum mode not built).
+     - The search is made at the centre word W0 - S/2, and a depth is refused
+       (word_error, ssc_enable cleared, search again at W0) where the fifth
+       count shows that the found band cannot tune to W0 - S and W0 within
+       the headroom of the tuning tables less a full temperature swing and one
+       count (doc/notes/ssc-vctrl-headroom.md).
+     - ``logic`` bench cases ``ssc_search_at_centre`` and
+       ``ssc_headroom_refused``, and tests/test_ssc.py. The model's vctrl
+       range over a profile at every corner is not covered yet (pending row
+       ``ssc_model``).
    * - F14
      - A restart drove the divider at 16 while locked.
      - Costs a loss of lock per write
-     - A change of n_int or mode clears only the stages, and the ratio runs
-       on.
+     - A change of mode clears only the stages, and the ratio runs on. A
+       change of n_int no longer restarts the modulator (F12).
      - ``mash`` bench (n_int and mode changes, RTL against the model) and the
        ``logic`` bench case ``mode_and_int_change`` (no divider cycle outside
        20 to 28).

@@ -4,20 +4,20 @@
 module band_search #(
   parameter int CountWidth = 18
 ) (
-  input  logic                  clk,
-  input  logic                  rst_n,
-  input  logic                  run,
-  input  logic [3:0]            count_window,
-  input  logic [7:0]            settle_wait,
-  input  logic [4:0]            n_int,
-  input  logic [15:0]           frac,
-  input  logic [13:0]           offset,
-  input  logic [CountWidth-1:0] edge_count,
-  output logic [3:0]            band,
-  output logic [3:0]            band_found,
+  input  logic                         clk,
+  input  logic                         rst_n,
+  input  logic                         run,
+  input  logic [3:0]                   count_window,
+  input  logic [7:0]                   settle_wait,
+  input  logic [4:0]                   n_int,
+  input  logic [15:0]                  frac,
+  input  logic [13:0]                  offset,
+  input  logic [CountWidth-1:0]        edge_count,
+  output logic [3:0]                   band,
+  output logic [3:0]                   band_found,
   output logic signed [CountWidth+8:0] residual,
-  output logic                  done,
-  output logic                  fail
+  output logic                         done,
+  output logic                         fail
 );
 
   localparam int Fraction  = 8;

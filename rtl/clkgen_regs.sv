@@ -116,7 +116,6 @@ module clkgen_regs (
   localparam logic [11:0] PeriodMin    = 12'd1894;
   localparam logic [11:0] PeriodMax    = 12'd2083;
 
-
   // reset values
   localparam logic [4:0] IntReset    = 5'd24;
   localparam logic [3:0] BandReset   = 4'd8;
@@ -186,7 +185,8 @@ module clkgen_regs (
   logic [22:0] whole_word;
   logic [22:0] floor_limit;
 
-  assign whole_word  = (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac);
+  assign whole_word = (23'(n_int) << 16) - (23'(n_int) << 4) + 23'(n_int) + 23'(frac);
+
   // smallest W0 whose profile W0 - S stays at or above 23.2 x 65521
   always_comb begin
     case (new_depth)

@@ -129,19 +129,21 @@ The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too littl
 
 ## 8. Modulator and logic
 
-The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. The word is taken at every divider edge from a register that the reference domain loads by a toggle handshake. A change of n_int or mode clears only the stages, so the ratio never falls to 16 while the loop runs, and a zero word in HK mode clears the stages at the next edge.
+The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. The word is taken at every divider edge from a register that the reference domain loads by a toggle handshake. A change of mode clears only the stages, so the ratio never falls to 16 while the loop runs, a new n_int is taken like a new word, and a zero word in HK mode clears the stages at the next edge.
 
 The rest of the logic runs on ref_clk. The modules are listed below.
 
 | Module | Function |
 |---|---|
-| clkgen_regs | APB registers, refuses n_int outside 19 to 27, an HK frac above 65520, mode 2 and any SSC write with word_error and pslverr, and FREQ, TIMING and a change of mode with pslverr while the search runs |
+| clkgen_regs | APB registers, refuses n_int outside 19 to 27, an HK frac above 65520, mode 2 and an SSC setting outside its limits with word_error and pslverr, and FREQ, TIMING, SSC and a change of mode with pslverr while the search runs |
+| ssc_span | span S of the spread-spectrum profile, its step and remainder over the half-period, the search's centre word, and the vctrl headroom check on the found band |
 | clkgen_seq | bias wait, band search, settling, lock wait with lock_fail after 20 us, icp_sel from the band, restart on loss of lock with auto_recal |
 | band_search | divider at 16, pump off, vctrl preset; four binary counts of 256 reference cycles and a fifth that keeps the nearer of the final band and its neighbour |
 | lock_detect | Gray count sampled on the falling reference edge, locked after six windows of 256 reference cycles with an exact divider count, lost after two inexact windows in a row unless together they hold exactly twice the edges |
 | clkgen_ctrl | top, reset synchronisers, Gray-coded edge count from div_clk, word handshake |
+| ssc_profile | on div_clk, the triangle of the whole word from W0 down to W0 - S and back, given to the modulator as n_int and frac |
 
-The registers are listed below. Mode 2 (dithered) and the spread-spectrum register are refused until those modes are built.
+The registers are listed below. Mode 2 (dithered) is refused until it is built.
 
 | Offset | Name | Fields |
 |---|---|---|
@@ -151,9 +153,13 @@ The registers are listed below. Mode 2 (dithered) and the spread-spectrum regist
 | 0x0C | PUMP | icp_override[0], icp_sel[2:1], bleed_sel[4:3] |
 | 0x10 | STATUS | locked[0], lost_lock[1], cal_done[2], cal_fail[3], lock_fail[4], word_error[5], state[10:8] |
 | 0x14 | TIMING | bias_wait[7:0] (x 16 cycles, reset 40), settle_wait[15:8] (reset 13), count_window[19:16] (reset 8) |
-| 0x18 | SSC | every write refused |
+| 0x18 | SSC | ssc_enable[0], ssc_depth[6:4] (0.1 % a step, 1 to 5), ssc_active[8] (read), ssc_period[27:16] (reference cycles a half-period, 1894 to 2083) |
 
 While the band search runs, a write to FREQ or TIMING and a CTRL write that changes the mode are refused with pslverr, because the search reads them. A CTRL write that clears enable is always taken. In HK mode frac counts 65521ths, so a frac of 65521 to 65535 is refused with word_error and pslverr, both when FREQ is written in HK mode and when HK mode is enabled over it. A restart is taken only after the bias wait has ended, and it clears cal_done also when band_override skips the search.
+
+The spread-spectrum profile is a triangular down-spread of the whole word W0 = n_int x 65521 + frac in HK mode. Its span is S = ssc_depth x floor(W0 x 8389 / 2^23) LSB, which lies within ssc_depth LSB of W0 x ssc_depth / 1000, and the word runs from W0 down to W0 - S and back over 2 x ssc_period divider edges, one step every edge, with the remainder of S / ssc_period spread evenly. The modulator takes the word as n_int and frac at every divider edge without a restart, also where it crosses an integer, and a word on an integer is given as frac 1 while the profile runs, because a zero HK word clears the modulator's stages. A write of SSC with ssc_enable set is refused with word_error and pslverr in a mode other than HK, with band_override set, for a depth of 0, 6 or 7, for a period outside 1894 to 2083 (30.0 to 33.0 kHz), and where W0 - S would fall below 23.2 x 65521. While ssc_enable is set, FREQ, a change of mode and band_override are refused in the same way, and during the search every SSC write is refused with pslverr. A write that clears ssc_enable is otherwise always taken, and the word returns to W0 at the next divider edge without a restart.
+
+With ssc_enable set when the loop starts, the band is searched at the centre word W0 - S/2. The profile then starts only where the found band's fifth count shows that it can tune from vmid to W0 - S and to W0 with the drift of a full temperature swing (doc/notes/ssc-vctrl-headroom.md). Otherwise ssc_enable is cleared, word_error is set, and the band is searched again at W0, so the loop locks at the programmed word with the margins it has without SSC, about 11 us later than a lock without a refusal. Switching SSC on while locked makes both checks at once against the band already found, and a depth that the band cannot hold clears ssc_enable and sets word_error without pslverr, one cycle after the write, while the loop stays locked at W0. ssc_active reads 1 while the profile runs.
 
 The sequencer sets icp_sel 01 (90 uA) for bands 0 to 9 and 10 (120 uA) for bands 10 to 15, which holds Icp x Kvco close enough that the worst band keeps its phase margin at every corner. The bias wait of 640 reference cycles (5.1 us) at reset lets the pump's filtered gate lines settle at slow before preset falls, also when band_override skips the search (doc/notes/pump-bias-filter.md).
 
@@ -204,4 +210,4 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the dithered and spread-spectrum modes are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
+These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature, the dithered mode and the spread-spectrum mode's loop-level figures are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
