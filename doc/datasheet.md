@@ -157,9 +157,9 @@ The registers are listed below. Mode 2 (dithered) is refused until it is built.
 
 While the band search runs, a write to FREQ or TIMING and a CTRL write that changes the mode are refused with pslverr, because the search reads them. A CTRL write that clears enable is always taken. In HK mode frac counts 65521ths, so a frac of 65521 to 65535 is refused with word_error and pslverr, both when FREQ is written in HK mode and when HK mode is enabled over it. A restart is taken only after the bias wait has ended, and it clears cal_done also when band_override skips the search.
 
-The spread-spectrum profile is a triangular down-spread of the whole word W0 = n_int x 65521 + frac in HK mode. Its span is S = ssc_depth x floor(W0 x 8389 / 2^23) LSB, which lies within ssc_depth LSB of W0 x ssc_depth / 1000, and the word runs from W0 down to W0 - S and back over 2 x ssc_period divider edges, one step every edge, with the remainder of S / ssc_period spread evenly. The modulator takes the word as n_int and frac at every divider edge without a restart, also where it crosses an integer, and a word on an integer is given as frac 1 while the profile runs, because a zero HK word clears the modulator's stages. A write of SSC with ssc_enable set is refused with word_error and pslverr in a mode other than HK, with band_override set, for a depth of 0, 6 or 7, for a period outside 1894 to 2083 (30.0 to 33.0 kHz), and where W0 - S would fall below 23.2 x 65521. While ssc_enable is set, FREQ, a change of mode and band_override are refused in the same way, and during the search every SSC write is refused with pslverr. A write that clears ssc_enable is otherwise always taken, and the word returns to W0 at the next divider edge without a restart.
+The spread-spectrum profile is a triangular down-spread of the whole word W0 = n_int x 65521 + frac in HK mode. Its span is S = ssc_depth x floor(W0 x 8389 / 2^23) LSB, which lies within ssc_depth LSB of W0 x ssc_depth / 1000, and the word runs from W0 down to W0 - S and back over 2 x ssc_period divider edges, one step every edge, with the remainder of S / ssc_period spread evenly. The modulator takes the word as n_int and frac at every divider edge without a restart, also where it crosses an integer, and a word on an integer is given as frac 1 while the profile runs, because a zero HK word clears the modulator's stages. A write of SSC with ssc_enable set is refused with word_error and pslverr in a mode other than HK, with band_override set, for a depth of 0, 6 or 7, for a period outside 1894 to 2083 (30.0 to 33.0 kHz), and where W0 - S would fall below 23.2 x 65521. While ssc_enable is set, FREQ, a change of mode and band_override are refused in the same way, and during the search every SSC write is refused with pslverr. A write that clears ssc_enable is otherwise always taken, and the word returns to W0 at a divider edge a few cycles later, through the handshake, without a restart.
 
-With ssc_enable set when the loop starts, the band is searched at the centre word W0 - S/2. The profile then starts only where the found band's fifth count shows that it can tune from vmid to W0 - S and to W0 with the drift of a full temperature swing (doc/notes/ssc-vctrl-headroom.md). Otherwise ssc_enable is cleared, word_error is set, and the band is searched again at W0, so the loop locks at the programmed word with the margins it has without SSC, about 11 us later than a lock without a refusal. Switching SSC on while locked makes both checks at once against the band already found, and a depth that the band cannot hold clears ssc_enable and sets word_error without pslverr, one cycle after the write, while the loop stays locked at W0. ssc_active reads 1 while the profile runs.
+With ssc_enable set when the loop starts, the band is searched at the centre word W0 - S/2. The profile then starts only where the found band's fifth count shows that it can tune from vmid to W0 - S and to W0 with the drift of a full temperature swing (doc/notes/ssc-vctrl-headroom.md). Otherwise ssc_enable is cleared, word_error is set, and the band is searched again at W0, so the loop locks at the programmed word with the margins it has without SSC, one search (about 11 us) later than a lock without a refusal. Switching SSC on while locked makes both checks at once against the band already found, and a depth that the band cannot hold clears ssc_enable and sets word_error without pslverr, one cycle after the write, while the loop stays locked at W0. ssc_active reads 1 while the profile runs.
 
 The sequencer sets icp_sel 01 (90 uA) for bands 0 to 9 and 10 (120 uA) for bands 10 to 15, which holds Icp x Kvco close enough that the worst band keeps its phase margin at every corner. The bias wait of 640 reference cycles (5.1 us) at reset lets the pump's filtered gate lines settle at slow before preset falls, also when band_override skips the search (doc/notes/pump-bias-filter.md).
 
