@@ -115,15 +115,18 @@ class Profile:
     """The registers of ssc_profile.sv, stepped one div edge at a time.
 
     step() takes the inputs before the edge and returns (mode, n_int, frac)
-    after it. While the profile runs, a word on an integer is given as frac
-    1, since the modulator clears its stages on a zero HK word. The offset runs from 0 up to S over period edges and back,
+    after it. The offset runs from 0 up to S over period edges and back,
     growing by the quotient every edge and by one more wherever the
-    remainder's error passes the period.
+    remainder's error passes the period. While the profile runs, a word on
+    an integer is given as frac 1, since the modulator clears its stages on a
+    zero HK word.
     """
-    offset:  int = 0
-    count:   int = 0
-    error:   int = 0
-    falling: bool = True
+    offset:       int = 0
+    count:        int = 0
+    error:        int = 0
+    falling:      bool = True
+    step_size:    int = 0
+    step_falling: bool = True
     mode:    int = 0
     n_int:   int = 24
     frac:    int = 0
@@ -142,15 +145,20 @@ class Profile:
         self.n_delay = [self.n_int] + self.n_delay[:-1]
         self.mode, self.n_int, self.frac = word
 
-        # triangle
+        # triangle, each step registered an edge ahead of the offset
         if not enable or restart:
             self.offset, self.count, self.error, self.falling = 0, 0, 0, True
+            self.step_size, self.step_falling = 0, True
         else:
+            if self.step_falling:
+                self.offset += self.step_size
+            else:
+                self.offset -= self.step_size
             total = self.error + remainder
             carry = total >= period
-            step = quotient + int(carry)
             self.error = total - period if carry else total
-            self.offset = self.offset + step if self.falling else self.offset - step
+            self.step_size = quotient + int(carry)
+            self.step_falling = self.falling
             if self.count == period - 1:
                 self.count, self.falling = 0, not self.falling
             else:

@@ -28,33 +28,43 @@ module ssc_profile (
   // The offset below W0 grows by the quotient every edge, and by one more
   // wherever the remainder's error passes the period, so that it reaches
   // S = quotient x period + remainder after one half-period and the error is
-  // back at zero. The falling half is the rising one mirrored.
+  // back at zero. The falling half is the rising one mirrored. Each step is
+  // registered an edge ahead of the offset, so that no path holds more than
+  // two adders at the shortest divider period.
   logic [13:0] offset;
   logic [11:0] count;
   logic [11:0] error;
   logic        falling;
+  logic [2:0]  step;
+  logic        step_falling;
   logic [12:0] error_sum;
+  logic [13:0] error_less;
   logic        carry;
-  logic [13:0] step;
 
-  assign error_sum = 13'(error) + 13'(remainder);
-  assign carry     = (error_sum >= 13'(period));
-  assign step      = 14'(quotient) + 14'(carry);
+  assign error_sum  = 13'(error) + 13'(remainder);
+  assign error_less = 14'(error_sum) - 14'(period);
+  assign carry      = !error_less[13];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      offset  <= '0;
-      count   <= '0;
-      error   <= '0;
-      falling <= 1'b1;
+      offset       <= '0;
+      count        <= '0;
+      error        <= '0;
+      falling      <= 1'b1;
+      step         <= '0;
+      step_falling <= 1'b1;
     end else if (!enable || restart) begin
-      offset  <= '0;
-      count   <= '0;
-      error   <= '0;
-      falling <= 1'b1;
+      offset       <= '0;
+      count        <= '0;
+      error        <= '0;
+      falling      <= 1'b1;
+      step         <= '0;
+      step_falling <= 1'b1;
     end else begin
-      error  <= carry ? 12'(error_sum - 13'(period)) : error_sum[11:0];
-      offset <= falling ? offset + step : offset - step;
+      offset       <= step_falling ? offset + 14'(step) : offset - 14'(step);
+      error        <= carry ? error_less[11:0] : error_sum[11:0];
+      step         <= quotient + 3'(carry);
+      step_falling <= falling;
       if (count == period - 12'd1) begin
         count   <= '0;
         falling <= ~falling;
@@ -72,13 +82,16 @@ module ssc_profile (
   // While the profile runs, a word on an integer is given as frac 1, because
   // the modulator clears its stages on a zero HK word, which would throw away
   // up to two cycles of accumulated phase each time the profile passes it.
+  // Both differences are formed side by side, the wrapped one as a single sum.
   logic [16:0] frac_less;
+  logic [16:0] frac_wrap;
   logic        borrow;
-  logic [15:0] frac_word;
+  logic        on_integer;
 
-  assign frac_less = {1'b0, frac_in} - {3'b0, offset};
-  assign borrow    = frac_less[16];
-  assign frac_word = borrow ? 16'(frac_less + Modulus) : frac_less[15:0];
+  assign frac_less  = {1'b0, frac_in} - {3'b0, offset};
+  assign frac_wrap  = {1'b0, frac_in} + ~{3'b0, offset} + (Modulus + 17'd1);
+  assign borrow     = frac_less[16];
+  assign on_integer = (frac_in == {2'b0, offset});
 
   // The modulator adds n_int to the ratio on the next edge, but a new frac
   // reaches it through the stages and the cancellation delays three edges
@@ -96,7 +109,7 @@ module ssc_profile (
     end else begin
       mode       <= mode_in;
       n_int_word <= borrow ? n_int_in - 5'd1 : n_int_in;
-      frac       <= (enable && (frac_word == '0)) ? 16'd1 : frac_word;
+      frac       <= (enable && on_integer) ? 16'd1 : borrow ? frac_wrap[15:0] : frac_less[15:0];
       n_int_delay[0] <= n_int_word;
       for (int i = 1; i < IntDelay; i++) n_int_delay[i] <= n_int_delay[i-1];
     end

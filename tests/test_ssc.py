@@ -82,20 +82,22 @@ def test_span_within_depth_lsb():
 
 
 def test_triangle_reaches_span_and_returns():
+    # the first edge registers the first step, the offset follows one edge later
     S, P = 7860, 2000
-    values = np.array(ssc.offsets(S, P, 4 * P))
-    steps = np.diff(np.concatenate(([0], values[:P])))
-    assert values[P - 1] == S and values.max() == S
-    assert values[2 * P - 1] == 0 and values.min() == 0
+    values = np.array(ssc.offsets(S, P, 4 * P + 1))
+    steps = np.diff(values[:P + 1])
+    assert values[0] == 0 and values[P] == S and values.max() == S
+    assert values[2 * P] == 0 and values.min() == 0
     assert set(steps) == {3, 4} and np.count_nonzero(steps == 4) == S % P
-    assert np.array_equal(values[:2 * P], values[2 * P:])
+    assert np.array_equal(values[:2 * P], values[2 * P:4 * P])
     assert values[:2 * P].sum() * 2 == S * 2 * P
 
 
 def test_words_cross_the_integer_with_n_int_three_edges_late():
     words = ssc.profile_words(24, 0, 5, 2000, 2000)
     whole = [n * M + f for _, n, f in words]
-    assert words[0] == (0, 24, 1) and words[1] == (0, 24, 65518) and words[4] == (0, 23, 65506)
+    assert words[:2] == [(0, 24, 1), (0, 24, 1)] and words[2] == (0, 24, 65518)
+    assert words[5] == (0, 23, 65506)
     assert min(n for _, n, _ in words) == 23
     assert whole[10] - whole[11] in (3, 4)
 
