@@ -995,20 +995,22 @@ async def count_restarts(dut, counter):
         counter[0] += value(dut.u_mash.restart) == 1
 
 
-def check_profile(log, label, ratios, n_int, frac, depth, period, centre=None):
-    """Span, period and mean of the divider ratios against the profile asked."""
+def check_profile(log, label, ratios, n_int, frac, depth, period, centre=None, periods=2):
+    """Span, period and mean of the divider ratios over whole periods of the
+    profile against the profile asked. The modulator's own error wanders by a
+    few cycles of phase, which moves the span found at 0.1 % by up to 5 % over
+    two periods and by 1 % over four, and at 0.5 % by a fifth of that."""
     word = ssc_model.whole_word(n_int, frac)
     span = ssc_model.span(word, depth) / MODULUS
     centre = (word - ssc_model.span(word, depth) / 2) / MODULUS if centre is None else centre
-    if len(ratios) < 4 * period:
-        log.check(f"{label} cycles", False, f"{len(ratios)} cycles, {4 * period} needed")
+    cycles = 2 * periods * period
+    if len(ratios) < cycles:
+        log.check(f"{label} cycles", False, f"{len(ratios)} cycles, {cycles} needed")
         return
-    figures = profile_figures(ratios[:4 * period], period)
-    log.check(f"{label} span", abs(figures["span"] / span - 1) < 0.05,
+    figures = profile_figures(ratios[:cycles], period)
+    log.check(f"{label} span", abs(figures["span"] / span - 1) < 0.03,
               f"{figures['span']:.5f} against {span:.5f}")
-    # the modulator's own low-frequency error moves the fitted period by about
-    # 1 % at 0.1 %, and the periods asked differ by 3 % or more
-    log.check(f"{label} period", abs(figures["period"] / (2 * period) - 1) < 0.02,
+    log.check(f"{label} period", abs(figures["period"] / (2 * period) - 1) < 0.01,
               f"{figures['period']:.1f} cycles against {2 * period}")
     log.check(f"{label} triangle", 0.08 < figures["third"] < 0.14,
               f"third harmonic {figures['third']:.3f} of the fundamental, 1/9 for a triangle")
@@ -1043,9 +1045,9 @@ async def ssc_depths_across_integer(dut):
         got = await apb.read(reg.SSC)
         log.check(f"{label} taken and active", error == 0 and got == reg.ssc(depth=depth, period=period)
                   | reg.SSC_ACTIVE, f"pslverr {error}, SSC 0x{got:X}")
-        await wait_us(1 + 4 * period * 8e-3)
+        await wait_us(1 + 8 * period * 8e-3)
         ratios = loop.ratios(t_on + 1e-6)
-        check_profile(log, label, ratios, n_int, frac, depth, period)
+        check_profile(log, label, ratios, n_int, frac, depth, period, periods=4)
         low = min(mean(ratios[i:i + period // 8]) for i in range(0, 2 * period, period // 8))
         log.check(f"{label} below n_int", low < n_int - 0.7 * depth * 0.001 * n_int,
                   f"lowest mean over {period // 8} cycles {low:.4f}")
