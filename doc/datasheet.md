@@ -129,7 +129,7 @@ The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too littl
 
 ## 8. Modulator and logic
 
-The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. The word is taken at every divider edge from a register that the reference domain loads by a toggle handshake. A change of n_int or mode clears only the stages, so the ratio never falls to 16 while the loop runs, and a zero word in HK mode clears the stages at the next edge.
+The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. The word is taken at every divider edge from a register that the reference domain loads by a toggle handshake. A change of mode clears only the stages, so the ratio never falls to 16 while the loop runs, a new n_int is taken like a new word, and a zero word in HK mode clears the stages at the next edge.
 
 The stages run at twice the scale, a modulus of 2^17, so that mode 2 can carry one more fractional bit. Mode 2 (dithered) is a conventional MASH 1-1-1 whose first stage takes 2 frac + d, with d = +1 or -1 from a 23-bit LFSR on div_clk that restarts with the modulator. The dither steps by one LSB and has zero mean, where a 0/1 dither would add half an LSB. A zero word takes no dither. The other modes take 2 frac and 2 a_i, which leaves their outputs unchanged (doc/notes/mash-dithered-mode.md).
 
@@ -137,13 +137,15 @@ The rest of the logic runs on ref_clk. The modules are listed below.
 
 | Module | Function |
 |---|---|
-| clkgen_regs | APB registers, refuses n_int outside 19 to 27, an HK frac above 65520 and any SSC write with word_error and pslverr, and FREQ, TIMING and a change of mode with pslverr while the search runs |
+| clkgen_regs | APB registers, refuses n_int outside 19 to 27, an HK frac above 65520 and an SSC setting outside its limits with word_error and pslverr, and FREQ, TIMING, SSC and a change of mode with pslverr while the search runs |
+| ssc_span | span S of the spread-spectrum profile, its step and remainder over the half-period, the search's centre word, and the vctrl headroom check on the found band |
 | clkgen_seq | bias wait, band search, settling, lock wait with lock_fail after 20 us, icp_sel from the band, restart on loss of lock with auto_recal |
 | band_search | divider at 16, pump off, vctrl preset; four binary counts of 256 reference cycles and a fifth that keeps the nearer of the final band and its neighbour |
 | lock_detect | Gray count sampled on the falling reference edge, locked after six windows of 256 reference cycles with an exact divider count, lost after two inexact windows in a row unless together they hold exactly twice the edges |
 | clkgen_ctrl | top, reset synchronisers, Gray-coded edge count from div_clk, word handshake |
+| ssc_profile | on div_clk, the triangle of the whole word from W0 down to W0 - S and back, given to the modulator as n_int and frac |
 
-The registers are listed below. The spread-spectrum register is refused until that mode is built.
+The registers are listed below.
 
 | Offset | Name | Fields |
 |---|---|---|
@@ -153,13 +155,29 @@ The registers are listed below. The spread-spectrum register is refused until th
 | 0x0C | PUMP | icp_override[0], icp_sel[2:1], bleed_sel[4:3] |
 | 0x10 | STATUS | locked[0], lost_lock[1], cal_done[2], cal_fail[3], lock_fail[4], word_error[5], state[10:8] |
 | 0x14 | TIMING | bias_wait[7:0] (x 16 cycles, reset 40), settle_wait[15:8] (reset 13), count_window[19:16] (reset 8) |
-| 0x18 | SSC | every write refused |
+| 0x18 | SSC | ssc_enable[0], ssc_depth[6:4] (0.1 % a step, 1 to 5), ssc_active[8] (read), ssc_period[27:16] (reference cycles a half-period, 1894 to 2083) |
 
 While the band search runs, a write to FREQ or TIMING and a CTRL write that changes the mode are refused with pslverr, because the search reads them. A CTRL write that clears enable is always taken. In HK mode frac counts 65521ths, so a frac of 65521 to 65535 is refused with word_error and pslverr, both when FREQ is written in HK mode and when HK mode is enabled over it. In the conventional and dithered modes frac counts 65536ths, so a one-LSB word of one mode is 16 LSB of the other, and the same frac moves the output by up to 28.6 kHz when the mode changes. A restart is taken only after the bias wait has ended, and it clears cal_done also when band_override skips the search.
+
+The spread-spectrum profile is a triangular down-spread of the whole word W0 = n_int x 65521 + frac in HK mode. Its span is S = ssc_depth x floor(W0 x 8389 / 2^23) LSB, which lies within ssc_depth LSB of W0 x ssc_depth / 1000, and the word runs from W0 down to W0 - S and back over 2 x ssc_period divider edges, one step every edge, with the remainder of S / ssc_period spread evenly. The modulator takes the word as n_int and frac at every divider edge without a restart, also where it crosses an integer, and a word on an integer is given as frac 1 while the profile runs, because a zero HK word clears the modulator's stages. A write of SSC with ssc_enable set is refused with word_error and pslverr in a mode other than HK, with band_override set, for a depth of 0, 6 or 7, for a period outside 1894 to 2083 (30.0 to 33.0 kHz), and where W0 - S would fall below 23.2 x 65521. While ssc_enable is set, FREQ, a change of mode and band_override are refused in the same way, and during the search every SSC write is refused with pslverr. A write that clears ssc_enable is otherwise always taken, and the word returns to W0 at a divider edge a few cycles later, through the handshake, without a restart.
+
+With ssc_enable set when the loop starts, the band is searched at the centre word W0 - S/2. The profile then starts only where the found band's fifth count shows that it can tune from vmid to W0 - S and to W0 with the drift of a full temperature swing (doc/notes/ssc-vctrl-headroom.md). Otherwise ssc_enable is cleared, word_error is set, and the band is searched again at W0, so the loop locks at the programmed word with the margins it has without SSC, one search (about 11 us) later than a lock without a refusal. Switching SSC on while locked makes both checks at once against the band already found, and a depth that the band cannot hold clears ssc_enable and sets word_error without pslverr, one cycle after the write, while the loop stays locked at W0. ssc_active reads 1 while the profile runs.
 
 The sequencer sets icp_sel 01 (90 uA) for bands 0 to 9 and 10 (120 uA) for bands 10 to 15, which holds Icp x Kvco close enough that the worst band keeps its phase margin at every corner. The bias wait of 640 reference cycles (5.1 us) at reset lets the pump's filtered gate lines settle at slow before preset falls, also when band_override skips the search (doc/notes/pump-bias-filter.md).
 
 The bench `mash` runs the Python model (model/mash.py) and the RTL in Icarus. The figures of this paragraph come from the mash and logic benches of the whole sign-off run on a clean clone of commit 31af289 (model and RTL, no circuit). The 8-bit model with a one-LSB input repeats after 14,457,349 cycles (251 x 241 x 239). Over 16-bit words from reset, and over 530,000 edges with random words every edge, changes to zero and changes of n_int and mode, the RTL and the model gave no differing word, and the largest stage state was 25.0 % of its range. In mode 2, over nine words from reset and 80,000 edges of changing words, runs of zero and changes of mode and n_int, the RTL and the model gave no differing word, and the model's mean over 2^20 edges equalled each nonzero word to its resolution of 1/16 LSB (`signoff sim signoff/clkgen.toml mash --out build/dither-mash` on commit 078cb17, model and RTL, 207 CPU s, largest stage state 24.99 %). The bench `logic` runs the RTL in Icarus under cocotb 2.1.0, closed around a phase-domain plant with the tuning tables of the three corners (model/curves, generated by benches/model.py). In the whole run of commit 9e14813 it made 527 checks with no failure and found no unknown output after reset. Its cases cover every band boundary and both ends of the range at each corner, words above and below the band set and a dead oscillator (cal_fail), band 0 at slow, lock_fail, loss of lock after a drifting curve with and without auto_recal, changes of word, mode, n_int and a change to frac 0 while locked, and every register. With mode 2 taken by the registers and followed in lock, `python3 benches/logic.py` on commit 0ffec14 made 529 checks with no failure in 503 CPU s.
+
+The spread-spectrum cases of the logic bench and their figures are given below, from `python3 benches/logic.py` on commit 788e0a2 (RTL in Icarus around the plant, no circuit). At 3.000 GHz (n_int 24, frac 0) every depth is switched on and off while locked, on the tt tables moved so that band 7 lies half a count below the word. Span, full period and mean come from the divider ratios that the plant saw over four periods of the profile (two in the centre search), the span from the fundamental of a triangle and the period from the sine that fits best. At every depth the ratio went below 24 with no modulator restart and no ratio outside 20 to 28, and locked held.
+
+| Depth, half-period | Span of the ratio, asked | Full period (cycles), asked | Mean ratio, W0 - S/2 |
+|---|---|---|---|
+| 0.1 %, 1894 | 0.02392, 0.02399 | 3795, 3788 | 23.98799, 23.98800 |
+| 0.2 %, 2083 | 0.04764, 0.04798 | 4167, 4166 | 23.97594, 23.97601 |
+| 0.3 %, 2000 | 0.07162, 0.07198 | 4003, 4000 | 23.96394, 23.96401 |
+| 0.4 %, 1950 | 0.09646, 0.09597 | 3904, 3900 | 23.95212, 23.95202 |
+| 0.5 %, 2040 | 0.12023, 0.11996 | 4083, 4080 | 23.94007, 23.94002 |
+
+With SSC on at enable and bands 16 MHz apart, the search counted at the centre word (1565961 for a W0 of 1569883 at 0.5 %), found band 6 where the band nearest W0 is 5, and the loop locked with the profile running, its mean ratio 23.90000 against 23.90014 and vctrl 0.555 to 0.667 V. With bands 50 MHz apart and the centre word on a band boundary, the profile was refused after the search, the band was searched again at W0 and the loop locked there 41.4 us after enable, and a later switch-on at 0.5 % while locked was refused with the loop held at W0. The register cases cover each depth and period limit, the 23.2 floor at each depth's smallest word and one below, the other modes, band_override, FREQ while enabled and an SSC write during the search. The Python model of the profile (model/ssc.py) gives the words of an Icarus run of ssc_profile alone bit for bit (tests/test_ssc.py). In the same run the whole bench made 618 checks with no failure and found no unknown output after reset, in 586 CPU s.
 
 ## 9. Loop model
 
@@ -221,4 +239,4 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the spread-spectrum mode are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
+These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the spread-spectrum mode's loop-level figures are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
