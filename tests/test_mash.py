@@ -146,9 +146,13 @@ def test_dither_reproducible_and_restarted():
     first = mash.dithered_sequence(13107, 16, 4000)
     assert np.array_equal(first, mash.dithered_sequence(13107, 16, 4000))
     assert not np.array_equal(first, mash.conventional_sequence(13107, 16, 4000))
-    # a change of n_int at edge 3000 starts the same dither again
+    # a change of mode at edge 3000 starts the same dither again
+    ratios, _ = mash.register_trace([(1, 23, 13107)] * 2999 + [(2, 23, 13107)] * 3001)
+    assert np.array_equal(ratios[3000:], mash.register_words(23, 13107, 3001, 2)[1:])
+
+    # a change of n_int lets it run on
     ratios, _ = mash.register_trace([(2, 23, 13107)] * 2999 + [(2, 24, 13107)] * 3001)
-    assert np.array_equal(ratios[3000:], mash.register_words(24, 13107, 3001, 2)[1:])
+    assert not np.array_equal(ratios[3000:3100], mash.register_words(24, 13107, 3001, 2)[1:101])
 
 
 def test_dithered_word_change_keeps_the_dither_running():
