@@ -254,9 +254,10 @@ def empty_sum():
     return {"mos": 0.0, "hbt": 0.0, "mim": 0.0, "resistor": 0.0, "standard": 0.0, "inductance": 0.0}
 
 
-def device_sum(subcircuits, name, overrides=None, depth=0):
+def device_sum(subcircuits, name, overrides=None, depth=0, skip=()):
     """Device area (um2) of one subcircuit by kind, with the inductance of
-    its plain inductors (H), instances of other subcircuits included."""
+    its plain inductors (H), instances of other subcircuits included except
+    those of the blocks in skip."""
     if depth > 20:
         raise AreaError(f"{name}: hierarchy too deep")
     if name not in subcircuits:
@@ -285,7 +286,7 @@ def device_sum(subcircuits, name, overrides=None, depth=0):
             continue
         if kind != "x":
             raise AreaError(f"{device}: unknown device kind {instance['name']}")
-        if model in IGNORED:
+        if model in IGNORED or model in skip:
             continue
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             total["mos"] += copies * mos_area(values, device, model.endswith("pmos"))
@@ -299,7 +300,7 @@ def device_sum(subcircuits, name, overrides=None, depth=0):
             width, height = STANDARD_CELLS[model]
             total["standard"] += copies * width * height
         elif model in subcircuits:
-            inner = device_sum(subcircuits, model, values, depth + 1)
+            inner = device_sum(subcircuits, model, values, depth + 1, skip)
             for key in total:
                 total[key] += copies * inner[key]
         else:
@@ -308,16 +309,20 @@ def device_sum(subcircuits, name, overrides=None, depth=0):
 
 
 def instance_counts(subcircuits, top, leaves):
-    """How many times each leaf block is placed under top."""
-    counts = {}
+    """How many times each leaf block and each parent above them is placed under top."""
+    counts = {top: 1}
 
     def walk(name, copies):
         for instance in subcircuits[name]["instances"]:
             model = instance["model"]
-            if model in leaves:
-                counts[model] = counts.get(model, 0) + copies
-            elif model in subcircuits:
-                walk(model, copies)
+            if model not in leaves and model not in subcircuits:
+                continue
+            if set(instance["params"]) - {"m"}:
+                raise AreaError(f"{name}.{instance['name']}: block {model} placed with parameters")
+            placed = copies * round(evaluate(instance["params"].get("m", "1"), {}))
+            counts[model] = counts.get(model, 0) + placed
+            if model not in leaves:
+                walk(model, placed)
 
     walk(top, 1)
     return counts
@@ -378,6 +383,17 @@ def main(argv=None):
         total += placed * used
         print(f"{block:<12} {placed:>6} {devices:>12.0f} {area:>13.0f}  {basis(parts)}")
         print(f"area_{block}_um2 = {area:.6g}")
+
+    # devices of the parents outside their blocks
+    for parent in (name for name in counts if name not in blocks):
+        parts = device_sum(subcircuits, parent, skip=set(blocks) | (set(counts) - {parent}))
+        devices = sum(value for key, value in parts.items() if key != "inductance")
+        if devices == 0 and parts["inductance"] == 0:
+            continue
+        area = estimate(parts, arguments.factor, arguments.mim_factor)
+        total += counts[parent] * area
+        print(f"{parent + ' own':<12} {counts[parent]:>6} {devices:>12.0f} {area:>13.0f}  {basis(parts)}")
+        print(f"area_{parent}_own_um2 = {area:.6g}")
     print(f"area_total_um2 = {total:.6g}")
     return 0
 

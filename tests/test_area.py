@@ -95,6 +95,17 @@ def test_drawn_area_replaces_estimate(capsys):
     assert "area_total_um2 = 1000" in capsys.readouterr().out
 
 
+def test_parent_devices_and_placements(capsys):
+    netlist = str(CASES / "area_tiny.spice")
+    area.main([netlist, "--top", "area_top", "--blocks", "area_tiny,area_coil", "--factor", "1", "--mim-factor", "1"])
+    out = capsys.readouterr().out
+    tiny_area = TINY_MOS + TINY_HBT + TINY_MIM + TINY_RESISTOR + TINY_STANDARD
+    assert f"area_area_top_own_um2 = {1.72 * 1.36:.6g}" in out
+    assert f"area_total_um2 = {2 * tiny_area + area.coil_area(1e-9) + 1.72 * 1.36:.6g}" in out
+    with pytest.raises(area.AreaError, match="placed with parameters"):
+        area.main([netlist, "--top", "area_tiny", "--blocks", "area_coil"])
+
+
 # ----------------------------------------------------------------------------
 # Garbled input
 # ----------------------------------------------------------------------------

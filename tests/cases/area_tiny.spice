@@ -23,3 +23,9 @@ r1   n1   ct   0.785  tc1=3e-3
 l2   ct   n2   0.5n
 r2   n2   tn   0.785  tc1=3e-3
 .ends area_coil
+
+.subckt area_top a b vdd vss
+xt1  a  b  vdd  vss  area_tiny m=2
+xk1  a  b  vdd  area_coil
+xm9  a  b  vss  vss  sg13_lv_nmos w=1u l=1u                   $ 1.72 x 1.36
+.ends area_top
