@@ -204,4 +204,75 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the dithered and spread-spectrum modes are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
+These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, and with it the logic's area, the crossings of every block's shortest bench and the dithered and spread-spectrum modes are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
+
+## 12. Over temperature
+
+The table below gives every binding row at the typical process at -40, 27 and 125 C and at the slow and fast corners of section 3. The crossings of the ranges (slow process cold, fast process hot at low supply) are recorded in doc/crossings.md and are not repeated here. The columns come from these runs, each with the two CML divider cells extracted from their layout and every other block a schematic.
+
+| Column | Run | Commit | CPU s |
+|---|---|---|---|
+| tt, -40 C | `signoff sim signoff/clkgen.toml model --corner tt --at temp=-40 -j 1` | fce6552 | 2327 |
+| | `signoff sim signoff/clkgen.toml pump --corner tt --at temp=-40 -j 1`, nominal and 20 seeds | 8276c00 | 427 |
+| | `signoff sim signoff/clkgen.toml loop_power --corner tt --at temp=-40 -j 1` | 8276c00 | 1477 |
+| tt, 27 C | the whole CI run (doc/signoff_table.md) | 9e14813 | |
+| tt, 125 C | as at -40 C with `--at temp=125`: model, pump, loop_power | as at -40 C | 2353, 319, 1672 |
+| slow, fast | the whole CI run (doc/signoff_table.md) | 9e14813 | |
+
+The sign-off table gives only the worst of each row over the corners, so the figures at 27 C and at slow and fast are those of sections 4, 5, 9 and 10, which name their runs. The band and pump figures there come from the run of 31af289, and the run of 9e14813 printed the same worst, least and greatest figures. The model bench's commit fce6552 holds the same cells as 9e14813, and the later commits 8276c00 and 144166f add benches/loop_power.py, benches/area.py and bench minutes only. The CPU seconds are the figure cpu_s that the model and loop_power benches print, and for the pump bench those of the whole `signoff sim` command, on a machine that other work shared.
+
+The band rows and the loop rows are from the model bench. The oscillator's tuning runs, the filter's AC run and the pump's curves, currents and noise are simulated on transistors at the column's corner and temperature, and phase margin, jitter, spurs and lock time come from the loop model fitted to them. Jitter is an estimate. The pump rows are the pump bench on the schematic, the seed row the worst of 20 mismatch seeds. Power comes from the ten-cycle run with every block on transistors, started in lock at the vctrl of the oscillator's fit, in which the loop bench measures it (section 10). The bench loop_power (benches/loop_power.py) makes only the runs that this one needs: the oscillator fit, the divider run, the four zero-charge sweeps and the ten-cycle run. It leaves out the settling run and the sign runs, which take about half of the loop bench's CPU time and do not bear on power. It was not run at 27 C beside the loop bench. At -40 and 125 C it counted 0 of 14 and 0 of 13 divider cycles off their ratio, in band 8 at vctrl 0.699 and 0.693 V.
+
+| Row | Source | tt, -40 C | tt, 27 C | tt, 125 C | slow | fast | Limit |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency of the band set (GHz) | schematic | 2.738 | 2.736 | 2.733 | 2.620 | 2.874 | at most 2.90 |
+| Highest frequency of the band set (GHz) | schematic | 3.271 | 3.272 | 3.271 | 3.139 | 3.427 | at least 3.04 |
+| Least band overlap inside 2.90 to 3.04 GHz (MHz) | schematic | 43.3 | 44.1 | 44.1 | 41.1 | 26.3 | at least 0 |
+| Phase margin, worst band (deg) | model | 62.0 | 62.7 | 63.3 | 61.4 | 61.3 | at least 50 |
+| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | model | 0.707 | 0.779 | 0.869 | 0.821 | 0.766 | at most 1.5 |
+| Reference spur (dBc) | model | -70.3 | -69.6 | -68.7 | -72.8 | -66.1 | at most -45 |
+| Worst fractional spur (dBc) | model | -61.6 | -52.4 | -54.1 | -60.0 | -56.9 | at most -40 |
+| Lock from reset, band search included (us) | model | 30.5 | 30.5 | 30.5 | 30.5 | 30.5 | at most 40 |
+| Up/down mismatch at icp_sel 10, vctrl 0.3 to 0.85 V (%) | schematic | 0.08 | 0.07 | 0.07 | 0.06 | 0.10 | at most 3 |
+| Up/down mismatch, worst of 20 seeds (%) | schematic | 1.26 | 1.05 | 0.84 | 0.82 | 1.22 | at most 3 |
+| Power of the locked loop (mW) | transistors | 21.01 | 21.05 | 20.99 | 17.26 | 25.30 | at most 90 at tt |
+
+Every row is met in every column. Of the rows outside this table, the least zero-charge lead of the model bench's pump sweep at -40 C is 0.910 ns against at least 0.90 ns, and the bleed of the pump bench at -40 C is 13.87 uA against at least 13 uA, the closest of any row to its limit over temperature. The pump sweep's worst slope is 7.71 % at -40 C and 8.22 % at 125 C (at most 10 %).
+
+## 13. Area
+
+The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of build/layout/div23_cml.gds made by `make extracted` (layout/div23_cml.py) on commit fce6552. Every other block is an estimate from its schematic by `python3 benches/area.py --drawn div23_cml=5659.5` (commit 809b0d8), which sums the footprints of the devices in cells/*.spice and multiplies them by a layout factor. The footprints are those of the kit's own PCells and cells, measured from their bounding boxes, and are listed below.
+
+| Device | Footprint |
+|---|---|
+| sg13_lv_nmos | (ng L + 0.36 um (ng + 1)) by (W/ng + 0.36 um), W the total width, times m |
+| sg13_lv_pmos | as the nmos, with 0.62 um of n-well added in each direction in place of the endcaps |
+| npn13G2 | 6.70 um plus 1.85 um for each emitter after the first, by 7.11 um, substrate ring included |
+| cap_cmim | (W + 1.2 um) by (L + 1.2 um), times m |
+| rppd, rhigh | (W + 0.4 um) by (L + 1.22 um), both heads included, bends not counted |
+| Kit standard cells | their LEF size |
+| Coil | assumed octagon of two 10 um turns at 2.1 um spacing, outer diameter 161 um for 1 nH by the current-sheet expression (Mohan et al., 1999), in a 25 um clear ring, 211 um square |
+
+The layout factor is 2.8 on the MOS, HBT, resistor and standard-cell area and 1.1 on the MIM. The factor of 2.8 is the drawn div23_cml's area over its own schematic's device area, 1867 um2 without the MIM and 348 um2 of MIM at 1.1. The estimate gives that cell 5609 um2 against 5659.5 um2 drawn, which only shows the fit, since the factor comes from the same cell. MIM arrays abut at their enclosure and are wired over, so they get 1.1. The sum of the blocks leaves out the wiring between blocks and any floorplan, and the coil's footprint is an assumption, since the pi model gives no dimensions.
+
+The areas are listed below. The logic's row is to come from the figure area_um2 of the flow bench, which is not built in this tree, so it stays empty.
+
+| Block | Placed | Area each (um2) | Area placed (um2) | Basis |
+|---|---|---|---|---|
+| div23_cml | 2 | 5659.5 | 11319 | drawn, bounding box |
+| bias | 1 | 8929 | 8929 | estimate, 4233 um2 of devices, 1719 of them MIM |
+| pfd | 1 | 628 | 628 | estimate, 224 um2 of devices, 198 of them kit standard cells |
+| cpump | 1 | 110093 | 110093 | estimate, 92510 um2 of devices, 87610 of them MIM (the gate-line filters' 110 pF) |
+| lpf | 1 | 116912 | 116912 | estimate, 106180 um2 of devices, 106112 of them MIM (147.7 pF) |
+| vco | 1 | 63097 | 63097 | estimate, 52590 um2 of devices, 49502 of them MIM |
+| coil | 1 | 44611 | 44611 | assumed footprint, above |
+| vco_buf | 1 | 819 | 819 | estimate, 293 um2 of devices |
+| cml2cmos | 2 | 546 | 1092 | estimate, 195 um2 of devices |
+| cmos2cml | 4 | 98 | 392 | estimate, 35 um2 of devices |
+| div23_cmos | 2 | 314 | 628 | estimate, 112 um2 of devices |
+| obuf | 1 | 2008 | 2008 | estimate, 999 um2 of devices, 464 of them MIM |
+| mmd, own devices | 1 | 797 | 797 | estimate, 589 um2 of devices, 502 of them MIM |
+| Analog blocks in all | | | 361326 | drawn and estimates |
+| Logic (rtl/clkgen_ctrl.sv) | 1 | | | the flow bench's area_um2, not built yet |
+
+The MIM of the loop filter and of the pump's gate-line filters takes 0.21 mm2 of the 0.36 mm2, and the oscillator's MIM and the coil most of the rest.
