@@ -51,7 +51,7 @@ COIL_TURNS     = 2
 COIL_WIDTH     = 10.0
 COIL_SPACING   = 2.1
 COIL_CLEARANCE = 25.0       # each side
-COIL_SHAPE     = (1.07, 2.29, 0.0, 0.19)   # octagon, Mohan et al. 1999
+COIL_SHAPE     = (1.07, 2.29, 0.0, 0.19)   # octagon, "Simple Accurate Expressions for Planar Spiral Inductances"
 
 MU0            = 4e-7 * math.pi
 SUFFIXES       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
