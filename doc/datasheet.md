@@ -208,18 +208,19 @@ These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, m
 
 ## 12. Over temperature
 
-The table below gives every binding row at the typical process at -40, 27 and 125 C and at the slow and fast corners of section 3. The crossings of the ranges (slow process cold, fast process hot at low supply) are recorded in doc/crossings.md and are not repeated here. The columns come from these runs, each with the two CML divider cells extracted from their layout and every other block a schematic.
+The table below gives every binding row at the typical process at -40, 27 and 125 C and at the slow and fast corners of section 3. The crossings of the ranges (slow process cold, fast process hot at low supply) are recorded in doc/crossings.md and are not repeated here. The columns come from the runs below. Where a run holds the two CML divider cells, they are extracted from their layout, and every other block is a schematic.
 
 | Column | Run | Commit | CPU s |
 |---|---|---|---|
 | tt, -40 C | `signoff sim signoff/clkgen.toml model --corner tt --at temp=-40 -j 1` | fce6552 | 2327 |
 | | `signoff sim signoff/clkgen.toml pump --corner tt --at temp=-40 -j 1`, nominal and 20 seeds | 8276c00 | 427 |
 | | `signoff sim signoff/clkgen.toml loop_power --corner tt --at temp=-40 -j 1` | 8276c00 | 1477 |
+| | `signoff sim signoff/clkgen.toml pfd --corner tt --at temp=-40 -j 1` | 144166f | 99 |
 | tt, 27 C | the whole CI run (doc/signoff_table.md) | 9e14813 | |
-| tt, 125 C | as at -40 C with `--at temp=125`: model, pump, loop_power | as at -40 C | 2353, 319, 1672 |
+| tt, 125 C | as at -40 C with `--at temp=125`: model, pump, loop_power, pfd | as at -40 C | 2353, 319, 1672, 87 |
 | slow, fast | the whole CI run (doc/signoff_table.md) | 9e14813 | |
 
-The sign-off table gives only the worst of each row over the corners, so the figures at 27 C and at slow and fast are those of sections 4, 5, 9 and 10, which name their runs. The band and pump figures there come from the run of 31af289, and the run of 9e14813 printed the same worst, least and greatest figures. The model bench's commit fce6552 holds the same cells as 9e14813, and the later commits 8276c00 and 144166f add benches/loop_power.py, benches/area.py and bench minutes only. The CPU seconds are the figure cpu_s that the model and loop_power benches print, and for the pump bench those of the whole `signoff sim` command, on a machine that other work shared.
+The sign-off table gives only the worst of each row over the corners, so the figures at 27 C and at slow and fast are those of sections 4, 5, 9 and 10, which name their runs. The band and pump figures there come from the run of 31af289, and the run of 9e14813 printed the same worst, least and greatest figures. Commit fce6552 differs from 9e14813 in no cell, layout or model bench, only in documents, the detector decks' shared fixture and the logic harness, and the later commits 8276c00 and 144166f add benches/loop_power.py, benches/area.py and bench minutes only. The CPU seconds are the figure cpu_s that the model and loop_power benches print, and for the pump and pfd benches those of the whole `signoff sim` command, on a machine that other work shared.
 
 The band rows and the loop rows are from the model bench. The oscillator's tuning runs, the filter's AC run and the pump's curves, currents and noise are simulated on transistors at the column's corner and temperature, and phase margin, jitter, spurs and lock time come from the loop model fitted to them. Jitter is an estimate. The pump rows are the pump bench on the schematic, the seed row the worst of 20 mismatch seeds. Power comes from the ten-cycle run with every block on transistors, started in lock at the vctrl of the oscillator's fit, in which the loop bench measures it (section 10). The bench loop_power (benches/loop_power.py) makes only the runs that this one needs: the oscillator fit, the divider run, the four zero-charge sweeps and the ten-cycle run. It leaves out the settling run and the sign runs, which take about half of the loop bench's CPU time and do not bear on power. It was not run at 27 C beside the loop bench. At -40 and 125 C it counted 0 of 14 and 0 of 13 divider cycles off their ratio, in band 8 at vctrl 0.699 and 0.693 V.
 
@@ -235,13 +236,23 @@ The band rows and the loop rows are from the model bench. The oscillator's tunin
 | Lock from reset, band search included (us) | model | 30.5 | 30.5 | 30.5 | 30.5 | 30.5 | at most 40 |
 | Up/down mismatch at icp_sel 10, vctrl 0.3 to 0.85 V (%) | schematic | 0.08 | 0.07 | 0.07 | 0.06 | 0.10 | at most 3 |
 | Up/down mismatch, worst of 20 seeds (%) | schematic | 1.26 | 1.05 | 0.84 | 0.82 | 1.22 | at most 3 |
-| Power of the locked loop (mW) | transistors | 21.01 | 21.05 | 20.99 | 17.26 | 25.30 | at most 90 at tt |
+| Power of the locked loop (mW) | schematic | 21.01 | 21.05 | 20.99 | 17.26 | 25.30 | at most 90 at tt |
 
-Every row is met in every column. Of the rows outside this table, the least zero-charge lead of the model bench's pump sweep at -40 C is 0.910 ns against at least 0.90 ns, and the bleed of the pump bench at -40 C is 13.87 uA against at least 13 uA, the closest of any row to its limit over temperature. The pump sweep's worst slope is 7.71 % at -40 C and 8.22 % at 125 C (at most 10 %).
+Every row is met in every column. Of the rows outside this table, two come close to their limits at -40 C: the least zero-charge lead of the model bench's pump sweep is 0.910 ns against at least 0.90 ns, and the bleed of the pump bench is 13.87 uA against at least 13 uA. Every other row of the model and pump benches is also met at -40 and 125 C. The pump sweep's worst slope is 7.71 % at -40 C and 8.22 % at 125 C (at most 10 %).
+
+The detector's rows hold at both temperatures, from the pfd bench on the schematic. Its figures are listed below beside those of section 5.
+
+| Figure | tt, -40 C | tt, 27 C | tt, 125 C | Limit |
+|---|---|---|---|---|
+| Reset delay (ps) | 218.3 | 218 | 213.4 | 150 to 300 |
+| Up width less down width at +100 ps (ps) | 102.0 | | 102.0 | 80 to 140 |
+| Down width less up width at -100 ps (ps) | 115.9 | | 122.2 | 80 to 140 |
+
+The sign-off table gives the gains only as their least and greatest over the three corners (100.5 to 103.0 ps and 113.8 to 126.0 ps), so their cells at 27 C stay empty.
 
 ## 13. Area
 
-The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of build/layout/div23_cml.gds made by `make extracted` (layout/div23_cml.py) on commit fce6552. Every other block is an estimate from its schematic by `python3 benches/area.py --drawn div23_cml=5659.5` (commit 809b0d8), which sums the footprints of the devices in cells/*.spice and multiplies them by a layout factor. The footprints are those of the kit's own PCells and cells, measured from their bounding boxes, and are listed below.
+The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of build/layout/div23_cml.gds made by `make extracted` (layout/div23_cml.py) on commit fce6552. Every other block is an estimate from its schematic by `python3 benches/area.py --drawn div23_cml=5659.5` (commit 45d1aa7), which sums the footprints of the devices in cells/*.spice and multiplies them by a layout factor. The footprints are those of the kit's own PCells and cells, measured from their bounding boxes, and are listed below.
 
 | Device | Footprint |
 |---|---|
@@ -251,9 +262,9 @@ The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of 
 | cap_cmim | (W + 1.2 um) by (L + 1.2 um), times m |
 | rppd, rhigh | (W + 0.4 um) by (L + 1.22 um), both heads included, bends not counted |
 | Kit standard cells | their LEF size |
-| Coil | assumed octagon of two 10 um turns at 2.1 um spacing, outer diameter 161 um for 1 nH by the current-sheet expression (Mohan et al., 1999), in a 25 um clear ring, 211 um square |
+| Coil | assumed octagon of two 10 um turns at 2.1 um spacing, outer diameter 161 um for 1 nH by the current-sheet expression of "Simple Accurate Expressions for Planar Spiral Inductances" (octagon coefficients), in a 25 um clear ring, 211 um square |
 
-The layout factor is 2.8 on the MOS, HBT, resistor and standard-cell area and 1.1 on the MIM. The factor of 2.8 is the drawn div23_cml's area over its own schematic's device area, 1867 um2 without the MIM and 348 um2 of MIM at 1.1. The estimate gives that cell 5609 um2 against 5659.5 um2 drawn, which only shows the fit, since the factor comes from the same cell. MIM arrays abut at their enclosure and are wired over, so they get 1.1. The sum of the blocks leaves out the wiring between blocks and any floorplan, and the coil's footprint is an assumption, since the pi model gives no dimensions.
+The layout factor is 2.8 on the MOS, HBT, resistor and standard-cell area and 1.1 on the MIM. The factor of 2.8 is the drawn div23_cml's area, less its 348 um2 of MIM at 1.1, over the 1867 um2 of its schematic's other devices (2.83, rounded down). The estimate gives that cell 5609 um2 against 5659.5 um2 drawn, which only shows the fit, since the factor comes from the same cell. MIM arrays abut at their enclosure and are wired over, so they get 1.1. The sum of the blocks leaves out the wiring between blocks and any floorplan, and the coil's footprint is an assumption, since the pi model gives no dimensions.
 
 The areas are listed below. The logic's row is to come from the figure area_um2 of the flow bench, which is not built in this tree, so it stays empty.
 
