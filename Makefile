@@ -6,7 +6,7 @@ CONFIG   := signoff/clkgen.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves layout extracted layout-plot clean
+.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves layout extracted layout-plot flow flow-plot clean
 
 all: test signoff
 
@@ -80,6 +80,15 @@ extracted: layout
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/div23_cml.gds doc/layout_div23_cml.png
+
+# ----------------------------------------------------------------------------
+# Stock OpenROAD flow of the logic and its layout picture
+# ----------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run.py
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot.py build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds doc/layout_logic.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,20 @@
+# ============================================================================
+# plot.py   PNG of the routed logic
+# ============================================================================
+import os
+import sys
+
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/layout_logic.png"
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(layers)
+view.set_config("text-visible", "false")
+view.set_config("background-color", "#ffffff")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 480, 480)
