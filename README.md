@@ -44,7 +44,7 @@ The table below gives the main figures at the three corners, from the whole sign
 | RTL words that differ from the model | 0 | 0 | | | mash bench (Icarus against the model) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 527 / 0 | | | logic bench (Icarus under cocotb) |
 
-Every row of the table is met at every corner in that run, and signoff/div23_cml.toml ended SIGNOFF PASS. signoff/clkgen.toml ended SIGNOFF OPEN with 66 of 72 items and the three planted faults caught. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which the model bench runs its whole pump sweep in CI, for its CPU time. `make pump-pulse` met both zero-charge lead rows at slow and fast (1.023 to 1.048 ns and 0.969 to 0.979 ns), and gave a slope error of 12.69 % at slow, missed after three recorded attempts (doc/notes/pump-slope-attempt-3.md). The model bench now makes the oscillator runs that the vco bench made and the pump sweep of the former pulse bench, so the oscillator and pump figures come from one set of runs a corner (doc/notes/bench-share.md). Lock from reset rose from 28.5 to 30.5 us with the lock detector's new loss rule and falling-edge sampling, and the phase margin at slow fell from 62.5 to 61.4 deg with the five-point tuning fit. The run took 52 min 16 s of wall time and 326.7 CPU minutes on this machine, loaded by other work for its first 15 minutes, against an aim of 100. The loop bench alone took 157 CPU minutes. That aim is missed after three recorded attempts, and a run pinned to two cores was not made, since at this cost it would take over two and a half hours (doc/notes/ci-cpu-budget.md). The settling run starts 0.3 ns from lock, closer than the bench meant, and from a 1 ns start the lock and model rows miss at tt (doc/notes/loop-settle-start.md). The flow of the logic, the crossings and the dithered and spread-spectrum modes are not built yet. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
+Every row of the table is met at every corner in that run, and signoff/div23_cml.toml ended SIGNOFF PASS. signoff/clkgen.toml ended SIGNOFF OPEN with 66 of 72 items and the three planted faults caught. The pump's charge slope and zero-charge lead rows are met at tt, the only corner at which the model bench runs its whole pump sweep in CI, for its CPU time. `make pump-pulse` met both zero-charge lead rows at slow and fast (1.023 to 1.048 ns and 0.969 to 0.979 ns), and gave a slope error of 12.69 % at slow, missed after three recorded attempts (doc/notes/pump-slope-attempt-3.md). The model bench now makes the oscillator runs that the vco bench made and the pump sweep of the former pulse bench, so the oscillator and pump figures come from one set of runs a corner (doc/notes/bench-share.md). Lock from reset rose from 28.5 to 30.5 us with the lock detector's new loss rule and falling-edge sampling, and the phase margin at slow fell from 62.5 to 61.4 deg with the five-point tuning fit. The run took 52 min 16 s of wall time and 326.7 CPU minutes on this machine, loaded by other work for its first 15 minutes, against an aim of 100. The loop bench alone took 157 CPU minutes. That aim is missed after three recorded attempts, and a run pinned to two cores was not made, since at this cost it would take over two and a half hours (doc/notes/ci-cpu-budget.md). The settling run starts 0.3 ns from lock, closer than the bench meant, and from a 1 ns start the lock and model rows miss at tt (doc/notes/loop-settle-start.md). The crossings and the dithered and spread-spectrum modes are not built yet, and the flow of the logic was added after that run. Every row not met, and every part not built, is listed with its reason in signoff/pending, which `signoff run` prints.
 
 ## 3. Use
 
@@ -55,7 +55,7 @@ make loop-tt
 make test
 ```
 
-The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make layout-plot` redraws doc/layout_div23_cml.png. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at every corner with its sign runs on every block on transistors, and `make curves` regenerates the tuning tables in model/curves.
+The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make layout-plot` redraws doc/layout_div23_cml.png. `make flow` takes the logic through the stock OpenROAD flow (flow/run.py), and `make flow-plot` redraws doc/layout_logic.png from its routed GDS. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at every corner with its sign runs on every block on transistors, and `make curves` regenerates the tuning tables in model/curves.
 
 ## 4. Tools
 

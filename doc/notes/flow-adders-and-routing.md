@@ -1,0 +1,17 @@
+# Flow: modulator adders and routing CPU
+
+The logic goes through the stock OpenROAD flow of the kit by flow/run.py (section Modulator and logic of the datasheet). Two things failed on the way to the committed configuration, and both were seen in runs of the whole flow on two cores.
+
+## Modulator adders at the slow corner
+
+The first run synthesised the logic flat with the flow's default mapping. After repair at global routing, the divider clock's worst slack was -0.59 ns with the slow Liberty (1.08 V, 125 C), without the 5 % derate, which the SDC did not carry then. The path ran from a first-stage register of the modulator (u_mash.u_stage1.v) into the 19-bit sums of the second stage, through about 25 gates. Repair timing moved it no further.
+
+Static timing of the synthesised netlists alone, with ideal wires, the slow Liberty, the 5 % derate and the committed SDC, shows the cause. The flat mapping gave -0.58 ns at u_mash.u_stage1.v[17]. The same RTL synthesised with SYNTH_WRAPPED_OPERATORS, which maps the wide adders as Han-Carlson prefix adders, gave +0.27 ns. ORFS accepts wrapped operators only with OPENROAD_HIERARCHICAL set, so the flow now runs hierarchically, and OpenROAD warns that this mode is still in development. The routed layout then left 0.402 ns at the slow corner.
+
+## Routing CPU
+
+The first run took 4 min 29 s of CPU for pin access in global routing, and 4 min 44 s again in the detailed router. The router's first iteration took 14 min 6 s of CPU and left 2062 violations, mostly shorts and spacing on Metal2. It was stopped by hand in its second iteration, after about 28 CPU minutes in the router.
+
+The second run changed three things at once: one site of padding on each side of every cell, the wrapped adders above, and the derate in the SDC. Pin access then took 48 s and 52 s, the first iteration 6 min 6 s with 1292 violations, and the router was clean after five iterations and 19 min 7 s. One antenna violation then made the flow repair it and run the router again, for 4 min 2 s more. Which of the three changes gave the speed-up was not isolated by a run.
+
+The bench run of commit 71804d2 took 2043 CPU s and 1361 s of wall time on two threads, and the second run 2114 CPU s, three quarters of it in the detailed router. Global routing found no congestion and put almost every wire on Metal2 and Metal3 (1.9 mm of 166 mm on Metal4 and 0.2 mm on Metal5). A higher utilisation, a layer adjustment that moves wires up, and a router without the antenna rerun were not tried.
