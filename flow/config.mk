@@ -20,7 +20,7 @@ export SDC_FILE               = $(FLOW_DIR)/clkgen.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 4700
 
 # The modulator's 19-bit stage adders miss the divider clock at the slow
-# corner as a plain ripple; wrapped operators map them as Han-Carlson
+# corner in the default mapping. Wrapped operators map them as Han-Carlson
 # prefix adders, which needs the hierarchical flow.
 export SYNTH_WRAPPED_OPERATORS = 1
 export OPENROAD_HIERARCHICAL   = 1
