@@ -14,4 +14,4 @@ The first run took 4 min 29 s of CPU for pin access in global routing, and 4 min
 
 The second run changed three things at once: one site of padding on each side of every cell, the wrapped adders above, and the derate in the SDC. Pin access then took 48 s and 52 s, the first iteration 6 min 6 s with 1292 violations, and the router was clean after five iterations and 19 min 7 s. One antenna violation then made the flow repair it and run the router again, for 4 min 2 s more. Which of the three changes gave the speed-up was not isolated by a run.
 
-The bench run of commit 71804d2 took 2043 CPU s and 1361 s of wall time on two threads, and the second run 2114 CPU s, three quarters of it in the detailed router. Global routing found no congestion and put almost every wire on Metal2 and Metal3 (1.9 mm of 166 mm on Metal4 and 0.2 mm on Metal5). A higher utilisation, a layer adjustment that moves wires up, and a router without the antenna rerun were not tried.
+The bench run of commit 71804d2 took 2043 CPU s and 1361 s of wall time on two threads, and the second run 2114 CPU s, three quarters of it in the detailed router. Global routing found no congestion and put almost every wire on Metal2 and Metal3 (1.9 mm of 166 mm on Metal4 and 0.2 mm on Metal5). A run of the committed configuration with CORE_UTILIZATION 60 and PLACE_DENSITY 0.72 on the command line made the router's first iteration dearer, 10 min 4 s of CPU with 1698 violations, and was stopped there. Global routing's estimate of the setup slack also fell from +0.04 to -0.11 ns. A layer adjustment that moves wires up and a flow without the antenna rerun were not tried.
