@@ -179,6 +179,25 @@ The spread-spectrum cases of the logic bench and their figures are given below, 
 
 With SSC on at enable and bands 16 MHz apart, the search counted at the centre word (1565961 for a W0 of 1569883 at 0.5 %), found band 6 where the band nearest W0 is 5, and the loop locked with the profile running, its mean ratio 23.90000 against 23.90014 and vctrl 0.555 to 0.667 V. With bands 50 MHz apart and the centre word on a band boundary, the profile was refused after the search, the band was searched again at W0 and the loop locked there 41.4 us after enable, and a later switch-on at 0.5 % while locked was refused with the loop held at W0. The register cases cover each depth and period limit, the 23.2 floor at each depth's smallest word and one below, the other modes, band_override, FREQ while enabled and an SSC write during the search. The Python model of the profile (model/ssc.py) gives the words of an Icarus run of ssc_profile alone bit for bit (tests/test_ssc.py). In the same run the whole bench made 618 checks with no failure and found no unknown output after reset, in 586 CPU s.
 
+The bench `flow` (flow/run.py, `make flow`) takes the logic, rtl/*.sv with clkgen_ctrl as the top, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into build/flow, up to detailed routing and the flow's final extraction. The SDC (flow/clkgen.sdc) sets ref_clk at 8 ns and div_clk at 4.7 ns, the fastest divider clock of the band search, with port budgets against the mean clock arrival and a 5 % derate early and late. Each crossing is bounded at its first synchroniser stage by set_max_delay -ignore_clock_latency and has no hold check. The Gray count must reach the falling-edge flops within 2.0 ns, since in lock that edge lies 2.3 ns or more after the divider edge. The returned toggle has one reference period, and the toggle, the word and the modulator's run bit have one divider period into the divider side. The asynchronous reset is bound to half a reference period. The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together and reads the SDC again once the clock tree is built. The script then times the routed layout (6_final.odb with the flow's extraction at nominal RC) in OpenSTA one corner at a time. The wide adders are synthesised as Han-Carlson prefix adders, and every cell is padded by one site on each side (doc/notes/flow-adders-and-routing.md).
+
+The figures below come from the run `signoff sim signoff/clkgen.toml flow --out build/flow-bench` on commit 71804d2 (routed layout, the flow's own extraction).
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| Worst setup slack (ns) | 0.402 | 1.773 | at least 0 |
+| Worst hold slack (ns) | 0.305 | 0.096 | at least 0 |
+
+| Figure | Value |
+|---|---|
+| Violations after detailed routing | 0 |
+| Standard-cell area (um^2) | 93,648 |
+| Cells, of them flip-flops | 6,304, 566 |
+| Die | 459 by 459 um, 53 % of the core in cells |
+| CPU and wall time of the bench, two threads | 2043 s, 1361 s |
+
+The worst setup path runs through the modulator's stage adders, and the worst hold path ends at its n_int register. The routed layout is drawn in doc/layout_logic.png (generator flow/plot.py, `make flow-plot`).
+
 ## 9. Loop model
 
 The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 9e14813 (doc/signoff_table.md), with the tuning fit on five vtunes a band. Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 30 to 41 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
