@@ -925,6 +925,17 @@ def bench(pulse_corners=None):
 
     spent("spurs")
 
+    # spread-spectrum mode over the lock points and the temperature swing
+    try:
+        figures.update(call("model.ssc_loop", "corner_figures", loops, extremes, vmids,
+                            oscillator.searched_bands, nodes))
+    except Unwired as error:
+        unwired.append(f"spread spectrum: {error}")
+    except Exception as error:
+        trouble("spread spectrum", error)
+
+    spent("spread spectrum")
+
     # lock from reset, RTL around this corner's fitted plant
     try:
         fitted, leakage = fit_filter(*nearest_table(nodes, middle[2]))
