@@ -86,7 +86,7 @@ def closed_loop_grid(p, f_hz):
         return np.ones(f.shape, dtype=complex)
     low, high = getattr(p.z, "f_range", (0.0, np.inf))
     response = np.zeros(f.shape, dtype=complex)
-    response[f < low] = 1.0
+    response[(f < low) | (f == 0)] = 1.0
     inside = (f >= low) & (f <= high) & (f > 0)
     response[inside] = loop.closed_loop(f[inside], p)
     return response
@@ -312,11 +312,12 @@ def kvco_at_vmid(curve, vmid):
 
 
 def vctrl_sweep(tables, vmids, loops, search, depth, z_vcp=None, periods=PERIODS, ratios=RATIOS,
-                step_hz=2e6, f_ref=F_REF, headroom=None):
+                step_hz=2e6, f_ref=F_REF, headroom=None, floor_ratio=RATIOS[0]):
     """vctrl over the profile for every word of the sweep after a full temperature swing.
 
     search(table, vmid, target) gives the bands the search may keep at the
     centre word. Each case is calibrated at one extreme and runs at the other.
+    A word whose trough falls below floor_ratio is refused by the registers.
     headroom holds the rule's constants (vmid_v, low_v, high_v, drift_v); a
     case the rule refuses is counted and left out of the range.
     Returns (cases, refused words, words below the ratio floor), a case being
@@ -325,7 +326,7 @@ def vctrl_sweep(tables, vmids, loops, search, depth, z_vcp=None, periods=PERIODS
     """
     (cold, hot) = sorted(tables)
     headroom = headroom or {}
-    floor = int(np.ceil(ratios[0] * MODULUS))
+    floor = int(np.ceil(floor_ratio * MODULUS))
     targets = np.arange(ratios[0] * f_ref, ratios[1] * f_ref + 1e3, step_hz)
     cases, refused, below = [], set(), set()
     runs = {}
