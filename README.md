@@ -70,7 +70,7 @@ The tree keeps one block a file and one bench a deck.
 | cells/ | Subcircuits of the blocks, the divider chain (mmd) and the analog top (clkgen) |
 | benches/ | ngspice decks and the bench scripts |
 | rtl/, tb/ | Logic RTL (registers, sequencer, band search, lock detector, modulator), its cocotb bench and the d_cosim wrappers |
-| model/ | Bit-exact HK-MASH and MASH 1-1-1, the loop, noise and spur model, the phase-domain plant and the tuning tables |
+| model/ | Bit-exact HK-MASH and MASH 1-1-1, the loop, noise and spur model, the spread-spectrum loop model, the phase-domain plant and the tuning tables |
 | layout/ | KLayout script of the CML divider cell, its picture and the preparation of its extracted netlist |
 | signoff/ | Sign-off configurations of the IP and of the drawn divider cell, the locked limits and the pending list |
 | tests/ | Tests of the measurement code and the model, their inputs (cases/) and the planted faults (faults/) |
