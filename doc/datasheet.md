@@ -176,6 +176,32 @@ The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corne
 
 The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, before the bleed's cascode, whose figures equal the tt column of the run of commit 33fd87a. The run of commit 31af289 gives the same 0.776 ps at tt. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us, drawn before the lock detector's new loss rule. The model bench's fitted plant gave 28.5 us with the former detector and 30.5 us with the present one.
 
+### Spread spectrum
+
+The spread-spectrum mode is modelled by model/ssc_loop.py, which the bench `model` calls at every corner after the loop fit. The profile moves the whole word W0 = n_int x 65521 + frac in a triangle from W0 down to W0 - S and back, with S = W0 d / 1000 for depth code d (0.1 to 0.5 %), one step every divider edge and 2P edges a period, for P from 1894 to 2083 reference cycles (33.0 to 30.0 kHz). Until the profile's own generator lands beside the model, the model makes the triangle itself, rounded to the nearest word (profile_words). The model takes one period of words as an array, so the generator can be swapped without other change.
+
+The words give the divider's phase at every reference edge, which passes through the closed-loop response of the fitted loop (the measured transfer to the varactor node, the pump's measured gain and the band's Kvco) at the period's own harmonics. That gives the periodic steady state exactly. The detector's sampling is left out, because the crossover lies below 1 % of the reference, and so is the modulator's quantisation noise, both with the mode on and off. The spectrum is the DFT of the output over one period, and its peak is the largest power that a Gaussian filter of 100 kHz at -3 dB sees as it slides over the lines. The peak reduction is the drop of that peak from the held word to the profile at 0.5 %, the lesser of 30.0 and 33.0 kHz, at W0 = 24 x 65521 (3.000 GHz), whose profile crosses the integer ratio 24. For a wide triangle the power spreads evenly over the deviation, and near each end the down and up passes add in phase, so the peak lies 3 dB above the even level. That gives 10 log10(15.0 MHz / 106.4 kHz) - 3 = 18.5 dB at 3.000 GHz, and the tests hold the model's pure triangle to it within 0.5 dB. The fitted loop rounds the turns and lowers the ends' peaks, which gives about 0.5 dB more.
+
+The tracking error is the worst over the profile at every lock point of the output range, at 0.5 % and both periods. The frequency error is the output's mean frequency over each reference cycle less the one that the cycle's word asks for. It peaks at the turns of the triangle, where the ramp reverses faster than the loop can follow. The phase error at the detector holds near its ramp value of about 0.1 ns on each ramp, and moves the 1 ns lead that keeps the pump on its up branch by that much either way.
+
+The range of vctrl over a profile is taken for every word W0 from ratio 23.2 to 24.32 in steps of 2 MHz at 0.5 %, with every band that the search may keep at the centre word W0 - S/2. Each case is calibrated at one temperature extreme and runs at the other on the tuning runs of that extreme, which are the runs behind vco_drift_vtune_min_v and vco_drift_vtune_max_v. vt follows the output frequency on the band's curve, and vcp departs from it by the pump's mean current through the filter. The registers refuse a word whose trough would fall below ratio 23.2. They must also refuse a depth that the found band cannot hold. The model's rule for that (depth_accepted, with its constants as arguments) uses only what the search knows. The centre's residual from the band's fifth count, plus or minus half the depth, both in counts of 7.8125 MHz, times the band's volts per count at vmid, must stay inside 0.3 to 0.85 V around 0.6 V after the temperature drift is taken off both ends. The drift is the largest move of vtune at a band's vmid frequency from one extreme to the other. The rows judge the accepted words, and the table also gives the range over every word.
+
+The table gives the figures of the runs `signoff sim signoff/clkgen.toml model --corner CORNER -j 1` on this branch (tt on commit 414665e, slow on 5e6a4c1 and fast on acb648c, whose model code is the same), from the model fitted to the schematic.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Peak reduction at 0.5 %, 100 kHz RBW (dB) | 19.2 | 19.1 | FAST_RED | at least 10 |
+| Frequency tracking error, worst (ppm) | 143.3 | 148.9 | FAST_PPM | |
+| Phase error at the detector, worst (ns) | 0.103 | 0.131 | FAST_NS | |
+| Drift of vtune at vmid over temperature (mV) | 12.8 | 31.5 | FAST_DRIFT | |
+| vctrl over a 0.5 % profile, accepted words (V) | 0.379 to 0.826 | 0.350 to 0.817 | FAST_ACC | 0.30 to 0.85 |
+| vctrl over a 0.5 % profile, every word (V) | 0.379 to 0.826 | 0.350 to 0.854 | FAST_ALL | |
+| Words refused by the rule for a band the search may keep, at 0.1, 0.2, 0.3, 0.4, 0.5 % | 0, 0, 1, 3, 3 | 4, 7, 11, 14, 17 | FAST_REF | |
+| Words below ratio 23.2 at 0.1, 0.2, 0.3, 0.4, 0.5 % | 2, 3, 5, 6, 8 | 2, 3, 5, 6, 8 | FAST_FLOOR | |
+| CPU of the spread-spectrum stage (s) | 4.2 | 4.3 | FAST_CPU | |
+
+The sweep holds 71 words. The rule keeps every accepted word inside the window at each corner run. At slow the range over every word reaches 0.854 V, and the words that the rule refuses bring it to 0.817 V. The rule also refuses words whose range still fits, since it reads the residual through a whole count and takes the drift off both ends. The plot ssc_spectrum.png (generator model/ssc_plot.py) draws the spectrum at 3.000 GHz with the mode off and on at 0.5 % and 33.0 kHz, from the loop that the tt run above fitted at band 7.
+
 ## 10. Closed loop
 
 The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's at the pump's incremental gain measured by the sign runs (doc/notes/loop-model-gain.md). The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. A run with every block on transistors then starts in lock at that lead and runs ten reference cycles at the modulator's words, which gives the divider count and the power. The sign runs drive the detector, pump and filter on transistors with the divider's measured edge, precondition ten cycles at the zero-charge lead, and apply +400 ps in one and -400 ps in the other for ten cycles from the same state. `make loop-corners` makes the sign runs on every block on transistors instead. The target word is n_int 23 with frac 49796 (2.970 GHz).
