@@ -190,15 +190,15 @@ The table gives the figures of the runs `signoff sim signoff/clkgen.toml model -
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Peak reduction at 0.5 %, 100 kHz RBW (dB) | 19.2 | 19.1 | FAST_RED | at least 10 |
-| Frequency tracking error, worst (ppm) | 143.3 | 148.9 | FAST_PPM | |
-| Phase error at the detector, worst (ns) | 0.103 | 0.131 | FAST_NS | |
-| Drift of vtune at vmid over temperature (mV) | 12.8 | 31.5 | FAST_DRIFT | |
-| vctrl over a 0.5 % profile, accepted words (V) | 0.379 to 0.826 | 0.350 to 0.817 | FAST_ACC | 0.30 to 0.85 |
-| vctrl over a 0.5 % profile, every word (V) | 0.379 to 0.826 | 0.350 to 0.854 | FAST_ALL | |
-| Words refused by the rule for a band the search may keep, at 0.1, 0.2, 0.3, 0.4, 0.5 % | 0, 0, 1, 3, 3 | 4, 7, 11, 14, 17 | FAST_REF | |
-| Words below ratio 23.2 at 0.1, 0.2, 0.3, 0.4, 0.5 % | 2, 3, 5, 6, 8 | 2, 3, 5, 6, 8 | FAST_FLOOR | |
-| CPU of the spread-spectrum stage (s) | 4.2 | 4.3 | FAST_CPU | |
+| Peak reduction at 0.5 %, 100 kHz RBW (dB) | 19.2 | 19.1 | 19.2 | at least 10 |
+| Frequency tracking error, worst (ppm) | 143.3 | 148.9 | 136.3 | |
+| Phase error at the detector, worst (ns) | 0.103 | 0.131 | 0.081 | |
+| Drift of vtune at vmid over temperature (mV) | 12.8 | 31.5 | 24.0 | |
+| vctrl over a 0.5 % profile, accepted words (V) | 0.379 to 0.826 | 0.350 to 0.817 | 0.377 to 0.804 | 0.30 to 0.85 |
+| vctrl over a 0.5 % profile, every word (V) | 0.379 to 0.826 | 0.350 to 0.854 | 0.377 to 0.804 | |
+| Words refused by the rule for a band the search may keep, at 0.1, 0.2, 0.3, 0.4, 0.5 % | 0, 0, 1, 3, 3 | 4, 7, 11, 14, 17 | 0, 0, 0, 1, 3 | |
+| Words below ratio 23.2 at 0.1, 0.2, 0.3, 0.4, 0.5 % | 2, 3, 5, 6, 8 | 2, 3, 5, 6, 8 | 2, 3, 5, 6, 8 | |
+| CPU of the spread-spectrum stage (s) | 4.2 | 4.3 | 3.1 | |
 
 The sweep holds 71 words. The rule keeps every accepted word inside the window at each corner run. At slow the range over every word reaches 0.854 V, and the words that the rule refuses bring it to 0.817 V. The rule also refuses words whose range still fits, since it reads the residual through a whole count and takes the drift off both ends. The plot ssc_spectrum.png (generator model/ssc_plot.py) draws the spectrum at 3.000 GHz with the mode off and on at 0.5 % and 33.0 kHz, from the loop that the tt run above fitted at band 7.
 
