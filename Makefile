@@ -65,6 +65,14 @@ loop-full: setup extracted
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt
 
 # ----------------------------------------------------------------------------
+# Shortest bench of each block at the crossings, two runs at once, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: crossings
+
+crossings: setup extracted
+	$(PYTHON) benches/crossings.py
+
+# ----------------------------------------------------------------------------
 # Drawn CML divider cell and its picture
 # ----------------------------------------------------------------------------
 PYTHON_EXE ?= $(PYTHON)

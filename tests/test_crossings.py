@@ -1,0 +1,148 @@
+# ============================================================================
+# test_crossings.py   Tests of the crossing runner, tables and short vco bench
+# ============================================================================
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+crossings = load("crossings")
+table = load("crossings_table")
+short = load("vco_short")
+
+LOG = """signoff sim benches/crossings.toml pfd --corner ss_cold -j 1 --out x
+row pfd_reset_delay, met on the schematic: 218.1766 ps (at least 150, at most 300) at ss_cold
+row pfd_gain_up, not met on the schematic: 141.5 ps (at least 80, at most 140) at ss_cold
+row divider_ratio, met on the schematic: 0 (at most 0) at ss_cold
+"""
+
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+def test_plan_covers_every_bench_at_every_crossing():
+    runs = crossings.plan(crossings.CROSSINGS)
+    assert len(runs) == len(crossings.BENCHES) * 4
+    assert {corner for _, corner in runs} == {"ss_cold", "ff_hot", "ss_rc_fast", "ff_rc_slow"}
+
+
+def test_plan_refuses_an_unknown_bench():
+    with pytest.raises(crossings.RunError):
+        crossings.plan(["tt"], ["pfd", "nosuch"])
+
+
+def test_command_runs_one_core_into_its_own_folder():
+    command = crossings.command_of("c.toml", "pump", "ff_hot", ("--samples", "0"), Path("build/x/pump-ff_hot"))
+    assert command[:4] == ["signoff", "sim", "c.toml", "pump"]
+    assert command[command.index("-j") + 1] == "1"
+    assert command[command.index("--corner") + 1] == "ff_hot"
+    assert command[-2:] == ["--samples", "0"]
+
+
+def test_run_one_counts_the_child_cpu(tmp_path):
+    code, cpu, wall = crossings.run_one("c.toml", "b", "tt", (), tmp_path,
+                                        signoff=str(ROOT / "tests" / "cases" / "busy_signoff.sh"))
+    assert code == 3
+    assert 0.1 < cpu < 5 and wall >= cpu * 0.5
+    assert "busy" in (tmp_path / "b-tt.log").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+def test_rows_keep_status_value_unit_and_limit():
+    rows = table.rows_of(LOG)
+    assert rows["pfd_reset_delay"] == ("met on the schematic", "218.1766", "ps", "at least 150, at most 300")
+    assert rows["pfd_gain_up"][0].startswith("not met")
+    assert rows["divider_ratio"] == ("met on the schematic", "0", "", "at most 0")
+
+
+def test_status_marks_a_miss():
+    assert table.short_status("met on the schematic") == "met"
+    assert table.short_status("not met on the schematic") == "**not met**"
+    assert table.short_status("failed") == "**not met**"
+
+
+def test_figures_keep_the_last_number_and_skip_words():
+    figures = table.figures_of("a = 1.5\nb = nan\nnote: c = 2\na = 2.25e-3\nd = 3 V\n")
+    assert figures == {"a": "0.00225"}
+
+
+def test_tables_put_each_crossing_in_its_column(tmp_path):
+    (tmp_path / "pfd-ss_cold.log").write_text(LOG)
+    other = LOG.replace("218.1766", "250.5").replace("ss_cold", "ff_hot")
+    (tmp_path / "pfd-ff_hot.log").write_text(other)
+    text = table.bench_tables([tmp_path], "pfd", ["ff_hot", "ss_cold"])
+    line = next(row for row in text.splitlines() if row.startswith("| pfd_reset_delay"))
+    assert line.index("250.5") < line.index("218.1766")
+    assert "**not met**" in text
+
+
+def test_tables_fail_without_a_run(tmp_path):
+    with pytest.raises(table.TableError):
+        table.bench_tables([tmp_path], "pfd", ["ss_cold"])
+
+
+# ----------------------------------------------------------------------------
+# Short oscillator bench
+# ----------------------------------------------------------------------------
+def lowpass(corner_hz):
+    freq = np.geomspace(1e3, 1e9, 121)
+    return freq, 1 / (1 + 1j * freq / corner_hz)
+
+
+def test_third_pole_picks_the_table_at_each_lock_point():
+    ratios = {0.40: lowpass(6e6), 0.70: lowpass(12e6)}
+    lock = [(2.95e9, 3, 0.41), (3.0e9, 4, 0.69)]
+    low, high = short.third_pole(ratios, lock)
+    assert low == pytest.approx(6e6, rel=0.02)
+    assert high == pytest.approx(12e6, rel=0.02)
+    low, high = short.third_pole(ratios, list(reversed(lock)))
+    assert (low, high) == pytest.approx((6e6, 12e6), rel=0.02)
+
+
+def test_third_pole_needs_lock_points():
+    with pytest.raises(short.MeasureError):
+        short.third_pole({0.5: lowpass(6e6)}, [])
+
+
+def straight_table(low=2.80e9, step=25e6, kvco=150e6):
+    """16 bands, band 0 highest, each straight in vtune."""
+    return {band: [(v, low + (15 - band) * step + kvco * (v - 0.30)) for v in short.VTUNES]
+            for band in range(16)}
+
+
+def points_of(table_):
+    return [{"band": band, "vtune": v, "freq_hz": f, "amplitude_v": 0.4, "buf_cm_v": 0.65,
+             "buf_swing_v": 0.9, "vco_current_ma": 5.0, "buf_current_ma": 2.3,
+             "vce_peak_v": 1.3 + 0.01 * band, "vcb_peak_v": 1.0}
+            for band, rows in table_.items() for v, f in rows]
+
+
+def test_tuning_figures_of_a_straight_set():
+    t = straight_table()
+    figures, lock = short.tuning_figures(t, points_of(t), 0.60)
+    assert figures["band_low_ghz"] == pytest.approx(2.80)
+    assert figures["band_high_ghz"] == pytest.approx(2.80 + (15 * 25e6 + 0.55 * 150e6) / 1e9)
+    assert figures["band_overlap_mhz"] == pytest.approx(0.55 * 150 - 25)
+    assert figures["vco_vce_peak_v"] == pytest.approx(1.45)
+    assert 0.30 <= figures["vctrl_min_v"] < figures["vctrl_max_v"] <= 0.85
+    assert lock
+
+
+def test_tuning_figures_fail_on_a_falling_band():
+    t = straight_table()
+    t[7] = [(v, f) for (v, _), (_, f) in zip(t[7], reversed(t[7]))]
+    with pytest.raises(short.oscillator.MeasureError):
+        short.tuning_figures(t, points_of(t), 0.60)
