@@ -103,9 +103,11 @@ def measure(header, netlist, folder, noise=True, vtunes=VTUNES):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Oscillator, buffer and filter in few runs a corner")
     parser.add_argument("--no-noise", action="store_true", help="leave out the phase noise runs")
+    parser.add_argument("--vtunes", default=",".join(f"{v:.2f}" for v in VTUNES), help="V, with commas")
     options = parser.parse_args(argv)
+    vtunes = tuple(float(v) for v in options.vtunes.split(","))
     figures = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                      noise=not options.no_noise)
+                      noise=not options.no_noise, vtunes=vtunes)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {bench_model.cpu_seconds():.1f}")
