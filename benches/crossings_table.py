@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 ROW = re.compile(r"^row (\w+), (.+?): (\S+)(?: (\S+))? \((.+)\) at (\S+)\s*$")
+UNMEASURED = re.compile(r"^row (\w+), (not measured|failed)\b")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -26,6 +27,10 @@ def rows_of(log_text):
         if found:
             name, status, value, unit, limit, _ = found.groups()
             rows[name] = (status, value, unit or "", limit)
+            continue
+        found = UNMEASURED.match(line.strip())
+        if found:
+            rows[found[1]] = (found[2], "", "", "")
     return rows
 
 
@@ -40,11 +45,12 @@ def figures_of(run_log_text):
 
 
 def short_status(status):
+    """met, or the miss in bold: missed, not measured or the tool's own words."""
     if status.startswith("met"):
         return "met"
-    if status.startswith("not met") or status.startswith("failed"):
-        return "**not met**"
-    return f"**{status}**"
+    if status.startswith("missed") or status.startswith("not met"):
+        return "**missed**"
+    return f"**{status.split(':')[0]}**"
 
 
 # ----------------------------------------------------------------------------
@@ -60,8 +66,9 @@ def bench_tables(outs, bench, corners):
             continue
         out = found[0]
         rows[corner] = rows_of((out / f"{bench}-{corner}.log").read_text())
-        run_logs = sorted((out / f"{bench}-{corner}" / "spec" / bench).glob("*/run.log"))
-        figures[corner] = figures_of(run_logs[0].read_text()) if run_logs else {}
+        logs = [path for kind in ("run", "post", "command")
+                for path in sorted((out / f"{bench}-{corner}" / "spec" / bench).glob(f"{corner}/{kind}.log"))]
+        figures[corner] = figures_of("\n".join(path.read_text() for path in logs))
     if not rows:
         raise TableError(f"no run of {bench} in {', '.join(map(str, outs))}")
     shown = [corner for corner in corners if corner in rows]
@@ -69,13 +76,13 @@ def bench_tables(outs, bench, corners):
     lines = ["| Row | Limit | " + " | ".join(shown) + " |",
              "|---|---|" + "---|" * len(shown)]
     for name in names:
-        limit = next(rows[c][name][3] + (f" {rows[c][name][2]}" if rows[c][name][2] else "")
-                     for c in shown if name in rows[c])
+        limit = next((rows[c][name][3] + (f" {rows[c][name][2]}" if rows[c][name][2] else "")
+                      for c in shown if name in rows[c] and rows[c][name][3]), "")
         cells = []
         for corner in shown:
             if name in rows[corner]:
                 status, value, _, _ = rows[corner][name]
-                cells.append(f"{value} {short_status(status)}")
+                cells.append(f"{value} {short_status(status)}".strip())
             else:
                 cells.append("not run")
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) + " |")

@@ -23,8 +23,9 @@ short = load("vco_short")
 
 LOG = """signoff sim benches/crossings.toml pfd --corner ss_cold -j 1 --out x
 row pfd_reset_delay, met on the schematic: 218.1766 ps (at least 150, at most 300) at ss_cold
-row pfd_gain_up, not met on the schematic: 141.5 ps (at least 80, at most 140) at ss_cold
+row pfd_gain_up, missed on the schematic: 141.5 ps (at least 80, at most 140) at ss_cold
 row divider_ratio, met on the schematic: 0 (at most 0) at ss_cold
+row divider_duty, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: stop
 """
 
 
@@ -64,14 +65,15 @@ def test_run_one_counts_the_child_cpu(tmp_path):
 def test_rows_keep_status_value_unit_and_limit():
     rows = table.rows_of(LOG)
     assert rows["pfd_reset_delay"] == ("met on the schematic", "218.1766", "ps", "at least 150, at most 300")
-    assert rows["pfd_gain_up"][0].startswith("not met")
+    assert rows["pfd_gain_up"][0] == "missed on the schematic"
     assert rows["divider_ratio"] == ("met on the schematic", "0", "", "at most 0")
+    assert rows["divider_duty"] == ("not measured", "", "", "")
 
 
 def test_status_marks_a_miss():
     assert table.short_status("met on the schematic") == "met"
-    assert table.short_status("not met on the schematic") == "**not met**"
-    assert table.short_status("failed") == "**not met**"
+    assert table.short_status("missed on the schematic") == "**missed**"
+    assert table.short_status("not measured") == "**not measured**"
 
 
 def test_figures_keep_the_last_number_and_skip_words():
@@ -86,7 +88,7 @@ def test_tables_put_each_crossing_in_its_column(tmp_path):
     text = table.bench_tables([tmp_path], "pfd", ["ff_hot", "ss_cold"])
     line = next(row for row in text.splitlines() if row.startswith("| pfd_reset_delay"))
     assert line.index("250.5") < line.index("218.1766")
-    assert "**not met**" in text
+    assert "**missed**" in text
 
 
 def test_tables_fail_without_a_run(tmp_path):

@@ -31,7 +31,7 @@ The analog top (cells/clkgen.spice) has the pins below. In the product the logic
 
 ## 3. Operating conditions
 
-The sign-off corners are listed below. The crossings of the ranges (slow process cold, fast process hot at low supply) are run outside CI.
+The sign-off corners are listed below. The crossings of the ranges (slow process cold, fast process hot at low supply, and the passives against the transistors) are run outside CI by `make crossings`, and the datasheet section on crossings gives their figures.
 
 | Corner | MOS | R, C, HBT | vdd | vcc | Temperature |
 |---|---|---|---|---|---|
