@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-ROW = re.compile(r"^row (\w+), (.+?): (\S+)(?: (\S+))? \((.+)\) at (\S+)\s*$")
+ROW = re.compile(r"^row (\w+), (.+?): (\S+)(?: (\S+))? \((.+?)\) at ([^;\s]+)(?:;.*)?$")
 UNMEASURED = re.compile(r"^row (\w+), (not measured|failed)\b")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 

@@ -25,6 +25,7 @@ LOG = """signoff sim benches/crossings.toml pfd --corner ss_cold -j 1 --out x
 row pfd_reset_delay, met on the schematic: 218.1766 ps (at least 150, at most 300) at ss_cold
 row pfd_gain_up, missed on the schematic: 141.5 ps (at least 80, at most 140) at ss_cold
 row divider_ratio, met on the schematic: 0 (at most 0) at ss_cold
+row obuf_rise, met on the schematic: 89.27 ps (at most 100) at ss_cold; 4 values from 55.16 to 89.27
 row divider_duty, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: stop
 """
 
@@ -68,6 +69,7 @@ def test_rows_keep_status_value_unit_and_limit():
     assert rows["pfd_gain_up"][0] == "missed on the schematic"
     assert rows["divider_ratio"] == ("met on the schematic", "0", "", "at most 0")
     assert rows["divider_duty"] == ("not measured", "", "", "")
+    assert rows["obuf_rise"] == ("met on the schematic", "89.27", "ps", "at most 100")
 
 
 def test_status_marks_a_miss():
