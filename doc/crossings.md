@@ -268,12 +268,12 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 
 ## 4. Misses
 
-Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended, because each mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here. Each stands in signoff/pending.
+Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended. Each mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here, and the divider's lost division by 3 at ss_rc_fast has no cause found yet. Each stands in signoff/pending.
 
 | Crossing | Block, row | Figure | Limit | Cause shown | Note | Pending row |
 |---|---|---|---|---|---|---|
 | ff_hot | divider, every row | stop at 1.075 ns | | the solver, not the divider: at reltol 1e-3 in place of 3e-3 the whole deck met every row | Divider bench: start-up stop at the fast-hot crossing | crossing_divider_start |
-| ss_rc_fast | divider, every row | 0 of 98 cycles compared | 98 | the bench's fixed 50 uA reference against bcs loads; res_wcs or the bias cell's 56.54 uA restore the output | Divider bench: no output at ss with bcs resistors | crossing_divider_reference |
+| ss_rc_fast | divider, every row | 0 of 98 cycles compared | 98 | the bench's fixed 50 uA reference against bcs loads stops the output; with the bias cell's 56.54 uA the whole deck gave 44 of 98 cycles one short, every odd ratio, a lost division by 3 whose cause is not found | Divider: no output, then no division by 3, at ss with bcs resistors | crossing_divider_reference |
 | ss_cold | vco_buf, clock common mode | 0.515 V | 0.55 to 0.8 V | the followers' cold Vbe with vcc at 1.425 V | Oscillator: three rows missed at the crossings | crossing_vco_clock_cm |
 | ff_hot | vco, bias lines settled | 2.656 us | 2.05 us | a DC offset of vg2 through its filter resistor that follows MOS leakage; the device not found | Oscillator: three rows missed at the crossings | crossing_vco_start |
 | ss_rc_fast | vco, peak Vce | 1.4022 V | 1.4 V | the bcs passives' amplitude with the wcs HBT's Vbe | Oscillator: three rows missed at the crossings | crossing_vco_vce_peak |
@@ -288,6 +288,7 @@ The hand runs that found these causes were copies of each crossing's own deck, o
 | divider at ff_hot cut to 8 ns, unchanged and seven changes | build/cross-exp | 15.4, 10.7, 13.9, 28.2, 13.5, 14.6, 15.9, 18.9 |
 | divider at ff_hot, whole deck at reltol 1e-3 | build/cross-exp/ff_hot_fine | 1381.4 |
 | divider at ss_rc_fast cut to 60 ns: as run, res_wcs, 56.54 uA | build/cross-exp/ssrc | 63, 68, 72 |
+| divider at ss_rc_fast, whole deck with 56.54 uA | build/cross-exp/ssrc_ib56 | 631.9 |
 | bias at ss_rc_fast | build/cross-exp/bias-ss_rc_fast | not timed (16.9 in make crossings) |
 | oscillator start at ff_hot, four decks | build/cross-exp/start | not timed (the bench's start stage took 4 to 5 s) |
 | oscillator, one band and vtune, eleven decks | build/cross-exp/osc | not timed |

@@ -1,4 +1,4 @@
-# Divider bench: no output at ss with bcs resistors
+# Divider: no output, then no division by 3, at ss with bcs resistors
 
 ## Failure
 
@@ -18,8 +18,12 @@ Copies of the crossing's deck were cut to 60 ns and probed inside the chain (ngs
 
 The CML swing is the tail current times an rppd load. The bench feeds the chain an ideal 50 uA reference at every corner, so with bcs resistors the swing falls and the first cell's stretch no longer switches. Moving only the resistor corner back to wcs restores it. The bias cell makes ib_div from voltages across rppd resistors, so its current rises where the resistors fall. At this crossing the bias bench gives ib_div = 56.54 uA (tt 50.78 uA; `signoff sim benches/crossings.toml bias --corner ss_rc_fast`, build/cross-exp/bias-ss_rc_fast). With that current and nothing else changed, the chain divides again over the 60 ns run.
 
-So the miss comes from the bench's reference, which does not follow the resistor corner as the block's own bias does. It also shows that the stretch stops somewhere between 0.405 and 0.491 V of swing at q1, which leaves it little margin at the low-resistance end.
+So the stop of div comes from the bench's reference, which does not follow the resistor corner as the block's own bias does. It also shows that the stretch stops somewhere between 0.405 and 0.491 V of swing at q1, which leaves it little margin at the low-resistance end.
+
+## The whole deck with the bias cell's current
+
+The whole deck then ran at the crossing with 56.54 uA and nothing else changed (build/cross-exp/ssrc_ib56, 632 CPU s). div ran to the end, and the check compared all 98 cycles, but 44 were one input cycle short. Every odd ratio (p0 high) divided by the even ratio below it, 40 of them among 21, 23, 25 and 27 and one each of 17, 19, 29 and 31, while every even ratio was right. The first cell therefore stopped dividing by 3 in the chain. Its mean duty was 59.86 %, least 42.29 %. The cell's own bench (div23_cell, drawn cell) counted right at this crossing at p = 0 and p = 1, so the chain's conditions differ from that bench's in a way not found. The cause of the lost division by 3 is not found.
 
 ## Not mended
 
-A reference that follows rppd changes the CI deck and needs its reruns at tt, slow and fast (about 1000 CPU s each). The case stands in signoff/pending.
+A reference that follows rppd changes the CI deck and needs its reruns at tt, slow and fast (about 1000 CPU s each), and the lost division by 3 would remain. The case stands in signoff/pending.
