@@ -17,7 +17,7 @@ The crossings are corners of benches/crossings.toml, which includes the sign-off
 
 ## 2. Runs
 
-`make crossings` ran benches/crossings.py on commit 72642cb. It runs each bench once at each crossing with `signoff sim CONFIG BENCH --corner CROSSING -j 1 --out build/crossings/BENCH-CROSSING`, two runs at a time, one ngspice thread a run, and writes the CPU of each run and its children to build/crossings/cpu.csv. The pump bench runs with `--samples 0`, so its nominal sample alone is judged and the two rows of 20 mismatch seeds are left out. The obuf bench was rerun at ss_cold and ff_rc_slow on commit 818f1f6 (section 4). The tt column is the same script run with `--corner tt --out build/crossings-tt` on commit 8015ca0 before the crossings, to check each bench's CPU. At tt the short oscillator bench ran every band at five vtunes, as the model bench does. At the crossings it runs three (0.30, 0.60 and 0.85 V), which gave the same band figures to every digit from the tt run's own points and moved vctrl_min_v and vctrl_max_v by 3.6 and 5.6 mV.
+`make crossings` ran benches/crossings.py on commit 72642cb. It runs each bench once at each crossing with `signoff sim CONFIG BENCH --corner CROSSING -j 1 --out build/crossings/BENCH-CROSSING`, two runs at a time, one ngspice thread a run, and writes the CPU of each run and its children to build/crossings/cpu.csv. The pump bench runs with `--samples 0`, so its nominal sample alone is judged and the two rows of 20 mismatch seeds are left out. The obuf bench was rerun at ss_cold and ff_rc_slow on commit 818f1f6 (section 4). The tt column is the same script run with `--corner tt --out build/crossings-tt` on commit 8015ca0 before the crossings, to check each bench's CPU. At tt the short oscillator bench ran from the work tree of 8015ca0 with the vtune option that 72642cb then committed, and with `--vtunes 0.30,0.45,0.60,0.75,0.85` it ran every band at five vtunes, as the model bench does. At the crossings it runs three (0.30, 0.60 and 0.85 V), which gave the same band figures to every digit from the tt run's own points and moved vctrl_min_v and vctrl_max_v by 3.6 and 5.6 mV.
 
 The table below gives the CPU seconds of each run. The machine's other work kept its load near 8 on 8 cores, and earlier notes saw such load raise a run's CPU by up to a quarter.
 
