@@ -71,6 +71,14 @@ mash-compare: setup extracted
 	$(PYTHON) benches/mash_compare.py --plot build/mash-compare/spec/mash_compare/tt/compare.csv doc/mash_compare.png
 
 # ----------------------------------------------------------------------------
+# Shortest bench of each block at the crossings, two runs at once, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: crossings
+
+crossings: setup extracted
+	$(PYTHON) benches/crossings.py
+
+# ----------------------------------------------------------------------------
 # Drawn CML divider cell and its picture
 # ----------------------------------------------------------------------------
 PYTHON_EXE ?= $(PYTHON)
