@@ -7,6 +7,7 @@ import numpy as np
 
 from model import filter as lpf
 from model import loop
+from model import ssc
 
 F_REF    = loop.F_REF
 MODULUS  = 65521
@@ -312,14 +313,16 @@ def kvco_at_vmid(curve, vmid):
 
 
 def vctrl_sweep(tables, vmids, loops, search, depth, z_vcp=None, periods=PERIODS, ratios=RATIOS,
-                step_hz=2e6, f_ref=F_REF, headroom=None, floor_ratio=RATIOS[0]):
+                step_hz=2e6, f_ref=F_REF, headroom=None, floor_ratio=RATIOS[0], rule=None):
     """vctrl over the profile for every word of the sweep after a full temperature swing.
 
     search(table, vmid, target) gives the bands the search may keep at the
     centre word. Each case is calibrated at one extreme and runs at the other.
     A word whose trough falls below floor_ratio is refused by the registers.
     headroom holds the rule's constants (vmid_v, low_v, high_v, drift_v); a
-    case the rule refuses is counted and left out of the range.
+    case the rule refuses is counted and left out of the range. rule, where
+    given, takes the register block's place: rule(band less centre word,
+    half depth), both in counts, is true for a depth that it accepts.
     Returns (cases, refused words, words below the ratio floor), a case being
     (vmin, vmax, word, band, calibrated, running, accepted). With no periods
     the range is not run and stays NaN.
@@ -340,8 +343,12 @@ def vctrl_sweep(tables, vmids, loops, search, depth, z_vcp=None, periods=PERIODS
             for band in search(tables[calibrated], vmids[calibrated], centre):
                 curve = band_curve(tables[calibrated], band)
                 count = np.floor(np.interp(vmids[calibrated], *curve) / QUANTUM)
-                accepted = depth_accepted(residual_counts(word, depth, count), half_depth_counts(word, depth),
-                                          QUANTUM / kvco_at_vmid(curve, vmids[calibrated]), **headroom)
+                residual = residual_counts(word, depth, count)
+                if rule is None:
+                    accepted = depth_accepted(residual, half_depth_counts(word, depth),
+                                              QUANTUM / kvco_at_vmid(curve, vmids[calibrated]), **headroom)
+                else:
+                    accepted = bool(rule(-residual, half_depth_counts(word, depth)))
                 if not accepted:
                     refused.add(word)
                 p = nearest_loop(loops, centre, band)
@@ -378,10 +385,14 @@ def corner_figures(loops, tables, vmids, search, nodes=None, spectrum_word=24 * 
     headroom = {"vmid_v": VMID, "low_v": window[0], "high_v": window[1], "drift_v": drift}
     figures["ssc_drift_v"] = drift
     for depth in DEPTHS:
+        # the register block's rule decides; the model's own rule is printed beside it
         cases, refused, below = vctrl_sweep(tables, vmids, loops, search, depth, z_vcp,
                                             periods=PERIODS if depth == 5 else (),
-                                            f_ref=f_ref, headroom=headroom)
+                                            f_ref=f_ref, rule=ssc.headroom_counts)
+        _, model_refused, _ = vctrl_sweep(tables, vmids, loops, search, depth, periods=(),
+                                          f_ref=f_ref, headroom=headroom)
         figures[f"ssc_refused_d{depth}"] = len(refused)
+        figures[f"ssc_model_refused_d{depth}"] = len(model_refused)
         figures[f"ssc_below_floor_d{depth}"] = len(below)
         if depth == 5:
             accepted = [case for case in cases if case[6]]

@@ -242,3 +242,26 @@ def test_nearest_loop_prefers_the_band():
     assert ssc_loop.nearest_loop(loops, 2.98e9, 9) == "c"
     with pytest.raises(ValueError):
         ssc_loop.nearest_loop({}, 3e9, 4)
+
+
+def test_sweep_takes_the_register_rule():
+    # the rule sees the band less the centre word: a band 1 count above it
+    # is refused by a rule that allows no upward residual
+    tables = {-40.0: straight_table({3: 2.995e9}), 125.0: straight_table({3: 2.995e9})}
+    vmids = {-40.0: VMID, 125.0: VMID}
+    seen = []
+
+    def rule(residual, half):
+        seen.append((residual, half))
+        return residual <= 0
+
+    _, refused, _ = ssc_loop.vctrl_sweep(tables, vmids, {(3e9, 3): None}, nearest_band, 5, periods=(),
+                                         ratios=(24.0, 24.0), rule=rule)
+    centre = (WORD - WORD * 5 // 1000 // 2) / M * F_REF
+    assert seen and all(half > 0 for _, half in seen)
+    quantum = ssc_loop.QUANTUM
+    assert seen[0][0] == pytest.approx(np.floor(2.995e9 / quantum) - centre / quantum, abs=1e-6)
+    assert (seen[0][0] <= 0) == (not refused)
+    _, refused, _ = ssc_loop.vctrl_sweep(tables, vmids, {(3e9, 3): None}, nearest_band, 5, periods=(),
+                                         ratios=(24.0, 24.0), rule=lambda residual, half: False)
+    assert refused
