@@ -300,9 +300,11 @@ gives each finding, its fix in this tree and the run that covers it.
        the headroom of the tuning tables less a full temperature swing and one
        count (doc/notes/ssc-vctrl-headroom.md).
      - ``logic`` bench cases ``ssc_search_at_centre`` and
-       ``ssc_headroom_refused``, and tests/test_ssc.py. The model's vctrl
-       range over a profile at every corner is not covered yet (pending row
-       ``ssc_model``).
+       ``ssc_headroom_refused``, tests/test_ssc.py, and the own rows
+       ``ssc_vctrl_min`` and ``ssc_vctrl_max`` of the ``model`` bench at
+       every corner: vctrl over a 0.5 % profile, after a full temperature
+       swing, for every word from 23.2 to 24.32 that the register block's
+       rule accepts (model/ssc_loop.py).
    * - F14
      - A restart drove the divider at 16 while locked.
      - Costs a loss of lock per write
