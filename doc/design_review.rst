@@ -289,7 +289,9 @@ gives each finding, its fix in this tree and the run that covers it.
        24, no restart, no ratio outside 20 to 28, locked held), the ``mash``
        bench (n_int changes, RTL against the model), and
        tests/test_ssc.py (model/ssc.py against an Icarus run of
-       ssc_profile).
+       ssc_profile). The own row ``ssc_peak_reduction`` of the ``model``
+       bench takes the spectrum at 3.000 GHz, a profile that crosses the
+       integer ratio 24.
    * - F13
      - A band searched at the nominal word leaves vctrl 0.16 to 0.28 V at the
        trough of a 0.5 % profile, below the pump's window.
