@@ -80,6 +80,8 @@ set_false_path -hold -from [get_clocks div_clk] -to [get_pins {acknowledge_sync*
 
 # The toggle and the word it guards, one divider period. The word is held
 # until the toggle returns, at least two divider edges after it is taken.
+# It carries the spread-spectrum enable, period, quotient and remainder
+# with the modulator word, so none of them crosses on its own.
 set_max_delay $div_period -ignore_clock_latency \
   -from [get_clocks ref_clk] -to [get_pins {request_sync*/D word_div*/D}]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_pins {request_sync*/D word_div*/D}]

@@ -17,7 +17,8 @@ FLOW  = ROOT / "flow"
 BUILD = ROOT / "build" / "flow"
 STAGE = Path("ihp-sg13g2") / "clkgen" / "base"
 
-CORES = 2
+# threads of the flow, two unless FLOW_CORES says otherwise
+CORES = int(os.environ.get("FLOW_CORES", "2"))
 
 # the kit's Liberty, one corner a session
 CORNERS = {
@@ -25,7 +26,8 @@ CORNERS = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 
-TIMING_FIGURES = ("setup_slack_ns", "hold_slack_ns", "area_um2", "cells", "flops")
+TIMING_FIGURES = ("setup_slack_ns", "hold_slack_ns", "crossings", "unbounded_crossings",
+                  "area_um2", "cells", "flops")
 
 # a worst slack this large means that no path was timed
 SLACK_LIMIT_NS = 1000.0
@@ -74,7 +76,17 @@ def parse_timing(text, source="timing report"):
     for name in ("setup_slack_ns", "hold_slack_ns"):
         if abs(figures[name]) >= SLACK_LIMIT_NS:
             raise FlowError(f"{source} gives {name} = {figures[name]:g}, so no path was timed")
+    if figures["crossings"] < 1:
+        raise FlowError(f"{source} times no path between the two clocks")
     return figures
+
+
+def check_crossings(corners):
+    """Every path between the clocks ends under a bound of the SDC, at every corner."""
+    for corner, figures in corners.items():
+        if figures["unbounded_crossings"] != 0:
+            raise FlowError(f"the {corner} corner has paths between the clocks without "
+                            f"a bound of their own: {figures['unbounded_crossings']:.0f}")
 
 
 def parse_route_violations(text, source="route log"):
@@ -184,11 +196,13 @@ def main():
         print(f"setup_slack_{corner}_ns = {figures['setup_slack_ns']:.3f}")
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.3f}")
     print(f"route_violations = {violations}")
+    print(f"crossings = {slow['crossings']:.0f}")
     print(f"area_um2 = {slow['area_um2']:.1f}")
     print(f"cells = {slow['cells']:.0f}")
     print(f"flops = {slow['flops']:.0f}")
     print(f"flow CPU {usage.ru_utime + usage.ru_stime:.0f} s, wall {time.time() - start:.0f} s, "
           f"run folder {BUILD}", file=sys.stderr)
+    check_crossings(corners)
 
 
 if __name__ == "__main__":

@@ -26,6 +26,27 @@ puts [format "setup_slack_ns = %.4f" [sta::time_sta_ui [sta::worst_slack_cmd max
 puts [format "hold_slack_ns = %.4f"  [sta::time_sta_ui [sta::worst_slack_cmd min]]]
 
 # ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# Every path between the two clocks must end under a set_max_delay of the SDC,
+# so an endpoint timed against the other clock's edge counts as unbounded.
+set crossings 0
+set unbounded 0
+foreach {launch capture} {div_clk ref_clk ref_clk div_clk} {
+  foreach path_end [find_timing_paths -from [get_clocks $launch] -to [get_clocks $capture] \
+                      -path_delay max -group_path_count 100000 -endpoint_path_count 1 \
+                      -unique_paths_to_endpoint] {
+    incr crossings
+    if {![$path_end is_path_delay]} {
+      incr unbounded
+      puts "unbounded crossing $launch to [get_full_name [$path_end pin]]"
+    }
+  }
+}
+puts "crossings = $crossings"
+puts "unbounded_crossings = $unbounded"
+
+# ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
 # Fill and antenna cells are physical only and are left out.

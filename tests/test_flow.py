@@ -70,6 +70,7 @@ def test_route_log_missing_fails():
 def test_timing_known_figures():
     slow = flow.parse_timing(case("flow_timing_slow.log"))
     assert slow == {"setup_slack_ns": 0.412, "hold_slack_ns": 0.301,
+                    "crossings": 45, "unbounded_crossings": 0,
                     "area_um2": 84712.3, "cells": 5874, "flops": 564}
 
 
@@ -114,3 +115,24 @@ def test_figure_given_twice_fails():
     text = case("flow_timing_slow.log") + "hold_slack_ns = 0.2\n"
     with pytest.raises(flow.FlowError, match="twice"):
         flow.parse_timing(text)
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def test_bounded_crossings_pass():
+    flow.check_crossings({"slow": flow.parse_timing(case("flow_timing_slow.log")),
+                          "fast": flow.parse_timing(case("flow_timing_fast.log"))})
+
+
+@pytest.mark.parametrize("order", [("slow", "unbounded"), ("unbounded", "slow")])
+def test_unbounded_crossing_fails_in_both_orders(order):
+    corners = {name: flow.parse_timing(case(f"flow_timing_{name}.log")) for name in order}
+    with pytest.raises(flow.FlowError, match="unbounded corner has paths between the clocks without a bound of their own: 1"):
+        flow.check_crossings(corners)
+
+
+def test_no_crossing_timed_fails():
+    with pytest.raises(flow.FlowError, match="no path between the two clocks"):
+        flow.parse_timing(case("flow_timing_no_crossing.log"))
