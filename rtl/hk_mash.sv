@@ -38,9 +38,7 @@ module hk_mash #(
   logic [1:0]       mode_q;
   logic [4:0]       n_int_q;
   logic             hk_q;
-  logic             dithered_q;
   logic [Width-1:0] word_next;
-  logic [Width-1:0] word_q;
   logic             word_zero_q;
 
   assign restart = !started || (mode != mode_q);
@@ -60,16 +58,12 @@ module hk_mash #(
       mode_q      <= '0;
       n_int_q     <= RatioReset;
       hk_q        <= 1'b0;
-      dithered_q  <= 1'b0;
-      word_q      <= '0;
       word_zero_q <= 1'b1;
     end else begin
       started     <= 1'b1;
       mode_q      <= mode;
       n_int_q     <= n_int;
       hk_q        <= (mode == ModeHk);
-      dithered_q  <= (mode == ModeDithered);
-      word_q      <= word_next;
       word_zero_q <= (word_next == '0);
     end
   end
@@ -89,19 +83,27 @@ module hk_mash #(
   // takes no dither, since 2 frac - 1 would be negative. The other modes
   // feed 2 frac and 2 a_i, which leaves y unchanged. The LFSR restarts from
   // its seed with the modulator, so each start gives the same sequence.
+  // x1 is registered from the next word, mode and dither bit, so that it
+  // holds what the same sum of the word register and dither would give, without the
+  // dither's adder in front of the first stage's carry chain.
   logic [22:0]           dither;
-  logic                  dither_on;
+  logic [22:0]           dither_next;
+  logic                  dither_on_next;
   logic [StageWidth-1:0] x1;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)       dither <= DitherSeed;
-    else if (restart) dither <= DitherSeed;
-    else              dither <= {dither[21:0], dither[22] ^ dither[17]};
-  end
+  assign dither_next    = restart ? DitherSeed : {dither[21:0], dither[22] ^ dither[17]};
+  assign dither_on_next = (mode == ModeDithered) && (word_next != '0);
 
-  assign dither_on = dithered_q && !word_zero_q;
-  assign x1        = dither_on ? {word_q + Width'(dither[0]) - Width'(1), 1'b1}
-                               : {word_q, 1'b0};
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dither <= DitherSeed;
+      x1     <= '0;
+    end else begin
+      dither <= dither_next;
+      x1     <= dither_on_next ? {word_next + Width'(dither_next[0]) - Width'(1), 1'b1}
+                               : {word_next, 1'b0};
+    end
+  end
 
   // error-feedback stages, one register apart
   logic [StageWidth-1:0] a1, a2, a3;
