@@ -32,6 +32,10 @@ export CORNERS                = slow fast
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
 
+# Repair's buffer move left chains of twenty unit buffers on the profile's
+# paths, so setup repair runs without it.
+export SETUP_MOVE_SEQUENCE    = unbuffer,sizeup,swap,clone,split
+
 # ----------------------------------------------------------------------------
 # Floorplan and placement
 # ----------------------------------------------------------------------------
