@@ -179,24 +179,25 @@ The spread-spectrum cases of the logic bench and their figures are given below, 
 
 With SSC on at enable and bands 16 MHz apart, the search counted at the centre word (1565961 for a W0 of 1569883 at 0.5 %), found band 6 where the band nearest W0 is 5, and the loop locked with the profile running, its mean ratio 23.90000 against 23.90014 and vctrl 0.555 to 0.667 V. With bands 50 MHz apart and the centre word on a band boundary, the profile was refused after the search, the band was searched again at W0 and the loop locked there 41.4 us after enable, and a later switch-on at 0.5 % while locked was refused with the loop held at W0. The register cases cover each depth and period limit, the 23.2 floor at each depth's smallest word and one below, the other modes, band_override, FREQ while enabled and an SSC write during the search. The Python model of the profile (model/ssc.py) gives the words of an Icarus run of ssc_profile alone bit for bit (tests/test_ssc.py). In the same run the whole bench made 618 checks with no failure and found no unknown output after reset, in 586 CPU s.
 
-The bench `flow` (flow/run.py, `make flow`) takes the logic, rtl/*.sv with clkgen_ctrl as the top, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into build/flow, up to detailed routing and the flow's final extraction. The SDC (flow/clkgen.sdc) sets ref_clk at 8 ns and div_clk at 4.7 ns, the fastest divider clock of the band search, with port budgets against the mean clock arrival and a 5 % derate early and late. Each crossing is bounded at its first synchroniser stage by set_max_delay -ignore_clock_latency and has no hold check. The Gray count must reach the falling-edge flops within 2.0 ns, since in lock that edge lies 2.3 ns or more after the divider edge. The returned toggle has one reference period, and the toggle, the word and the modulator's run bit have one divider period into the divider side. The asynchronous reset is bound to half a reference period. The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together and reads the SDC again once the clock tree is built. The script then times the routed layout (6_final.odb with the flow's extraction at nominal RC) in OpenSTA one corner at a time. The wide adders are synthesised as Han-Carlson prefix adders, and every cell is padded by one site on each side (doc/notes/flow-adders-and-routing.md).
+The bench `flow` (flow/run.py, `make flow`) takes the logic, rtl/*.sv with clkgen_ctrl as the top, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into build/flow, up to detailed routing and the flow's final extraction. The SDC (flow/clkgen.sdc) sets ref_clk at 8 ns and div_clk at 4.7 ns, the fastest divider clock of the band search, with port budgets against the mean clock arrival and a 5 % derate early and late. Each crossing is bounded at its first synchroniser stage by set_max_delay -ignore_clock_latency and has no hold check. The Gray count must reach the falling-edge flops within 2.0 ns, since in lock that edge lies 2.3 ns or more after the divider edge. The returned toggle has one reference period, and the toggle, the word and the modulator's run bit have one divider period into the divider side. The spread-spectrum settings and the span's quotient and remainder cross inside the word, so none of them crosses on its own. The timing script counts every path between the two clocks at each corner and fails if one of them is not under such a bound. The asynchronous reset is bound to half a reference period. The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together and reads the SDC again once the clock tree is built. The script then times the routed layout (6_final.odb with the flow's extraction at nominal RC) in OpenSTA one corner at a time. The wide adders are synthesised as Han-Carlson prefix adders, every cell is padded by one site on each side, and setup repair runs without its buffer move (doc/notes/flow-adders-and-routing.md).
 
-The figures below come from the run `signoff sim signoff/clkgen.toml flow --out build/flow-bench` on commit 71804d2 (routed layout, the flow's own extraction).
+The figures below come from the run `FLOW_CORES=3 signoff sim signoff/clkgen.toml flow --out build/flow2-bench` on commit 9b9ce80 (routed layout, the flow's own extraction), with the spread-spectrum profile and mash_mode 2 in the logic. The setup row is missed at the slow corner and stands in signoff/pending.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack (ns) | 0.402 | 1.773 | at least 0 |
-| Worst hold slack (ns) | 0.305 | 0.096 | at least 0 |
+| Worst setup slack (ns) | -0.433 | 1.773 | at least 0 |
+| Worst hold slack (ns) | 0.293 | 0.086 | at least 0 |
 
 | Figure | Value |
 |---|---|
 | Violations after detailed routing | 0 |
-| Standard-cell area (um^2) | 93,648 |
-| Cells, of them flip-flops | 6,304, 566 |
-| Die | 459 by 459 um, 53 % of the core in cells |
-| CPU and wall time of the bench, two threads | 2043 s, 1361 s |
+| Paths between the clocks, of them without a bound | 72, 0 |
+| Standard-cell area (um^2) | 165,671 |
+| Cells, of them flip-flops | 11,815, 852 |
+| Die | 599 by 599 um, 53 % of the core in cells |
+| CPU and wall time of the bench, three threads | 2634 s, 1239 s |
 
-The worst setup path runs through the modulator's stage adders, and the worst hold path ends at its n_int register. The routed layout is drawn in doc/layout_logic.png (generator flow/plot.py, `make flow-plot`).
+The worst setup path runs from word_div[23], bit 0 of the profile's remainder, through the 13-bit sum of error and remainder and the 14-bit difference less the period into the profile's step register u_profile.step[1], 35 cells deep, and misses by 0.433 ns at the slow corner. The worst reference-clock path, from the span's unit register through its reach check into the sequencer's timer, leaves 0.25 ns. The worst hold path ends at the modulator's dither register at the fast corner. The layout drawing doc/layout_logic.png is that of commit 71804d2 and was not redrawn. The routed layout is drawn in doc/layout_logic.png (generator flow/plot.py, `make flow-plot`).
 
 ## 9. Loop model
 
@@ -258,7 +259,7 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic, the crossings of every block's shortest bench, the datasheet over temperature and the spread-spectrum mode's loop-level figures are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
+These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic misses setup by 0.433 ns at the slow corner in the spread-spectrum profile. The crossings of every block's shortest bench, the datasheet over temperature and the spread-spectrum mode's loop-level figures are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
 
 ## 12. Over temperature
 
@@ -320,7 +321,7 @@ The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of 
 
 The layout factor is 2.8 on the MOS, HBT, resistor and standard-cell area and 1.1 on the MIM. The factor of 2.8 is the drawn div23_cml's area, less its 348 um2 of MIM at 1.1, over the 1867 um2 of its schematic's other devices (2.83, rounded down). The estimate gives that cell 5609 um2 against 5659.5 um2 drawn, which only shows the fit, since the factor comes from the same cell. MIM arrays abut at their enclosure and are wired over, so they get 1.1. The sum of the blocks leaves out the wiring between blocks and any floorplan, and the coil's footprint is an assumption, since the pi model gives no dimensions.
 
-The areas are listed below. The logic's row is to come from the figure area_um2 of the flow bench, which is not built in this tree, so it stays empty.
+The areas are listed below. The logic's row is the standard-cell area area_um2 of the flow bench's run on commit 9b9ce80 (routed layout, setup missed at slow), and its die is 599 by 599 um, 0.359 mm2, which the sum of the analog blocks leaves out.
 
 | Block | Placed | Area each (um2) | Area placed (um2) | Basis |
 |---|---|---|---|---|
@@ -338,6 +339,6 @@ The areas are listed below. The logic's row is to come from the figure area_um2 
 | obuf | 1 | 2008 | 2008 | estimate, 999 um2 of devices, 464 of them MIM |
 | mmd, own devices | 1 | 797 | 797 | estimate, 589 um2 of devices, 502 of them MIM |
 | Analog blocks in all | | | 361326 | drawn and estimates |
-| Logic (rtl/clkgen_ctrl.sv) | 1 | | | the flow bench's area_um2, not built yet |
+| Logic (rtl/clkgen_ctrl.sv) | 1 | 165671 | 165671 | routed standard cells of the flow bench, die 599 by 599 um |
 
 The MIM of the loop filter and of the pump's gate-line filters takes 0.21 mm2 of the 0.36 mm2, and the oscillator's MIM and the coil most of the rest.
