@@ -197,7 +197,7 @@ The figures below come from the run `FLOW_CORES=3 signoff sim signoff/clkgen.tom
 | Die | 599 by 599 um, 53 % of the core in cells |
 | CPU and wall time of the bench, three threads | 2634 s, 1239 s |
 
-The worst setup path runs from word_div[23], bit 0 of the profile's remainder, through the 13-bit sum of error and remainder and the 14-bit difference less the period into the profile's step register u_profile.step[1], 35 cells deep, and misses by 0.433 ns at the slow corner. The worst reference-clock path, from the span's unit register through its reach check into the sequencer's timer, leaves 0.25 ns. The worst hold path ends at the modulator's dither register at the fast corner. The layout drawing doc/layout_logic.png is that of commit 71804d2 and was not redrawn. The routed layout is drawn in doc/layout_logic.png (generator flow/plot.py, `make flow-plot`).
+The worst setup path runs from word_div[23], bit 0 of the profile's remainder, through the 13-bit sum of error and remainder and the 14-bit difference less the period into the profile's step register u_profile.step[1], 35 cells deep, and misses by 0.433 ns at the slow corner. The worst reference-clock path, from the span's unit register through its reach check into the sequencer's timer, leaves 0.25 ns. The worst hold path ends at the modulator's dither register at the fast corner. The routed layout of this run is drawn in doc/layout_logic.png (generator flow/plot.py, `make flow-plot`).
 
 ## 9. Loop model
 
