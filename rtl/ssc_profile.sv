@@ -38,11 +38,20 @@ module ssc_profile (
   logic [2:0]  step;
   logic        step_falling;
   logic [12:0] error_sum;
+  logic [12:0] remainder_less;
   logic [13:0] error_less;
   logic        carry;
 
+  // remainder - period is registered, so that the error's two sums run side
+  // by side; a new word restarts the profile, which covers the one edge in
+  // which the register still holds the old word's difference
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) remainder_less <= '0;
+    else        remainder_less <= 13'(remainder) - 13'(period);
+  end
+
   assign error_sum  = 13'(error) + 13'(remainder);
-  assign error_less = 14'(error_sum) - 14'(period);
+  assign error_less = 14'(error) + {remainder_less[12], remainder_less};
   assign carry      = !error_less[13];
 
   always_ff @(posedge clk or negedge rst_n) begin
