@@ -181,23 +181,22 @@ With SSC on at enable and bands 16 MHz apart, the search counted at the centre w
 
 The bench `flow` (flow/run.py, `make flow`) takes the logic, rtl/*.sv with clkgen_ctrl as the top, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into build/flow, up to detailed routing and the flow's final extraction. The SDC (flow/clkgen.sdc) sets ref_clk at 8 ns and div_clk at 4.7 ns, the fastest divider clock of the band search, with port budgets against the mean clock arrival and a 5 % derate early and late. Each crossing is bounded at its first synchroniser stage by set_max_delay -ignore_clock_latency and has no hold check. The Gray count must reach the falling-edge flops within 2.0 ns, since in lock that edge lies 2.3 ns or more after the divider edge. The returned toggle has one reference period, and the toggle, the word and the modulator's run bit have one divider period into the divider side. The spread-spectrum settings and the span's quotient and remainder cross inside the word, so none of them crosses on its own. The timing script counts every path between the two clocks at each corner and fails if one of them is not under such a bound. The asynchronous reset is bound to half a reference period. The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together and reads the SDC again once the clock tree is built. The script then times the routed layout (6_final.odb with the flow's extraction at nominal RC) in OpenSTA one corner at a time. The wide adders are synthesised as Han-Carlson prefix adders, every cell is padded by one site on each side, and setup repair runs without its buffer move (doc/notes/flow-adders-and-routing.md).
 
-The figures below come from the run `FLOW_CORES=3 signoff sim signoff/clkgen.toml flow --out build/flow2-bench` on commit 9b9ce80 (routed layout, the flow's own extraction), with the spread-spectrum profile and mash_mode 2 in the logic. The setup row is missed at the slow corner and stands in signoff/pending.
+The figures below come from the run `FLOW_CORES=4 signoff sim signoff/clkgen.toml flow --out build/lead-flow` on commit 45b9e3e (routed layout, the flow's own extraction), with the spread-spectrum profile and mash_mode 2 in the logic. Its RTL is that of the whole CI run of commit f71575e.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack (ns) | -0.433 | 1.773 | at least 0 |
-| Worst hold slack (ns) | 0.293 | 0.086 | at least 0 |
+| Worst setup slack (ns) | 0.179 | 1.773 | at least 0 |
+| Worst hold slack (ns) | 0.290 | 0.091 | at least 0 |
 
 | Figure | Value |
 |---|---|
 | Violations after detailed routing | 0 |
 | Paths between the clocks, of them without a bound | 72, 0 |
-| Standard-cell area (um^2) | 165,671 |
-| Cells, of them flip-flops | 11,815, 852 |
-| Die | 599 by 599 um, 53 % of the core in cells |
-| CPU and wall time of the bench, three threads | 2634 s, 1239 s |
+| Standard-cell area (um^2) | 166,448 |
+| Cells, of them flip-flops | 11,808, 865 |
+| CPU and wall time of the bench, four threads | 1975 s, 818 s |
 
-The worst setup path runs from word_div[23], bit 0 of the profile's remainder, through the 13-bit sum of error and remainder and the 14-bit difference less the period into the profile's step register u_profile.step[1], 35 cells deep, and misses by 0.433 ns at the slow corner. The worst reference-clock path, from the span's unit register through its reach check into the sequencer's timer, leaves 0.25 ns. The worst hold path ends at the modulator's dither register at the fast corner. The routed layout of this run is drawn in doc/layout_logic.png (generator flow/plot.py, `make flow-plot`).
+The spread-spectrum profile's step register took the worst setup path of the run before, -0.433 ns at slow, through a 13-bit sum of error and remainder and a 14-bit difference less the period. The profile now registers the remainder less the period, so the two sums run side by side (doc/notes/flow-adders-and-routing.md). The routed layout of the run on commit 9b9ce80, with the same floorplan, is drawn in doc/layout_logic.png (generator flow/plot.py, `make flow-plot`).
 
 ## 9. Loop model
 
@@ -347,7 +346,7 @@ The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of 
 
 The layout factor is 2.8 on the MOS, HBT, resistor and standard-cell area and 1.1 on the MIM. The factor of 2.8 is the drawn div23_cml's area, less its 348 um2 of MIM at 1.1, over the 1867 um2 of its schematic's other devices (2.83, rounded down). The estimate gives that cell 5609 um2 against 5659.5 um2 drawn, which only shows the fit, since the factor comes from the same cell. MIM arrays abut at their enclosure and are wired over, so they get 1.1. The sum of the blocks leaves out the wiring between blocks and any floorplan, and the coil's footprint is an assumption, since the pi model gives no dimensions.
 
-The areas are listed below. The logic's row is the standard-cell area area_um2 of the flow bench's run on commit 9b9ce80 (routed layout, setup missed at slow), and its die is 599 by 599 um, 0.359 mm2, which the sum of the analog blocks leaves out.
+The areas are listed below. The logic's row is the standard-cell area area_um2 of the flow bench's run on commit 45b9e3e (routed layout, every flow row met), and its die is 361,616 um2 (the flow's floorplan metric), which the sum of the analog blocks leaves out.
 
 | Block | Placed | Area each (um2) | Area placed (um2) | Basis |
 |---|---|---|---|---|
@@ -365,6 +364,6 @@ The areas are listed below. The logic's row is the standard-cell area area_um2 o
 | obuf | 1 | 2008 | 2008 | estimate, 999 um2 of devices, 464 of them MIM |
 | mmd, own devices | 1 | 797 | 797 | estimate, 589 um2 of devices, 502 of them MIM |
 | Analog blocks in all | | | 361326 | drawn and estimates |
-| Logic (rtl/clkgen_ctrl.sv) | 1 | 165671 | 165671 | routed standard cells of the flow bench, die 599 by 599 um |
+| Logic (rtl/clkgen_ctrl.sv) | 1 | 166448 | 166448 | routed standard cells of the flow bench, die 361,616 um2 |
 
 The MIM of the loop filter and of the pump's gate-line filters takes 0.21 mm2 of the 0.36 mm2, and the oscillator's MIM and the coil most of the rest.

@@ -20,4 +20,4 @@ The bench run of commit 71804d2 took 2043 CPU s and 1361 s of wall time on two t
 
 With the spread-spectrum profile and mash_mode 2 in the logic, the flow ran on two and three threads. The first run, on main's commit 3ff7fa3, left -1.80 ns on the divider clock after repair at global routing (slow Liberty, the flow's global-routing parasitics), from u_mash.dither[0] through the dither's 16-bit sum of word, dither bit and minus one, the mode select and both sums of the first stage into u_mash.u_stage1.v[15]. It was stopped in the detailed router. Commit 2b23bd4 registers the first stage's input from the next word and dither bit, which gives the same input on every edge. The modulator's worst path at global routing then left the first stage, and benches/mash.py gave 0 mismatches in every mode and benches/logic.py 620 checks with 0 failures (502 CPU s).
 
-The second run, on 2b23bd4, left -1.26 ns at global routing at u_profile.step[1]. The path held a chain of 21 unit buffers named rebuffer, placed within 20 um of each other, which setup repair had inserted after the clock tree and which added 2.5 ns. Commit 9b9ce80 leaves the buffer move out of setup repair, and the chain was gone from the third run, which routed clean in two iterations and took 2634 CPU s and 1239 s of wall time on three threads. Its routed layout leaves -0.433 ns at the slow corner on u_profile.step[1], from word_div[23] through the profile's 13-bit sum of error and remainder, a ripple chain of 22 cells, and the 14-bit difference less the period, 35 cells in all. The reference clock's worst path, from the span's unit register through its reach check into the sequencer, leaves 0.25 ns. Forming the step from a registered remainder less period, so that one adder stands before the register, was not tried.
+The second run, on 2b23bd4, left -1.26 ns at global routing at u_profile.step[1]. The path held a chain of 21 unit buffers named rebuffer, placed within 20 um of each other, which setup repair had inserted after the clock tree and which added 2.5 ns. Commit 9b9ce80 leaves the buffer move out of setup repair, and the chain was gone from the third run, which routed clean in two iterations and took 2634 CPU s and 1239 s of wall time on three threads. Its routed layout leaves -0.433 ns at the slow corner on u_profile.step[1], from word_div[23] through the profile's 13-bit sum of error and remainder, a ripple chain of 22 cells, and the 14-bit difference less the period, 35 cells in all. The reference clock's worst path, from the span's unit register through its reach check into the sequencer, leaves 0.25 ns. Commit 45b9e3e registers the remainder less the period, so that the error's sum with the remainder and its sum with that difference run side by side and only one adder stands before the carry. A new word restarts the profile, which covers the one edge in which the register still holds the old word's difference, so the words are unchanged: tests/test_ssc.py gave the twin's words bit for bit, benches/logic.py 620 checks with 0 failures and benches/mash.py 0 mismatches in every mode. The fourth run, `FLOW_CORES=4 signoff sim signoff/clkgen.toml flow --out build/lead-flow` on that commit, met all three rows: 0.179 ns of setup slack at the slow corner, 0.091 ns of hold slack at the fast corner and 0 violations, in 1975 CPU s and 818 s of wall time on four threads.
