@@ -232,15 +232,15 @@ The HK-MASH, the plain MASH 1-1-1 and the odd start give a line of -52.4 to -53.
 
 ### Spread spectrum
 
-The spread-spectrum mode is modelled by model/ssc_loop.py, which the bench `model` calls at every corner after the loop fit. The profile moves the whole word W0 = n_int x 65521 + frac in a triangle from W0 down to W0 - S and back, with S = W0 d / 1000 for depth code d (0.1 to 0.5 %), one step every divider edge and 2P edges a period, for P from 1894 to 2083 reference cycles (33.0 to 30.0 kHz). Until the profile's own generator lands beside the model, the model makes the triangle itself, rounded to the nearest word (profile_words). The model takes one period of words as an array, so the generator can be swapped without other change.
+The spread-spectrum mode is modelled by model/ssc_loop.py, which the bench `model` calls at every corner after the loop fit. The profile moves the whole word W0 = n_int x 65521 + frac in a triangle from W0 down to W0 - S and back, with S = W0 d / 1000 for depth code d (0.1 to 0.5 %), one step every divider edge and 2P edges a period, for P from 1894 to 2083 reference cycles (33.0 to 30.0 kHz). The model makes the triangle itself, rounded to the nearest word (profile_words), where the register block's generator (model/ssc.py, bit-exact with rtl/ssc_profile.sv) steps by a quotient and spreads the remainder. The two differ by less than one LSB in any word, far below the 100 kHz resolution of the spectrum.
 
 The words give the divider's phase at every reference edge, which passes through the closed-loop response of the fitted loop (the measured transfer to the varactor node, the pump's measured gain and the band's Kvco) at the period's own harmonics. That gives the periodic steady state exactly. The detector's sampling is left out, because the crossover lies below 1 % of the reference, and so is the modulator's quantisation noise, both with the mode on and off. The spectrum is the DFT of the output over one period, and its peak is the largest power that a Gaussian filter of 100 kHz at -3 dB sees as it slides over the lines. The peak reduction is the drop of that peak from the held word to the profile at 0.5 %, the lesser of 30.0 and 33.0 kHz, at W0 = 24 x 65521 (3.000 GHz), whose profile crosses the integer ratio 24. For a wide triangle the power spreads evenly over the deviation, and near each end the down and up passes add in phase, so the peak lies 3 dB above the even level. That gives 10 log10(15.0 MHz / 106.4 kHz) - 3 = 18.5 dB at 3.000 GHz, and the tests hold the model's pure triangle to it within 0.5 dB. The fitted loop rounds the turns and lowers the ends' peaks, which gives about 0.5 dB more.
 
 The tracking error is the worst over the profile at every lock point of the output range, at 0.5 % and both periods. The frequency error is the output's mean frequency over each reference cycle less the one that the cycle's word asks for. It peaks at the turns of the triangle, where the ramp reverses faster than the loop can follow. The phase error at the detector holds near its ramp value of about 0.1 ns on each ramp, and moves the 1 ns lead that keeps the pump on its up branch by that much either way.
 
-The range of vctrl over a profile is taken for every word W0 from ratio 23.2 to 24.32 in steps of 2 MHz at 0.5 %, with every band that the search may keep at the centre word W0 - S/2. Each case is calibrated at one temperature extreme and runs at the other on the tuning runs of that extreme, which are the runs behind vco_drift_vtune_min_v and vco_drift_vtune_max_v. vt follows the output frequency on the band's curve, and vcp departs from it by the pump's mean current through the filter. The registers refuse a word whose trough would fall below ratio 23.2. They must also refuse a depth that the found band cannot hold. The model's rule for that (depth_accepted, with its constants as arguments) uses only what the search knows. The centre's residual from the band's fifth count, plus or minus half the depth, both in counts of 7.8125 MHz, times the band's volts per count at vmid, must stay inside 0.3 to 0.85 V around 0.6 V after the temperature drift is taken off both ends. The drift is the largest move of vtune at a band's vmid frequency from one extreme to the other. The rows judge the accepted words, and the table also gives the range over every word.
+The range of vctrl over a profile is taken for every word W0 from ratio 23.2 to 24.32 in steps of 2 MHz at 0.5 %, with every band that the search may keep at the centre word W0 - S/2. Each case is calibrated at one temperature extreme and runs at the other on the tuning runs of that extreme, which are the runs behind vco_drift_vtune_min_v and vco_drift_vtune_max_v. vt follows the output frequency on the band's curve, and vcp departs from it by the pump's mean current through the filter. The registers refuse a word whose trough would fall below ratio 23.2, and a depth that the found band cannot hold. The rows judge the words that the register block's rule accepts (headroom_counts in model/ssc.py, the twin of rtl/ssc_span.sv): the band's fifth count less the centre word's, plus half the depth, must stay within 2.60 counts of 7.8125 MHz, and half the depth less that residual within 2.43 counts, constants taken from the worst band at the worst corner less the drift of a full temperature swing (doc/notes/ssc-vctrl-headroom.md). A word counts as refused where any of its cases is refused. Beside it the model prints its own rule (depth_accepted), which uses each band's volts per count at vmid and the corner's drift: the centre's residual plus or minus half the depth must stay inside 0.3 to 0.85 V around 0.6 V after the drift is taken off both ends. The table also gives the range over every word.
 
-The table gives the figures of the runs `signoff sim signoff/clkgen.toml model --corner CORNER -j 1` on this branch (tt on commit 414665e, slow on 5e6a4c1 and fast on acb648c, whose model code is the same), from the model fitted to the schematic.
+The table gives the figures of the whole CI run on a clean clone of commit f71575e (model bench, model fitted to the schematic at each corner).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -248,13 +248,15 @@ The table gives the figures of the runs `signoff sim signoff/clkgen.toml model -
 | Frequency tracking error, worst (ppm) | 143.3 | 148.9 | 136.3 | |
 | Phase error at the detector, worst (ns) | 0.103 | 0.131 | 0.081 | |
 | Drift of vtune at vmid over temperature (mV) | 12.8 | 31.5 | 24.0 | |
-| vctrl over a 0.5 % profile, accepted words (V) | 0.379 to 0.826 | 0.350 to 0.817 | 0.377 to 0.804 | 0.30 to 0.85 |
+| vctrl over a 0.5 % profile, words the registers accept (V) | 0.410 to 0.730 | 0.386 to 0.722 | 0.398 to 0.729 | 0.30 to 0.85 |
 | vctrl over a 0.5 % profile, every word (V) | 0.379 to 0.826 | 0.350 to 0.854 | 0.377 to 0.804 | |
-| Words refused by the rule for a band the search may keep, at 0.1, 0.2, 0.3, 0.4, 0.5 % | 0, 0, 1, 3, 3 | 4, 7, 11, 14, 17 | 0, 0, 0, 1, 3 | |
-| Words below ratio 23.2 at 0.1, 0.2, 0.3, 0.4, 0.5 % | 2, 3, 5, 6, 8 | 2, 3, 5, 6, 8 | 2, 3, 5, 6, 8 | |
-| CPU of the spread-spectrum stage (s) | 4.2 | 4.3 | 3.1 | |
+| Words the registers refuse at 0.1, 0.2, 0.3, 0.4, 0.5 % (of 71) | 24, 31, 35, 38, 36 | 31, 37, 38, 37, 37 | 22, 30, 35, 38, 44 | |
+| Words the model's own rule refuses, same depths | 0, 0, 1, 3, 3 | 4, 7, 11, 14, 17 | 0, 0, 0, 1, 3 | |
+| Words below ratio 23.2, same depths | 2, 3, 5, 6, 8 | 2, 3, 5, 6, 8 | 2, 3, 5, 6, 8 | |
 
-The sweep holds 71 words. The rule keeps every accepted word inside the window at each corner run. At slow the range over every word reaches 0.854 V, and the words that the rule refuses bring it to 0.817 V. The rule also refuses words whose range still fits, since it reads the residual through a whole count and takes the drift off both ends. The plot ssc_spectrum.png (generator model/ssc_plot.py) draws the spectrum at 3.000 GHz with the mode off and on at 0.5 % and 33.0 kHz, from the loop that the tt run above fitted at band 7.
+Every word that the registers accept stays inside the window at every corner. Over every word the range reaches 0.854 V at slow, above the window, so a rule is needed there. The register block's rule is far stricter than the loop needs: it refuses 22 to 31 of the 71 words of the sweep already at 0.1 %, where the model's own rule refuses 0 to 4 and every word holds. Its constants are the worst band's at the worst corner, and it cannot tell a band that tunes far from one that does not, so a spread-spectrum user sees about half the output range refused at every depth. Per-band headroom constants in the register block, from the tuning tables, are the fix that the model points to. They are not built, and the row ssc_headroom_rule in signoff/pending keeps this open.
+
+The plot ssc_spectrum.png (generator model/ssc_plot.py) draws the spectrum at 3.000 GHz with the mode off and on at 0.5 % and 33.0 kHz, from the loop that the model bench's tt run on commit 414665e fitted at band 7, whose peak reduction equals the table's.
 
 ## 10. Closed loop
 
