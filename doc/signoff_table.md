@@ -1,10 +1,10 @@
 # clkgen sign-off table
 
-The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit 9e14813 with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 52 min 16 s of wall time and 326.7 CPU minutes on this machine, whose other work shared the first 15 minutes of the run (doc/notes/ci-cpu-budget.md). Commits after 9e14813 change documents, the lock plot's title, the two detector decks (their shared circuit moved into one included fixture) and the logic harness's level wait. After those changes the pfd, pfd_locked, logic and search benches were rerun at tt, one bench at a time, and gave the same figures. No whole run followed.
+The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit f71575e with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 47 min 36 s of wall time and 347.5 CPU minutes on 8 cores, not pinned (doc/notes/ci-cpu-budget.md). Commits after f71575e change documents and signoff/pending only.
 
 ## 1. Drawn CML divider cell
 
-signoff/div23_cml.toml ended SIGNOFF PASS: drc, lvs and pex passed, the planted layout fault was caught by lvs, and the cell's area is 5659.5 um2. Its two rows simulate the extracted cell.
+signoff/div23_cml.toml ended SIGNOFF PASS: drc, lvs and pex passed, the planted layout fault was caught by lvs, and the cell's area is 5659.5 um2. Its rows simulate the extracted cell.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -13,7 +13,7 @@ signoff/div23_cml.toml ended SIGNOFF PASS: drc, lvs and pex passed, the planted 
 
 ## 2. Clock generator
 
-signoff/clkgen.toml ended SIGNOFF OPEN with 66 of 72 items met and every missed row in signoff/pending, and the three planted faults were caught. Every bench simulates the two CML divider cells from their extracted netlist (signoff notes "run with the configured netlist: div23_cml"); the other blocks are schematics with estimated wire loads. The status column says "on the schematic" for every row, since the configuration is of kind models and only that one cell is given a netlist. Jitter is a model estimate. The three pump sweep rows read "not measured" because the model bench runs the whole sweep at tt only; their tt figures were 7.74 %, 0.987 ns and 1.001 ns.
+signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items met and every missed row in signoff/pending, and the three planted faults were caught. Every bench simulates the two CML divider cells from their extracted netlist (signoff notes "run with the configured netlist: div23_cml"); the other blocks are schematics with estimated wire loads. The status column says "on the schematic" for every row, since the configuration is of kind models and only that one cell is given a netlist. Jitter is a model estimate. The three pump sweep rows read "not measured" at slow and fast because the model bench runs the whole sweep at tt only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,12 +39,13 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 66 of 72 items met and every missed 
 | RTL output words that differ from the model's bit-exact sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.179 | ns | tt | 0.179 | 0.179 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.091 | ns | tt | 0.091 | 0.091 | met |
+| Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | RTL words that differ from the model in conventional mode | at most 0 | 0 |  | tt | 0 | 0 | met |
 | RTL words that differ from n_int in integer mode | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Largest stage state over random words every edge and every change to zero, share of the 19-bit range (model, bit-exact with the RTL) | at most 50 | 24.99 | % | tt | 24.99 | 24.99 | met |
+| RTL words that differ from the model in dithered mode, from reset and with words that change | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Largest stage state over random words every edge and every change to zero, share of the range of three bits above the word (model, bit-exact with the RTL) | at most 50 | 24.99 | % | tt | 24.99 | 24.99 | met |
 | Failed checks of the logic bench's band search cases at the edge of band 0 and a TIMING write during each count | at most 0 | 0 |  | tt | 0 | 0 | met |
 | vtune after calibration at one temperature extreme, running at the other, worst upward (transistors) | at most 0.85 | 0.7951 | V | slow | 0.74963 | 0.7951 | met on the schematic |
 | vtune after calibration at one temperature extreme, running at the other, worst downward (transistors) | at least 0.3 | 0.39481 | V | slow | 0.39481 | 0.4346 | met on the schematic |
@@ -90,4 +91,7 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 66 of 72 items met and every missed 
 | Least -3 dB frequency of the varactor node against vcp over the lock points, vtune load in place (transistors) | at least 5 | 7.1862 | MHz | fast | 7.1862 | 7.6219 | met on the schematic |
 | Least vctrl in lock over the output range and every band the search may keep (transistors) | at least 0.35 | 0.41303 | V | slow | 0.41303 | 0.43319 | met on the schematic |
 | Largest vctrl in lock over the output range and every band the search may keep (transistors) | at most 0.8 | 0.7692 | V | slow | 0.74553 | 0.7692 | met on the schematic |
+| Drop of the output's peak in a 100 kHz RBW with the 0.5 % spread on, 30 and 33 kHz (model, loop fitted to the blocks) | at least 10 | 19.138 | dB | slow | 19.138 | 19.242 | met on the schematic |
+| Least vctrl over a 0.5 % profile after a full temperature swing, every accepted word (model, tuning from transistors) | at least 0.3 | 0.38649 | V | slow | 0.38649 | 0.41009 | met on the schematic |
+| Largest vctrl over a 0.5 % profile after a full temperature swing, every accepted word (model, tuning from transistors) | at most 0.85 | 0.73034 | V | tt | 0.72184 | 0.73034 | met on the schematic |
 | Phase margin at 2.97 GHz from the short margin bench (model, measured filter transfer, static pump current and oscillator gain) | at least 50 | 61.396 | deg | fast | 61.396 | 63.572 | met on the schematic |

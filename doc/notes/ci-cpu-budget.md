@@ -103,3 +103,16 @@ The whole run that .ci/run made on a clean clone of commit 9e14813 with ../share
 | margin | 34 s | 41 s | 30 s |
 
 The loop and model benches alone took 234 of the 326.7 minutes. Every loop figure equals that of the run of d02d8cf to the digits printed. The aim of 100 CPU minutes is therefore missed after three attempts, and stands in signoff/pending with this figure. A run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was not made: at 326.7 CPU minutes it would take at least 163 minutes of wall time, over the two hours that a run may take. The bench minutes are 165 for the loop bench, 110 for the model bench, 60 for the divider bench and 25 for the logic bench, three times or more the most CPU minutes each took here, so a bench that gets one core still ends. The cuts still open are the loop bench's settling run, whose start the note on the settling start shows to need work of its own (doc/notes/loop-settle-start.md), and the program bits of the divider deck, whose kit flip-flops are 168 of its 384 transistors.
+
+## Run with the flow and the new modes
+
+The whole run that .ci/run made on a clean clone of commit f71575e with ../shared beside it, CI=true and an empty HOME, on 8 cores and not pinned, took 47 min 36 s of wall time and 347.5 CPU minutes. It added the logic's flow through OpenROAD (1975 CPU s in its own run on four threads), the spread-spectrum and dithered cases of the logic and mash benches, and the spread-spectrum stage of the model bench (3 to 5 s a corner). The machine carried no other work during the run. signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items, the three open ones the pump sweep rows at slow and fast, and the three planted faults caught.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 2790 s | 2722 s | 3108 s |
+| loop, settling run | 1609 s | 1559 s | 1656 s |
+| model | 1885 s | 1072 s | 1064 s |
+| margin | 31 s | 42 s | 39 s |
+
+Every figure of the analog benches equals that of the run of 9e14813 to the digits printed. The loop and model benches took 210 of the 347.5 minutes and the flow about a tenth. The aim of 100 CPU minutes stays missed after the three attempts above. A run pinned to two cores would take about three hours at this cost, so none was made.
