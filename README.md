@@ -75,7 +75,7 @@ The table below gives the main figures at the three corners, from the whole sign
 
 Every row of the table is met at every corner in that run. signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items and the three planted faults in the clock generator caught (the fourth, in the layout, is caught by the divider cell's LVS). The three open items are the pump's charge slope and zero-charge lead rows at slow and fast, which the model bench measures at tt only, for its CPU time. The run took 47 min 36 s of wall time and 347.5 CPU minutes on 8 cores.
 
-The four modulators compare as below through the loop fitted at tt (`make mash-compare`, model, jitter an estimate). The HK-MASH gives the lowest worst spur. The dither turns the plain MASH's lines near an integer into noise, which raises the modulator's own noise at 100 kHz by about 7 dB.
+The four modulators compare as below through the loop fitted at tt (`make mash-compare`, model, jitter an estimate). The HK-MASH's worst spur lies 5.5 dB below the plain MASH 1-1-1's, and the plain one started from an odd state reaches the HK-MASH's figure, whose worst line sits next to an integer. The dither turns the plain MASH's lines near an integer into noise, which raises the modulator's own noise at 100 kHz by about 7 dB.
 
 | Modulator | Worst fractional spur (dBc) | Phase noise at 100 kHz (dBc/Hz) | Jitter (ps) |
 |---|---|---|---|

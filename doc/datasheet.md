@@ -286,7 +286,24 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-These rows stand in signoff/pending: the pump's charge slope at slow (12.69 %, missed in `make pump-pulse` after three recorded attempts), and the three pulse rows at slow and fast, which CI does not run for the CPU budget although `make pump-pulse` meets the zero-charge lead rows there. The flow of the logic misses setup by 0.433 ns at the slow corner in the spread-spectrum profile. The crossings of every block's shortest bench, the datasheet over temperature and the spread-spectrum mode's loop-level figures are not built or run yet. The whole CI run of commit 31af289 took 200.3 CPU minutes, 0.3 minutes over its aim of 200, and a second whole run of the same benches on commit d02d8cf took 180.4 CPU minutes and gave every figure identically (doc/notes/ci-cpu-budget.md).
+The whole CI run on a clean clone of commit f71575e repeated every figure of the analog benches of the run of 9e14813 to the digits printed, so the sections above, which name that run, hold for both. It met every row at every corner that it measured, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items (doc/signoff_table.md). The rows and findings below stand in signoff/pending.
+
+| Item | Best figure | Limit | Attempts and notes |
+|---|---|---|---|
+| Pump charge slope, slow | 12.69 % (make pump-pulse) | at most 10 % | three, doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md. Met at tt (7.74 %) and at fast (6.00 %) |
+| Pump zero-charge lead, slow and fast | 0.969 to 1.048 ns (make pump-pulse) | 0.90 to 1.10 ns | met, but measured at tt only in CI, since the whole pump sweep at slow and fast adds about 25 CPU minutes (doc/notes/bench-share.md) |
+| CPU of one whole CI run | 347.5 min on 8 cores | aim of 100 | three, doc/notes/ci-cpu-budget.md. No run pinned to two cores was made |
+| Start of the settling run | 0.30 ns from lock | 1 ns meant | from 1.03 ns the tt run gives 18.59 ppm and 22.9 %, cause of the slow tail not found (doc/notes/loop-settle-start.md) |
+| Divider deck start-up | stops under other step caps | | cause not found (doc/notes/divider-bench-cpu.md) |
+| Divider at ff_hot | solver stop at 1.075 ns | | reltol 1e-3 cures it (doc/notes/divider-crossing-start.md) |
+| Divider at ss_rc_fast | 44 of 98 cycles one short | 0 | first cell loses its division by 3, cause not found (doc/notes/divider-crossing-reference.md) |
+| Oscillator bias lines at ff_hot | 2.656 us | at most 2.05 us | leakage through the 125 kOhm filter resistor (doc/notes/vco-crossings.md) |
+| Clock common mode at ss_cold | 0.515 V | at least 0.55 V | cold follower Vbe at low vcc (doc/notes/vco-crossings.md) |
+| Core peak Vce at ss_rc_fast | 1.4022 V | at most 1.4 V | doc/notes/vco-crossings.md |
+| Pump bleed at ss_cold | 12.79 uA | 13 to 17 uA | doc/notes/pump-crossing-bleed.md |
+| Spread-spectrum headroom rule | refuses 22 to 31 of 71 words at 0.1 % | | safe but strict, per-band constants not built (section 9) |
+
+The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in an earlier version of the design and did not settle within that time (loop_full.md). The logic's power is not simulated.
 
 ## 12. Over temperature
 
