@@ -102,7 +102,7 @@ flow:
 	$(PYTHON) flow/run.py
 
 flow-plot:
-	$(PYTHON_EXE) flow/plot.py build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds doc/layout_logic.png
+	$(PYTHON_EXE) layout/plot.py build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds doc/layout_logic.png 480 480
 
 clean:
 	rm -rf build

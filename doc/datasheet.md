@@ -196,7 +196,7 @@ The figures below come from the run `FLOW_CORES=4 signoff sim signoff/clkgen.tom
 | Cells, of them flip-flops | 11,808, 865 |
 | CPU and wall time of the bench, four threads | 1975 s, 818 s |
 
-The spread-spectrum profile's step register took the worst setup path of the run before, -0.433 ns at slow, through a 13-bit sum of error and remainder and a 14-bit difference less the period. The profile now registers the remainder less the period, so the two sums run side by side (doc/notes/flow-adders-and-routing.md). The routed layout of the run on commit 9b9ce80, with the same floorplan, is drawn in doc/layout_logic.png (generator flow/plot.py, `make flow-plot`).
+The spread-spectrum profile's step register took the worst setup path of the run before, -0.433 ns at slow, through a 13-bit sum of error and remainder and a 14-bit difference less the period. The profile now registers the remainder less the period, so the two sums run side by side (doc/notes/flow-adders-and-routing.md). The routed layout of this run is drawn in doc/layout_logic.png (generator layout/plot.py, `make flow-plot`).
 
 ## 9. Loop model
 
