@@ -139,15 +139,19 @@ def conventional_sequence(X, width=16, count=1000):
 # Conventional MASH with an input sequence and dither
 # ----------------------------------------------------------------------------
 
+def dither_step(state):
+    """The dither LFSR one div edge on."""
+    high, low = DITHER_TAPS
+    return ((state << 1) & ((1 << DITHER_BITS) - 1)) | (((state >> high) ^ (state >> low)) & 1)
+
+
 def dither_bits(count, seed=DITHER_SEED):
     """Bit 0 of the dither LFSR at each div edge from its seed, 0 or 1."""
     state = seed
-    mask = (1 << DITHER_BITS) - 1
-    high, low = DITHER_TAPS
     bits = bytearray(count)
     for n in range(count):
         bits[n] = state & 1
-        state = ((state << 1) & mask) | (((state >> high) ^ (state >> low)) & 1)
+        state = dither_step(state)
     return np.frombuffer(bytes(bits), dtype=np.uint8).astype(np.int64)
 
 
@@ -347,12 +351,7 @@ class Registers:
             self.y3_delay = [y3, self.y3_delay[0]]
         self.state_max = [max(top, -(-v // scale)) for top, v in zip(self.state_max, self.v)]
 
-        if restart:
-            self.dither = DITHER_SEED
-        else:
-            high, low = DITHER_TAPS
-            feedback = ((self.dither >> high) ^ (self.dither >> low)) & 1
-            self.dither = ((self.dither << 1) & ((1 << DITHER_BITS) - 1)) | feedback
+        self.dither = DITHER_SEED if restart else dither_step(self.dither)
 
         word = self.word_taken(mode, frac)
         self.started = True
