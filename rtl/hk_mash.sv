@@ -30,9 +30,9 @@ module hk_mash #(
   // spread-spectrum profile can step the whole word across an integer. A
   // change of mode, and the first edge after reset, restart the modulator,
   // which clears the stages and the cancellation delays but lets the ratio
-  // register run on, so the divider never sees 16 while the loop is closed. The HK word is
-  // limited to M - a1 - 1 so that the first stage cannot run away, and
-  // integer mode takes a zero word.
+  // register run on, so the divider never sees 16 while the loop is closed.
+  // The HK word is limited to M - a1 - 1 so that the first stage cannot run
+  // away, and integer mode takes a zero word.
   logic             started;
   logic             restart;
   logic [1:0]       mode_q;
@@ -84,7 +84,7 @@ module hk_mash #(
   // feed 2 frac and 2 a_i, which leaves y unchanged. The LFSR restarts from
   // its seed with the modulator, so each start gives the same sequence.
   // x1 is registered from the next word, mode and dither bit, so that it
-  // holds what the same sum of the word register and dither would give, without the
+  // holds what the word register and dither would give, without the
   // dither's adder in front of the first stage's carry chain.
   logic [22:0]           dither;
   logic [22:0]           dither_next;
