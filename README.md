@@ -75,7 +75,7 @@ The table below gives the main figures at the three corners, from the whole sign
 
 Every row of the table is met at every corner in that run. signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items and the three planted faults in the clock generator caught (the fourth, in the layout, is caught by the divider cell's LVS). The three open items are the pump's charge slope and zero-charge lead rows at slow and fast, which the model bench measures at tt only, for its CPU time. The run took 47 min 36 s of wall time and 347.5 CPU minutes on 8 cores.
 
-The four modulators compare as below through the loop fitted at tt (`make mash-compare`, model, jitter an estimate). The HK-MASH's worst spur lies 5.5 dB below the plain MASH 1-1-1's, and the plain one started from an odd state reaches the HK-MASH's figure, whose worst line sits next to an integer. The dither turns the plain MASH's lines near an integer into noise, which raises the modulator's own noise at 100 kHz by about 7 dB.
+The four modulators compare as below through the loop fitted to the schematic at tt (`make mash-compare` on commit d9504b2, model, jitter an estimate). The HK-MASH's worst spur lies 5.5 dB below the plain MASH 1-1-1's, and the plain one started from an odd state reaches the HK-MASH's figure, whose worst line sits next to an integer. The dither turns the plain MASH's lines near an integer into noise, which raises the modulator's own noise at 100 kHz by about 7 dB.
 
 | Modulator | Worst fractional spur (dBc) | Phase noise at 100 kHz (dBc/Hz) | Jitter (ps) |
 |---|---|---|---|
@@ -86,7 +86,7 @@ The four modulators compare as below through the loop fitted at tt (`make mash-c
 
 ## 4. Area and power
 
-The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated from their schematics at 0.36 mm2 in all, more than half of it the MIM of the loop filter and the pump's gate-line filters (benches/area.py, datasheet section 13). The logic routes in 166,448 um2 of standard cells on a 0.36 mm2 die (flow bench). The locked loop draws 21.05 mW at tt on transistors (17.26 at slow, 25.30 at fast, 21.01 and 20.99 at tt at -40 and 125 C). The logic's power is not simulated.
+The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated from their schematics at 0.36 mm2 in all, more than half of it the MIM of the loop filter and the pump's gate-line filters (`python3 benches/area.py` on commit 45d1aa7, an estimate from the schematics, datasheet section 13). The logic routes in 166,448 um2 of standard cells on a 0.36 mm2 die (flow bench on commit 45b9e3e, routed layout). The locked loop draws 21.05 mW at tt on transistors with the extracted divider cells (17.26 at slow, 25.30 at fast, in the whole run of f71575e), and 21.01 and 20.99 mW at tt at -40 and 125 C (loop_power bench on commit 8276c00, schematic with the extracted divider cells). The logic's power is not simulated.
 
 ## 5. Not met
 
