@@ -24,9 +24,9 @@ EDGE          = 50e-12                 # rise and fall of the bench sources
 HIGH_TIME     = 3.95e-9
 VCTRLS        = (0.4, 0.6, 0.8)
 LEADS_NS      = tuple(round(0.2 * step, 1) for step in range(1, 11))
-CYCLES        = 15                     # cycles a lead
-AVERAGED      = 5                      # last cycles of a lead averaged
-START_CYCLES  = 25                     # extra cycles at the first lead, settles from the operating point at slow
+CYCLES        = 8                      # cycles a lead
+AVERAGED      = 3                      # last cycles of a lead averaged
+START_CYCLES  = 16                     # cycles one step below the first lead, settles from the operating point
 WINDOW_BEFORE = 1e-9                   # charge window opens this far ahead of a reference edge
 STEADY_FC     = 0.5                    # largest drift between the last two groups of a lead
 MAX_STEP      = 400e-12                # with chgtol 1e-15, 0.3 fC of 10 ps steps
@@ -101,8 +101,13 @@ def one_period(time, current, start, name="waveform"):
 
 
 def schedule(leads_ns, cycles=CYCLES, start_cycles=START_CYCLES):
-    """Lead of every reference cycle (s), the first lead held longer."""
-    leads = [leads_ns[0] * 1e-9] * start_cycles
+    """Lead of every reference cycle (s), the start cycles one lead step below
+    the first lead (at the lead itself if there is only one)."""
+    # Each step of lead leaves a ring of about 0.3 fC and 80 ns in the pump,
+    # still 0.1 to 0.2 fC in the averaged cycles. The step ahead of the first
+    # lead makes that ring alike at every lead, so the slopes keep no share of it.
+    start = 2 * leads_ns[0] - leads_ns[1] if len(leads_ns) > 1 else leads_ns[0]
+    leads = [start * 1e-9] * start_cycles
     for lead in leads_ns:
         leads += [lead * 1e-9] * cycles
     return leads
