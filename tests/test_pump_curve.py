@@ -65,9 +65,9 @@ def test_schedule_starts_one_step_below_the_first_lead():
 
 
 def ringing(k, change):
-    """A decaying ring after each step of lead, 0.2 uA a ns of change (0.32 fC
-    a cycle at a 0.2 ns step), period 10 cycles."""
-    return 0.2e-6 * change / 1e-9 * np.exp(-k / 4) * np.cos(2 * np.pi * k / 10)
+    """A decaying tail after each step of lead, 0.2 uA a ns of change (0.32 fC
+    a cycle at a 0.2 ns step), time constant 3 cycles."""
+    return 0.2e-6 * change / 1e-9 * np.exp(-k / 3)
 
 
 def test_equal_ring_after_every_step_leaves_the_slopes():
@@ -87,6 +87,29 @@ def test_first_lead_without_a_step_ahead_errs_in_the_first_slope():
     slopes = np.diff(charges) / np.diff(np.array(leads) * 1e-9)
     assert abs(slopes[0] / IUP - 1) > 2e-3
     assert slopes[1:] == pytest.approx(np.full(len(leads) - 2, IUP), rel=5e-4)
+
+
+def test_averaged_cycles_skip_the_steps_own_cycle():
+    leads = (0.8, 1.0)
+    time, current = pulse_train(leads)
+    clean = curve.lead_charges(time, current, leads)
+    last = curve.START_CYCLES + 2 * curve.CYCLES
+    for k, moved in ((last - 1, 0.7e-15 / curve.AVERAGED), (last - curve.CYCLES, 0.0)):
+        extra = current.copy()
+        inside = ((time >= curve.FIRST_EDGE + k * curve.PERIOD - curve.WINDOW_BEFORE)
+                  & (time < curve.FIRST_EDGE + (k + 1) * curve.PERIOD - curve.WINDOW_BEFORE))
+        extra[inside] += 0.7e-15 / curve.PERIOD
+        charges = curve.lead_charges(time, extra, leads)
+        assert charges[0] == pytest.approx(clean[0], abs=1e-20)
+        assert charges[1] - clean[1] == pytest.approx(moved, abs=0.003e-15)
+
+
+def test_cycles_that_do_not_fit_a_lead_fail():
+    leads = (0.8, 1.0)
+    time, current = pulse_train(leads)
+    for keywords in ({"averaged": curve.CYCLES + 1}, {"steady": curve.CYCLES // 2 + 1}, {"averaged": 0}):
+        with pytest.raises(curve.MeasureError, match="fit in a lead"):
+            curve.lead_charges(time, current, leads, **keywords)
 
 
 def test_double_current_doubles_slope():
