@@ -52,7 +52,7 @@ BIAS_OUTPUTS  = ("ib_vco", "ib_buf", "ib_div", "ib_cp", "ib_obuf")
 
 PUMP_VCTRL    = 0.60                         # pump curve and locked current
 PUMP_LEADS    = tuple(round(0.2 * step, 1) for step in range(1, 11))   # ns
-PUMP_CYCLES   = 8                            # each lead after one equal step, its ring alike at every lead
+PUMP_CYCLES   = 15                           # the pump's ringing outlasts 10 cycles, and 0.3 ns steps
 REFERENCE_DBC = -150.0                       # reference floor, dBc/Hz at 125 MHz, an assumption
 MODULUS       = 65521
 LOCK_TARGET   = 2.97e9                       # lock from reset, middle of the range

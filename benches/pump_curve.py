@@ -24,10 +24,9 @@ EDGE          = 50e-12                 # rise and fall of the bench sources
 HIGH_TIME     = 3.95e-9
 VCTRLS        = (0.4, 0.6, 0.8)
 LEADS_NS      = tuple(round(0.2 * step, 1) for step in range(1, 11))
-CYCLES        = 8                      # cycles a lead
-AVERAGED      = 7                      # last cycles of a lead averaged, all but the step's own
-STEADY_CYCLES = 3                      # two groups of last cycles compared
-START_CYCLES  = 16                     # cycles one step below the first lead, settles from the operating point
+CYCLES        = 15                     # cycles a lead
+AVERAGED      = 5                      # last cycles of a lead averaged
+START_CYCLES  = 25                     # extra cycles at the first lead, settles from the operating point at slow
 WINDOW_BEFORE = 1e-9                   # charge window opens this far ahead of a reference edge
 STEADY_FC     = 0.5                    # largest drift between the last two groups of a lead
 MAX_STEP      = 400e-12                # with chgtol 1e-15, 0.3 fC of 10 ps steps
@@ -102,41 +101,38 @@ def one_period(time, current, start, name="waveform"):
 
 
 def schedule(leads_ns, cycles=CYCLES, start_cycles=START_CYCLES):
-    """Lead of every reference cycle (s), the start cycles one lead step below
-    the first lead (at the lead itself if there is only one)."""
-    # Each step of lead leaves a ring of about 0.3 fC and 80 ns in the pump.
-    # The step ahead of the first lead makes that ring alike at every lead, so
-    # it adds one charge to every lead's averaged cycles and none to the slopes.
-    start = 2 * leads_ns[0] - leads_ns[1] if len(leads_ns) > 1 else leads_ns[0]
-    leads = [start * 1e-9] * start_cycles
+    """Lead of every reference cycle (s), the first lead held longer."""
+    leads = [leads_ns[0] * 1e-9] * start_cycles
     for lead in leads_ns:
         leads += [lead * 1e-9] * cycles
     return leads
 
 
 def lead_charges(time, current, leads_ns, cycles=CYCLES, start_cycles=START_CYCLES,
-                 averaged=AVERAGED, steady=STEADY_CYCLES, steady_fc=STEADY_FC, name="waveform"):
-    """Steady net charge a cycle (C) at each lead, from one walking transient:
-    the mean of the lead's last `averaged` cycles. The mean of its last `steady`
-    cycles must agree with that of the `steady` cycles before them within steady_fc."""
+                 averaged=AVERAGED, steady_fc=STEADY_FC, name="waveform"):
+    """Steady net charge a cycle (C) at each lead, from one walking transient.
+    Each lead's last `averaged` cycles are averaged and must agree with the
+    `averaged` cycles before them within steady_fc."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or time.size < 3:
         raise MeasureError(f"{name}: time and current must be 1-D arrays of one length")
-    if not 1 <= averaged <= cycles or steady < 1 or 2 * steady > cycles:
-        raise MeasureError("the averaged cycles and two groups of steady cycles must fit in a lead")
+    if averaged < 1 or 2 * averaged > cycles:
+        raise MeasureError("two groups of averaged cycles must fit in a lead")
     charges = []
     for index, lead in enumerate(leads_ns):
         last = start_cycles + (index + 1) * cycles
-        charge = np.array([window_charge(time, current,
-                                         FIRST_EDGE + k * PERIOD - WINDOW_BEFORE,
-                                         FIRST_EDGE + (k + 1) * PERIOD - WINDOW_BEFORE)
-                           for k in range(last - max(averaged, 2 * steady), last)])
-        before, after = charge[-2 * steady:-steady].mean(), charge[-steady:].mean()
-        if abs(after - before) > steady_fc * 1e-15:
-            raise MeasureError(f"{name}: not steady at {lead} ns, {before * 1e15:+.2f} then "
-                               f"{after * 1e15:+.2f} fC a cycle")
-        charges.append(float(charge[-averaged:].mean()))
+        groups = []
+        for first in (last - 2 * averaged, last - averaged):
+            group = [window_charge(time, current,
+                                   FIRST_EDGE + k * PERIOD - WINDOW_BEFORE,
+                                   FIRST_EDGE + (k + 1) * PERIOD - WINDOW_BEFORE)
+                     for k in range(first, first + averaged)]
+            groups.append(np.mean(group))
+        if abs(groups[1] - groups[0]) > steady_fc * 1e-15:
+            raise MeasureError(f"{name}: not steady at {lead} ns, {groups[0] * 1e15:+.2f} then "
+                               f"{groups[1] * 1e15:+.2f} fC a cycle")
+        charges.append(groups[1])
     return charges
 
 

@@ -16,26 +16,18 @@ BLEED = 15e-6
 
 
 def pulse_train(leads_ns, iup=IUP, bleed=BLEED, cycles=curve.CYCLES, start=curve.START_CYCLES,
-                step=5e-12, sign=1.0, ring=None):
+                step=5e-12, sign=1.0):
     """Pump current of an ideal detector: up for the lead each cycle with 10 ps
-    ramps centred on the edges, bleed always. ring(k, change) is a current (A)
-    added over the whole k-th cycle after a change of lead (s)."""
+    ramps centred on the edges, bleed always."""
     schedule = curve.schedule(leads_ns, cycles, start)
     stop = curve.FIRST_EDGE + len(schedule) * curve.PERIOD
     time = np.arange(0, stop + step / 2, step)
     corners, levels = [0.0], [0.0]
     for k, lead in enumerate(schedule):
         edge = curve.FIRST_EDGE + k * curve.PERIOD
-        if lead > 2 * step:
-            corners += [edge - step, edge + step, edge + lead - step, edge + lead + step]
-            levels += [0.0, sign * iup, sign * iup, 0.0]
+        corners += [edge - step, edge + step, edge + lead - step, edge + lead + step]
+        levels += [0.0, sign * iup, sign * iup, 0.0]
     current = np.interp(time, corners + [stop], levels + [0.0]) - bleed
-    if ring is not None:
-        cycle = np.floor((time - curve.FIRST_EDGE + curve.WINDOW_BEFORE) / curve.PERIOD).astype(int)
-        changes = [(k, b - a) for k, (a, b) in enumerate(zip(schedule, schedule[1:]), 1) if b != a]
-        for first, change in changes:
-            after = cycle >= first
-            current[after] += ring(cycle[after] - first, change)
     return time, current
 
 
@@ -53,63 +45,6 @@ def test_known_charges():
     charges = curve.lead_charges(time, current, leads)
     expected = [IUP * lead * 1e-9 - BLEED * curve.PERIOD for lead in leads]
     assert charges == pytest.approx(expected, abs=0.01e-15)
-
-
-def test_schedule_starts_one_step_below_the_first_lead():
-    leads = curve.schedule((0.2, 0.4, 0.6), cycles=8, start_cycles=16)
-    assert len(leads) == 16 + 3 * 8
-    assert leads[0] == pytest.approx(0.0) and leads[15] == pytest.approx(0.0)
-    assert leads[16] == pytest.approx(0.2e-9) and leads[-1] == pytest.approx(0.6e-9)
-    assert curve.schedule((0.8, 1.2), 2, 3)[:3] == pytest.approx([0.4e-9] * 3)
-    assert curve.schedule((1.5,), 2, 3) == pytest.approx([1.5e-9] * 5)
-
-
-def ringing(k, change):
-    """A decaying tail after each step of lead, 0.2 uA a ns of change (0.32 fC
-    a cycle at a 0.2 ns step), time constant 3 cycles."""
-    return 0.2e-6 * change / 1e-9 * np.exp(-k / 3)
-
-
-def test_equal_ring_after_every_step_leaves_the_slopes():
-    leads = curve.LEADS_NS
-    charges = np.array(curve.lead_charges(*pulse_train(leads, ring=ringing), leads))
-    expected = np.array([IUP * lead * 1e-9 - BLEED * curve.PERIOD for lead in leads])
-    bias = charges - expected
-    assert abs(bias[0]) > 0.02e-15
-    assert bias == pytest.approx(np.full(len(leads), bias[-1]), abs=0.01e-15)
-    slopes = np.diff(charges) / np.diff(np.array(leads) * 1e-9)
-    assert slopes == pytest.approx(np.full(len(leads) - 1, IUP), rel=5e-4)
-
-
-def test_first_lead_without_a_step_ahead_errs_in_the_first_slope():
-    leads = curve.LEADS_NS
-    charges = np.array(curve.lead_charges(*pulse_train(leads, start=0, ring=ringing), leads, start_cycles=0))
-    slopes = np.diff(charges) / np.diff(np.array(leads) * 1e-9)
-    assert abs(slopes[0] / IUP - 1) > 2e-3
-    assert slopes[1:] == pytest.approx(np.full(len(leads) - 2, IUP), rel=5e-4)
-
-
-def test_averaged_cycles_skip_the_steps_own_cycle():
-    leads = (0.8, 1.0)
-    time, current = pulse_train(leads)
-    clean = curve.lead_charges(time, current, leads)
-    last = curve.START_CYCLES + 2 * curve.CYCLES
-    for k, moved in ((last - 1, 0.7e-15 / curve.AVERAGED), (last - curve.CYCLES, 0.0)):
-        extra = current.copy()
-        inside = ((time >= curve.FIRST_EDGE + k * curve.PERIOD - curve.WINDOW_BEFORE)
-                  & (time < curve.FIRST_EDGE + (k + 1) * curve.PERIOD - curve.WINDOW_BEFORE))
-        extra[inside] += 0.7e-15 / curve.PERIOD
-        charges = curve.lead_charges(time, extra, leads)
-        assert charges[0] == pytest.approx(clean[0], abs=1e-20)
-        assert charges[1] - clean[1] == pytest.approx(moved, abs=0.003e-15)
-
-
-def test_cycles_that_do_not_fit_a_lead_fail():
-    leads = (0.8, 1.0)
-    time, current = pulse_train(leads)
-    for keywords in ({"averaged": curve.CYCLES + 1}, {"steady": curve.CYCLES // 2 + 1}, {"averaged": 0}):
-        with pytest.raises(curve.MeasureError, match="fit in a lead"):
-            curve.lead_charges(time, current, leads, **keywords)
 
 
 def test_double_current_doubles_slope():

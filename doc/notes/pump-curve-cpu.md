@@ -32,3 +32,80 @@ The current sensor rows feed the pump's output current, scaled by the gain, into
 ## 3. Result
 
 Gear costs more at equal accuracy and is less accurate at default tolerances. A largest step of 2 ns saves 3 % of the iterations, and 1 ns falling edges of the bench sources save 7 % but move one slope by 0.9 uA. A looser abstol and vntol change nothing. Chgtol 3e-15 saves 30 % of the iterations and reltol 3e-3 saves 41 %, but each moves every charge up by about 1 fC (about 9 ps of zero-charge lead) and one slope by 0.5 to 1.2 uA (up to 1 point), at the edge of the accuracy the bench must keep. Both together with a 2 ns largest step save nothing more and leave the charges 3 to 4 fC off, with one lead not steady. Even at reltol 3e-3 the deck takes about 460 iterations a cycle, which would give about 380 CPU s a corner. Default tolerances take as many iterations, with charges up to 5.6 fC off. A reduced filter load was not tried. The bench keeps trap, chgtol 1e-15 and 400 ps, with its figures and CPU times unchanged (tt 8.4 %, 0.973 to 1.041 ns, 118.8 uA, 648 s).
+
+## 4. Eight cycles a lead at every corner, not taken
+
+The model bench's pump sweep took 1186 CPU s at tt in the whole CI run of f71575e, and its pump curve at 0.6 V alone 355 and 375 s at slow and fast, where the pulse rows are not measured. A sweep of 8 cycles a lead in place of 15 would run at every corner for about the CPU that tt alone takes. It halved the sweep's CPU and kept the pulse figures at tt within their own scatter, but it moved the fractional spur by more than the scatter that the sweep's own cycles give, so the bench is unchanged.
+
+### The ring after a step of lead
+
+The charge a cycle in the whole CI run's sweep (tt at 0.4, 0.6 and 0.8 V, and the 0.6 V curve at slow and fast) rings after every 0.2 ns step of lead. It lies about 0.3 fC below its final value in the first three cycles after the step and up to 0.3 fC above it in cycles 5 to 8, and it is within 0.05 fC after 11 cycles at tt and fast and after about 14 at slow. The cycle mean of the dummy node (xcp.dummy) moves with it, dipping by about 1.8 mV and then overshooting, while the mean of vcp steps by 2.6 mV through the 1 kOhm hold (tt, 0.6 V). The source of the ring was not isolated further. At one vctrl and corner the ring is alike after every step within about 0.1 fC. Besides the ring, single cycles stand off by up to 0.4 fC where the time steps fall unluckily.
+
+### The schedule tried
+
+The sweep started with 16 cycles one lead step below the first lead (0.0 ns), so that the first lead too followed a 0.2 ns step, then ran 8 cycles a lead (96 cycles a vctrl in place of 175). Whatever the ring adds to a fixed set of cycles after a step it then adds alike to every lead, so it leaves the slopes and moves only the zero-charge lead. In the CI run's cycles the mean of cycles 2 to 8 after a step lay within 0.07 fC of the settled charge at every corner, where the mean of cycles 6 to 8 lay 0.06 to 0.22 fC above it. The landed form took the mean of cycles 2 to 8 and checked steadiness on the last three cycles against the three before, within 0.5 fC (commits f49b296 and 0f47b14, reverted).
+
+### Sweep alone at tt, before and after
+
+Both sweeps ran side by side, one core each, on the header and cells of the CI run of f71575e at tt (schematic, the pump, detector and filter cells unchanged up to 7333021), through a driver that calls pulse_sweep of benches/pump_curve.py on a run folder (build/trial-base-tt with the file of 7333021, build/trial-new-tt with that of f49b296, whose figures were taken again from the same waveforms with the mean of cycles 2 to 8). The machine carried a load of 3 to 6 from other benches.
+
+| Sweep at tt | Before | After |
+|---|---|---|
+| Cycles a vctrl | 175 | 96 |
+| Accepted time points, 3 vctrls | 82118 | 43159 |
+| CPU s (wall s) | 1143.7 (1227) | 581.9 (622) |
+| pulse_slope_error_pct | 7.74031 | 8.17588 |
+| Worst slope | 108.1 uA, 0.8 V, 0.7 ns | 107.6 uA, 0.8 V, 0.7 ns |
+| pulse_zero_lead_min_ns | 0.986779 | 0.986539 |
+| pulse_zero_lead_max_ns | 1.00131 | 1.00112 |
+| pulse_iup_ua | 118.562 | 118.562 |
+
+The run before repeated the CI run's figures to every digit. The sweep took 49 % less CPU and 47 % fewer time points.
+
+### Scatter of the sweep from its own cycles
+
+No scatter of the whole sweep is recorded, so the run before was taken apart by its own cycles: one of its five averaged cycles left out in turn, or cycles 9 to 13, 10 to 14 or 12 to 15 in place of 11 to 15. The model's fractional spur was computed again for each of those curves with the functions of benches/model.py, on the tuning table, filter and pump noise of the model bench run below at tt (that run's own curve and the CI run's curve gave -55.8107 and -52.3518 dBc again, as their benches printed). The table gives the span of the variants against the sweep of 8 cycles.
+
+| Figure at tt | Base, 8 variants of its cycles | 8 cycles a lead |
+|---|---|---|
+| pulse_slope_error_pct | 7.63 to 8.08 | 8.18 |
+| pulse_zero_lead_min_ns | 0.98665 to 0.98679 | 0.98654 |
+| pulse_zero_lead_max_ns | 1.00117 to 1.00132 | 1.00112 |
+| frac_spur_dbc (word 255) | -50.97 to -54.02 | -55.81 |
+
+The fractional spur follows the curve's fine shape near the zero-charge lead. The second difference of the 0.6 V charges at 0.8 ns was 0.23 fC in the run before and 0.10 fC after, and the base's variants of its own cycles alone moved the spur by 3 dB. The spur came out 1.8 dB below the span of the base's variants at tt, and at slow it moved from -60.03 dBc (word 65504) to -54.83 dBc (word 255).
+
+### Model bench with the sweep at every corner
+
+The model bench of commit 0f47b14 (pump sweep at tt, slow and fast) ran as `signoff sim signoff/clkgen.toml model --corner tt -j 1 --out build/model-tt` and likewise at slow (build/model-slow), and the sweep alone at fast through the driver (build/trial-new-fast). Every figure of the bench that does not read the pump curve equalled the CI run's at tt and slow. The table gives the pulse figures and the main ones that read the curve, and the crossovers, the other jitter parts and the spread-spectrum tracking moved in their fourth or fifth digit. CPU is as printed. The machine carried a load of 4 to 8.
+
+| Figure | tt CI | tt 8 cycles | slow CI | slow 8 cycles | fast, make pump-pulse | fast 8 cycles |
+|---|---|---|---|---|---|---|
+| pulse_slope_error_pct | 7.74031 | 8.17588 | 12.69 | 13.5567 | 6.00 | 6.14573 |
+| pulse_zero_lead_min_ns | 0.986779 | 0.986539 | 1.023 | 1.02328 | 0.969 | 0.968843 |
+| pulse_zero_lead_max_ns | 1.00131 | 1.00112 | 1.048 | 1.04579 | 0.979 | 0.978411 |
+| pump_gain_ua | 112.993 | 112.999 | 109.506 | 109.464 | | |
+| phase_margin_deg | 62.7338 | 62.7336 | 61.3924 | 61.3963 | | |
+| jitter_ps | 0.778878 | 0.777886 | 0.821455 | 0.823559 | | |
+| jitter_modulator_ps | 0.300136 | 0.29776 | 0.289345 | 0.294662 | | |
+| phase_noise_1mhz_dbc | -108.269 | -108.289 | -105.458 | -105.399 | | |
+| ref_spur_dbc | -69.5934 | -69.5868 | -72.7535 | -72.7407 | | |
+| frac_spur_dbc | -52.3518 | -55.8107 | -60.0279 | -54.8266 | | |
+| Pump sweep stage, CPU s | 1186.1 | 680.5 | 355 (0.6 V only) | 650.3 | 375 (0.6 V only) | 676.7 (driver) |
+| Bench, CPU s | 1884.7 | 1516.8 | 1072.3 | 1522.3 | 1064 | |
+
+At slow the worst slope, 98.6 uA at 0.8 V and 0.7 ns, lies 2.5 uA below its neighbours. There the charge after each step decays from about 1.3 fC above its final value over about 4 cycles, and the lead of 0.8 ns stood about 0.3 fC low over most of its cycles. The slope error there moved 0.87 points, and the sweep before the change at slow (build/trial-base-slow) was not finished in time to give the scatter there.
+
+### Other trials judged
+
+Fewer leads or vctrls were not tried. The slope row reads every pair of adjacent leads from 0.2 to 2.0 ns at vctrl 0.4 to 0.8 V, so a coarser grid would change its measurement, and the model's fractional spur reads the whole 0.6 V curve. The zero-charge rows alone would need only the leads around 1.0 ns.
+
+The sweep already walks all ten leads in one transient a vctrl. A shorter dwell a lead is the trial above.
+
+One ngspice run looping over the vctrls with alter and reset was not built. A deck of the sweep stopped after 2.5 ns (parse, operating point and the first edge) took 0.67 CPU s, so the loop would save about 2 s of about 600 a corner.
+
+Taking the model's 0.6 V curve from the whole sweep at every corner is what the schedule above would give. With 15 cycles a lead it would add about 25 CPU minutes a run (doc/notes/bench-share.md).
+
+### Result
+
+The bench keeps 15 cycles a lead and the whole sweep at tt only. A shorter sweep can land only with a measure of the fractional spur that does not follow sub-femtocoulomb structure of single leads, or with a recorded scatter of that spur that covers the move (for instance from sweeps perturbed only in the solver's step). Neither was made here.
