@@ -35,7 +35,7 @@ Gear costs more at equal accuracy and is less accurate at default tolerances. A 
 
 ## 4. Eight cycles a lead at every corner, not taken
 
-The model bench's pump sweep took 1186 CPU s at tt in the whole CI run of f71575e, and its pump curve at 0.6 V alone 355 and 375 s at slow and fast, where the pulse rows are not measured. A sweep of 8 cycles a lead in place of 15 would run at every corner for about the CPU that tt alone takes. It halved the sweep's CPU and kept the pulse figures at tt within their own scatter, but it moved the fractional spur by more than the scatter that the sweep's own cycles give, so the bench is unchanged.
+The model bench's pump sweep took 1186 CPU s at tt in the whole CI run of f71575e, and its pump curve at 0.6 V alone 355 and 375 s at slow and fast, where the pulse rows are not measured. A sweep of 8 cycles a lead in place of 15 would run at every corner for about the CPU that tt alone takes. It halved the sweep's CPU, but it moved the slope error at slow, the largest zero-charge lead at slow and the fractional spur at tt beyond the scatter that the sweep's own cycles give, so the bench is unchanged.
 
 ### The ring after a step of lead
 
@@ -64,16 +64,16 @@ The run before repeated the CI run's figures to every digit. The sweep took 49 %
 
 ### Scatter of the sweep from its own cycles
 
-No scatter of the whole sweep is recorded, so the run before was taken apart by its own cycles: one of its five averaged cycles left out in turn, or cycles 9 to 13, 10 to 14 or 12 to 15 in place of 11 to 15. The model's fractional spur was computed again for each of those curves with the functions of benches/model.py, on the tuning table, filter and pump noise of the model bench run below at tt (that run's own curve and the CI run's curve gave -55.8107 and -52.3518 dBc again, as their benches printed). The table gives the span of the variants against the sweep of 8 cycles.
+No scatter of the whole sweep is recorded, so the runs before at tt and slow (build/trial-base-tt and build/trial-base-slow, the latter with the CI run's slow header and cells, 1188.9 CPU s, figures equal to make pump-pulse's) were taken apart by their own cycles: one of the five averaged cycles left out in turn, or cycles 9 to 13, 10 to 14 or 12 to 15 in place of 11 to 15. The model's fractional spur was computed again for each of those curves with the functions of benches/model.py, on the tuning table, filter and pump noise of the model bench runs below (those runs' own curves and the CI run's tt curve gave -55.8107, -54.8266 and -52.3518 dBc again, as their benches printed). The table gives the span of the variants against the sweep of 8 cycles.
 
-| Figure at tt | Base, 8 variants of its cycles | 8 cycles a lead |
-|---|---|---|
-| pulse_slope_error_pct | 7.63 to 8.08 | 8.18 |
-| pulse_zero_lead_min_ns | 0.98665 to 0.98679 | 0.98654 |
-| pulse_zero_lead_max_ns | 1.00117 to 1.00132 | 1.00112 |
-| frac_spur_dbc (word 255) | -50.97 to -54.02 | -55.81 |
+| Figure | tt, base variants | tt, 8 cycles | slow, base variants | slow, 8 cycles |
+|---|---|---|---|---|
+| pulse_slope_error_pct | 7.63 to 8.08 | 8.18 | 12.46 to 12.99 | 13.56 |
+| pulse_zero_lead_min_ns | 0.98665 to 0.98679 | 0.98654 | 1.02255 to 1.02325 | 1.02328 |
+| pulse_zero_lead_max_ns | 1.00117 to 1.00132 | 1.00112 | 1.04769 to 1.04786 | 1.04579 |
+| frac_spur_dbc | -50.97 to -54.02 | -55.81 | -54.25 to -64.39 | -54.83 |
 
-The fractional spur follows the curve's fine shape near the zero-charge lead. The second difference of the 0.6 V charges at 0.8 ns was 0.23 fC in the run before and 0.10 fC after, and the base's variants of its own cycles alone moved the spur by 3 dB. The spur came out 1.8 dB below the span of the base's variants at tt, and at slow it moved from -60.03 dBc (word 65504) to -54.83 dBc (word 255).
+The fractional spur follows the curve's fine shape near the zero-charge lead, and the base's variants of its own cycles alone moved it by 3 dB at tt and 10 dB at slow, where the worst word changes between 255, 65504 and 65520. The second difference of the tt charges at 0.6 V and 0.8 ns was 0.23 fC in the run before and 0.10 fC after. With 8 cycles the spur came out 1.8 dB below the base's span at tt, the slope error 0.10 points above it at tt and 0.57 points above it at slow, and the largest zero-charge lead 1.9 ps below it at slow.
 
 ### Model bench with the sweep at every corner
 
@@ -94,7 +94,7 @@ The model bench of commit 0f47b14 (pump sweep at tt, slow and fast) ran as `sign
 | Pump sweep stage, CPU s | 1186.1 | 680.5 | 355 (0.6 V only) | 650.3 | 375 (0.6 V only) | 676.7 (driver) |
 | Bench, CPU s | 1884.7 | 1516.8 | 1072.3 | 1522.3 | 1064 | |
 
-At slow the worst slope, 98.6 uA at 0.8 V and 0.7 ns, lies 2.5 uA below its neighbours. There the charge after each step decays from about 1.3 fC above its final value over about 4 cycles, and the lead of 0.8 ns stood about 0.3 fC low over most of its cycles. The slope error there moved 0.87 points, and the sweep before the change at slow (build/trial-base-slow) was not finished in time to give the scatter there.
+At slow the worst slope, 98.6 uA at 0.8 V and 0.7 ns, lies 2.5 uA below its neighbours. There the charge after each step decays from about 1.3 fC above its final value over about 4 cycles, and the lead of 0.8 ns stood about 0.3 fC low over most of its cycles. The slope error there moved 0.87 points against make pump-pulse.
 
 ### Other trials judged
 
@@ -108,4 +108,4 @@ Taking the model's 0.6 V curve from the whole sweep at every corner is what the 
 
 ### Result
 
-The bench keeps 15 cycles a lead and the whole sweep at tt only. A shorter sweep can land only with a measure of the fractional spur that does not follow sub-femtocoulomb structure of single leads, or with a recorded scatter of that spur that covers the move (for instance from sweeps perturbed only in the solver's step). Neither was made here.
+The bench keeps 15 cycles a lead and the whole sweep at tt only. A shorter sweep could land with a recorded scatter that covers its moves, for instance from whole sweeps perturbed only in the solver's step, which were not run here. The fractional spur moves by several dB with sub-femtocoulomb changes of single leads in the present sweep too.
