@@ -43,7 +43,7 @@ The charge a cycle in the whole CI run's sweep (tt at 0.4, 0.6 and 0.8 V, and th
 
 ### The schedule tried
 
-The sweep started with 16 cycles one lead step below the first lead (0.0 ns), so that the first lead too followed a 0.2 ns step, then ran 8 cycles a lead (96 cycles a vctrl in place of 175). Whatever the ring adds to a fixed set of cycles after a step it then adds alike to every lead, so it leaves the slopes and moves only the zero-charge lead. In the CI run's cycles the mean of cycles 2 to 8 after a step lay within 0.07 fC of the settled charge at every corner, where the mean of cycles 6 to 8 lay 0.06 to 0.22 fC above it. The landed form took the mean of cycles 2 to 8 and checked steadiness on the last three cycles against the three before, within 0.5 fC (commits f49b296 and 0f47b14, reverted).
+The sweep started with 16 cycles one lead step below the first lead (0.0 ns), so that the first lead too followed a 0.2 ns step, then ran 8 cycles a lead (96 cycles a vctrl in place of 175). Whatever the ring adds to a fixed set of cycles after a step it then adds alike to every lead, so it leaves the slopes and moves only the zero-charge lead. In the CI run's cycles the mean of cycles 2 to 8 after a step lay within 0.07 fC of the settled charge at every corner, where the mean of cycles 6 to 8 lay 0.06 to 0.22 fC above it. The form that ran took the mean of cycles 2 to 8 and checked steadiness on the last three cycles against the three before, within 0.5 fC (commits f49b296 and 0f47b14, reverted).
 
 ### Sweep alone at tt, before and after
 
@@ -77,7 +77,7 @@ The fractional spur follows the curve's fine shape near the zero-charge lead, an
 
 ### Model bench with the sweep at every corner
 
-The model bench of commit 0f47b14 (pump sweep at tt, slow and fast) ran as `signoff sim signoff/clkgen.toml model --corner tt -j 1 --out build/model-tt` and likewise at slow (build/model-slow), and the sweep alone at fast through the driver (build/trial-new-fast). Every figure of the bench that does not read the pump curve equalled the CI run's at tt and slow. The table gives the pulse figures and the main ones that read the curve, and the crossovers, the other jitter parts and the spread-spectrum tracking moved in their fourth or fifth digit. CPU is as printed. The machine carried a load of 4 to 8.
+The model bench of commit 0f47b14 (pump sweep at tt, slow and fast) ran as `signoff sim signoff/clkgen.toml model --corner tt -j 1 --out build/model-tt` and likewise at slow (build/model-slow), and the sweep alone at fast through the driver on the CI run's fast header and cells (build/trial-new-fast, pump_curve.py of 0f47b14). Every figure of the bench that does not read the pump curve equalled the CI run's at tt and slow. The table gives the pulse figures and the main ones that read the curve, and the crossovers, the other jitter parts and the spread-spectrum tracking moved in their fourth or fifth digit. CPU is as printed. The machine carried a load of 4 to 8.
 
 | Figure | tt CI | tt 8 cycles | slow CI | slow 8 cycles | fast, make pump-pulse | fast 8 cycles |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The model bench of commit 0f47b14 (pump sweep at tt, slow and fast) ran as `sign
 | Pump sweep stage, CPU s | 1186.1 | 680.5 | 355 (0.6 V only) | 650.3 | 375 (0.6 V only) | 676.7 (driver) |
 | Bench, CPU s | 1884.7 | 1516.8 | 1072.3 | 1522.3 | 1064 | |
 
-At slow the worst slope, 98.6 uA at 0.8 V and 0.7 ns, lies 2.5 uA below its neighbours. There the charge after each step decays from about 1.3 fC above its final value over about 4 cycles, and the lead of 0.8 ns stood about 0.3 fC low over most of its cycles. The slope error there moved 0.87 points against make pump-pulse.
+At slow the worst slope, 98.6 uA at 0.8 V and 0.7 ns, lies 2.5 uA below its neighbours. At that vctrl the charge after each step decays from about 1.3 fC above its final value over about 4 cycles, and the lead of 0.8 ns stood about 0.3 fC low over most of its cycles. The slope error there moved 0.87 points against make pump-pulse.
 
 ### Other trials judged
 
