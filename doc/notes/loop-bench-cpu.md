@@ -266,3 +266,45 @@ With the bench's start, xtrtol 2 and 3 over the whole run (section 5.6 ran them 
 | CPU (s) | 1702 | 1446 | 1198 |
 
 Neither was taken. A looser tolerance for the start alone is not open either. In a small RC deck, ngspice 45 kept the time points of the old reltol after `stop when time > 5e-7`, `delete all`, `option reltol=0.05` and `resume`, although the same option given before `tran` cut the points from 86 to 25.
+
+## 7. Time points of the detector decks and the ten-cycle run
+
+The detector decks (the four zero-charge sweeps and the two sign runs) now copy the divider's falling edge with the corners that a line holds within 1 mV, and keep every corner of its rising edge. This takes 22 % of their time points out with their figures held. No other cut of this section held its figures, and the settling run is unchanged.
+
+### 7.1 Where the time points go
+
+The trials below are `ngspice -b` on copies of the decks of the CI run of commit f71575e at tt (schematic, extracted divider cells), whose loop bench and cells are those of this branch's base. Each copy of an unchanged deck repeated that run's time points and figures exactly. The settling run of that run took 84 364 points, 150 a reference cycle between 1.0 and 3.4 us. Counted from the divider's rising edge, about 45 of them fall in the first 1.2 ns (detector, pump and the modulator's output 0.3 ns after the edge), about 20 at the count's step and the divider's fall 4.3 to 4.9 ns after it, about 25 at the reference's falling edge and about 30 at its rising edge. Its sources set few breakpoints (four a reference cycle in the reference, two a count step in the count bridge), and section 2 already moved the count ramps, the reference's ramps and the comparator. No new trial was made on it.
+
+The detector decks copy the divider's edge from the divider run as a PWL source with 51 corners every 10 ps over 250 ps each side of each edge. ngspice sets a breakpoint at every corner, and after each it drops to first-order integration and cuts the next step to a tenth of the shorter of the last step and the gap to the next corner, so the 1.0 ns sweep spent 450 of its 551 points a reference cycle within 250 ps of the copied edges, about 4.5 points for each 10 ps segment.
+
+### 7.2 Copied divider edge
+
+The 1.0 ns sweep (12 cycles) and the +400 ps sign run (20 cycles) were run with the copied edge thinned in different ways, a simplification that keeps every corner whose removal would move the waveform by more than 1 mV. The charge is the sweep's mean over its last four cycles, and the sign run's over its ten offset cycles.
+
+| Deck, tt | Time points | Charge (fC) | CPU (s) |
+|---|---|---|---|
+| 1.0 ns sweep, unchanged | 6932 | -5.277 | 71.8 |
+| 1.0 ns sweep, both edges thinned | 3557 | -1.748 | 32.6 |
+| 1.0 ns sweep, falling edge and the rising edge ahead of its crossing thinned | 4538 | -6.161 | 53.6 |
+| 1.0 ns sweep, falling edge thinned | 5375 | -5.273 | 53.7 |
+| 1.0 ns sweep, unchanged, largest step 3 ps | 37 583 | -3.269 | 271.3 |
+| 1.0 ns sweep, both edges thinned, largest step 3 ps | 35 576 | -3.268 | 251.6 |
+| +400 ps sign run, unchanged | 10 780 | +438.603 | 125.4 |
+| +400 ps sign run, falling edge thinned | 8331 | +438.415 | 88.6 |
+
+The unchanged sweep and the one with the falling edge thinned ran side by side, one core each. The other rows ran beside one another or alone on a machine at a load of 2 to 10, so their CPU seconds compare loosely and the points are the firmer measure.
+
+With a 3 ps step cap the thinned and the unchanged edge gave the same charge to 0.001 fC, so the thinned waveform itself moves nothing. The charge follows the time steps that the corners set while the detector and pump are active: thinning the rising edge moved it by +3.5 fC and thinning the part ahead of its crossing by -0.9 fC, against a slope of 0.114 fC a ps of lead between the 0.95 and 1.25 ns sweeps. That is 31 and 8 ps of zero-charge lead against the 3 ps of section 5.2, so neither was taken. The detector and pump are idle at the falling edge (4.2 ns after the rising one), and thinning it moved the sweep's charge by 0.004 fC (0.04 ps of lead) and the sign run's by 0.04 %, against 1.2 %. That cut is taken (SHAPE_TOLERANCE in benches/loop.py, measure.simplified_pwl, tested in tests/test_loop_measure.py). Its falling edge keeps 21 of 51 corners at tt.
+
+The same runs show that the sweep's charge at the bench's steps lies 2.0 fC from its value with a 3 ps cap, which is 18 ps of zero-charge lead at 1.0 ns. Only this one sweep was run with the cap, and no change to the bench is made for it.
+
+### 7.3 Other parts
+
+| Trial | Result | Taken |
+|---|---|---|
+| The four sweeps and the two sign runs in one ngspice run | reading the deck and its operating point take 3.2 CPU s of a sweep, so at most about 15 s a corner, and the runs would no longer run beside the settling run | no |
+| Ten-cycle run at 25 steps an oscillator cycle (13.5 ps cap, from 6.7 ps) | 13 654 time points against 14 500 (6 % fewer, 551 CPU s on a machine at a load of 10), power 21.0484 against 21.0483 mW, divider edges moved by up to 16.5 ps, 266 oscillator edges against 267 | no |
+| Divider run at a larger step cap | its cap binds 43 % of its steps with xtrtol 7 as the ten-cycle run's binds 41 %, but its delay, edge shape and frequency feed the settling run, the sweeps and the prediction of the ten-cycle run (section 5.3) | not run |
+| Output of the settling run | 84 364 rows of five vectors, 8.2 MB written once at the end | no cost to cut |
+
+The ten-cycle run and the divider run have no print step of their own: their tran step is the step cap, and every accepted point is written. Their lengths are set by the count's eleven commanded cycles and the power's eight reference periods (section 4), and by the start-up and reset count (section 5.3).
