@@ -81,7 +81,6 @@ SWEEP_AVERAGE  = 4                     # last cycles averaged
 SWEEP_FIRST    = 4e-9
 SHAPE_HALF     = 250e-12               # divider edge copied this far each side
 SHAPE_STEP     = 10e-12
-SHAPE_TOLERANCE = 1e-3                 # falling edge held within this of its samples, V
 FIRST_STEP     = 1e-12                 # 10 ps stopped the 1.0 ns sweep at tt, timestep too small
 
 SIGN_FIRST     = 3e-9                  # sign runs: first compared divider edge after this
@@ -649,13 +648,7 @@ def predicted_edges(run, plan):
 def divider_pwl(run, edges, vdd):
     """The measured divider pulse repeated at the given rising crossings."""
     rise_offsets, rise_values = run["rise_shape"]
-
-    # falling edge with fewer corners
-    # ngspice sets a breakpoint at every corner and cuts the step after each.
-    # The detector and pump are idle at the falling edge, so its corners go
-    # where a line holds them, while the rising edge keeps all of its own:
-    # the steps they set are the ones the pump's charge was measured with.
-    fall_offsets, fall_values = measure.simplified_pwl(*run["fall_shape"], SHAPE_TOLERANCE)
+    fall_offsets, fall_values = run["fall_shape"]
     points = [(0.0, float(rise_values[0]))]
     for edge in edges:
         points += list(zip(edge + rise_offsets, rise_values))

@@ -307,42 +307,6 @@ def edge_shape(time, value, crossing, half_width, step):
     return offsets, np.interp(crossing + offsets, time, value)
 
 
-def simplified_pwl(time, value, tolerance):
-    """Corners of a piecewise-linear waveform kept where dropping them would
-    move it by more than tolerance; returns the kept (time, value) pairs.
-
-    The two waveforms differ most at a dropped corner, so checking the
-    corners bounds the difference everywhere between them.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
-        raise MeasureError("time and value must be equal arrays of two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("waveform times must rise")
-    if not tolerance > 0:
-        raise MeasureError("tolerance must be positive")
-
-    keep = np.zeros(time.size, dtype=bool)
-    keep[[0, -1]] = True
-    spans = [(0, time.size - 1)]
-    while spans:
-        first, last = spans.pop()
-        if last - first < 2:
-            continue
-        inner = slice(first + 1, last)
-        line = value[first] + (value[last] - value[first]) * (time[inner] - time[first]) / (time[last] - time[first])
-        distance = np.abs(value[inner] - line)
-        worst = int(np.argmax(distance))
-        if distance[worst] > tolerance:
-            middle = first + 1 + worst
-            keep[middle] = True
-            spans += [(first, middle), (middle, last)]
-    return time[keep], value[keep]
-
-
 # ----------------------------------------------------------------------------
 # Pump correction
 # ----------------------------------------------------------------------------

@@ -226,49 +226,6 @@ def test_edge_shape_samples_the_edge():
         measure.edge_shape(time, value, 1.95e-9, 100e-12, 10e-12)
 
 
-def test_simplified_pwl_keeps_the_corners_of_a_ramp():
-    time = np.arange(51) * 10e-12
-    value = np.clip((time - 200e-12) / 100e-12, 0, 1) * 1.2
-    kept_time, kept_value = measure.simplified_pwl(time, value, 1e-3)
-    assert kept_time == pytest.approx([0.0, 200e-12, 300e-12, 500e-12])
-    assert kept_value == pytest.approx([0.0, 0.0, 1.2, 1.2])
-
-
-def test_simplified_pwl_holds_a_curved_edge_within_tolerance():
-    time = np.arange(51) * 10e-12
-    value = 0.6 * (1 + np.tanh((time - 250e-12) / 30e-12))
-    for tolerance in (0.5e-3, 1e-3, 2e-3):
-        kept_time, kept_value = measure.simplified_pwl(time, value, tolerance)
-        assert kept_time[0] == time[0] and kept_time[-1] == time[-1]
-        assert np.all(np.isin(kept_time, time))
-        assert np.max(np.abs(np.interp(time, kept_time, kept_value) - value)) <= tolerance
-        assert kept_time.size < time.size
-    assert measure.simplified_pwl(time, value, 0.5e-3)[0].size > measure.simplified_pwl(time, value, 2e-3)[0].size
-
-
-def test_simplified_pwl_keeps_a_bump_above_tolerance_only():
-    time = np.arange(21) * 10e-12
-    value = np.where(np.arange(21) == 10, 3e-3, 0.0)
-    assert measure.simplified_pwl(time, value, 1e-3)[0].size == 5
-    assert measure.simplified_pwl(time, -value, 1e-3)[0].size == 5
-    assert measure.simplified_pwl(time, value, 6e-3)[0].size == 2
-
-
-def test_simplified_pwl_rejects_garbled_input():
-    time = np.arange(5) * 10e-12
-    value = np.zeros(5)
-    with pytest.raises(measure.MeasureError):
-        measure.simplified_pwl(time, value[:4], 1e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.simplified_pwl(time[::-1], value, 1e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.simplified_pwl(time, np.where(time > 20e-12, np.nan, 0.0), 1e-3)
-    with pytest.raises(measure.MeasureError):
-        measure.simplified_pwl(time, value, 0.0)
-    with pytest.raises(measure.MeasureError):
-        measure.simplified_pwl(time[:1], value[:1], 1e-3)
-
-
 # ----------------------------------------------------------------------------
 # Pump correction
 # ----------------------------------------------------------------------------
