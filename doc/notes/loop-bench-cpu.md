@@ -1,6 +1,6 @@
 # Loop bench: CPU of the sign and settling runs
 
-The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged. Section 5 measures further cuts against an aim of 1000 CPU s a corner, which none of them reached. Section 6 runs the settling run from the lock state and with a looser truncation tolerance, and no cut held its figures.
+The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged. Section 5 measures further cuts against an aim of 1000 CPU s a corner, which none of them reached. Section 6 runs the settling run from the lock state and with a looser truncation tolerance, and no cut held its figures. Section 7 copied the divider's falling edge into the detector decks with fewer corners, which took 22 % of their time points out but moved the zero-charge lead at fast by 6 ps, and it was not taken.
 
 ## 1. Sign runs
 
@@ -269,7 +269,7 @@ Neither was taken. A looser tolerance for the start alone is not open either. In
 
 ## 7. Time points of the detector decks and the ten-cycle run
 
-The detector decks (the four zero-charge sweeps and the two sign runs) now copy the divider's falling edge with the corners that a line holds within 1 mV, and keep every corner of its rising edge. This takes 22 % of their time points out with their figures held. No other cut of this section held its figures, and the settling run is unchanged.
+The detector decks (the four zero-charge sweeps and the two sign runs) were run with the divider's falling edge copied with the corners that a line holds within 1 mV, and every corner of its rising edge kept. This took 22 % of their time points out and held every figure at tt, but moved the zero-charge lead at fast by 6.0 ps, twice the tolerance of section 5.2, so it was not taken. No other cut of this section held its figures, and the bench is unchanged.
 
 ### 7.1 Where the time points go
 
@@ -294,11 +294,38 @@ The 1.0 ns sweep (12 cycles) and the +400 ps sign run (20 cycles) were run with 
 
 The unchanged sweep and the one with the falling edge thinned ran side by side, one core each. The other rows ran beside one another or alone on a machine at a load of 2 to 10, so their CPU seconds compare loosely and the points are the firmer measure.
 
-With a 3 ps step cap the thinned and the unchanged edge gave the same charge to 0.001 fC, so the thinned waveform itself moves nothing. The charge follows the time steps that the corners set while the detector and pump are active: thinning the rising edge moved it by +3.5 fC and thinning the part ahead of its crossing by -0.9 fC, against a slope of 0.114 fC a ps of lead between the 0.95 and 1.25 ns sweeps. That is 31 and 8 ps of zero-charge lead against the 3 ps of section 5.2, so neither was taken. The detector and pump are idle at the falling edge (4.2 ns after the rising one), and thinning it moved the sweep's charge by 0.004 fC (0.04 ps of lead) and the sign run's by 0.04 %, against 1.2 %. That cut is taken (SHAPE_TOLERANCE in benches/loop.py, measure.simplified_pwl, tested in tests/test_loop_measure.py). Its falling edge keeps 21 of 51 corners at tt.
+With a 3 ps step cap the thinned and the unchanged edge gave the same charge to 0.001 fC, so the thinned waveform itself moves nothing. The charge follows the time steps that the corners set while the detector and pump are active: thinning the rising edge moved it by +3.5 fC and thinning the part ahead of its crossing by -0.9 fC, against a slope of 0.114 fC a ps of lead between the 0.95 and 1.25 ns sweeps. That is 31 and 8 ps of zero-charge lead against the 3 ps of section 5.2, so neither was taken. The detector and pump are idle at the falling edge (4.2 ns after the rising one at tt, 4.0 ns at fast), and thinning it moved the sweep's charge by 0.004 fC (0.04 ps of lead) and the sign run's by 0.04 %, against 1.2 %. The falling edge kept 21 of its 51 corners at tt.
 
 The same runs show that the sweep's charge at the bench's steps lies 2.0 fC from its value with a 3 ps cap, which is 18 ps of zero-charge lead at 1.0 ns. Only this one sweep was run with the cap, and no change to the bench is made for it.
 
-### 7.3 Other parts
+### 7.3 Bench runs with the falling edge thinned
+
+The bench with the falling edge thinned (commit 398e62a, since reverted) was run with `LOOP_JOBS=1 signoff sim signoff/clkgen.toml loop --corner C -j 1 --out build/loop-C-fall` at tt and fast side by side, one core each, on a machine at a load of 8 to 10. The tt run is compared below with the CI run of commit f71575e at tt, whose loop bench, cells and logic are those of this branch's base.
+
+| Figure or part, tt | CI run, f71575e | Falling edge thinned |
+|---|---|---|
+| Settled frequency error (ppm) | 5.52161 | 5.52161 |
+| Settling time (us) | 1.28 | 1.28 |
+| Reference lead in lock (ns) | 0.960432 | 0.960432 |
+| vctrl in lock (V) | 0.693195 | 0.693195 |
+| Model against transistors (%) | 11.5953 | 11.6067 |
+| Zero-charge lead (ns) | 0.994989 | 0.995248 |
+| Net charge at +400 / -400 ps (fC) | +438.603 / -452.557 | +441.51 / -450.346 |
+| Incremental gain (uA) | 111.395 | 111.482 |
+| Divider cycles off their ratio | 0 of 14 | 0 of 14 |
+| Power (mW) | 21.0483 | 21.0484 |
+| Time points of the four sweeps | 27 753 | 21 505 |
+| Time points of the two sign runs | 21 761 | 16 815 |
+| Four sweeps (CPU s) | 261.5 | 253.9 |
+| Two sign runs (CPU s) | 118.3 + 124.3 | 117.5 + 110.2 |
+| Settling run, unchanged deck (CPU s) | 1608.8 | 1770.1 |
+| Whole bench (CPU s) | 2789.7 | 3003.8 |
+
+Every figure at tt stayed within the tolerances of section 5.2. The charges moved by up to 0.7 %, more than in the single sign run of section 7.2 because the zero-charge lead, and with it every reference edge of the sign runs, moved by 0.26 ps. The settling run, whose deck did not change, took 10 % more CPU than in the CI run, so the machine was slower, and the points are the firmer measure of the saving, about 110 CPU s a corner at the CI run's speed.
+
+At fast the four sweeps took 21 450 points against 27 957 in the CI run of f71575e at fast, and gave -38.735, -0.676, +36.962 and +74.322 fC a cycle against -39.951, -1.377, +36.850 and +74.729 fC. The leads measured in the sweeps moved by 0.55 ps, since the reference edge after its kit inverters is read from different time points, and the zero-charge lead moved from 0.970186 to 0.964218 ns (-6.0 ps), beyond the 3 ps of section 5.2. The cut was therefore not taken, and the fast run was stopped before its ten-cycle and sign runs ended. Together with section 7.2, where the same sweep moved by 18 ps of lead under a 3 ps step cap, this shows that the zero-charge lead moves by several ps with the time points of the detector decks, at fast as at tt. No run separated that from the other causes of the 1.6 ps scatter of section 5.2.
+
+### 7.4 Other parts
 
 | Trial | Result | Taken |
 |---|---|---|
