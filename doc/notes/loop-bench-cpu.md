@@ -323,7 +323,24 @@ The bench with the falling edge thinned (commit 398e62a, since reverted) was run
 
 Every figure at tt stayed within the tolerances of section 5.2. The charges moved by up to 0.7 %, more than in the single sign run of section 7.2 because the zero-charge lead, and with it every reference edge of the sign runs, moved by 0.26 ps. The settling run, whose deck did not change, took 10 % more CPU than in the CI run, so the machine was slower, and the points are the firmer measure of the saving, about 110 CPU s a corner at the CI run's speed.
 
-At fast the four sweeps took 21 450 points against 27 957 in the CI run of f71575e at fast, and gave -38.735, -0.676, +36.962 and +74.322 fC a cycle against -39.951, -1.377, +36.850 and +74.729 fC. The leads measured in the sweeps moved by 0.55 ps, since the reference edge after its kit inverters is read from different time points, and the zero-charge lead moved from 0.970186 to 0.964218 ns (-6.0 ps), beyond the 3 ps of section 5.2. The cut was therefore not taken, and the fast run was stopped before its ten-cycle and sign runs ended. Together with section 7.2, where the same sweep moved by 18 ps of lead under a 3 ps step cap, this shows that the zero-charge lead moves by several ps with the time points of the detector decks, at fast as at tt. No run separated that from the other causes of the 1.6 ps scatter of section 5.2.
+At fast the four sweeps took 21 450 points against 27 957 in the CI run of f71575e at fast, and gave -38.735, -0.676, +36.962 and +74.322 fC a cycle against -39.951, -1.377, +36.850 and +74.729 fC. The leads measured in the sweeps moved by 0.55 ps, since the reference edge after its kit inverters is read from different time points, and the zero-charge lead moved from 0.970186 to 0.964218 ns (-6.0 ps), beyond the 3 ps of section 5.2. The fast run's figures are listed below against the CI run's.
+
+| Figure or part, fast | CI run, f71575e | Falling edge thinned |
+|---|---|---|
+| Settled frequency error (ppm) | 4.18159 | 4.18159 |
+| Settling time (us) | 1.28 | 1.28 |
+| Model against transistors (%) | 10.5687 | 10.5664 |
+| Zero-charge lead (ns) | 0.970181 | 0.96422 |
+| Net charge at +400 / -400 ps (fC) | +503.594 / -509.412 | +496.84 / -516.493 |
+| Incremental gain (uA) | 126.626 | 126.667 |
+| Divider cycles off their ratio | 0 of 13 | 0 of 13 |
+| Power (mW) | 25.2965 | 25.2959 |
+| Time points of the two sign runs | 22 041 | 16 776 |
+| Four sweeps (CPU s) | 288.1 | 275.1 |
+| Two sign runs (CPU s) | 120.4 + 104.4 | 95.1 + 98.4 |
+| Whole bench (CPU s) | 3108.4 | 3333.6 |
+
+Every row stayed met, and the lock figures, the gain, the model error, the count and the power held. The zero-charge lead moved by 6.0 ps against 3 ps and the charges by 1.3 and 1.4 % against 1.2 %, so the cut was not taken and the bench code was reverted. Together with section 7.2, where the same sweep moved by 18 ps of lead under a 3 ps step cap, this shows that the zero-charge lead moves by several ps with the time points of the detector decks, at fast as at tt.
 
 ### 7.4 Other parts
 
