@@ -269,7 +269,7 @@ Neither was taken. A looser tolerance for the start alone is not open either. In
 
 ## 7. Time points of the detector decks and the ten-cycle run
 
-The detector decks (the four zero-charge sweeps and the two sign runs) were run with the divider's falling edge copied with the corners that a line holds within 1 mV, and every corner of its rising edge kept. This took 22 % of their time points out and held every figure at tt, but moved the zero-charge lead at fast by 6.0 ps, twice the tolerance of section 5.2, so it was not taken. No other cut of this section held its figures, and the bench is unchanged.
+The detector decks (the four zero-charge sweeps and the two sign runs) were run with the divider's falling edge copied with the corners that a line holds within 1 mV, and every corner of its rising edge kept. This took 22 % of their time points out and held every figure at tt, but at fast moved the zero-charge lead by 6.0 ps and the sign runs' charges by 1.3 and 1.4 %, past the tolerances of section 5.2 (3 ps and 1.2 %), so it was not taken. No other cut of this section held its figures, and the bench is unchanged.
 
 ### 7.1 Where the time points go
 
