@@ -1,6 +1,6 @@
 # Loop bench: CPU of the sign and settling runs
 
-The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged. Section 5 measures further cuts against an aim of 1000 CPU s a corner, which none of them reached. Section 6 runs the settling run from the lock state and with a looser truncation tolerance, and no cut held its figures.
+The loop bench ran at tt only in CI, at 3483 CPU s, because its two sign runs with every block on transistors cost about 2000 s a corner and up to 3500 s at fast. The sign runs in CI now use the detector and pump driven by the divider's measured edge, and a ten-cycle run with every block on transistors, started in lock, gives the divider count and the power (section 4). The settling run could not be cut with its figures held and is unchanged. Section 5 measures further cuts against an aim of 1000 CPU s a corner, which none of them reached. Section 6 runs the settling run from the lock state and with a looser truncation tolerance, and no cut held its figures. Section 7 copied the divider's falling edge into the detector decks with fewer corners, which took 22 % of their time points out but moved the zero-charge lead at fast by 6 ps, and it was not taken.
 
 ## 1. Sign runs
 
@@ -266,3 +266,89 @@ With the bench's start, xtrtol 2 and 3 over the whole run (section 5.6 ran them 
 | CPU (s) | 1702 | 1446 | 1198 |
 
 Neither was taken. A looser tolerance for the start alone is not open either. In a small RC deck, ngspice 45 kept the time points of the old reltol after `stop when time > 5e-7`, `delete all`, `option reltol=0.05` and `resume`, although the same option given before `tran` cut the points from 86 to 25.
+
+## 7. Time points of the detector decks and the ten-cycle run
+
+The detector decks (the four zero-charge sweeps and the two sign runs) were run with the divider's falling edge copied with the corners that a line holds within 1 mV, and every corner of its rising edge kept. This took 22 % of their time points out and held every figure at tt, but at fast moved the zero-charge lead by 6.0 ps and the sign runs' charges by 1.3 and 1.4 %, past the tolerances of section 5.2 (3 ps and 1.2 %), so it was not taken. No other cut of this section held its figures, and the bench is unchanged.
+
+### 7.1 Where the time points go
+
+The trials below are `ngspice -b` on copies of the decks of the CI run of commit f71575e at tt (schematic, extracted divider cells), whose loop bench and cells are those of this branch's base. Each copy of an unchanged deck repeated that run's time points and figures exactly. The settling run of that run took 84 364 points, 150 a reference cycle between 1.0 and 3.4 us. Counted from the divider's rising edge, about 45 of them fall in the first 1.2 ns (detector, pump and the modulator's output 0.3 ns after the edge), about 20 at the count's step and the divider's fall 4.3 to 4.9 ns after it, about 25 at the reference's falling edge and about 30 at its rising edge. Its sources set few breakpoints (four a reference cycle in the reference, two a count step in the count bridge), and section 2 already moved the count ramps, the reference's ramps and the comparator. No new trial was made on it.
+
+The detector decks copy the divider's edge from the divider run as a PWL source with 51 corners every 10 ps over 250 ps each side of each edge. ngspice sets a breakpoint at every corner, and after each it drops to first-order integration and cuts the next step to a tenth of the shorter of the last step and the gap to the next corner, so the 1.0 ns sweep spent 450 of its 551 points a reference cycle within 250 ps of the copied edges, about 4.5 points for each 10 ps segment.
+
+### 7.2 Copied divider edge
+
+The 1.0 ns sweep (12 cycles) and the +400 ps sign run (20 cycles) were run with the copied edge thinned in different ways, a simplification that keeps every corner whose removal would move the waveform by more than 1 mV. The charge is the sweep's mean over its last four cycles, and the sign run's over its ten offset cycles.
+
+| Deck, tt | Time points | Charge (fC) | CPU (s) |
+|---|---|---|---|
+| 1.0 ns sweep, unchanged | 6932 | -5.277 | 71.8 |
+| 1.0 ns sweep, both edges thinned | 3557 | -1.748 | 32.6 |
+| 1.0 ns sweep, falling edge and the rising edge ahead of its crossing thinned | 4538 | -6.161 | 53.6 |
+| 1.0 ns sweep, falling edge thinned | 5375 | -5.273 | 53.7 |
+| 1.0 ns sweep, unchanged, largest step 3 ps | 37 583 | -3.269 | 271.3 |
+| 1.0 ns sweep, both edges thinned, largest step 3 ps | 35 576 | -3.268 | 251.6 |
+| +400 ps sign run, unchanged | 10 780 | +438.603 | 125.4 |
+| +400 ps sign run, falling edge thinned | 8331 | +438.415 | 88.6 |
+
+The unchanged sweep and the one with the falling edge thinned ran side by side, one core each. The other rows ran beside one another or alone on a machine at a load of 2 to 10, so their CPU seconds compare loosely and the points are the firmer measure.
+
+With a 3 ps step cap the thinned and the unchanged edge gave the same charge to 0.001 fC, so the thinned waveform itself moves nothing. The charge follows the time steps that the corners set while the detector and pump are active: thinning the rising edge moved it by +3.5 fC and thinning the part ahead of its crossing by -0.9 fC, against a slope of 0.114 fC a ps of lead between the 0.95 and 1.25 ns sweeps. That is 31 and 8 ps of zero-charge lead against the 3 ps of section 5.2, so neither was taken. The detector and pump are idle at the falling edge (4.2 ns after the rising one at tt, 4.0 ns at fast), and thinning it moved the sweep's charge by 0.004 fC (0.04 ps of lead) and the sign run's by 0.04 %, against 1.2 %. The falling edge kept 21 of its 51 corners at tt.
+
+The same runs show that the sweep's charge at the bench's steps lies 2.0 fC from its value with a 3 ps cap, which is 18 ps of zero-charge lead at 1.0 ns. Only this one sweep was run with the cap, and no change to the bench is made for it.
+
+### 7.3 Bench runs with the falling edge thinned
+
+The bench with the falling edge thinned (commit 398e62a, since reverted) was run with `LOOP_JOBS=1 signoff sim signoff/clkgen.toml loop --corner C -j 1 --out build/loop-C-fall` at tt and fast side by side, one core each, on a machine at a load of 8 to 10. The tt run is compared below with the CI run of commit f71575e at tt, whose loop bench, cells and logic are those of this branch's base.
+
+| Figure or part, tt | CI run, f71575e | Falling edge thinned |
+|---|---|---|
+| Settled frequency error (ppm) | 5.52161 | 5.52161 |
+| Settling time (us) | 1.28 | 1.28 |
+| Reference lead in lock (ns) | 0.960432 | 0.960432 |
+| vctrl in lock (V) | 0.693195 | 0.693195 |
+| Model against transistors (%) | 11.5953 | 11.6067 |
+| Zero-charge lead (ns) | 0.994989 | 0.995248 |
+| Net charge at +400 / -400 ps (fC) | +438.603 / -452.557 | +441.51 / -450.346 |
+| Incremental gain (uA) | 111.395 | 111.482 |
+| Divider cycles off their ratio | 0 of 14 | 0 of 14 |
+| Power (mW) | 21.0483 | 21.0484 |
+| Time points of the four sweeps | 27 753 | 21 505 |
+| Time points of the two sign runs | 21 761 | 16 815 |
+| Four sweeps (CPU s) | 261.5 | 253.9 |
+| Two sign runs (CPU s) | 118.3 + 124.3 | 117.5 + 110.2 |
+| Settling run, unchanged deck (CPU s) | 1608.8 | 1770.1 |
+| Whole bench (CPU s) | 2789.7 | 3003.8 |
+
+Every figure at tt stayed within the tolerances of section 5.2. The charges moved by up to 0.7 %, more than in the single sign run of section 7.2 because the zero-charge lead, and with it every reference edge of the sign runs, moved by 0.26 ps. The settling run, whose deck did not change, took 10 % more CPU than in the CI run, so the machine was slower, and the points are the firmer measure of the saving, about 110 CPU s a corner at the CI run's speed.
+
+At fast the four sweeps took 21 450 points against 27 957 in the CI run of f71575e at fast, and gave -38.735, -0.676, +36.962 and +74.322 fC a cycle against -39.951, -1.377, +36.850 and +74.729 fC. The leads measured in the sweeps moved by 0.55 ps, since the reference edge after its kit inverters is read from different time points, and the zero-charge lead moved from 0.970186 to 0.964218 ns (-6.0 ps), beyond the 3 ps of section 5.2. The fast run's figures are listed below against the CI run's.
+
+| Figure or part, fast | CI run, f71575e | Falling edge thinned |
+|---|---|---|
+| Settled frequency error (ppm) | 4.18159 | 4.18159 |
+| Settling time (us) | 1.28 | 1.28 |
+| Model against transistors (%) | 10.5687 | 10.5664 |
+| Zero-charge lead (ns) | 0.970181 | 0.96422 |
+| Net charge at +400 / -400 ps (fC) | +503.594 / -509.412 | +496.84 / -516.493 |
+| Incremental gain (uA) | 126.626 | 126.667 |
+| Divider cycles off their ratio | 0 of 13 | 0 of 13 |
+| Power (mW) | 25.2965 | 25.2959 |
+| Time points of the two sign runs | 22 041 | 16 776 |
+| Four sweeps (CPU s) | 288.1 | 275.1 |
+| Two sign runs (CPU s) | 120.4 + 104.4 | 95.1 + 98.4 |
+| Whole bench (CPU s) | 3108.4 | 3333.6 |
+
+Every row stayed met, and the lock figures, the gain, the model error, the count and the power held. The zero-charge lead moved by 6.0 ps against 3 ps and the charges by 1.3 and 1.4 % against 1.2 %, so the cut was not taken and the bench code was reverted. Together with section 7.2, where the same sweep moved by 18 ps of lead under a 3 ps step cap, this shows that the zero-charge lead moves by several ps with the time points of the detector decks, at fast as at tt.
+
+### 7.4 Other parts
+
+| Trial | Result | Taken |
+|---|---|---|
+| The four sweeps and the two sign runs in one ngspice run | reading the deck and its operating point take 3.2 CPU s of a sweep, so at most about 15 s a corner, and the runs would no longer run beside the settling run | no |
+| Ten-cycle run at 25 steps an oscillator cycle (13.5 ps cap, from 6.7 ps) | 13 654 time points against 14 500 (6 % fewer, 551 CPU s on a machine at a load of 10), power 21.0484 against 21.0483 mW, divider edges moved by up to 16.5 ps, 266 oscillator edges against 267 | no |
+| Divider run at a larger step cap | its cap binds 43 % of its steps with xtrtol 7 as the ten-cycle run's binds 41 %, but its delay, edge shape and frequency feed the settling run, the sweeps and the prediction of the ten-cycle run (section 5.3) | not run |
+| Output of the settling run | 84 364 rows of five vectors, 8.2 MB written once at the end | no cost to cut |
+
+The ten-cycle run and the divider run have no print step of their own: their tran step is the step cap, and every accepted point is written. Their lengths are set by the count's eleven commanded cycles and the power's eight reference periods (section 4), and by the start-up and reset count (section 5.3).
