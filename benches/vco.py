@@ -265,18 +265,37 @@ def has_bias(netlist):
     return re.search(r"(?im)^\s*\.subckt\s+bias\b", Path(netlist).read_text()) is not None
 
 
-def _bias_lines(with_bias):
-    if with_bias:
-        return """* bias, unused outputs into diode loads
-xbias  vcc 0 vdd vmid ib_vco ib_buf ib_div ib_cp ib_obuf bias
-xld1   ib_div  ib_div  0 0 sg13_lv_nmos w=4u l=1u
-xld2   ib_cp   ib_cp   0 0 sg13_lv_nmos w=4u l=1u
-xld3   ib_obuf ib_obuf 0 0 sg13_lv_nmos w=4u l=1u
-xcmid  vmid 0 cap_cmim w=20u l=20u
+def _bias_lines(currents):
+    """Reference currents into the oscillator and the buffer, from the bias cell's
+    operating point (ib_vco, ib_buf in A), or from vcc through rppd without one."""
+    if currents is not None:
+        return f"""* bias currents held at the bias cell's operating point
+ibvco  vcc ib_vco dc {currents[0]:.10e}
+ibbuf  vcc ib_buf dc {currents[1]:.10e}
 """
     return """* bias cell absent: currents fed from vcc through rppd
 xrib1  vcc ib_vco 0 rppd w=1u l=28u
 xrib2  vcc ib_buf 0 rppd w=1u l=68u
+"""
+
+
+def _band_bits(vdd):
+    return "\n".join(f"xinv{bit}  b{bit} a{bit} vdd 0 sg13g2_inv_1\n"
+                     f"va{bit}    a{bit} 0 {vdd}" for bit in range(4))
+
+
+def _oscillator_lines():
+    return f"""* vtune through the filter's output resistor and capacitor
+vsrc   vsrc 0 0.6
+xrt    vsrc vtune 0 rppd w=0.5u l=20u
+xct    vtune 0 cap_cmim w=20u l=20u
+
+* oscillator, coil and buffer
+xvco   tp tn vtune b0 b1 b2 b3 ib_vco 0 vcc_osc vdd 0 vco
+xcoil  tp tn vcc_osc coil
+xbuf   tp tn op on ib_buf vcc_buf 0 vco_buf
+xlp    op 0 cparasitic c={LOAD}
+xln    on 0 cparasitic c={LOAD}
 """
 
 
@@ -287,8 +306,47 @@ def supply(header, name):
     return float(found[1])
 
 
-def deck(header, netlist, runs, stem, temperature=None, with_bias=True):
-    """Text of one ngspice deck that runs each (band, vtune) pair in turn."""
+def bias_deck(header, netlist, temperature=None):
+    """Text of the operating point of the bias cell with the oscillator and buffer
+    as its loads. It prints vmid and the two reference currents."""
+    vdd = supply(header, "vdd")
+    setting = f"option temp={temperature}\n" if temperature is not None else ""
+    return f"""vco bench: bias point
+.include "{header}"
+.include "{netlist}"
+
+* supplies
+vcc    vcc 0 {{vcc}}
+vdd    vdd 0 {{vdd}}
+vosc   vcc vcc_osc 0
+vbuf   vcc vcc_buf 0
+
+* bias through ammeters, unused outputs into diode loads
+xbias  vcc 0 vdd vmid ib_vco_out ib_buf_out ib_div ib_cp ib_obuf bias
+vibvco ib_vco_out ib_vco 0
+vibbuf ib_buf_out ib_buf 0
+xld1   ib_div  ib_div  0 0 sg13_lv_nmos w=4u l=1u
+xld2   ib_cp   ib_cp   0 0 sg13_lv_nmos w=4u l=1u
+xld3   ib_obuf ib_obuf 0 0 sg13_lv_nmos w=4u l=1u
+xcmid  vmid 0 cap_cmim w=20u l=20u
+
+* band code through kit inverters
+{_band_bits(vdd)}
+
+{_oscillator_lines()}
+.control
+set num_threads=1
+set numdgt=10
+{setting}op
+print v(vmid) i(vibvco) i(vibbuf)
+.endc
+.end
+"""
+
+
+def deck(header, netlist, runs, stem, temperature=None, currents=None):
+    """Text of one ngspice deck that runs each (band, vtune) pair in turn, with the
+    reference currents given (ib_vco, ib_buf) or, for None, fed through rppd."""
     vdd = supply(header, "vdd")
     steps = []
     for index, (band, vtune) in enumerate(runs):
@@ -297,10 +355,7 @@ def deck(header, netlist, runs, stem, temperature=None, with_bias=True):
                   f"tran {T_PRINT:.4g} {T_STOP:.4g} 0 {1 / F_CEILING / STEPS_CYCLE:.4g}",
                   f"wrdata {stem}_{index}.dat v(tp) v(tn) v(op) v(on) i(vosc) i(vbuf) "
                   "v(xvco.bp) v(xvco.bn) v(xvco.tail)"]
-    bits = "\n".join(f"xinv{bit}  b{bit} a{bit} vdd 0 sg13g2_inv_1\n"
-                     f"va{bit}    a{bit} 0 {vdd}" for bit in range(4))
     setting = f"option temp={temperature}\n" if temperature is not None else ""
-    vmid = "op\nprint v(vmid)\n" if with_bias else ""
     body = "\n".join(steps)
     return f"""vco bench: {len(runs)} runs
 .include "{header}"
@@ -313,28 +368,17 @@ vdd    vdd 0 {{vdd}}
 vosc   vcc vcc_osc 0
 vbuf   vcc vcc_buf 0
 
-{_bias_lines(with_bias)}
+{_bias_lines(currents)}
 * band code through kit inverters
-{bits}
+{_band_bits(vdd)}
 
-* vtune through the filter's output resistor and capacitor
-vsrc   vsrc 0 0.6
-xrt    vsrc vtune 0 rppd w=0.5u l=20u
-xct    vtune 0 cap_cmim w=20u l=20u
-
-* oscillator, coil and buffer
-xvco   tp tn vtune b0 b1 b2 b3 ib_vco 0 vcc_osc vdd 0 vco
-xcoil  tp tn vcc_osc coil
-xbuf   tp tn op on ib_buf vcc_buf 0 vco_buf
-xlp    op 0 cparasitic c={LOAD}
-xln    on 0 cparasitic c={LOAD}
-
+{_oscillator_lines()}
 .ic v(tp)={{vcc-{KICK}}}
 
 .control
 set num_threads=1
 set wr_singlescale
-{setting}{vmid}{body}
+{setting}{body}
 .endc
 .end
 """
@@ -352,15 +396,9 @@ def _read(path):
     return data
 
 
-def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", with_bias=None):
-    """Simulate each (band, vtune) pair. Returns one dict of figures for each pair, and
-    vmid from the bias cell (None without it)."""
+def _ngspice(folder, stem, text, temperature=None):
     folder = Path(folder)
-    if with_bias is None:
-        with_bias = has_bias(netlist)
-    for old in folder.glob(f"{stem}_*.dat"):
-        old.unlink()
-    (folder / f"{stem}.sp").write_text(deck(header, netlist, runs, stem, temperature, with_bias))
+    (folder / f"{stem}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{stem}.log").write_text(log)
@@ -369,12 +407,47 @@ def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", w
         raise SimulationError(f"{stem}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
     if temperature is not None and f"TEMP = {temperature:f}" not in log:
         raise SimulationError(f"{stem}: ngspice did not run at {temperature} C")
-    vmid = None
+    return log
+
+
+def bias_point(log, stem):
+    """vmid and the two reference currents (ib_vco, ib_buf) that a bias deck printed."""
+    values = []
+    for name in ("v(vmid)", "i(vibvco)", "i(vibbuf)"):
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+        if len(found) != 1:
+            raise SimulationError(f"{stem}: {name} printed {len(found)} times, once expected")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{stem}: {name} = {found[0]} is no number") from None
+        if not np.isfinite(value):
+            raise SimulationError(f"{stem}: {name} is not finite")
+        values.append(value)
+    vmid, *currents = values
+    if not all(1e-7 < current < 1e-2 for current in currents):
+        raise SimulationError(f"{stem}: reference currents {currents} A do not flow into the loads")
+    return vmid, tuple(currents)
+
+
+def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", with_bias=None):
+    """Simulate each (band, vtune) pair. Returns one dict of figures for each pair, and
+    vmid from the bias cell (None without it).
+
+    The bias cell holds its operating point through a run of a few ns but costs
+    as much a time point as the oscillator, so the transients take its two
+    reference currents from its operating point as ideal sources. The frequencies
+    move by less than 1 kHz against runs with the cell in place."""
+    folder = Path(folder)
+    if with_bias is None:
+        with_bias = has_bias(netlist)
+    for old in folder.glob(f"{stem}_*.dat"):
+        old.unlink()
+    vmid = currents = None
     if with_bias:
-        found = re.search(r"(?m)^v\(vmid\)\s*=\s*(\S+)", log)
-        if not found:
-            raise SimulationError(f"{stem}: no vmid printed")
-        vmid = float(found[1])
+        log = _ngspice(folder, f"{stem}_bias", bias_deck(header, netlist, temperature), temperature)
+        vmid, currents = bias_point(log, f"{stem}_bias")
+    _ngspice(folder, stem, deck(header, netlist, runs, stem, temperature, currents), temperature)
 
     points = []
     for index, (band, vtune) in enumerate(runs):

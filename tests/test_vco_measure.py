@@ -374,3 +374,68 @@ def test_start_figures(monkeypatch, settle, expected):
     figures = vco.start_figures("header", "netlist", "folder")
     assert figures["start_settle_us"] == pytest.approx(expected)
     assert figures["start_step_mv"] == pytest.approx(0.34)
+
+
+# ----------------------------------------------------------------------------
+# Bias point and tuning decks
+# ----------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_bias_point_known():
+    vmid, currents = vco.bias_point((CASES / "vco_bias_point.log").read_text(), "bias")
+    assert vmid == pytest.approx(0.59952638342, abs=1e-11)
+    assert currents == pytest.approx((1.0055217057e-4, 5.0639304578e-5), rel=1e-10)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda log: (CASES / "vco_bias_point_garbled.log").read_text(),
+    lambda log: log.replace("i(vibvco) =", "i(vibvco) ="[:-2] + "x ="),
+    lambda log: log + "v(vmid) = 6.0e-01\n",
+    lambda log: log.replace("1.0055217057e-04", "nan"),
+    lambda log: log.replace("5.0639304578e-05", "-5.0639304578e-05"),
+    lambda log: log.replace("1.0055217057e-04", "0.0"),
+])
+def test_bias_point_missing_or_garbled_fail(edit):
+    log = (CASES / "vco_bias_point.log").read_text()
+    with pytest.raises(vco.SimulationError):
+        vco.bias_point(edit(log), "bias")
+
+
+def test_decks_hold_the_bias_cell_only_at_the_operating_point(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=1.5\n")
+    point = vco.bias_deck(header, "cells.spice", temperature=-40.0)
+    assert "\nxbias " in point and "option temp=-40.0\nop\n" in point and "tran " not in point
+    held = vco.deck(header, "cells.spice", [(3, 0.45)], "tuning", currents=(1.0e-4, 5.0e-5))
+    assert "xbias" not in held and "xrib1" not in held
+    assert "ibvco  vcc ib_vco dc 1.0000000000e-04" in held
+    assert "ibbuf  vcc ib_buf dc 5.0000000000e-05" in held
+    fed = vco.deck(header, "cells.spice", [(3, 0.45)], "tuning")
+    assert "xbias" not in fed and "xrib1  vcc ib_vco" in fed
+
+
+def test_run_points_feeds_the_printed_currents_to_the_transients(tmp_path, monkeypatch):
+    decks = {}
+    log = (CASES / "vco_bias_point.log").read_text()
+
+    def fake_ngspice(folder, stem, text, temperature=None):
+        decks[stem] = text
+        if stem.endswith("_bias"):
+            return log
+        time = np.arange(0, vco.T_STOP, 1 / (2.9e9 * 50))
+        tank = 0.25 * np.sin(2 * np.pi * 2.9e9 * time)
+        columns = [time, 1.5 + tank, 1.5 - tank, 0.65 + tank, 0.65 - tank,
+                   np.full(time.size, 5e-3), np.full(time.size, 2.4e-3),
+                   np.full(time.size, 0.9), np.full(time.size, 0.9), np.full(time.size, 0.1)]
+        np.savetxt(Path(folder) / f"{stem}_0.dat", np.column_stack(columns))
+        return ""
+
+    monkeypatch.setattr(vco, "_ngspice", fake_ngspice)
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n.param vcc=1.5\n")
+    points, vmid = vco.run_points(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path,
+                                  [(7, 0.6)], stem="tuning", with_bias=True)
+    assert vmid == pytest.approx(0.59952638342)
+    assert "ibvco  vcc ib_vco dc 1.0055217057e-04" in decks["tuning"]
+    assert points[0]["freq_hz"] == pytest.approx(2.9e9, rel=1e-4)
+    assert points[0]["amplitude_v"] == pytest.approx(0.5, rel=1e-2)
