@@ -436,8 +436,8 @@ def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", w
 
     The bias cell holds its operating point through a run of a few ns but costs
     as much a time point as the oscillator, so the transients take its two
-    reference currents from its operating point as ideal sources. The frequencies
-    move by less than 1 kHz against runs with the cell in place."""
+    reference currents from its operating point as ideal sources. Against runs
+    with the cell in place, the frequencies at tt moved by at most 30 kHz."""
     folder = Path(folder)
     if with_bias is None:
         with_bias = has_bias(netlist)

@@ -1,0 +1,105 @@
+# Model bench: CPU of the oscillator runs
+
+The model bench runs the oscillator's tuning curves at each corner (16 bands at five vtunes, 80 transients of 3.5 ns in one ngspice run), the bands near the output range at -40 and 125 C (28 transients at each extreme that differs from the corner's own temperature), the start of the bias lines, and the phase noise estimate at three bands (a kick run, three free runs and .noise at 32 bias points of the cycle). In the CI run of f71575e these parts took 196 / 217 / 261 CPU s (tuning), 174 / 87 / 84 s (extremes) and 268 / 351 / 281 s (oscillator noise) at tt / slow / fast. Two changes cut them.
+
+## 1. Changes
+
+| Change | Part | Before | After |
+|---|---|---|---|
+| Reference currents of the oscillator and buffer (benches/vco.py) | tuning, extremes | bias cell in every transient | bias cell in an operating point of its own, its two output currents held by ideal sources in the transients |
+| Kick spacing (benches/vco_noise.py) | oscillator noise | a kick every 8 cycles, 4 cycles skipped after each | a kick every 5 cycles, 2 cycles skipped after each |
+
+The bias cell has 75 devices against 82 in the oscillator and buffer, so it cost about half of every time point of the tuning runs, and each transient's operating point needed dynamic gmin stepping because of it. Its outputs are DC through a run of 3.5 ns. run_points now runs a bias deck first (the same bias cell, oscillator, buffer and diode loads, at the same temperature), which prints vmid and the currents into ib_vco and ib_buf through two ammeters, and the tuning deck feeds those currents from vcc by current sources. vmid, the supplies, the band code inverters, the vtune feed, the kick and the time steps are unchanged. The margin, loop and crossings benches call the same run_points and gain the same cut.
+
+The kick run's count of 32 kicks, its charge, its 100 steps a cycle and the fit are unchanged. With a kick every 5 cycles the run is 65 % as long (17 773 points against 27 370 for band 7 at tt). The fit keeps about 3 cycles (6 crossings) between two kicks, above the 4 crossings that kick_phase_steps requires.
+
+## 2. Trials
+
+Every trial ran on copies of the CI run's header and cells at the corner (build/trial/CORNER, schematic with estimated wire loads), with the signoff .spiceinit, on one core of the shared machine at a load average of 0.5 to 11. CPU under that load moves by up to a factor of two, so time points are given where they compare.
+
+### Tuning runs
+
+| Trial | Result | Taken |
+|---|---|---|
+| Bias currents held by sources (band 7 at 0.30, 0.45, 0.60 and 0.75 V, tt) | 10.3 CPU s against 4.6 s for the four runs, frequencies within 0.2 kHz, amplitude and buffer swing within 0.001 %, buffer current -0.018 % | yes |
+| Same, all 80 runs at tt, against the CI run's tuning.csv | frequency within 29 kHz (band 0 at 0.85 V, median 0.12 kHz), amplitude within 0.08 %, peak Vcb within 0.09 %, buffer current within 0.023 % | yes |
+| Kick of 0.15 V in place of 0.04 V | the tank starts at 1.3 to 1.7 V and falls back to its 0.45 to 0.72 V over more than 5 ns, so the 1.2 to 3.5 ns window reads 2.5 to 4.6 MHz higher | no |
+| Kick of 0.30 V | time step too small in xvco.xq1 at 8 ps | no |
+| Window 1.0 to 2.5 ns in place of 1.2 to 3.5 ns (cut from 8 ns runs of bands 0, 7 and 15 at 0.30 and 0.85 V) | frequencies move by -246 to +41 kHz, because the frequency still drifts by a few hundred kHz over 2 to 8 ns | no |
+
+The window trial would save 29 % of each transient. Its moves are as large as those of the last window cut (Bench CPU, section 1) and would add to them, and at the local Kvco of 111 MHz/V they move a vtune figure by up to 2 mV, while the kept change moves none by more than 0.01 mV. It was not taken. The runs already share one ngspice run a corner and temperature, parsed once. Stepping vtune inside one transient was not tried: the varactor feed's pole near 9 MHz and the vtune filter would need tens of ns to settle after each step. The 50 steps a cycle at 3.4 GHz stay, since the trapezoidal frequency error depends on the step and would move every frequency.
+
+The extremes keep every band near the output range at four vtunes. vco_drift_vtune_max_v and vco_drift_vtune_min_v read them, the core pair's peaks (vco_vce_peak_v, vco_vcb_peak_v) cover them, and the spread-spectrum figures (ssc_drift_v, ssc_vctrl_min_v, ssc_vctrl_max_v and the refusal counts) sweep the vtunes of each band between the two extremes, so no band or vtune was dropped.
+
+### Oscillator noise
+
+The scatter of the estimate was measured by moving the whole kick train one cycle later (SETTLE 3.836 ns in place of 3.5 ns, kicks every 8 cycles). The table gives the change of the oscillator's phase noise against the unchanged run of the same band, at 1 MHz and the largest over 10 kHz to 31.6 MHz (dB), and the kick run's accepted time points.
+
+| Trial | Band, corner | Kick points | At 1 MHz | Largest |
+|---|---|---|---|---|
+| Unchanged (8 cycles, skip 4, 32 kicks, 100 steps) | 7 at 0.477 V, tt | 27 370 | -114.89 | |
+| Kicks one cycle later (scatter) | 7, tt | 27 472 | -0.01 | 0.02 |
+| Every 6 cycles, skip 3 | 7, tt | 20 973 | -0.01 | 0.03 |
+| Every 5 cycles, skip 2 (taken) | 7, tt | 17 773 | -0.01 | 0.03 |
+| Every 4 cycles, skip 2 | 7, tt | | | fails, 2 crossings in a segment |
+| Every 6 cycles, skip 3, 70 steps a cycle | 7, tt | 14 759 | 0.00 | 0.03, and the free run's frequency moved 0.7 MHz |
+| Every 5 cycles, skip 2, kick run at 70 steps | 7, tt | 12 518 | -0.03 | 0.07 |
+| 24 kicks every 6 cycles | 7, tt | 16 051 | +0.10 | 0.27 |
+| 20 kicks every 6 cycles | 7, tt | 13 636 | +0.07 | 0.16 |
+| Unchanged | 3 at 0.417 V, slow | 27 371 | -110.96 | |
+| Kicks one cycle later (scatter) | 3, slow | 27 469 | -0.02 | 0.11 |
+| Every 6 cycles, skip 3 | 3, slow | 20 972 | -0.09 | 0.20 |
+| Every 5 cycles, skip 2 (taken) | 3, slow | 17 770 | -0.07 | 0.11 |
+| Kicks one cycle later (scatter), against the CI run | 5 at vmid, tt | 27 502 | +0.02 | 0.07 |
+| Every 5 cycles, skip 2 (taken), against the CI run | 5 at vmid, tt | 17 799 | +0.03 | 0.09 |
+
+The kept spacing moves the estimate by no more than the one-cycle shift of the kicks does at the same band and corner, to within 0.02 dB. Fewer kicks and 70 steps a cycle moved it by more than that scatter and were not taken. The 24-kick trial repeats one of the Bench CPU note, where it was said to save 1 s; the kick run is now 77 % of an estimate's CPU at tt (34.7 of 45.1 s for band 7), which is why the count was tried again.
+
+At slow the .noise runs at the bias points cost as much as a third of the estimate (32.6 of 94.2 s for band 3), because every operating point there (six a bias point, 192 a run) goes through dynamic gmin stepping, and at tt none does. `.option noopiter` cut one slow bias point from 1638 to 1032 iterations, with densities within 4e-6, but raised four tt bias points from 336 to 1584 iterations, so it was not taken.
+
+## 3. Runs and figures
+
+The bench ran unchanged and changed side by side at tt, one core each, started within three minutes of each other at a load average of 10 to 11 on 8 cores. The run before the change is `signoff sim signoff/clkgen.toml model --corner tt -j 1 --out build/model-before-tt` in an export of commit 7333021 (build/before-tree), the run after it the same command with `--out build/model-after-tt` in the work tree at commit 9b0fbe6. Both simulate the schematic with estimated wire loads, and the cells are those of the CI run of f71575e. The run before the change printed every figure of that CI run to the last digit.
+
+| Part (CPU s, tt) | CI run of f71575e | Before | After | Change |
+|---|---|---|---|---|
+| Tuning | 195.6 | 262.0 | 111.4 | -57 % |
+| Oscillator extremes | 173.9 | 198.7 | 97.0 | -51 % |
+| Oscillator start | 3.6 | 3.9 | 4.0 | |
+| Oscillator noise | 268.1 | 291.0 | 222.8 | -23 % |
+| Whole bench (cpu_s) | 1884.7 | 2095.3 | 1791.0 | -15 % |
+
+The tuning and extreme transients kept their time points (49 627 and 34 856 lines of waveform before, 49 634 and 34 861 after), so their cut is the cost of a point. The three kick runs fell from 82 105 to 53 313 points (-35 %). The noise part also holds the vtune load, the free runs and the .noise runs at the bias points, which are unchanged.
+
+The figures below moved at tt. Every other figure that the bench printed, the pulse, pump, filter, loop, spur, lock and spread-spectrum figures among them, equals the CI run's to the digits printed.
+
+| Figure | CI run and before | After |
+|---|---|---|
+| band_high_ghz | 3.27151 | 3.27154 |
+| band_overlap_mhz | 44.0596 | 44.0594 |
+| vco_kvco_max_mhz_v | 204.872 | 205.041 |
+| vco_tuning_steps_min | 2.47114 | 2.47188 |
+| vco_amplitude_v | 0.448133 | 0.448131 |
+| vco_buf_cm_v | 0.647899 | 0.647908 |
+| vco_buf_swing_range_v | 0.972101 | 0.972099 |
+| vco_buf_current_ma | 2.36123 | 2.36081 |
+| vco_vce_peak_v | 1.36008 | 1.35995 |
+| vco_vcb_peak_v | 1.0758 | 1.07602 |
+| vco_amplitude_bottom_v | 0.482766 | 0.482767 |
+| vco_drift_vtune_min_v | 0.431345 | 0.431352 |
+| vctrl_min_v | 0.431751 | 0.431749 |
+| vctrl_max_v | 0.749143 | 0.749141 |
+| vco_pn_1m_dbc, vco_pn_1m_high_dbc | -114.763 | -114.731 |
+| vco_pn_1m_low_dbc | -116.088 | -116.058 |
+| jitter_ps | 0.778878 | 0.778733 |
+| jitter_oscillator_ps | 0.272523 | 0.272109 |
+| jitter_reference_ps | 0.0655259 | 0.065526 |
+| phase_noise_1mhz_dbc | -108.269 | -108.271 |
+| ssc_drift_v | 0.0127859 | 0.0128203 |
+| ssc_vctrl_all_min_v | 0.378583 | 0.378594 |
+| ssc_vctrl_all_max_v | 0.825941 | 0.82594 |
+| ssc_vctrl_min_v | 0.410088 | 0.410086 |
+
+The vtune figures moved by at most 0.03 mV (ssc_drift_v), the peaks and amplitudes by at most 0.09 %, and Kvco by 0.08 %, all from the top bands near 3.27 GHz, whose frequencies moved most (29 kHz). The phase noise at 1 MHz moved by 0.03 dB, within the 0.02 to 0.11 dB that a one-cycle shift of the kicks gives (section 2), and the oscillator's jitter by 0.15 %. The band chosen at every lock point, the bands of the noise runs and every count of the spread-spectrum sweep stayed the same.
+
+SLOW_FAST
