@@ -437,7 +437,7 @@ def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", w
     The bias cell holds its operating point through a run of a few ns but costs
     as much a time point as the oscillator, so the transients take its two
     reference currents from its operating point as ideal sources. Against runs
-    with the cell in place, the frequencies at tt moved by at most 30 kHz."""
+    with the cell in place, the frequencies moved by at most 107 kHz (fast)."""
     folder = Path(folder)
     if with_bias is None:
         with_bias = has_bias(netlist)

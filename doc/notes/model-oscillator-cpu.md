@@ -26,7 +26,7 @@ Every trial ran on copies of the CI run's header and cells at the corner (build/
 | Kick of 0.30 V | time step too small in xvco.xq1 at 8 ps | no |
 | Window 1.0 to 2.5 ns in place of 1.2 to 3.5 ns (cut from 8 ns runs of bands 0, 7 and 15 at 0.30 and 0.85 V) | frequencies move by -246 to +41 kHz, because the frequency still drifts by a few hundred kHz over 2 to 8 ns | no |
 
-The window trial would save 29 % of each transient. Its moves are as large as those of the last window cut (Bench CPU, section 1) and would add to them, and at the local Kvco of 111 MHz/V they move a vtune figure by up to 2 mV, while the kept change moves none by more than 0.01 mV. It was not taken. The runs already share one ngspice run a corner and temperature, parsed once. Stepping vtune inside one transient was not tried: the varactor feed's pole near 9 MHz and the vtune filter would need tens of ns to settle after each step. The 50 steps a cycle at 3.4 GHz stay, since the trapezoidal frequency error depends on the step and would move every frequency.
+The window trial would save 29 % of each transient. Its moves are as large as those of the last window cut (Bench CPU, section 1) and would add to them, and at the local Kvco of 111 MHz/V they move a vtune figure by up to 2 mV, while the kept change moves none by more than 0.23 mV at any corner (section 3). It was not taken. The runs already share one ngspice run a corner and temperature, parsed once. Stepping vtune inside one transient was not tried, because the varactor feed's pole near 9 MHz and the vtune filter would need tens of ns to settle after each step. The 50 steps a cycle at 3.4 GHz stay, since the trapezoidal frequency error depends on the step and would move every frequency.
 
 The extremes keep every band near the output range at four vtunes. vco_drift_vtune_max_v and vco_drift_vtune_min_v read them, the core pair's peaks (vco_vce_peak_v, vco_vcb_peak_v) cover them, and the spread-spectrum figures (ssc_drift_v, ssc_vctrl_min_v, ssc_vctrl_max_v and the refusal counts) sweep the vtunes of each band between the two extremes, so no band or vtune was dropped.
 
@@ -62,7 +62,7 @@ At slow the .noise runs at the bias points cost as much as a third of the estima
 
 ## 3. Runs and figures
 
-The whole-bench runs below were made at commit 9b0fbe6, which held both the held bias currents and the kick spacing of 5 cycles. The landed state (commit e629b5a) has the held bias currents only, so its tuning and extreme parts and their figures are those of these runs, and its noise part is that of the run before the change. No whole-bench run was made at e629b5a.
+The whole-bench runs below were made at commit 9b0fbe6, which carried both the held bias currents and the kick spacing of 5 cycles. The landed state (commit e629b5a) has the held bias currents only, so its tuning and extreme parts and their figures are those of these runs, and its noise part is that of the run before the change. No whole-bench run was made at e629b5a.
 
 The bench ran unchanged and changed side by side at tt, one core each, started within three minutes of each other at a load average of 10 to 11 on 8 cores. The run before the change is `signoff sim signoff/clkgen.toml model --corner tt -j 1 --out build/model-before-tt` in an export of commit 7333021 (build/before-tree), the run after it the same command with `--out build/model-after-tt` in the work tree at commit 9b0fbe6. Both simulate the schematic with estimated wire loads, and the cells are those of the CI run of f71575e. The run before the change printed every figure of that CI run to the last digit.
 
@@ -74,7 +74,7 @@ The bench ran unchanged and changed side by side at tt, one core each, started w
 | Oscillator noise, kick spacing since taken back | 268.1 | 291.0 | 222.8 | -23 % |
 | Whole bench (cpu_s) | 1884.7 | 2095.3 | 1791.0 | -15 % |
 
-In the landed state the tuning and extreme parts together take 208.4 s of the 460.7 s they took before the change at tt under the same load (-55 %), and the noise part stays near 291 s.
+The tuning and extreme parts, which the landed state keeps, took 208.4 s in these runs against 460.7 s before the change under the same load (-55 %). The noise part of the landed state is that of the run before the change.
 
 The tuning and extreme transients kept their time points (49 627 and 34 856 lines of waveform before, 49 634 and 34 861 after), so their cut is the cost of a point. The three kick runs fell from 82 105 to 53 313 points (-35 %). The noise part also holds the vtune load, the free runs and the .noise runs at the bias points, which are unchanged.
 
@@ -164,6 +164,6 @@ The unchanged pump curve took 17 to 24 % more than in the CI run, so the load wa
 | ssc_vctrl_min_v | 0.386494 | 0.386495 | 0.39823 | 0.39823 |
 | ssc_vctrl_max_v | 0.721835 | 0.721807 | 0.729464 | 0.729464 |
 
-The vtune figures moved by at most 0.23 mV (vco_drift_vtune_max_v at fast), Kvco by 0.17 % and the peaks by 0.04 %. The phase noise at 1 MHz moved by up to 0.06 dB at slow and 0.16 dB at fast (band 15), and the oscillator's jitter by 0.8 % at slow. Those moves come from the kick spacing, which was then taken back (section 2). The noise runs take only a band and a vtune from the tuning runs, and with the held currents vmid moved by 1e-9 V and the middle lock vtune at tt by 0.8 uV, so in the landed state the noise and jitter figures are expected to equal the CI run's. The estimate of band 7 at tt at the landed state's middle lock vtune (0.476769 V, build/trial/tt/final_middle, benches of e629b5a) gave -114.889 dBc/Hz at 1 MHz against -114.888 dBc/Hz (build/trial/tt/nbase_middle) from the benches of 7333021 at the CI run's 0.476769 V, and the two written tables, in steps of 0.01 dB, are identical.
+Against the CI runs' tuning.csv the frequencies moved by at most 0.2 kHz at slow and 106.5 kHz at fast (median 3.8 kHz). The vtune figures moved by at most 0.23 mV (vco_drift_vtune_max_v at fast), Kvco by 0.17 % and the peaks by 0.04 %. The phase noise at 1 MHz moved by up to 0.06 dB at slow and 0.16 dB at fast (band 15), and the oscillator's jitter by 0.8 % at slow. Those moves come from the kick spacing, which was then taken back (section 2). The noise runs take only a band and a vtune from the tuning runs, and with the held currents vmid moved by 1e-9 V and the middle lock vtune at tt by 0.8 uV, so in the landed state the noise and jitter figures are expected to equal the CI run's. The estimate of band 7 at tt at the landed state's middle lock vtune (0.476769 V, build/trial/tt/final_middle, benches of e629b5a) gave -114.889 dBc/Hz at 1 MHz against -114.888 dBc/Hz (build/trial/tt/nbase_middle) from the benches of 7333021 at the CI run's 0.476769 V, and the two written tables, in steps of 0.01 dB, are identical.
 
 The margin bench ran after the change as `signoff sim signoff/clkgen.toml margin --corner tt -j 1 --out build/margin-after-tt` and printed 63.5721 deg at band 7, as in the CI run, with vtune_v 0.480132 V against 0.480133 V.
