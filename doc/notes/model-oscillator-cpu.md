@@ -119,7 +119,7 @@ The changed bench then ran alone at slow and at fast, side by side with each oth
 | Pump curve (unchanged) | 355.0 | 440.6 | 375.2 | 438.6 |
 | Whole bench (cpu_s) | 1072.3 | 1016.6 | 1063.6 | 983.3 |
 
-The unchanged pump curve took 17 to 24 % more than in the CI run, so the load was higher, and the oscillator parts fell by at least as much as at tt against the same load. The figures that moved at slow and fast are below. The others equal the CI run's to the digits printed.
+The unchanged pump curve took 17 to 24 % more than in the CI run, so these runs met a higher load, and the cut against the same load was not measured at slow or fast. The figures that moved at slow and fast are below. The others equal the CI run's to the digits printed.
 
 | Figure | slow, CI run | slow, after | fast, CI run | fast, after |
 |---|---|---|---|---|
