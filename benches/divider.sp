@@ -46,8 +46,8 @@ xdl4  div2  dl3   vddb 0 sg13g2_dlygate4sd3_1
 xse   se    sen   div  sen rstb vddb 0 sg13g2_dfrbp_1
 xsl   sl    sln   div2 sln rstb vddb 0 sg13g2_dfrbp_1
 
-* loads: the bits' wires and inputs on the strobes, a clock pin each in place
-* of the second flip-flop on div and div2
+* loads: the bits' wires and inputs on the strobes, and a clock pin each in
+* place of the second flip-flop on div and div2
 xwse  se    0 cparasitic c=30f
 xwsen sen   0 cparasitic c=30f
 xwsl  sl    0 cparasitic c=25f
@@ -56,10 +56,6 @@ xlde  lde   div   vddb 0 sg13g2_inv_1
 xldl  ldl   div2  vddb 0 sg13g2_inv_1
 xwlde lde   0 cparasitic c=5f
 xwldl ldl   0 cparasitic c=5f
-xw0   p0    0 cparasitic c=20f
-xw1   p1    0 cparasitic c=20f
-xw2   p2    0 cparasitic c=20f
-xw3   p3    0 cparasitic c=20f
 
 * command sequence, one step on each div rising edge, 3 ns after it
 adiv  [div] [divd] adcdiv
@@ -70,9 +66,9 @@ aseq  [zero] divd zero [s3 s2 s1 s0] sequence
 .model sequence d_state(clk_delay=3n reset_delay=3n reset_state=0
 + state_file="$ROOT/tests/cases/divider_sequence.txt")
 
-* Each bit is now + (next - now) times the progress of its strobe edge. The
-* present value, the strobe's direction and the next value change in that order,
-* 3.0, 3.1 and 3.2 ns after div, each while the others leave the bit still.
+* Each bit goes from its present value to its next one as its strobe's edge
+* goes. The present value, the strobe's direction and the next value change in
+* turn, 3.0, 3.1 and 3.2 ns after div, each while the others hold the bit still.
 anext3 s3   n3    next
 anext2 s2   n2    next
 anext1 s1   n1    next
