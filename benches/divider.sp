@@ -46,8 +46,8 @@ xdl4  div2  dl3   vddb 0 sg13g2_dlygate4sd3_1
 xse   se    sen   div  sen rstb vddb 0 sg13g2_dfrbp_1
 xsl   sl    sln   div2 sln rstb vddb 0 sg13g2_dfrbp_1
 
-* loads: the bits' wires and inputs on the strobes, and a clock pin each in
-* place of the second flip-flop on div and div2
+* loads: on the strobes, what a bit puts on a kit output, and a clock pin each
+* in place of the second flip-flop on div and div2
 xwse  se    0 cparasitic c=30f
 xwsen sen   0 cparasitic c=30f
 xwsl  sl    0 cparasitic c=25f
@@ -56,6 +56,13 @@ xlde  lde   div   vddb 0 sg13g2_inv_1
 xldl  ldl   div2  vddb 0 sg13g2_inv_1
 xwlde lde   0 cparasitic c=5f
 xwldl ldl   0 cparasitic c=5f
+
+* Keep the wire loads on the bits. Without them the run stopped at 1.05 ns at
+* tt with a time step too small in xdut.x1.xqa2.
+xw0   p0    0 cparasitic c=20f
+xw1   p1    0 cparasitic c=20f
+xw2   p2    0 cparasitic c=20f
+xw3   p3    0 cparasitic c=20f
 
 * command sequence, one step on each div rising edge, 3 ns after it
 adiv  [div] [divd] adcdiv
