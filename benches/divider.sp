@@ -75,12 +75,14 @@ aseq  [zero] divd zero [s3 s2 s1 s0] sequence
 
 * Each bit goes from its present value to its next one as its strobe's edge
 * goes. The present value, the strobe's direction and the next value change in
-* turn, 3.0, 3.1 and 3.2 ns after div, each while the others hold the bit still.
+* turn, 3.0, 3.15 and 3.3 ns after div, each while the others hold the bit
+* still. Keep 50 ps between the 100 ps ramps: where one ends as the next starts,
+* their breakpoints can fall a rounding apart and give two samples of one time.
 anext3 s3   n3    next
 anext2 s2   n2    next
 anext1 s1   n1    next
 anext0 s0   n0    next
-.model next d_buffer(rise_delay=200p fall_delay=200p)
+.model next d_buffer(rise_delay=300p fall_delay=300p)
 anow3 n3    divd  null null now3 null now
 anow2 n2    divd  null null now2 null now
 anow1 n1    divd  null null now1 null now
@@ -90,7 +92,7 @@ astr  [se sl] [sed sld] adcstrobe
 .model adcstrobe adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
 adire sed   divd  null null dire null direction
 adirl sld   divd  null null dirl null direction
-.model direction d_dff(clk_delay=3.1n set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
+.model direction d_dff(clk_delay=3.15n set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
 adac  [n3 n2 n1 n0 now3 now2 now1 now0 dire dirl] [u3 u2 u1 u0 v3 v2 v1 v0 de dl] dacunit
 .model dacunit dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p input_load=1e-12)
 .func rising(d, q, qn)  {(d*q + (1-d)*qn)/vdd}
