@@ -100,14 +100,14 @@ The divider, mmd and its cells, holds 216 MOS: 8 in the bias, 19 in each div23_c
 
 A fixed XSPICE delay cannot follow this, which is why the full replacement in the section Program bits above was not made. The deck now keeps the four delay cells and one kit flip-flop for each end, wired to toggle on every cycle of div, with 30 fF on q and qn of the early one and 25 fF on the late one. Two 30 ns runs at tt with 28 and 32 fF, and 24 and 27 fF, set these so that the rising and falling edges of q land within 6 ps of the bits' own. Each bit is a behavioural source that follows the edge of q or qn that goes its way, so it keeps the shape and the corner of a kit output. The present value, the strobe's direction and the next value come from XSPICE and change in turn 3.0, 3.15 and 3.3 ns after div, each while the others hold the bit still. A kit inverter on div and on div2 takes the clock pin of the flip-flop that left each. The deck holds 320 MOS in place of 384.
 
-The price is that qn switches one stage off q. At tt a bit that follows qn rises up to 32 ps early and falls up to 19 ps late, against the kit flip-flop that drove it before.
+The price is that qn switches one stage off q. Against the range of the kit flip-flop that drove it before, a bit that follows qn rises up to 40 ps early and falls up to 24 ps late at tt (signoff run of commit 0f06c48 against the hand run of the CI deck), up to 47 and 33 ps at slow and up to 30 and 13 ps at fast (against the CI runs).
 
 | Bit edge at tt, ns after div rising | Four flip-flops | Two flip-flops |
 |---|---|---|
 | p0 and p1 rising | 0.277 to 0.280 | 0.249 to 0.278 |
 | p0 and p1 falling | 0.243 to 0.248 | 0.246 to 0.267 |
 | p2 and p3 rising | 1.676 to 1.684 | 1.644 to 1.681 |
-| p2 and p3 falling | 1.646 to 1.653 | 1.645 to 1.668 |
+| p2 and p3 falling | 1.646 to 1.653 | 1.646 to 1.668 |
 
 The table compares the bench with four kit flip-flops and with two. At tt both were run on one core each, side by side, the four by hand on the CI run's deck and the two through signoff. At slow and fast the four are the CI runs of commit f71575e, whose CPU, taken at another load, is not compared. The two are signoff runs of commit 0f06c48, `signoff sim signoff/clkgen.toml divider --corner C -j 1`, except the first tt pair, which ran the deck of commit 5ef448f (the same bench with the three steps at 3.0, 3.1 and 3.2 ns). The CPU is the user and system time of ngspice alone for the hand runs and of signoff with its children for the others.
 
@@ -119,9 +119,9 @@ The table compares the bench with four kit flip-flops and with two. At tt both w
 | Power (mW) | 5.8764 | 5.8762 | 5.3808 | 5.3803 | 6.3725 | 6.3723 |
 | Accepted points | 25 826 | 26 480 | 23 906 | 24 481 | 28 564 | 29 335 |
 | CPU, first pair (s) | 828.5 | 726.3 | | | | |
-| CPU, second pair (s) | TT_BASE2 | 766.6 | | 666.1 | | 953.9 |
+| CPU, second pair (s) | 890.3 | 766.6 | | 666.1 | | 953.9 |
 
-The mean duty moved by at most 0.005 points against its scatter of 0.010, and the least duty by at most 0.013 points against 0.023. The power moved by 0.0002 mW at tt and fast and by 0.0005 mW at slow, where the section Step and truncation tolerance at tt saw it spread over 0.0004 mW at tt. POWER_SCATTER The rising edges of div moved by 0.04 ps on average and at most 1.4 ps, the falling edges by 0.3 ps on average and at most 3.0 ps, within the 1.5 and 4.3 ps of the section Step and truncation tolerance at tt. The points rise by 2.5 to 2.7 %, since the three steps of the bits set more breakpoints than the one ramp of the flip-flops' inputs did, but each point costs less. Side by side at tt the bench took 12.3 % less CPU in the first pair and TT_CUT % less in the second. The second pair's runs did not start together, the two with the fast run beside it and the four with the slow one.
+The mean duty moved by at most 0.005 points against its scatter of 0.010, and the least duty by at most 0.013 points against 0.023. The power moved by 0.0002 mW at tt and fast and by 0.0005 mW at slow, against the 0.0004 mW over which three runs at tt spread in the section Step and truncation tolerance at tt. POWER_SCATTER The rising edges of div moved by 0.04 ps on average and at most 1.4 ps, the falling edges by 0.3 ps on average and at most 3.1 ps, within the 1.5 and 4.3 ps of the section Step and truncation tolerance at tt. The points rise by 2.4 to 2.7 %, since the three steps of the bits set more breakpoints than the one ramp of the flip-flops' inputs did, but each point costs less. Side by side at tt the bench took 12.3 % less CPU in the first pair and 13.9 % less in the second. The second pair's runs did not start together, the two with the fast run beside it and the four with the slow one.
 
 The deck of commit 5ef448f, with the three steps 100 ps apart, gave at fast a wave file in which two samples less than 10 fs apart print the same time, 3.0 ns after a rising edge of div, and divider_check.py refused it as bad samples. There one ramp of the steps ended as the next began. With 50 ps kept between the ramps (commit 0f06c48) no run at any corner repeated a time, though one run at each corner does not show that this was the cause. With the one repeated sample dropped by hand, that run had given 0 of 98 cycles off, a mean duty of 54.232 %, a least duty of 32.845 % and 6.3723 mW at fast, and its slow run 0 of 98, 61.513 %, 43.539 % and 5.3803 mW.
 
