@@ -107,7 +107,7 @@ The two CML cells are one drawn cell, div23_cml, placed twice in the chain. The 
 
 The layout is drawn in doc/layout_div23_cml.png (generator layout/plot.py, `make layout-plot`). The first layout missed every swallow in the chain while the one-cell bench passed (doc/notes/layout-chain-swallow.md, cause not found), and the clock and output couplings cost clock margin (doc/notes/div23-cell-margin.md, doc/notes/layout-line-coupling.md).
 
-The bench `divider` clocks the chain at 3.5 GHz and changes the program bits on the edges of kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. The table below gives its figures with the schematic's estimated wire loads (whole sign-off run on a clean clone of commit 0c80798) beside those with both CML cells extracted (commit 31af289). cml2cmos is a schematic in both.
+The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. The table below gives its figures with the schematic's estimated wire loads (whole sign-off run on a clean clone of commit 0c80798) beside those with both CML cells extracted (commit 31af289). cml2cmos is a schematic in both.
 
 | Figure | tt, schematic | tt, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
 |---|---|---|---|---|---|---|

@@ -98,7 +98,7 @@ The divider, mmd and its cells, holds 216 MOS: 8 in the bias, 19 in each div23_c
 | p2 and p3 rising | 1.676 to 1.684 | 2.401 to 2.410 | 1.219 to 1.230 |
 | p2 and p3 falling | 1.646 to 1.653 | 2.364 to 2.365 | 1.205 to 1.216 |
 
-A fixed XSPICE delay cannot follow this, which is why the full replacement in the section Program bits above was not made. The deck now keeps the four delay cells and one kit flip-flop for each end, wired to toggle on every cycle of div, with 30 fF on q and qn of the early one and 25 fF on the late one. Two 30 ns runs at tt with 28 and 32 fF, and 24 and 27 fF, set these so that the rising and falling edges of q land within 6 ps of the bits' own. Each bit is a behavioural source that follows the edge of q or qn that goes its way, so it keeps the shape and the corner of a kit output. The present value, the strobe's direction and the next value come from XSPICE and change in turn 3.0, 3.15 and 3.3 ns after div, each while the others hold the bit still. A kit inverter on div and on div2 takes the clock pin of the flip-flop that left each. The deck holds 320 MOS in place of 384.
+A fixed XSPICE delay cannot follow this, which is why the full replacement in the section Program bits above was not made. The trial deck keeps the four delay cells and one kit flip-flop for each end, wired to toggle on every cycle of div, with 30 fF on q and qn of the early one and 25 fF on the late one. Two 30 ns runs at tt with 28 and 32 fF, and 24 and 27 fF, set these so that the rising and falling edges of q land within 6 ps of the bits' own. Each bit is a behavioural source that follows the edge of q or qn that goes its way, so it keeps the shape and the corner of a kit output. The present value, the strobe's direction and the next value come from XSPICE and change in turn 3.0, 3.15 and 3.3 ns after div, each while the others hold the bit still. A kit inverter on div and on div2 takes the clock pin of the flip-flop that left each. It holds 320 MOS in place of 384.
 
 The price is that qn switches one stage off q. Against the range of the kit flip-flop that drove it before, a bit that follows qn rises up to 40 ps early and falls up to 24 ps late at tt (signoff run of commit 0f06c48 against the hand run of the CI deck), up to 47 and 33 ps at slow and up to 30 and 13 ps at fast (against the CI runs).
 
@@ -121,11 +121,11 @@ The table compares the bench with four kit flip-flops and with two. At tt both w
 | CPU, first pair (s) | 828.5 | 726.3 | | | | |
 | CPU, second pair (s) | 890.3 | 766.6 | | 666.1 | | 953.9 |
 
-The mean duty moved by at most 0.005 points against its scatter of 0.010, and the least duty by at most 0.013 points against 0.023. The power moved by 0.0002 mW at tt and fast and by 0.0005 mW at slow, against the 0.0004 mW over which three runs at tt spread in the section Step and truncation tolerance at tt. POWER_SCATTER The rising edges of div moved by 0.04 ps on average and at most 1.4 ps, the falling edges by 0.3 ps on average and at most 3.1 ps, within the 1.5 and 4.3 ps of the section Step and truncation tolerance at tt. The points rise by 2.4 to 2.7 %, since the three steps of the bits set more breakpoints than the one ramp of the flip-flops' inputs did, but each point costs less. Side by side at tt the bench took 12.3 % less CPU in the first pair and 13.9 % less in the second. The second pair's runs did not start together, the two with the fast run beside it and the four with the slow one.
+The mean duty moved by at most 0.005 points against its scatter of 0.010, and the least duty by at most 0.013 points against 0.023. The power moved by 0.0002 mW at tt and fast and by 0.0005 mW at slow, against the 0.0004 mW over which three runs at tt spread in the section Step and truncation tolerance at tt. A run of the four flip-flops at slow with `tran 31p` in place of 30p, by hand, gave 5.3807 mW, a mean duty of 61.517 % and a least duty of 43.543 %, so at slow the power spreads over 0.0001 mW under a change of step alone. The two flip-flops lower the vcc current by 0.08 to 0.34 uA at every corner, which points to the bits' edges, and at slow that moves the power by five times its scatter there and by more than the 0.0004 mW at tt. The rising edges of div moved by 0.04 ps on average and at most 1.4 ps, the falling edges by 0.3 ps on average and at most 3.1 ps, within the 1.5 and 4.3 ps of the section Step and truncation tolerance at tt. The points rise by 2.4 to 2.7 %, since the three steps of the bits set more breakpoints than the one ramp of the flip-flops' inputs did, but each point costs less. Side by side at tt the bench took 12.3 % less CPU in the first pair and 13.9 % less in the second. The second pair's runs did not start together, the two with the fast run beside it and the four with the slow one.
 
 The deck of commit 5ef448f, with the three steps 100 ps apart, gave at fast a wave file in which two samples less than 10 fs apart print the same time, 3.0 ns after a rising edge of div, and divider_check.py refused it as bad samples. There one ramp of the steps ended as the next began. With 50 ps kept between the ramps (commit 0f06c48) no run at any corner repeated a time, though one run at each corner does not show that this was the cause. With the one repeated sample dropped by hand, that run had given 0 of 98 cycles off, a mean duty of 54.232 %, a least duty of 32.845 % and 6.3723 mW at fast, and its slow run 0 of 98, 61.513 %, 43.539 % and 5.3803 mW.
 
-With the four 20 fF wire loads on p0 to p3 taken away, which leaves every voltage as it was since the behavioural sources hold those nodes, the run at tt stopped at 1.045 ns with a time step too small in xdut.x1.xqa2 (signoff run of commit 752b419). The loads stay, with a comment in the deck. It is the start-up stop of the row divider_start, met here at tt under a change that moves only the solver's steps.
+With the four 20 fF wire loads on p0 to p3 taken away, which leaves every voltage as it was since the behavioural sources hold those nodes, the run at tt stopped at 1.045 ns with a time step too small in xdut.x1.xqa2 (signoff run of commit 752b419). The trial deck kept them. It is the start-up stop of the row divider_start, met here at tt under a change that moves only the solver's steps.
 
 ### Compared cycles
 
@@ -136,3 +136,7 @@ The first compared cycle starts at 29.5, 30.8 and 29.7 ns at tt, slow and fast, 
 ### Output
 
 The wave file holds six vectors at every point, 2.7 MB. divider_check.py reads it in 0.8 CPU s. A `.save` of the eleven vectors that the deck uses changed nothing over the first 100 ns at tt: 96.2 against 96.3 CPU s, run side by side, with the same iterations. Neither was kept.
+
+### Outcome
+
+The two flip-flops cut the bench's CPU by 12 to 14 % at tt and keep every row, every corner and the duty figures within their scatter, but they move the power at slow by 0.0005 mW, beyond its scatter, so the change was taken back and the bench stands as it was. The trial decks stay in the history of commits 5ef448f to 0f06c48. Nothing else of this section was changed in the bench.
