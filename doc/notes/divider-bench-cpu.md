@@ -121,7 +121,7 @@ The table compares the bench with four kit flip-flops and with two. At tt both w
 | CPU, first pair (s) | 828.5 | 726.3 | | | | |
 | CPU, second pair (s) | 890.3 | 766.6 | | 666.1 | | 953.9 |
 
-The mean duty moved by at most 0.005 points against its scatter of 0.010, and the least duty by at most 0.013 points against 0.023. The power moved by 0.0002 mW at tt and fast and by 0.0005 mW at slow, against the 0.0004 mW over which three runs at tt spread in the section Step and truncation tolerance at tt. A run of the four flip-flops at slow with `tran 31p` in place of 30p, by hand, gave 5.3807 mW, a mean duty of 61.517 % and a least duty of 43.543 %, so at slow the power spreads over 0.0001 mW under a change of step alone. The two flip-flops lower the vcc current by 0.08 to 0.34 uA at every corner, which points to the bits' edges, and at slow that moves the power by five times its scatter there and by more than the 0.0004 mW at tt. The rising edges of div moved by 0.04 ps on average and at most 1.4 ps, the falling edges by 0.3 ps on average and at most 3.1 ps, within the 1.5 and 4.3 ps of the section Step and truncation tolerance at tt. The points rise by 2.4 to 2.7 %, since the three steps of the bits set more breakpoints than the one ramp of the flip-flops' inputs did, but each point costs less. Side by side at tt the bench took 12.3 % less CPU in the first pair and 13.9 % less in the second. The second pair's runs did not start together, the two with the fast run beside it and the four with the slow one.
+The mean duty moved by at most 0.005 points against its scatter of 0.010, and the least duty by at most 0.013 points against 0.023. The power moved by 0.0002 mW at tt and fast and by 0.0005 mW at slow, against the 0.0004 mW over which three runs at tt spread in the section Step and truncation tolerance at tt. A run of the four flip-flops at slow with `tran 31p` in place of 30p, by hand, gave 5.3807 mW, a mean duty of 61.517 % and a least duty of 43.543 %, so at slow the power spreads over 0.0001 mW under a change of step alone. The two flip-flops lower the vcc current by 0.08 to 0.34 uA at every corner, a shift of one sign whose cause was not looked into. At slow it moves the power by five times its scatter there and by more than the 0.0004 mW at tt. The rising edges of div moved by 0.04 ps on average and at most 1.4 ps, the falling edges by 0.3 ps on average and at most 3.1 ps, within the 1.5 and 4.3 ps of the section Step and truncation tolerance at tt. The points rise by 2.4 to 2.7 %, since the three steps of the bits set more breakpoints than the one ramp of the flip-flops' inputs did, but each point costs less. Side by side at tt the bench took 12.3 % less CPU in the first pair and 13.9 % less in the second. The second pair's runs did not start together, the two with the fast run beside it and the four with the slow one.
 
 The deck of commit 5ef448f, with the three steps 100 ps apart, gave at fast a wave file in which two samples less than 10 fs apart print the same time, 3.0 ns after a rising edge of div, and divider_check.py refused it as bad samples. There one ramp of the steps ended as the next began. With 50 ps kept between the ramps (commit 0f06c48) no run at any corner repeated a time, though one run at each corner does not show that this was the cause. With the one repeated sample dropped by hand, that run had given 0 of 98 cycles off, a mean duty of 54.232 %, a least duty of 32.845 % and 6.3723 mW at fast, and its slow run 0 of 98, 61.513 %, 43.539 % and 5.3803 mW.
 
