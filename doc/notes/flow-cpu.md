@@ -42,6 +42,10 @@ Trials 2 and 3 reran global and detailed routing from the reference run's clock-
 
 Trial 3 ran on two threads and was finished through fill and the final report, then timed with flow/timing.tcl at both corners. Its wires went 98 mm on Metal2, 145 mm on Metal3 and 73 mm on Metal4, with 74,343 vias against 71,451. All three rows were met: 0.214 ns of setup slack at the slow corner, 0.091 ns of hold slack at the fast corner, 0 violations, 72 crossings all bounded and 166,575 um2 of cells against 166,448. The router took 1311 CPU s against 1379 and global routing 302 against 206, so routing as a whole took no less CPU. It spent 19 min 57 s in the router's iterations against 21 min 52 s. Iterations 2 and later took 5 min 52 s against 8 min 35 s, but iterations 0 and 1 cost as much as before.
 
+## Side by side
+
+Detailed routing alone was then rerun from the global routes of the reference and of trial 3, one thread each, at the same time. Trial 3's iteration 0 took 6 min 50 s of CPU against 11 min 16 s for the reference, 39 % less, and its iteration 1 6 min 29 s, which left 201 violations. The reference was still in iteration 1 when the runs were stopped. So the Metal2 adjustment does make iteration 0 cheaper, and the cross-run comparison above, made at different loads, hid it.
+
 ## Open
 
-Iterations 0 and 1 are full passes in every trial and make up 13 to 14 min of the router's CPU, so a cut to about 1000 CPU s for the whole flow needs iteration 0 to leave its markers in a few clips. None of the settings tried came near that. The Metal2 adjustment of trial 3 shortens the tail of the router and met the rows, but its CPU gain was not measured side by side with the committed configuration, and a whole flow run with it was not made. The one-site padding and the detailed router's options that ORFS exposes (via-in-pin layers, seed, access points) were not tried.
+Iterations 0 and 1 are full passes in every trial, so a cut to about 1000 CPU s for the whole flow needs iteration 0 to leave its markers in a few clips. None of the settings tried came near that. The Metal2 adjustment of trial 3 met the rows, cut iteration 0 by 39 % side by side and shortened the router's tail, so it is the candidate: set_global_routing_layer_adjustment Metal2 0.8 and Metal3-Metal5 0.3 in a PRE_GLOBAL_ROUTE_TCL, with fastroute.tcl unchanged. It is not committed, since no whole bench run with it was made and the datasheet's flow figures would move (setup slack 0.179 to 0.214 ns at the slow corner in trial 3). The one-site padding and the detailed router's options that ORFS exposes (via-in-pin layers, seed, access points) were not tried.
