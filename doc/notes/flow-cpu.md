@@ -1,6 +1,6 @@
 # Flow: detailed router CPU
 
-The flow bench takes most of its CPU in the detailed router. Three trials aimed to cut it while the setup, hold and route rows stay met. None cut the CPU by a margin that the runs could show, so the configuration is unchanged. The trials were run on commit 7333021, whose RTL differs from 45b9e3e in comments only, on a machine loaded by other runs, so CPU seconds compare only roughly between runs. Violation counts and iteration counts do not move with the load, and the detailed router gave the same counts on one thread as on four.
+The flow bench takes most of its CPU in the detailed router. Three trials aimed to cut it while the setup, hold and route rows stay met. The third, a Metal2 layer adjustment for global routing, met the rows and made the router's first iteration 39 % cheaper side by side, but no whole bench run was made with it, so the configuration is unchanged. The trials were run on commit 7333021, whose RTL differs from 45b9e3e in comments only, on a machine loaded by other runs, so CPU seconds compare only roughly between runs. Violation counts and iteration counts do not move with the load, and the detailed router gave the same counts on one thread as on four.
 
 ## Reference run
 
@@ -40,7 +40,7 @@ Trial 1 ran the whole flow on two threads with both settings on the make command
 
 Trials 2 and 3 reran global and detailed routing from the reference run's clock-tree database, with the layer adjustment set in PRE_GLOBAL_ROUTE_TCL, so that placement stayed the same. fastroute.tcl is sourced at the floorplan, and the placer's congestion estimate reads it, so a change there would have moved the placement as well. Trial 2 ran on one thread just after a rerun of the reference's detailed route on one thread. Its iteration 0 took 9 min 2 s against 9 min 1 s, and its iteration 1 8 min 12 s against 9 min 46 s, and it was stopped in iteration 2. Moving wires off Metal2 removed most of the shorts (769 to 110 on Metal2 in iteration 0 of trial 3) but left the spacing markers inside the cells (850 to 566).
 
-Trial 3 ran on two threads and was finished through fill and the final report, then timed with flow/timing.tcl at both corners. Its wires went 98 mm on Metal2, 145 mm on Metal3 and 73 mm on Metal4, with 74,343 vias against 71,451. All three rows were met: 0.214 ns of setup slack at the slow corner, 0.091 ns of hold slack at the fast corner, 0 violations, 72 crossings all bounded and 166,575 um2 of cells against 166,448. The router took 1311 CPU s against 1379 and global routing 302 against 206, so routing as a whole took no less CPU. It spent 19 min 57 s in the router's iterations against 21 min 52 s. Iterations 2 and later took 5 min 52 s against 8 min 35 s, but iterations 0 and 1 cost as much as before.
+Trial 3 ran on two threads and was finished through fill and the final report, then timed with flow/timing.tcl at both corners. Its wires went 98 mm on Metal2, 145 mm on Metal3 and 73 mm on Metal4, with 74,343 vias against 71,451. All three rows were met: 0.214 ns of setup slack at the slow corner, 0.091 ns of hold slack at the fast corner, 0 violations, 72 crossings all bounded and 166,575 um2 of cells against 166,448. The router took 1311 CPU s against 1379 and global routing 302 against 206, so routing as a whole took no less CPU between these two runs at different loads. It spent 19 min 57 s in the router's iterations against 21 min 52 s, and iterations 2 and later 5 min 52 s against 8 min 35 s.
 
 ## Side by side
 
