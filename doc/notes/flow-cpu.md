@@ -44,7 +44,7 @@ Trial 3 ran on two threads and was finished through fill and the final report, t
 
 ## Side by side
 
-Detailed routing alone was then rerun from the global routes of the reference and of trial 3, one thread each, at the same time. Trial 3's iteration 0 took 6 min 50 s of CPU against 11 min 16 s for the reference, 39 % less, and its iteration 1 6 min 29 s, which left 201 violations. The reference was still in iteration 1 when the runs were stopped. So the Metal2 adjustment does make iteration 0 cheaper, and the cross-run comparison above, made at different loads, hid it.
+Detailed routing alone was then rerun from the global routes of the reference and of trial 3, one thread each, at the same time. Trial 3's iteration 0 took 6 min 50 s of CPU against 11 min 16 s for the reference, 39 % less, and its iteration 1 6 min 29 s against 8 min 59 s. Trial 3 was clean after 18 min 9 s in the router's iterations and 1200 CPU s for the whole step. The reference had spent 20 min 15 s on its first two iterations, with 722 violations left, when it was stopped. So the Metal2 adjustment does make iteration 0 cheaper, and the cross-run comparison above, made at different loads, hid it.
 
 ## Open
 
