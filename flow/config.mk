@@ -64,6 +64,7 @@ export CLKGEN_SDC             = $(SDC_FILE)
 # Routing and fill
 # ----------------------------------------------------------------------------
 export FASTROUTE_TCL          = $(FLOW_DIR)/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL   = $(FLOW_DIR)/pre_global_route.tcl
 export FILL_CELLS             = sg13g2_fill_1 sg13g2_fill_2
 
 # ----------------------------------------------------------------------------

@@ -116,3 +116,19 @@ The whole run that .ci/run made on a clean clone of commit f71575e with ../share
 | margin | 31 s | 42 s | 39 s |
 
 Every figure of the analog benches equals that of the run of 9e14813 to the digits printed. The loop and model benches took 210 of the 347.5 minutes and the flow about a tenth. The aim of 100 CPU minutes stays missed after the three attempts above. A run pinned to two cores would take about three hours at this cost, so none was made.
+
+## Fourth round of cuts
+
+Five benches were taken in turn, each by its largest part, with the unchanged and the changed runs side by side on one core each where the comparison needed it. One cut landed in full and one as a candidate, and every other trial moved a figure past its recorded scatter.
+
+| Bench, part | Trial | Result | Taken | Note |
+|---|---|---|---|---|
+| model, tuning and extremes | bias cell's two reference currents held by ideal sources at its own operating point | tuning and extremes 461 to 208 CPU s at tt side by side, frequencies within 107 kHz | yes | Model bench: CPU of the oscillator runs |
+| model, oscillator noise | a charge kick every 5 cycles in place of 8 | 23 % less, but band 15 at fast moved 0.16 dB against a scatter of 0.02 dB | no | the same |
+| model, pump sweep | 8 cycles a lead after a step ahead of the first lead, at every corner | sweep 1144 to 582 CPU s at tt, slope error 7.74 to 8.18 % against a scatter of 7.63 to 8.08 %, fractional spur at tt 3.5 dB lower | no | Pump curve CPU, section 4 |
+| loop, sweeps and sign runs | divider's falling edge copied with fewer corners | 22 % fewer time points, zero-charge lead at fast 6.0 ps off against 3 ps | no | Loop bench CPU, section 7 |
+| divider | program bits from two toggling kit flip-flops | 12 to 14 % less CPU at tt, power at slow 0.0005 mW off against 0.0001 mW | no | CPU of the short benches and of the divider bench, last section |
+| flow, detailed route | CORE_UTILIZATION 35 and PLACE_DENSITY 0.55 | 11 % fewer first-pass violations, worse setup estimate | no | Flow: detailed router CPU |
+| flow, detailed route | Metal2 adjustment 0.8 before global routing | first pass 39 % less CPU side by side, rows met, setup slack 0.214 ns | yes | the same |
+
+The settling run of the loop bench, about half of the whole run's analog CPU, is unchanged. Its time points sit at the detector, pump and count edges, and its sources set few breakpoints, so no new trial was found beyond those of sections 2, 5 and 6 of the loop bench note. A run pinned to two cores therefore still needs about twice the 100 minutes, and none was made.

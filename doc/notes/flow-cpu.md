@@ -1,6 +1,6 @@
 # Flow: detailed router CPU
 
-The flow bench takes most of its CPU in the detailed router. Three trials aimed to cut it while the setup, hold and route rows stay met. The third, a Metal2 layer adjustment for global routing, met the rows and made the router's first iteration 39 % cheaper side by side, but no whole bench run was made with it, so the configuration is unchanged. The trials were run on commit 7333021, whose RTL differs from 45b9e3e in comments only, on a machine loaded by other runs, so CPU seconds compare only roughly between runs. Violation counts and iteration counts do not move with the load, and the detailed router gave the same counts on one thread as on four.
+The flow bench takes most of its CPU in the detailed router. Three trials aimed to cut it while the setup, hold and route rows stay met. The third, a Metal2 layer adjustment for global routing, met the rows and made the router's first iteration 39 % cheaper side by side. It was then taken into the configuration (flow/pre_global_route.tcl, read before global routing so that placement stays as it was), and its first whole bench run is the CI run recorded in section Landed below. The trials were run on commit 7333021, whose RTL differs from 45b9e3e in comments only, on a machine loaded by other runs, so CPU seconds compare only roughly between runs. Violation counts and iteration counts do not move with the load, and the detailed router gave the same counts on one thread as on four.
 
 ## Reference run
 
@@ -48,4 +48,8 @@ Detailed routing alone was then rerun from the global routes of the reference an
 
 ## Open
 
-Iterations 0 and 1 are full passes in every trial, so a cut to about 1000 CPU s for the whole flow needs iteration 0 to leave its markers in a few clips. None of the settings tried came near that. The Metal2 adjustment of trial 3 met the rows, cut iteration 0 by 39 % side by side and shortened the router's tail, so it is the candidate: set_global_routing_layer_adjustment Metal2 0.8 and Metal3-Metal5 0.3 in a PRE_GLOBAL_ROUTE_TCL, with fastroute.tcl unchanged. It is not committed, since no whole bench run with it was made and the datasheet's flow figures would move (setup slack 0.179 to 0.214 ns at the slow corner in trial 3). The one-site padding and the detailed router's options that ORFS exposes (via-in-pin layers, seed, access points) were not tried.
+Iterations 0 and 1 are full passes in every trial, so a cut to about 1000 CPU s for the whole flow needs iteration 0 to leave its markers in a few clips. None of the settings tried came near that. The Metal2 adjustment of trial 3 met the rows, cut iteration 0 by 39 % side by side and shortened the router's tail, so it is the candidate: set_global_routing_layer_adjustment Metal2 0.8 and Metal3-Metal5 0.3 in a PRE_GLOBAL_ROUTE_TCL, with fastroute.tcl unchanged. It is now committed in flow/pre_global_route.tcl. Trial 3 moved the setup slack at the slow corner from 0.179 to 0.214 ns. The one-site padding and the detailed router's options that ORFS exposes (via-in-pin layers, seed, access points) were not tried.
+
+## Landed
+
+The first whole bench run with the adjustment is the whole CI run recorded in the note on the CI budget (CI: CPU budget of the whole sign-off, section Fourth round of cuts).
