@@ -298,9 +298,13 @@ def logic_bridge():
 # ----------------------------------------------------------------------------
 # Oscillator fit and vtune load
 # ----------------------------------------------------------------------------
+# The settling run's oscillator follows this fit, and with the bias currents
+# held by sources its lock figures moved past their tolerance, so the bias
+# cell stays in these runs.
 def band_frequency(corner, band, vtune, cache):
     if band not in cache:
-        points, vmid = oscillator.run_band(corner.header, corner.netlist, corner.folder, band, (vtune,))
+        points, vmid = oscillator.run_band(corner.header, corner.netlist, corner.folder, band, (vtune,),
+                                           held_bias=False)
         cache[band] = (points[0]["freq_hz"], vmid)
     return cache[band][0]
 
@@ -326,7 +330,8 @@ def fit_oscillator(corner):
     candidates = {band: band_frequency(corner, band, vmid, cache) for band in (low, high)}
     band = min(candidates, key=lambda code: abs(candidates[code] - F_TARGET))
 
-    points, _ = oscillator.run_band(corner.header, corner.netlist, corner.folder, band, VTUNES)
+    points, _ = oscillator.run_band(corner.header, corner.netlist, corner.folder, band, VTUNES,
+                                    held_bias=False)
     vtunes = np.array([point["vtune"] for point in points])
     freqs = np.array([point["freq_hz"] for point in points])
     coefficients = np.polyfit(vtunes, freqs, FIT_ORDER)

@@ -265,9 +265,17 @@ def has_bias(netlist):
     return re.search(r"(?im)^\s*\.subckt\s+bias\b", Path(netlist).read_text()) is not None
 
 
-def _bias_lines(currents):
-    """Reference currents into the oscillator and the buffer, from the bias cell's
-    operating point (ib_vco, ib_buf in A), or from vcc through rppd without one."""
+def _bias_lines(currents, bias_cell=False):
+    """Reference currents into the oscillator and the buffer: the bias cell itself,
+    its operating point's currents (ib_vco, ib_buf in A), or vcc through rppd."""
+    if bias_cell:
+        return """* bias, unused outputs into diode loads
+xbias  vcc 0 vdd vmid ib_vco ib_buf ib_div ib_cp ib_obuf bias
+xld1   ib_div  ib_div  0 0 sg13_lv_nmos w=4u l=1u
+xld2   ib_cp   ib_cp   0 0 sg13_lv_nmos w=4u l=1u
+xld3   ib_obuf ib_obuf 0 0 sg13_lv_nmos w=4u l=1u
+xcmid  vmid 0 cap_cmim w=20u l=20u
+"""
     if currents is not None:
         return f"""* bias currents held at the bias cell's operating point
 ibvco  vcc ib_vco dc {currents[0]:.10e}
@@ -344,9 +352,10 @@ print v(vmid) i(vibvco) i(vibbuf)
 """
 
 
-def deck(header, netlist, runs, stem, temperature=None, currents=None):
+def deck(header, netlist, runs, stem, temperature=None, currents=None, bias_cell=False):
     """Text of one ngspice deck that runs each (band, vtune) pair in turn, with the
-    reference currents given (ib_vco, ib_buf) or, for None, fed through rppd."""
+    bias cell in place, the reference currents given (ib_vco, ib_buf) or, for
+    None, currents fed through rppd."""
     vdd = supply(header, "vdd")
     steps = []
     for index, (band, vtune) in enumerate(runs):
@@ -356,6 +365,7 @@ def deck(header, netlist, runs, stem, temperature=None, currents=None):
                   f"wrdata {stem}_{index}.dat v(tp) v(tn) v(op) v(on) i(vosc) i(vbuf) "
                   "v(xvco.bp) v(xvco.bn) v(xvco.tail)"]
     setting = f"option temp={temperature}\n" if temperature is not None else ""
+    vmid = "op\nprint v(vmid)\n" if bias_cell else ""
     body = "\n".join(steps)
     return f"""vco bench: {len(runs)} runs
 .include "{header}"
@@ -368,7 +378,7 @@ vdd    vdd 0 {{vdd}}
 vosc   vcc vcc_osc 0
 vbuf   vcc vcc_buf 0
 
-{_bias_lines(currents)}
+{_bias_lines(currents, bias_cell)}
 * band code through kit inverters
 {_band_bits(vdd)}
 
@@ -378,7 +388,7 @@ vbuf   vcc vcc_buf 0
 .control
 set num_threads=1
 set wr_singlescale
-{setting}{body}
+{setting}{vmid}{body}
 .endc
 .end
 """
@@ -430,24 +440,32 @@ def bias_point(log, stem):
     return vmid, tuple(currents)
 
 
-def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", with_bias=None):
+def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", with_bias=None,
+               held_bias=True):
     """Simulate each (band, vtune) pair. Returns one dict of figures for each pair, and
     vmid from the bias cell (None without it).
 
     The bias cell holds its operating point through a run of a few ns but costs
     as much a time point as the oscillator, so the transients take its two
     reference currents from its operating point as ideal sources. Against runs
-    with the cell in place, the frequencies moved by at most 107 kHz (fast)."""
+    with the cell in place, the frequencies moved by at most 107 kHz (fast).
+    held_bias=False keeps the cell in the transients."""
     folder = Path(folder)
     if with_bias is None:
         with_bias = has_bias(netlist)
     for old in folder.glob(f"{stem}_*.dat"):
         old.unlink()
     vmid = currents = None
-    if with_bias:
+    if with_bias and held_bias:
         log = _ngspice(folder, f"{stem}_bias", bias_deck(header, netlist, temperature), temperature)
         vmid, currents = bias_point(log, f"{stem}_bias")
-    _ngspice(folder, stem, deck(header, netlist, runs, stem, temperature, currents), temperature)
+    log = _ngspice(folder, stem, deck(header, netlist, runs, stem, temperature, currents,
+                                      bias_cell=with_bias and not held_bias), temperature)
+    if with_bias and not held_bias:
+        found = re.search(r"(?m)^v\(vmid\)\s*=\s*(\S+)", log)
+        if not found:
+            raise SimulationError(f"{stem}: no vmid printed")
+        vmid = float(found[1])
 
     points = []
     for index, (band, vtune) in enumerate(runs):
@@ -470,11 +488,13 @@ def run_points(header, netlist, folder, runs, temperature=None, stem="tuning", w
     return points, vmid
 
 
-def run_band(header, netlist, folder, band, vtunes=VTUNES, temperature=None, with_bias=None):
+def run_band(header, netlist, folder, band, vtunes=VTUNES, temperature=None, with_bias=None,
+             held_bias=True):
     """One band at each vtune. Returns (points, vmid) as run_points does."""
     tag = "corner" if temperature is None else f"{temperature:+.0f}C"
     runs = [(band, vtune) for vtune in vtunes]
-    return run_points(header, netlist, folder, runs, temperature, f"band{band:02d}_{tag}", with_bias)
+    return run_points(header, netlist, folder, runs, temperature, f"band{band:02d}_{tag}", with_bias,
+                      held_bias)
 
 
 def tuning_table(header, netlist, folder, bands=BANDS, vtunes=VTUNES, temperature=None, stem="tuning"):

@@ -439,3 +439,25 @@ def test_run_points_feeds_the_printed_currents_to_the_transients(tmp_path, monke
     assert "ibvco  vcc ib_vco dc 1.0055217057e-04" in decks["tuning"]
     assert points[0]["freq_hz"] == pytest.approx(2.9e9, rel=1e-4)
     assert points[0]["amplitude_v"] == pytest.approx(0.5, rel=1e-2)
+
+
+# ----------------------------------------------------------------------------
+# Reference currents of the tuning deck
+# ----------------------------------------------------------------------------
+def test_deck_bias_cell_or_held_currents(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vcc=1.5\n.param vdd=1.2\n")
+    runs = [(7, 0.45), (8, 0.6)]
+
+    held = vco.deck(header, "cells.spice", runs, "tuning", currents=(2.5e-4, 1.25e-4))
+    assert "ibvco  vcc ib_vco dc 2.5000000000e-04" in held
+    assert "ibbuf  vcc ib_buf dc 1.2500000000e-04" in held
+    assert "xbias" not in held and "print v(vmid)" not in held
+
+    cell = vco.deck(header, "cells.spice", runs, "tuning", bias_cell=True)
+    assert "xbias  vcc 0 vdd vmid ib_vco ib_buf" in cell
+    assert cell.index("op\nprint v(vmid)") < cell.index("tran ")
+    assert "ibvco" not in cell and "xrib1" not in cell
+
+    absent = vco.deck(header, "cells.spice", runs, "tuning")
+    assert "xrib1" in absent and "xbias" not in absent and "ibvco" not in absent

@@ -60,6 +60,8 @@ The table below gives the oscillator figures, which the bench `model` now measur
 | Bias lines settled from en (us) | 1.28 | 1.85 | 0.91 | at most 2.05 |
 | vtune load, 0.30 to 0.85 V (pF) | 1.77 to 0.74 | 1.57 to 0.54 | 1.89 to 1.09 | |
 
+The tuning runs hold the oscillator's and buffer's reference currents at the bias cell's own operating point by ideal sources, since the cell costs as much a time point as the oscillator and its outputs are DC over a run of 3.5 ns. Against runs with the cell in place, at the same cells, the frequencies moved by at most 107 kHz and the vtune figures by at most 0.23 mV (model bench at tt, slow and fast on commit 9b0fbe6, schematic, Model bench: CPU of the oscillator runs).
+
 The limits on the peak Vce and Vcb are the smallest BVCEO (1.4 V, base open) and BVCBO (3.8 V) of the npn13G2 in the kit's SG13G2 Process Specification, section 3.1. The pair's bases are never open, so the real limit lies above BVCEO, but the slow corner at -40 C leaves only 14 mV to the smallest open-base value. At 1 MHz the largest part of the phase noise at every corner is the thermal noise of the 10 kOhm feed between vtune and the varactors (-117.8 dBc/Hz at tt).
 
 The tuning curves at tt are plotted in vco_tuning_tt.png (generator benches/vco_plot.py).
