@@ -46,7 +46,7 @@ A write that the band search reads (FREQ, TIMING, SSC, a change of mode) is refu
 
 ## 3. Results
 
-The table below gives the main figures at the three corners, from the whole sign-off run that .ci/run made on a clean clone of commit f71575e (doc/signoff_table.md). The two CML divider cells are drawn in KLayout, and every bench simulates them as extracted from that layout, so the divider, loop and model rows marked "extracted divider" below carry the cells' real wiring. Every other block is a schematic with estimated wire loads. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run, and gives every binding row over -40 to 125 C (section 12) and at the crossings of the supply and temperature ranges (doc/crossings.md).
+The table below gives the main figures at the three corners, from the whole sign-off run that .ci/run made on a clean clone of commit d8e8de4 (doc/signoff_table.md). The two CML divider cells are drawn in KLayout, and every bench simulates them as extracted from that layout, so the divider, loop and model rows marked "extracted divider" below carry the cells' real wiring. Every other block is a schematic with estimated wire loads. Jitter from the model is an estimate. The datasheet (doc/datasheet.md) describes the blocks and names each run, and gives every binding row over -40 to 125 C (section 12) and at the crossings of the supply and temperature ranges (doc/crossings.md).
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -71,9 +71,9 @@ The table below gives the main figures at the three corners, from the whole sign
 | HK-MASH period, 8 bits, one-LSB input | 14,457,349 | 14,457,349 | | | mash bench (model) |
 | RTL words that differ from the model, modes 0 to 3 | 0 | 0 | | | mash bench (Icarus against the model) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 620 / 0 | | | logic bench (Icarus under cocotb) |
-| Logic routed: setup slack at slow, hold slack at fast (ns), violations | at least 0, 0 | 0.179, 0.091, 0 | | | flow bench (OpenROAD, routed layout) |
+| Logic routed: setup slack at slow, hold slack at fast (ns), violations | at least 0, 0 | 0.214, 0.091, 0 | | | flow bench (OpenROAD, routed layout) |
 
-Every row of the table is met at every corner in that run. signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items and the three planted faults in the clock generator caught (the fourth, in the layout, is caught by the divider cell's LVS). The three open items are the pump's charge slope and zero-charge lead rows at slow and fast, which the model bench measures at tt only, for its CPU time. The run took 47 min 36 s of wall time and 347.5 CPU minutes on 8 cores.
+Every row of the table is met at every corner in that run. signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items and the three planted faults in the clock generator caught (the fourth, in the layout, is caught by the divider cell's LVS). The three open items are the pump's charge slope and zero-charge lead rows at slow and fast, which the model bench measures at tt only, for its CPU time. The run took 46 min 28 s of wall time and 322.9 CPU minutes on 8 cores, not pinned.
 
 The four modulators compare as below through the loop fitted to the schematic at tt (`make mash-compare` on commit d9504b2, model, jitter an estimate). The HK-MASH's worst spur lies 5.5 dB below the plain MASH 1-1-1's, and the plain one started from an odd state reaches the HK-MASH's figure, whose worst line sits next to an integer. The dither turns the plain MASH's lines near an integer into noise, which raises the modulator's own noise at 100 kHz by about 7 dB.
 
@@ -86,14 +86,14 @@ The four modulators compare as below through the loop fitted to the schematic at
 
 ## 4. Area and power
 
-The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated from their schematics at 0.36 mm2 in all, more than half of it the MIM of the loop filter and the pump's gate-line filters (`python3 benches/area.py` on commit 45d1aa7, an estimate from the schematics, datasheet section 13). The logic routes in 166,448 um2 of standard cells on a 0.36 mm2 die (flow bench on commit 45b9e3e, routed layout). The locked loop draws 21.05 mW at tt on transistors with the extracted divider cells (17.26 at slow, 25.30 at fast, in the whole run of f71575e), and 21.01 and 20.99 mW at tt at -40 and 125 C (loop_power bench on commit 8276c00, schematic with the extracted divider cells). The logic's power is not simulated.
+The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated from their schematics at 0.36 mm2 in all, more than half of it the MIM of the loop filter and the pump's gate-line filters (`python3 benches/area.py` on commit 45d1aa7, an estimate from the schematics, datasheet section 13). The logic routes in 166,575 um2 of standard cells on a 0.36 mm2 die (flow bench of the whole run of d8e8de4, routed layout). The locked loop draws 21.05 mW at tt on transistors with the extracted divider cells (17.26 at slow, 25.30 at fast, in the whole run of d8e8de4), and 21.01 and 20.99 mW at tt at -40 and 125 C (loop_power bench on commit 8276c00, schematic with the extracted divider cells). The logic's power is not simulated.
 
 ## 5. Not met
 
 Every row not met, and every finding that is open, is listed with its reason in signoff/pending, which `signoff run` prints. In short:
 
 - The pump's charge slope error at slow is 12.69 % against at most 10 % (`make pump-pulse`), after three recorded attempts (doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md). The slope and both zero-charge lead rows are met at tt in CI, and the zero-charge lead rows also at slow and fast in `make pump-pulse`. CI measures them at tt only, because the whole pump sweep at slow and fast adds about 25 CPU minutes.
-- One whole CI run takes 347.5 CPU minutes against an aim of 100, after three recorded attempts (doc/notes/ci-cpu-budget.md). No run pinned to two cores was made.
+- One whole CI run takes 322.9 CPU minutes against an aim of 100, after four recorded rounds of cuts (doc/notes/ci-cpu-budget.md). A run pinned to two cores would take about 160 minutes, over the 120 that a run may take, so none was made.
 - The settling run starts 0.30 ns from lock, not 1 ns. From a 1.03 ns start the tt run gives 18.59 ppm and a model error of 22.9 %, both over their limits, and the cause of the slow tail is not found (doc/notes/loop-settle-start.md).
 - At the crossings (doc/crossings.md) six figures miss: the divider bench stops at fast-hot (a solver stop, cured by a tighter reltol) and loses its division by 3 at slow transistors with fast passives, the oscillator's bias lines settle in 2.66 us against 2.05 us at fast-hot, the clock common mode is 0.515 V against 0.55 V at slow-cold, the core's peak Vce is 1.402 V against 1.4 V at slow transistors with fast passives, and the bleed is 12.79 uA against 13 uA at slow-cold. None is mended yet.
 - The spread-spectrum headroom rule in the registers is safe but strict: it refuses 22 to 31 of 71 words of the model's sweep already at 0.1 %, where the loop could hold nearly all of them (datasheet section 9).

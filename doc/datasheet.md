@@ -181,22 +181,22 @@ The spread-spectrum cases of the logic bench and their figures are given below, 
 
 With SSC on at enable and bands 16 MHz apart, the search counted at the centre word (1565961 for a W0 of 1569883 at 0.5 %), found band 6 where the band nearest W0 is 5, and the loop locked with the profile running, its mean ratio 23.90000 against 23.90014 and vctrl 0.555 to 0.667 V. With bands 50 MHz apart and the centre word on a band boundary, the profile was refused after the search, the band was searched again at W0 and the loop locked there 41.4 us after enable, and a later switch-on at 0.5 % while locked was refused with the loop held at W0. The register cases cover each depth and period limit, the 23.2 floor at each depth's smallest word and one below, the other modes, band_override, FREQ while enabled and an SSC write during the search. The Python model of the profile (model/ssc.py) gives the words of an Icarus run of ssc_profile alone bit for bit (tests/test_ssc.py). In the same run the whole bench made 618 checks with no failure and found no unknown output after reset, in 586 CPU s.
 
-The bench `flow` (flow/run.py, `make flow`) takes the logic, rtl/*.sv with clkgen_ctrl as the top, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into build/flow, up to detailed routing and the flow's final extraction. The SDC (flow/clkgen.sdc) sets ref_clk at 8 ns and div_clk at 4.7 ns, the fastest divider clock of the band search, with port budgets against the mean clock arrival and a 5 % derate early and late. Each crossing is bounded at its first synchroniser stage by set_max_delay -ignore_clock_latency and has no hold check. The Gray count must reach the falling-edge flops within 2.0 ns, since in lock that edge lies 2.3 ns or more after the divider edge. The returned toggle has one reference period, and the toggle, the word and the modulator's run bit have one divider period into the divider side. The spread-spectrum settings and the span's quotient and remainder cross inside the word, so none of them crosses on its own. The timing script counts every path between the two clocks at each corner and fails if one of them is not under such a bound. The asynchronous reset is bound to half a reference period. The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together and reads the SDC again once the clock tree is built. The script then times the routed layout (6_final.odb with the flow's extraction at nominal RC) in OpenSTA one corner at a time. The wide adders are synthesised as Han-Carlson prefix adders, every cell is padded by one site on each side, and setup repair runs without its buffer move (doc/notes/flow-adders-and-routing.md).
+The bench `flow` (flow/run.py, `make flow`) takes the logic, rtl/*.sv with clkgen_ctrl as the top, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into build/flow, up to detailed routing and the flow's final extraction. The SDC (flow/clkgen.sdc) sets ref_clk at 8 ns and div_clk at 4.7 ns, the fastest divider clock of the band search, with port budgets against the mean clock arrival and a 5 % derate early and late. Each crossing is bounded at its first synchroniser stage by set_max_delay -ignore_clock_latency and has no hold check. The Gray count must reach the falling-edge flops within 2.0 ns, since in lock that edge lies 2.3 ns or more after the divider edge. The returned toggle has one reference period, and the toggle, the word and the modulator's run bit have one divider period into the divider side. The spread-spectrum settings and the span's quotient and remainder cross inside the word, so none of them crosses on its own. The timing script counts every path between the two clocks at each corner and fails if one of them is not under such a bound. The asynchronous reset is bound to half a reference period. The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together and reads the SDC again once the clock tree is built. The script then times the routed layout (6_final.odb with the flow's extraction at nominal RC) in OpenSTA one corner at a time. The wide adders are synthesised as Han-Carlson prefix adders, every cell is padded by one site on each side, and setup repair runs without its buffer move (doc/notes/flow-adders-and-routing.md). Global routing leaves most of Metal2, which carries the cells' pin jogs, to the detailed router (layer adjustment 0.8 on Metal2 and 0.3 above), which cut the router's first pass by 39 % side by side (doc/notes/flow-cpu.md).
 
-The figures below come from the run `FLOW_CORES=4 signoff sim signoff/clkgen.toml flow --out build/lead-flow` on commit 45b9e3e (routed layout, the flow's own extraction), with the spread-spectrum profile and mash_mode 2 in the logic. Its RTL is that of the whole CI run of commit f71575e.
+The figures below come from the flow bench of the whole CI run on a clean clone of commit d8e8de4 (routed layout, the flow's own extraction), with the spread-spectrum profile and mash_mode 2 in the logic.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack (ns) | 0.179 | 1.773 | at least 0 |
+| Worst setup slack (ns) | 0.214 | 1.774 | at least 0 |
 | Worst hold slack (ns) | 0.290 | 0.091 | at least 0 |
 
 | Figure | Value |
 |---|---|
 | Violations after detailed routing | 0 |
 | Paths between the clocks, of them without a bound | 72, 0 |
-| Standard-cell area (um^2) | 166,448 |
+| Standard-cell area (um^2) | 166,575 |
 | Cells, of them flip-flops | 11,808, 865 |
-| CPU and wall time of the bench, four threads | 1975 s, 818 s |
+| CPU and wall time of the bench, two threads beside the other benches | 2092 s, 1874 s |
 
 The spread-spectrum profile's step register took the worst setup path of the run before, -0.433 ns at slow, through a 13-bit sum of error and remainder and a 14-bit difference less the period. The profile now registers the remainder less the period, so the two sums run side by side (doc/notes/flow-adders-and-routing.md). The routed layout of this run is drawn in doc/layout_logic.png (generator layout/plot.py, `make flow-plot`).
 
@@ -242,14 +242,14 @@ The tracking error is the worst over the profile at every lock point of the outp
 
 The range of vctrl over a profile is taken for every word W0 from ratio 23.2 to 24.32 in steps of 2 MHz at 0.5 %, with every band that the search may keep at the centre word W0 - S/2. Each case is calibrated at one temperature extreme and runs at the other on the tuning runs of that extreme, which are the runs behind vco_drift_vtune_min_v and vco_drift_vtune_max_v. vt follows the output frequency on the band's curve, and vcp departs from it by the pump's mean current through the filter. The registers refuse a word whose trough would fall below ratio 23.2, and a depth that the found band cannot hold. The rows judge the words that the register block's rule accepts (headroom_counts in model/ssc.py, the twin of rtl/ssc_span.sv): the band's fifth count less the centre word's, plus half the depth, must stay within 2.60 counts of 7.8125 MHz, and half the depth less that residual within 2.43 counts, constants taken from the worst band at the worst corner less the drift of a full temperature swing (doc/notes/ssc-vctrl-headroom.md). A word counts as refused where any of its cases is refused. Beside it the model prints its own rule (depth_accepted), which uses each band's volts per count at vmid and the corner's drift: the centre's residual plus or minus half the depth must stay inside 0.3 to 0.85 V around 0.6 V after the drift is taken off both ends. The table also gives the range over every word.
 
-The table gives the figures of the whole CI run on a clean clone of commit f71575e (model bench, model fitted to the schematic at each corner).
+The table gives the figures of the whole CI run on a clean clone of commit d8e8de4 (model bench, model fitted to the schematic at each corner).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Peak reduction at 0.5 %, 100 kHz RBW (dB) | 19.2 | 19.1 | 19.2 | at least 10 |
-| Frequency tracking error, worst (ppm) | 143.3 | 148.9 | 136.3 | |
+| Frequency tracking error, worst (ppm) | 143.3 | 148.9 | 136.4 | |
 | Phase error at the detector, worst (ns) | 0.103 | 0.131 | 0.081 | |
-| Drift of vtune at vmid over temperature (mV) | 12.8 | 31.5 | 24.0 | |
+| Drift of vtune at vmid over temperature (mV) | 12.8 | 31.6 | 24.0 | |
 | vctrl over a 0.5 % profile, words the registers accept (V) | 0.410 to 0.730 | 0.386 to 0.722 | 0.398 to 0.729 | 0.30 to 0.85 |
 | vctrl over a 0.5 % profile, every word (V) | 0.379 to 0.826 | 0.350 to 0.854 | 0.377 to 0.804 | |
 | Words the registers refuse at 0.1, 0.2, 0.3, 0.4, 0.5 % (of 71) | 24, 31, 35, 38, 36 | 31, 37, 38, 37, 37 | 22, 30, 35, 38, 44 | |
@@ -288,13 +288,13 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 11. Not met and not characterised
 
-The whole CI run on a clean clone of commit f71575e repeated every figure of the analog benches of the run of 9e14813 to the digits printed, so the sections above, which name that run, hold for both. It met every row at every corner that it measured, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items (doc/signoff_table.md). The rows and findings below stand in signoff/pending.
+The whole CI run on a clean clone of commit f71575e repeated every figure of the analog benches of the run of 9e14813 to the digits printed, so the sections above, which name that run, hold for both. The whole CI run of d8e8de4 repeated every loop bench figure of those runs, and its oscillator figures moved in the last digits with the tuning runs' held bias currents (section 4). It met every row at every corner that it measured, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items (doc/signoff_table.md). The rows and findings below stand in signoff/pending.
 
 | Item | Best figure | Limit | Attempts and notes |
 |---|---|---|---|
 | Pump charge slope, slow | 12.69 % (make pump-pulse) | at most 10 % | three, doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md. Met at tt (7.74 %) and at fast (6.00 %) |
 | Pump zero-charge lead, slow and fast | 0.969 to 1.048 ns (make pump-pulse) | 0.90 to 1.10 ns | met, but measured at tt only in CI, since the whole pump sweep at slow and fast adds about 25 CPU minutes (doc/notes/bench-share.md) |
-| CPU of one whole CI run | 347.5 min on 8 cores | aim of 100 | three, doc/notes/ci-cpu-budget.md. No run pinned to two cores was made |
+| CPU of one whole CI run | 322.9 min on 8 cores (run of d8e8de4) | aim of 100 | four rounds of cuts, doc/notes/ci-cpu-budget.md. No run pinned to two cores was made |
 | Start of the settling run | 0.30 ns from lock | 1 ns meant | from 1.03 ns the tt run gives 18.59 ppm and 22.9 %, cause of the slow tail not found (doc/notes/loop-settle-start.md) |
 | Divider deck start-up | stops under other step caps | | cause not found (doc/notes/divider-bench-cpu.md) |
 | Divider at ff_hot | solver stop at 1.075 ns | | reltol 1e-3 cures it (doc/notes/divider-crossing-start.md) |
@@ -367,7 +367,7 @@ The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of 
 
 The layout factor is 2.8 on the MOS, HBT, resistor and standard-cell area and 1.1 on the MIM. The factor of 2.8 is the drawn div23_cml's area, less its 348 um2 of MIM at 1.1, over the 1867 um2 of its schematic's other devices (2.83, rounded down). The estimate gives that cell 5609 um2 against 5659.5 um2 drawn, which only shows the fit, since the factor comes from the same cell. MIM arrays abut at their enclosure and are wired over, so they get 1.1. The sum of the blocks leaves out the wiring between blocks and any floorplan, and the coil's footprint is an assumption, since the pi model gives no dimensions.
 
-The areas are listed below. The logic's row is the standard-cell area area_um2 of the flow bench's run on commit 45b9e3e (routed layout, every flow row met), and its die is 361,616 um2 (the flow's floorplan metric), which the sum of the analog blocks leaves out.
+The areas are listed below. The logic's row is the standard-cell area area_um2 of the flow bench in the whole CI run of commit d8e8de4 (routed layout, every flow row met), and its die is 361,616 um2 (the flow's floorplan metric), which the sum of the analog blocks leaves out.
 
 | Block | Placed | Area each (um2) | Area placed (um2) | Basis |
 |---|---|---|---|---|
@@ -385,6 +385,6 @@ The areas are listed below. The logic's row is the standard-cell area area_um2 o
 | obuf | 1 | 2008 | 2008 | estimate, 999 um2 of devices, 464 of them MIM |
 | mmd, own devices | 1 | 797 | 797 | estimate, 589 um2 of devices, 502 of them MIM |
 | Analog blocks in all | | | 361326 | drawn and estimates |
-| Logic (rtl/clkgen_ctrl.sv) | 1 | 166448 | 166448 | routed standard cells of the flow bench, die 361,616 um2 |
+| Logic (rtl/clkgen_ctrl.sv) | 1 | 166575 | 166575 | routed standard cells of the flow bench, die 361,616 um2 |
 
 The MIM of the loop filter and of the pump's gate-line filters takes 0.21 mm2 of the 0.36 mm2, and the oscillator's MIM and the coil most of the rest.

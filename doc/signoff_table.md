@@ -1,6 +1,6 @@
 # clkgen sign-off table
 
-The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit f71575e with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 47 min 36 s of wall time and 347.5 CPU minutes on 8 cores, not pinned (doc/notes/ci-cpu-budget.md). Commits after f71575e change documents and signoff/pending only.
+The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit d8e8de4 with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 46 min 28 s of wall time and 322.9 CPU minutes on 8 cores, not pinned (doc/notes/ci-cpu-budget.md).
 
 ## 1. Drawn CML divider cell
 
@@ -18,14 +18,14 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items met and every missed 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Lowest frequency of the band set (transistors) | at most 2.9 | 2.8737 | GHz | fast | 2.6196 | 2.8737 | met on the schematic |
-| Highest frequency of the band set (transistors) | at least 3.04 | 3.1394 | GHz | slow | 3.1394 | 3.4266 | met on the schematic |
-| Least overlap of adjacent bands inside 2.90 to 3.04 GHz (transistors) | at least 0 | 26.287 | MHz | fast | 26.287 | 44.06 | met on the schematic |
+| Highest frequency of the band set (transistors) | at least 3.04 | 3.1394 | GHz | slow | 3.1394 | 3.4265 | met on the schematic |
+| Least overlap of adjacent bands inside 2.90 to 3.04 GHz (transistors) | at least 0 | 26.287 | MHz | fast | 26.287 | 44.059 | met on the schematic |
 | Phase margin (model) | at least 50 | 61.341 | deg | fast | 61.341 | 62.734 | met on the schematic |
-| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 | 0.82146 | ps | slow | 0.76647 | 0.82146 | met on the schematic |
-| Integrated jitter, stretch goal (model estimate) | at most 1.2 | 0.82146 | ps | slow | 0.76647 | 0.82146 | met on the schematic (stretch) |
+| Integrated jitter, 10 kHz to 30 MHz (model estimate) | at most 1.5 | 0.82146 | ps | slow | 0.76651 | 0.82146 | met on the schematic |
+| Integrated jitter, stretch goal (model estimate) | at most 1.2 | 0.82146 | ps | slow | 0.76651 | 0.82146 | met on the schematic (stretch) |
 | Worst fractional spur over the word sweep (model, measured pump curve) | at most -40 | -52.352 | dBc | tt | -60.028 | -52.352 | met on the schematic |
 | Worst fractional spur, stretch goal (model, measured pump curve) | at most -45 | -52.352 | dBc | tt | -60.028 | -52.352 | met on the schematic (stretch) |
-| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 | -66.086 | dBc | fast | -72.754 | -66.086 | met on the schematic |
+| Reference spur (detector and pump bench, measured oscillator gain) | at most -45 | -66.084 | dBc | fast | -72.754 | -66.084 | met on the schematic |
 | Lock from reset, band search included (model) | at most 40 | 30.548 | us | tt | 30.548 | 30.548 | met on the schematic |
 | Untrimmed up/down current mismatch over the control window | at most 3 | 0.10302 | % | fast | 0.06224 | 0.10302 | met on the schematic |
 | Untrimmed up/down current mismatch, 20 mismatch seeds at each corner | at most 3 | 1.2211 | % | fast sample 19 | 0.053155 | 1.2211 | met on the schematic |
@@ -39,7 +39,7 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items met and every missed 
 | RTL output words that differ from the model's bit-exact sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.179 | ns | tt | 0.179 | 0.179 | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.214 | ns | tt | 0.214 | 0.214 | met |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.091 | ns | tt | 0.091 | 0.091 | met |
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | RTL words that differ from the model in conventional mode | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -47,14 +47,14 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items met and every missed 
 | RTL words that differ from the model in dithered mode, from reset and with words that change | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Largest stage state over random words every edge and every change to zero, share of the range of three bits above the word (model, bit-exact with the RTL) | at most 50 | 24.99 | % | tt | 24.99 | 24.99 | met |
 | Failed checks of the logic bench's band search cases at the edge of band 0 and a TIMING write during each count | at most 0 | 0 |  | tt | 0 | 0 | met |
-| vtune after calibration at one temperature extreme, running at the other, worst upward (transistors) | at most 0.85 | 0.7951 | V | slow | 0.74963 | 0.7951 | met on the schematic |
+| vtune after calibration at one temperature extreme, running at the other, worst upward (transistors) | at most 0.85 | 0.79504 | V | slow | 0.7494 | 0.79504 | met on the schematic |
 | vtune after calibration at one temperature extreme, running at the other, worst downward (transistors) | at least 0.3 | 0.39481 | V | slow | 0.39481 | 0.4346 | met on the schematic |
-| Least band tuning range over vtune 0.3 to 0.85 V, in local band steps (transistors) | at least 2 | 2.2031 |  | slow | 2.2031 | 2.6195 | met on the schematic |
-| Least overlap of adjacent bands inside 2.90 to 3.04 GHz, oscillator bench (transistors) | at least 0 | 26.287 | MHz | fast | 26.287 | 44.06 | met on the schematic |
-| Least differential peak-to-peak clock from vco_buf inside the output range (transistors) | at least 0.5 | 0.7041 | V | slow | 0.7041 | 1.3075 | met on the schematic |
+| Least band tuning range over vtune 0.3 to 0.85 V, in local band steps (transistors) | at least 2 | 2.2031 |  | slow | 2.2031 | 2.6186 | met on the schematic |
+| Least overlap of adjacent bands inside 2.90 to 3.04 GHz, oscillator bench (transistors) | at least 0 | 26.287 | MHz | fast | 26.287 | 44.059 | met on the schematic |
+| Least differential peak-to-peak clock from vco_buf inside the output range (transistors) | at least 0.5 | 0.70409 | V | slow | 0.70409 | 1.3074 | met on the schematic |
 | Clock common mode from vco_buf (transistors) | at least 0.55, at most 0.8 | 0.64769 | V | slow | 0.64769 | 0.67671 | met on the schematic |
-| Peak collector-emitter voltage of the core pair, every band, vtune and temperature run, against the least BVCEO (transistors) | at most 1.4 | 1.3825 | V | slow | 1.3601 | 1.3825 | met on the schematic |
-| Peak collector-base voltage of the core pair, every band, vtune and temperature run, against the least BVCBO (transistors) | at most 3.8 | 1.3235 | V | fast | 1.0289 | 1.3235 | met on the schematic |
+| Peak collector-emitter voltage of the core pair, every band, vtune and temperature run, against the least BVCEO (transistors) | at most 1.4 | 1.3825 | V | slow | 1.3599 | 1.3825 | met on the schematic |
+| Peak collector-base voltage of the core pair, every band, vtune and temperature run, against the least BVCBO (transistors) | at most 3.8 | 1.323 | V | fast | 1.0287 | 1.323 | met on the schematic |
 | Oscillator phase noise at 1 MHz, worse of the highest and lowest band used at vmid, estimate from .noise and the ISF (transistors) | at most -108 | -110.94 | dBc/Hz | slow | -118.15 | -110.94 | met on the schematic |
 | Start from en with the bypass high for 2 us, every filtered bias line within 2 mV of its final value, within the sequencer's bias wait (transistors) | at most 2.05 | 1.846 | us | slow | 0.91322 | 1.846 | met on the schematic |
 | Untrimmed up/down mismatch, worst over every icp_sel code and vctrl 0.3 to 0.85 V, 20 mismatch seeds | at most 3 | 1.1411 | % | tt sample 19 | 0.18829 | 1.1411 | met on the schematic |
@@ -90,8 +90,8 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items met and every missed 
 | Largest delay of cml2cmos over the CML common mode of the crossings | at most 400 | 357.98 | ps | slow | 215.44 | 357.98 | met on the schematic |
 | Least -3 dB frequency of the varactor node against vcp over the lock points, vtune load in place (transistors) | at least 5 | 7.1862 | MHz | fast | 7.1862 | 7.6219 | met on the schematic |
 | Least vctrl in lock over the output range and every band the search may keep (transistors) | at least 0.35 | 0.41303 | V | slow | 0.41303 | 0.43319 | met on the schematic |
-| Largest vctrl in lock over the output range and every band the search may keep (transistors) | at most 0.8 | 0.7692 | V | slow | 0.74553 | 0.7692 | met on the schematic |
+| Largest vctrl in lock over the output range and every band the search may keep (transistors) | at most 0.8 | 0.7692 | V | slow | 0.74574 | 0.7692 | met on the schematic |
 | Drop of the output's peak in a 100 kHz RBW with the 0.5 % spread on, 30 and 33 kHz (model, loop fitted to the blocks) | at least 10 | 19.138 | dB | slow | 19.138 | 19.242 | met on the schematic |
 | Least vctrl over a 0.5 % profile after a full temperature swing, every accepted word (model, tuning from transistors) | at least 0.3 | 0.38649 | V | slow | 0.38649 | 0.41009 | met on the schematic |
-| Largest vctrl over a 0.5 % profile after a full temperature swing, every accepted word (model, tuning from transistors) | at most 0.85 | 0.73034 | V | tt | 0.72184 | 0.73034 | met on the schematic |
+| Largest vctrl over a 0.5 % profile after a full temperature swing, every accepted word (model, tuning from transistors) | at most 0.85 | 0.73034 | V | tt | 0.72181 | 0.73034 | met on the schematic |
 | Phase margin at 2.97 GHz from the short margin bench (model, measured filter transfer, static pump current and oscillator gain) | at least 50 | 61.396 | deg | fast | 61.396 | 63.572 | met on the schematic |

@@ -132,3 +132,16 @@ Five benches were taken in turn, each by its largest part, with the unchanged an
 | flow, detailed route | Metal2 adjustment 0.8 before global routing | first pass 39 % less CPU side by side, rows met, setup slack 0.214 ns | yes | the same |
 
 The settling run of the loop bench, about half of the whole run's analog CPU, is unchanged. Its time points sit at the detector, pump and count edges, and its sources set few breakpoints, so no new trial was found beyond those of sections 2, 5 and 6 of the loop bench note. A run pinned to two cores therefore still needs about twice the 100 minutes, and none was made.
+
+The whole run that .ci/run made on a clean clone of commit 5b1f815, with both cuts, took 46 min 25 s of wall time and 323.8 CPU minutes and ended as the run of f71575e (521 tests passed, SIGNOFF PASS for the cell, SIGNOFF OPEN with 73 of 76 items, three faults caught). Its loop bench figures moved, because the loop bench's oscillator fit took the held currents as well (Model bench: CPU of the oscillator runs, section 4): the model error by 0.61 to 1.13 points against a tolerance of 0.3. The fit keeps the bias cell since commit d8e8de4.
+
+The whole run on a clean clone of commit d8e8de4 (../shared beside it, CI=true, an empty HOME, 8 cores, not pinned, nothing else on the machine) took 46 min 28 s of wall time and 322.9 CPU minutes. 522 tests passed, signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items (the pump sweep rows at slow and fast) and the three planted faults caught. Every loop bench figure equals that of the run of f71575e to the digits printed, and the model bench's oscillator figures moved as section 3 of the oscillator note gives.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 2733 s | 2662 s | 2986 s |
+| loop, settling run | 1518 s | 1467 s | 1536 s |
+| model | 1667 s | 920 s | 898 s |
+| flow (no corners, two threads) | 1999 s | | |
+
+Against the run of f71575e the model bench took 218, 152 and 166 CPU s less at tt, slow and fast, and the flow 1073 s less (3072 s then), 24.6 CPU minutes in all. The loop bench, which these cuts do not touch, took 57 s less at tt and 122 s less at fast, which is the machine's scatter. The aim of 100 CPU minutes stays missed after four rounds. At 322.9 CPU minutes a run pinned to two cores would take at least 161 minutes, over the 120 minutes that a run may take, so none was made. The loop bench's three corners alone take 140 CPU minutes, so the aim needs that bench's settling run cut by more than half, which no trial so far has done without moving its lock figures.

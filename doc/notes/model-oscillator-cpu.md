@@ -167,3 +167,16 @@ The unchanged pump curve took 17 to 24 % more than in the CI run, so these runs 
 Against the CI runs' tuning.csv the frequencies moved by at most 0.2 kHz at slow and 106.5 kHz at fast (median 3.8 kHz). The vtune figures moved by at most 0.23 mV (vco_drift_vtune_max_v at fast), Kvco by 0.17 % and the peaks by 0.04 %. The phase noise at 1 MHz moved by up to 0.06 dB at slow and 0.16 dB at fast (band 15), and the oscillator's jitter by 0.8 % at slow. Those moves come from the kick spacing, which was then taken back (section 2). The noise runs take only a band and a vtune from the tuning runs, and with the held currents vmid moved by 1e-9 V and the middle lock vtune at tt by 0.8 uV, so in the landed state the noise and jitter figures are expected to equal the CI run's. The estimate of band 7 at tt at the landed state's middle lock vtune (0.476769 V, build/trial/tt/final_middle, benches of e629b5a) gave -114.889 dBc/Hz at 1 MHz against -114.888 dBc/Hz (build/trial/tt/nbase_middle) from the benches of 7333021 at the CI run's 0.476769 V, and the two written tables, in steps of 0.01 dB, are identical.
 
 The margin bench ran after the change as `signoff sim signoff/clkgen.toml margin --corner tt -j 1 --out build/margin-after-tt` and printed 63.5721 deg at band 7, as in the CI run, with vtune_v 0.480132 V against 0.480133 V.
+
+## 4. Loop bench
+
+The loop bench fits its phase-domain oscillator to the runs of one band made through the same run_points, so the held currents reached its settling run too. In the whole CI run on a clean clone of commit 5b1f815 the loop bench's figures moved against the run of f71575e as listed below, while the model bench's figures moved only as in section 3.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Settled frequency error (ppm), f71575e | 5.52161 | 4.31724 | 4.18159 |
+| Settled frequency error (ppm), 5b1f815 | 5.94753 | 4.74783 | 3.97429 |
+| Model against transistors (%), f71575e | 11.5953 | 10.863 | 10.5687 |
+| Model against transistors (%), 5b1f815 | 12.2062 | 11.741 | 9.44359 |
+
+The frequency error stayed within its tolerance of 1.0 ppm, but the model error moved by 0.61 to 1.13 points against the 0.3 points of the loop bench note (Loop bench: CPU of the sign and settling runs, section 5.2). The fit's band runs cost about 25 CPU s a corner, so the loop bench keeps the bias cell in them (held_bias=False in fit_oscillator), and the model, margin and crossing benches keep the cut. With that change the deck of band 8 at tt is identical to that of the run of f71575e, and `signoff sim signoff/clkgen.toml loop --corner tt -j 1 --out build/fitcheck` on commit d8e8de4, stopped after the fit, wrote a loop_fit.csv identical to that run's.
