@@ -52,4 +52,4 @@ Iterations 0 and 1 are full passes in every trial, so a cut to about 1000 CPU s 
 
 ## Landed
 
-The first whole bench runs with the adjustment are those of the whole CI runs on clean clones of commits 5b1f815 and d8e8de4 (CI: CPU budget of the whole sign-off, section Fourth round of cuts), on two threads beside the other benches. In the run of d8e8de4 the router left 1615, 201, 103, 1 and 0 violations, as in trial 3, and the bench printed 0.214 ns of setup slack at slow, 0.091 ns of hold slack at fast, 0 violations and 166,574.6 um2 of cells. The detailed route took 1162 CPU s against 2221 s in the CI run of f71575e, global routing 243 s against 280 s, and the whole bench 1999 CPU s and 1815 s of wall time against 3072 s and 2418 s.
+The first whole bench runs with the adjustment are those of the whole CI runs on clean clones of commits 5b1f815 and d8e8de4 (CI: CPU budget of the whole sign-off, section Fourth round of cuts), on two threads beside the other benches. In the run of d8e8de4 the router left 1615, 201, 103, 1 and 0 violations, as in trial 3, and the bench printed 0.214 ns of setup slack at slow, 0.091 ns of hold slack at fast, 0 violations and 166,574.6 um2 of cells. The detailed route took 1162 CPU s against 2220 s in the CI run of f71575e, global routing 243 s against 280 s, and the whole bench 1999 CPU s and 1815 s of wall time against 3072 s and 2418 s.
