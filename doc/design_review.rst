@@ -387,8 +387,11 @@ gives each finding, its fix in this tree and the run that covers it.
        band search and detector faults rerun two short benches (``search``
        and ``pfd_locked``) in place of the logic and detector benches. Every
        bench's minutes are at least three times its most CPU minutes
-       measured here. The settling run and the divider bench could not be
-       cut with their figures held (doc/notes/loop-bench-cpu.md section 6,
-       doc/notes/divider-bench-cpu.md).
+       measured here. The tuning runs hold the bias cell's reference
+       currents at its operating point, and global routing of the logic
+       leaves Metal2 to the detailed router (322.9 CPU minutes in the run
+       of d8e8de4 against 347.5). The settling run and the divider bench
+       could not be cut with their figures held (doc/notes/loop-bench-cpu.md
+       sections 6 and 7, doc/notes/divider-bench-cpu.md).
      - The CPU minutes that .ci/run prints (doc/notes/ci-cpu-budget.md). The
        aim of 100 is not met and stands in signoff/pending.
