@@ -420,21 +420,23 @@ def _ngspice(folder, stem, text, temperature=None):
     return log
 
 
+def printed(log, name, stem):
+    """Value of the one 'name = number' line that a deck printed."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise SimulationError(f"{stem}: {name} printed {len(found)} times, once expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SimulationError(f"{stem}: {name} = {found[0]} is no number") from None
+    if not np.isfinite(value):
+        raise SimulationError(f"{stem}: {name} is not finite")
+    return value
+
+
 def bias_point(log, stem):
     """vmid and the two reference currents (ib_vco, ib_buf) that a bias deck printed."""
-    values = []
-    for name in ("v(vmid)", "i(vibvco)", "i(vibbuf)"):
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-        if len(found) != 1:
-            raise SimulationError(f"{stem}: {name} printed {len(found)} times, once expected")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SimulationError(f"{stem}: {name} = {found[0]} is no number") from None
-        if not np.isfinite(value):
-            raise SimulationError(f"{stem}: {name} is not finite")
-        values.append(value)
-    vmid, *currents = values
+    vmid, *currents = (printed(log, name, stem) for name in ("v(vmid)", "i(vibvco)", "i(vibbuf)"))
     if not all(1e-7 < current < 1e-2 for current in currents):
         raise SimulationError(f"{stem}: reference currents {currents} A do not flow into the loads")
     return vmid, tuple(currents)

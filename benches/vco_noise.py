@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vco import MeasureError, SimulationError, rising_crossings, supply  # noqa: E402
+from vco import MeasureError, SimulationError, printed, rising_crossings, supply  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -296,19 +296,6 @@ def run_ngspice(folder, stem, text):
     return log
 
 
-def printed(log, name, stem):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise SimulationError(f"{stem}.log: {name} printed {len(found)} times, once expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SimulationError(f"{stem}.log: {name} = {found[0]} is no number") from None
-    if not np.isfinite(value):
-        raise SimulationError(f"{stem}.log: {name} is not finite")
-    return value
-
-
 def read_table(path, columns=None, finite=True):
     """wrdata file with vector names in its first line. Returns (names, data)."""
     path = Path(path)
@@ -356,7 +343,7 @@ set num_threads=1
     log = run_ngspice(folder, stem, text)
     loads = []
     for index, vtune in enumerate(vtunes):
-        capacitance = printed(log, f"load_{index}", stem)
+        capacitance = printed(log, f"load_{index}", f"{stem}.log")
         if not 0 < capacitance < 1e-9:
             raise MeasureError(f"{stem}: {capacitance:.3g} F at vtune {vtune} V is no capacitance")
         loads.append((vtune, capacitance))
@@ -544,7 +531,7 @@ set wr_vecnames
             white[group] = white.get(group, 0.0) + float(power[0]) / POINTS
     # signed weighting of slow sources where a probe stands for the group
     for group in PROBES:
-        transfers = [[printed(log, f"probe_{point}_{index}", stem) for point in range(POINTS)]
+        transfers = [[printed(log, f"probe_{point}_{index}", f"{stem}.log") for point in range(POINTS)]
                      for index, (owner, _, _) in enumerate(probes) if owner == group]
         if group in flicker:
             flicker[group] = flicker[group] * signed_fraction(transfers)

@@ -408,11 +408,15 @@ def test_decks_hold_the_bias_cell_only_at_the_operating_point(tmp_path):
     point = vco.bias_deck(header, "cells.spice", temperature=-40.0)
     assert "\nxbias " in point and "option temp=-40.0\nop\n" in point and "tran " not in point
     held = vco.deck(header, "cells.spice", [(3, 0.45)], "tuning", currents=(1.0e-4, 5.0e-5))
-    assert "xbias" not in held and "xrib1" not in held
+    assert "xbias" not in held and "xrib1" not in held and "print v(vmid)" not in held
     assert "ibvco  vcc ib_vco dc 1.0000000000e-04" in held
     assert "ibbuf  vcc ib_buf dc 5.0000000000e-05" in held
     fed = vco.deck(header, "cells.spice", [(3, 0.45)], "tuning")
-    assert "xbias" not in fed and "xrib1  vcc ib_vco" in fed
+    assert "xbias" not in fed and "ibvco" not in fed and "xrib1  vcc ib_vco" in fed
+    cell = vco.deck(header, "cells.spice", [(3, 0.45), (8, 0.6)], "tuning", bias_cell=True)
+    assert "xbias  vcc 0 vdd vmid ib_vco ib_buf" in cell
+    assert cell.index("op\nprint v(vmid)") < cell.index("tran ")
+    assert "ibvco" not in cell and "xrib1" not in cell
 
 
 def test_run_points_feeds_the_printed_currents_to_the_transients(tmp_path, monkeypatch):
@@ -440,24 +444,3 @@ def test_run_points_feeds_the_printed_currents_to_the_transients(tmp_path, monke
     assert points[0]["freq_hz"] == pytest.approx(2.9e9, rel=1e-4)
     assert points[0]["amplitude_v"] == pytest.approx(0.5, rel=1e-2)
 
-
-# ----------------------------------------------------------------------------
-# Reference currents of the tuning deck
-# ----------------------------------------------------------------------------
-def test_deck_bias_cell_or_held_currents(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vcc=1.5\n.param vdd=1.2\n")
-    runs = [(7, 0.45), (8, 0.6)]
-
-    held = vco.deck(header, "cells.spice", runs, "tuning", currents=(2.5e-4, 1.25e-4))
-    assert "ibvco  vcc ib_vco dc 2.5000000000e-04" in held
-    assert "ibbuf  vcc ib_buf dc 1.2500000000e-04" in held
-    assert "xbias" not in held and "print v(vmid)" not in held
-
-    cell = vco.deck(header, "cells.spice", runs, "tuning", bias_cell=True)
-    assert "xbias  vcc 0 vdd vmid ib_vco ib_buf" in cell
-    assert cell.index("op\nprint v(vmid)") < cell.index("tran ")
-    assert "ibvco" not in cell and "xrib1" not in cell
-
-    absent = vco.deck(header, "cells.spice", runs, "tuning")
-    assert "xrib1" in absent and "xbias" not in absent and "ibvco" not in absent
