@@ -93,7 +93,7 @@ The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated 
 Every row not met, and every finding that is open, is listed with its reason in signoff/pending, which `signoff run` prints. In short:
 
 - The pump's charge slope error at slow is 12.69 % against at most 10 % (`make pump-pulse`), after three recorded attempts (doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md). The slope and both zero-charge lead rows are met at tt in CI, and the zero-charge lead rows also at slow and fast in `make pump-pulse`. CI measures them at tt only, because the whole pump sweep at slow and fast adds about 25 CPU minutes.
-- One whole CI run takes 322.9 CPU minutes against an aim of 100, after four recorded rounds of cuts (doc/notes/ci-cpu-budget.md). A run pinned to two cores would take about 160 minutes, over the 120 that a run may take, so none was made.
+- One whole CI run takes 307.3 to 322.9 CPU minutes (runs of 9803ccb and d8e8de4) against an aim of 100, after four recorded rounds of cuts (doc/notes/ci-cpu-budget.md). A run pinned to two cores would take about 160 minutes, over the 120 that a run may take, so none was made.
 - The settling run starts 0.30 ns from lock, not 1 ns. From a 1.03 ns start the tt run gives 18.59 ppm and a model error of 22.9 %, both over their limits, and the cause of the slow tail is not found (doc/notes/loop-settle-start.md).
 - At the crossings (doc/crossings.md) six figures miss: the divider bench stops at fast-hot (a solver stop, cured by a tighter reltol) and loses its division by 3 at slow transistors with fast passives, the oscillator's bias lines settle in 2.66 us against 2.05 us at fast-hot, the clock common mode is 0.515 V against 0.55 V at slow-cold, the core's peak Vce is 1.402 V against 1.4 V at slow transistors with fast passives, and the bleed is 12.79 uA against 13 uA at slow-cold. None is mended yet.
 - The spread-spectrum headroom rule in the registers is safe but strict: it refuses 22 to 31 of 71 words of the model's sweep already at 0.1 %, where the loop could hold nearly all of them (datasheet section 9).

@@ -145,3 +145,5 @@ The whole run on a clean clone of commit d8e8de4 (../shared beside it, CI=true, 
 | flow (no corners, two threads) | 1999 s | | |
 
 Against the run of f71575e the model bench took 218, 152 and 166 CPU s less at tt, slow and fast, and the flow 1073 s less (3072 s then), 24.6 CPU minutes in all. The loop bench, which these cuts do not touch, took 57 s less at tt and 122 s less at fast, which is the machine's scatter. The aim of 100 CPU minutes stays missed after four rounds. At 322.9 CPU minutes a run pinned to two cores would take at least 161 minutes, over the 120 minutes that a run may take, so none was made. The loop bench's three corners alone take 140 CPU minutes, so the aim needs that bench's settling run cut by more than half, which no trial so far has done without moving its lock figures.
+
+A last whole run on a clean clone of commit 9803ccb, whose only code change against d8e8de4 is one parser for values that decks print (benches/vco.py, used by the bias point and the noise runs), gave every figure of the run of d8e8de4 to the digits printed, with 521 tests passed, the same verdicts and the three faults caught, in 44 min 19 s of wall time and 307.3 CPU minutes. The 15.6 CPU minutes between the two runs of the same work are the machine's scatter.
