@@ -6,7 +6,7 @@ CONFIG   := signoff/clkgen.toml
 PYTHON   ?= python3
 CORNER   ?= tt
 
-.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves layout extracted layout-plot flow flow-plot clean
+.PHONY: all setup test signoff loop-tt loop-corners pump-pulse loop-behavioural loop-full mash bench plots curves layout extracted layout-plot flow flow-plot results clean
 
 all: test signoff
 
@@ -103,6 +103,14 @@ flow:
 
 flow-plot:
 	$(PYTHON_EXE) layout/plot.py build/flow/results/ihp-sg13g2/clkgen/base/6_final.gds doc/layout_logic.png 480 480
+
+# ----------------------------------------------------------------------------
+# Results tables of a whole run (make results COMMIT=d8e8de4 RUN="...")
+# ----------------------------------------------------------------------------
+results:
+	$(PYTHON) benches/results_table.py --commit "$(COMMIT)" --run "$(RUN)" \
+	    --values clkgen=build/signoff/clkgen/spec/values.csv \
+	    --values div23_cml=build/signoff/div23_cml/spec/values.csv
 
 clean:
 	rm -rf build
