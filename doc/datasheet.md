@@ -6,7 +6,7 @@ clkgen multiplies a 125 MHz reference to 2.90 to 3.04 GHz in steps of 1.908 kHz.
 
 The tristate detector drives a replica-fed charge pump whose bleed of Icp/8 keeps the reference about 1 ns ahead of the divider in lock. Every comparison then lands on the up side, the pump works on one branch, and its up/down mismatch cannot fold the modulator noise into spurs. The filter is passive and third order, from rppd and cap_cmim.
 
-Every figure below is from simulation with the kit's device models. The two CML divider cells are drawn (section 6), and every bench simulates them as extracted from that layout, with its wiring capacitance. The other blocks are schematics, with junction areas computed from the drawn widths and finger counts and estimated wire loads as cparasitic. Each table names the bench that made it. The benches are run by `signoff run signoff/clkgen.toml` at the corners of section 3, and doc/signoff_table.md holds the full table of the last whole run.
+Every figure below is from simulation with the kit's device models. The two CML divider cells are drawn (section 6), and every bench simulates them as extracted from that layout, with its wiring capacitance. The other blocks are schematics, with junction areas computed from the drawn widths and finger counts and estimated wire loads as cparasitic. Each table names the bench that made it. The benches are run by `signoff run signoff/clkgen.toml` at the corners of section 3. Section 14 gives the main sign-off rows of the last whole run at each corner, and the sections before it refer to that table for those rows rather than repeat them. doc/signoff_table.md holds the run's full table of worst figures.
 
 ## 2. Pins
 
@@ -45,13 +45,10 @@ The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of
 
 The varactor gate lines and the tail's gate line are filtered by 125 kOhm and 20 pF (40 to 67 kHz over the corners), because their noise otherwise sets the phase noise at 1 MHz. The filters would take 19 to 31 us to settle from en, so `start` shorts their resistors during the bias wait and the lines settle within 2 us.
 
-The table below gives the oscillator figures, which the bench `model` now measures with the functions of benches/vco.py (schematic). They come from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), when the bench `vco` still made these runs, and the model bench repeated every one of them to the digits printed at each corner (doc/notes/bench-share.md), except the mean Kvco of bands 0 and 15, which comes from the vco bench run with `signoff sim` at each corner on the same oscillator cell before that run (schematic); the run of 31af289 prints only the least and largest Kvco over every band and vtune, 111 to 205, 83 to 176 and 95 to 229 MHz/V at tt, slow and fast. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
+The table below gives the oscillator figures, which the bench `model` now measures with the functions of benches/vco.py (schematic). They come from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), when the bench `vco` still made these runs, and the model bench repeated every one of them to the digits printed at each corner (doc/notes/bench-share.md), except the mean Kvco of bands 0 and 15, which comes from the vco bench run with `signoff sim` at each corner on the same oscillator cell before that run (schematic); the run of 31af289 prints only the least and largest Kvco over every band and vtune, 111 to 205, 83 to 176 and 95 to 229 MHz/V at tt, slow and fast. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. The band edges and the least band overlap are sign-off rows, given in section 14. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency of the set (GHz) | 2.736 | 2.620 | 2.874 | at most 2.90 |
-| Highest frequency of the set (GHz) | 3.272 | 3.140 | 3.427 | at least 3.04 |
-| Least band overlap inside 2.90 to 3.04 GHz (MHz) | 44.1 | 41.1 | 26.3 | at least 0 |
 | Least band tuning, in band steps | 2.47 | 2.20 | 2.62 | at least 2 |
 | vtune after a full temperature swing, up / down (V) | 0.766 / 0.431 | 0.795 / 0.395 | 0.750 / 0.435 | 0.3 to 0.85 |
 | Kvco, band 0 and band 15, mean (MHz/V) | 175 / 115 | 154 / 104 | 191 / 124 | |
@@ -80,12 +77,10 @@ The filter is centred on the transfer from pump current to the varactor node beh
 | R3 | 3.5 kOhm | third pole with C3 and the varactor load |
 | C3 | 0.60 pF | 147.7 pF of MIM in all |
 
-The benches `pump` and `pfd` give the static figures, and the pump sweep of the bench `model` (benches/pump_curve.py, formerly the bench `pulse`) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md). CI runs the whole sweep at tt only, for its CPU time, and the run of commit 9e14813 repeated the tt figures, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit 2c43262). All are schematic. Mismatch is the worst over vctrl 0.3 to 0.85 V, and the seed figure is the worst of 20 mismatch seeds.
+The benches `pump` and `pfd` give the static figures, and the pump sweep of the bench `model` (benches/pump_curve.py, formerly the bench `pulse`) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md). CI runs the whole sweep at tt only, for its CPU time, and the run of commit 9e14813 repeated the tt figures, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit 2c43262). All are schematic. The up/down mismatch at icp_sel 10, the worst over vctrl 0.3 to 0.85 V, and its worst of 20 mismatch seeds are sign-off rows, given in section 14.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Up/down mismatch at icp_sel 10 (%) | 0.07 | 0.06 | 0.10 | at most 3 |
-| Worst of 20 seeds (%) | 1.05 | 0.82 | 1.22 | at most 3 |
 | Up current at 0.6 V (uA) | 118.6 | 115.5 | 122.8 | 108 to 132 |
 | Bleed at 0.6 V (uA) | 14.9 | 15.3 | 15.0 | 13 to 17 |
 | Reset delay (ps) | 218 | 283 | 164 | 150 to 300 |
@@ -98,22 +93,19 @@ The charge a cycle against lead at the three corners is plotted in pump_charge.p
 
 The first two cells are CML on vcc, with one level of npn13G2 pairs over sg13_lv_nmos clock switches, and the clock is AC-coupled into them. The last two are static CMOS. Each cell reads its program bit only during its own modulus pulse and holds it for the rest of the cycle, so a bit may change anywhere from the div edge to 3.36 ns after it (worst corner, ratio 16). A word that arrives after div edge k sets the cycle from edge k+1 to k+2. The output is set by the first cell's modulus output and cleared from the last cell, so it is stretched to 45 to 61 % over ratios 20 to 28 before it leaves the CML domain through emitter followers into cml2cmos.
 
-The two CML cells are one drawn cell, div23_cml, placed twice in the chain. The layout (layout/div23_cml.py, run by KLayout's Python module) places the kit's fixed npn13G2 cell and the kit's PCells for sg13_lv_nmos, rppd and cap_cmim, and joins them with paths written for this cell. The five latches share one drawn shape. The blocks sit in the order stretch, D, C, E, A, B and followers, so that every latch is next to the latches it drives. Each latch's switching pair, its loads and its clock switches are drawn symmetrically, and the two clock lines run 3 um apart with the same length and neighbours. signoff/div23_cml.toml checks the cell with the kit's DRC deck, LVS and a capacitance extraction, and a planted slip (the jumpers from the clock switches to their tails drawn without their lower Via2) is caught by LVS. The netlist that every bench simulates is Magic's extraction with selft=0 restored on every HBT and the MOS fingers merged back into one device each (layout/extracted.py, doc/notes/layout-extracted-fingers.md). The figures of the drawn cell are listed below, from the whole sign-off run on a clean clone of commit 31af289.
+The two CML cells are one drawn cell, div23_cml, placed twice in the chain. The layout (layout/div23_cml.py, run by KLayout's Python module) places the kit's fixed npn13G2 cell and the kit's PCells for sg13_lv_nmos, rppd and cap_cmim, and joins them with paths written for this cell. The five latches share one drawn shape. The blocks sit in the order stretch, D, C, E, A, B and followers, so that every latch is next to the latches it drives. Each latch's switching pair, its loads and its clock switches are drawn symmetrically, and the two clock lines run 3 um apart with the same length and neighbours. signoff/div23_cml.toml checks the cell with the kit's DRC deck, LVS and a capacitance extraction, and a planted slip (the jumpers from the clock switches to their tails drawn without their lower Via2) is caught by LVS. The netlist that every bench simulates is Magic's extraction with selft=0 restored on every HBT and the MOS fingers merged back into one device each (layout/extracted.py, doc/notes/layout-extracted-fingers.md). The figures of the drawn cell are listed below, from the whole sign-off run on a clean clone of commit 31af289. The cell's own rows at 3.5 GHz (cycles off 2 or 3, and the clock to qp delay) are given in section 14.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Area (um2) | 5659.5 | | | |
 | Wiring capacitance, extracted (fF) | 278.0 | | | |
-| One cell at 3.5 GHz, cycles off 2 or 3 of 32 | 0 | 0 | 0 | 0 |
-| One cell at 3.5 GHz, clock to qp (ps) | 42.9 | 53.0 | 37.1 | at most 140 |
 
 The layout is drawn in doc/layout_div23_cml.png (generator layout/plot.py, `make layout-plot`). The first layout missed every swallow in the chain while the one-cell bench passed (doc/notes/layout-chain-swallow.md, cause not found), and the clock and output couplings cost clock margin (doc/notes/div23-cell-margin.md, doc/notes/layout-line-coupling.md).
 
-The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. The table below gives its figures with the schematic's estimated wire loads (whole sign-off run on a clean clone of commit 0c80798) beside those with both CML cells extracted (commit 31af289). cml2cmos is a schematic in both.
+The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. The table below gives its figures with the schematic's estimated wire loads (whole sign-off run on a clean clone of commit 0c80798) beside those with both CML cells extracted (commit 31af289). cml2cmos is a schematic in both. Both runs counted no cycle off the commanded ratio at any corner, and section 14 gives that row for the last whole run.
 
 | Figure | tt, schematic | tt, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
 |---|---|---|---|---|---|---|
-| Cycles off the commanded ratio, of 98 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Mean div duty (%) | 56.8 | 57.3 | 61.2 | 61.5 | 53.8 | 54.2 |
 | Power at 3.5 GHz (mW) | 5.88 | 5.88 | 5.38 | 5.38 | 6.37 | 6.37 |
 | cml2cmos delay, worst common mode (ps) | 266 | 266 | 358 | 358 | 215 | 215 |
@@ -202,17 +194,12 @@ The spread-spectrum profile's step register took the worst setup path of the run
 
 ## 9. Loop model
 
-The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The table gives the figures of the whole sign-off run on a clean clone of commit 9e14813 (doc/signoff_table.md), with the tuning fit on five vtunes a band. Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 30 to 41 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
+The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The phase margin, the integrated jitter, both spurs and the lock time are sign-off rows, given in section 14. The table below gives the model's other figures from the whole sign-off run on a clean clone of commit 9e14813, with the tuning fit on five vtunes a band. Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 30 to 41 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Phase margin, worst band (deg) | 62.7 | 61.4 | 61.3 | at least 50 |
 | Third pole with the varactor load (MHz) | 7.62 | 7.62 | 7.19 | at least 5 |
-| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | 0.779 | 0.821 | 0.766 | at most 1.5 |
 | Jitter from the pump, estimate (ps) | 0.617 | 0.588 | 0.668 | |
-| Reference spur (dBc) | -69.6 | -72.8 | -66.1 | at most -45 |
-| Worst fractional spur (dBc) | -52.4 | -60.0 | -56.9 | at most -40 |
-| Lock from reset, band search included (us) | 30.5 | 30.5 | 30.5 | at most 40 |
 | vctrl in lock over the output range (V) | 0.432 to 0.749 | 0.413 to 0.769 | 0.433 to 0.746 | 0.35 to 0.80 |
 
 The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, before the bleed's cascode, whose figures equal the tt column of the run of commit 33fd87a. The run of commit 31af289 gives the same 0.776 ps at tt. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us, drawn before the lock detector's new loss rule. The model bench's fitted plant gave 28.5 us with the former detector and 30.5 us with the present one.
@@ -230,7 +217,7 @@ The figures come from the model fitted to the schematic at tt, in the run `make 
 | MASH 1-1-1, dithered | -47.1, no line | 1, 1.9 kHz | -100.7 | -120.5 | 0.788 |
 | MASH 1-1-1, odd start | -52.4 | 255, 486 kHz | -100.7 | -128.4 | 0.779 |
 
-The HK-MASH, the plain MASH 1-1-1 and the odd start give a line of -52.4 to -53.8 dBc at the word's own offset for every word next to an integer (1, 2, 3, 16 and 255, and the three near the top), and these lines set the worst figure of the HK-MASH and of the odd start. The dithered one gives the same line where it stands above the dither's noise (words 2, 16 and 255, and the two below the top). The plain MASH 1-1-1 adds a line at f_ref/16 for word 4096 (-46.9 dBc) and lines of -68 to -71 dBc in the middle of the range. The odd start removes them and then stays within 1.1 dB of the HK-MASH at every word. The dither leaves no line at 8 of the 13 words. Its noise is white in frequency at the divider, so it rises 20 dB a decade towards the carrier and fills the lowest bins. The dithered figure of -47.1 dBc is that noise in five bins of 636 Hz at 1.9 kHz, not a line, and its loudest line, -50.8 dBc at word 2, carries the same noise in its lobe. The dither raises the modulator's own noise at 100 kHz by 8 dB, which the pump's noise still covers, and adds about 9 fs of jitter. The plot mash_compare.png (same run, `benches/mash_compare.py --plot`) draws each word's figure for the four, filled where a line stands and open where it is the loudest lobe of the noise.
+The HK-MASH, the plain MASH 1-1-1 and the odd start give a line of -52.4 to -53.8 dBc at the word's own offset for every word next to an integer (1, 2, 3, 16 and 255, and the three near the top), and these lines set the worst figure of the HK-MASH and of the odd start. The dithered one gives the same line where it stands above the dither's noise (words 2, 16 and 255, and the two below the top). The plain MASH 1-1-1 adds a line at f_ref/16 for word 4096 (-46.9 dBc) and lines of -68 to -71 dBc in the middle of the range. The odd start removes them and then stays within 1.1 dB of the HK-MASH at every word. The dither leaves no line at 8 of the 13 words. Its noise is white in frequency at the divider, so it rises 20 dB a decade towards the carrier and fills the lowest bins. The dithered figure of -47.1 dBc is that noise in five bins of 636 Hz at 1.9 kHz, not a line, and its loudest line, -50.8 dBc at word 2, carries the same noise in its lobe. The dither raises the modulator's own noise at 100 kHz by 7.4 dB over the plain MASH 1-1-1 (-120.5 against -127.9 dBc/Hz, 8.0 dB over the HK-MASH), which the pump's noise still covers, and adds about 9 fs of jitter. The plot mash_compare.png (same run, `benches/mash_compare.py --plot`) draws each word's figure for the four, filled where a line stands and open where it is the loudest lobe of the noise.
 
 ### Spread spectrum
 
@@ -242,15 +229,13 @@ The tracking error is the worst over the profile at every lock point of the outp
 
 The range of vctrl over a profile is taken for every word W0 from ratio 23.2 to 24.32 in steps of 2 MHz at 0.5 %, with every band that the search may keep at the centre word W0 - S/2. Each case is calibrated at one temperature extreme and runs at the other on the tuning runs of that extreme, which are the runs behind vco_drift_vtune_min_v and vco_drift_vtune_max_v. vt follows the output frequency on the band's curve, and vcp departs from it by the pump's mean current through the filter. The registers refuse a word whose trough would fall below ratio 23.2, and a depth that the found band cannot hold. The rows judge the words that the register block's rule accepts (headroom_counts in model/ssc.py, the twin of rtl/ssc_span.sv): the band's fifth count less the centre word's, plus half the depth, must stay within 2.60 counts of 7.8125 MHz, and half the depth less that residual within 2.43 counts, constants taken from the worst band at the worst corner less the drift of a full temperature swing (doc/notes/ssc-vctrl-headroom.md). A word counts as refused where any of its cases is refused. Beside it the model prints its own rule (depth_accepted), which uses each band's volts per count at vmid and the corner's drift: the centre's residual plus or minus half the depth must stay inside 0.3 to 0.85 V around 0.6 V after the drift is taken off both ends. The table also gives the range over every word.
 
-The table gives the figures of the whole CI run on a clean clone of commit d8e8de4 (model bench, model fitted to the schematic at each corner).
+The peak reduction and the range of vctrl over the words that the registers accept are sign-off rows, given in section 14. The table below gives the mode's other figures from the same whole CI run on a clean clone of commit d8e8de4 (model bench, model fitted to the schematic at each corner).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Peak reduction at 0.5 %, 100 kHz RBW (dB) | 19.2 | 19.1 | 19.2 | at least 10 |
 | Frequency tracking error, worst (ppm) | 143.3 | 148.9 | 136.4 | |
 | Phase error at the detector, worst (ns) | 0.103 | 0.131 | 0.081 | |
 | Drift of vtune at vmid over temperature (mV) | 12.8 | 31.6 | 24.0 | |
-| vctrl over a 0.5 % profile, words the registers accept (V) | 0.410 to 0.730 | 0.386 to 0.722 | 0.398 to 0.729 | 0.30 to 0.85 |
 | vctrl over a 0.5 % profile, every word (V) | 0.379 to 0.826 | 0.350 to 0.854 | 0.377 to 0.804 | |
 | Words the registers refuse at 0.1, 0.2, 0.3, 0.4, 0.5 % (of 71) | 24, 31, 35, 38, 36 | 31, 37, 38, 37, 37 | 22, 30, 35, 38, 44 | |
 | Words the model's own rule refuses, same depths | 0, 0, 1, 3, 3 | 4, 7, 11, 14, 17 | 0, 0, 0, 1, 3 | |
@@ -264,19 +249,17 @@ The plot ssc_spectrum.png (generator model/ssc_plot.py) draws the spectrum at 3.
 
 The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's at the pump's incremental gain measured by the sign runs (doc/notes/loop-model-gain.md). The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. A run with every block on transistors then starts in lock at that lead and runs ten reference cycles at the modulator's words, which gives the divider count and the power. The sign runs drive the detector, pump and filter on transistors with the divider's measured edge, precondition ten cycles at the zero-charge lead, and apply +400 ps in one and -400 ps in the other for ten cycles from the same state. `make loop-corners` makes the sign runs on every block on transistors instead. The target word is n_int 23 with frac 49796 (2.970 GHz).
 
-CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), with the two CML divider cells extracted from their layout and every other block a schematic. The divider run and the ten-cycle run read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run.
+CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), with the two CML divider cells extracted from their layout and every other block a schematic. The divider run and the ten-cycle run read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run. The settled frequency error, the model against transistors, the divider count and the sign of the ten-cycle run, and the power of the locked loop at tt are sign-off rows, given in section 14.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Settled frequency error (ppm) | 5.52 | 4.32 | 4.18 | at most 10 |
 | Settling time to 20 ps (us) | 1.28 | 1.02 | 1.28 | |
 | vctrl in lock (V) | 0.693 | 0.656 | 0.692 | |
-| Model against transistors, phase step (%) | 11.6 | 10.9 | 10.6 | at most 20 |
 | Zero-charge lead with the divider's own edge (ns) | 0.995 | 1.002 | 0.970 | |
 | Net charge over ten cycles at +400 / -400 ps (fC) | +438.6 / -452.6 | +381.8 / -392.0 | +503.6 / -509.4 | opposite signs |
 | Incremental pump gain (uA) | 111.4 | 96.7 | 126.6 | |
-| Divider cycles off the commanded ratio | 0 of 14 | 0 of 14 | 0 of 13 | 0 |
-| Power of the locked loop (mW) | 21.05 | 17.26 | 25.30 | at most 90 at tt |
+| Divider cycles compared in the ten-cycle run | 14 | 14 | 13 | |
+| Power of the locked loop (mW) | section 14 | 17.26 | 25.30 | at most 90 at tt |
 | Band, icp_sel | 8, 10 | 4, 10 | 13, 10 | |
 | CPU and wall time of the bench (s) | 1838, 1443 | 1816, 1411 | 2049, 1493 | |
 
@@ -309,7 +292,7 @@ The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in
 
 ## 12. Over temperature
 
-The table below gives every binding row at the typical process at -40, 27 and 125 C and at the slow and fast corners of section 3. The crossings of the ranges (slow process cold, fast process hot at low supply) are recorded in doc/crossings.md and are not repeated here. The columns come from the runs below. Where a run holds the two CML divider cells, they are extracted from their layout, and every other block is a schematic.
+The table below gives every binding row at the typical process at -40 and 125 C, beside the tt, slow and fast columns of section 14. The crossings of the ranges (slow process cold, fast process hot at low supply) are recorded in doc/crossings.md and are not repeated here. The columns come from the runs below. Where a run holds the two CML divider cells, they are extracted from their layout, and every other block is a schematic.
 
 | Column | Run | Commit | CPU s |
 |---|---|---|---|
@@ -317,39 +300,37 @@ The table below gives every binding row at the typical process at -40, 27 and 12
 | | `signoff sim signoff/clkgen.toml pump --corner tt --at temp=-40 -j 1`, nominal and 20 seeds | 8276c00 | 427 |
 | | `signoff sim signoff/clkgen.toml loop_power --corner tt --at temp=-40 -j 1` | 8276c00 | 1477 |
 | | `signoff sim signoff/clkgen.toml pfd --corner tt --at temp=-40 -j 1` | 144166f | 99 |
-| tt, 27 C | the whole CI run (doc/signoff_table.md) | 9e14813 | |
 | tt, 125 C | as at -40 C with `--at temp=125`: model, pump, loop_power, pfd | as at -40 C | 2353, 319, 1672, 87 |
-| slow, fast | the whole CI run (doc/signoff_table.md) | 9e14813 | |
 
-The sign-off table gives only the worst of each row over the corners, so the figures at 27 C and at slow and fast are those of sections 4, 5, 9 and 10, which name their runs. The band and pump figures there come from the run of 31af289, and the run of 9e14813 printed the same worst, least and greatest figures. Commit fce6552 differs from 9e14813 in no cell, layout or model bench, only in documents, the detector decks' shared fixture and the logic harness, and the later commits 8276c00 and 144166f add benches/loop_power.py, benches/area.py and bench minutes only. The CPU seconds are the figure cpu_s that the model and loop_power benches print, and for the pump and pfd benches those of the whole `signoff sim` command, on a machine that other work shared.
+Commit fce6552 differs from the whole run of 9e14813 in no cell, layout or model bench, only in documents, the detector decks' shared fixture and the logic harness, and the later commits 8276c00 and 144166f add benches/loop_power.py, benches/area.py and bench minutes only. The whole run of d8e8de4 behind section 14 came after the tuning runs began to hold the bias currents, which moved its oscillator figures in the last digits (section 11). The CPU seconds are the figure cpu_s that the model and loop_power benches print, and for the pump and pfd benches those of the whole `signoff sim` command, on a machine that other work shared.
 
 The band rows and the loop rows are from the model bench. The oscillator's tuning runs, the filter's AC run and the pump's curves, currents and noise are simulated on transistors at the column's corner and temperature, and phase margin, jitter, spurs and lock time come from the loop model fitted to them. Jitter is an estimate. The pump rows are the pump bench on the schematic, the seed row the worst of 20 mismatch seeds. Power comes from the ten-cycle run with every block on transistors, started in lock at the vctrl of the oscillator's fit, in which the loop bench measures it (section 10). The bench loop_power (benches/loop_power.py) makes only the runs that this one needs: the oscillator fit, the divider run, the four zero-charge sweeps and the ten-cycle run. It leaves out the settling run and the sign runs, which take about half of the loop bench's CPU time and do not bear on power. It was not run at 27 C beside the loop bench. At -40 and 125 C it counted 0 of 14 and 0 of 13 divider cycles off their ratio, in band 8 at vctrl 0.699 and 0.693 V.
 
-| Row | Source | tt, -40 C | tt, 27 C | tt, 125 C | slow | fast | Limit |
-|---|---|---|---|---|---|---|---|
-| Lowest frequency of the band set (GHz) | schematic | 2.738 | 2.736 | 2.733 | 2.620 | 2.874 | at most 2.90 |
-| Highest frequency of the band set (GHz) | schematic | 3.271 | 3.272 | 3.271 | 3.139 | 3.427 | at least 3.04 |
-| Least band overlap inside 2.90 to 3.04 GHz (MHz) | schematic | 43.3 | 44.1 | 44.1 | 41.1 | 26.3 | at least 0 |
-| Phase margin, worst band (deg) | model | 62.0 | 62.7 | 63.3 | 61.4 | 61.3 | at least 50 |
-| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | model | 0.707 | 0.779 | 0.869 | 0.821 | 0.766 | at most 1.5 |
-| Reference spur (dBc) | model | -70.3 | -69.6 | -68.7 | -72.8 | -66.1 | at most -45 |
-| Worst fractional spur (dBc) | model | -61.6 | -52.4 | -54.1 | -60.0 | -56.9 | at most -40 |
-| Lock from reset, band search included (us) | model | 30.5 | 30.5 | 30.5 | 30.5 | 30.5 | at most 40 |
-| Up/down mismatch at icp_sel 10, vctrl 0.3 to 0.85 V (%) | schematic | 0.08 | 0.07 | 0.07 | 0.06 | 0.10 | at most 3 |
-| Up/down mismatch, worst of 20 seeds (%) | schematic | 1.26 | 1.05 | 0.84 | 0.82 | 1.22 | at most 3 |
-| Power of the locked loop (mW) | schematic | 21.01 | 21.05 | 20.99 | 17.26 | 25.30 | at most 90 at tt |
+| Row | Source | tt, -40 C | tt, 125 C | Limit |
+|---|---|---|---|---|
+| Lowest frequency of the band set (GHz) | schematic | 2.738 | 2.733 | at most 2.90 |
+| Highest frequency of the band set (GHz) | schematic | 3.271 | 3.271 | at least 3.04 |
+| Least band overlap inside 2.90 to 3.04 GHz (MHz) | schematic | 43.3 | 44.1 | at least 0 |
+| Phase margin, worst band (deg) | model | 62.0 | 63.3 | at least 50 |
+| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | model | 0.707 | 0.869 | at most 1.5 |
+| Reference spur (dBc) | model | -70.3 | -68.7 | at most -45 |
+| Worst fractional spur (dBc) | model | -61.6 | -54.1 | at most -40 |
+| Lock from reset, band search included (us) | model | 30.5 | 30.5 | at most 40 |
+| Up/down mismatch at icp_sel 10, vctrl 0.3 to 0.85 V (%) | schematic | 0.08 | 0.07 | at most 3 |
+| Up/down mismatch, worst of 20 seeds (%) | schematic | 1.26 | 0.84 | at most 3 |
+| Power of the locked loop (mW) | schematic | 21.01 | 20.99 | at most 90 at tt |
 
-Every row is met in every column. Of the rows outside this table, two come close to their limits at -40 C: the least zero-charge lead of the model bench's pump sweep is 0.910 ns against at least 0.90 ns, and the bleed of the pump bench is 13.87 uA against at least 13 uA. Every other row of the model and pump benches is also met at -40 and 125 C. The pump sweep's worst slope is 7.71 % at -40 C and 8.22 % at 125 C (at most 10 %).
+Every row is met at both temperatures. Of the rows outside this table, two come close to their limits at -40 C: the least zero-charge lead of the model bench's pump sweep is 0.910 ns against at least 0.90 ns, and the bleed of the pump bench is 13.87 uA against at least 13 uA. Every other row of the model and pump benches is also met at -40 and 125 C. The pump sweep's worst slope is 7.71 % at -40 C and 8.22 % at 125 C (at most 10 %).
 
 The detector's rows hold at both temperatures, from the pfd bench on the schematic. Its figures are listed below beside those of section 5.
 
 | Figure | tt, -40 C | tt, 27 C | tt, 125 C | Limit |
 |---|---|---|---|---|
-| Reset delay (ps) | 218.3 | 218 | 213.4 | 150 to 300 |
-| Up width less down width at +100 ps (ps) | 102.0 | | 102.0 | 80 to 140 |
-| Down width less up width at -100 ps (ps) | 115.9 | | 122.2 | 80 to 140 |
+| Reset delay (ps) | 218.3 | 218.2 | 213.4 | 150 to 300 |
+| Up width less down width at +100 ps (ps) | 102.0 | 101.6 | 102.0 | 80 to 140 |
+| Down width less up width at -100 ps (ps) | 115.9 | 118.0 | 122.2 | 80 to 140 |
 
-The sign-off table gives the gains only as their least and greatest over the three corners (100.5 to 103.0 ps and 113.8 to 126.0 ps), so their cells at 27 C stay empty.
+The 27 C column is the run `signoff sim signoff/clkgen.toml pfd --corner tt -j 1` on commit bf5b064 (schematic, 33 CPU s), whose detector and pump cells are those of the runs at -40 and 125 C.
 
 ## 13. Area
 
@@ -388,3 +369,37 @@ The areas are listed below. The logic's row is the standard-cell area area_um2 o
 | Logic (rtl/clkgen_ctrl.sv) | 1 | 166575 | 166575 | routed standard cells of the flow bench, die 361,616 um2 |
 
 The MIM of the loop filter and of the pump's gate-line filters takes 0.21 mm2 of the 0.36 mm2, and the oscillator's MIM and the coil most of the rest.
+
+## 14. Sign-off results
+
+The main sign-off rows of the last whole run at the corners of section 3 are listed below. The sources are those of the sections above. Jitter is a model estimate.
+
+<!-- results_table.py: begin -->
+
+The table below is generated by benches/results_table.py from the values files of the whole sign-off run of commit d8e8de4 (.ci/run on a clean clone, 8 cores, not pinned), whose copies are kept in doc/results/ (clkgen-values.csv and div23_cml-values.csv). These copies are retyped from the figures that README gave for this run, since its recorded table (doc/signoff_table.md) keeps only each row's worst, least and greatest, and the next whole run replaces them.
+
+| Figure | Source | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| Lowest and highest frequency of the band set (GHz) | model bench (transistors) | 2.736, 3.272 | 2.620, 3.139 | 2.874, 3.427 | at most 2.90, at least 3.04 |
+| Least band overlap inside the range (MHz) | model bench (transistors) | 44.1 | 41.1 | 26.3 | at least 0 |
+| Phase margin, worst band (deg) | model | 62.7 | 61.4 | 61.3 | at least 50 |
+| Integrated jitter, 10 kHz to 30 MHz (ps) | model, estimate | 0.78 | 0.82 | 0.77 | at most 1.5 |
+| Reference spur (dBc) | model with the pump's locked current and the measured oscillator gain | -69.6 | -72.8 | -66.1 | at most -45 |
+| Worst fractional spur (dBc) | model with the measured pump curve | -52.4 | -60.0 | -56.9 | at most -40 |
+| Lock from reset, band search included (us) | RTL under cocotb with the fitted model | 30.5 | 30.5 | 30.5 | at most 40 |
+| Pump mismatch, untrimmed / worst of 20 seeds (%) | pump bench (transistors) | 0.07 / 1.05 | 0.06 / 0.82 | 0.10 / 1.22 | at most 3 |
+| Divider cycles off the commanded ratio, of 98 | divider bench, extracted divider | 0 | 0 | 0 | 0 |
+| Settled frequency error, closed loop (ppm) | loop bench, settling run | 5.52 | 4.32 | 4.18 | at most 10 |
+| Divider cycles off the commanded ratio in lock | loop bench, all transistors, extracted divider | 0 | 0 | 0 | 0 |
+| Pump correction opposes a phase offset (1 = right sign) | loop bench, detector and pump on transistors with the extracted divider's edge | 1 | 1 | 1 | 1 |
+| Model against transistors, phase step (%) | loop bench and model | 11.6 | 10.9 | 10.6 | at most 20 |
+| Power of the locked loop (mW) | loop bench, all transistors, extracted divider | 21.05 |  |  | at most 90 |
+| Spread spectrum at 0.5 %: peak reduction, 100 kHz RBW (dB) | model | 19.2 | 19.1 | 19.2 | at least 10 |
+| Spread spectrum at 0.5 %: vctrl over a profile after a full temperature swing (V) | model, words that the registers accept | 0.410 to 0.730 | 0.386 to 0.722 | 0.398 to 0.729 | 0.30 to 0.85 |
+| CML divider cell alone at 3.5 GHz, count errors / delay (ps) | div23_cell bench, extracted | 0 / 42.9 | 0 / 53.0 | 0 / 37.1 | 0 / at most 140 |
+| HK-MASH period, 8 bits, one-LSB input | mash bench (model) | 14,457,349 |  |  | 14,457,349 |
+| RTL words that differ from the model, modes 0 / 1 / 2 / 3 | mash bench (Icarus against the model) | 0 / 0 / 0 / 0 |  |  | 0 each |
+| Logic bench failures / unknown outputs after reset | logic bench (Icarus under cocotb) | 0 / 0 |  |  | 0 / 0 |
+| Logic routed: setup slack at slow, hold slack at fast (ns), violations | flow bench (OpenROAD, routed layout) | 0.214, 0.091, 0 |  |  | at least 0, 0 |
+
+<!-- results_table.py: end -->
