@@ -15,7 +15,7 @@ xr2  vcp   nz    vss  rppd w=1u l=32.4u             $ 8.39 kOhm
 xc2  nz    vss   cap_cmim w=30u l=30u m=106         $ 143.6 pF, 106 units of 1.35 pF
 
 * R3 with C3, against the bleed's reference spur
-xr3  vcp   vtune vss  rppd w=1u l=13.35u            $ 3.5 kOhm, third pole 13 to 22 MHz at tt with the load
+xr3  vcp   vtune vss  rppd w=1u l=13.35u            $ 3.5 kOhm, third pole with the feed and load in row third_pole
 xc3  vtune vss   cap_cmim w=20u l=20u               $ 0.60 pF, 147.7 pF of MIM in all
 
 * wire loads

@@ -211,9 +211,9 @@ gives each finding, its fix in this tree and the run that covers it.
        (40 to 67 kHz), tail devices 1 um long, and a start bypass driven by
        ``vco_start`` during the bias wait, because the filters alone took 19
        to 31 us to settle.
-     - Own rows ``vco_phase_noise_1m`` (-114.8, -111.0 and -118.1 dBc/Hz at
-       tt, slow and fast) and ``vco_start_settle`` (1.28, 1.85 and 0.91 us)
-       of the ``model`` bench, and the oscillator term of ``jitter``.
+     - Own rows ``vco_phase_noise_1m`` and ``vco_start_settle`` of the
+       ``model`` bench at every corner (figures in datasheet section 4), and
+       the oscillator term of ``jitter``.
    * - F5
      - The plates of an off band capacitor followed the swing down to -0.28
        to -0.4 V, so the off switch conducted at the negative peak.
@@ -228,8 +228,8 @@ gives each finding, its fix in this tree and the run that covers it.
      - The peak is measured at every corner and both temperature extremes,
        and held to the smallest BVCEO and BVCBO of the kit's process
        specification.
-     - Own rows ``vco_vce_peak`` (at most 1.4 V, worst 1.386 V) and
-       ``vco_vcb_peak`` (at most 3.8 V, worst 1.341 V).
+     - Own rows ``vco_vce_peak`` (at most 1.4 V) and ``vco_vcb_peak`` (at
+       most 3.8 V) at every corner (figures in datasheet section 4).
    * - F7
      - The always-on bleed and the pump's bias lines set much of the in-band
        noise.
@@ -240,10 +240,10 @@ gives each finding, its fix in this tree and the run that covers it.
        55 pF of cap_cmim a line), shorted while preset is high. The bleed's
        own line is filtered, which covers the bleed. The bleed's noise at
        1 MHz fell from 15.0 to 1.7 pA/rtHz (doc/notes/pump-bias-filter.md).
-     - ``jitter`` in the ``model`` bench: 0.776, 0.818 and 0.760 ps at tt,
-       slow and fast, of which the pump gives 0.616, 0.588 and 0.662 ps
-       (model estimates). The ``loop`` bench at fast with the filtered cell
-       met every row.
+     - ``jitter`` in the ``model`` bench at every corner (the results table
+       of README section 3 and datasheet section 14), with the pump's share
+       in datasheet section 9 (model estimates). The ``loop`` bench at fast
+       with the filtered cell met every row.
    * - F8
      - At slow the divider run counted over 12 ns, and at fast the settling
        run stopped on a hard divider edge into an adc_bridge.
@@ -395,3 +395,57 @@ gives each finding, its fix in this tree and the run that covers it.
        sections 6 and 7, doc/notes/divider-bench-cpu.md).
      - The CPU minutes that .ci/run prints (doc/notes/ci-cpu-budget.md). The
        aim of 100 is not met and stands in signoff/pending.
+   * - F21
+     - The settling run started 0.30 ns behind lock, not the 1 ns meant,
+       because the modulator's first words after reset are 23. From a start
+       near 1 ns the tt run missed the lock and model rows, and the model
+       replayed only the step, so the curved tail of the start entered its
+       error.
+     - The lock and model rows measure a smaller disturbance than the one
+       stated
+     - The settling run starts a stated 1.0 ns behind lock, derived from the
+       modulator model's reset words, and prints the start it measured. The
+       lock window opens after three time constants of the slowest
+       closed-loop pole, and the model replays the start as well as the
+       step.
+     - ``lock_tt``, ``lock`` and ``model_agreement`` of the ``loop`` bench at
+       every corner, the own row ``loop_start`` on the printed start, and the
+       bench's guard that fails a run whose lock window opens early.
+   * - F25
+     - The sign rows came from the detector and pump deck driven by a PWL
+       copy of the divider's edge, so a waveform stood in for the divider
+       and the oscillator, while the all-transistor run gave only the count
+       and the power.
+     - The sign row does not show what the specification asks
+     - The ten-cycle run with every block on transistors, started in lock,
+       carries the reference offset (+400 ps from the lead in lock, and a
+       second run at -400 ps) and gives the count, the sign and the power
+       from the same ten cycles.
+     - ``lock_count``, ``lock_sign`` and ``power`` of the ``loop`` bench
+       from the all-transistor runs.
+   * - F28
+     - README credited per-corner figures to a run whose recorded table
+       keeps only each row's worst, the datasheet gave two band edges at
+       slow, this table quoted jitter figures with no run, the dither's
+       noise rise read 7 dB in one place and 8 dB in another, the
+       spread-spectrum refusal counts were credited to two runs, and
+       cells/lpf.spice kept a stale third pole.
+     - A reader cannot tell which figure stands
+     - One results table, written by ``benches/results_table.py`` from the
+       values files of a named whole run (copies in doc/results/), which
+       README section 3 and datasheet section 14 take in place of retyped
+       figures. The other documents name that table, and each disagreement
+       was mended.
+     - tests/test_results_table.py (known values in their corner columns,
+       swapped corners, a missing figure, a garbled line) and
+       ``python3 benches/results_table.py --check`` on the committed copies.
+   * - F29
+     - The same whole run took less than half the CPU minutes on one
+       machine that it took on another of the same kind, so a CPU aim read
+       on whichever machine runs it cannot be held.
+     - Blocks landing on a small or slow machine
+     - .ci/run times a fixed reference deck in the same run and prints the
+       run's cost in its units beside the CPU minutes, and the aim is stated
+       in those units.
+     - The cost that .ci/run prints, and the run pinned to two cores that
+       doc/notes/ci-cpu-budget.md records.

@@ -1,6 +1,6 @@
 # clkgen sign-off table
 
-The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit d8e8de4 with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 46 min 28 s of wall time and 322.9 CPU minutes on 8 cores, not pinned (doc/notes/ci-cpu-budget.md).
+The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit d8e8de4 with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 46 min 28 s of wall time and 322.9 CPU minutes on 8 cores, not pinned (doc/notes/ci-cpu-budget.md). These tables give each row's worst, least and greatest figure only, and the main rows at each corner are in the results table of README section 3 and datasheet section 14, written by benches/results_table.py.
 
 ## 1. Drawn CML divider cell
 

@@ -42,4 +42,4 @@ The rule assumes vmid at 0.6 V, while the bias gives 0.597 to 0.602 V in the run
 
 ## Refusals over the model's sweep
 
-The model bench applies this rule (headroom_counts in model/ssc.py) to every word from ratio 23.2 to 24.32 in 2 MHz steps, with each band that the search may keep at the centre word, calibrated at one temperature extreme and running at the other, and counts a word as refused where any of these cases is refused. In the whole CI run of commit f71575e the rule refused 22 to 31 of the 71 words at 0.1 % and 36 to 44 at 0.5 %, over the three corners. The model's own rule, which takes each band's volts per count at vmid and the corner's drift, refused 0 to 4 at 0.1 % and 3 to 17 at 0.5 %. Every word that the rule accepts keeps vctrl inside 0.386 to 0.730 V, so the rule takes nothing unsafe, but it costs about half of the output range. The constants are the worst band's at the worst corner, which a band with more tuning range than the worst does not need. Per-band constants from the tuning tables are not built.
+The model bench applies this rule (headroom_counts in model/ssc.py) to every word from ratio 23.2 to 24.32 in 2 MHz steps, with each band that the search may keep at the centre word, calibrated at one temperature extreme and running at the other, and counts a word as refused where any of these cases is refused. In the whole CI run of commit d8e8de4 the rule refused 22 to 31 of the 71 words at 0.1 % and 36 to 44 at 0.5 %, over the three corners, the same counts as in the run of f71575e (datasheet section 9 gives them by corner and depth). The model's own rule, which takes each band's volts per count at vmid and the corner's drift, refused 0 to 4 at 0.1 % and 3 to 17 at 0.5 %. Every word that the rule accepts keeps vctrl inside 0.386 to 0.730 V, so the rule takes nothing unsafe, but it costs about half of the output range. The constants are the worst band's at the worst corner, which a band with more tuning range than the worst does not need. Per-band constants from the tuning tables are not built.
