@@ -112,6 +112,16 @@ def test_samples_without_a_rule_fail():
         results.figure({"clkgen": values}, "clkgen:jitter", "tt")
 
 
+def test_values_file_as_signoff_writes_it():
+    # signoff sim signoff/clkgen.toml pump --corner tt on commit bf5b064
+    _, values = results.read_values((CASES / "results_pump_tt.csv").read_text())
+    assert len(values[("pump_mismatch_seeds", "tt")]) == 20
+    assert results.figure({"clkgen": values}, "clkgen:pump_mismatch_seeds", "tt", "largest") == 1.050445
+    assert results.figure({"clkgen": values}, "clkgen:pump_mismatch", "tt") == 0.06524451
+    with pytest.raises(results.ResultsError, match="no value of pump_mismatch at slow"):
+        results.figure({"clkgen": values}, "clkgen:pump_mismatch", "slow")
+
+
 # ----------------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------------
@@ -231,3 +241,4 @@ def test_check_finds_a_stale_table(tmp_path, monkeypatch):
 
 def test_committed_documents_match_their_values():
     assert results.main(["--check"]) == 0
+
