@@ -37,8 +37,18 @@ signoff: extracted
 bench: extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Follow a command bench's log while it runs, then print its rows and figures.
+# signoff empties the run folder as it starts, so the old folder is removed
+# first, or tail would print the last run's log.
+follow = echo "$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --out $(3)"; \
+	rm -rf $(3); \
+	$(SIGNOFF) sim $(CONFIG) $(1) --corner $(2) --out $(3) > $(3).txt 2>&1 & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(3)/spec/$(1)/$(2)/command.log 2>/dev/null; \
+	status=0; wait $$sim || status=$$?; \
+	cat $(3).txt; exit $$status
+
 loop-tt: setup extracted
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	@$(call follow,loop,tt,build/loop-tt)
 
 mash: extracted
 	$(SIGNOFF) sim $(CONFIG) mash

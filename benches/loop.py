@@ -154,10 +154,13 @@ def ngspice(corner, stem, text, outputs):
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     (folder / f"{stem}.sp").write_text(text)
+    print(f"{stem}: ngspice started", flush=True)
     with open(folder / f"{stem}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
-    return check_log(folder, stem, done.returncode, outputs)
+        process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    print(f"{stem}: ngspice ended after {usage.ru_utime + usage.ru_stime:.1f} CPU s", flush=True)
+    return check_log(folder, stem, os.waitstatus_to_exitcode(status), outputs)
 
 
 def ngspice_apart(corner, stem, text, outputs, files=(), trtol=None):
@@ -177,11 +180,13 @@ def ngspice_apart(corner, stem, text, outputs, files=(), trtol=None):
         with open(folder / ".spiceinit", "a") as init:
             init.write(f"set xtrtol={trtol}\n")
     (folder / f"{stem}.sp").write_text(text)
+    print(f"{stem}: ngspice started", flush=True)
     with open(folder / f"{stem}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{stem}.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"{stem}: ngspice ended after {usage.ru_utime + usage.ru_stime:.1f} CPU s", flush=True)
     check_log(folder, stem, process.returncode, outputs)
     corner.cpu[stem] = usage.ru_utime + usage.ru_stime
     return folder
