@@ -101,14 +101,14 @@ Every row not met, and every finding that is open, is listed with its reason in 
 
 ## 6. Use
 
-Two commands do all the set-up on a fresh machine with the tools of section 4. The first runs the closed-loop bench at the typical corner, and the second passes the tests of the measurement code and the model.
+Two commands do all the set-up on a fresh machine with the tools of section 4. The first runs the closed-loop bench at the typical corner into build/loop-tt and shows each of its decks as it starts and ends, and the second passes the tests of the measurement code and the model.
 
 ```
 make loop-tt
 make test
 ```
 
-The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make layout-plot` redraws doc/layout_div23_cml.png. `make flow` takes the logic through the stock OpenROAD flow (flow/run.py), and `make flow-plot` redraws doc/layout_logic.png from its routed GDS. `make crossings` runs each block's shortest bench at the four crossings of the supply and temperature ranges (doc/crossings.md), and `make mash-compare` compares the four modulators through the loop fitted at tt. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at every corner with its sign runs on every block on transistors, and `make curves` regenerates the tuning tables in model/curves.
+The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests, the reference deck (benches/reference.sp) and then the sign-off, and prints its wall and CPU minutes and its cost in units of the reference deck's CPU time. `make layout-plot` redraws doc/layout_div23_cml.png. `make flow` takes the logic through the stock OpenROAD flow (flow/run.py), and `make flow-plot` redraws doc/layout_logic.png from its routed GDS. `make crossings` runs each block's shortest bench at the four crossings of the supply and temperature ranges (doc/crossings.md), and `make mash-compare` compares the four modulators through the loop fitted at tt. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at every corner with its sign runs on every block on transistors, and `make curves` regenerates the tuning tables in model/curves.
 
 ## 7. Tools
 

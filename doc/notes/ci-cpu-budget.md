@@ -147,3 +147,93 @@ The whole run on a clean clone of commit d8e8de4 (../shared beside it, CI=true, 
 Against the run of f71575e the model bench took 218, 152 and 166 CPU s less at tt, slow and fast, and the flow 1073 s less (3072 s then), 24.6 CPU minutes in all. The loop bench, which these cuts do not touch, took 57 s less at tt and 122 s less at fast, which is the machine's scatter. The aim of 100 CPU minutes stays missed after four rounds. At 322.9 CPU minutes a run pinned to two cores would take at least 161 minutes, over the 120 minutes that a run may take, so none was made. The loop bench's three corners alone take 140 CPU minutes, so the aim needs that bench's settling run cut by more than half, which no trial so far has done without moving its lock figures.
 
 A last whole run on a clean clone of commit 9803ccb, whose only code change against d8e8de4 is one parser for values that decks print (benches/vco.py, used by the bias point and the noise runs), gave every figure of the run of d8e8de4 to the digits printed, with 521 tests passed, the same verdicts and the three faults caught, in 44 min 19 s of wall time and 307.3 CPU minutes. The 15.6 CPU minutes between the two runs of the same work are the machine's scatter.
+
+## Cost in reference deck units
+
+The same whole run took 147.2 CPU minutes on one machine and 307 to 323 on another, so a CPU minute is no unit of cost. .ci/run therefore times a fixed reference deck in the same run and states the cost in multiples of it. The deck, benches/reference.sp, holds frozen copies of the detector, pump and filter of commit bf5b064 under names of their own, reads the kit's models and standard cells at typical directly from $PDK_ROOT, and runs the pfd bench's five phase offsets of 16 ns each on one thread. Nothing else includes it, and it is never edited, so no design change can move it. It prints the 15 widths and charges of the pfd bench at tt to the digits printed.
+
+.ci/run runs the deck through .ci/reference.py after the tests and before the sign-off. The script fails when ngspice exits with an error, when the log shows an error, a failed measure or a stopped run, and when a figure or the deck's last line is missing, and CI then stops with status 1. It prints `reference deck: N CPU s`, the user and system time of the ngspice process. At the end .ci/run prints `CI cost: X reference units, baseline 318 units` beside the wall and CPU lines, where X is the run's CPU seconds, children included, over N.
+
+The baseline is the run of 147.2 CPU minutes, on the machine where the pfd bench at tt took 28.1 CPU s. The deck (`python3 .ci/reference.py build/pair-ref-N`, its own figure) and the pfd bench (`signoff sim signoff/clkgen.toml pfd --corner tt -j 1 --out build/pair-pfd-N`, user and system time of the whole command) were run alternately, three times each, one at a time on one core. Other work loaded the machine to a load average of 3.3 to 7.7 on its 8 cores, and a pump sweep of section Measurements for the cuts ran on a second core. The deck had the simulation lines of commit 66e3da4, whose comments were completed before it was committed, and the pfd bench the cells of commit bf5b064 (schematic). The table gives the runs.
+
+| Run | Reference deck (CPU s) | pfd bench at tt (CPU s) |
+|---|---|---|
+| 1 | 30.2 | 30.27 |
+| 2 | 29.2 | 30.30 |
+| 3 | 30.3 | 30.13 |
+| Mean | 29.9 | 30.23 |
+
+The pfd bench costs 1.011 reference units here, so its 28.1 CPU s on the first machine stand for 27.8 s of the reference deck there, and the baseline is 147.2 x 60 / (29.9 x 28.1 / 30.23) = 318 units. A run of .ci/run with make's test and sign-off steps replaced by stubs printed `reference deck: 28.9 CPU s` with the committed deck and ended with the stub's exit status, and with $PDK_ROOT pointing to a missing folder the deck failed and CI stopped with status 1.
+
+The unit holds only as far as every bench scales with the machine as this deck does. Only one machine was at hand, so that was not checked. The pfd bench took 30.2 CPU s here against 28.1 s on the first machine, so this machine is of the faster kind.
+
+## Measurements for the cuts
+
+Every run of this section used the benches and cells of commit bf5b064, which this branch leaves unchanged (schematic, the divider cell extracted), with `signoff sim signoff/clkgen.toml BENCH --corner C -j 1`, one run a core on two cores, while other work loaded the machine to a load average of 5 to 8. CPU is the user and system time of the whole command from /usr/bin/time.
+
+### Pump bench and its seeds
+
+The pump bench makes one nominal run and 20 mismatch seeds at each corner. Both pump_mismatch_seeds (mismatch_pct, the nominal code) and pump_mismatch_codes (mismatch_all_pct, every code) read the same seed runs. The bench took 136.5 CPU s at tt and 120.3 s at slow. The decks that the tt run wrote were rerun alone with ngspice to split that time, as the table shows.
+
+| Part of the pump bench at tt | CPU (s) |
+|---|---|
+| Nominal run | 6.2 |
+| One seed run (seeds 1 to 3) | 5.5 to 6.1 |
+| 20 seed runs, estimated | 116 (85 %) |
+| signoff's own work, the rest | about 14 (10 %) |
+| Parse and first operating point of a run | 0.6 to 0.8 |
+| Parse alone | 0.4 to 0.6 |
+
+A run makes twelve DC sweeps (four codes, each idle, up on and down on), and each sweep starts from an operating point that ngspice reaches only by gmin stepping. With one point a sweep in place of 56 the nominal run still took 5.8 to 6.0 s, so the twelve operating points, about 0.45 s each, are the cost and the sweep points are nearly free.
+
+No seed run makes a sweep that its figures do not need. mismatch_all_pct of every seed takes all four codes, and every code takes its three sweeps, so fewer runs per seed would drop pump_mismatch_codes. Two changes of the deck were tried on the nominal run and seeds 1 to 3.
+
+1. The first operating point only reads the supply. With it dropped and the supply read from the source (`let vsup = @vdd[dc]` in place of `op` and `let vsup = v(vdd)`), a whole bench run at tt printed all 15 figures of all 21 runs identically to the unchanged bench. The saving is one operating point of thirteen. Ten alternate runs of the nominal and seed 1 decks gave 6.63 s against 6.85 s on average, inside their scatter of 5.2 to 9.3 s, and the whole bench took 125.5 s against 136.5 s in runs ten minutes apart, and 121.3 s against 125.7 s back to back, where it again printed every figure identically. The cut is therefore about 4 % of the bench, some 5 CPU s a corner, close to the scatter of these runs.
+2. The idle and up sweeps of a code as one nested sweep (`dc vout 0.3 0.85 0.01 vupn 1.2 0 -1.2`) still went through gmin stepping at the outer step (13 times in both decks), took 6.18 s against 6.15 to 6.36 s, and moved figures (mismatch_pct 0.065245 to 0.065256 %, mismatch_all_pct 0.13379 to 0.13380 %). It is no cut.
+
+The change of item 1 is not committed.
+
+### Pump sweep at slow
+
+The pump sweep rows (pump_slope, pump_zero_lead_low, pump_zero_lead_high) run at tt only in CI. `signoff sim signoff/clkgen.toml pulse_corners --corner slow -j 1 --out build/pulse-slow` took 457.5 CPU s (the bench's own cpu_s 455.1 s), 15.3 reference units, and repeated the figures of make pump-pulse, as the table shows.
+
+| Figure at slow | This run | make pump-pulse (signoff/pending) | Limit |
+|---|---|---|---|
+| slope_error_pct (%) | 12.685 | 12.69 | at most 10 |
+| zero_lead_min_ns (ns) | 1.0231 | 1.023 | at least 0.90 |
+| zero_lead_max_ns (ns) | 1.0478 | 1.048 | at most 1.10 |
+| iup_ua (uA) | 115.49 | | |
+
+The sweep at fast was not run here.
+
+### Faults
+
+A fault reruns its row at each of the row's corners. The table lists each fault's bench at tt and the shorter benches tried with the fault applied in a copy of the project.
+
+| Fault | Row | Bench, CPU at tt | Corners | Shorter bench with the fault |
+|---|---|---|---|---|
+| band_search_compare | search_bench | search, 5.0 s | tt only (the row's) | None, search is already the logic bench's three shortest cases |
+| pfd_pump_swap | pfd_locked_charge | pfd_locked, 18.7 s (18.3 s with the fault, -202.2 %) | tt, slow, fast | pump bench, nominal run only: pump_current -118.5 uA against at least 108, 6.8 s. The pfd bench (27.6 s) met its rows with the fault. |
+| lpf_r2_short | phase_margin_mid | margin, 12.2 s | tt, slow, fast | None, no shorter bench drives the filter's dynamics |
+
+The pump bench catches pfd_pump_swap because the patch reorders the pump's own ports. A swap in the detector's outputs, or in the wiring between the two blocks, would not reach it, while the locked-lead bench sees either. Aimed at pump_current, the fault would cost about 20 CPU s a run in place of about 56.
+
+### Bench minutes
+
+Every bench's minutes must be at least three times its CPU minutes. In the last whole runs with bench figures (d8e8de4, section Fourth round of cuts, and 9e14813 for the margin bench) no bench breaks this, as the table shows. The other figures are the most recorded elsewhere.
+
+| Bench | Minutes | Most CPU recorded | Three times (min) | Record |
+|---|---|---|---|---|
+| loop | 165 | 2986 s | 149.3 | run of d8e8de4 |
+| model | 120 | 1667 s | 83.4 | run of d8e8de4 |
+| flow | 160 | 2092 s | 104.6 | datasheet, flow section |
+| margin | 5 | 42 s | 2.1 | run of 9e14813 |
+| divider | 60 | 1160 s | 58.0 | section Aim of 100 CPU minutes |
+| logic | 45 | 586 s | 29.3 | datasheet, logic section |
+| search | 5 | 5.0 s | 0.3 | this section |
+| pulse_corners | 45 | 740 s | 37.0 | first table of this note |
+| mash_compare | 60 | 1074 s | 53.7 | datasheet, modulator comparison |
+| loop_full | 240 | 3457 s | 172.9 | doc/loop_full.md |
+| loop_corners | 130, now 260 | 5141 s | 257.1 | doc/loop_corners.md section 2, fast |
+
+The loop_corners bench (`make loop-corners`) took 5141 CPU s at fast, so its minutes went from 130 to 260. The pump, pfd, pfd_locked, bias, obuf, cml2cmos and mash benches keep the default of 30 minutes a run, and none was recorded over 10 CPU minutes a run. loop_power has no recorded CPU of its own, and its ten-cycle run took at most 679 s (doc/loop_corners.md), against 90 minutes.
