@@ -154,7 +154,7 @@ The same whole run took 147.2 CPU minutes on one machine and 307 to 323 on anoth
 
 .ci/run runs the deck through .ci/reference.py after the tests and before the sign-off. The script fails when ngspice exits with an error, when the log shows an error, a failed measure or a stopped run, and when a figure or the deck's last line is missing, and CI then stops with status 1. It prints `reference deck: N CPU s`, the user and system time of the ngspice process. At the end .ci/run prints `CI cost: X reference units, baseline 318 units` beside the wall and CPU lines, where X is the run's CPU seconds, children included, over N.
 
-The baseline is the run of 147.2 CPU minutes, on the machine where the pfd bench at tt took 28.1 CPU s. The deck (`python3 .ci/reference.py build/pair-ref-N`, its own figure) and the pfd bench (`signoff sim signoff/clkgen.toml pfd --corner tt -j 1 --out build/pair-pfd-N`, user and system time of the whole command) were run alternately, three times each, one at a time on one core. Other work loaded the machine to a load average of 3.3 to 7.7 on its 8 cores, and a pump sweep of section Measurements for the cuts ran on a second core. The deck had the simulation lines of commit 66e3da4, whose comments were completed before it was committed, and the pfd bench the cells of commit bf5b064 (schematic). The table gives the runs.
+The baseline is the run of 147.2 CPU minutes, on the machine where the pfd bench at tt took 28.1 CPU s. The deck (`python3 .ci/reference.py build/pair-ref-N`, its own figure) and the pfd bench (`signoff sim signoff/clkgen.toml pfd --corner tt -j 1 --out build/pair-pfd-N`, user and system time of the whole command) were run alternately, three times each, one at a time on one core. Other work loaded the machine to a load average of 3.3 to 7.7 on its 8 cores, and a pump sweep of section Measurements for the cuts ran on a second core. The deck was that of commit 66e3da4 but for comment lines added before the commit, and the pfd bench ran the cells of commit bf5b064 (schematic). The table gives the runs.
 
 | Run | Reference deck (CPU s) | pfd bench at tt (CPU s) |
 |---|---|---|
@@ -193,18 +193,18 @@ No seed run makes a sweep that its figures do not need. mismatch_all_pct of ever
 
 The change of item 1 is not committed.
 
-### Pump sweep at slow
+### Pump sweep at slow and fast
 
-The pump sweep rows (pump_slope, pump_zero_lead_low, pump_zero_lead_high) run at tt only in CI. `signoff sim signoff/clkgen.toml pulse_corners --corner slow -j 1 --out build/pulse-slow` took 457.5 CPU s (the bench's own cpu_s 455.1 s), 15.3 reference units, and repeated the figures of make pump-pulse, as the table shows.
+The pump sweep rows (pump_slope, pump_zero_lead_low, pump_zero_lead_high) run at tt only in CI. `signoff sim signoff/clkgen.toml pulse_corners --corner slow -j 1 --out build/pulse-slow` took 457.5 CPU s (the bench's own cpu_s 455.1 s), 15.3 reference units, and the same at fast into build/pulse-fast took 465.4 CPU s (cpu_s 463.1 s), 15.6 units. Both repeated the figures of make pump-pulse, as the table shows.
 
-| Figure at slow | This run | make pump-pulse (signoff/pending) | Limit |
-|---|---|---|---|
-| slope_error_pct (%) | 12.685 | 12.69 | at most 10 |
-| zero_lead_min_ns (ns) | 1.0231 | 1.023 | at least 0.90 |
-| zero_lead_max_ns (ns) | 1.0478 | 1.048 | at most 1.10 |
-| iup_ua (uA) | 115.49 | | |
+| Figure | Slow, this run | Slow, make pump-pulse | Fast, this run | Fast, make pump-pulse | Limit |
+|---|---|---|---|---|---|
+| slope_error_pct (%) | 12.685 | 12.69 | 6.002 | 6.00 | at most 10 |
+| zero_lead_min_ns (ns) | 1.0231 | 1.023 | 0.96887 | 0.969 | at least 0.90 |
+| zero_lead_max_ns (ns) | 1.0478 | 1.048 | 0.97872 | 0.979 | at most 1.10 |
+| iup_ua (uA) | 115.49 | | 122.8 | | |
 
-The sweep at fast was not run here.
+The recorded figures of make pump-pulse are those of signoff/pending. The sweep at both corners therefore costs about 15.4 CPU minutes here, 31 reference units, where signoff/pending gives about 25 CPU minutes.
 
 ### Faults
 
@@ -220,20 +220,20 @@ The pump bench catches pfd_pump_swap because the patch reorders the pump's own p
 
 ### Bench minutes
 
-Every bench's minutes must be at least three times its CPU minutes. In the last whole runs with bench figures (d8e8de4, section Fourth round of cuts, and 9e14813 for the margin bench) no bench breaks this, as the table shows. The other figures are the most recorded elsewhere.
+Every bench's minutes must be at least three times its CPU minutes. In the last whole runs with bench figures (d8e8de4, section Fourth round of cuts, and f71575e for the margin bench) no bench breaks this, as the table shows. The other figures are the most recorded elsewhere.
 
 | Bench | Minutes | Most CPU recorded | Three times (min) | Record |
 |---|---|---|---|---|
 | loop | 165 | 2986 s | 149.3 | run of d8e8de4 |
 | model | 120 | 1667 s | 83.4 | run of d8e8de4 |
-| flow | 160 | 2092 s | 104.6 | datasheet, flow section |
-| margin | 5 | 42 s | 2.1 | run of 9e14813 |
+| flow | 160 | 2092 s | 104.6 | datasheet section 8 |
+| margin | 5 | 42 s | 2.1 | run of f71575e |
 | divider | 60 | 1160 s | 58.0 | section Aim of 100 CPU minutes |
-| logic | 45 | 586 s | 29.3 | datasheet, logic section |
+| logic | 45 | 586 s | 29.3 | datasheet section 8 |
 | search | 5 | 5.0 s | 0.3 | this section |
 | pulse_corners | 45 | 740 s | 37.0 | first table of this note |
-| mash_compare | 60 | 1074 s | 53.7 | datasheet, modulator comparison |
+| mash_compare | 60 | 1074 s | 53.7 | datasheet section 9 |
 | loop_full | 240 | 3457 s | 172.9 | doc/loop_full.md |
 | loop_corners | 130, now 260 | 5141 s | 257.1 | doc/loop_corners.md section 2, fast |
 
-The loop_corners bench (`make loop-corners`) took 5141 CPU s at fast, so its minutes went from 130 to 260. The pump, pfd, pfd_locked, bias, obuf, cml2cmos and mash benches keep the default of 30 minutes a run, and none was recorded over 10 CPU minutes a run. loop_power has no recorded CPU of its own, and its ten-cycle run took at most 679 s (doc/loop_corners.md), against 90 minutes.
+The loop_corners bench (`make loop-corners`) took 5141 CPU s at fast, so its minutes went from 130 to 260. The pump, pfd, pfd_locked, bias, obuf, cml2cmos and mash benches keep the default of 30 minutes a run. Where recorded, a run of these took at most 207 CPU s (the mash bench, datasheet section 8), and the bias, obuf and cml2cmos benches have no CPU record of their own. loop_power has no recorded CPU of its own, and its ten-cycle run took at most 679 s (doc/loop_corners.md), against 90 minutes.
