@@ -75,23 +75,11 @@ SETTLE_AVERAGE = 16                    # divider cycles averaged for the settlin
 SLEW_CURRENT   = 100e-6                # behavioural divider edge, 10 V/ns into 10 fF
 EDGE_WIDTH     = 0.5                   # cycles of the oscillator over which the comparator turns
 
-SWEEP_LEADS    = (0.7e-9, 1.0e-9, 1.3e-9, 1.6e-9)
-SWEEP_CYCLES   = 12                    # zero-charge lead, cycles a lead
-SWEEP_AVERAGE  = 4                     # last cycles averaged
-SWEEP_FIRST    = 4e-9
-SHAPE_HALF     = 250e-12               # divider edge copied this far each side
-SHAPE_STEP     = 10e-12
-FIRST_STEP     = 1e-12                 # 10 ps stopped the 1.0 ns sweep at tt, timestep too small
-
-SIGN_FIRST     = 3e-9                  # sign runs: first compared divider edge after this
-PRECONDITION   = 10                    # cycles at the zero-charge lead
-SIGN_CYCLES    = 10
-SIGN_OFFSET    = 400e-12
+FIRST_COMPARED = 3e-9                  # ten-cycle runs: first compared divider edge after this
+LOCKED_CYCLES  = 10                    # cycles after the reset count, charge and power over as many periods
+LOCK_OFFSETS   = (400e-12, -400e-12)   # reference lead beyond the lead in lock, the second where LOOP_JOBS allows
 CHARGE_LEAD    = 4e-9                  # charge windows begin this far ahead of a reference edge
-POWER_CYCLES   = 8                     # last locked cycles
 LOAD_OUT       = "50f"
-
-LOCKED_CYCLES  = 10                    # ten-cycle run: cycles after the reset count
 LOCK_TAIL      = 1e-9                  # run past the last compared divider edge
 LEAD_TOLERANCE = 300e-12               # reference lead held within this of the plan
 WHOLE_TRTOL    = 7                     # runs with every block on transistors
@@ -579,8 +567,8 @@ def transistor_waves(folder, stem, vdd):
 # Divider run: every block on transistors, detector off
 # ----------------------------------------------------------------------------
 def divider_run(corner, fit, sel, vctrl):
-    """Clock-to-output delay of the divider, its counts, where its edges fall
-    and the shape of its edge, with the detector and the pump off.
+    """Clock-to-output delay of the divider, its counts and where its edges
+    fall, with the detector and the pump off.
 
     The run lasts the start-up, the reset count and DIVIDER_CYCLES modulator
     cycles at the commanded ratio, from the oscillator's frequency at vctrl.
@@ -615,15 +603,6 @@ def divider_run(corner, fit, sel, vctrl):
     run["delay"] = delay
     run["delay_spread"] = float(np.max(delays) - np.min(delays))
     run["t_stop"] = t_stop
-
-    # shape of the last whole divider pulse
-    time, value = run["waves"]["time"], run["waves"]["v(div)"]
-    falls = measure.edge_times(time, value, corner.vdd / 2, rising=False)
-    rise = div[div < time[-1] - T_REF][-1]
-    fall = falls[falls > rise][0]
-    run["rise_shape"] = measure.edge_shape(time, value, rise, SHAPE_HALF, SHAPE_STEP)
-    run["fall_shape"] = measure.edge_shape(time, value, fall, SHAPE_HALF, SHAPE_STEP)
-    run["high"] = float(fall - rise)
     return run
 
 
@@ -648,201 +627,122 @@ def predicted_edges(run, plan):
 
 
 # ----------------------------------------------------------------------------
-# Zero-charge lead: detector and pump driven by the divider's own edge
+# Ten-cycle runs: every block on transistors, started in lock
 # ----------------------------------------------------------------------------
-def divider_pwl(run, edges, vdd):
-    """The measured divider pulse repeated at the given rising crossings."""
-    rise_offsets, rise_values = run["rise_shape"]
-    fall_offsets, fall_values = run["fall_shape"]
-    points = [(0.0, float(rise_values[0]))]
-    for edge in edges:
-        points += list(zip(edge + rise_offsets, rise_values))
-        points += list(zip(edge + run["high"] + fall_offsets, fall_values))
-    pairs = "\n".join(f"+ {time:.7e} {value:.5g}" for time, value in points)
-    return f"vdiv_src div 0 pwl(\n{pairs})\n"
-
-
-def detector_deck(corner, sel, vctrl, run, ref_edges, div_edges, t_stop, stem, title):
-    """Detector, pump and filter on transistors, the divider output copied
-    from the divider run at div_edges and the reference source at ref_edges."""
-    t_on = ref_edges[0] - 1.5e-9
-    return f"""loop bench: detector and pump driven by the divider's edge, {stem}
+def reference_delay(corner):
+    """Delay of the reference source's edge through the two kit inverters
+    into the detector's input (s), from a short run of that path alone."""
+    stem = "loop_reference_delay"
+    edges = 2e-9 + T_REF * np.arange(3)
+    t_stop = edges[-1] + T_REF
+    text = f"""loop bench: reference path into the detector
 {corner.includes()}
 .option method=trap
 
 * supplies
 vdd    vdd  0 {{vdd}}
-vcc    vcc  0 {{vcc}}
 vdrv   vdrv 0 {{vdd}}
 
-{bias_block(corner.bias_set)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_vco", "ib_buf", "ib_div", "ib_obuf"])}
-* controls
-{driven("en", "{vdd}")}{driven_pwl("en_pfd", step_pwl(t_on, corner.vdd))}{sel_bits(sel)}{driven("preset", 0)}
-* reference through kit inverters, {title}
-{reference_pwl(ref_edges, corner.vdd, t_stop + T_REF)}xref_a ref_n ref_src vdrv 0 sg13g2_inv_1
+* reference through kit inverters
+{reference_pwl(edges, corner.vdd, t_stop)}xref_a ref_n ref_src vdrv 0 sg13g2_inv_1
 xref_b ref ref_n vdrv 0 sg13g2_inv_1
 
-* divider output as measured on the whole deck
-{divider_pwl(run, div_edges, corner.vdd)}
-* detector, pump and filter with the vco's vtune input
-xpfd   ref div up upb dn dnb en_pfd vdd 0 pfd
-xcp    up upb dn dnb pout en sel0 sel1 preset vmid ib_cp vdd 0 cpump
-vsense pout vcp 0
-xlpf   vcp vtune 0 lpf
-{load_lines(corner.load, vctrl)}
-.ic v(vcp)={vctrl:.6f} v(vtune)={vctrl:.6f} v(vtune_load)={vctrl:.6f}
+* detector held off as the load
+{driven("en_pfd", 0)}{driven("div", 0)}xpfd   ref div up upb dn dnb en_pfd vdd 0 pfd
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(div) i(vsense)
-tran {FIRST_STEP:.4g} {t_stop:.4g} 0 100p
-wrdata {stem}.txt v(ref) v(div) i(vsense)
+save v(ref_src) v(ref)
+tran 1p {t_stop:.4g} 0 1p
+wrdata {stem}.txt v(ref_src) v(ref)
 .endc
 .end
 """
+    ngspice(corner, stem, text, [f"{stem}.txt"])
+    waves = measure.read_wrdata(corner.folder / f"{stem}.txt")
+    source = measure.edge_times(waves["time"], waves["v(ref_src)"], corner.vdd / 2)
+    ref = measure.edge_times(waves["time"], waves["v(ref)"], corner.vdd / 2)
+    if source.size != edges.size or ref.size != edges.size:
+        raise measure.MeasureError(f"{stem}: {source.size} source and {ref.size} reference edges, "
+                                   f"{edges.size} each expected")
+    delay = ref - source
+    if not np.all((delay > 0) & (delay < 0.5e-9)):
+        raise measure.MeasureError(f"{stem}: reference delays {delay * 1e12} ps outside 0 to 500 ps")
+    return float(np.mean(delay))
 
 
-def sweep_deck(corner, sel, vctrl, run, lead, stem):
-    div_edges = SWEEP_FIRST + lead + T_REF * np.arange(SWEEP_CYCLES + 1)
-    return detector_deck(corner, sel, vctrl, run, div_edges - lead, div_edges, div_edges[-1] + 1e-9, stem,
-                         f"{lead * 1e9:.2f} ns ahead of the divider")
-
-
-def sweep_result(corner, folder, stem, ref_src):
-    waves = measure.read_wrdata(folder / f"{stem}.txt")
-    time = waves["time"]
-    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
-    div = measure.edge_times(time, waves["v(div)"], corner.vdd / 2)
-    if ref.size != SWEEP_CYCLES + 1 or div.size != SWEEP_CYCLES + 1:
-        raise measure.MeasureError(f"{stem}: {ref.size} reference and {div.size} divider edges, "
-                                   f"{SWEEP_CYCLES + 1} each expected")
-    charges = measure.cycle_charges(time, waves["i(vsense)"], ref, CHARGE_LEAD)
-    last = slice(-SWEEP_AVERAGE, None)
-    return {"lead": float(np.mean((div - ref)[:-1][last])), "charge": float(np.mean(charges[last])),
-            "inverters": float(np.mean(ref - ref_src))}
-
-
-# ----------------------------------------------------------------------------
-# Sign runs: detector and pump driven by the divider's edge, from the same state
-# ----------------------------------------------------------------------------
-def reduced_sign_plan(lead, inverters):
-    """Divider edges a reference period apart; reference edges PRECONDITION
-    cycles at the zero-charge lead, then SIGN_CYCLES at lead +- SIGN_OFFSET."""
-    div_edges = SWEEP_FIRST + lead + T_REF * np.arange(PRECONDITION + SIGN_CYCLES)
-    plans = {}
-    for name, offset in (("plus", SIGN_OFFSET), ("minus", -SIGN_OFFSET)):
-        leads = np.concatenate((np.full(PRECONDITION, lead), np.full(SIGN_CYCLES, lead + offset)))
-        ref = div_edges - leads - inverters
-        start = ref[PRECONDITION] + inverters - CHARGE_LEAD
-        plans[name] = {"ref_src": ref, "div": div_edges, "start": start,
-                       "t_stop": start + SIGN_CYCLES * T_REF + 1e-9}
-    return plans
-
-
-def reduced_sign_result(corner, folder, stem, plan):
-    waves = measure.read_wrdata(folder / f"{stem}.txt")
-    time = waves["time"]
-    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
-    div = measure.edge_times(time, waves["v(div)"], corner.vdd / 2)
-    expected = PRECONDITION + SIGN_CYCLES
-    if ref.size != expected or div.size != expected:
-        raise measure.MeasureError(f"{stem}: {ref.size} reference and {div.size} divider edges, "
-                                   f"{expected} each expected")
-    start, stop = plan["start"], plan["start"] + SIGN_CYCLES * T_REF
-    return {"charge": measure.net_charge(time, waves["i(vsense)"], start, stop),
-            "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop)}
-
-
-# ----------------------------------------------------------------------------
-# Sign runs: every block on transistors, from the same state
-# ----------------------------------------------------------------------------
-def whole_deck_figures(corner, folder, stem, needed, power_start, edges, delay, window):
-    """Count of the commanded divider cycles of a run with every block on
-    transistors, its power over POWER_CYCLES reference periods from
-    power_start, and the largest distance of its divider edges inside window
-    from their prediction; with the waveforms and the reference and divider edges."""
-    run = transistor_waves(folder, stem, corner.vdd)
-    waves, div, clock, ratios = run["waves"], run["div"], run["clock"], run["ratios"]
-    time = waves["time"]
-    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
-    first = measure.commanded_cycles(div, ratios, needed, time[-1])
-    supplies = [(corner.vdd, -waves["i(vdd)"]), (corner.vcc, -waves["i(vcc)"])]
-    edges = np.asarray(edges, dtype=float)
-    inside = div[(div >= window[0]) & (div <= window[1])]
-    if inside.size == 0:
-        raise measure.MeasureError(f"{stem}: no divider edge between {window[0] * 1e9:.1f} and "
-                                   f"{window[1] * 1e9:.1f} ns")
-    nearest = np.argmin(np.abs(edges[None, :] - inside[:, None]), axis=1)
-    result = {"count_errors": measure.count_errors(clock, div[first:], ratios[first:],
-                                                   shift=delay - 0.5 / F_TARGET),
-              "cycles_counted": div.size - first - 1,
-              "power": measure.power_mw(time, supplies, power_start, T_REF, POWER_CYCLES),
-              "prediction": float(np.max(np.abs(inside - edges[nearest])))}
-    return result, waves, ref, div
-
-
-def sign_plan(edges, lead, inverters):
-    """Reference edges: PRECONDITION cycles at the zero-charge lead, then
-    SIGN_CYCLES at lead +- SIGN_OFFSET; each leads its own predicted divider
-    edge, so that the modulator's wander cannot move the offset."""
-    anchor = max(1, int(np.searchsorted(edges, SIGN_FIRST)))
-    total = PRECONDITION + SIGN_CYCLES
-    if anchor + total > edges.size:
-        raise measure.MeasureError("the modulator plan is too short for the sign runs")
-    plans = {}
-    for name, offset in (("plus", SIGN_OFFSET), ("minus", -SIGN_OFFSET)):
-        leads = np.concatenate((np.full(PRECONDITION, lead), np.full(SIGN_CYCLES, lead + offset)))
-        ref = edges[anchor:anchor + total] - leads - inverters
-        plans[name] = {"ref_src": ref, "t_on": 0.5 * (edges[anchor - 1] + ref[0]),
-                       "start": ref[PRECONDITION] + inverters - CHARGE_LEAD}
-        plans[name]["t_stop"] = plans[name]["start"] + SIGN_CYCLES * T_REF + 1e-9
-    return plans
-
-
-def sign_result(corner, folder, stem, plan, edges, delay):
-    start, stop = plan["start"], plan["start"] + SIGN_CYCLES * T_REF
-    result, waves, ref, div = whole_deck_figures(corner, folder, stem, PRECONDITION + SIGN_CYCLES - 1,
-                                                 start - POWER_CYCLES * T_REF, edges, delay, (plan["t_on"], stop))
-    result["charge"] = measure.net_charge(waves["time"], waves["i(vsense)"], start, stop)
-    result["lead"] = measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop)
-    return result
-
-
-# ----------------------------------------------------------------------------
-# Ten-cycle run: every block on transistors, started in lock
-# ----------------------------------------------------------------------------
-def lock_plan(edges, lead, inverters):
-    """Reference edges at the zero-charge lead ahead of the predicted divider
-    edges, from the first after SIGN_FIRST, over the reset cycles left and
-    LOCKED_CYCLES cycles at the modulator's ratios; power over the last
-    POWER_CYCLES reference periods, from the sign runs' charge phase."""
-    anchor = max(1, int(np.searchsorted(edges, SIGN_FIRST)))
+def lock_plan(edges, lead, offset, inverters):
+    """Reference edges lead + offset ahead of the predicted divider edges, from
+    the first after FIRST_COMPARED, over the reset cycles left and
+    LOCKED_CYCLES cycles at the modulator's ratios. The charge, the change of
+    vctrl and the power are taken over the last LOCKED_CYCLES reference
+    periods before the closing edge, from CHARGE_LEAD ahead of a reference edge."""
+    values = np.concatenate((np.asarray(edges, dtype=float), [lead, offset, inverters]))
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("predicted edge, lead, offset or reference delay is not finite")
+    if not 0 < lead + offset < T_REF / 2:
+        raise measure.MeasureError(f"reference lead {(lead + offset) * 1e9:.3f} ns outside the detector's range")
+    anchor = max(1, int(np.searchsorted(edges, FIRST_COMPARED)))
     cycles = LOCKED_CYCLES + max(0, RESET_CYCLES - anchor)
     if anchor + cycles >= len(edges):
         raise measure.MeasureError("the modulator plan is too short for the ten-cycle run")
     div = np.asarray(edges[anchor:anchor + cycles + 1], dtype=float)
-    ref = div - lead - inverters
-    power_start = ref[-1] + inverters - CHARGE_LEAD - POWER_CYCLES * T_REF
-    if power_start < ref[0] + inverters:
-        raise measure.MeasureError("the ten-cycle run is too short for its power window")
-    return {"ref_src": ref, "div": div, "lead": lead, "cycles": cycles,
-            "t_on": 0.5 * (edges[anchor - 1] + ref[0]), "power_start": power_start,
-            "t_stop": div[-1] + LOCK_TAIL}
+    ref = div - (lead + offset) - inverters
+    start = ref[-LOCKED_CYCLES - 1] + inverters - CHARGE_LEAD
+    return {"ref_src": ref, "div": div, "lead": lead + offset, "offset": offset, "cycles": cycles,
+            "t_on": 0.5 * (edges[anchor - 1] + ref[0]), "start": start,
+            "stop": start + LOCKED_CYCLES * T_REF, "t_stop": div[-1] + LOCK_TAIL}
 
 
 def lock_result(corner, folder, stem, plan, edges, delay):
-    """Count of every commanded divider cycle, power of the last locked cycles
-    and distance of the divider edges from their prediction."""
-    result, _, ref, div = whole_deck_figures(corner, folder, stem, plan["cycles"], plan["power_start"], edges, delay,
-                                             (plan["t_on"], plan["div"][-1] + LEAD_TOLERANCE))
+    """Count of every commanded divider cycle, and over the plan's window the
+    net charge into the filter, the change of vctrl, the lead reached and the
+    power, with the largest distance of a divider edge from its prediction."""
+    run = transistor_waves(folder, stem, corner.vdd)
+    waves, div, clock, ratios = run["waves"], run["div"], run["clock"], run["ratios"]
+    time = waves["time"]
+    ref = measure.edge_times(time, waves["v(ref)"], corner.vdd / 2)
+    first = measure.commanded_cycles(div, ratios, plan["cycles"], time[-1])
     _, led = measure.led_cycles(ref, div, plan["lead"], LEAD_TOLERANCE)
     if led < plan["cycles"]:
         raise measure.MeasureError(f"{stem}: {led} divider cycles led by the reference at "
                                    f"{plan['lead'] * 1e9:.3f} ns, {plan['cycles']} needed")
-    return result
 
+    # prediction over every compared edge
+    edges = np.asarray(edges, dtype=float)
+    inside = div[(div >= plan["t_on"]) & (div <= plan["div"][-1] + LEAD_TOLERANCE)]
+    if inside.size == 0:
+        raise measure.MeasureError(f"{stem}: no divider edge after the detector turns on")
+    nearest = np.argmin(np.abs(edges[None, :] - inside[:, None]), axis=1)
+
+    start, stop = plan["start"], plan["stop"]
+    supplies = [(corner.vdd, -waves["i(vdd)"]), (corner.vcc, -waves["i(vcc)"])]
+    vctrl = np.interp([start, stop], time, waves["v(vtune)"])
+    return {"count_errors": measure.count_errors(clock, div[first:], ratios[first:], shift=delay - 0.5 / F_TARGET),
+            "cycles_counted": div.size - first - 1,
+            "prediction": float(np.max(np.abs(inside - edges[nearest]))),
+            "charge": measure.net_charge(time, waves["i(vsense)"], start, stop),
+            "change": float(vctrl[1] - vctrl[0]),
+            "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop),
+            "power": measure.power_mw(time, supplies, start, T_REF, LOCKED_CYCLES),
+            "offset": plan["offset"]}
+
+
+def lock_runs(pool, corner, fit, sel, divider, edges, settled, inverters, offsets):
+    """Ten-cycle runs from the settling run's lock, one for each offset, side
+    by side on the pool; returns their futures by name."""
+    runs = {}
+    for offset in offsets:
+        name = "plus" if offset > 0 else "minus"
+        stem = f"loop_lock_{name}"
+        plan = lock_plan(edges, settled["lead"], offset, inverters)
+        deck = transistor_deck(corner, fit, sel, settled["vctrl"], stem, plan["ref_src"], plan["t_on"],
+                               plan["t_stop"])
+        runs[name] = pool.submit(measured_run, corner, stem, deck, (["mash_words.txt"], ["loop_cosim.vvp"]),
+                                 lock_result, plan, edges, divider["delay"], trtol=WHOLE_TRTOL)
+    return runs
 
 # ----------------------------------------------------------------------------
 # Settling run: phase-domain oscillator and divider, the rest on transistors
@@ -994,7 +894,17 @@ def show(figures):
     figures.clear()
 
 
-def main(sign):
+def pump_gain(results, lock_lead):
+    """Incremental pump gain (A) from the charges and leads of the ten-cycle
+    runs, or from one run against zero charge at the lead in lock."""
+    points = sorted((result["lead"], result["charge"]) for result in results)
+    if len(points) == 1:
+        points = sorted(points + [(lock_lead, 0.0)])
+    (lead_low, charge_low), (lead_high, charge_high) = points[0], points[-1]
+    return measure.incremental_gain(charge_high, charge_low, lead_high, lead_low, LOCKED_CYCLES)
+
+
+def main():
     started = time.monotonic()
     corner = Corner()
     figures = {}
@@ -1008,10 +918,12 @@ def main(sign):
     transfer = filter_table(corner, vpreset)
     compile_logic(corner, "loop_cosim.vvp", "loop_cosim", LOGIC_SOURCES, MASH_WORD)
     corner.loop_set = loop_nodeset(corner, fit, sel, vpreset)
+    inverters = reference_delay(corner)
     loads = ", ".join(f"{vtune:.2f} V {c_f * 1e12:.2f} pF" for vtune, c_f, _ in corner.load["points"])
     print(f"note: band {fit['band']} gives {fit['f_vmid'] / 1e9:.4f} GHz at vmid {fit['vmid']:.3f} V, "
           f"fit residual {fit['residual'] / 1e6:.2f} MHz, Kvco {kvco / 1e6:.0f} MHz/V, "
-          f"icp_sel {sel[0]}{sel[1]}, vctrl preset {vpreset:.4f} V; vtune load {loads}", flush=True)
+          f"icp_sel {sel[0]}{sel[1]}, vctrl preset {vpreset:.4f} V; vtune load {loads}; "
+          f"reference path {inverters * 1e12:.1f} ps", flush=True)
 
     # divider on the whole deck, detector off
     divider = divider_run(corner, fit, sel, vpreset)
@@ -1021,55 +933,18 @@ def main(sign):
           f"{divider['cycles_counted']} cycles off their ratio in {divider['t_stop'] * 1e9:.1f} ns; "
           f"clocks a cycle from the start {' '.join(str(count) for count in divider['counts'])}, "
           f"ratios {' '.join(str(ratio) for ratio in divider['ratios'])}", flush=True)
-    plan = mash.register_words(NINT, FRAC, int(divider["t_stop"] / T_REF) + PRECONDITION + SIGN_CYCLES + 8)
+    plan = mash.register_words(NINT, FRAC, int(divider["t_stop"] / T_REF) + RESET_CYCLES + LOCKED_CYCLES + 8)
     edges, f_osc = predicted_edges(divider, plan)
 
+    # The ten-cycle runs start from the settling run's lock, so they wait for
+    # it. With LOOP_JOBS at 1 only the +400 ps run is made.
+    offsets = LOCK_OFFSETS if JOBS >= 2 else LOCK_OFFSETS[:1]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        settling = pool.submit(ngspice_apart, corner, "loop_settle",
-                               settling_deck(corner, fit, sel, divider["delay"]),
-                               ["loop_settle.txt", "mash_words.txt"], ["loop_cosim.vvp"])
-
-        # zero-charge lead with the divider's measured edge
-        sweeps = {}
-        for lead in SWEEP_LEADS:
-            stem = f"loop_sweep_{lead * 1e12:.0f}"
-            sweeps[stem] = pool.submit(ngspice_apart, corner, stem,
-                                       sweep_deck(corner, sel, vpreset, divider, lead, stem), [f"{stem}.txt"])
-        points = []
-        for (stem, future), lead in zip(sweeps.items(), SWEEP_LEADS):
-            ref_src = SWEEP_FIRST + T_REF * np.arange(SWEEP_CYCLES + 1)
-            points.append(sweep_result(corner, future.result(), stem, ref_src))
-        zero_lead = measure.zero_charge_lead([point["lead"] for point in points],
-                                             [point["charge"] for point in points])
-        inverters = float(np.mean([point["inverters"] for point in points]))
-        listed = ", ".join(f"{point['lead'] * 1e9:.3f} ns {point['charge'] * 1e15:+.1f} fC" for point in points)
-        print(f"note: charge a cycle against lead, divider edge as measured: {listed}", flush=True)
-
-        # sign runs from the same state, side by side
-        whole = (["mash_words.txt"], ["loop_cosim.vvp"])
-        if sign == "transistor":
-            source = "every block on transistors"
-            runs = {}
-            for name, timing in sign_plan(edges, zero_lead, inverters).items():
-                stem = f"loop_sign_{name}"
-                deck = transistor_deck(corner, fit, sel, vpreset, stem, timing["ref_src"], timing["t_on"],
-                                       timing["t_stop"])
-                runs[name] = pool.submit(measured_run, corner, stem, deck, whole,
-                                         sign_result, timing, edges, divider["delay"], trtol=WHOLE_TRTOL)
-        else:
-            source = "the detector, pump and filter on transistors driven by the divider's edge as measured"
-            lock = lock_plan(edges, zero_lead, inverters)
-            deck = transistor_deck(corner, fit, sel, vpreset, "loop_lock", lock["ref_src"], lock["t_on"],
-                                   lock["t_stop"])
-            runs = {"lock": pool.submit(measured_run, corner, "loop_lock", deck, whole,
-                                        lock_result, lock, edges, divider["delay"], trtol=WHOLE_TRTOL)}
-            for name, timing in reduced_sign_plan(zero_lead, inverters).items():
-                stem = f"loop_sign_{name}"
-                deck = detector_deck(corner, sel, vpreset, divider, timing["ref_src"], timing["div"], timing["t_stop"],
-                                     stem, f"{PRECONDITION} cycles at the zero-charge lead")
-                runs[name] = pool.submit(measured_run, corner, stem, deck, ([], []), reduced_sign_result, timing)
+        settling = ngspice_apart(corner, "loop_settle", settling_deck(corner, fit, sel, divider["delay"]),
+                                 ["loop_settle.txt", "mash_words.txt"], ["loop_cosim.vvp"])
+        settled = settling_result(corner, settling)
+        runs = lock_runs(pool, corner, fit, sel, divider, edges, settled, inverters, offsets)
         results = {name: future.result() for name, future in runs.items()}
-        settled = settling_result(corner, settling.result())
 
     figures["freq_error_ppm"] = abs(settled["freq_error_ppm"])
     figures["settle_us"] = settled["settle_us"]
@@ -1077,9 +952,8 @@ def main(sign):
     figures["vctrl_locked_v"] = settled["vctrl"]
     figures["band"] = fit["band"]
 
-    # model with the pump's incremental gain from the sign runs
-    plus, minus = results["plus"], results["minus"]
-    gain = measure.incremental_gain(plus["charge"], minus["charge"], plus["lead"], minus["lead"], SIGN_CYCLES)
+    # model with the pump's incremental gain from the ten-cycle runs
+    gain = pump_gain(results.values(), settled["lead"])
     if gain > 0:
         params = loop_model.LoopParams(icp_a=gain,
                                        kvco_hz_v=float(np.polyval(np.polyder(fit["coefficients"]), settled["vctrl"])),
@@ -1089,47 +963,40 @@ def main(sign):
         print(f"note: no model comparison, the pump's incremental gain is {gain * 1e6:.1f} uA", flush=True)
     show(figures)
 
-    counted = {name: result for name, result in results.items() if "count_errors" in result}
-    print(f"note: sign from {source}, runs at {plus['lead'] * 1e9:.3f} and {minus['lead'] * 1e9:.3f} ns after "
-          f"{PRECONDITION} cycles at {zero_lead * 1e9:.3f} ns; divider cycles counted in the divider run and in "
-          f"{' and '.join(counted)} on every block on transistors, their divider edges within "
-          f"{max(result['prediction'] for result in counted.values()) * 1e12:.1f} ps of the prediction at "
-          f"{f_osc / 1e9:.5f} GHz, power over their last {POWER_CYCLES} reference periods", flush=True)
-    figures["zero_charge_lead_ns"] = zero_lead * 1e9
-    figures["charge_plus_fc"] = plus["charge"] * 1e15
-    figures["charge_minus_fc"] = minus["charge"] * 1e15
-    figures["correction_sign"] = measure.correction_sign(plus["charge"], minus["charge"])
+    reached = ", ".join(f"{result['offset'] * 1e12:+.0f} ps reached {result['lead'] * 1e9:.3f} ns with "
+                        f"{result['charge'] * 1e15:+.1f} fC and vctrl {result['change'] * 1e3:+.2f} mV, "
+                        f"{result['power']:.3f} mW" for result in results.values())
+    print(f"note: ten-cycle runs on every block on transistors from vctrl {settled['vctrl']:.4f} V, reference "
+          f"{' and '.join(f'{offset * 1e12:+.0f} ps' for offset in offsets)} from the lead in lock "
+          f"{settled['lead'] * 1e9:.3f} ns: {reached}; charge, vctrl and power over the last {LOCKED_CYCLES} "
+          f"reference periods; divider edges within "
+          f"{max(result['prediction'] for result in results.values()) * 1e12:.1f} ps of the prediction at "
+          f"{f_osc / 1e9:.5f} GHz", flush=True)
+    for name, result in results.items():
+        figures[f"charge_{name}_fc"] = result["charge"] * 1e15
+    figures["correction_sign"] = measure.correction_sign([(result["offset"], result["charge"], result["change"])
+                                                          for result in results.values()])
     figures["incremental_gain_ua"] = gain * 1e6
-    figures["count_errors"] = divider["count_errors"] + sum(result["count_errors"] for result in counted.values())
+    figures["count_errors"] = divider["count_errors"] + sum(result["count_errors"] for result in results.values())
     figures["cycles_counted"] = divider["cycles_counted"] + sum(result["cycles_counted"]
-                                                                for result in counted.values())
-    figures["power_mw"] = measure.worst([result["power"] for result in counted.values()])
-    for stem in ("loop_divider", "loop_settle", "loop_lock", "loop_sign_plus", "loop_sign_minus"):
+                                                                for result in results.values())
+    figures["power_mw"] = measure.worst([result["power"] for result in results.values()])
+    for stem in ("loop_divider", "loop_settle", "loop_lock_plus", "loop_lock_minus"):
         if stem in corner.cpu:
             figures[f"cpu_{stem[5:]}_s"] = corner.cpu[stem]
-    figures["cpu_sweep_s"] = sum(corner.cpu[stem] for stem in corner.cpu if stem.startswith("loop_sweep_"))
     figures["cpu_s"] = children_cpu()
     figures["wall_s"] = time.monotonic() - started
     show(figures)
 
 
-def sign_deck_named(argv):
-    """Deck of the sign runs named after --sign: reduced (default) or transistor."""
-    if "--sign" not in argv:
-        return "reduced"
-    index = argv.index("--sign")
-    if index + 1 >= len(argv) or argv[index + 1] not in ("reduced", "transistor"):
-        raise ValueError("--sign needs reduced or transistor")
-    return argv[index + 1]
-
-
 if __name__ == "__main__":
-    # A corner that --corners leaves out fails its rows. The sign runs on the
-    # whole deck (--sign transistor) cost about 2000 CPU s a corner, so CI
-    # runs them on the detector and pump deck and make loop-corners on the whole one.
+    # A corner that --corners leaves out fails its rows. The settling run takes
+    # about two thirds of the bench's CPU and the two ten-cycle runs about a
+    # third, so the bench's wall time is the settling run's followed by one
+    # ten-cycle run's.
     ci_corners.leave_unless_named(sys.argv[1:], "loop", "loop-corners")
     try:
-        main(sign_deck_named(sys.argv[1:]))
+        main()
     except (SimulationError, measure.MeasureError, oscillator.MeasureError,
             oscillator.SimulationError, KeyError, OSError, ValueError) as problem:
         print(f"loop bench failed: {problem}", file=sys.stderr)

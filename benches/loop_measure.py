@@ -295,18 +295,6 @@ def led_cycles(ref_edges, div_edges, lead, tolerance):
     return first, last - first
 
 
-def edge_shape(time, value, crossing, half_width, step):
-    """Samples (offset from the crossing, value) of a waveform around one edge."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be equal arrays of two samples or more")
-    if crossing - half_width < time[0] or crossing + half_width > time[-1]:
-        raise MeasureError(f"edge at {crossing:.4e} s lies too near the end of the waveform")
-    offsets = np.arange(-half_width, half_width + step / 2, step)
-    return offsets, np.interp(crossing + offsets, time, value)
-
-
 # ----------------------------------------------------------------------------
 # Pump correction
 # ----------------------------------------------------------------------------
@@ -329,36 +317,6 @@ def net_charge(time, current, t_start, t_stop, bleed=0.0):
     return charge - bleed * (t_stop - t_start)
 
 
-def cycle_charges(time, current, ref_edges, before):
-    """Net charge of each reference cycle (C), from `before` ahead of one
-    reference edge to the same point ahead of the next."""
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < 2 or np.any(np.diff(ref_edges) <= 0):
-        raise MeasureError("two increasing reference edges or more are needed")
-    return np.array([net_charge(time, current, start - before, stop - before)
-                     for start, stop in zip(ref_edges[:-1], ref_edges[1:])])
-
-
-def zero_charge_lead(leads, charges):
-    """Reference lead (s) at which the net charge a cycle crosses zero upwards,
-    interpolated linearly between the two leads that bracket it."""
-    leads = np.asarray(leads, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if leads.shape != charges.shape or leads.size < 2:
-        raise MeasureError("one charge is needed for each of two leads or more")
-    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges))):
-        raise MeasureError("lead or charge is not finite")
-    if np.any(np.diff(leads) <= 0):
-        raise MeasureError("leads must increase")
-    crossing = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
-    if crossing.size != 1:
-        listed = ", ".join(f"{lead * 1e9:.2f} ns {charge * 1e15:+.1f} fC"
-                           for lead, charge in zip(leads, charges))
-        raise MeasureError(f"{crossing.size} upward zero crossings of the charge over the leads ({listed})")
-    k = int(crossing[0])
-    return float(leads[k] - charges[k] * (leads[k + 1] - leads[k]) / (charges[k + 1] - charges[k]))
-
-
 def incremental_gain(charge_plus, charge_minus, lead_plus, lead_minus, cycles):
     """Pump gain (A) from the net charges of two runs of `cycles` cycles each
     at two reference leads (s)."""
@@ -370,12 +328,25 @@ def incremental_gain(charge_plus, charge_minus, lead_plus, lead_minus, cycles):
     return (charge_plus - charge_minus) / (cycles * (lead_plus - lead_minus))
 
 
-def correction_sign(charge_lead, charge_lag):
-    """1 when the pump raises vctrl for the leading offset and lowers it for the lagging one."""
-    for charge in (charge_lead, charge_lag):
-        if not math.isfinite(charge):
-            raise MeasureError("pump charge is not finite")
-    return int(charge_lead > 0 and charge_lag < 0)
+def correction_sign(runs):
+    """1 when, in every run, the net charge into the filter and the change of
+    vctrl both have the sign of the run's reference offset (s), which is the
+    sign that opposes it; runs holds (offset, charge, change) triples."""
+    runs = list(runs)
+    if not runs:
+        raise MeasureError("no run to judge the correction sign")
+    right = []
+    for run in runs:
+        try:
+            offset, charge, change = (float(value) for value in run)
+        except (TypeError, ValueError):
+            raise MeasureError(f"not an offset, a charge and a vctrl change: {run!r}") from None
+        if not all(math.isfinite(value) for value in (offset, charge, change)):
+            raise MeasureError(f"offset, charge or vctrl change is not finite: {run!r}")
+        if offset == 0 or charge == 0 or change == 0:
+            raise MeasureError(f"offset, charge or vctrl change is zero: {run!r}")
+        right.append(charge * offset > 0 and change * offset > 0)
+    return int(all(right))
 
 
 # ----------------------------------------------------------------------------
