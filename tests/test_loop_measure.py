@@ -216,16 +216,6 @@ def test_led_cycles_rejects_missing_inputs():
         measure.led_cycles(ref * np.nan, div, 1e-9, 0.3e-9)
 
 
-def test_edge_shape_samples_the_edge():
-    time = np.linspace(0, 2e-9, 201)
-    value = np.clip((time - 1e-9) / 100e-12 + 0.5, 0, 1) * 1.2
-    offsets, shape = measure.edge_shape(time, value, 1e-9, 100e-12, 10e-12)
-    assert offsets.size == 21 and offsets[0] == pytest.approx(-100e-12)
-    assert shape[10] == pytest.approx(0.6) and shape[0] == pytest.approx(0.0) and shape[-1] == pytest.approx(1.2)
-    with pytest.raises(measure.MeasureError):
-        measure.edge_shape(time, value, 1.95e-9, 100e-12, 10e-12)
-
-
 # ----------------------------------------------------------------------------
 # Pump correction
 # ----------------------------------------------------------------------------
@@ -247,53 +237,38 @@ def test_net_charge_known_answer():
     assert measure.net_charge(time, up, 0.0, 80e-9, bleed=15e-6) == pytest.approx(charge, rel=1e-6)
 
 
-def test_correction_sign_both_orders():
+def test_correction_sign_known_charges():
     lead = measure.net_charge(*pump_current(1.1e-9), 0.0, 80e-9)
     lag = measure.net_charge(*pump_current(0.9e-9), 0.0, 80e-9)
     assert lead > 0 > lag
-    assert measure.correction_sign(lead, lag) == 1
-    assert measure.correction_sign(lag, lead) == 0
-    assert measure.correction_sign(lead, lead) == 0
-    assert measure.correction_sign(lag, lag) == 0
-    with pytest.raises(measure.MeasureError):
-        measure.correction_sign(float("nan"), lag)
+    plus, minus = (400e-12, lead, lead / 150e-12), (-400e-12, lag, lag / 150e-12)
+    assert measure.correction_sign([plus, minus]) == 1
+    assert measure.correction_sign([minus, plus]) == 1
+    assert measure.correction_sign([plus]) == 1
+    assert measure.correction_sign([minus]) == 1
+
+
+def test_correction_sign_reads_zero_for_a_swapped_pump_in_either_order():
+    plus, minus = (400e-12, 4.4e-13, 3e-3), (-400e-12, -4.5e-13, -3e-3)
+    swapped_plus, swapped_minus = (400e-12, -4.4e-13, -3e-3), (-400e-12, 4.5e-13, 3e-3)
+    assert measure.correction_sign([swapped_plus, swapped_minus]) == 0
+    assert measure.correction_sign([swapped_plus]) == 0
+    assert measure.correction_sign([plus, swapped_minus]) == 0
+    assert measure.correction_sign([swapped_minus, plus]) == 0
+    assert measure.correction_sign([minus, swapped_plus]) == 0
+    assert measure.correction_sign([swapped_plus, minus]) == 0
+    assert measure.correction_sign([(400e-12, 4.4e-13, -3e-3)]) == 0
+    assert measure.correction_sign([(-400e-12, -4.5e-13, 3e-3)]) == 0
+
+
+def test_correction_sign_fails_zero_or_garbled_input():
+    for runs in ([], [(0.0, 4.4e-13, 3e-3)], [(400e-12, 0.0, 3e-3)], [(400e-12, 4.4e-13, 0.0)],
+                 [(400e-12, float("nan"), 3e-3)], [(400e-12, 4.4e-13)], [(400e-12, "much", 3e-3)],
+                 [(400e-12, 4.4e-13, 3e-3), None]):
+        with pytest.raises(measure.MeasureError):
+            measure.correction_sign(runs)
     with pytest.raises(measure.MeasureError):
         measure.net_charge(*pump_current(1.1e-9), 0.0, 200e-9)
-
-
-def test_cycle_charges_known_answer():
-    time, current = pump_current(1.1e-9)
-    ref = 4e-9 + np.arange(11) * 8e-9
-    charges = measure.cycle_charges(time, current, ref, 4e-9)
-    assert charges.size == 10
-    assert charges == pytest.approx(120e-6 * 1.1e-9 - 15e-6 * 8e-9, rel=0.01)
-    with pytest.raises(measure.MeasureError):
-        measure.cycle_charges(time, current, ref[:1], 4e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.cycle_charges(time, current, ref[::-1], 4e-9)
-
-
-def test_zero_charge_lead_known_answer():
-    leads = np.array([0.5, 0.8, 1.1, 1.4]) * 1e-9
-    charges = 120e-6 * leads - 15e-6 * 8e-9          # zero at 1.0 ns
-    assert measure.zero_charge_lead(leads, charges) == pytest.approx(1.0e-9, abs=1e-15)
-    bent = np.where(leads < 1e-9, 150e-6, 45e-6) * (leads - 1.05e-9)   # straight between 0.8 and 1.1 ns
-    assert measure.zero_charge_lead(leads, bent) == pytest.approx(0.8e-9 + 0.3e-9 * 37.5 / 39.75, abs=1e-15)
-
-
-def test_zero_charge_lead_rejects_a_swapped_pump_and_garbage():
-    leads = np.array([0.5, 0.8, 1.1, 1.4]) * 1e-9
-    charges = 120e-6 * leads - 15e-6 * 8e-9
-    with pytest.raises(measure.MeasureError):
-        measure.zero_charge_lead(leads, -charges)
-    with pytest.raises(measure.MeasureError):
-        measure.zero_charge_lead(leads, charges + 1e-12)
-    with pytest.raises(measure.MeasureError):
-        measure.zero_charge_lead(leads[::-1], charges[::-1])
-    with pytest.raises(measure.MeasureError):
-        measure.zero_charge_lead(leads, np.array([charges[0], np.nan, charges[2], charges[3]]))
-    with pytest.raises(measure.MeasureError):
-        measure.zero_charge_lead(leads[:3], charges)
 
 
 def test_incremental_gain_known_answer():

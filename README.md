@@ -108,7 +108,7 @@ make loop-tt
 make test
 ```
 
-The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make layout-plot` redraws doc/layout_div23_cml.png. `make flow` takes the logic through the stock OpenROAD flow (flow/run.py), and `make flow-plot` redraws doc/layout_logic.png from its routed GDS. `make crossings` runs each block's shortest bench at the four crossings of the supply and temperature ranges (doc/crossings.md), and `make mash-compare` compares the four modulators through the loop fitted at tt. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at every corner with its sign runs on every block on transistors, and `make curves` regenerates the tuning tables in model/curves.
+The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests and then the sign-off and prints its wall and CPU minutes. `make layout-plot` redraws doc/layout_div23_cml.png. `make flow` takes the logic through the stock OpenROAD flow (flow/run.py), and `make flow-plot` redraws doc/layout_logic.png from its routed GDS. `make crossings` runs each block's shortest bench at the four crossings of the supply and temperature ranges (doc/crossings.md), and `make mash-compare` compares the four modulators through the loop fitted at tt. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench at all three corners into build/loop-corners, and `make curves` regenerates the tuning tables in model/curves.
 
 ## 7. Tools
 

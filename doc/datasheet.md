@@ -262,9 +262,9 @@ The plot ssc_spectrum.png (generator model/ssc_plot.py) draws the spectrum at 3.
 
 ## 10. Closed loop
 
-The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's at the pump's incremental gain measured by the sign runs (doc/notes/loop-model-gain.md). The zero-charge lead is found on the detector and pump driven by the transistor divider's measured edge. A run with every block on transistors then starts in lock at that lead and runs ten reference cycles at the modulator's words, which gives the divider count and the power. The sign runs drive the detector, pump and filter on transistors with the divider's measured edge, precondition ten cycles at the zero-charge lead, and apply +400 ps in one and -400 ps in the other for ten cycles from the same state. `make loop-corners` makes the sign runs on every block on transistors instead. The target word is n_int 23 with frac 49796 (2.970 GHz).
+The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's at the pump's incremental gain measured by the ten-cycle runs (doc/notes/loop-model-gain.md). Two runs with every block on transistors then start in lock from the settling run's vctrl, with each reference edge ahead of its predicted divider edge by the settling run's lead in lock plus 400 ps in one run and minus 400 ps in the other. Each covers the reset cycles left and ten reference cycles at the modulator's words. Over the same ten reference periods they give the divider count, the net charge into the filter, the change of vctrl and the power. The sign is right when, in both runs, the charge and the change of vctrl have the sign that opposes the offset. With LOOP_JOBS at 1 only the +400 ps run is made, and the pump gain is then taken against zero charge at the lead in lock. The target word is n_int 23 with frac 49796 (2.970 GHz).
 
-CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), with the two CML divider cells extracted from their layout and every other block a schematic. The divider run and the ten-cycle run read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run.
+CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), with the two CML divider cells extracted from their layout and every other block a schematic. The divider run and the ten-cycle runs read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -280,7 +280,7 @@ CI runs the bench at every corner. The figures below are from the whole sign-off
 | Band, icp_sel | 8, 10 | 4, 10 | 13, 10 | |
 | CPU and wall time of the bench (s) | 1838, 1443 | 1816, 1411 | 2049, 1493 | |
 
-The all-transistor sign runs of `make loop-corners` were last run before the pump's gate-line filters (loop_corners.md).
+The table is from the bench before its ten-cycle runs carried the offset. Its zero-charge lead came from four sweeps of the detector and pump driven by a copy of the divider's edge, its charges and gain from two sign runs on that deck, and its power from a ten-cycle run at the zero-charge lead over eight reference periods. The tt figures of the present bench are in doc/notes/loop-correction-sign.md.
 
 The settling run starts with its first compared divider edge 0.30 ns behind the lock lead at tt and 0.32 ns at fast, not the 1 ns that the bench meant, because the modulator's first words after reset are 23. The settling time and the frequency error above are therefore those of a start close to lock. In copies of the tt deck with only the start moved, a start 1.03 ns from lock gave 18.59 ppm and a model error of 22.9 %, both over their limits (doc/notes/loop-settle-start.md). This stands open in signoff/pending. The whole run of commit 9e14813 repeated every figure of the table to the digits printed.
 
@@ -323,7 +323,7 @@ The table below gives every binding row at the typical process at -40, 27 and 12
 
 The sign-off table gives only the worst of each row over the corners, so the figures at 27 C and at slow and fast are those of sections 4, 5, 9 and 10, which name their runs. The band and pump figures there come from the run of 31af289, and the run of 9e14813 printed the same worst, least and greatest figures. Commit fce6552 differs from 9e14813 in no cell, layout or model bench, only in documents, the detector decks' shared fixture and the logic harness, and the later commits 8276c00 and 144166f add benches/loop_power.py, benches/area.py and bench minutes only. The CPU seconds are the figure cpu_s that the model and loop_power benches print, and for the pump and pfd benches those of the whole `signoff sim` command, on a machine that other work shared.
 
-The band rows and the loop rows are from the model bench. The oscillator's tuning runs, the filter's AC run and the pump's curves, currents and noise are simulated on transistors at the column's corner and temperature, and phase margin, jitter, spurs and lock time come from the loop model fitted to them. Jitter is an estimate. The pump rows are the pump bench on the schematic, the seed row the worst of 20 mismatch seeds. Power comes from the ten-cycle run with every block on transistors, started in lock at the vctrl of the oscillator's fit, in which the loop bench measures it (section 10). The bench loop_power (benches/loop_power.py) makes only the runs that this one needs: the oscillator fit, the divider run, the four zero-charge sweeps and the ten-cycle run. It leaves out the settling run and the sign runs, which take about half of the loop bench's CPU time and do not bear on power. It was not run at 27 C beside the loop bench. At -40 and 125 C it counted 0 of 14 and 0 of 13 divider cycles off their ratio, in band 8 at vctrl 0.699 and 0.693 V.
+The band rows and the loop rows are from the model bench. The oscillator's tuning runs, the filter's AC run and the pump's curves, currents and noise are simulated on transistors at the column's corner and temperature, and phase margin, jitter, spurs and lock time come from the loop model fitted to them. Jitter is an estimate. The pump rows are the pump bench on the schematic, the seed row the worst of 20 mismatch seeds. Power in the table above came from the ten-cycle run with every block on transistors, started in lock at the vctrl of the oscillator's fit and at the zero-charge lead, as the loop bench then measured it (section 10). The bench loop_power (benches/loop_power.py) then made only the runs that this one needed: the oscillator fit, the divider run, the four zero-charge sweeps and the ten-cycle run. It now makes the oscillator fit, the divider run, the settling run and the +400 ps ten-cycle run of the loop bench. It was not run at 27 C beside the loop bench. At -40 and 125 C it counted 0 of 14 and 0 of 13 divider cycles off their ratio, in band 8 at vctrl 0.699 and 0.693 V.
 
 | Row | Source | tt, -40 C | tt, 27 C | tt, 125 C | slow | fast | Limit |
 |---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # clkgen loop bench at the three corners
 
-CI runs the loop bench (benches/loop.py, bench loop) at tt, slow and fast. Its sign runs use the detector, pump and filter on transistors driven by the divider's edge as measured on the whole deck, which cut the bench from 2900 to 5100 CPU s a corner (doc/notes/loop-bench-cpu.md). The divider count and the power come from the divider run and a ten-cycle run with every block on transistors, started in lock. `make loop-corners` runs the same bench with the sign runs on every block on transistors (bench loop_corners, `--sign transistor`) at all three corners, and there the two sign runs also give the count and the power.
+CI runs the loop bench (benches/loop.py, bench loop) at tt, slow and fast, and `make loop-corners` runs the same bench at all three corners into build/loop-corners. The divider count, the correction sign and the power now come from two ten-cycle runs with every block on transistors, started in the settling run's lock with the reference 400 ps ahead of and behind its lead in lock (doc/notes/loop-correction-sign.md). The runs of sections 1 and 2 were made with earlier versions of the bench. In section 1 the sign came from the detector, pump and filter on transistors driven by a copy of the divider's edge, and in section 2 from two runs with every block on transistors that followed ten cycles at the zero-charge lead of that deck.
 
 ## 1. CI bench
 
@@ -29,7 +29,7 @@ Every row of the loop bench holds at all three corners in these runs. The model 
 
 ## 2. Whole-deck sign runs
 
-The last runs of the sign runs with every block on transistors were made before the pump's gate line filter: at slow and fast with `signoff sim signoff/clkgen.toml loop_corners` on a checkout of commit 03bb857, and at tt in the CI bench of that time. They have not been repeated with the filtered pump.
+The last runs of the sign runs with every block on transistors were made before the pump's gate line filter: at slow and fast with the bench loop_corners of that time (`python3 benches/loop.py --sign transistor`) on a checkout of commit 03bb857, and at tt in the CI bench of that time. They have not been repeated with the filtered pump.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
