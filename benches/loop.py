@@ -661,15 +661,22 @@ wrdata {stem}.txt v(ref_src) v(ref)
 .end
 """
     ngspice(corner, stem, text, [f"{stem}.txt"])
-    waves = measure.read_wrdata(corner.folder / f"{stem}.txt")
-    source = measure.edge_times(waves["time"], waves["v(ref_src)"], corner.vdd / 2)
-    ref = measure.edge_times(waves["time"], waves["v(ref)"], corner.vdd / 2)
+    return reference_delay_result(corner.folder / f"{stem}.txt", edges, corner.vdd)
+
+
+def reference_delay_result(path, edges, vdd):
+    """Mean delay (s) from each source edge to the reference edge it makes."""
+    waves = measure.read_wrdata(path)
+    if "v(ref_src)" not in waves or "v(ref)" not in waves:
+        raise measure.MeasureError(f"{path}: v(ref_src) or v(ref) missing")
+    source = measure.edge_times(waves["time"], waves["v(ref_src)"], vdd / 2)
+    ref = measure.edge_times(waves["time"], waves["v(ref)"], vdd / 2)
     if source.size != edges.size or ref.size != edges.size:
-        raise measure.MeasureError(f"{stem}: {source.size} source and {ref.size} reference edges, "
+        raise measure.MeasureError(f"{path}: {source.size} source and {ref.size} reference edges, "
                                    f"{edges.size} each expected")
     delay = ref - source
     if not np.all((delay > 0) & (delay < 0.5e-9)):
-        raise measure.MeasureError(f"{stem}: reference delays {delay * 1e12} ps outside 0 to 500 ps")
+        raise measure.MeasureError(f"{path}: reference delays {delay * 1e12} ps outside 0 to 500 ps")
     return float(np.mean(delay))
 
 

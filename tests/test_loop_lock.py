@@ -183,3 +183,41 @@ def test_garbled_or_missing_files_fail(tmp_path):
     (garbled / "loop_lock_minus.txt").write_text("time v(ref) v(div)\n0 0 nothing\n")
     with pytest.raises(measure.MeasureError):
         loop.lock_result(Corner, garbled, "loop_lock_minus", plan, edges, DELAY)
+
+
+# ----------------------------------------------------------------------------
+# Reference path delay
+# ----------------------------------------------------------------------------
+
+def write_reference(path, edges, delay, columns=("v(ref_src)", "v(ref)")):
+    time = np.arange(0, edges[-1] + loop.T_REF, 1e-12)
+    values = [pulse(time, edges, 4e-9), pulse(time, edges + delay, 4e-9)]
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack([time] + values))
+    return path
+
+
+def test_reference_delay_known_answer(tmp_path):
+    edges = 2e-9 + loop.T_REF * np.arange(3)
+    path = write_reference(tmp_path / "delay.txt", edges, 51e-12)
+    assert loop.reference_delay_result(path, edges, 1.2) == pytest.approx(51e-12, abs=0.5e-12)
+    path = write_reference(tmp_path / "double.txt", edges, 102e-12)
+    assert loop.reference_delay_result(path, edges, 1.2) == pytest.approx(102e-12, abs=0.5e-12)
+
+
+def test_reference_delay_fails_swapped_missing_or_garbled_edges(tmp_path):
+    edges = 2e-9 + loop.T_REF * np.arange(3)
+    swapped = write_reference(tmp_path / "swapped.txt", edges, -51e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.reference_delay_result(swapped, edges, 1.2)
+    missing = write_reference(tmp_path / "missing.txt", edges[:2], 51e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.reference_delay_result(missing, edges, 1.2)
+    unnamed = write_reference(tmp_path / "unnamed.txt", edges, 51e-12, ("v(a)", "v(b)"))
+    with pytest.raises(measure.MeasureError):
+        loop.reference_delay_result(unnamed, edges, 1.2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(ref_src) v(ref)\n0 0 nothing\n")
+    with pytest.raises(measure.MeasureError):
+        loop.reference_delay_result(garbled, edges, 1.2)
