@@ -998,9 +998,8 @@ def main():
 
 if __name__ == "__main__":
     # A corner that --corners leaves out fails its rows. The settling run takes
-    # about two thirds of the bench's CPU and the two ten-cycle runs about a
-    # third, so the bench's wall time is the settling run's followed by one
-    # ten-cycle run's.
+    # about half of the bench's CPU and the two ten-cycle runs, side by side
+    # after it, most of the rest (640 and 233 + 236 of 1236 CPU s at tt).
     ci_corners.leave_unless_named(sys.argv[1:], "loop", "loop-corners")
     try:
         main()
