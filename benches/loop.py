@@ -78,7 +78,7 @@ EDGE_WIDTH     = 0.5                   # cycles of the oscillator over which the
 FIRST_COMPARED = 3e-9                  # ten-cycle runs: first compared divider edge after this
 LOCKED_CYCLES  = 10                    # cycles after the reset count, charge and power over as many periods
 LOCK_OFFSETS   = (400e-12, -400e-12)   # reference lead beyond the lead in lock, the second where LOOP_JOBS allows
-CHARGE_LEAD    = 4e-9                  # charge windows begin this far ahead of a reference edge
+CHARGE_LEAD    = 1.5e-9                # charge windows begin this far ahead of a reference edge
 LOAD_OUT       = "50f"
 LOCK_TAIL      = 1e-9                  # run past the last compared divider edge
 LEAD_TOLERANCE = 300e-12               # reference lead held within this of the plan
@@ -685,7 +685,13 @@ def lock_plan(edges, lead, offset, inverters):
     the first after FIRST_COMPARED, over the reset cycles left and
     LOCKED_CYCLES cycles at the modulator's ratios. The charge, the change of
     vctrl and the power are taken over the last LOCKED_CYCLES reference
-    periods before the closing edge, from CHARGE_LEAD ahead of a reference edge."""
+    periods before the closing edge, from CHARGE_LEAD ahead of one reference
+    edge to as far ahead of another.
+
+    The window follows the reference edges, not whole periods of T_REF, because
+    the reset cycle before it is 5.4 ns long: a window of ten periods from 4 ns
+    ahead of the edge after it began inside that cycle's pump pulse at +400 ps
+    (tt)."""
     values = np.concatenate((np.asarray(edges, dtype=float), [lead, offset, inverters]))
     if not np.all(np.isfinite(values)):
         raise measure.MeasureError("predicted edge, lead, offset or reference delay is not finite")
@@ -697,10 +703,9 @@ def lock_plan(edges, lead, offset, inverters):
         raise measure.MeasureError("the modulator plan is too short for the ten-cycle run")
     div = np.asarray(edges[anchor:anchor + cycles + 1], dtype=float)
     ref = div - (lead + offset) - inverters
-    start = ref[-LOCKED_CYCLES - 1] + inverters - CHARGE_LEAD
     return {"ref_src": ref, "div": div, "lead": lead + offset, "offset": offset, "cycles": cycles,
-            "t_on": 0.5 * (edges[anchor - 1] + ref[0]), "start": start,
-            "stop": start + LOCKED_CYCLES * T_REF, "t_stop": div[-1] + LOCK_TAIL}
+            "t_on": 0.5 * (edges[anchor - 1] + ref[0]), "start": ref[-LOCKED_CYCLES - 1] + inverters - CHARGE_LEAD,
+            "stop": ref[-1] + inverters - CHARGE_LEAD, "t_stop": div[-1] + LOCK_TAIL}
 
 
 def lock_result(corner, folder, stem, plan, edges, delay):
@@ -733,7 +738,7 @@ def lock_result(corner, folder, stem, plan, edges, delay):
             "charge": measure.net_charge(time, waves["i(vsense)"], start, stop),
             "change": float(vctrl[1] - vctrl[0]),
             "lead": measure.mean_lead(ref, div, start + CHARGE_LEAD - 1e-9, stop),
-            "power": measure.power_mw(time, supplies, start, T_REF, LOCKED_CYCLES),
+            "power": measure.power_mw(time, supplies, start, (stop - start) / LOCKED_CYCLES, LOCKED_CYCLES),
             "offset": plan["offset"]}
 
 

@@ -76,10 +76,20 @@ def test_plan_leads_the_predicted_edges_by_the_lock_lead_and_offset(offset):
     assert np.allclose(plan["div"] - plan["ref_src"] - INVERTERS, LEAD + offset, rtol=0, atol=1e-15)
     assert plan["lead"] == pytest.approx(LEAD + offset)
     assert plan["start"] == pytest.approx(plan["ref_src"][1] + INVERTERS - loop.CHARGE_LEAD)
-    assert plan["stop"] == pytest.approx(plan["start"] + loop.LOCKED_CYCLES * loop.T_REF)
+    assert plan["stop"] == pytest.approx(plan["ref_src"][-1] + INVERTERS - loop.CHARGE_LEAD)
+    assert plan["stop"] - plan["start"] == pytest.approx(loop.LOCKED_CYCLES * loop.T_REF, abs=1e-9)
     assert plan["stop"] < plan["div"][-1] < plan["t_stop"]
     assert plan["t_stop"] == pytest.approx(edges[loop.LOCKED_CYCLES + 2] + loop.LOCK_TAIL)
     assert edges[0] < plan["t_on"] < plan["ref_src"][0]
+
+
+@pytest.mark.parametrize("offset", loop.LOCK_OFFSETS)
+def test_window_begins_after_the_reset_cycles_pulse(offset):
+    edges, _ = divider_edges(EDGES)
+    plan = loop.lock_plan(edges, 0.96e-9, offset, INVERTERS)
+    assert plan["div"][1] - plan["div"][0] == pytest.approx(loop.RESET_RATIO / loop.F_TARGET)
+    assert plan["start"] > plan["div"][0] + 0.5e-9
+    assert plan["start"] < plan["ref_src"][1] + INVERTERS
 
 
 def test_plan_offsets_differ_only_in_the_reference():
