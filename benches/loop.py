@@ -1004,7 +1004,7 @@ def main():
 if __name__ == "__main__":
     # A corner that --corners leaves out fails its rows. The settling run takes
     # about half of the bench's CPU and the two ten-cycle runs, side by side
-    # after it, most of the rest (640 and 233 + 236 of 1236 CPU s at tt).
+    # after it, most of the rest (620 and 201 + 197 of 1136 CPU s at tt).
     ci_corners.leave_unless_named(sys.argv[1:], "loop", "loop-corners")
     try:
         main()
