@@ -684,9 +684,8 @@ def lock_plan(edges, lead, offset, inverters):
     """Reference edges lead + offset ahead of the predicted divider edges, from
     the first after FIRST_COMPARED, over the reset cycles left and
     LOCKED_CYCLES cycles at the modulator's ratios. The charge, the change of
-    vctrl and the power are taken over the last LOCKED_CYCLES reference
-    periods before the closing edge, from CHARGE_LEAD ahead of one reference
-    edge to as far ahead of another.
+    vctrl and the power are taken over the last LOCKED_CYCLES cycles, from
+    CHARGE_LEAD ahead of one reference edge to as far ahead of the closing one.
 
     The window follows the reference edges, not whole periods of T_REF, because
     the reset cycle before it is 5.4 ns long: a window of ten periods from 4 ns
@@ -755,6 +754,7 @@ def lock_runs(pool, corner, fit, sel, divider, edges, settled, inverters, offset
         runs[name] = pool.submit(measured_run, corner, stem, deck, (["mash_words.txt"], ["loop_cosim.vvp"]),
                                  lock_result, plan, edges, divider["delay"], trtol=WHOLE_TRTOL)
     return runs
+
 
 # ----------------------------------------------------------------------------
 # Settling run: phase-domain oscillator and divider, the rest on transistors
