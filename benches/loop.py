@@ -43,7 +43,6 @@ SEARCH_RUNS    = 8                     # oscillator runs allowed for the band se
 ICP_SETTINGS   = {(0, 0): 60e-6, (0, 1): 90e-6, (1, 0): 120e-6, (1, 1): 180e-6}
 LOOP_GAIN      = 120e-6 * 130e6        # Icp x Kvco the filter is sized for, A Hz/V
 LOAD_FREQ      = 1e6                   # AC run of the vtune input
-MODEL_SPAN     = 1e-6                  # step response compared over this span
 JOBS           = int(os.environ.get("LOOP_JOBS", "3"))
 
 LOGIC_SOURCES  = ["benches/loop_cosim.sv", "tb/mash_cosim.sv", "rtl/hk_mash.sv", "rtl/hk_efm.sv"]
@@ -61,14 +60,13 @@ FIT_SPAN       = 8e-9                  # oscillator edges that set the predicted
 
 FIRST_REF      = 2e-9                  # settling run
 LEAD           = 1e-9                  # reference lead that the bleed sets in lock
-PHASE_ERROR    = 1e-9                  # divider later than LEAD at the first comparison
+PHASE_ERROR    = 1e-9                  # divider behind lock at the first comparison
 RESET_RATIO    = 16                    # ratio of the divider cycles before the first word
 RESET_CYCLES   = 2
 LATENCY        = 1                     # cycles from a word's div edge to the cycle it sets
-LOCK_WINDOW    = (2e-6, 3.5e-6)
-STEP_TIME      = 3.5e-6
-STEP           = 100e-12
-SETTLE_STOP    = 4.5e-6
+LOCK_WINDOW    = (4.2e-6, 5.7e-6)      # 3.3 tails of the slowest pole at slow
+SETTLE_STOP    = LOCK_WINDOW[1] + 20e-9
+TAIL_FROM      = 1e-6                  # tail fitted from this far after the first comparison
 SETTLE_MAX_STEP = 200e-12              # 500 ps stopped on a divider edge, timestep too small
 SETTLE_BAND    = 20e-12
 SETTLE_AVERAGE = 16                    # divider cycles averaged for the settling time
@@ -847,19 +845,39 @@ def lock_result(corner, folder, stem, plan, edges, delay):
 # ----------------------------------------------------------------------------
 # Settling run: phase-domain oscillator and divider, the rest on transistors
 # ----------------------------------------------------------------------------
+def settling_words():
+    """Commanded ratios of the settling run's cycles from the first compared
+    divider edge on, from the modulator model."""
+    count = int(SETTLE_STOP / T_REF) + RESET_CYCLES + 2
+    return mash.register_words(NINT, FRAC, count)[RESET_CYCLES - 1:]
+
+
+def settling_timing():
+    """First compared divider edge and the detector's enable of the settling run.
+
+    The modulator's first words after reset are NINT, so in lock the divider
+    edges lie behind a uniform train by the words' mean quantization over the
+    lock window (2.28 oscillator cycles). The first compared edge moves by that
+    much, so that the oscillator starts PHASE_ERROR behind its phase in lock.
+    """
+    compared = FIRST_REF + RESET_CYCLES * T_REF + LEAD + PHASE_ERROR
+    cycles = np.concatenate(([0], np.cumsum(settling_words())))
+    k = np.arange(cycles.size)
+    quantization = (cycles - k * F_TARGET / F_REF) / F_TARGET
+    locked = (compared + k * T_REF >= LOCK_WINDOW[0]) & (compared + k * T_REF <= LOCK_WINDOW[1])
+    compared -= float(np.mean(quantization[locked]))
+    return {"compared": compared, "t_enable": compared - RESET_RATIO / F_TARGET + 1e-9}
+
+
 def settling_deck(corner, fit, sel, delay):
     # The first divider cycles count the reset ratio, so the detector is enabled
     # after them and first compares the reference and divider edges that follow.
-    # Over the lock window the modulator's words from reset sum to 2.3
-    # oscillator cycles short of the fraction, so this start lies 0.3 ns
-    # behind lock, not PHASE_ERROR, and the lock window sees that start's tail.
     vpreset = lock_vtune(fit)
-    compared = FIRST_REF + RESET_CYCLES * T_REF + LEAD + PHASE_ERROR
-    first_div = compared - RESET_CYCLES * RESET_RATIO / F_TARGET
+    timing = settling_timing()
+    first_div = timing["compared"] - RESET_CYCLES * RESET_RATIO / F_TARGET
     theta0 = F_TARGET * (delay - first_div)
-    t_enable = compared - RESET_RATIO / F_TARGET + 1e-9
+    t_enable = timing["t_enable"]
     edges = FIRST_REF + T_REF * np.arange(int(SETTLE_STOP / T_REF) + 1)
-    edges = np.where(edges >= STEP_TIME, edges - STEP, edges)
     count_bits = [f"dq{bit}" for bit in range(19, -1, -1)]
     count_nodes = [f"q{bit}" for bit in range(19, -1, -1)]
     count_sum = " + ".join(f"{2 ** bit}*v(q{bit})" for bit in range(20))
@@ -875,7 +893,7 @@ vdrv   vdrv 0 {{vdd}}
 {bias_block(corner.bias_set)}{driven("en_bias", "{vdd}")}{diode_loads(["ib_vco", "ib_buf", "ib_div", "ib_obuf"])}
 * controls
 {driven("en", "{vdd}")}{driven_pwl("en_pfd", step_pwl(t_enable, corner.vdd))}{sel_bits(sel)}{driven("preset", 0)}{driven_pwl("rst_n", step_pwl(0.5e-9, corner.vdd))}
-* reference through kit inverters, {STEP * 1e12:.0f} ps earlier from {STEP_TIME * 1e6:.1f} us
+* reference through kit inverters
 {reference_pwl(edges, corner.vdd, SETTLE_STOP)}xref_a ref_n ref_src vdrv 0 sg13g2_inv_1
 xref_b ref ref_n vdrv 0 sg13g2_inv_1
 
@@ -931,58 +949,55 @@ def settling_result(corner, folder):
     word_times, words = measure.read_words(folder / "mash_words.txt")
     ratios = measure.ratios_for_edges(div, word_times, words, LATENCY)
 
+    # the start holds only with the words it was placed by
+    first = int(np.searchsorted(div, settling_timing()["t_enable"]))
+    compared = ratios[first:-1]
+    planned = settling_words()[:compared.size]
+    if compared.size < 8 or not np.array_equal(compared, planned):
+        raise measure.MeasureError("the settling run's words from the first comparison differ from the model's")
+
     error_ppm = measure.frequency_error_ppm(ref, div, ratios, F_TARGET, F_REF, *LOCK_WINDOW)
-    known = np.nonzero(ratios >= RESET_RATIO)[0]
-    if known.size == 0:
-        raise measure.MeasureError("no divider cycle has a commanded ratio")
-    ref_times, error = measure.detector_error(ref, div, ratios, F_TARGET, F_REF,
-                                              div[known[0]], LOCK_WINDOW[1])
-    settle = measure.settle_time(ref_times, error, LOCK_WINDOW[1], SETTLE_BAND, SETTLE_AVERAGE)
     lead = measure.mean_lead(ref, div, *LOCK_WINDOW)
     locked = (time >= LOCK_WINDOW[0]) & (time <= LOCK_WINDOW[1])
     vctrl = float(np.mean(waves["v(vtune)"][locked]))
 
-    # step response, one row a divider edge
-    step_times, step_error = measure.detector_error(ref, div, ratios, F_TARGET, F_REF,
-                                                    LOCK_WINDOW[0], SETTLE_STOP - T_REF)
-    step_vctrl = np.interp(step_times, time, waves["v(vtune)"])
-    settled = np.mean(step_error[step_times < STEP_TIME])
-    with open(corner.folder / "loop_step.csv", "w", newline="") as handle:
+    # corrected detector error from the first comparison, less its settled level
+    ref_times, error = measure.detector_error(ref, div, ratios, F_TARGET, F_REF, div[first], LOCK_WINDOW[1])
+    tail, _, level = measure.tail_fit(ref_times, error, ref_times[0] + TAIL_FROM)
+    error = error - level
+    settle = measure.settle_time(ref_times, error, LOCK_WINDOW[1], SETTLE_BAND, SETTLE_AVERAGE)
+    with open(corner.folder / "loop_settle.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["time_us", "vctrl_v", "error_ps", "step_ps"])
-        for when, level, value in zip(step_times, step_vctrl, step_error):
-            writer.writerow([f"{when * 1e6:.6f}", f"{level:.6f}", f"{(value - settled) * 1e12:.3f}",
-                             f"{STEP * 1e12 if when >= STEP_TIME else 0:.0f}"])
+        writer.writerow(["time_us", "vctrl_v", "error_ps"])
+        for when, vtune, value in zip(ref_times, np.interp(ref_times, time, waves["v(vtune)"]), error):
+            writer.writerow([f"{when * 1e6:.6f}", f"{vtune:.6f}", f"{value * 1e12:.3f}"])
     return {"freq_error_ppm": error_ppm, "settle_us": (settle - ref_times[0]) * 1e6, "lead": lead,
-            "vctrl": vctrl, "times": step_times, "error": step_error}
+            "vctrl": vctrl, "times": ref_times, "error": error, "start": float(error[0]), "tail": tail}
 
 
 # ----------------------------------------------------------------------------
 # Model against the settling run
 # ----------------------------------------------------------------------------
 def model_error_pct(settled, params):
-    """Largest difference over MODEL_SPAN after the step between the settling
-    run's corrected detector error and the model's step response, as a share
-    of the step.
+    """Largest difference between the settling run's corrected detector error
+    and the model's response to its measured start, from the first comparison
+    to the end of the lock window, as a share of the start.
 
-    The run's own drift over the lock window before the step (its slowest
-    mode, still settling) is fitted by a line and removed. The quantization of
-    the divider is taken out by the correction and is not replayed: replaying
-    it through T(f) raised the spread before the step from 3.8 to 6.1 ps at tt.
+    The quantization of the divider is taken out by the correction and is not
+    replayed: replaying it through T(f) raised the spread of a 100 ps step's
+    comparison before the step from 3.8 to 6.1 ps at tt.
     """
-    times, error = settled["times"], settled["error"]
-    start = STEP_TIME - STEP
-    response = np.where(times >= start, loop_model.step_response(params, np.clip(times - start, 0.0, None), STEP),
-                        0.0)
-    before = (times >= LOCK_WINDOW[0]) & (times < start)
-    compared = (times >= start) & (times <= STEP_TIME + MODEL_SPAN)
-    if np.count_nonzero(before) < 8 or np.count_nonzero(compared) < 8:
-        raise measure.MeasureError("too few divider edges before or after the step to compare")
-    difference = error - response
-    if not np.all(np.isfinite(difference)):
-        raise measure.MeasureError("detector error is not finite")
-    difference -= np.polyval(np.polyfit(times[before], difference[before], 1), times)
-    return float(np.max(np.abs(difference[compared])) / STEP * 100)
+    times = np.asarray(settled["times"], dtype=float)
+    error = np.asarray(settled["error"], dtype=float)
+    start = float(settled["start"])
+    if times.shape != error.shape or times.size < 8:
+        raise measure.MeasureError("too few divider edges after the start to compare")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(times)) and math.isfinite(start)):
+        raise measure.MeasureError("detector error or start is not finite")
+    if abs(start) < 1e-12 or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("no start to compare, or times that do not increase")
+    response = loop_model.step_response(params, times - times[0], start)
+    return float(np.max(np.abs(error - response)) / abs(start) * 100)
 
 
 # ----------------------------------------------------------------------------
@@ -1072,6 +1087,9 @@ def main(sign):
         settled = settling_result(corner, settling.result())
 
     figures["freq_error_ppm"] = abs(settled["freq_error_ppm"])
+    figures["start_ps"] = settled["start"] * 1e12
+    figures["tail_us"] = settled["tail"] * 1e6
+    figures["window_tails"] = (LOCK_WINDOW[0] - settled["times"][0]) / settled["tail"]
     figures["settle_us"] = settled["settle_us"]
     figures["locked_offset_ns"] = settled["lead"] * 1e9
     figures["vctrl_locked_v"] = settled["vctrl"]

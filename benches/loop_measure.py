@@ -199,6 +199,53 @@ def settle_time(time, error, t_stop, band, average=1):
     return time[outside[-1] + 1]
 
 
+def tail_fit(time, error, t_from, shortest=10e-9, longest=100e-6):
+    """Slowest decay of an error trace: (time constant, amplitude at t_from,
+    settled level) of level + amplitude exp(-(t - t_from) / tau) fitted by
+    least squares to the points from t_from on.
+
+    The time constant is searched between shortest and longest, and one found
+    at either bound fails, since the trace then shows no decay it can resolve.
+    """
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if time.ndim != 1 or time.shape != error.shape:
+        raise MeasureError("tail fit needs one error for each time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(error))):
+        raise MeasureError("tail fit input is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("tail fit times must increase")
+    keep = time >= t_from
+    if np.count_nonzero(keep) < 32:
+        raise MeasureError(f"{np.count_nonzero(keep)} points after {t_from * 1e6:.3f} us, 32 or more needed")
+    offsets, values = time[keep] - t_from, error[keep]
+    if offsets[-1] < 3 * shortest:
+        raise MeasureError("tail fit span is shorter than three of its shortest time constants")
+
+    # linear in level and amplitude for each tau, so only tau is searched
+    def solve(tau):
+        basis = np.column_stack((np.ones_like(offsets), np.exp(-offsets / tau)))
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return float(np.sum((basis @ coefficients - values) ** 2)), coefficients
+
+    grid = np.geomspace(shortest, longest, 121)
+    residuals = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(residuals))
+    if best in (0, grid.size - 1):
+        raise MeasureError(f"tail fit found no decay between {shortest * 1e6:.3g} and {longest * 1e6:.3g} us")
+    low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(math.exp(left))[0] < solve(math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    _, (level, amplitude) = solve(tau)
+    return tau, float(amplitude), float(level)
+
+
 # ----------------------------------------------------------------------------
 # Divider counts
 # ----------------------------------------------------------------------------

@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import loop                     # noqa: E402
 import loop_full                # noqa: E402
 import loop_measure as measure  # noqa: E402
 
@@ -110,45 +109,3 @@ def test_settling_rejects_short_or_unequal_input():
         loop_full.settling(time, np.zeros(20), 10e-12, 4, 0.1e-6)
     with pytest.raises(measure.MeasureError):
         loop_full.settling(np.arange(100) * T_REF, np.zeros(99), 10e-12, 4, 0.6e-6)
-
-
-# ----------------------------------------------------------------------------
-# Model against the settling run
-# ----------------------------------------------------------------------------
-
-def first_order(fc_hz=1e6):
-    """A loop whose filter is a plain resistor: the phase error decays as exp(-2 pi fc t)."""
-    resistance = 10e3
-    kvco = 2 * np.pi * fc_hz * 23.76 / (120e-6 * resistance)
-    return loop.loop_model.LoopParams(icp_a=120e-6, kvco_hz_v=kvco, n=23.76,
-                                      z=lambda f: np.full(np.shape(f), resistance, dtype=complex))
-
-
-def settled_case(scale=1.0, fc_hz=1e6, drift=0.0):
-    start = loop.STEP_TIME - loop.STEP
-    times = start + loop.T_REF * np.arange(-int(start / loop.T_REF) + 1, int((loop.SETTLE_STOP - start) / loop.T_REF))
-    decay = np.exp(-2 * np.pi * fc_hz * np.clip(times - start, 0, None))
-    error = np.where(times >= start, scale * loop.STEP * decay, 0.0)
-    return {"times": times, "error": error + 1e-9 + drift * times}
-
-
-def test_model_error_of_a_matching_response():
-    assert loop.model_error_pct(settled_case(), first_order()) < 1.0
-    assert loop.model_error_pct(settled_case(drift=5e-6), first_order()) < 1.0
-
-
-def test_model_error_of_twice_the_response_and_of_the_swapped_sign():
-    assert loop.model_error_pct(settled_case(2.0), first_order()) == pytest.approx(100, abs=4)
-    assert loop.model_error_pct(settled_case(-1.0), first_order()) == pytest.approx(200, abs=4)
-    assert loop.model_error_pct(settled_case(), first_order(2e6)) > 20
-    assert loop.model_error_pct(settled_case(fc_hz=2e6), first_order()) > 20
-
-
-def test_model_error_needs_edges_around_the_step():
-    case = settled_case()
-    short = {name: values[case["times"] < loop.STEP_TIME - loop.STEP] for name, values in case.items()}
-    with pytest.raises(measure.MeasureError):
-        loop.model_error_pct(short, first_order())
-    garbled = dict(case, error=np.where(case["times"] > loop.STEP_TIME, np.nan, case["error"]))
-    with pytest.raises(measure.MeasureError):
-        loop.model_error_pct(garbled, first_order())

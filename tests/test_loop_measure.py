@@ -133,6 +133,47 @@ def test_lead_and_settling():
         measure.settle_time(time[:20], error[:20], 10e-6, 20e-12, average=4)
 
 
+def decaying_error(tau, amplitude=-120e-12, level=1.7e-9, span=5.7e-6):
+    """Reference times and an error with a slow tail, a faster ringing mode and
+    alternating 4 ps of detector noise."""
+    time = 18e-9 + np.arange(0, span, 8e-9)
+    offset = time - time[0]
+    error = (level + amplitude * np.exp(-offset / tau)
+             + 400e-12 * np.exp(-offset / 0.15e-6) * np.cos(2 * np.pi * offset / 0.6e-6)
+             + 4e-12 * np.where(np.arange(time.size) % 2, 1, -1))
+    return time, error
+
+
+@pytest.mark.parametrize("tau", [0.76e-6, 0.99e-6, 1.26e-6])
+def test_tail_fit_known_answer(tau):
+    time, error = decaying_error(tau)
+    found, amplitude, level = measure.tail_fit(time, error, time[0] + 1e-6)
+    assert found == pytest.approx(tau, rel=0.03)
+    assert amplitude == pytest.approx(-120e-12 * math.exp(-1e-6 / tau), rel=0.05)
+    assert level == pytest.approx(1.7e-9, abs=1e-12)
+
+
+def test_tail_fit_tells_twice_the_time_constant_and_either_sign():
+    time, error = decaying_error(2e-6, amplitude=+120e-12)
+    found, amplitude, _ = measure.tail_fit(time, error, time[0] + 1e-6)
+    assert found == pytest.approx(2e-6, rel=0.05)
+    assert amplitude > 0
+
+
+def test_tail_fit_rejects_no_decay_and_garbled_input():
+    time, error = decaying_error(1e-6)
+    with pytest.raises(measure.MeasureError, match="no decay"):
+        measure.tail_fit(time, np.full(time.size, 1.7e-9) + 1e-15 * np.arange(time.size), time[0] + 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_fit(time[:100], error[:100], time[0] + 0.6e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_fit(time, np.where(time > 3e-6, np.nan, error), time[0] + 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_fit(time, error[:-1], time[0] + 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_fit(time[::-1], error, time[0] + 1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Divider counts
 # ----------------------------------------------------------------------------
