@@ -191,7 +191,7 @@ Every row stays met at every corner. The count, the sign and the power held. The
 
 ## 6. Settling run from the lock state
 
-The settling run was tried from the lock state, so that its lock window and step could come earlier, and with a truncation tolerance above 1. No cut held the run's figures, and the run is unchanged. The runs show that the run starts 0.3 ns behind lock, not the 1 ns that section 5.4 took, and that the frequency error of the lock rows is the tail of that start (Loop bench: settling run starts 0.3 ns behind lock).
+The settling run was tried from the lock state, so that its lock window and step could come earlier, and with a truncation tolerance above 1. No cut held the run's figures, and the run is unchanged. The runs show that the run starts 0.3 ns behind lock, not the 1 ns that section 5.4 took, and that the frequency error of the lock rows is the tail of that start. The run has since been moved to a stated 1.0 ns start with a later lock window (Loop bench: settling run from a stated start).
 
 ### 6.1 Runs
 
