@@ -1,5 +1,5 @@
 # ============================================================================
-# test_loop_corners.py   Corners of the long benches in CI
+# test_ci_corners.py   Corners of the long benches in CI
 # ============================================================================
 import os
 import pathlib
