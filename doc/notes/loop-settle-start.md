@@ -46,6 +46,8 @@ The figures before the change are those of the previous version of this note (co
 | Settling run (CPU s) | 1702 | 1555 | 802.7 | 753.8 | 795.9 |
 | Whole bench (CPU s) | 3123 | | 1347.6 | 1258.0 | 1399.4 |
 
+A second tt run of commit dfb90ea (build/loop-tt-2), whose configuration holds the two new rows, repeated every figure of the tt column to the digits printed and met loop_start (1063.95 ps) and loop_window (4.157). Its settling run took 758.9 CPU s and the whole bench 1273.3 CPU s.
+
 The model follows the run closely over the whole response. At tt the largest difference is 17.2 ps, 48 ns after the first comparison. The run's error and the model's both cross zero at 0.35 us and reach their least, -136 and -135 ps, near 0.6 us, and from 1 us on they differ by at most 12.6 ps. The largest difference is 28.0 ps at 0.15 us at slow and 25.6 ps at 0.18 us at fast. The fitted time constants lie within 1.9 %, 1.4 % and 2.6 % of the linear model's at tt, slow and fast.
 
 The settling time is the time until the error stays within 20 ps, so it roughly doubled with a start three times as large. The count, sign, charge, zero-charge lead and power of the other runs did not change with this work.
