@@ -66,7 +66,7 @@ loop-behavioural: setup
 	$(PYTHON) benches/loop_behavioural.py
 
 loop-corners: setup extracted
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt,slow,fast --out build/loop-corners
+	$(SIGNOFF) sim $(CONFIG) loop_both --corner tt,slow,fast --out build/loop-corners
 
 pump-pulse: setup extracted
 	$(SIGNOFF) sim $(CONFIG) pulse_corners --corner slow,fast --out build/pump-pulse

@@ -75,7 +75,7 @@ EDGE_WIDTH     = 0.5                   # cycles of the oscillator over which the
 
 FIRST_COMPARED = 3e-9                  # ten-cycle runs: first compared divider edge after this
 LOCKED_CYCLES  = 10                    # cycles after the reset count, charge and power over as many periods
-LOCK_OFFSETS   = (400e-12, -400e-12)   # reference lead beyond the lead in lock, the second where LOOP_JOBS allows
+LOCK_OFFSETS   = (400e-12, -400e-12)   # reference lead beyond the lead in lock, the second with --both
 CHARGE_LEAD    = 1.5e-9                # charge windows begin this far ahead of a reference edge
 LOAD_OUT       = "50f"
 LOCK_TAIL      = 1e-9                  # run past the last compared divider edge
@@ -936,7 +936,7 @@ def pump_gain(results, lock_lead):
     return measure.incremental_gain(charge_high, charge_low, lead_high, lead_low, LOCKED_CYCLES)
 
 
-def main():
+def main(both=False):
     started = time.monotonic()
     corner = Corner()
     figures = {}
@@ -969,8 +969,9 @@ def main():
     edges, f_osc = predicted_edges(divider, plan)
 
     # The ten-cycle runs start from the settling run's lock, so they wait for
-    # it. With LOOP_JOBS at 1 only the +400 ps run is made.
-    offsets = LOCK_OFFSETS if JOBS >= 2 else LOCK_OFFSETS[:1]
+    # it. CI makes the +400 ps run alone, because the -400 ps run would take
+    # the whole run's cost past its baseline; --both adds it.
+    offsets = LOCK_OFFSETS if both else LOCK_OFFSETS[:1]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         settling = ngspice_apart(corner, "loop_settle", settling_deck(corner, fit, sel, divider["delay"]),
                                  ["loop_settle.txt", "mash_words.txt"], ["loop_cosim.vvp"])
@@ -1026,11 +1027,11 @@ def main():
 
 if __name__ == "__main__":
     # A corner that --corners leaves out fails its rows. The settling run takes
-    # about half of the bench's CPU and the two ten-cycle runs, side by side
-    # after it, most of the rest (620 and 201 + 197 of 1136 CPU s at tt).
+    # more than half of the bench's CPU and the ten-cycle run most of the rest
+    # (851 and 250 of 1456 CPU s at tt, with 243 more for the -400 ps run).
     ci_corners.leave_unless_named(sys.argv[1:], "loop", "loop-corners")
     try:
-        main()
+        main(both="--both" in sys.argv[1:])
     except (SimulationError, measure.MeasureError, oscillator.MeasureError,
             oscillator.SimulationError, KeyError, OSError, ValueError) as problem:
         print(f"loop bench failed: {problem}", file=sys.stderr)

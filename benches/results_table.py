@@ -92,8 +92,10 @@ LINES = (
          ("clkgen:lock_count",), ".0f", "loop bench, all transistors, extracted divider"),
     Line("Pump correction opposes a phase offset (1 = right sign)", "1",
          ("clkgen:lock_sign",), ".0f",
-         "loop bench, detector and pump on transistors with the extracted divider's edge"),
-    Line("Model against transistors, phase step (%)", "at most 20",
+         "loop bench, ten-cycle runs at +400 and -400 ps, all transistors, extracted divider"),
+    Line("Start of the settling run behind lock (ps)", "at least 950",
+         ("clkgen:loop_start",), ".0f", "loop bench, settling run"),
+    Line("Model against transistors, response to the start (%)", "at most 20",
          ("clkgen:model_agreement",), ".1f", "loop bench and model"),
     Line("Power of the locked loop (mW)", "at most 90",
          ("clkgen:power",), ".2f", "loop bench, all transistors, extracted divider",
@@ -160,9 +162,11 @@ def read_values(text, name="values"):
         if number_value != number_value:
             raise ResultsError(f"{name}:{number}: value of {row} is not a number")
         sample = None if found[2] is None else int(found[2])
+        # signoff writes some rows twice at a corner (a bench that prints its
+        # figure for two inputs), so a repeat fails only where a table reads it
         entries = values.setdefault((row, found[1]), [])
-        if sample is None and entries or any(old in (None, sample) for old, _ in entries):
-            raise ResultsError(f"{name}:{number}: {row} at {found[1]} is given twice")
+        if sample is not None and any(old == sample for old, _ in entries):
+            raise ResultsError(f"{name}:{number}: {row} at {found[1]} sample {sample} is given twice")
         entries.append((sample, number_value))
     return header, values
 
@@ -204,6 +208,9 @@ def figure(values, key, corner, worst=""):
     entries = values.get(configuration, {}).get((row, corner))
     if not entries:
         raise ResultsError(f"{configuration} gives no value of {row} at {corner}")
+    plain = [value for sample, value in entries if sample is None]
+    if len(plain) > 1:
+        raise ResultsError(f"{configuration}: {row} at {corner} is given twice")
     if len(entries) > 1 and worst not in ("largest", "least"):
         raise ResultsError(f"{configuration} gives {len(entries)} samples of {row} at {corner}")
     numbers = [value for _, value in entries]

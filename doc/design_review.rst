@@ -193,16 +193,13 @@ gives each finding, its fix in this tree and the run that covers it.
      - The correction-sign run started out of lock, with a zero-charge lead
        taken from another run, so both offsets gave a negative charge.
      - Blocks lock_sign
-     - The zero-charge lead comes from the detector and pump driven by the
-       transistor divider's measured edge. Two runs of the detector, pump
-       and filter on transistors, driven by that edge, start from the same
-       state, precondition ten cycles at that lead and then apply +400 and
-       -400 ps. A run of every block on transistors, started in lock at
-       that lead, counts ten reference cycles. ``make loop-corners`` makes
-       the two sign runs on every block on transistors.
+     - The ten-cycle runs with every block on transistors start in lock
+       from the settling run's vctrl, at the settling run's lead in lock
+       plus 400 ps in one and minus 400 ps in the other (F25 replaced the
+       earlier fix, whose sign runs drove the detector and pump with a
+       copy of the divider's edge).
      - ``lock_sign`` and ``lock_count`` of the ``loop`` bench at every
-       corner in CI (tt: +431.6 and -436.6 fC, 108.5 uA, 0 of 14 cycles
-       off; clean clone of 33fd87a).
+       corner in CI (results table, datasheet section 14).
    * - F4
      - The varactor gate bias and the tail mirror's gate line carried
        unfiltered noise, about -107 dBc/Hz at 1 MHz from that network alone.
@@ -406,11 +403,12 @@ gives each finding, its fix in this tree and the run that covers it.
      - The settling run starts a stated 1.0 ns behind lock, derived from the
        modulator model's reset words, and prints the start it measured. The
        lock window opens after three time constants of the slowest
-       closed-loop pole, and the model replays the start as well as the
-       step.
+       closed-loop pole, fitted to the run's own tail, and the model
+       replays the whole response to the start, which is the phase step of
+       the comparison (the 100 ps step was dropped).
      - ``lock_tt``, ``lock`` and ``model_agreement`` of the ``loop`` bench at
-       every corner, the own row ``loop_start`` on the printed start, and the
-       bench's guard that fails a run whose lock window opens early.
+       every corner, and the own rows ``loop_start`` on the printed start
+       and ``loop_window`` on the window's start in fitted time constants.
    * - F25
      - The sign rows came from the detector and pump deck driven by a PWL
        copy of the divider's edge, so a waveform stood in for the divider

@@ -28,7 +28,8 @@ KNOWN = {
     "Settled frequency error, closed loop (ppm)": ["5.11", "6.22", "7.33"],
     "Divider cycles off the commanded ratio in lock": ["0", "3", "4"],
     "Pump correction opposes a phase offset (1 = right sign)": ["1", "0", "-1"],
-    "Model against transistors, phase step (%)": ["11.1", "12.2", "13.3"],
+    "Start of the settling run behind lock (ps)": ["1001", "1002", "1003"],
+    "Model against transistors, response to the start (%)": ["11.1", "12.2", "13.3"],
     "Power of the locked loop (mW)": ["21.11", "", ""],
     "Spread spectrum at 0.5 %: peak reduction, 100 kHz RBW (dB)": ["19.1", "18.2", "17.3"],
     "Spread spectrum at 0.5 %: vctrl over a profile after a full temperature swing (V)":
@@ -148,11 +149,20 @@ def test_garbled_line_fails():
     ("jitter,tt,nan,ps,schematic", "not a number"),
     ("jitter,typical,0.7,ps,schematic", "cannot be read"),
     (",tt,0.7,ps,schematic", "cannot be read"),
-    ("jitter,tt,0.7,ps,schematic\njitter,tt,0.8,ps,schematic", "given twice"),
+    ("pump_mismatch_seeds,tt sample 3,0.7,%,schematic\npump_mismatch_seeds,tt sample 3,0.8,%,schematic",
+     "given twice"),
 ])
 def test_bad_lines_fail(line, message):
     with pytest.raises(results.ResultsError, match=message):
         results.read_values("row,where,value,unit,netlist\n" + line + "\n")
+
+
+def test_row_given_twice_fails_where_the_table_reads_it():
+    _, values = results.read_values("row,where,value,unit,netlist\njitter,tt,0.7,ps,schematic\n"
+                                    "jitter,tt,0.8,ps,schematic\nobuf_duty,tt,50.9,%,schematic\n"
+                                    "obuf_duty,tt,51.0,%,schematic\n")
+    with pytest.raises(results.ResultsError, match="given twice"):
+        results.figure({"clkgen": values}, "clkgen:jitter", "tt")
 
 
 def test_wrong_column_line_fails():

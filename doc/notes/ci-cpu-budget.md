@@ -224,7 +224,7 @@ Every bench's minutes must be at least three times its CPU minutes. In the last 
 
 | Bench | Minutes | Most CPU recorded | Three times (min) | Record |
 |---|---|---|---|---|
-| loop | 165 | 2986 s | 149.3 | run of d8e8de4 |
+| loop | 165, now 200 | 2986 s | 149.3 | run of d8e8de4 |
 | model | 120 | 1667 s | 83.4 | run of d8e8de4 |
 | flow | 160 | 2092 s | 104.6 | datasheet section 8 |
 | margin | 5 | 42 s | 2.1 | run of f71575e |
@@ -234,6 +234,6 @@ Every bench's minutes must be at least three times its CPU minutes. In the last 
 | pulse_corners | 45 | 740 s | 37.0 | first table of this note |
 | mash_compare | 60 | 1074 s | 53.7 | datasheet section 9 |
 | loop_full | 240 | 3457 s | 172.9 | doc/loop_full.md |
-| loop_corners | 130, now 260 | 5141 s | 257.1 | doc/loop_corners.md section 2, fast |
+| loop_corners | removed | 5141 s | 257.1 | doc/loop_corners.md section 2, fast |
 
-The loop_corners bench (`make loop-corners`) took 5141 CPU s at fast, so its minutes went from 130 to 260. The pump, pfd, pfd_locked, bias, obuf, cml2cmos and mash benches keep the default of 30 minutes a run. Where recorded, a run of these took at most 207 CPU s (the mash bench, datasheet section 8), and the bias, obuf and cml2cmos benches have no CPU record of their own. loop_power has no recorded CPU of its own, and its ten-cycle run took at most 679 s (doc/loop_corners.md), against 90 minutes.
+The loop_corners bench took 5141 CPU s at fast, which broke the rule at 130 minutes. It was removed when the loop bench itself came to make its ten-cycle runs on every block on transistors, and `make loop-corners` now runs the loop bench at every corner. The loop bench's settling run grew by 27 % in time points with its later lock window, and on the slower machine its 2986 s would become about 3400 to 3650 s, so its minutes went from 165 to 200. The pump, pfd, pfd_locked, bias, obuf, cml2cmos and mash benches keep the default of 30 minutes a run. Where recorded, a run of these took at most 207 CPU s (the mash bench, datasheet section 8), and the bias, obuf and cml2cmos benches have no CPU record of their own. loop_power took 956 CPU s at tt with the settling run and the +400 ps ten-cycle run (doc/notes/loop-correction-sign.md), against 135 minutes.
