@@ -92,7 +92,7 @@ LINES = (
          ("clkgen:lock_count",), ".0f", "loop bench, all transistors, extracted divider"),
     Line("Pump correction opposes a phase offset (1 = right sign)", "1",
          ("clkgen:lock_sign",), ".0f",
-         "loop bench, ten-cycle runs at +400 and -400 ps, all transistors, extracted divider"),
+         "loop bench, ten-cycle run at +400 ps, all transistors, extracted divider"),
     Line("Start of the settling run behind lock (ps)", "at least 950",
          ("clkgen:loop_start",), ".0f", "loop bench, settling run"),
     Line("Model against transistors, response to the start (%)", "at most 20",

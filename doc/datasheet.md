@@ -247,38 +247,43 @@ The plot ssc_spectrum.png (generator model/ssc_plot.py) draws the spectrum at 3.
 
 ## 10. Closed loop
 
-The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. It locks and takes a 100 ps reference step, whose response is compared with the model's at the pump's incremental gain measured by the ten-cycle runs (doc/notes/loop-model-gain.md). Two runs with every block on transistors then start in lock from the settling run's vctrl, with each reference edge ahead of its predicted divider edge by the settling run's lead in lock plus 400 ps in one run and minus 400 ps in the other. Each covers the reset cycles left and ten reference cycles at the modulator's words. Over the same ten reference periods they give the divider count, the net charge into the filter, the change of vctrl and the power. The sign is right when, in both runs, the charge and the change of vctrl have the sign that opposes the offset. With LOOP_JOBS at 1 only the +400 ps run is made, and the pump gain is then taken against zero charge at the lead in lock. The target word is n_int 23 with frac 49796 (2.970 GHz).
+The bench `loop` (benches/loop.py) fits the oscillator on transistors at the corner and runs the divider on transistors for about 30 ns, with every commanded cycle counted. The settling run keeps the bias, detector, pump and filter on transistors, with the varactor load through its feed resistor and a phase-domain oscillator and divider fitted at the corner, and the HK-MASH acting through d_cosim. The target word is n_int 23 with frac 49796 (2.970 GHz).
 
-CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), with the two CML divider cells extracted from their layout and every other block a schematic. The divider run and the ten-cycle runs read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run. The settled frequency error, the model against transistors, the divider count and the sign of the ten-cycle runs, and the power of the locked loop at tt are sign-off rows, given in section 14.
+The settling run starts 1.0 ns behind lock. Its first compared divider edge and the detector's enable are moved together by the 767 ps that the modulator's words after reset leave in lock, and the run prints the start that the quantization-corrected detector error shows (row loop_start, at least 950 ps). The closed loop's slowest time constant is fitted to the run's own tail, and the lock window runs from 4.2 to 5.7 us, at least three of those time constants at every corner (row loop_window). The frequency error, the lead and vctrl in lock are taken over that window. The 1.0 ns start is also the phase step of the comparison with the model, which replays the start with the pump's incremental gain from the ten-cycle run and the filter's AC transfer, and the model error is the largest difference over the whole response from the first compared edge to the end of the window, as a share of the start. A separate 100 ps step after the window was dropped, because it would add 1 us to the most expensive run of CI and the start's response covers the same loop at ten times the amplitude (doc/notes/loop-settle-start.md).
+
+A ten-cycle run with every block on transistors then starts in lock from the settling run's vctrl, with each reference edge ahead of its predicted divider edge by the settling run's lead in lock plus 400 ps. It covers the reset cycle left and ten reference cycles at the modulator's words, and over the same ten reference periods it gives the divider count, the net charge into the filter, the change of vctrl and the power. The sign is right when the charge and the change of vctrl both have the sign that opposes the offset, and the pump gain is the charge against zero charge at the lead in lock. `make loop-corners` (bench loop_both) adds a second run at -400 ps from the same state, which CI leaves out for its cost (doc/notes/loop-correction-sign.md).
+
+CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit a8fd3e5, and the -400 ps figures from the whole run of 41a03af, pinned to two cores, which made both runs with the same settling run. The two CML divider cells are extracted from their layout and every other block is a schematic. The divider run and the ten-cycle runs read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run. The settled frequency error, the start, the model against transistors, the divider count and the sign, and the power at tt are sign-off rows, given in section 14.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Settling time to 20 ps (us) | 1.28 | 1.02 | 1.28 | |
+| Slowest closed-loop time constant, fitted (us) | 1.006 | 1.265 | 0.778 | |
+| Lock window start in time constants | 4.16 | 3.31 | 5.37 | at least 3 |
+| Settling time to 20 ps (us) | 2.56 | 2.82 | 2.18 | |
+| Reference lead in lock (ns) | 0.964 | 0.989 | 0.955 | |
 | vctrl in lock (V) | 0.693 | 0.656 | 0.692 | |
-| Zero-charge lead with the divider's own edge (ns) | 0.995 | 1.002 | 0.970 | |
-| Net charge over ten cycles at +400 / -400 ps (fC) | +438.6 / -452.6 | +381.8 / -392.0 | +503.6 / -509.4 | opposite signs |
-| Incremental pump gain (uA) | 111.4 | 96.7 | 126.6 | |
-| Divider cycles compared in the ten-cycle run | 14 | 14 | 13 | |
-| Power of the locked loop (mW) | section 14 | 17.26 | 25.30 | at most 90 at tt |
+| Net charge over ten cycles at +400 ps (fC) | +397.5 | +349.0 | +465.8 | positive |
+| Change of vctrl over the ten cycles at +400 ps (mV) | +21.81 | +24.27 | +29.42 | positive |
+| Net charge and change of vctrl at -400 ps, run of 41a03af (fC, mV) | -419.1, -37.88 | -370.6, -34.10 | -454.2, -27.35 | negative |
+| Incremental pump gain, +400 ps run against the lead in lock (uA) | 108.0 | 94.0 | 122.5 | |
+| Divider cycles compared (divider run and ten-cycle run) | 14 | 14 | 13 | |
+| Power of the locked loop at +400 ps (mW) | 21.05 | 17.27 | 25.31 | at most 90 at tt |
 | Band, icp_sel | 8, 10 | 4, 10 | 13, 10 | |
-| CPU and wall time of the bench (s) | 1838, 1443 | 1816, 1411 | 2049, 1493 | |
+| CPU of the settling run, the ten-cycle run and the bench (s) | 795, 203, 1124 | 775, 193, 1089 | 815, 269, 1231 | |
 
-The table is from the bench before its ten-cycle runs carried the offset. Its zero-charge lead came from four sweeps of the detector and pump driven by a copy of the divider's edge, its charges and gain from two sign runs on that deck, and its power from a ten-cycle run at the zero-charge lead over eight reference periods. The tt figures of the present bench are in doc/notes/loop-correction-sign.md.
-
-The settling run starts with its first compared divider edge 0.30 ns behind the lock lead at tt and 0.32 ns at fast, not the 1 ns that the bench meant, because the modulator's first words after reset are 23. The settling time and the frequency error above are therefore those of a start close to lock. In copies of the tt deck with only the start moved, a start 1.03 ns from lock gave 18.59 ppm and a model error of 22.9 %, both over their limits (doc/notes/loop-settle-start.md). This stands open in signoff/pending. The whole run of commit 9e14813 repeated every figure of the table to the digits printed.
+With the -400 ps run as well (run of 41a03af) the gain is taken between the two runs, 110.2, 96.0 and 126.3 uA, and the model error was 1.55, 2.50 and 2.50 % against 1.86, 2.04 and 4.09 % with the +400 ps run alone.
 
 The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in an earlier version of the design and did not settle within that time (loop_full.md).
 
 ## 11. Not met and not characterised
 
-The whole CI run on a clean clone of commit f71575e repeated every figure of the analog benches of the run of 9e14813 to the digits printed, so the sections above, which name that run, hold for both. The whole CI run of d8e8de4 repeated every loop bench figure of those runs, and its oscillator figures moved in the last digits with the tuning runs' held bias currents (section 4). It met every row at every corner that it measured, and signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items (doc/signoff_table.md). The rows and findings below stand in signoff/pending.
+The whole CI run on a clean clone of commit a8fd3e5 met every row at every corner that it measured, and signoff/clkgen.toml ended SIGNOFF OPEN with 75 of 78 items (doc/signoff_table.md). The three open items are the pump sweep rows at slow and fast, which CI judges at tt only. The whole run of 41a03af, pinned to two cores, judged them at every corner and met all but the slope at slow. Every figure of the model, pump, detector, divider and logic benches in the run of a8fd3e5 equals that of the run of d8e8de4 to the digits printed in the results table, and the loop bench's figures are those of section 10. The rows and findings below stand in signoff/pending.
 
 | Item | Best figure | Limit | Attempts and notes |
 |---|---|---|---|
-| Pump charge slope, slow | 12.69 % (make pump-pulse) | at most 10 % | three, doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md. Met at tt (7.74 %) and at fast (6.00 %) |
-| Pump zero-charge lead, slow and fast | 0.969 to 1.048 ns (make pump-pulse) | 0.90 to 1.10 ns | met, but measured at tt only in CI, since the whole pump sweep at slow and fast adds about 25 CPU minutes (doc/notes/bench-share.md) |
-| CPU of one whole CI run | 322.9 min on 8 cores (run of d8e8de4) | aim of 100 | four rounds of cuts, doc/notes/ci-cpu-budget.md. No run pinned to two cores was made |
-| Start of the settling run | 0.30 ns from lock | 1 ns meant | from 1.03 ns the tt run gives 18.59 ppm and 22.9 %, cause of the slow tail not found (doc/notes/loop-settle-start.md) |
+| Pump charge slope, slow | 12.69 % (whole run of 41a03af) | at most 10 % | three, doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md. Met at tt (7.74 %) and at fast (6.00 %) |
+| Pump zero-charge lead, slow and fast | 0.969 to 1.048 ns (whole run of 41a03af) | 0.90 to 1.10 ns | met, but judged at tt only in CI, since the pump sweep at slow and fast costs 34 reference units (doc/notes/ci-cpu-budget.md) |
+| Cost of one whole CI run | 360 reference units, 162.5 CPU minutes, 84 min 19 s pinned to two cores (run of 41a03af) | baseline of 318 units, aim of 100 CPU minutes | five rounds of cuts, doc/notes/ci-cpu-budget.md; the pump sweep at slow and fast and the -400 ps ten-cycle run are out of CI since |
 | Divider deck start-up | stops under other step caps | | cause not found (doc/notes/divider-bench-cpu.md) |
 | Divider at ff_hot | solver stop at 1.075 ns | | reltol 1e-3 cures it (doc/notes/divider-crossing-start.md) |
 | Divider at ss_rc_fast | 44 of 98 cycles one short | 0 | first cell loses its division by 3, cause not found (doc/notes/divider-crossing-reference.md) |
@@ -376,7 +381,7 @@ The main sign-off rows of the last whole run at the corners of section 3 are lis
 
 <!-- results_table.py: begin -->
 
-The table below is generated by benches/results_table.py from the values files of the whole sign-off run of commit 41a03af (.ci/run on a clean clone pinned to two cores, with ../shared beside it, CI=true and an empty HOME), whose copies are kept in doc/results/ (clkgen-values.csv and div23_cml-values.csv).
+The table below is generated by benches/results_table.py from the values files of the whole sign-off run of commit a8fd3e5 (.ci/run on a clean clone on 8 cores, not pinned, with ../shared beside it, CI=true and an empty HOME), whose copies are kept in doc/results/ (clkgen-values.csv and div23_cml-values.csv).
 
 | Figure | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -391,9 +396,9 @@ The table below is generated by benches/results_table.py from the values files o
 | Divider cycles off the commanded ratio, of 98 | divider bench, extracted divider | 0 | 0 | 0 | 0 |
 | Settled frequency error, closed loop (ppm) | loop bench, settling run | 2.24 | 4.05 | 0.78 | at most 10 |
 | Divider cycles off the commanded ratio in lock | loop bench, all transistors, extracted divider | 0 | 0 | 0 | 0 |
-| Pump correction opposes a phase offset (1 = right sign) | loop bench, ten-cycle runs at +400 and -400 ps, all transistors, extracted divider | 1 | 1 | 1 | 1 |
+| Pump correction opposes a phase offset (1 = right sign) | loop bench, ten-cycle run at +400 ps, all transistors, extracted divider | 1 | 1 | 1 | 1 |
 | Start of the settling run behind lock (ps) | loop bench, settling run | 1064 | 1038 | 1082 | at least 950 |
-| Model against transistors, response to the start (%) | loop bench and model | 1.6 | 2.5 | 2.5 | at most 20 |
+| Model against transistors, response to the start (%) | loop bench and model | 1.9 | 2.0 | 4.1 | at most 20 |
 | Power of the locked loop (mW) | loop bench, all transistors, extracted divider | 21.05 |  |  | at most 90 |
 | Spread spectrum at 0.5 %: peak reduction, 100 kHz RBW (dB) | model | 19.2 | 19.1 | 19.2 | at least 10 |
 | Spread spectrum at 0.5 %: vctrl over a profile after a full temperature swing (V) | model, words that the registers accept | 0.410 to 0.730 | 0.386 to 0.722 | 0.398 to 0.729 | 0.30 to 0.85 |

@@ -1,6 +1,6 @@
 # clkgen loop bench at the three corners
 
-CI runs the loop bench (benches/loop.py, bench loop) at tt, slow and fast, and `make loop-corners` runs the same bench at all three corners into build/loop-corners. The divider count, the correction sign and the power now come from two ten-cycle runs with every block on transistors, started in the settling run's lock with the reference 400 ps ahead of and behind its lead in lock (doc/notes/loop-correction-sign.md). The runs of sections 1 and 2 were made with earlier versions of the bench. In section 1 the sign came from the detector, pump and filter on transistors driven by a copy of the divider's edge, and in section 2 from two runs with every block on transistors that followed ten cycles at the zero-charge lead of that deck.
+CI runs the loop bench (benches/loop.py, bench loop) at tt, slow and fast, and `make loop-corners` runs the same bench with `--both` (bench loop_both) at all three corners into build/loop-corners. The divider count, the correction sign and the power now come from ten-cycle runs with every block on transistors, started in the settling run's lock with the reference 400 ps ahead of its lead in lock, and with `--both` also 400 ps behind it (doc/notes/loop-correction-sign.md). The runs of sections 1 and 2 were made with earlier versions of the bench. In section 1 the sign came from the detector, pump and filter on transistors driven by a copy of the divider's edge, and in section 2 from two runs with every block on transistors that followed ten cycles at the zero-charge lead of that deck.
 
 ## 1. CI bench
 

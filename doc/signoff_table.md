@@ -1,6 +1,8 @@
 # clkgen sign-off table
 
-The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit d8e8de4 with ../shared beside it, CI=true and an empty HOME, and are copied here unchanged. The run took 46 min 28 s of wall time and 322.9 CPU minutes on 8 cores, not pinned (doc/notes/ci-cpu-budget.md). These tables give each row's worst, least and greatest figure only, and the main rows at each corner are in the results table of README section 3 and datasheet section 14, written by benches/results_table.py.
+The tables below were written by signoff (spec/table.md of each configuration) in the run that .ci/run made on a clean clone of commit a8fd3e5 with ../shared beside it, CI=true and an empty HOME, on 8 cores and not pinned, and are copied here unchanged. The run took 24 min 46 s of wall time and 132.2 CPU minutes, 296 units of the reference deck (26.8 CPU s), against the baseline of 318 units (doc/notes/ci-cpu-budget.md).
+
+These tables give each row's worst, least and greatest figure only, and the main rows at each corner are in the results table of README section 3 and datasheet section 14, written by benches/results_table.py.
 
 ## 1. Drawn CML divider cell
 
@@ -13,7 +15,7 @@ signoff/div23_cml.toml ended SIGNOFF PASS: drc, lvs and pex passed, the planted 
 
 ## 2. Clock generator
 
-signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items met and every missed row in signoff/pending, and the three planted faults were caught. Every bench simulates the two CML divider cells from their extracted netlist (signoff notes "run with the configured netlist: div23_cml"); the other blocks are schematics with estimated wire loads. The status column says "on the schematic" for every row, since the configuration is of kind models and only that one cell is given a netlist. Jitter is a model estimate. The three pump sweep rows read "not measured" at slow and fast because the model bench runs the whole sweep at tt only.
+signoff/clkgen.toml ended SIGNOFF OPEN with 75 of 78 items met and every missed row in signoff/pending, and the three planted faults were caught. Every bench simulates the two CML divider cells from their extracted netlist (signoff notes "run with the configured netlist: div23_cml"); the other blocks are schematics with estimated wire loads. The status column says "on the schematic" for every row, since the configuration is of kind models and only that one cell is given a netlist. Jitter is a model estimate. The three pump sweep rows read "not measured" at slow and fast because the model bench runs the whole sweep at tt only in CI. The whole run of 41a03af, pinned to two cores, ran it at every corner and met every row but pump_slope at slow (12.69 %).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,12 +31,12 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items met and every missed 
 | Lock from reset, band search included (model) | at most 40 | 30.548 | us | tt | 30.548 | 30.548 | met on the schematic |
 | Untrimmed up/down current mismatch over the control window | at most 3 | 0.10302 | % | fast | 0.06224 | 0.10302 | met on the schematic |
 | Untrimmed up/down current mismatch, 20 mismatch seeds at each corner | at most 3 | 1.2211 | % | fast sample 19 | 0.053155 | 1.2211 | met on the schematic |
-| Settled frequency error of the closed loop on transistors, typical corner | at most 10 | 5.5216 | ppm | tt | 5.5216 | 5.5216 | met on the schematic |
-| Settled frequency error of the closed loop on transistors | at most 10 | 5.5216 | ppm | tt | 4.1816 | 5.5216 | met on the schematic |
+| Settled frequency error of the closed loop on transistors, typical corner | at most 10 | 2.2434 | ppm | tt | 2.2434 | 2.2434 | met on the schematic |
+| Settled frequency error of the closed loop on transistors | at most 10 | 4.0546 | ppm | slow | 0.78067 | 4.0546 | met on the schematic |
 | Divider cycles whose oscillator count differs from the commanded modulus, ten reference cycles on transistors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Pump correction opposes a phase offset, ten reference cycles on transistors (1 = right sign) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against transistors on the response to a phase step | at most 20 | 11.595 | % | tt | 10.569 | 11.595 | met on the schematic |
-| Total power of the locked loop on transistors | at most 90 | 21.048 | mW | tt | 21.048 | 21.048 | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 | 4.086 | % | fast | 1.8582 | 4.086 | met on the schematic |
+| Total power of the locked loop on transistors | at most 90 | 21.055 | mW | tt | 21.055 | 21.055 | met on the schematic |
 | HK-MASH period at 8 bits with a one-LSB input (model) | at least 1.445735e+07, at most 1.445735e+07 | 1.4457e+07 |  | tt | 1.4457e+07 | 1.4457e+07 | met |
 | RTL output words that differ from the model's bit-exact sequence | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Failed checks of the self-checking logic bench, calibration failure case included | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -95,3 +97,5 @@ signoff/clkgen.toml ended SIGNOFF OPEN with 73 of 76 items met and every missed 
 | Least vctrl over a 0.5 % profile after a full temperature swing, every accepted word (model, tuning from transistors) | at least 0.3 | 0.38649 | V | slow | 0.38649 | 0.41009 | met on the schematic |
 | Largest vctrl over a 0.5 % profile after a full temperature swing, every accepted word (model, tuning from transistors) | at most 0.85 | 0.73034 | V | tt | 0.72181 | 0.73034 | met on the schematic |
 | Phase margin at 2.97 GHz from the short margin bench (model, measured filter transfer, static pump current and oscillator gain) | at least 50 | 61.396 | deg | fast | 61.396 | 63.572 | met on the schematic |
+| Start of the settling run behind lock, from the quantization-corrected detector error at the first comparison (transistors, phase-domain oscillator and divider) | at least 950 | 1037.8 | ps | slow | 1037.8 | 1082.1 | met on the schematic |
+| Start of the lock window in time constants of the closed loop's slowest pole, fitted to the settling run's tail | at least 3 | 3.3072 |  | slow | 3.3072 | 5.3725 | met on the schematic |

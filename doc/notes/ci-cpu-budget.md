@@ -237,3 +237,33 @@ Every bench's minutes must be at least three times its CPU minutes. In the last 
 | loop_corners | removed | 5141 s | 257.1 | doc/loop_corners.md section 2, fast |
 
 The loop_corners bench took 5141 CPU s at fast, which broke the rule at 130 minutes. It was removed when the loop bench itself came to make its ten-cycle runs on every block on transistors, and `make loop-corners` now runs the loop bench at every corner. The loop bench's settling run grew by 27 % in time points with its later lock window, and on the slower machine its 2986 s would become about 3400 to 3650 s, so its minutes went from 165 to 200. The pump, pfd, pfd_locked, bias, obuf, cml2cmos and mash benches keep the default of 30 minutes a run. Where recorded, a run of these took at most 207 CPU s (the mash bench, datasheet section 8), and the bias, obuf and cml2cmos benches have no CPU record of their own. loop_power took 956 CPU s at tt with the settling run and the +400 ps ten-cycle run (doc/notes/loop-correction-sign.md), against 135 minutes.
+
+## Whole run pinned to two cores
+
+The settling run now starts 1.0 ns behind lock and runs to 5.72 us (doc/notes/loop-settle-start.md), the count, sign and power come from ten-cycle runs on every block on transistors at +400 and -400 ps from the lead in lock (doc/notes/loop-correction-sign.md), and the detector-deck sweeps and sign runs are gone. With these, and with the pump sweep at every corner (`--pulse-corners tt,slow,fast`), `taskset -c 0,1 bash .ci/run` on a clean clone of commit 41a03af (../shared beside it, CI=true, an empty HOME, nothing else on the machine) ended in 84 min 19 s of wall time and 162.5 CPU minutes. The reference deck took 27.1 CPU s, so the run cost 360 reference units against the baseline of 318. 571 tests passed, signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 77 of 78 items and the three faults caught. The one open item was pump_slope at slow (12.69 %). Every other row, the pump sweep rows at slow and fast among them, was met at every corner.
+
+The figures that the benches print give the CPU of the large parts, as the table shows.
+
+| Part (CPU s) | tt | slow | fast |
+|---|---|---|---|
+| loop, whole bench | 1456 | 1362 | 1643 |
+| loop, settling run | 851 | 805 | 819 |
+| loop, ten-cycle run at +400 ps | 250 | 221 | 336 |
+| loop, ten-cycle run at -400 ps | 243 | 218 | 346 |
+| model, whole bench | 680 | 672 | 684 |
+| model, pump sweep | 482 | 441 | 469 |
+| flow (no corners) | 1015 | | |
+
+The loop bench took 74 CPU minutes, the model bench 34 and the flow 17, and the divider bench, the pump bench with its seeds, the logic, the faults and the tests the remaining 37. Against the baseline the run is 42 units over. The -400 ps runs took 807 CPU s (30 units) and the pump sweep at slow and fast 910 CPU s (34 units), and neither alone brings the run under the baseline (about 330 and 326 units). Both were therefore taken out of CI. The -400 ps run stays in the bench behind `--both`, which `make loop-corners` runs (bench loop_both), and the pump sweep at slow and fast stays in `make pump-pulse`. The pump sweep rows at slow and fast return to signoff/pending with this run's figures, which met the two zero-charge lead rows there.
+
+The cuts of this round, each counted against the whole run, are listed below.
+
+| Cut | Units | Taken |
+|---|---|---|
+| Detector-deck zero-charge sweeps, sign runs and the old ten-cycle run of the loop bench, replaced by the two new ten-cycle runs | about 0 (1153 CPU s at tt before and 1136 s after, on the same machine with the earlier settling run, doc/notes/loop-correction-sign.md) | yes |
+| Settling run with xtrtol 2 (doc/notes/loop-settle-start.md section 4) | about 17 | no, the model error moved by 1.96 points |
+| Pump bench without its first operating point (section Measurements for the cuts) | about 0.6 | no, inside the scatter |
+| -400 ps ten-cycle run out of CI | 30 | yes |
+| Pump sweep at slow and fast out of CI | 34 | yes |
+
+The whole run on a clean clone of commit a8fd3e5, with both taken out (../shared beside it, CI=true, an empty HOME, 8 cores, not pinned, nothing else on the machine), took 24 min 46 s of wall time and 132.2 CPU minutes with the reference deck at 26.8 CPU s, so it cost 296 reference units against the baseline of 318. 572 tests passed, signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 75 of 78 items, the three pump sweep rows at slow and fast, and the three faults caught. The loop bench took 1124, 1089 and 1231 CPU s at tt, slow and fast. No run of this commit pinned to two cores was made, since the session's time allowed one pinned run only. The pinned run of 41a03af used 1.93 CPU minutes a wall minute on its two cores, so this run would take about 69 minutes pinned to two cores here, and about 137 minutes on a two-core machine of half this one's speed, against the 120 that a run may take. The aim of 100 CPU minutes is still missed.

@@ -2,7 +2,7 @@
 
 ## 1. Ten-cycle runs
 
-The loop bench takes the divider count, the correction sign and the power from two runs with every block on transistors, started in lock. Each run starts from reset as the divider run does, with vcp and vtune set by .ic to the settling run's vctrl in lock. Each reference edge is placed ahead of its predicted divider edge by the settling run's lead in lock plus 400 ps in one run and minus 400 ps in the other. The predicted edges are the divider run's own, extended by the modulator's words at the oscillator's frequency over that run's last 8 ns. The delay of the reference source through its two kit inverters into the detector is measured in a short run of that path alone (51.1 ps at tt) and taken off every source edge. The runs compare the first divider edge after 3 ns and the edges that follow over the reset cycle left and ten commanded cycles. They start after the settling run and run side by side, one core each.
+The loop bench takes the divider count, the correction sign and the power from runs with every block on transistors, started in lock: in CI one run at +400 ps, and with `--both` (bench loop_both, `make loop-corners`) a second at -400 ps. Each run starts from reset as the divider run does, with vcp and vtune set by .ic to the settling run's vctrl in lock. Each reference edge is placed ahead of its predicted divider edge by the settling run's lead in lock plus 400 ps in one run and minus 400 ps in the other. The predicted edges are the divider run's own, extended by the modulator's words at the oscillator's frequency over that run's last 8 ns. The delay of the reference source through its two kit inverters into the detector is measured in a short run of that path alone (51.1 ps at tt) and taken off every source edge. The runs compare the first divider edge after 3 ns and the edges that follow over the reset cycle left and ten commanded cycles. They start after the settling run, and with `--both` they run side by side, one core each.
 
 Each run gives its figures over the ten reference cycles that begin at its second compared edge, from 1.5 ns ahead of that reference edge to 1.5 ns ahead of the last one, as listed below.
 
@@ -14,9 +14,9 @@ Each run gives its figures over the ten reference cycles that begin at its secon
 | Power | mean of vdd and vcc power over the window |
 | Count | every commanded divider cycle of the run, with the divider run's |
 
-The sign is 1 when, in both runs, the net charge and the change of vctrl have the sign of the run's offset, which is the sign that opposes it. A swapped pump (up and down exchanged) turns both and reads 0, and a zero or unreadable figure fails the bench. The incremental gain that the model takes is the difference of the two charges over ten cycles and the difference of the leads reached. With LOOP_JOBS at 1 only the +400 ps run is made, and its gain is taken against zero charge at the lead in lock. The power is the larger of the two runs'.
+The sign is 1 when, in every run made, the net charge and the change of vctrl have the sign of the run's offset, which is the sign that opposes it. A swapped pump (up and down exchanged) turns both and reads 0, and a zero or unreadable figure fails the bench. The incremental gain that the model takes is, with both runs, the difference of the two charges over ten cycles and the difference of the leads reached, and with the +400 ps run alone, its charge against zero charge at the lead in lock. The power is the larger of the runs'. CI makes the +400 ps run alone, because the -400 ps run costs 30 reference units that the whole run has no room for (doc/notes/ci-cpu-budget.md, section Whole run pinned to two cores).
 
-This replaces the detector, pump and filter driven by a copy of the divider's edge, its four zero-charge sweeps and its two sign runs, with the bench loop_corners and the bench's `--sign` option. `make loop-corners` now runs the bench loop at the three corners. The pump swap fault stays on the short bench pfd_locked, which reads none of the removed code. The bench loop_power makes the oscillator fit, the divider run, the settling run and the +400 ps run.
+This replaces the detector, pump and filter driven by a copy of the divider's edge, its four zero-charge sweeps and its two sign runs, with the bench loop_corners and the bench's `--sign` option. `make loop-corners` now runs the bench loop_both at the three corners. The pump swap fault stays on the short bench pfd_locked, which reads none of the removed code. The bench loop_power makes the oscillator fit, the divider run, the settling run and the +400 ps run.
 
 ## 2. First window
 
@@ -65,3 +65,7 @@ The CPU of each part is listed below, in CPU seconds of the runs of section 3.
 The two ten-cycle runs took 14 546 and 14 483 time points, against 14 500 for the run at the zero-charge lead, and cost what the sweeps, that run and the two sign runs cost before. The bench took 17 CPU s (1.5 %) less, within the machine's scatter: the first run of section 2, on the same decks, took 1236 CPU s at a higher load. The ten-cycle runs now wait for the settling run, so the bench's wall time is the settling run's followed by one ten-cycle run's, about 200 s more at tt on this machine than when the detector runs ran beside the settling run.
 
 The bench loop_power was run with `LOOP_JOBS=1 signoff sim signoff/clkgen.toml loop_power --corner tt -j 1 --out build/loop-power-tt` on commit 9c1c038. It gave 21.055 mW and 0 of 14 divider cycles off their ratio in 956 CPU s (divider 81, settling 630, ten-cycle run 204).
+
+## 5. Whole runs
+
+In the whole run of commit 41a03af, pinned to two cores, both ten-cycle runs followed the new settling run (doc/notes/loop-settle-start.md) at every corner. The sign was right in both runs at every corner, 0 of 25, 25 and 24 divider cycles were off their ratio at tt, slow and fast, and the -400 ps runs took 243, 218 and 346 CPU s. That run cost 360 reference units against a baseline of 318 (doc/notes/ci-cpu-budget.md), so CI now makes the +400 ps run alone. In the whole run of commit a8fd3e5 it gave the sign 1 and 0 of 14, 14 and 13 cycles off at tt, slow and fast, and the pump gain against the lead in lock moved the model error from 1.55, 2.50 and 2.50 % (two runs) to 1.86, 2.04 and 4.09 %, against at most 20 %. The figures of both runs are in datasheet section 10.

@@ -70,3 +70,7 @@ A copy of the new tt settling deck (build/loop-tt/spec/loop/tt/loop_settle) was 
 | CPU (s) | 802.7 | 652.7 |
 
 The tolerances were those of Loop bench: CPU of the sign and settling runs (section 5.2): 1.0 ppm of frequency error, 0.3 points of model error and one 16-cycle block (0.128 us) of settling time. xtrtol 2 took 22 % fewer time points and 19 % less CPU. The frequency error moved by 0.21 ppm and the settling time by one block, but the model error moved by 1.96 points. After 3 us the run's error differed from the model's by up to 38 ps, against 12.6 ps with trtol 1, and the lead in lock moved by 12 ps. The cut was not taken.
+
+## 5. Whole runs
+
+The whole run of commit 41a03af, pinned to two cores, and that of commit a8fd3e5 repeated the start, time constant, window, frequency error, lead and vctrl of section 3 at every corner to the digits printed. The model error took its pump gain from the ten-cycle runs of the bench (doc/notes/loop-correction-sign.md), and was 1.55, 2.50 and 2.50 % at tt, slow and fast with both runs, and 1.86, 2.04 and 4.09 % with the +400 ps run alone, which CI now makes.
