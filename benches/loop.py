@@ -43,7 +43,6 @@ SEARCH_RUNS    = 8                     # oscillator runs allowed for the band se
 ICP_SETTINGS   = {(0, 0): 60e-6, (0, 1): 90e-6, (1, 0): 120e-6, (1, 1): 180e-6}
 LOOP_GAIN      = 120e-6 * 130e6        # Icp x Kvco the filter is sized for, A Hz/V
 LOAD_FREQ      = 1e6                   # AC run of the vtune input
-JOBS           = int(os.environ.get("LOOP_JOBS", "3"))
 
 LOGIC_SOURCES  = ["benches/loop_cosim.sv", "tb/mash_cosim.sv", "rtl/hk_mash.sv", "rtl/hk_efm.sv"]
 MASH_WORD      = {"NInt": NINT, "Frac": FRAC, "Mode": 0, "LogWords": 1}
@@ -744,19 +743,24 @@ def lock_result(corner, folder, stem, plan, edges, delay):
             "offset": plan["offset"]}
 
 
-def lock_runs(pool, corner, fit, sel, divider, edges, settled, inverters, offsets):
-    """Ten-cycle runs from the settling run's lock, one for each offset, side
-    by side on the pool; returns their futures by name."""
+def settle_and_lock(corner, fit, sel, divider, edges, inverters, offsets):
+    """Settling run, then one ten-cycle run from its lock for each offset, side
+    by side; returns the settled figures and the ten-cycle results by name."""
+    folder = ngspice_apart(corner, "loop_settle", settling_deck(corner, fit, sel, divider["delay"]),
+                           ["loop_settle.txt", "mash_words.txt"], ["loop_cosim.vvp"])
+    settled = settling_result(corner, folder)
     runs = {}
-    for offset in offsets:
-        name = "plus" if offset > 0 else "minus"
-        stem = f"loop_lock_{name}"
-        plan = lock_plan(edges, settled["lead"], offset, inverters)
-        deck = transistor_deck(corner, fit, sel, settled["vctrl"], stem, plan["ref_src"], plan["t_on"],
-                               plan["t_stop"])
-        runs[name] = pool.submit(measured_run, corner, stem, deck, (["mash_words.txt"], ["loop_cosim.vvp"]),
-                                 lock_result, plan, edges, divider["delay"], trtol=WHOLE_TRTOL)
-    return runs
+    with ThreadPoolExecutor(max_workers=len(offsets)) as pool:
+        for offset in offsets:
+            name = "plus" if offset > 0 else "minus"
+            stem = f"loop_lock_{name}"
+            plan = lock_plan(edges, settled["lead"], offset, inverters)
+            deck = transistor_deck(corner, fit, sel, settled["vctrl"], stem, plan["ref_src"], plan["t_on"],
+                                   plan["t_stop"])
+            runs[name] = pool.submit(measured_run, corner, stem, deck, (["mash_words.txt"], ["loop_cosim.vvp"]),
+                                     lock_result, plan, edges, divider["delay"], trtol=WHOLE_TRTOL)
+        results = {name: future.result() for name, future in runs.items()}
+    return settled, results
 
 
 # ----------------------------------------------------------------------------
@@ -972,12 +976,7 @@ def main(both=False):
     # it. CI makes the +400 ps run alone, because the -400 ps run would take
     # the whole run's cost past its baseline; --both adds it.
     offsets = LOCK_OFFSETS if both else LOCK_OFFSETS[:1]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        settling = ngspice_apart(corner, "loop_settle", settling_deck(corner, fit, sel, divider["delay"]),
-                                 ["loop_settle.txt", "mash_words.txt"], ["loop_cosim.vvp"])
-        settled = settling_result(corner, settling)
-        runs = lock_runs(pool, corner, fit, sel, divider, edges, settled, inverters, offsets)
-        results = {name: future.result() for name, future in runs.items()}
+    settled, results = settle_and_lock(corner, fit, sel, divider, edges, inverters, offsets)
 
     figures["freq_error_ppm"] = abs(settled["freq_error_ppm"])
     figures["start_ps"] = settled["start"] * 1e12

@@ -5,7 +5,6 @@
 import pathlib
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 BENCHES = pathlib.Path(__file__).resolve().parent
 sys.path.append(str(BENCHES))
@@ -38,13 +37,9 @@ def main():
     edges, f_osc = loop.predicted_edges(divider, plan)
 
     # lock from the settling run, then the +400 ps ten-cycle run alone
-    folder = loop.ngspice_apart(corner, "loop_settle", loop.settling_deck(corner, fit, sel, divider["delay"]),
-                                ["loop_settle.txt", "mash_words.txt"], ["loop_cosim.vvp"])
-    settled = loop.settling_result(corner, folder)
     offset = loop.LOCK_OFFSETS[0]
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        run = loop.lock_runs(pool, corner, fit, sel, divider, edges, settled, inverters, (offset,))
-        result = run["plus"].result()
+    settled, results = loop.settle_and_lock(corner, fit, sel, divider, edges, inverters, (offset,))
+    result = results["plus"]
 
     print(f"note: ten cycles with the reference {offset * 1e12:+.0f} ps from the lead in lock "
           f"{settled['lead'] * 1e9:.3f} ns, vctrl {settled['vctrl']:.4f} V, at {f_osc / 1e9:.5f} GHz; "
