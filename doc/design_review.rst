@@ -409,6 +409,32 @@ gives each finding, its fix in this tree and the run that covers it.
      - ``lock_tt``, ``lock`` and ``model_agreement`` of the ``loop`` bench at
        every corner, and the own rows ``loop_start`` on the printed start
        and ``loop_window`` on the window's start in fitted time constants.
+   * - F22
+     - At ss MOS with bcs resistors and capacitors, wcs HBTs, 1.14 V,
+       1.425 V and 125 C, the divider bench's fixed 50 uA reference stops
+       div after six cycles, and with the bias cell's 56.5 uA 44 of 98
+       cycles are one input cycle short, every odd ratio dividing by the
+       even one below.
+     - Blocks the specification at a legal corner combination
+     - Not made yet. The bench's reference and the cause of the lost
+       division by 3 are open.
+     - Not covered yet: ``crossing_divider_reference`` in signoff/pending
+       (doc/notes/divider-crossing-reference.md).
+   * - F23
+     - The core pair's peak Vce reaches 1.402 V at ss with bcs passives
+       (1.420 V at 27 C) against the least BVCEO of 1.4 V, and the clock
+       common mode is 0.515 V at slow-cold and low supply against at least
+       0.55 V.
+     - Costs reliability margin, may stop the first divider cell
+     - Not made yet.
+     - Not covered yet: ``crossing_vco_vce_peak`` and
+       ``crossing_vco_clock_cm`` in signoff/pending (doc/notes/vco-crossings.md).
+   * - F24
+     - In mash_mode 1 and 2 a change of frac to 0 leaves the stages running,
+       and the ratio keeps moving from 21 to 27 at an integer word.
+     - Costs spur margin at integer words in the comparison modes
+     - Not made yet.
+     - Not covered yet: ``mash_zero_word_modes`` in signoff/pending.
    * - F25
      - The sign rows came from the detector and pump deck driven by a PWL
        copy of the divider's edge, so a waveform stood in for the divider
@@ -421,6 +447,21 @@ gives each finding, its fix in this tree and the run that covers it.
        from the same ten cycles.
      - ``lock_count``, ``lock_sign`` and ``power`` of the ``loop`` bench
        from the all-transistor runs.
+   * - F26
+     - The dithered MASH's worst spur of -47.1 dBc is the dither's noise in
+       the lowest lobe that the line finder reads, and it moves with the
+       record length.
+     - The four modulators are not compared like for like
+     - Not made yet.
+     - Not covered yet: ``mash_compare_lines`` in signoff/pending.
+   * - F27
+     - At 0.1 % the register block refuses 22 to 31 of the model's 71 words,
+       where the model's per-band rule refuses 0 to 4, because its constants
+       are the worst band's at the worst corner.
+     - Half the output range cannot use the spread-spectrum mode
+     - Not made yet. Per-band headroom constants are not built.
+     - Not covered yet: ``ssc_headroom_rule`` in signoff/pending
+       (doc/notes/ssc-vctrl-headroom.md).
    * - F28
      - README credited per-corner figures to a run whose recorded table
        keeps only each row's worst, the datasheet gave two band edges at

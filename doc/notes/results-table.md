@@ -17,3 +17,7 @@ Each figure that two documents gave differently, and the one that stands, is lis
 | Third pole of the loop filter | 13 to 22 MHz at tt (comment in cells/lpf.spice) | row third_pole | The comment held the fitted pole of the resized filter against the loads of doc/notes/lpf-varactor-load.md. The row measures the -3 dB frequency of the varactor node against vcp with the load in place (7.19 to 7.62 MHz in the run of 9e14813, datasheet section 9). |
 
 The detector's gains at tt, 27 C, were left empty in datasheet section 12 because the recorded table gives them only over the corners. The run `signoff sim signoff/clkgen.toml pfd --corner tt -j 1 --out build/sim-pfd` on commit bf5b064 (schematic, 33 CPU s) gave 218.2, 101.6 and 118.0 ps, and fills that column.
+
+## Rows given twice
+
+The first generation from a real whole run (the values file of the run of 41a03af) stopped with "obuf_duty at tt is given twice": signoff writes some rows twice at a corner (obuf_duty and obuf_duty_low, whose bench prints its figure for two inputs), and the reader refused any repeat. The reader now keeps a repeated row and fails only where a table reads it (figure, "is given twice"), and a repeated seed sample still fails as it is read. The test of the repeat moved with the rule and keeps its assertion.
