@@ -267,3 +267,5 @@ The cuts of this round, each counted against the whole run, are listed below.
 | Pump sweep at slow and fast out of CI | 34 | yes |
 
 The whole run on a clean clone of commit a8fd3e5, with both taken out (../shared beside it, CI=true, an empty HOME, 8 cores, not pinned, nothing else on the machine), took 24 min 46 s of wall time and 132.2 CPU minutes with the reference deck at 26.8 CPU s, so it cost 296 reference units against the baseline of 318. 572 tests passed, signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 75 of 78 items, the three pump sweep rows at slow and fast, and the three faults caught. The loop bench took 1124, 1089 and 1231 CPU s at tt, slow and fast. No run of this commit pinned to two cores was made, since the session's time allowed one pinned run only. The pinned run of 41a03af used 1.93 CPU minutes a wall minute on its two cores, so this run would take about 69 minutes pinned to two cores here, and about 137 minutes on a two-core machine of half this one's speed, against the 120 that a run may take. The aim of 100 CPU minutes is still missed.
+
+A last whole run on a clean clone of commit 5372f28, whose only code change against a8fd3e5 is one function that the loop and loop_power benches share for the settling and ten-cycle runs, passed with the same verdicts (572 tests, SIGNOFF PASS for the cell, SIGNOFF OPEN with 75 of 78 items, three faults caught) and every loop figure of the run of a8fd3e5 to the digits printed, in 30 min 57 s and 154.4 CPU minutes. A loop_power run at tt shared the machine for its first 27 minutes, and under that load the reference deck took 41.2 CPU s against 26.8 s, so this run's printed cost of 225 units is no measure. The loop bench took 1309, 1261 and 1436 CPU s against 1124, 1089 and 1231 s in the quiet run. The cost of record stays the 296 units of the run of a8fd3e5.
