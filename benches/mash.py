@@ -47,6 +47,15 @@ CHANGE_EDGES  = 60_000
 DITHER_SEED   = 20261221
 DITHER_EDGES  = 40_000    # each of the dithered cases with words that change
 
+# a word, then frac 0 in each mode: the word register takes the zero on the
+# first edge of the hold, the stages clear on the second, and from the third
+# on the ratio must be n_int
+HOLD_WORD     = 12345
+HOLD_LEAD     = 1_000
+HOLD_EDGES    = 100_000
+HOLD_SETTLE   = 2
+HOLD_MODES    = (mash.MODE_HK, mash.MODE_CONVENTIONAL, mash.MODE_DITHERED, mash.MODE_INTEGER)
+
 RTL_FILES = [ROOT / "tb" / "mash_tb.sv", ROOT / "rtl" / "hk_mash.sv", ROOT / "rtl" / "hk_efm.sv"]
 
 
@@ -73,6 +82,16 @@ def read_words(path, count):
     if len(ratios) != count:
         raise BenchError(f"{path} holds {len(ratios)} words, {count} expected")
     return ratios, programs
+
+
+def ratios_off(n_int, path, count, first):
+    """Words from edge first on (edge 1 is the first line) whose ratio or
+    program bits are not n_int."""
+    if not 1 <= first <= count:
+        raise BenchError(f"edge {first} lies outside the {count} edges of {path}")
+    ratios, programs = read_words(path, count)
+    return sum(ratio != n_int or program != n_int % 16
+               for ratio, program in zip(ratios[first - 1:], programs[first - 1:]))
 
 
 def count_mismatches(expected, path):
@@ -110,16 +129,22 @@ def write_stimulus(path, inputs):
     path.write_text("".join(f"{mode} {n_int} {frac}\n" for mode, n_int, frac in inputs))
 
 
-def trace_mismatches(folder, executable, name, inputs):
-    """RTL ratios against the register-level model for a word at every edge."""
+def run_trace(folder, executable, name, inputs):
+    """RTL word file for a word at every edge."""
     stimulus = folder / f"stimulus_{name}.txt"
     out = f"words_{executable}_{name}.txt"
     write_stimulus(stimulus, inputs)
     (folder / out).unlink(missing_ok=True)
     run(["vvp", "-n", executable, f"+in={stimulus.name}", f"+cycles={len(inputs)}",
          f"+out={out}"], folder)
+    return folder / out
+
+
+def trace_mismatches(folder, executable, name, inputs):
+    """RTL ratios against the register-level model for a word at every edge."""
+    path = run_trace(folder, executable, name, inputs)
     expected, _ = mash.register_trace(inputs)
-    return count_mismatches(expected, folder / out)
+    return count_mismatches(expected, path)
 
 
 def rtl_mismatches(folder, executable, modulator, mode, words):
@@ -222,6 +247,23 @@ def dithered_changes(generator):
     return inputs + changes
 
 
+def zero_hold(mode, n_int=N_INT):
+    return [(mode, n_int, HOLD_WORD)] * HOLD_LEAD + [(mode, n_int, 0)] * HOLD_EDGES
+
+
+def zero_hold_runs(folder, executable):
+    """RTL ratios other than n_int after the change to frac 0, and the RTL
+    words that differ from the model, in each mode."""
+    off, mismatches = 0, {}
+    for mode in HOLD_MODES:
+        inputs = zero_hold(mode)
+        path = run_trace(folder, executable, f"hold{mode}", inputs)
+        off += ratios_off(N_INT, path, len(inputs), HOLD_LEAD + 1 + HOLD_SETTLE)
+        expected, _ = mash.register_trace(inputs)
+        mismatches[mode] = count_mismatches(expected, path)
+    return off, mismatches
+
+
 def dithered_mean_error(words, count=MEAN_EDGES):
     """Largest |mean(y) 65536 - word| over the words, in LSB, from the model."""
     errors = [abs(float(mash.dithered_sequence(word, 16, count).astype(np.int64).mean()) * 65536 - word)
@@ -263,6 +305,11 @@ def main():
     dithered_words = DITHERED_WORDS + [dither_generator.randrange(1, 1 << 16)
                                        for _ in range(DITHERED_RANDOM)]
     dithered = rtl_mismatches(folder, tb16, mash.HK16, mash.MODE_DITHERED, dithered_words)
+    zero_off, hold = zero_hold_runs(folder, tb16)
+    hk += hold[mash.MODE_HK]
+    conventional += hold[mash.MODE_CONVENTIONAL]
+    dithered += hold[mash.MODE_DITHERED]
+    integer += hold[mash.MODE_INTEGER]
     dithered_trace = dithered_changes(dither_generator)
     dithered += trace_mismatches(folder, tb16, "dithered", dithered_trace)
     mean_error = dithered_mean_error([word for word in dithered_words if word])
@@ -275,7 +322,8 @@ def main():
         "changes": mode_changes(generator),
     }
     hk += sum(trace_mismatches(folder, tb16, name, inputs) for name, inputs in changing.items())
-    state_pct = state_max_pct([*changing.values(), dithered_trace])
+    state_pct = state_max_pct([*changing.values(), dithered_trace,
+                               *(zero_hold(mode) for mode in HOLD_MODES)])
 
     print(f"hk_period = {hk_period}")
     print(f"conventional_period = {conventional_period}")
@@ -284,6 +332,7 @@ def main():
     print(f"rtl_mismatches_integer = {integer}")
     print(f"rtl_mismatches_dithered = {dithered}")
     print(f"dithered_mean_error_lsb = {mean_error:.4f}")
+    print(f"zero_word_off_ratios = {zero_off}")
     print(f"state_max_pct = {state_pct:.2f}")
     print(f"run folder: {folder}", file=sys.stderr)
 

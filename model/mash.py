@@ -288,8 +288,9 @@ class Registers:
     Each edge takes (mode, n_int, frac) as hk_mash.sv's inputs before that
     edge. A change of mode, and the first edge after reset, clear the stages
     and the cancellation delays, restart the dither and let the ratio run on,
-    while a new n_int is taken like a new word. A zero word in HK mode clears
-    them on the edge after it is taken. The stage state is kept without a
+    while a new n_int is taken like a new word. A zero word does the same on
+    the edge after it is taken, in every mode, unless zero_clear is off. The
+    stage state is kept without a
     wrap, so a state that leaves the register shows in state_max instead of
     passing unseen. Mode 2 runs at twice the scale, and its state_max is
     halved and rounded up.
@@ -334,7 +335,7 @@ class Registers:
         e1, e2, e3 = v1 - M * y1, v2 - M * y2, v3 - M * y3
 
         restart = (not self.started) or mode != self.mode
-        clear = restart or (self.zero_clear and self.hk and self.word_zero)
+        clear = restart or (self.zero_clear and self.word_zero)
 
         ratio = (self.n_int + self.y1_delay[1] + self.y2_delay[0] - self.y2_delay[1]
                  + y3 - 2 * self.y3_delay[0] + self.y3_delay[1]) % (1 << RATIO_BITS)
@@ -351,7 +352,7 @@ class Registers:
             self.y3_delay = [y3, self.y3_delay[0]]
         self.state_max = [max(top, -(-v // scale)) for top, v in zip(self.state_max, self.v)]
 
-        self.dither = DITHER_SEED if restart else dither_step(self.dither)
+        self.dither = DITHER_SEED if clear else dither_step(self.dither)
 
         word = self.word_taken(mode, frac)
         self.started = True

@@ -69,12 +69,14 @@ module hk_mash #(
   end
 
   // stage clear
-  // A zero HK word clears the stages on the edge after it is taken, because
-  // a first stage left in its top a1 states would otherwise hold there and
-  // feed the second stage a constant above its modulus.
+  // A zero word clears the stages on the edge after it is taken, in every
+  // mode. In HK mode a first stage left in its top a1 states would otherwise
+  // hold there and feed the second stage a constant above its modulus, and
+  // in modes 1 and 2 the error left in stage 1 keeps the later stages
+  // running, so the ratio would wander around n_int for ever.
   logic clear;
 
-  assign clear = restart || (hk_q && word_zero_q);
+  assign clear = restart || word_zero_q;
 
   // dither of mode 2
   // The stages run at 2M with the word carried as 2 frac + d, d = +1 or -1
@@ -82,7 +84,8 @@ module hk_mash #(
   // the word's mean is kept; a 0/1 dither would add half an LSB. A zero word
   // takes no dither, since 2 frac - 1 would be negative. The other modes
   // feed 2 frac and 2 a_i, which leaves y unchanged. The LFSR restarts from
-  // its seed with the modulator, so each start gives the same sequence.
+  // its seed whenever the stages clear, so every start, a zero word's
+  // included, gives the same sequence.
   // x1 is registered from the next word, mode and dither bit, so that it
   // holds what the word register and dither would give, without the
   // dither's adder in front of the first stage's carry chain.
@@ -91,7 +94,7 @@ module hk_mash #(
   logic                  dither_on_next;
   logic [StageWidth-1:0] x1;
 
-  assign dither_next    = restart ? DitherSeed : {dither[21:0], dither[22] ^ dither[17]};
+  assign dither_next    = clear ? DitherSeed : {dither[21:0], dither[22] ^ dither[17]};
   assign dither_on_next = (mode == ModeDithered) && (word_next != '0);
 
   always_ff @(posedge clk or negedge rst_n) begin

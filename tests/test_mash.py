@@ -298,6 +298,80 @@ def test_zero_word_without_clear_freezes_stage_one():
     assert registers.v[1] - stage2 == 200 * (frozen + 17 - 65536)
 
 
+@pytest.mark.parametrize("mode", [mash.MODE_HK, mash.MODE_CONVENTIONAL, mash.MODE_DITHERED])
+def test_zero_word_holds_n_int_in_every_mode(mode):
+    # the zero is taken at edge 1001 and clears the stages at edge 1002
+    inputs = [(mode, 23, 12345)] * 1000 + [(mode, 23, 0)] * 3000
+    ratios, _ = mash.register_trace(inputs)
+    assert ratios[1001] != 23 or mode == mash.MODE_HK
+    assert np.all(ratios[1002:] == 23)
+    assert len(set(ratios[900:1000])) > 2
+
+
+@pytest.mark.parametrize("mode", [mash.MODE_CONVENTIONAL, mash.MODE_DITHERED])
+def test_zero_word_without_clear_keeps_the_stages_running(mode):
+    # the modes 1 and 2 of the model before the zero clear covered them
+    inputs = [(mode, 23, 12345)] * 1000 + [(mode, 23, 0)] * 20000
+    ratios, _ = mash.register_trace(inputs, zero_clear=False)
+    tail = ratios[-10000:]
+    assert tail.min() <= 21 and tail.max() >= 26
+    assert np.mean(np.diff(tail) != 0) > 0.5
+
+
+def test_zero_word_restarts_the_dither():
+    # a word after a run of zero starts as it does from reset
+    word = 52429
+    ratios, _ = mash.register_trace([(2, 23, 13107)] * 3000 + [(2, 23, 0)] * 5
+                                    + [(2, 23, word)] * 3000)
+    fresh = mash.register_words(23, word, 3000, 2)
+    assert np.array_equal(ratios[3006:], fresh[1:])
+    assert not np.all(ratios[3006:] == 23)
+
+
+def test_ratios_off_known(tmp_path):
+    path = write_words(tmp_path / "words.txt", [25, 22, 23, 23, 24, 23])
+    assert bench.ratios_off(23, path, 6, 3) == 1
+    assert bench.ratios_off(23, path, 6, 1) == 3
+    assert bench.ratios_off(23, path, 6, 6) == 0
+    assert bench.ratios_off(24, path, 6, 3) == 3
+
+
+def test_ratios_off_reads_the_program_bits(tmp_path):
+    path = write_words(tmp_path / "words.txt", [23, 23, 23], [7, 6, 7])
+    assert bench.ratios_off(23, path, 3, 1) == 1
+
+
+def test_ratios_off_both_orders(tmp_path):
+    held = write_words(tmp_path / "held.txt", [26, 24, 24, 24, 23])
+    wander = write_words(tmp_path / "wander.txt", [24, 26, 24, 22, 24])
+    assert bench.ratios_off(24, held, 5, 2) == 1
+    assert bench.ratios_off(24, wander, 5, 2) == 2
+
+
+@pytest.mark.parametrize("count, first", [(4, 1), (3, 0), (3, 4)])
+def test_ratios_off_short_file_or_edge_outside_raises(tmp_path, count, first):
+    path = write_words(tmp_path / "words.txt", [23, 23, 23])
+    with pytest.raises(bench.BenchError):
+        bench.ratios_off(23, path, count, first)
+
+
+def test_ratios_off_missing_or_garbled_raises(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.ratios_off(23, tmp_path / "absent.txt", 3, 1)
+    path = tmp_path / "garbled.txt"
+    path.write_text("23 7\n2x 7\n23 7\n")
+    with pytest.raises(bench.BenchError):
+        bench.ratios_off(23, path, 3, 1)
+
+
+def test_zero_hold_case():
+    inputs = bench.zero_hold(mash.MODE_DITHERED)
+    assert inputs[bench.HOLD_LEAD - 1] == (mash.MODE_DITHERED, bench.N_INT, bench.HOLD_WORD)
+    assert inputs[bench.HOLD_LEAD] == (mash.MODE_DITHERED, bench.N_INT, 0)
+    assert len(inputs) == bench.HOLD_LEAD + bench.HOLD_EDGES
+    assert set(bench.HOLD_MODES) == {0, 1, 2, 3}
+
+
 def test_state_max_by_hand():
     # X = 7 on the M = 16 table above, stage i one edge behind stage i - 1:
     # v1 = 7 14 21 15 22, v2 = 0 7 21 15 30, v3 = 0 0 7 12 27 over edges 2..6
