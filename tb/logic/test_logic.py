@@ -928,26 +928,53 @@ async def mode_and_int_change(dut):
     loop.stop()
 
 
-@cocotb.test()
-async def frac_to_zero(dut):
-    """A change to frac 0 in HK mode leaves the ratio at n_int."""
-    log = CheckLog("frac 0")
+async def zero_word_case(dut, mode, label):
+    """frac 12345 for 1000 divider cycles, then frac 0, leaves the ratio at n_int."""
+    log = CheckLog(label)
     table = curves("tt")
-    apb, loop, t_lock = await lock_case(dut, log, table, "tt 3.006 GHz", word_freq(24, 3000))
+    apb, loop, t_lock = await lock_case(dut, log, table, f"tt 3.006 GHz {label}", word_freq(24, 3000),
+                                        mode=mode)
     if t_lock is None:
         loop.stop()
         return
+
+    error = await apb.write(reg.FREQ, reg.freq(24, 12345))
+    log.check("frac 12345 taken", error == 0, f"pslverr {error}")
+    t_word = now_s()
+    await wait_us(1000 * 8e-3)
     t_change = now_s()
     error = await apb.write(reg.FREQ, reg.freq(24, 0))
     log.check("frac 0 taken", error == 0, f"pslverr {error}")
     await wait_us(20)
-    ratios = loop.ratios(t_change + 2e-6)
+
+    # the word ran before the change, so the modulator was not idle
+    ratios = loop.ratios(t_word + 1e-6, t_change)
+    want = 24 + 12345 / (MODULUS if mode == reg.MODE_HK else 65536)
+    log.check("frac 12345 followed", len(set(ratios)) > 2 and abs(mean(ratios) - want) < 0.01,
+              f"mean ratio {mean(ratios):.4f} over {len(ratios)} cycles, {want:.4f} asked")
+
+    ratios = loop.ratios(t_change + 0.5e-6)
     log.check("ratio settles at 24", len(ratios) > 2000 and all(r == 24 for r in ratios),
               f"{len(ratios)} cycles, ratios {sorted(set(ratios))}")
     outside = [r for r in loop.ratios(t_lock) if not 20 <= r <= 28]
     log.check("no ratio outside 20 to 28", not outside, f"ratios {sorted(set(outside))}")
-    kept_lock(log, loop, "frac 0", t_change)
+    kept_lock(log, loop, label, t_change)
     loop.stop()
+
+
+@cocotb.test()
+async def frac_to_zero(dut):
+    await zero_word_case(dut, reg.MODE_HK, "frac 0")
+
+
+@cocotb.test()
+async def frac_to_zero_conventional(dut):
+    await zero_word_case(dut, reg.MODE_CONVENTIONAL, "frac 0 conventional")
+
+
+@cocotb.test()
+async def frac_to_zero_dithered(dut):
+    await zero_word_case(dut, reg.MODE_DITHERED, "frac 0 dithered")
 
 
 # ----------------------------------------------------------------------------
