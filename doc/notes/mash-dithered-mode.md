@@ -4,7 +4,7 @@ mash_mode 2 is a conventional MASH 1-1-1 with a pseudo-random dither of one LSB 
 
 ## Design
 
-The three stages of rtl/hk_mash.sv now run at a modulus of 2^17 with 20-bit state registers. In mode 2 the first stage takes 2 frac + d, where d is +1 or -1 from bit 0 of a 23-bit LFSR (x^23 + x^18 + 1, seed 0x5D3A96) clocked on div_clk. The other modes take 2 frac and 2 a_i, which doubles every state and leaves every output bit as it was, so the HK and conventional sequences are unchanged. The LFSR reloads its seed whenever the modulator restarts (the first edge after reset and every change of n_int or mode), so each start gives the same sequence. A change of frac alone is taken without a restart, and the dither runs on. A zero word takes no dither, because 2 frac - 1 would be negative at frac 0, and the ratio then holds n_int.
+The three stages of rtl/hk_mash.sv now run at a modulus of 2^17 with 20-bit state registers. In mode 2 the first stage takes 2 frac + d, where d is +1 or -1 from bit 0 of a 23-bit LFSR (x^23 + x^18 + 1, seed 0x5D3A96) clocked on div_clk. The other modes take 2 frac and 2 a_i, which doubles every state and leaves every output bit as it was, so the HK and conventional sequences are unchanged. The LFSR reloads its seed whenever the stages clear (the first edge after reset, a change of mode, and the edge after a zero word is taken), so each start gives the same sequence. A change of frac alone is taken without a restart, and the dither runs on. A zero word takes no dither, because 2 frac - 1 would be negative at frac 0, and the ratio then holds n_int.
 
 ## Why this dither
 
