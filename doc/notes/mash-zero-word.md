@@ -23,7 +23,7 @@ The table below gives the hold runs of benches/mash.py alone (compile_tb, run_tr
 | 2, dithered | 73,172 | 0 |
 | 3, integer | 0 | 0 |
 
-`signoff sim signoff/clkgen.toml mash --corner tt -j 1 --out build/mash` on commit 3f07986 printed zero_word_off_ratios = 0, no RTL mismatch in any mode and a largest stage state of 24.99 %, with every mash row met. It took 73.7 CPU s. The four hold runs alone took about 6.7 CPU s.
+`signoff sim signoff/clkgen.toml mash --corner tt -j 1 --out build/mash` on commit 3f07986 printed zero_word_off_ratios = 0, no RTL mismatch in any mode and a largest stage state of 24.99 %, with every mash row met. It took 73.7 CPU s. Run directly (`python3 benches/mash.py`), the bench took 62.8 CPU s on commit 54ed28d and 78.3 CPU s on commit 3f07986, and the pfd bench at tt took 29.8 CPU s on the same machine, so the bench grew from 2.1 to about 2.6 such units. The four hold runs alone took about 6.7 CPU s.
 
 The logic bench's frac_to_zero case now locks at 24 + 3000 in modes 0, 1 and 2 (frac_to_zero, frac_to_zero_conventional, frac_to_zero_dithered), writes frac 12345 for 1000 divider cycles and then frac 0, and checks that every ratio from 0.5 us after the write is 24. With rtl/hk_mash.sv of 54ed28d and the cases of 2b0a370, the conventional and dithered cases failed with ratios from 21 to 27 over 2439 cycles, and on commit 2b0a370 all three passed with 2440 cycles at 24. The six modulator cases of the logic bench (with reset_outputs, word_change and mode_and_int_change) took 13.5 CPU s.
 
