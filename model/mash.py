@@ -290,9 +290,8 @@ class Registers:
     and the cancellation delays, restart the dither and let the ratio run on,
     while a new n_int is taken like a new word. A zero word does the same on
     the edge after it is taken, in every mode, unless zero_clear is off. The
-    stage state is kept without a
-    wrap, so a state that leaves the register shows in state_max instead of
-    passing unseen. Mode 2 runs at twice the scale, and its state_max is
+    stage state is kept without a wrap, so a state that leaves the register
+    shows in state_max instead of passing unseen. Mode 2 runs at twice the scale, and its state_max is
     halved and rounded up.
     """
 

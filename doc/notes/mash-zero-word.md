@@ -8,7 +8,7 @@ In mode 1 or 2, frac 12345 for 1000 edges and then frac 0 left the stages runnin
 
 ## Change
 
-In rtl/hk_mash.sv the clear no longer needs the registered HK flag, and the dither's seed select takes the clear instead of the restart. The dither was already off at a zero word (2 frac - 1 would be negative), so the reload changes only what follows the zero. No register is added, the clear loses one AND term, and the seed select moves to a net that exists already. A generic Yosys 0.69 synthesis of hk_mash alone (synth -flatten, then abc to simple two-input gates and muxes, no Liberty) gave 121 flip-flops in both forms and 761 gates on commit 54ed28d against 763 on commit 3f07986, a change within what abc's restructuring moves. The flow was not run for this change, so no figure in um2 covers it. model/mash.py's Registers makes the same change, and zero_clear=False still gives the form without any zero clear.
+In rtl/hk_mash.sv the clear no longer needs the registered HK flag, and the dither's seed select takes the clear instead of the restart. The dither was already off at a zero word (2 frac - 1 would be negative), so the reload changes only what follows the zero. No register is added, the clear loses one AND term, and the seed select moves to a net that exists already. A generic Yosys 0.69 synthesis of hk_mash alone (synth -flatten, then abc to simple two-input gates and muxes, no Liberty) gave 121 flip-flops in both forms and 761 gates on commit 54ed28d against 763 on commit 3f07986. The flow was not run for this change, so no figure in um2 covers it. model/mash.py's Registers makes the same change, and zero_clear=False still gives the form without any zero clear.
 
 ## Checks
 
