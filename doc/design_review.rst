@@ -433,8 +433,15 @@ gives each finding, its fix in this tree and the run that covers it.
      - In mash_mode 1 and 2 a change of frac to 0 leaves the stages running,
        and the ratio keeps moving from 21 to 27 at an integer word.
      - Costs spur margin at integer words in the comparison modes
-     - Not made yet.
-     - Not covered yet: ``mash_zero_word_modes`` in signoff/pending.
+     - In every mode a zero word clears the stages and reloads the dither's
+       seed at the next edge, so the ratio holds n_int from the edge after
+       (doc/notes/mash-zero-word.md). On the old RTL 73,530 and 73,172 of
+       99,998 ratios were off n_int in modes 1 and 2, and 0 on the new one
+       (``mash`` bench at tt on commit 3f07986, model and RTL).
+     - ``mash_zero_word_modes`` of the ``mash`` bench (frac 12345 for 1000
+       edges, then 0, in each of the four modes), the mismatch rows of the
+       same runs, and the ``logic`` bench cases ``frac_to_zero_conventional``
+       and ``frac_to_zero_dithered``.
    * - F25
      - The sign rows came from the detector and pump deck driven by a PWL
        copy of the divider's edge, so a waveform stood in for the divider

@@ -123,9 +123,9 @@ The bias is a current-mode bandgap on vcc, because Vbe at -40 C leaves too littl
 
 ## 8. Modulator and logic
 
-The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. The word is taken at every divider edge from a register that the reference domain loads by a toggle handshake. A change of mode clears only the stages, so the ratio never falls to 16 while the loop runs, a new n_int is taken like a new word, and a zero word in HK mode clears the stages at the next edge.
+The modulator (rtl/hk_mash.sv, rtl/hk_efm.sv) holds three Hosseini-Kennedy error-feedback stages. Stage i forms v = x + e + a_i y from its input, its stored error and its last output, gives y = 1 where v reaches 2^16 and keeps e = v - 2^16 y, which makes its modulus 2^16 - a_i (after "Study of Spur Reduction Technique for MASH Delta-Sigma Modulator", section II.2). The outputs are combined as y1 + (1 - z^-1) y2 + (1 - z^-1)^2 y3 in -3 to +4, and the ratio register holds n_int + y. The word is taken at every divider edge from a register that the reference domain loads by a toggle handshake. A change of mode clears only the stages, so the ratio never falls to 16 while the loop runs, a new n_int is taken like a new word, and a zero word clears the stages and reloads the dither's seed at the next edge in every mode, so the ratio holds n_int from the edge after.
 
-The stages run at twice the scale, a modulus of 2^17, so that mode 2 can carry one more fractional bit. Mode 2 (dithered) is a conventional MASH 1-1-1 whose first stage takes 2 frac + d, with d = +1 or -1 from a 23-bit LFSR on div_clk that restarts with the modulator. The dither steps by one LSB and has zero mean, where a 0/1 dither would add half an LSB. A zero word takes no dither. The other modes take 2 frac and 2 a_i, which leaves their outputs unchanged (doc/notes/mash-dithered-mode.md).
+The stages run at twice the scale, a modulus of 2^17, so that mode 2 can carry one more fractional bit. Mode 2 (dithered) is a conventional MASH 1-1-1 whose first stage takes 2 frac + d, with d = +1 or -1 from a 23-bit LFSR on div_clk that restarts with the modulator and at a zero word. The dither steps by one LSB and has zero mean, where a 0/1 dither would add half an LSB. A zero word takes no dither. The other modes take 2 frac and 2 a_i, which leaves their outputs unchanged (doc/notes/mash-dithered-mode.md).
 
 The rest of the logic runs on ref_clk. The modules are listed below.
 
