@@ -8,15 +8,21 @@
 .subckt vco tp tn vtune b0 b1 b2 b3 ib start vcc vdd vss
 
 * tail mirror
+* xmt draws up to 6.4 nA of gate current (ff, 125 C) through xrl. The start
+* bypass removes that drop and the line falls back by it after the release, so
+* xrl is kept at 62.5 kOhm to hold the step under 0.4 mV.
 xrr  ib   ng   vss  rppd w=1u l=8u                        $ 2 kOhm lifts ib above 0.5 V
 xmr  ng   ng   vss  vss  sg13_lv_nmos w=8u   l=1u  ng=2   $ 100 uA reference, 8x Lmin for flicker
-xrl  ng   nf   vss  rppd w=0.5u l=250u                    $ 125 kOhm gate line filter
-xcl  nf   vss  cap_cmim w=115.5u l=115.5u                 $ 20 pF, below 60 kHz with the gates
+xrl  ng   nf   vss  rppd w=0.5u l=125u                    $ 62.5 kOhm gate line filter
+xcl  nf   vss  cap_cmim w=115.5u l=115.5u                 $ 20 pF, below 130 kHz with the gates
 xmt  tail nf   vss  vss  sg13_lv_nmos w=400u l=1u  ng=100 $ 5 mA, 50x, Vds 0.25 V at tt
 
-* base bias, a fixed drop below vcc for the collector-base margin
+* base bias, a fixed drop below vcc
+* The drop sets the emitters. The peak Vce is about the drop plus Vbe plus
+* 0.4 of the single-ended swing. 0.28 V holds it under 1.37 V with the weak HBT,
+* bcs passives and -40 C, and keeps the collector-base forward bias under 0.7 V.
 xmb  vb   nf   vss  vss  sg13_lv_nmos w=8u   l=1u  ng=2   $ 100 uA
-xrb  vcc  vb   vss  rppd w=1u l=11.5u                     $ 0.35 V below vcc
+xrb  vcc  vb   vss  rppd w=1u l=9u                       $ 0.28 V below vcc
 
 * varactor gate bias
 xmn  pd   nf   vss  vss  sg13_lv_nmos w=7.5u l=1u  ng=2   $ 100 uA at its higher Vds, fills 40 pF in 0.4 us
