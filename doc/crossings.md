@@ -217,66 +217,93 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 
 ### Oscillator, coil, buffer and filter, bench vco_short
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|---|---|
-| short_band_low | at most 2.9 GHz | 2.73564 met | 2.62146 met | 2.87247 met | 2.88932 met | 2.61308 met |
-| short_band_high | at least 3.04 GHz | 3.27151 met | 3.13659 met | 3.43405 met | 3.44763 met | 3.11909 met |
-| short_band_overlap | at least 0 MHz | 44.0596 met | 42.8368 met | 27.533 met | 10.6758 met | 35.6121 met |
-| short_band_steps | at least 2 | 2.47114 met | 2.28291 met | 2.71034 met | 2.46233 met | 2.0905 met |
-| short_clock_swing | at least 0.5 V | 0.972101 met | 1.04854 met | 0.87231 met | 0.845574 met | 1.07227 met |
-| short_clock_cm | at least 0.55, at most 0.8 V | 0.647899 met | 0.514741 **missed** | 0.664938 met | 0.637695 met | 0.682272 met |
-| short_vce_peak | at most 1.4 V | 1.32885 met | 1.38394 met | 1.23837 met | 1.40219 **missed** | 1.32752 met |
-| short_vcb_peak | at most 3.8 V | 1.04953 met | 1.04489 met | 1.02405 met | 1.12444 met | 1.04045 met |
-| short_phase_noise_1m | at most -108 dBc/Hz | -114.763 met | -113.988 met | -112.355 met | -111.595 met | -117.517 met |
-| short_start_settle | at most 2.05 us | 1.27597 met | 1.57736 met | 2.65605 **missed** | 1.4385 met | 1.24497 met |
-| short_third_pole | at least 5 MHz | 7.6219 met | 6.51458 met | 8.45887 met | 9.26475 met | 5.7247 met |
-| short_vctrl_low | at least 0.35 V | 0.431751 met | 0.424082 met | 0.444239 met | 0.376842 met | 0.406748 met |
-| short_vctrl_high | at most 0.8 V | 0.749143 met | 0.771387 met | 0.740206 met | 0.782344 met | 0.783035 met |
+The run of 72642cb missed three rows here (section 4). The oscillator and its buffer were then changed on commit 9f3b4f6: the core's base drop is 0.28 V instead of 0.36 V, the clock followers are Nx=10 instead of Nx=2, and the tail line's filter resistor is 62.5 kOhm instead of 125 kOhm. The tables below are from that commit, run one bench at a time at each sign-off corner and crossing with `signoff sim benches/crossings.toml vco_short --corner CORNER -j 1 --out build/vs-CORNER` (schematic with estimated wire loads), two runs at a time. Every row is met at all seven. The peak Vce stays under 1.31 V, and the clock common mode lies between 0.563 and 0.733 V. The short bench's peak Vce covers only the run's own temperature. Band 0 at vtune 0.85 V, run alone, gave 1.336 V at ss_rc_fast and 27 C and 1.363 V at ss_rc_fast and -40 C (Oscillator: peak Vce of the core pair with fast passives).
 
-| Figure | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|---|
-| band_low_ghz | 2.7356 | 2.6215 | 2.8725 | 2.8893 | 2.6131 |
-| band_high_ghz | 3.2715 | 3.1366 | 3.4341 | 3.4476 | 3.1191 |
-| band_overlap_mhz | 44.06 | 42.837 | 27.533 | 10.676 | 35.612 |
-| vco_kvco_min_mhz_v | 111.1 | 103.59 | 130.05 | 111.23 | 90.709 |
-| vco_kvco_max_mhz_v | 204.87 | 159.34 | 198.75 | 212.1 | 159.76 |
-| vco_tuning_steps_min | 2.4711 | 2.2829 | 2.7103 | 2.4623 | 2.0905 |
-| vco_amplitude_v | 0.44813 | 0.46192 | 0.43136 | 0.42369 | 0.47683 |
-| vco_current_ma | 5.1979 | 4.4673 | 5.7376 | 5.3329 | 4.8883 |
-| vco_buf_cm_v | 0.6479 | 0.51474 | 0.66494 | 0.6377 | 0.68227 |
-| vco_buf_swing_v | 0.88062 | 0.90384 | 0.84811 | 0.83201 | 0.93967 |
-| vco_amplitude_range_v | 0.49484 | 0.53554 | 0.44383 | 0.4306 | 0.54427 |
-| vco_buf_swing_range_v | 0.9721 | 1.0485 | 0.87231 | 0.84557 | 1.0723 |
-| vco_buf_current_ma | 2.3612 | 2.0972 | 2.5393 | 2.5205 | 2.2309 |
-| vco_vce_peak_v | 1.3289 | 1.3839 | 1.2384 | 1.4022 | 1.3275 |
-| vco_vcb_peak_v | 1.0495 | 1.0449 | 1.024 | 1.1244 | 1.0405 |
-| vco_amplitude_top_v | 0.63879 | 0.64534 | 0.6263 | 0.66813 | 0.64161 |
-| vco_amplitude_bottom_v | 0.48277 | 0.48788 | 0.46588 | 0.46301 | 0.50187 |
-| vco_vmid_v | 0.59953 | 0.59815 | 0.59439 | 0.59839 | 0.60133 |
-| vctrl_min_v | 0.43175 | 0.42408 | 0.44424 | 0.37684 | 0.40675 |
-| vctrl_max_v | 0.74914 | 0.77139 | 0.74021 | 0.78234 | 0.78304 |
-| third_pole_mhz | 7.6219 | 6.5146 | 8.4589 | 9.2647 | 5.7247 |
-| third_pole_max_mhz | 11.596 | 10.842 | 14.019 | 20.429 | 9.3662 |
-| vco_start_settle_us | 1.276 | 1.5774 | 2.6561 | 1.4385 | 1.245 |
-| vco_start_step_mv | 0.34488 | 0.3026 | 0.36533 | 0.3127 | 0.37691 |
-| vco_pn_1m_dbc | -114.76 | -113.99 | -112.36 | -111.59 | -117.52 |
-| vco_pn_1m_high_dbc | -114.76 | -113.99 | -112.36 | -111.59 | -117.52 |
-| vco_pn_1m_low_dbc | -116.09 | -115.61 | -113.25 | -112.06 | -118.47 |
-| vco_pn_band_high | 5 | 1 | 9 | 10 | 1 |
-| vco_pn_band_low | 11 | 6 | 15 | 15 | 6 |
-| cpu_s | 535.9 | 436.5 | 503.6 | 489.6 | 453.1 |
+| Row | Limit | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|---|---|---|---|
+| short_band_low | at most 2.9 GHz | 2.73157 met | 2.61292 met | 2.87002 met | 2.61692 met | 2.86608 met | 2.88184 met | 2.61044 met |
+| short_band_high | at least 3.04 GHz | 3.26546 met | 3.12838 met | 3.42079 met | 3.13065 met | 3.42516 met | 3.43616 met | 3.11449 met |
+| short_band_overlap | at least 0 MHz | 43.8406 met | 40.6718 met | 29.9798 met | 43.0044 met | 33.9226 met | 18.1641 met | 35.4965 met |
+| short_band_steps | at least 2 | 2.47064 met | 2.20427 met | 2.61743 met | 2.29104 met | 2.72075 met | 2.45255 met | 2.09227 met |
+| short_clock_swing | at least 0.5 V | 0.993997 met | 0.708839 met | 1.34119 met | 1.06426 met | 0.883267 met | 0.858462 met | 1.09601 met |
+| short_clock_cm | at least 0.55, at most 0.8 V | 0.7038 met | 0.719888 met | 0.720423 met | 0.563067 met | 0.733155 met | 0.712712 met | 0.724238 met |
+| short_vce_peak | at most 1.4 V | 1.25653 met | 1.24466 met | 1.29406 met | 1.30912 met | 1.16345 met | 1.30627 met | 1.25712 met |
+| short_vcb_peak | at most 3.8 V | 0.985676 met | 0.815172 met | 1.26584 met | 0.977479 met | 0.952774 met | 1.03146 met | 0.980618 met |
+| short_phase_noise_1m | at most -108 dBc/Hz | -114.797 met | -111.027 met | -118.223 met | -113.993 met | -112.399 met | -111.702 met | -117.635 met |
+| short_start_settle | at most 2.05 us | 1.28598 met | 1.85105 met | 0.928131 met | 1.55219 met | 1.0443 met | 1.43349 met | 1.25992 met |
+| short_third_pole | at least 5 MHz | 7.62093 met | 7.61527 met | 6.94111 met | 6.51447 met | 8.45391 met | 10.387 met | 5.72439 met |
+| short_vctrl_low | at least 0.35 V | 0.435361 met | 0.424435 met | 0.419335 met | 0.421345 met | 0.444912 met | 0.432972 met | 0.403577 met |
+| short_vctrl_high | at most 0.8 V | 0.760432 met | 0.784002 met | 0.744468 met | 0.765853 met | 0.74374 met | 0.776505 met | 0.769958 met |
+
+| Figure | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|---|---|---|
+| band_low_ghz | 2.7316 | 2.6129 | 2.87 | 2.6169 | 2.8661 | 2.8818 | 2.6104 |
+| band_high_ghz | 3.2655 | 3.1284 | 3.4208 | 3.1307 | 3.4252 | 3.4362 | 3.1145 |
+| band_overlap_mhz | 43.841 | 40.672 | 29.98 | 43.004 | 33.923 | 18.164 | 35.496 |
+| vco_kvco_min_mhz_v | 112.54 | 100.16 | 107.61 | 104.11 | 129.94 | 109.35 | 90.306 |
+| vco_kvco_max_mhz_v | 183.62 | 161.84 | 218.86 | 158.98 | 199.24 | 210.17 | 160.12 |
+| vco_tuning_steps_min | 2.4706 | 2.2043 | 2.6174 | 2.291 | 2.7207 | 2.4526 | 2.0923 |
+| vco_amplitude_v | 0.4556 | 0.28644 | 0.66353 | 0.46353 | 0.4349 | 0.42787 | 0.48361 |
+| vco_current_ma | 5.3037 | 4.598 | 6.1507 | 4.5887 | 5.8575 | 5.6034 | 4.9957 |
+| vco_buf_cm_v | 0.7038 | 0.71989 | 0.72042 | 0.56307 | 0.73316 | 0.71271 | 0.72424 |
+| vco_buf_swing_v | 0.90039 | 0.56554 | 1.3148 | 0.9161 | 0.85926 | 0.84586 | 0.95817 |
+| vco_amplitude_range_v | 0.50282 | 0.35934 | 0.67673 | 0.53814 | 0.44736 | 0.43418 | 0.55349 |
+| vco_buf_swing_range_v | 0.994 | 0.70884 | 1.3412 | 1.0643 | 0.88327 | 0.85846 | 1.096 |
+| vco_buf_current_ma | 2.4024 | 2.1492 | 2.6976 | 2.138 | 2.5849 | 2.5734 | 2.2619 |
+| vco_vce_peak_v | 1.2565 | 1.2447 | 1.2941 | 1.3091 | 1.1635 | 1.3063 | 1.2571 |
+| vco_vcb_peak_v | 0.98568 | 0.81517 | 1.2658 | 0.97748 | 0.95277 | 1.0315 | 0.98062 |
+| vco_amplitude_top_v | 0.64819 | 0.4405 | 0.89759 | 0.64924 | 0.62899 | 0.65353 | 0.65341 |
+| vco_amplitude_bottom_v | 0.48992 | 0.30254 | 0.71898 | 0.48893 | 0.46922 | 0.46411 | 0.51089 |
+| vco_vmid_v | 0.59953 | 0.5973 | 0.6019 | 0.59815 | 0.59439 | 0.59839 | 0.60133 |
+| vctrl_min_v | 0.43536 | 0.42444 | 0.41934 | 0.42135 | 0.44491 | 0.43297 | 0.40358 |
+| vctrl_max_v | 0.76043 | 0.784 | 0.74447 | 0.76585 | 0.74374 | 0.77651 | 0.76996 |
+| third_pole_mhz | 7.6209 | 7.6153 | 6.9411 | 6.5145 | 8.4539 | 10.387 | 5.7244 |
+| third_pole_max_mhz | 11.592 | 15.684 | 11.413 | 10.841 | 13.991 | 20.425 | 9.1128 |
+| vco_start_settle_us | 1.286 | 1.8511 | 0.92813 | 1.5522 | 1.0443 | 1.4335 | 1.2599 |
+| vco_start_step_mv | 0.34541 | 0.27956 | 0.44274 | 0.30216 | 0.36567 | 0.31257 | 0.37594 |
+| vco_pn_1m_dbc | -114.8 | -111.03 | -118.22 | -113.99 | -112.4 | -111.7 | -117.64 |
+| vco_pn_1m_high_dbc | -114.8 | -111.03 | -118.22 | -113.99 | -112.4 | -111.7 | -117.64 |
+| vco_pn_1m_low_dbc | -116.16 | -111.88 | -119.1 | -115.56 | -113.33 | -112.2 | -118.49 |
+| vco_pn_band_high | 5 | 1 | 9 | 1 | 9 | 10 | 0 |
+| vco_pn_band_low | 11 | 6 | 15 | 6 | 15 | 15 | 6 |
+| cpu_s | 100.2 | 136.4 | 111.7 | 109.1 | 139.9 | 138.3 | 125.6 |
+
+The seven runs took the CPU below (ngspice and Python, user and system), on a machine much faster than that of section 2. At slow and fast the cells of the parent commit were run beside them, with the same command in an export of that commit, to show which figures the change moves.
+
+| Run | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|---|---|---|
+| 9f3b4f6, CPU (s) | 101.1 | 137.5 | 112.8 | 109.9 | 140.9 | 139.2 | 126.8 |
+| parent, CPU (s) | | 179.4 | 149.3 | | | | |
+
+The table below compares the figures that moved, at slow and fast.
+
+| Figure | slow, parent | slow, 9f3b4f6 | fast, parent | fast, 9f3b4f6 |
+|---|---|---|---|---|
+| vco_vce_peak_v | 1.3318 | 1.2447 | 1.363 | 1.2941 |
+| vco_vcb_peak_v | 0.89707 | 0.81517 | 1.323 | 1.2658 |
+| vco_buf_cm_v | 0.64768 | 0.71989 | 0.67673 | 0.72042 |
+| vco_amplitude_v | 0.28344 | 0.28644 | 0.65162 | 0.66353 |
+| vco_buf_swing_range_v | 0.70409 | 0.70884 | 1.3074 | 1.3412 |
+| band_high_ghz | 3.1394 | 3.1284 | 3.4265 | 3.4208 |
+| band_overlap_mhz | 41.057 | 40.672 | 26.287 | 29.98 |
+| vco_tuning_steps_min | 2.2029 | 2.2043 | 2.6188 | 2.6174 |
+| third_pole_mhz | 8.4701 | 7.6153 | 6.9415 | 6.9411 |
+| vco_start_settle_us | 1.846 | 1.8511 | 0.91322 | 0.92813 |
+| vco_pn_1m_dbc | -110.94 | -111.03 | -118.15 | -118.22 |
+
+The least third pole at slow fell from 8.47 to 7.62 MHz while the greatest stayed at 15.68 MHz. The filter and its vtune load did not change, so the lock points, which move with the band frequencies, meet a different entry of the filter's table. That was not examined further, and the row needs 5 MHz.
 
 ## 4. Misses
 
-Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended. Each mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here, and the divider's lost division by 3 at ss_rc_fast has no cause found yet. Each stands in signoff/pending.
+Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended on 72642cb, and the three oscillator rows were mended afterwards (section 3). Each other mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here, and the divider's lost division by 3 at ss_rc_fast has no cause found yet. Each stands in signoff/pending.
 
 | Crossing | Block, row | Figure | Limit | Cause shown | Note | Pending row |
 |---|---|---|---|---|---|---|
 | ff_hot | divider, every row | stop at 1.075 ns | | the solver, not the divider: at reltol 1e-3 in place of 3e-3 the whole deck met every row | Divider bench: start-up stop at the fast-hot crossing | crossing_divider_start |
 | ss_rc_fast | divider, every row | 0 of 98 cycles compared | 98 | the bench's fixed 50 uA reference against bcs loads stops the output; with the bias cell's 56.54 uA the whole deck gave 44 of 98 cycles one short, every odd ratio, a lost division by 3 whose cause is not found | Divider: no output, then no division by 3, at ss with bcs resistors | crossing_divider_reference |
-| ss_cold | vco_buf, clock common mode | 0.515 V | 0.55 to 0.8 V | the followers' cold Vbe with vcc at 1.425 V | Oscillator: three rows missed at the crossings | crossing_vco_clock_cm |
-| ff_hot | vco, bias lines settled | 2.656 us | 2.05 us | a DC offset of vg2 through its filter resistor that follows MOS leakage; the device not found | Oscillator: three rows missed at the crossings | crossing_vco_start |
-| ss_rc_fast | vco, peak Vce | 1.4022 V | 1.4 V | the bcs passives' amplitude with the wcs HBT's Vbe | Oscillator: three rows missed at the crossings | crossing_vco_vce_peak |
+| ss_cold | vco_buf, clock common mode | 0.515 V | 0.55 to 0.8 V | the followers' cold Vbe with vcc at 1.425 V; mended on 9f3b4f6 with followers of Nx=10, now 0.563 V | Oscillator: clock common mode at ss and -40 C | crossing_vco_clock_cm |
+| ff_hot | vco, bias lines settled | 2.656 us | 2.05 us | the tail transistor xmt's 6.4 nA of gate current through the tail line's filter resistor, which the start bypass removes; mended on 9f3b4f6 with half the resistor, now 1.044 us | Oscillator: bias lines settle late at ff and 125 C | crossing_vco_start |
+| ss_rc_fast | vco, peak Vce | 1.4022 V | 1.4 V | the base drop below vcc with the wcs HBT's Vbe and the bcs passives' amplitude; mended on 9f3b4f6 with a base drop of 0.28 V, now 1.306 V | Oscillator: peak Vce of the core pair with fast passives | crossing_vco_vce_peak |
 | ss_cold | cpump, bleed | 12.79 uA | 13 to 17 uA | the bleed's share falls with ss and cold; the device not found | Charge pump: bleed low at ss and -40 C | crossing_pump_bleed |
 
 The obuf row obuf_off was first not measured at ss_cold and ff_rc_slow. The off current at -40 C is 0.00034 and 0.0138 uA, which signoff read as a figure without its prefix. The bench now lists obuf_off_ua as printed (commit 818f1f6), and its reruns at both crossings judge the row (section 3).
@@ -292,6 +319,8 @@ The hand runs that found these causes were copies of each crossing's own deck, o
 | bias at ss_rc_fast | build/cross-exp/bias-ss_rc_fast | not timed (16.9 in make crossings) |
 | oscillator start at ff_hot, four decks | build/cross-exp/start | not timed (the bench's start stage took 4 to 5 s) |
 | oscillator, one band and vtune, eleven decks | build/cross-exp/osc | not timed |
+| oscillator for the mends, one band and vtune, about 150 decks | build/exp | 1.5 to 2 each |
+| oscillator start and operating point for the mends, about 30 decks | build/exp | under 2 each |
 | pump at ss_cold, six decks | build/cross-exp/pump | not timed (the bench took 16 to 19 s in make crossings) |
 
 Five more 60 ns divider runs at ss_rc_fast (63 to 71 s each, one not timed) were lost to slips in the probe list, and four 8 ns runs at ff_hot (about 1 s each) stopped at once for want of the kit's compiled models.

@@ -44,6 +44,6 @@ vco_vce_peak_v was 1.4022 V at ss_rc_fast (ss, bcs resistors and capacitors, wcs
 
 The bcs resistors and capacitors raise the tank's amplitude, and the weak HBT's larger Vbe lowers the emitters, so the two add. The same point at 27 C gives 1.420 V, so the peak is no property of the hot end alone.
 
-## Not mended
+## Mends
 
-Each mend moves the oscillator, whose only sign-off bench is the model bench at 20 to 35 CPU minutes a corner, and needs its reruns at tt, slow and fast. The three cases stand in signoff/pending.
+Each case was mended on commit 9f3b4f6, and the short bench was rerun at the four crossings and at tt, slow and fast. The notes "Oscillator: peak Vce of the core pair with fast passives", "Oscillator: clock common mode at ss and -40 C" and "Oscillator: bias lines settle late at ff and 125 C" give the runs. The last of them found that the DC current suspected in section 1 flows from nf, the tail transistor's gate line, and not from vg2.
