@@ -293,6 +293,23 @@ The table below compares the figures that moved, at slow and fast.
 
 The least third pole at slow fell from 8.47 to 7.62 MHz while the greatest stayed at 15.68 MHz. The filter and its vtune load did not change, so the lock points, which move with the band frequencies, meet a different entry of the filter's table. That was not examined further, and the row needs 5 MHz.
 
+The model bench's oscillator rows were rerun at slow, where the change moves them most (the clock common mode by 72 mV, the peak Vce by 75 mV at the -40 C extreme, with the least phase noise and start margins of the three corners), with `signoff sim signoff/clkgen.toml model --corner slow -j 1 --out build/model-slow` on commit 9f3b4f6 (schematic with estimated wire loads, 431.7 CPU s). The table below gives each vco row against the worst figure of the sign-off table (whole run of a8fd3e5), which was at slow for every row but vco_overlap and vco_vcb_peak. Every other row of the bench that it measured at slow was met, and the three pump pulse rows were not run, since the bench runs the pulse sweep at tt only.
+
+| Row | Limit | a8fd3e5, worst | 9f3b4f6, slow |
+|---|---|---|---|
+| vco_drift_up | at most 0.85 V | 0.79504 (slow) | 0.786106 met |
+| vco_drift_down | at least 0.3 V | 0.39481 (slow) | 0.419269 met |
+| vco_band_steps | at least 2 | 2.2031 (slow) | 2.20441 met |
+| vco_overlap | at least 0 MHz | 26.287 (fast) | 40.6718 met |
+| vco_clock_swing | at least 0.5 V | 0.70409 (slow) | 0.708839 met |
+| vco_clock_cm | at least 0.55, at most 0.8 V | 0.64769 (slow) | 0.719895 met |
+| vco_vce_peak | at most 1.4 V | 1.3825 (slow) | 1.30723 met |
+| vco_vcb_peak | at most 3.8 V | 1.323 (fast) | 0.960758 met |
+| vco_phase_noise_1m | at most -108 dBc/Hz | -110.94 (slow) | -111.027 met |
+| vco_start_settle | at most 2.05 us | 1.846 (slow) | 1.85105 met |
+
+The drawn divider cell's bench takes its clock from vco_buf itself, so it was rerun on 9f3b4f6 at tt, slow and fast (signoff/div23_cml.toml) and at the four crossings (benches/crossings_div23.toml), 15 to 24 CPU s a run. It counted 0 cycles off everywhere, and the clock to qp delay moved by at most 0.03 ps (53.03 ps at slow, 37.068 ps at fast, 42.86 ps at tt). The pfd bench at tt, the reference deck, took 33.3 CPU s on the same machine, so a short oscillator run cost 3.0 to 4.2 of its units and the model bench 13.0.
+
 ## 4. Misses
 
 Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended on 72642cb, and the three oscillator rows were mended afterwards (section 3). Each other mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here, and the divider's lost division by 3 at ss_rc_fast has no cause found yet. Each stands in signoff/pending.
