@@ -19,6 +19,12 @@ The followers xq1 and xq2 have Nx=10 instead of Nx=2, at the same 1 mA. Band 9 a
 | Nx=8 | 0.557 | 0.715 | 0.719 |
 | Nx=10 | 0.562 | 0.720 | 0.724 |
 
-The gain is more than the ratio of areas gives (VT ln 5 is 32 mV at -40 C, the run gave 48 mV), because the small device's emitter resistance carried part of its Vbe. The larger followers load the tank a little more and lower band 0 by about 5 MHz. With the lower base drop of the core (Oscillator: peak Vce of the core pair with fast passives) the common mode at the seven corners and crossings lies between 0.56 and 0.74 V at each one's own temperature.
+The gain is more than the ratio of areas alone gives (VT ln 5 is 32 mV at -40 C, the run gave 48 mV), and the rest was not separated. The larger followers load the tank a little more and lower band 0 by about 5 MHz. The short bench's highest frequency fell by 5 to 11 MHz with both changes of the cell, and it stays 74 MHz or more above 3.04 GHz. With the lower base drop of the core (Oscillator: peak Vce of the core pair with fast passives) the common mode at the seven corners and crossings lies between 0.56 and 0.74 V at each one's own temperature.
 
-The level still falls by about 1.1 mV/K and follows vcc one for one. At ff with 1.575 V and 125 C, a combination the specification allows but no corner or crossing holds, band 0 gave 0.883 V, over the 0.8 V that the divider and output buffer assume. The Nx=2 followers gave 0.814 V there. The divider bench runs its first cell at a fixed 0.675 V, and the output buffer bench at 0.55 and 0.8 V, so neither covers the new range of 0.56 to 0.74 V at its low end with the divider.
+The short bench on commit 9f3b4f6 gave 0.563 V at ss_cold and 0.704 to 0.733 V at tt, slow, fast and the other three crossings, and the model bench 0.720 V at slow (0.648 V before).
+
+## 4. Limits of the fix
+
+The level still rises by about 1 mV/K with temperature (0.644 V at -40 C and 0.803 V at 125 C at tt in band 0) and follows vcc one for one. At ff with 1.575 V and 125 C, a combination the specification allows but no corner or crossing holds, band 0 gave 0.883 V, over the 0.8 V that the divider and the output buffer assume. The Nx=2 followers gave 0.814 V there, so that combination was already over before the change.
+
+The drawn divider cell's bench takes its clock from vco_buf itself and still counted 0 cycles off at every corner and crossing. The divider bench drives the chain at a fixed 0.675 V and the output buffer bench at 0.55 and 0.8 V, so neither was rerun.

@@ -29,4 +29,8 @@ Doubling the capacitor kept the corner, but the bypass switch xssl then charged 
 
 ## 4. Fix
 
-xrl is 62.5 kOhm (rppd, 0.5 um by 125 um) with the same 20 pF. During the bypass nf now sits 0.37 mV above its final value at ff_hot. The corner of the tail line rises from about 60 kHz to about 125 kHz by calculation (the mirror's gate capacitance lowers it a little). The tail reference's contribution to the phase noise at 1 MHz, -151.8 dBc/Hz with the 60 kHz filter in the dc noise run of the varactor drive, rises by about 6 dB by the same calculation, still more than 35 dB below the row. The phase noise runs of the short bench at every corner and crossing include the tail line.
+xrl is 62.5 kOhm (rppd, 0.5 um by 125 um) with the same 20 pF. During the bypass nf now sits 0.37 mV above its final value at ff_hot. The corner of the tail line rises from about 60 kHz to about 125 kHz by calculation (the mirror's gate capacitance lowers it a little). The tail reference's contribution to the phase noise at 1 MHz, -151.8 dBc/Hz with the 60 kHz filter in the dc noise run of the varactor drive (Oscillator: noise of the varactor gate bias and the tail mirror line), rises by about 6 dB by the same calculation, still more than 35 dB below the row. The phase noise runs of the short bench at every corner and crossing include the tail line.
+
+## 5. Check
+
+The short bench on commit 9f3b4f6 gave 1.044 us at ff_hot (2.656 us before) and 0.93 to 1.85 us at tt, slow, fast and the other crossings. At slow, the longest, it gave 1.851 us against 1.846 us before, and the model bench at slow gave the same 1.851 us. The phase noise at 1 MHz moved by less than 0.15 dB at every corner and crossing.

@@ -31,4 +31,8 @@ The base bias resistor xrb is 9 um long instead of 11.5 um, so the base drop is 
 | 9 um | 1.363 | 1.336 | 1.306 | 0.696 |
 | 8.5 um | 1.349 | 1.319 | 1.288 | 0.711 |
 
-The 9 um resistor holds every corner and crossing under 1.37 V at -40, 27 and 125 C. The forward collector-base voltage rises by the same 80 mV. It is largest at fast and -40 C (0.70 V), where a junction of this size conducts far less than it does at 0.7 V hot, and at the hot corners it stays under 0.37 V. The tail node rises by about 60 mV, which gives the tail transistor more headroom, and the amplitude does not fall at any corner. The short bench's figures at every corner and crossing are in the datasheet's crossings section.
+The 9 um resistor holds every corner and crossing under 1.37 V at -40, 27 and 125 C. The forward collector-base voltage rises by the same 80 mV. It is largest at fast and -40 C (0.70 V), where the core's own Vbe at 2.5 mA is 0.90 V, and at the hot corners it stays under 0.37 V. The tail node rises by about 60 mV, which gives the tail transistor more headroom. Against the 11.5 um resistor the amplitude of band 0 moved by -2.3 % (ss_rc_fast, 125 C) to +1.8 % (ff_rc_slow).
+
+## 4. Check
+
+The short bench on commit 9f3b4f6 gave a peak Vce of 1.306 V at ss_rc_fast and at most 1.309 V (ss_cold) over the four crossings and tt, slow and fast, each at its own temperature. The model bench at slow, which also runs both temperature ends, gave 1.307 V. The phase noise at 1 MHz moved by less than 0.15 dB at every corner and crossing. The runs and their figures are in the datasheet's crossings section (section 3, the oscillator's tables).
