@@ -268,7 +268,7 @@ The run of 72642cb missed three rows here (section 4). The oscillator and its bu
 | vco_pn_band_low | 11 | 6 | 15 | 6 | 15 | 15 | 6 |
 | cpu_s | 100.2 | 136.4 | 111.7 | 109.1 | 139.9 | 138.3 | 125.6 |
 
-The seven runs took the CPU below (ngspice and Python, user and system), on a machine much faster than that of section 2. At slow and fast the cells of the parent commit were run beside them, with the same command in an export of that commit, to show which figures the change moves.
+The seven runs took the CPU below (ngspice and Python, user and system), on a machine on which the pfd bench at tt took 33.3 CPU s, against 93.4 CPU s in section 2. At slow and fast the cells of the parent commit were run beside them, with the same command in an export of that commit, to show which figures the change moves. The parent's runs took 25 to 30 % more CPU, which was not explained, and other work shared the machine.
 
 | Run | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|---|
@@ -293,7 +293,7 @@ The table below compares the figures that moved, at slow and fast.
 
 The least third pole at slow fell from 8.47 to 7.62 MHz while the greatest stayed at 15.68 MHz. The filter and its vtune load did not change, so the lock points, which move with the band frequencies, meet a different entry of the filter's table. That was not examined further, and the row needs 5 MHz.
 
-The model bench's oscillator rows were rerun at slow, where the change moves them most (the clock common mode by 72 mV, the peak Vce by 75 mV at the -40 C extreme, with the least phase noise and start margins of the three corners), with `signoff sim signoff/clkgen.toml model --corner slow -j 1 --out build/model-slow` on commit 9f3b4f6 (schematic with estimated wire loads, 431.7 CPU s). The table below gives each vco row against the worst figure of the sign-off table (whole run of a8fd3e5), which was at slow for every row but vco_overlap and vco_vcb_peak. Every other row of the bench that it measured at slow was met, and the three pump pulse rows were not run, since the bench runs the pulse sweep at tt only.
+The model bench's oscillator rows were rerun at slow, where the change moves them most (the clock common mode by 72 mV and the peak Vce by 75 mV at the -40 C extreme), and where the phase noise and the start settling have the least margin, with `signoff sim signoff/clkgen.toml model --corner slow -j 1 --out build/model-slow` on commit 9f3b4f6 (schematic with estimated wire loads, 431.7 CPU s). The table below gives each vco row against the worst figure of the sign-off table (whole run of a8fd3e5), which was at slow for every row but vco_overlap and vco_vcb_peak. Every other row of the bench that it measured at slow was met, and the three pump pulse rows were not run, since the bench runs the pulse sweep at tt only.
 
 | Row | Limit | a8fd3e5, worst | 9f3b4f6, slow |
 |---|---|---|---|
