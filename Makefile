@@ -83,10 +83,14 @@ mash-compare: setup extracted
 # ----------------------------------------------------------------------------
 # Shortest bench of each block at the crossings, two runs at once, outside CI
 # ----------------------------------------------------------------------------
-.PHONY: crossings
+.PHONY: crossings crossings-loop
 
 crossings: setup extracted
 	$(PYTHON) benches/crossings.py
+
+# the model bench alone, pump sweep included, at the four crossings
+crossings-loop: setup extracted
+	$(PYTHON) benches/crossings.py --only model_crossing --out build/crossings-loop
 
 # ----------------------------------------------------------------------------
 # Drawn CML divider cell and its picture

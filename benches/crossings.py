@@ -21,6 +21,7 @@ OUT       = Path("build/crossings")
 
 # (block, config, bench, extra arguments), longest first so that two cores stay busy
 BENCHES = (
+    ("loop model",              CLKGEN, "model_crossing", ()),
     ("div23_cmos and cmos2cml", CLKGEN, "divider",    ()),
     ("oscillator, buffer, filter", CLKGEN, "vco_short", ()),
     ("pfd",                     CLKGEN, "pfd",        ()),

@@ -29,6 +29,7 @@ importlib.import_module("model")
 # Settings
 # ----------------------------------------------------------------------------
 CORNERS       = ("tt", "slow", "fast")
+CROSSINGS     = ("ss_cold", "ff_hot", "ss_rc_fast", "ff_rc_slow")   # benches/crossings.toml
 BANDS         = tuple(range(16))
 VTUNES        = (0.30, 0.45, 0.60, 0.75, 0.85)
 WINDOW        = (0.30, 0.85)                 # pump window of vtune, V
@@ -664,7 +665,7 @@ def call(module, function, *arguments, **keywords):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def pulse_at(argument, corner, corners=CORNERS):
+def pulse_at(argument, corner, corners=CORNERS + CROSSINGS):
     """Whether the whole pulse sweep runs at corner, from the comma list that
     --pulse-corners gives (None runs it nowhere). An unknown name fails."""
     if argument is None:
@@ -859,6 +860,9 @@ def bench(pulse_corners=None):
             figures["phase_margin_band"] = worst[1]
             figures["crossover_min_mhz"] = min(crossovers) / 1e6
             figures["crossover_max_mhz"] = max(crossovers) / 1e6
+            closed = [loop.closed_bandwidth(p) for p in loops.values()]
+            figures["closed_bw_min_mhz"] = min(closed) / 1e6
+            figures["closed_bw_max_mhz"] = max(closed) / 1e6
         except Unwired as error:
             unwired.append(f"phase margin: {error}")
         except Exception as error:

@@ -92,6 +92,38 @@ def phase_margin(p, **grid):
     return 180.0 + (phase if phase <= 0 else phase - 360.0), fc
 
 
+def closed_bandwidth(p, f_low=1e3, f_high=1e9, points=4000):
+    """Highest frequency at which |T| falls through 1/sqrt(2), refined by bisection.
+
+    T is 1 at low frequency for this type-2 loop, so the peaking above the
+    zero is stepped over and the last fall is taken.
+    """
+    low, high = getattr(p.z, "f_range", (f_low, f_high))
+    f_low, f_high = max(f_low, low), min(f_high, high)
+    f = np.geomspace(f_low, f_high, points)
+
+    def excess(freq):
+        return 2 * np.log(np.abs(closed_loop(freq, p))) + np.log(2)
+
+    level = excess(f)
+    if not np.all(np.isfinite(level)):
+        raise ValueError("closed loop gain is not finite on the search grid")
+    if level[0] < -0.01:
+        raise ValueError(f"|T| is {np.exp(level[0] / 2) / np.sqrt(2):.3g} at {f_low:.3g} Hz, not 1")
+    falls = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
+    if falls.size == 0:
+        raise ValueError(f"|T| does not fall 3 dB between {f_low:.3g} and {f_high:.3g} Hz")
+
+    low, high = f[falls[-1]], f[falls[-1] + 1]
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return np.sqrt(low * high)
+
+
 def worst_phase_margin(cases):
     """Worst of named loops, as (pm_deg, fc_hz, name). cases: name -> LoopParams."""
     if not cases:
