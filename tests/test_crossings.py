@@ -2,6 +2,8 @@
 # test_crossings.py   Tests of the crossing runner, tables and short vco bench
 # ============================================================================
 import importlib.util
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +60,40 @@ def test_run_one_counts_the_child_cpu(tmp_path):
     assert code == 3
     assert 0.1 < cpu < 5 and wall >= cpu * 0.5
     assert "busy" in (tmp_path / "b-tt.log").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Model bench at the crossings
+# ----------------------------------------------------------------------------
+def specs(path):
+    with open(ROOT / path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_every_model_row_has_its_crossing_twin():
+    crossing = {row["name"]: row for row in specs("benches/crossings.toml")["spec"]}
+    originals = [row for path in ("signoff/clkgen.limits.toml", "signoff/clkgen.toml")
+                 for row in specs(path)["spec"] if row["figure"].startswith("model.")]
+    assert len(originals) > 20
+    for row in originals:
+        twin = crossing[f"crossing_{row['name']}"]
+        assert twin["figure"] == "model_crossing." + row["figure"].split(".", 1)[1]
+        for key in ("min", "max", "stretch", "corners", "at", "samples"):
+            assert twin.get(key) == row.get(key), (row["name"], key)
+    twins = [name for name, row in crossing.items() if row["figure"].startswith("model_crossing.")]
+    assert len(twins) == len(originals)
+
+
+def test_model_bench_sweeps_the_pump_at_every_crossing():
+    config = specs("benches/crossings.toml")
+    bench = next(entry for entry in config["bench"] if entry["name"] == "model_crossing")
+    model = next(entry for entry in specs("signoff/clkgen.toml")["bench"] if entry["name"] == "model")
+    listed = re.search(r"--pulse-corners (\S+)", bench["command"])[1].split(",")
+    assert set(listed) == {"tt"} | {corner["name"] for corner in config["corner"]}
+    assert set(listed) - {"tt"} == set(crossings.CROSSINGS)
+    assert bench["cell"] == model["cell"]
+    assert bench["command"].split()[:2] == model["command"].split()[:2]
+    assert ("loop model", crossings.CLKGEN, "model_crossing", ()) in crossings.BENCHES
 
 
 # ----------------------------------------------------------------------------

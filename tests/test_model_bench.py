@@ -361,12 +361,13 @@ def test_instance_missing_cell_fails(tmp_path):
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("argument, corner, expected", [
     ("tt,slow,fast", "slow", True), ("tt", "tt", True), ("tt", "fast", False),
-    ("slow,fast", "tt", False), (None, "tt", False)])
+    ("slow,fast", "tt", False), (None, "tt", False), ("tt,ss_cold,ff_hot", "ff_hot", True),
+    ("ss_rc_fast,ff_rc_slow", "ss_cold", False), ("ss_cold", "tt", False)])
 def test_pulse_at(argument, corner, expected):
     assert model.pulse_at(argument, corner) is expected
 
 
-@pytest.mark.parametrize("argument", ["", "tt,", "tt,slw", "TT", "tt slow"])
+@pytest.mark.parametrize("argument", ["", "tt,", "tt,slw", "TT", "tt slow", "ss_cold,ss-hot"])
 def test_pulse_at_garbled_list_fails(argument):
     with pytest.raises(model.MeasureError, match="no corner"):
         model.pulse_at(argument, "tt")

@@ -59,6 +59,64 @@ def test_worst_phase_margin_in_both_orders():
         loop.worst_phase_margin({})
 
 
+# ----------------------------------------------------------------------------
+# Closed-loop bandwidth
+# ----------------------------------------------------------------------------
+def closed_form_bandwidth(p):
+    # |T| = 1/sqrt(2) of T = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)
+    _, _, a, tau = closed_form(p)
+    wn, zeta = np.sqrt(a), a * tau / (2 * np.sqrt(a))
+    b = 1 + 2 * zeta ** 2
+    return wn * np.sqrt(b + np.sqrt(b ** 2 + 1)) / (2 * np.pi)
+
+
+def test_second_order_closed_bandwidth_matches_the_closed_form():
+    p = second_order()
+    bw = loop.closed_bandwidth(p)
+    assert bw == pytest.approx(closed_form_bandwidth(p), rel=1e-4)
+    assert bw == pytest.approx(593.8e3, rel=1e-3)
+    assert 1.3 < bw / loop.phase_margin(p)[1] < 1.6
+
+
+def test_twice_the_pump_current_moves_the_closed_bandwidth():
+    bw = loop.closed_bandwidth(second_order(icp=100e-6))
+    bw_double = loop.closed_bandwidth(second_order(icp=200e-6))
+    assert bw_double == pytest.approx(closed_form_bandwidth(second_order(icp=200e-6)), rel=1e-4)
+    assert 1.6 < bw_double / bw < 2.0
+
+
+def test_closed_bandwidth_steps_over_the_peak():
+    def low_damping(f):
+        return 500 + 1 / (2j * np.pi * np.asarray(f) * C)
+
+    p = loop.LoopParams(100e-6, 100e6, 24, low_damping)
+    a = p.icp_a * p.kvco_hz_v / (p.n * C)
+    wn, zeta = np.sqrt(a), a * 500 * C / (2 * np.sqrt(a))
+    b = 1 + 2 * zeta ** 2
+    f = np.geomspace(1e4, 1e7, 400)
+    assert np.max(np.abs(loop.closed_loop(f, p))) > 1.5
+    assert loop.closed_bandwidth(p) == pytest.approx(wn * np.sqrt(b + np.sqrt(b ** 2 + 1)) / (2 * np.pi),
+                                                     rel=1e-4)
+
+
+def test_closed_bandwidth_of_a_table_matches_the_network():
+    table = lpf.read_ac_table(ROOT / "tests" / "cases" / "lpf_ac_table.csv")
+    tabled = loop.closed_bandwidth(loop.LoopParams(120e-6, 130e6, 24, lpf.TableTransfer(table)))
+    network = loop.closed_bandwidth(loop.LoopParams(120e-6, 130e6, 24, lpf.LPF))
+    assert tabled == pytest.approx(network, rel=0.005)
+
+
+def test_closed_bandwidth_without_its_input_fails():
+    table = lpf.read_ac_table(ROOT / "tests" / "cases" / "lpf_ac_table.csv")
+    short = lpf.TableTransfer(table[table[:, 0] <= 2e5])
+    late = lpf.TableTransfer(table[table[:, 0] >= 5e6])
+    for z in (short, late, lambda f: np.full(np.shape(f), np.nan)):
+        with pytest.raises(ValueError):
+            loop.closed_bandwidth(loop.LoopParams(120e-6, 130e6, 24, z))
+    with pytest.raises(ValueError):
+        loop.closed_bandwidth(second_order(icp=1e-15))
+
+
 def test_step_response_matches_the_second_order_closed_form():
     p = second_order()
     _, _, a, tau = closed_form(p)
