@@ -186,3 +186,71 @@ def test_tuning_figures_fail_on_a_falling_band():
     t[7] = [(v, f) for (v, _), (_, f) in zip(t[7], reversed(t[7]))]
     with pytest.raises(short.oscillator.MeasureError):
         short.tuning_figures(t, points_of(t), 0.60)
+
+
+# ----------------------------------------------------------------------------
+# Loop figures of the model bench
+# ----------------------------------------------------------------------------
+LOOP_CASE = ROOT / "tests" / "cases" / "crossings_loop"
+
+
+def loop_line(text, words):
+    line = next(line for line in text.splitlines() if line.startswith(f"| {words} |"))
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def test_loop_table_judges_each_crossing_in_its_column():
+    for order in (["ss_cold", "ff_hot"], ["ff_hot", "ss_cold"]):
+        text = table.loop_table([LOOP_CASE], order)
+        cold, hot = (4 + order.index(corner) for corner in ("ss_cold", "ff_hot"))
+        margin = loop_line(text, "Phase margin")
+        assert margin[cold] == "61.2 met" and margin[hot] == "48.7 **missed**"
+        assert margin[2:4] == ["at least 50", "specification (phase_margin)"]
+        high = loop_line(text, "vctrl in lock, largest")
+        assert high[cold] == "0.812 **missed**" and high[hot] == "0.74 met"
+        assert high[3] == "project (vctrl_high)"
+        closed = loop_line(text, "Closed-loop -3 dB bandwidth, least")
+        assert closed[cold] == "0.95" and closed[hot] == "1.02" and closed[2:4] == ["", ""]
+        assert loop_line(text, "Lock from reset")[hot] == "**not measured**"
+        cpu = loop_line(text, "CPU of the run")
+        assert cpu[cold] == "912.3" and cpu[hot] == "850.0"
+
+
+def test_loop_misses_list_every_row_not_met():
+    text = table.loop_misses([LOOP_CASE], ["ss_cold", "ff_hot"])
+    assert "| ss_cold | vctrl_high | 0.812 V | at most 0.8 | **missed** |" in text
+    assert "| ff_hot | phase_margin | 48.7 deg | at least 50 | **missed** |" in text
+    assert "| ff_hot | lock_time | no figure |  | **not measured** |" in text
+    assert text.count("\n| ") == 3
+
+
+def test_loop_row_falls_back_to_the_model_bench_name():
+    rows = {"phase_margin": ("met", "63", "deg", "at least 50")}
+    assert table.row_of(rows, "phase_margin")[1] == "63"
+    rows["crossing_phase_margin"] = ("missed", "48", "deg", "at least 50")
+    assert table.row_of(rows, "phase_margin")[1] == "48"
+
+
+def copy_case(tmp_path):
+    import shutil
+    shutil.copytree(LOOP_CASE, tmp_path / "case")
+    return tmp_path / "case"
+
+
+@pytest.mark.parametrize("damage", ["no run", "no cpu", "no command log", "row not judged"])
+def test_loop_table_fails_on_a_missing_input(tmp_path, damage):
+    case = copy_case(tmp_path)
+    corners = ["ss_cold", "ff_hot"]
+    if damage == "no run":
+        corners.append("ff_rc_slow")
+    elif damage == "no cpu":
+        (case / "cpu.csv").write_text("block,bench,corner,exit,cpu_s,wall_s\n"
+                                      "loop model,model_crossing,ss_cold,0,912.3,930.1\n")
+    elif damage == "no command log":
+        (case / "model_crossing-ff_hot/spec/model_crossing/ff_hot/command.log").unlink()
+    else:
+        log = case / "model_crossing-ss_cold.log"
+        log.write_text("".join(line for line in log.read_text().splitlines(True)
+                               if "crossing_jitter," not in line))
+    with pytest.raises(table.TableError):
+        table.loop_table([case], corners)
