@@ -202,6 +202,15 @@ The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corne
 | Jitter from the pump, estimate (ps) | 0.617 | 0.588 | 0.668 | |
 | vctrl in lock over the output range (V) | 0.432 to 0.749 | 0.413 to 0.769 | 0.433 to 0.746 | 0.35 to 0.80 |
 
+The specification gives a loop bandwidth of 1 MHz in its description, not as a binding row. The model bench prints two measures of it over the same lock points as the phase margin. The crossover is where the open loop |G| falls through 1, and the closed-loop -3 dB bandwidth is the highest frequency where |G/(1+G)| falls 3 dB below its low-frequency value (model/loop.py). The loop's peaking puts the second about 1.5 times above the first, and the ratio of their least or of their largest values is 1.44 to 1.65 over the corners and crossings. The table below gives both from the bench model at slow and fast (`signoff sim signoff/clkgen.toml model --corner C -j 1`) and from the bench model_crossing at tt, the same script with the pump sweep, all on commit 2141c7e or c26b4b9, whose bench scripts, model and cells are the same (model fitted to the schematic).
+
+| Figure | tt | slow | fast | Specification |
+|---|---|---|---|---|
+| Crossover (MHz) | 0.618 to 0.825 | 0.595 to 0.772 | 0.639 to 0.878 | |
+| Closed-loop -3 dB bandwidth (MHz) | 0.957 to 1.296 | 0.883 to 1.271 | 0.998 to 1.371 | 1 |
+
+The closed-loop bandwidth therefore spans 0.88 to 1.37 MHz over the bands and corners, and 0.90 to 1.31 MHz at the four crossings of the operating ranges (crossings.md, section 5), so 1 MHz lies inside the spread at every corner. The runs took 724.7, 441.5 and 389.0 CPU s.
+
 The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, before the bleed's cascode, whose figures equal the tt column of the run of commit 33fd87a. The run of commit 31af289 gives the same 0.776 ps at tt. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us, drawn before the lock detector's new loss rule. The model bench's fitted plant gave 28.5 us with the former detector and 30.5 us with the present one.
 
 ### Modulator variants
