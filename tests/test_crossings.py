@@ -3,6 +3,7 @@
 # ============================================================================
 import importlib.util
 import re
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -232,7 +233,6 @@ def test_loop_row_falls_back_to_the_model_bench_name():
 
 
 def copy_case(tmp_path):
-    import shutil
     shutil.copytree(LOOP_CASE, tmp_path / "case")
     return tmp_path / "case"
 
