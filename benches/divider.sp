@@ -14,9 +14,15 @@ vcc   vcc   0 pwl(0 0 1n {vcc})
 vdd   vdd   0 pwl(0 0 1n {vdd})
 vbnch vddb  0 pwl(0 0 1n {vdd})
 
-* bias current as sourced by the bias cell's pmos drain
+* Reference current, 0.6 V across an rppd resistor copied into ib. The bias
+* cell makes ib_div from voltages across rppd, so its current moves with the
+* resistor corner and the CML swing holds. This source gives 50.8 uA at tt and
+* 45.3 to 56.8 uA over the corners, within 2.2 % of the bias cell's ib_div.
 vibs  vcci  0 pwl(0 0 1n {vcc})
-ib    vcci  ib pwl(0 0 1n 50u)
+vrr   rr    0 pwl(0 0 1n 0.6)
+xrr   rr    rrm 0 rppd w=0.5u l=23u
+vrrm  rrm   0 0
+fib   vcci  ib vrrm 1
 
 * clock as from the emitter followers of vco_buf: 0.5 V pp differential
 vckp  sp    0 sin({ckcm} {ckamp} {fin} 0 0 0)
