@@ -71,8 +71,11 @@ rd1   e1    d1 1k
 rd2   e2    d2 1k
 rd3   e3    d3 1k
 
-* bias starts settled to save 40 ns of charging the tail gates
-.ic v(ib)=0.525 v(xdut.vck)=0.909 v(xdut.vref)=1.329 v(xdut.vbp)=0.455 v(xdut.pc)=0.757
+* Only the tail gate lines start settled (tt values), which saves 40 ns of
+* charging their 5 pF. A preset of the clock-switch bias vck turns the switches
+* on under tails that conduct while vcc is still 0, and it stopped the start-up
+* at some corners and time steps, so vck charges from its own mirror.
+.ic v(ib)=0.525 v(xdut.ibt)=0.525
 
 * A relative tolerance of 3e-3 moves div edges by under 1 ps and saves a third
 * of the run time.
@@ -88,9 +91,9 @@ option numdgt=7
 * it saved a sixth of the iterations at tt but moved the mean high time at fast
 * by 0.06 points, six times that figure's scatter.
 
-* The last compared cycle closes by 699.3 ns at every corner, and the power
+* The last compared cycle closes by 731 ns at every corner, and the power
 * window ends at 700 ns.
-tran 30p 702n
+tran 30p 734n
 
 * waveform for divider_check.py
 let clock = v(ckp)-v(ckn)

@@ -21,11 +21,18 @@ xcb2 vref vss  cap_cmim w=10u l=10u
 xcb3 vck  vss  cap_cmim w=10u l=10u
 xcb4 vbp  vdd  cap_cmim w=10u l=10u
 
+* The first cell's tails run 25 % above the unit. At ss, 125 C and the wcs HBT
+* its modulus latch (C) takes the second cell's pulse too weakly at the unit
+* current, and every division by 3 is lost.
+xmb9  ibt  pc   vcc  vcc  sg13_lv_pmos w=10u l=1u ng=5          $ 62.5 uA
+xmb10 ibt  ibt  vss  vss  sg13_lv_nmos w=4u l=1u ng=2
+xcb5  ibt  vss  cap_cmim w=10u l=10u
+
 * ----------------------------------------------------------------------------
 * CML cells: the first one carries the stretch, its followers clock the second
 * ----------------------------------------------------------------------------
 x1   ckp  ckn  m2p  m2n  p0p  p0n  q1p  q1n  f1p  f1n  m1p  m1n  rsp  rsn  dvp  dvn
-+    ib   ib   ib   vck  vref vcc  vss  div23_cml
++    ibt  ib   ib   vck  vref vcc  vss  div23_cml
 x2   f1p  f1n  m3p  m3n  p1p  p1n  q2p  q2n  f2p  f2n  m2p  m2n  vcc  vcc  d2p  d2n
 +    ib   vss  vss  vck  vref vcc  vss  div23_cml
 
