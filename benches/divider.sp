@@ -17,7 +17,8 @@ vbnch vddb  0 pwl(0 0 1n {vdd})
 * Reference current, 0.6 V across an rppd resistor copied into ib. The bias
 * cell makes ib_div from voltages across rppd, so its current moves with the
 * resistor corner and the CML swing holds. This source gives 50.8 uA at tt and
-* 45.3 to 56.8 uA over the corners, within 2.2 % of the bias cell's ib_div.
+* 45.3 to 56.8 uA over the corners, within 2.2 % of the bias cell's ib_div at
+* tt and at the four crossings.
 vibs  vcci  0 pwl(0 0 1n {vcc})
 vrr   rr    0 pwl(0 0 1n 0.6)
 xrr   rr    rrm 0 rppd w=0.5u l=23u
@@ -85,7 +86,10 @@ rd3   e3    d3 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+
+* Ten digits keep the time column rising where a step after a breakpoint falls
+* under 10 fs. At seven, three samples of the tt run printed the same time.
+option numdgt=10
 
 * ngspice holds trtol at 1 beside the XSPICE devices. Leave xtrtol unset: at 7
 * it saved a sixth of the iterations at tt but moved the mean high time at fast

@@ -1,29 +1,51 @@
-# Divider: no output, then no division by 3, at ss with bcs resistors
+# Divider: no division by 3 at ss and 125 C once the reference follows rppd
 
 ## Failure
 
-At the crossing ss_rc_fast (ss MOS, bcs resistors and capacitors, wcs HBT, 1.14 V and 1.425 V, 125 C) the divider bench ran to 702 ns, but div stopped after six cycles, at 36.7 ns, and stayed low. The check found 0 of the 98 commanded cycles, so every divider row went unmeasured. The run was `make crossings` on commit 72642cb (build/crossings/divider-ss_rc_fast), schematic with the extracted div23_cml.
+At the crossing ss_rc_fast (ss MOS, bcs resistors and capacitors, wcs HBT, 1.14 V and 1.425 V, 125 C) the divider bench first stopped after six cycles (`make crossings` on commit 72642cb). Its fixed 50 uA reference gave the bcs loads too little swing for the first cell's stretch. The bias cell makes ib_div from voltages across rppd resistors, and its current rises where the resistors fall (56.54 uA at this crossing, 50.78 uA at tt).
 
-## What the waveforms show
+The bench now takes its reference from 0.6 V across an rppd resistor (w = 0.5 um, l = 23 um), copied into ib by a current-controlled source. An operating point of that resistor alone at each corner gave the currents below, beside the bias bench's ib_div from the crossings runs.
 
-Copies of the crossing's deck were cut to 60 ns and probed inside the chain (ngspice by hand, one core). After 42 ns the first cell's output q1, its followers, the second cell, cml2cmos and both CMOS cells still toggle, and so do the modulus lines m2 and m3 and the reset rsp/rsn of the first cell's stretch. Only the stretch output dvp/dvn of the first cell stays still, with 0.117 V peak to peak against 0.64 V when the chain works. div stops when the bias nodes leave their `.ic` preset (tt values) for the crossing's own levels, near the 40 ns that the tail gates take to charge.
+| Corner | Bench reference (uA) | Bias cell ib_div (uA) |
+|---|---|---|
+| tt | 50.76 | 50.78 |
+| slow | 45.32 | not run |
+| fast | 56.82 | not run |
+| ss_cold | 46.61 | 46.35 |
+| ff_hot | 55.28 | 55.74 |
+| ss_rc_fast | 55.28 | 56.54 |
+| ff_rc_slow | 46.61 | 46.01 |
 
-| Deck at ss_rc_fast, 42 to 60 ns | div edges | q1 swing (V) | dv swing (V) |
-|---|---|---|---|
-| as run, reference 50 uA | 0 | 0.405 | 0.117 |
-| res_wcs in place of res_bcs | 6 | 0.554 | 0.638 |
-| reference 56.54 uA | 6 | 0.491 | 0.581 |
+With that reference and nothing else changed, the whole deck at ss_rc_fast compared all 98 cycles and 44 were one input cycle short (`signoff sim benches/crossings.toml divider --corner ss_rc_fast -j 1`, commit 916ef9e, 258 CPU s). Every odd ratio divided by the even ratio below it, as with the bias cell's 56.54 uA before. The first cell never divided by 3 in the chain.
+
+## Trace
+
+Copies of that run's deck were cut to 80 ns and run by hand with ngspice on one core, one change each, with the chain's inner nodes written out. The bias nodes leave their preset by about 40 ns, so the ratios 19, 21 and 23 after it were read. The same deck with res_wcs and cap_wcs in place of bcs is the slow corner, and it lost the same cycles once its reference followed rppd (45.3 uA). With the fixed 50 uA that the bench held before, slow counted right. The slow corner's swing had come from the wcs resistors at a current that did not follow them.
+
+In every failing swallow the second cell's modulus pulse m2 reached the first cell and crossed zero 128 ps after a clock edge, the program bit p0 had settled 4 ns or more before it, and the stretch output swung 0.56 V peak to peak. The first cell's modulus latch C (C = AND(Qp, mod_in)) then rose to only 0.10 to 0.12 V differential, against 0.17 V at tt, and latch E (AND(C, p)) never rose above 0.006 V, so the cell did not swallow.
+
+The table below gives the least peak of latch C over the swallows after 42 ns, the peak of latch E where p0 is high, and the cycles counted, for each change.
+
+| Deck, 80 ns | Change | C peak (V) | E peak (V) | Odd ratios |
+|---|---|---|---|---|
+| tt (60 ns) | none | 0.171 | 0.189 | right |
+| ss_rc_fast | none | 0.103 | 0.006 | one short |
+| ss_rc_fast | first cell's tails 1.125 times | 0.140 | 0.163 | right |
+| ss_rc_fast | first cell's tails 1.25 times | 0.166 | 0.196 | right |
+| ss_rc_fast | second cell's tails 1.125 times | 0.119 | 0.036 | right |
+| ss_rc_fast | second cell's tails 1.25 times | 0.125 | 0.104 | right |
+| ss_rc_fast | both cells' tails 1.25 times | 0.184 | 0.200 | right |
+| slow | none | 0.094 | 0.000 | one short |
+| slow | first cell's followers 1.5 times | 0.103 | 0.007 | one short |
+| slow | first cell's tails 1.25 times | 0.183 | 0.227 | right |
+| slow | second cell's tails 1.25 times | 0.136 | 0.137 | right |
+| slow | clock 0.83 V pp, as vco_buf gives at ss_rc_fast | 0.187 | 0.223 | right |
+| slow | fixed 50 uA reference | 0.141 | 0.154 | right |
 
 ## Cause
 
-The CML swing is the tail current times an rppd load. The bench feeds the chain an ideal 50 uA reference at every corner, so with bcs resistors the swing falls and the first cell's stretch no longer switches. Moving only the resistor corner back to wcs restores it. The bias cell makes ib_div from voltages across rppd resistors, so its current rises where the resistors fall. At this crossing the bias bench gives ib_div = 56.54 uA (tt 50.78 uA; `signoff sim benches/crossings.toml bias --corner ss_rc_fast`, build/cross-exp/bias-ss_rc_fast). With that current and nothing else changed, the chain divides again over the 60 ns run.
+The first cell's latch C resolves the second cell's modulus pulse too weakly within its half clock at ss, 125 C and the wcs HBT, at the CML swing that the bias cell's current gives with the resistors. A larger tail current in the first cell, a larger modulus swing from the second cell or a larger clock each restores it, while the followers' current and the program bit's timing do not bear on it. The cell's own bench (div23_cell) holds mod_in active through a cmos2cml, so latch C there sees a settled input and not this pulse. That bench was not run with a pulsed mod_in.
 
-So the stop of div comes from the bench's reference, which does not follow the resistor corner as the block's own bias does. It also shows that the stretch stops somewhere between 0.405 and 0.491 V of swing at q1, which leaves it little margin at the low-resistance end.
+## Mend
 
-## The whole deck with the bias cell's current
-
-The whole deck then ran at the crossing with 56.54 uA and nothing else changed (build/cross-exp/ssrc_ib56, 632 CPU s). div ran to the end, and the check compared all 98 cycles, but 44 were one input cycle short. Every odd ratio (p0 high) divided by the even ratio below it, 40 of them among 21, 23, 25 and 27 and one each of 17, 19, 29 and 31, while every even ratio was right. The first cell therefore stopped dividing by 3 in the chain. Its mean duty was 59.86 %, least 42.29 %. The cell's own bench (div23_cell, drawn cell) counted right at this crossing at p = 0 and p = 1, so the chain's conditions differ from that bench's in a way not found. The cause of the lost division by 3 is not found.
-
-## Not mended
-
-A reference that follows rppd changes the CI deck and needs its reruns at tt, slow and fast (about 1000 CPU s each), and the lost division by 3 would remain. The case stands in signoff/pending.
+mmd now biases the first cell's tails from a line of their own at 1.25 times the unit (62.5 uA at tt), a pmos copy of pc into a diode like xmb1, with its own 150 fF. The drawn cell is unchanged. This adds 190 uA at tt. The divider bench at tt, slow, fast and the four crossings then counted 0 of 98 cycles off (datasheet crossings section 3).
