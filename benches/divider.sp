@@ -17,8 +17,8 @@ vbnch vddb  0 pwl(0 0 1n {vdd})
 * Reference current, 0.6 V across an rppd resistor copied into ib. The bias
 * cell makes ib_div from voltages across rppd, so its current moves with the
 * resistor corner and the CML swing holds. This source gives 50.8 uA at tt and
-* 45.3 to 56.8 uA over the corners, within 2.2 % of the bias cell's ib_div at
-* tt and at the four crossings.
+* 45.3 to 56.8 uA over the corners and crossings, within 2.2 % of the bias
+* cell's ib_div at each.
 vibs  vcci  0 pwl(0 0 1n {vcc})
 vrr   rr    0 pwl(0 0 1n 0.6)
 xrr   rr    rrm 0 rppd w=0.5u l=23u

@@ -198,22 +198,26 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 
 ### Divider chain with div23_cmos and cmos2cml, bench divider
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|---|---|
-| divider_ratio | at most 0 | 0 met | 0 met | **not measured** | **not measured** | 0 met |
-| divider_coverage | at least 98, at most 98 | 98 met | 98 met | **not measured** | **not measured** | 98 met |
-| divider_duty | at least 40, at most 65 % | 57.266 met | 60.4888 met | **not measured** | **not measured** | 54.7687 met |
-| divider_duty_min | at least 25 % | 37.283 met | 42.1089 met | **not measured** | **not measured** | 33.6559 met |
-| divider_power | at most 8 mW | 5.87641 met | 5.37459 met | **not measured** | **not measured** | 6.45529 met |
+The divider figures below replace those of `make crossings`. The bench now takes its reference from an rppd resistor as the bias cell does, the first cell's tails run at 1.25 times the unit, and only the tail gate lines are preset (doc/notes/divider-crossing-reference.md, doc/notes/divider-crossing-start.md). Each corner ran once with `signoff sim benches/crossings.toml divider --corner C -j 1 --out build/final-C`, two runs at a time, on commit ffaade9 (slow, fast, ss_rc_fast) or f2e72b1 (the others), which differ only in the digits of the printed time. The sign-off corners slow and fast are given too, since the bench's reference moved there as well. The table below gives the rows.
 
-| Figure | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|---|
-| div_power_mw | 5.8764 | 5.3746 | -0 | 5.2847 | 6.4553 |
-| ratio_errors | 0 | 0 |  | 98 | 0 |
-| ratios_checked | 98 | 98 |  | 0 | 98 |
-| div_duty_pct | 57.266 | 60.489 |  |  | 54.769 |
-| div_duty_min_pct | 37.283 | 42.109 |  |  | 33.656 |
-| div_duty_max_pct | 67.623 | 70.07 |  |  | 65.734 |
+| Row | Limit | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|---|---|---|---|
+| divider_ratio | at most 0 | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met | 0 met |
+| divider_coverage | at least 98, at most 98 | 98 met | 98 met | 98 met | 98 met | 98 met | 98 met | 98 met |
+| divider_duty | at least 40, at most 65 % | 56.874 met | 61.636 met | 53.601 met | 60.377 met | 55.566 met | 60.362 met | 54.564 met |
+| divider_duty_min | at least 25 % | 36.798 met | 43.822 met | 32.007 met | 41.982 met | 34.87 met | 41.942 met | 33.434 met |
+| divider_power | at most 8 mW | 6.4607 met | 5.2204 met | 7.8974 met | 5.4336 met | 6.5581 met | 6.1071 met | 6.6747 met |
+
+The next table gives the other figures of the same runs, the time at which the last compared cycle closed, and the CPU of each run with its children.
+
+| Figure | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|---|---|---|
+| div_duty_max_pct | 67.323 | 70.927 | 64.843 | 69.972 | 66.337 | 69.979 | 65.575 |
+| bench reference (uA) | 50.76 | 45.32 | 56.82 | 46.61 | 55.28 | 55.28 | 46.61 |
+| last compared cycle closes (ns) | 712.7 | 730.8 | 706.6 | 721.0 | 709.5 | 725.6 | 708.3 |
+| CPU (s) | 344.1 | 288.6 | 475.8 | 386.3 | 330.1 | 304.9 | 475.8 |
+
+The power at fast is 7.90 mW against 8 mW. With the fixed 50 uA reference the whole sign-off run had given 6.37 mW there. The reference that follows rppd gives 56.8 uA at fast, and the first cell's tails add about 0.3 mW. The bias bench gives ib_div = 56.27 uA at fast (`signoff sim signoff/clkgen.toml bias --corner fast,slow -j 1`, commit f2e72b1), 1 % below the bench's reference, so the row holds 0.10 mW of margin with the bias cell's own current and little more.
 
 ### Oscillator, coil, buffer and filter, bench vco_short
 
@@ -268,12 +272,12 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 
 ## 4. Misses
 
-Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended. Each mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here, and the divider's lost division by 3 at ss_rc_fast has no cause found yet. Each stands in signoff/pending.
+Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. The divider's two misses are mended, and its rows are met at every crossing (section 3). The others were not mended. Each such mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here. Each stands in signoff/pending.
 
 | Crossing | Block, row | Figure | Limit | Cause shown | Note | Pending row |
 |---|---|---|---|---|---|---|
-| ff_hot | divider, every row | stop at 1.075 ns | | the solver, not the divider: at reltol 1e-3 in place of 3e-3 the whole deck met every row | Divider bench: start-up stop at the fast-hot crossing | crossing_divider_start |
-| ss_rc_fast | divider, every row | 0 of 98 cycles compared | 98 | the bench's fixed 50 uA reference against bcs loads stops the output; with the bias cell's 56.54 uA the whole deck gave 44 of 98 cycles one short, every odd ratio, a lost division by 3 whose cause is not found | Divider: no output, then no division by 3, at ss with bcs resistors | crossing_divider_reference |
+| ff_hot | divider, every row | stop at 1.075 ns | | the `.ic` preset of the clock-switch bias vck with the tails on while vcc is 0; mended by presetting only the tail gate lines | Divider bench: start-up stop from the bias preset | crossing_divider_start |
+| ss_rc_fast | divider, every row | 44 of 98 cycles one short | 0 | the first cell's modulus latch resolves the second cell's pulse too weakly at ss and 125 C once the reference follows rppd; mended by 1.25 times the tail current in that cell | Divider: no division by 3 at ss and 125 C once the reference follows rppd | crossing_divider_reference |
 | ss_cold | vco_buf, clock common mode | 0.515 V | 0.55 to 0.8 V | the followers' cold Vbe with vcc at 1.425 V | Oscillator: three rows missed at the crossings | crossing_vco_clock_cm |
 | ff_hot | vco, bias lines settled | 2.656 us | 2.05 us | a DC offset of vg2 through its filter resistor that follows MOS leakage; the device not found | Oscillator: three rows missed at the crossings | crossing_vco_start |
 | ss_rc_fast | vco, peak Vce | 1.4022 V | 1.4 V | the bcs passives' amplitude with the wcs HBT's Vbe | Oscillator: three rows missed at the crossings | crossing_vco_vce_peak |
@@ -289,6 +293,10 @@ The hand runs that found these causes were copies of each crossing's own deck, o
 | divider at ff_hot, whole deck at reltol 1e-3 | build/cross-exp/ff_hot_fine | 1381.4 |
 | divider at ss_rc_fast cut to 60 ns: as run, res_wcs, 56.54 uA | build/cross-exp/ssrc | 63, 68, 72 |
 | divider at ss_rc_fast, whole deck with 56.54 uA | build/cross-exp/ssrc_ib56 | 631.9 |
+| divider at ss_rc_fast, whole deck with the reference from rppd (commit 916ef9e) | build/div-ssrc-rppd | 257.6 |
+| divider at ss_rc_fast, slow and tt cut to 60 or 80 ns, one change each | build/cut | 17 runs, 539.6 in all |
+| divider starts cut to 8 ns at every corner, presets, step settings and instance order | build/cut/mx | 272 runs, 1600.1 in all |
+| divider starts cut to 40 or 80 ns, tail lines alone against the old preset | build/cut/mx | 16 runs, 366.4 in all |
 | bias at ss_rc_fast | build/cross-exp/bias-ss_rc_fast | not timed (16.9 in make crossings) |
 | oscillator start at ff_hot, four decks | build/cross-exp/start | not timed (the bench's start stage took 4 to 5 s) |
 | oscillator, one band and vtune, eleven decks | build/cross-exp/osc | not timed |

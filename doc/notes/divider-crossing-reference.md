@@ -4,13 +4,13 @@
 
 At the crossing ss_rc_fast (ss MOS, bcs resistors and capacitors, wcs HBT, 1.14 V and 1.425 V, 125 C) the divider bench first stopped after six cycles (`make crossings` on commit 72642cb). Its fixed 50 uA reference gave the bcs loads too little swing for the first cell's stretch. The bias cell makes ib_div from voltages across rppd resistors, and its current rises where the resistors fall (56.54 uA at this crossing, 50.78 uA at tt).
 
-The bench now takes its reference from 0.6 V across an rppd resistor (w = 0.5 um, l = 23 um), copied into ib by a current-controlled source. An operating point of that resistor alone at each corner gave the currents below, beside the bias bench's ib_div from the crossings runs.
+The bench now takes its reference from 0.6 V across an rppd resistor (w = 0.5 um, l = 23 um), copied into ib by a current-controlled source. An operating point of that resistor alone at each corner gave the currents below, beside the bias bench's ib_div (`make crossings` for the crossings, `signoff sim signoff/clkgen.toml bias --corner fast,slow -j 1` on commit f2e72b1 for slow and fast).
 
 | Corner | Bench reference (uA) | Bias cell ib_div (uA) |
 |---|---|---|
 | tt | 50.76 | 50.78 |
-| slow | 45.32 | not run |
-| fast | 56.82 | not run |
+| slow | 45.32 | 46.14 |
+| fast | 56.82 | 56.27 |
 | ss_cold | 46.61 | 46.35 |
 | ff_hot | 55.28 | 55.74 |
 | ss_rc_fast | 55.28 | 56.54 |
