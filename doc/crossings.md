@@ -297,6 +297,9 @@ The hand runs that found these causes were copies of each crossing's own deck, o
 | divider at ss_rc_fast, slow and tt cut to 60 or 80 ns, one change each | build/cut | 17 runs, 539.6 in all |
 | divider starts cut to 8 ns at every corner, presets, step settings and instance order | build/cut/mx | 272 runs, 1600.1 in all |
 | divider starts cut to 40 or 80 ns, tail lines alone against the old preset | build/cut/mx | 16 runs, 366.4 in all |
+| divider at ss_rc_fast, mended, cut to 80 ns at two clock levels of vco_buf | build/cut | 28.9, 29.1 |
+| divider at fast, whole deck under tran 29p and a 60 ps cap | build/fastvar | 438.9, 6.9 (stop) |
+| divider, old deck at tt for its CPU | build/base/tt | 328.2 |
 | bias at ss_rc_fast | build/cross-exp/bias-ss_rc_fast | not timed (16.9 in make crossings) |
 | oscillator start at ff_hot, four decks | build/cross-exp/start | not timed (the bench's start stage took 4 to 5 s) |
 | oscillator, one band and vtune, eleven decks | build/cross-exp/osc | not timed |

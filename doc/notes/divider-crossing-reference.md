@@ -48,4 +48,14 @@ The first cell's latch C resolves the second cell's modulus pulse too weakly wit
 
 ## Mend
 
-mmd now biases the first cell's tails from a line of their own at 1.25 times the unit (62.5 uA at tt), a pmos copy of pc into a diode like xmb1, with its own 150 fF. The drawn cell is unchanged. This adds 190 uA at tt. The divider bench at tt, slow, fast and the four crossings then counted 0 of 98 cycles off (datasheet crossings section 3).
+mmd now biases the first cell's tails from a line of their own at 1.25 times the unit (62.5 uA at tt), a pmos copy of pc into a diode like xmb1, with its own 150 fF. The drawn cell is unchanged. This adds 190 uA at tt. The divider bench at tt, slow, fast and the four crossings then counted 0 of 98 cycles off (datasheet crossings section 3). The drawn cell's own configuration still meets its rows at tt, slow and fast (`signoff sim signoff/div23_cml.toml div23_cell --corner tt,slow,fast -j 2`, commit d527e4b, 44.8 CPU s), as no file that it reads has changed.
+
+Two 80 ns copies of the mended deck at ss_rc_fast then took the clock from the levels of vco_buf. The table below gives the same figures as above for the ratios 17 and 19.
+
+| Clock at the first cell | C peak (V) | E peak (V) | Odd ratios |
+|---|---|---|---|
+| 0.675 V common mode, 0.5 V pp (the bench) | 0.166 | 0.196 | right |
+| 0.515 V common mode, 0.5 V pp (vco_buf's lowest level, ss_cold) | 0.166 | 0.196 | right |
+| 0.638 V common mode, 0.83 V pp (vco_buf at ss_rc_fast) | 0.239 | 0.276 | right |
+
+The clock reaches the switches through the coupling capacitors, so its common mode does not move the latch.
