@@ -14,9 +14,16 @@ vcc   vcc   0 pwl(0 0 1n {vcc})
 vdd   vdd   0 pwl(0 0 1n {vdd})
 vbnch vddb  0 pwl(0 0 1n {vdd})
 
-* bias current as sourced by the bias cell's pmos drain
+* Reference current, 0.6 V across an rppd resistor copied into ib. The bias
+* cell makes ib_div from voltages across rppd, so its current moves with the
+* resistor corner and the CML swing holds. This source gives 50.8 uA at tt and
+* 45.3 to 56.8 uA over the corners and crossings, within 2.2 % of the bias
+* cell's ib_div at each.
 vibs  vcci  0 pwl(0 0 1n {vcc})
-ib    vcci  ib pwl(0 0 1n 50u)
+vrr   rr    0 pwl(0 0 1n 0.6)
+xrr   rr    rrm 0 rppd w=0.5u l=23u
+vrrm  rrm   0 0
+fib   vcci  ib vrrm 1
 
 * clock as from the emitter followers of vco_buf: 0.5 V pp differential
 vckp  sp    0 sin({ckcm} {ckamp} {fin} 0 0 0)
@@ -65,8 +72,11 @@ rd1   e1    d1 1k
 rd2   e2    d2 1k
 rd3   e3    d3 1k
 
-* bias starts settled to save 40 ns of charging the tail gates
-.ic v(ib)=0.525 v(xdut.vck)=0.909 v(xdut.vref)=1.329 v(xdut.vbp)=0.455 v(xdut.pc)=0.757
+* Only the tail gate lines start settled (tt values), which saves 40 ns of
+* charging their 5 pF. A preset of the clock-switch bias vck turns the switches
+* on under tails that conduct while vcc is still 0, and it stopped the start-up
+* at some corners and time steps, so vck charges from its own mirror.
+.ic v(ib)=0.525 v(xdut.ibt)=0.525
 
 * A relative tolerance of 3e-3 moves div edges by under 1 ps and saves a third
 * of the run time.
@@ -76,15 +86,18 @@ rd3   e3    d3 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+
+* Ten digits keep the time column rising where a step after a breakpoint falls
+* under 10 fs. At seven, three samples of the tt run printed the same time.
+option numdgt=10
 
 * ngspice holds trtol at 1 beside the XSPICE devices. Leave xtrtol unset: at 7
 * it saved a sixth of the iterations at tt but moved the mean high time at fast
 * by 0.06 points, six times that figure's scatter.
 
-* The last compared cycle closes by 699.3 ns at every corner, and the power
+* The last compared cycle closes by 731 ns at every corner, and the power
 * window ends at 700 ns.
-tran 30p 702n
+tran 30p 734n
 
 * waveform for divider_check.py
 let clock = v(ckp)-v(ckn)
