@@ -416,10 +416,19 @@ gives each finding, its fix in this tree and the run that covers it.
        cycles are one input cycle short, every odd ratio dividing by the
        even one below.
      - Blocks the specification at a legal corner combination
-     - Not made yet. The bench's reference and the cause of the lost
-       division by 3 are open.
-     - Not covered yet: ``crossing_divider_reference`` in signoff/pending
-       (doc/notes/divider-crossing-reference.md).
+     - The divider bench takes its reference from 0.6 V across an rppd
+       resistor, within 2.2 % of the bias cell's ib_div at every corner and
+       crossing. Traced in cut decks, the first cell's modulus latch took
+       the second cell's pulse at 0.10 to 0.12 V against 0.17 V at tt, so
+       it never swallowed a clock; the slow corner had the same fault once
+       the reference followed rppd. The first cell's tails now run at 1.25
+       times the unit (cells/mmd.spice, drawn cell unchanged), and only the
+       tail gate lines are preset, which also removed the start-up stop at
+       the fast-hot crossing (doc/notes/divider-crossing-reference.md,
+       divider-crossing-start.md).
+     - ``divider_ratio``, ``divider_coverage`` and ``divider_duty`` of the
+       ``divider`` bench at tt, slow and fast, and 0 of 98 cycles off at the
+       four crossings (``make crossings``, doc/crossings.md section 3).
    * - F23
      - The core pair's peak Vce reaches 1.402 V at ss with bcs passives
        (1.420 V at 27 C) against the least BVCEO of 1.4 V, and the clock
