@@ -41,6 +41,20 @@ xw1  out  vss  cparasitic c=5f
 .ends cpump_ota
 
 * ----------------------------------------------------------------------------
+* Bleed quarter finger
+* ----------------------------------------------------------------------------
+* Four nmos finger units in series, so that the bleed tracks the replica and
+* the down sources over process and temperature. A single finger 2.7 um wide
+* lost a tenth of its share of the up current at ss and -40 C. A stack of
+* 8 um units carried 7 % less than a quarter finger, so the units are 8.5 um.
+.subckt cpump_quarter d g vss stacks=1
+xm1  d    g    s1   vss  sg13_lv_nmos w={8.5u*stacks} l=4u ng={stacks}
+xm2  s1   g    s2   vss  sg13_lv_nmos w={8.5u*stacks} l=4u ng={stacks}
+xm3  s2   g    s3   vss  sg13_lv_nmos w={8.5u*stacks} l=4u ng={stacks}
+xm4  s3   g    vss  vss  sg13_lv_nmos w={8.5u*stacks} l=4u ng={stacks}
+.ends cpump_quarter
+
+* ----------------------------------------------------------------------------
 * Charge pump
 * ----------------------------------------------------------------------------
 * A finger is 5 uA: nmos W=8u L=4u, pmos W=12u L=1.5u. Segments: base 12
@@ -170,15 +184,15 @@ xm65 dummy gpa  vdd   vdd  sg13_lv_pmos w=9u   l=1.5u ng=3
 xm66 dummy gpb  vdd   vdd  sg13_lv_pmos w=18u  l=1.5u ng=6
 xm67 dummy gpc  vdd   vdd  sg13_lv_pmos w=9u   l=1.5u ng=3
 
-* bleed, Icp/8 in quarter fingers of W=2.7u L=4u
+* bleed, Icp/8 in quarter fingers
 * A cascode holds the bleed's drain near the down sources' drains, which stay
 * near 0.43 V behind their switches at slow and vctrl 0.8 V. With its drain on
 * out, the bleed rose with vctrl and set a zero-charge lead of 1.10 ns there.
 * Its gate is at vdd, not en, so that bl never floats while en is low.
-xm58 bl    vbnf vss   vss  sg13_lv_nmos w=16.2u l=4u ng=6            $ narrow, widened to 1.25 uA a unit at tt
-xm59 bl    gla  vss   vss  sg13_lv_nmos w=8.1u  l=4u ng=3
-xm60 bl    glb  vss   vss  sg13_lv_nmos w=16.2u l=4u ng=6
-xm61 bl    glc  vss   vss  sg13_lv_nmos w=8.1u  l=4u ng=3
+xq1  bl    vbnf vss   cpump_quarter stacks=6
+xq2  bl    gla  vss   cpump_quarter stacks=3
+xq3  bl    glb  vss   cpump_quarter stacks=6
+xq4  bl    glc  vss   cpump_quarter stacks=3
 xm80 out   vdd  bl    vss  sg13_lv_nmos w=0.75u l=0.13u               $ down steering switch density at code 10
 
 * preset switch
