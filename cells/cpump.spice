@@ -43,10 +43,10 @@ xw1  out  vss  cparasitic c=5f
 * ----------------------------------------------------------------------------
 * Bleed quarter finger
 * ----------------------------------------------------------------------------
-* Four nmos finger units in series, so that the bleed tracks the replica and
-* the down sources over process and temperature. A single finger 2.7 um wide
-* lost a tenth of its share of the up current at ss and -40 C. A stack of
-* 8 um units carried 7 % less than a quarter finger, so the units are 8.5 um.
+* A quarter finger is four units of the pump finger's length in series, so
+* that the bleed keeps its ratio to the replica at ss and -40 C, which a
+* narrower single finger did not. The units are 8.5 um wide, because 8 um
+* units carried 7 % under a quarter of a finger.
 .subckt cpump_quarter d g vss stacks=1
 xm1  d    g    s1   vss  sg13_lv_nmos w={8.5u*stacks} l=4u ng={stacks}
 xm2  s1   g    s2   vss  sg13_lv_nmos w={8.5u*stacks} l=4u ng={stacks}
