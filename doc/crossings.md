@@ -106,25 +106,34 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 | skew_up_ps | -12.154 | -15.611 | -14.054 | -15.841 | -10.523 |
 | skew_dn_ps | -2.8472 | -7.2139 | -2.3777 | -4.6198 | -2.6847 |
 
-### Charge pump, bench pump (nominal sample)
+### Charge pump, bench pump
+
+The bleed was rebuilt after `make crossings` of quarter fingers that are stacks of four finger units (note "Charge pump: bleed low at ss and -40 C"). The tables below give the new cell, from `signoff sim benches/crossings.toml pump --corner C -j 1 --out build/pump-C` on commit f27948f with 20 mismatch samples, schematic. The seeded rows give the worst of the 20 samples, and the other figures are those of the nominal sample. With the old cell, `make crossings` gave a bleed of 12.786 uA at ss_cold, which missed its row, and 14.929, 14.829, 15.348 and 14.970 uA at tt, ff_hot, ss_rc_fast and ff_rc_slow. Its other rows differ from those below by less than 0.002 % and 0.001 uA.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|
-| pump_mismatch | at most 3 % | 0.06524451 met | 0.06337636 met | 0.2283677 met | 0.06808994 met | 0.1352851 met |
-| pump_current | at least 108, at most 132 uA | 118.562 met | 114.1046 met | 109.2998 met | 115.6016 met | 122.7313 met |
-| pump_bleed | at least 13, at most 17 uA | 14.92902 met | 12.78631 **missed** | 14.82948 met | 15.34805 met | 14.97015 met |
+| pump_mismatch | at most 3 % | 0.06488951 met | 0.06310027 met | 0.226518 met | 0.06814029 met | 0.1346932 met |
+| pump_mismatch_seeds | at most 3 % | 1.050151 met | 1.330795 met | 1.012082 met | 0.8124516 met | 1.253678 met |
+| pump_mismatch_codes | at most 3 % | 1.140942 met | 1.502307 met | 1.07165 met | 0.9413466 met | 1.28295 met |
+| pump_current | at least 108, at most 132 uA | 118.5615 met | 114.1044 met | 109.2996 met | 115.6014 met | 122.7306 met |
+| pump_bleed | at least 13, at most 17 uA | 14.9569 met | 14.57484 met | 13.65967 met | 15.03166 met | 15.03308 met |
+
+The figures of the nominal sample are listed below.
 
 | Figure | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|
 | iup_ua | 118.56 | 114.1 | 109.3 | 115.6 | 122.73 |
 | idn_ua | 118.52 | 114.08 | 109.09 | 115.59 | 122.62 |
-| ibleed_ua | 14.929 | 12.786 | 14.829 | 15.348 | 14.97 |
-| ibleed_low_ua | 14.963 | 12.81 | 14.882 | 15.389 | 15.012 |
-| ibleed_high_ua | 14.753 | 12.61 | 14.635 | 15.167 | 14.777 |
+| ibleed_ua | 14.957 | 14.575 | 13.66 | 15.032 | 15.033 |
+| ibleed_low_ua | 15.383 | 14.809 | 14.052 | 15.299 | 15.664 |
+| ibleed_high_ua | 14.7 | 14.338 | 13.379 | 14.803 | 14.663 |
 | iup_low_ua | 118.9 | 114.4 | 109.89 | 115.93 | 123.13 |
 | iup_high_ua | 117.18 | 112.62 | 107.79 | 114.2 | 121.18 |
-| bleed_share_low_pct | 12.584 | 11.198 | 13.543 | 13.274 | 12.193 |
-| bleed_share_high_pct | 12.591 | 11.197 | 13.577 | 13.281 | 12.194 |
+| bleed_share_low_pct | 12.938 | 12.945 | 12.788 | 13.197 | 12.722 |
+| bleed_share_high_pct | 12.545 | 12.732 | 12.412 | 12.962 | 12.1 |
+| CPU of the run (s) | 151.9 | 158.7 | 162.3 | 133.2 | 192.0 |
+
+The bleed at ff_hot lies 0.66 uA inside its lower limit, and it is an eighth of that corner's up current (109.3 uA), the lowest of all corners.
 
 ### Output buffer, bench obuf
 
@@ -268,7 +277,7 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 
 ## 4. Misses
 
-Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended. Each mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here, and the divider's lost division by 3 at ss_rc_fast has no cause found yet. Each stands in signoff/pending.
+Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended but the pump's bleed. Each other mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here, and the divider's lost division by 3 at ss_rc_fast has no cause found yet. Each stands in signoff/pending.
 
 | Crossing | Block, row | Figure | Limit | Cause shown | Note | Pending row |
 |---|---|---|---|---|---|---|
@@ -277,7 +286,7 @@ Every block ran at every crossing. The table below lists each row that was misse
 | ss_cold | vco_buf, clock common mode | 0.515 V | 0.55 to 0.8 V | the followers' cold Vbe with vcc at 1.425 V | Oscillator: three rows missed at the crossings | crossing_vco_clock_cm |
 | ff_hot | vco, bias lines settled | 2.656 us | 2.05 us | a DC offset of vg2 through its filter resistor that follows MOS leakage; the device not found | Oscillator: three rows missed at the crossings | crossing_vco_start |
 | ss_rc_fast | vco, peak Vce | 1.4022 V | 1.4 V | the bcs passives' amplitude with the wcs HBT's Vbe | Oscillator: three rows missed at the crossings | crossing_vco_vce_peak |
-| ss_cold | cpump, bleed | 12.79 uA | 13 to 17 uA | the bleed's share falls with ss and cold; the device not found | Charge pump: bleed low at ss and -40 C | crossing_pump_bleed |
+| ss_cold | cpump, bleed | 12.79 uA | 13 to 17 uA | the bleed's quarter fingers, 2.7 um wide against the replica's 8 um, lose share with cold and with the ss corner's width and length terms of the threshold; mended with stacks of finger units (14.57 uA, section 3) | Charge pump: bleed low at ss and -40 C | crossing_pump_bleed |
 
 The obuf row obuf_off was first not measured at ss_cold and ff_rc_slow. The off current at -40 C is 0.00034 and 0.0138 uA, which signoff read as a figure without its prefix. The bench now lists obuf_off_ua as printed (commit 818f1f6), and its reruns at both crossings judge the row (section 3).
 
@@ -293,5 +302,6 @@ The hand runs that found these causes were copies of each crossing's own deck, o
 | oscillator start at ff_hot, four decks | build/cross-exp/start | not timed (the bench's start stage took 4 to 5 s) |
 | oscillator, one band and vtune, eleven decks | build/cross-exp/osc | not timed |
 | pump at ss_cold, six decks | build/cross-exp/pump | not timed (the bench took 16 to 19 s in make crossings) |
+| pump at every corner, about 80 decks cut to two DC sweeps, one change each | build/exp | 1.2 to 2.0 each where printed |
 
 Five more 60 ns divider runs at ss_rc_fast (63 to 71 s each, one not timed) were lost to slips in the probe list, and four 8 ns runs at ff_hot (about 1 s each) stopped at once for want of the kit's compiled models.
