@@ -108,7 +108,7 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 
 ### Charge pump, bench pump
 
-The bleed was rebuilt after `make crossings` of quarter fingers that are stacks of four finger units (note "Charge pump: bleed low at ss and -40 C"). The tables below give the new cell, from `signoff sim benches/crossings.toml pump --corner C -j 1 --out build/pump-C` on commit f27948f with 20 mismatch samples, schematic. The seeded rows give the worst of the 20 samples, and the other figures are those of the nominal sample. With the old cell, `make crossings` gave a bleed of 12.786 uA at ss_cold, which missed its row, and 14.929, 14.829, 15.348 and 14.970 uA at tt, ff_hot, ss_rc_fast and ff_rc_slow. Its other rows differ from those below by less than 0.002 % and 0.001 uA.
+The bleed was rebuilt after `make crossings` of quarter fingers that are stacks of four finger units (note "Charge pump: bleed low at ss and -40 C"). The tables below give the new cell, from `signoff sim benches/crossings.toml pump --corner C -j 1 --out build/pump-C` on commit a6e91f0 with 20 mismatch samples, schematic. The seeded rows give the worst of the 20 samples, and the other figures are those of the nominal sample. With the old cell, `make crossings` gave a bleed of 12.786 uA at ss_cold, which missed its row, and 14.929, 14.829, 15.348 and 14.970 uA at tt, ff_hot, ss_rc_fast and ff_rc_slow. Its other rows differ from those below by less than 0.002 % and 0.001 uA.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|

@@ -55,7 +55,7 @@ The bleed's devices take more area. The estimate of `python3 benches/area.py --d
 
 ## 4. Results
 
-The pump bench ran with `signoff sim benches/crossings.toml pump --corner C -j 1 --out build/pump-C` on commit f27948f, with 20 mismatch samples at every corner (schematic, estimated wire loads). The cell of commit a6e91f0 differs only in a comment. The table gives the nominal sample and the worst of the 20 samples for the seeded rows.
+The pump bench ran with `signoff sim benches/crossings.toml pump --corner C -j 1 --out build/pump-C` on commit a6e91f0, with 20 mismatch samples at every corner (schematic, estimated wire loads). The ss_cold run may have read the cell of its parent f27948f, which differs only in a comment. The table gives the nominal sample and the worst of the 20 samples for the seeded rows.
 
 | Figure | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow | Limit |
 |---|---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ The bleed is now 0.66 uA inside its lower limit at ff_hot, where the up current 
 
 The detector bench's locked lead, `signoff sim signoff/clkgen.toml pfd_locked --corner tt -j 1 --out build/pfd_locked-tt`, gave pfd_locked_charge 3.51 % (-20 to 20 %) in 24.5 CPU s, against 3.71 % with the old cell.
 
-The model bench's pump sweep ran alone as `signoff sim signoff/clkgen.toml pulse_corners --corner C -j 1 --out build/pulse-C` on commit f27948f at tt, slow and fast. The figures before the change are those of the same bench on the old cell (note "Charge pump: zero-charge lead at slow, third attempt", section 4).
+The model bench's pump sweep ran alone as `signoff sim signoff/clkgen.toml pulse_corners --corner C -j 1 --out build/pulse-C` on commit a6e91f0 at tt, slow and fast. The figures before the change are those of the same bench on the old cell (note "Charge pump: zero-charge lead at slow, third attempt", section 4).
 
 | Figure | tt before | tt after | slow before | slow after | fast before | fast after | Limit |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The model bench's pump sweep ran alone as `signoff sim signoff/clkgen.toml pulse
 | Zero lead at 0.8 V (ns) | 0.999 | 0.995 | 1.048 | 1.019 | 0.970 | 0.963 | |
 | CPU (s) | | 551.6 | | 495.8 | | 480.6 | |
 
-The leads follow 8 ns times the bleed's share, as before. The share now falls from 0.4 to 0.8 V, so the largest lead moved to 0.4 V at tt and slow. The worst slope at slow stays at 0.8 V and 0.7 ns of lead (99.6 uA against 114.1 uA static), and the change moves that row from 12.69 to 12.71 %, so it stays open. At tt the worst slope is 107.9 uA at 0.8 V and 0.7 ns against 117.18 uA static. The rise of 0.15 points there has no cause found. Over the three corners the zero-charge lead spans 0.963 to 1.031 ns (0.90 to 1.10 ns), against 0.969 to 1.048 ns before.
+The leads follow 8 ns times the bleed's share, as before. The share now falls from 0.4 to 0.8 V, so the largest lead moved to 0.4 V at every corner. The worst slope at slow stays at 0.8 V and 0.7 ns of lead (99.6 uA against 114.1 uA static), and the change moves that row from 12.69 to 12.71 %, so it stays open. At tt the worst slope is 107.9 uA at 0.8 V and 0.7 ns against 117.18 uA static. The rise of 0.15 points there has no cause found. Over the three corners the zero-charge lead spans 0.963 to 1.031 ns (0.90 to 1.10 ns), against 0.969 to 1.048 ns before.
 
 The pump's noise deck of the model bench (pump_noise_deck in benches/model.py) ran alone at tt and vctrl 0.6 V with each cell, the bias cell in place (build/noise, 5.0 and 7.1 CPU s). The rms output noise current from 10 kHz to 32 MHz is given below at code 10.
 
