@@ -71,7 +71,7 @@ The pump bench ran with `signoff sim benches/crossings.toml pump --corner C -j 1
 
 The bleed is now 0.66 uA inside its lower limit at ff_hot, where the up current is lowest (109.3 uA), and 1.57 uA or more at the other corners. An eighth of the up current there is 13.66 uA, so that corner's margin is the up current's own. The mismatch rows at tt, slow and fast equal those of the old cell to the third digit, since the bleed cancels in the difference of the up and down currents.
 
-The detector bench's locked lead, `signoff sim signoff/clkgen.toml pfd_locked --corner tt -j 1 --out build/pfd_locked-tt`, gave pfd_locked_charge 3.51 % (-20 to 20 %) in 24.5 CPU s, against 3.71 % with the old cell.
+The detector bench's locked lead, `signoff sim signoff/clkgen.toml pfd_locked --corner tt -j 1 --out build/pfd_locked-tt`, on commit a6e91f0 gave pfd_locked_charge 3.51 % (-20 to 20 %) in 24.5 CPU s, against 3.71 % with the old cell.
 
 The model bench's pump sweep ran alone as `signoff sim signoff/clkgen.toml pulse_corners --corner C -j 1 --out build/pulse-C` on commit a6e91f0 at tt, slow and fast. The figures before the change are those of the same bench on the old cell (note "Charge pump: zero-charge lead at slow, third attempt", section 4).
 
