@@ -85,6 +85,19 @@ The model bench's pump sweep ran alone as `signoff sim signoff/clkgen.toml pulse
 
 The leads follow 8 ns times the bleed's share, as before. The share now falls from 0.4 to 0.8 V, so the largest lead moved to 0.4 V at every corner. The worst slope at slow stays at 0.8 V and 0.7 ns of lead (99.6 uA against 114.1 uA static), and the change moves that row from 12.69 to 12.71 %, so it stays open. At tt the worst slope is 107.9 uA at 0.8 V and 0.7 ns against 117.18 uA static. The rise of 0.15 points there has no cause found. Over the three corners the zero-charge lead spans 0.963 to 1.031 ns (0.90 to 1.10 ns), against 0.969 to 1.048 ns before.
 
+The same sweep ran with the new cell at ss_cold (`signoff sim benches/crossings.toml pulse_corners --corner ss_cold -j 1 --out build/pulse-ss_cold`, 516.2 CPU s) and at tt and -40 C (`signoff sim signoff/clkgen.toml pulse_corners --corner tt --at temp=-40 -j 1 --out build/pulse-tt-m40`, 479.5 CPU s), both on commit a6e91f0. The old cell, put back in the work tree for one run, gave the ss_cold column before the change (build/pulse-ss_cold-old, 482.7 CPU s). Their figures are listed below.
+
+| Figure | ss_cold before | ss_cold after | tt at -40 C after | Limit |
+|---|---|---|---|---|
+| pump_slope (%) | 8.82 | 8.62 | 7.42 | at most 10 |
+| Zero lead at 0.4 V (ns) | 0.870 | 1.014 | 1.018 | |
+| Zero lead at 0.6 V (ns) | 0.864 | 0.991 | 0.976 | |
+| Zero lead at 0.8 V (ns) | 0.879 | 1.011 | 0.986 | |
+
+With the old cell the low bleed at ss_cold also missed pump_zero_lead_low there (0.864 ns against at least 0.90 ns), which `make crossings` does not run. The new cell meets it by 91 ps.
+
+With the old cell, the model bench at tt and -40 C on commit fce6552 gave a least zero-charge lead of 0.910 ns and a worst slope of 7.71 % (datasheet, section 12).
+
 The pump's noise deck of the model bench (pump_noise_deck in benches/model.py) ran alone at tt and vctrl 0.6 V with each cell, the bias cell in place (build/noise, 5.0 and 7.1 CPU s). The rms output noise current from 10 kHz to 32 MHz is given below at code 10.
 
 | Cell | Up on (nA) | Every source off (nA) | Off, at 10 kHz (pA/rtHz) | Off, at 1 MHz (pA/rtHz) |
@@ -94,4 +107,4 @@ The pump's noise deck of the model bench (pump_noise_deck in benches/model.py) r
 
 ## 5. Status
 
-pump_bleed is met at tt, slow, fast and the four crossings, with every other row of the pump bench, pfd_locked_charge at tt and both zero-charge lead rows at tt, slow and fast. pump_slope stays met at tt and fast and open at slow (12.71 %). The whole model and loop benches, which read the bleed through the pump's curves, were not run with the new cell.
+pump_bleed is met at tt, slow, fast and the four crossings, with every other row of the pump bench, pfd_locked_charge at tt and both zero-charge lead rows at tt, slow, fast, ss_cold and tt at -40 C. pump_slope stays met at tt and fast and open at slow (12.71 %). The whole model and loop benches, which read the bleed through the pump's curves, were not run with the new cell.
