@@ -135,6 +135,8 @@ The figures of the nominal sample are listed below.
 
 The bleed at ff_hot lies 0.66 uA inside its lower limit, and it is an eighth of that corner's up current (109.3 uA), the lowest of all corners.
 
+The model bench's pump sweep, run alone at ss_cold (`signoff sim benches/crossings.toml pulse_corners --corner ss_cold -j 1`), gave a least zero-charge lead of 0.864 ns with the old cell, which misses pump_zero_lead_low (at least 0.90 ns), and 0.991 ns with the new one on commit a6e91f0. Its worst slope was 8.82 and 8.62 % (at most 10 %), and the largest lead 0.879 and 1.014 ns (at most 1.10 ns).
+
 ### Output buffer, bench obuf
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
