@@ -65,7 +65,7 @@ The tuning curves at tt are plotted in vco_tuning_tt.png (generator benches/vco_
 
 ## 5. Detector, pump and filter
 
-The detector uses kit flip-flops (sg13g2_dfrbp_1) with a reset delay of an rppd and gate delays. The pump is built of 5 uA fingers switched in segments for the four currents, with a servo amplifier that sets the nmos bias from a replica at vctrl and a follower that holds the dummy node at vctrl. An Icp/8 pmos source into the dummy, segmented like the bleed, cancels the current that the down segments draw from it during the up pulse in lock, so the dummy carries no average current, and the follower's output stage runs at 80 uA. The up sources, the dummy's sources and the replica take their gates from vbpf, a copy of vbp through 250 kOhm of rppd with 55 pF of cap_cmim to vdd, and the bleed's segments from vbnf, a copy of vbn filtered in the same way to vss. Both corners lie near 11 kHz (8.7 to 14.3 kHz over the corners), a decade under the loop's zero, because the bias chain's noise on these lines set over 3 ps of jitter without them. The down sources stay on vbn, which the servo sets from the filtered replica, so up and down carry the same filtered noise and keep their match. A switch across each resistor shorts it while preset is high, so the filtered lines follow their sources while the bias starts (doc/notes/pump-bias-filter.md). The two filters add 110 pF of MIM. The bleed drains into a node of its own that a cascode (0.75 by 0.13 um, gate at vdd) joins to the output. Its drain therefore no longer follows vctrl while the down sources' drains stay clamped behind their switches, and its share of the up current holds over vctrl, which sets the zero-charge lead (doc/notes/pump-zero-lead-attempt-3.md).
+The detector uses kit flip-flops (sg13g2_dfrbp_1) with a reset delay of an rppd and gate delays. The pump is built of 5 uA fingers switched in segments for the four currents, with a servo amplifier that sets the nmos bias from a replica at vctrl and a follower that holds the dummy node at vctrl. An Icp/8 pmos source into the dummy, segmented like the bleed, cancels the current that the down segments draw from it during the up pulse in lock, so the dummy carries no average current, and the follower's output stage runs at 80 uA. The up sources, the dummy's sources and the replica take their gates from vbpf, a copy of vbp through 250 kOhm of rppd with 55 pF of cap_cmim to vdd, and the bleed's segments from vbnf, a copy of vbn filtered in the same way to vss. Both corners lie near 11 kHz (8.7 to 14.3 kHz over the corners), a decade under the loop's zero, because the bias chain's noise on these lines set over 3 ps of jitter without them. The down sources stay on vbn, which the servo sets from the filtered replica, so up and down carry the same filtered noise and keep their match. A switch across each resistor shorts it while preset is high, so the filtered lines follow their sources while the bias starts (doc/notes/pump-bias-filter.md). The two filters add 110 pF of MIM. The bleed drains into a node of its own that a cascode (0.75 by 0.13 um, gate at vdd) joins to the output. Its drain therefore no longer follows vctrl while the down sources' drains stay clamped behind their switches, and its share of the up current holds over vctrl, which sets the zero-charge lead (doc/notes/pump-zero-lead-attempt-3.md). Each of the bleed's quarter fingers is a stack of four 8.5 by 4 um units in series, so that it runs at the same current density as the 8 um replica and down-source fingers that set vbn. The earlier single 2.7 um finger lost share with the ss corner and with cold, since every one of these devices runs in weak inversion (12.79 uA at ss, -40 C and low supply, doc/notes/pump-crossing-bleed.md).
 
 The filter is centred on the transfer from pump current to the varactor node behind the 10 kOhm feed, with the varactor network's load of 0.7 to 1.8 pF counted in the third pole. The values are given below.
 
@@ -91,7 +91,7 @@ The charge a cycle against lead at the three corners is plotted in pump_charge.p
 
 ## 6. Divider
 
-The first two cells are CML on vcc, with one level of npn13G2 pairs over sg13_lv_nmos clock switches, and the clock is AC-coupled into them. The last two are static CMOS. Each cell reads its program bit only during its own modulus pulse and holds it for the rest of the cycle, so a bit may change anywhere from the div edge to 3.36 ns after it (worst corner, ratio 16). A word that arrives after div edge k sets the cycle from edge k+1 to k+2. The output is set by the first cell's modulus output and cleared from the last cell, so it is stretched to 45 to 61 % over ratios 20 to 28 before it leaves the CML domain through emitter followers into cml2cmos.
+The first two cells are CML on vcc, with one level of npn13G2 pairs over sg13_lv_nmos clock switches, and the clock is AC-coupled into them. The last two are static CMOS. Each cell reads its program bit only during its own modulus pulse and holds it for the rest of the cycle, so a bit may change anywhere from the div edge to 3.36 ns after it (worst corner, ratio 16). A word that arrives after div edge k sets the cycle from edge k+1 to k+2. The output is set by the first cell's modulus output and cleared from the last cell, so it is stretched to 45 to 61 % over ratios 20 to 28 before it leaves the CML domain through emitter followers into cml2cmos. The first cell's tails run from a line of their own at 1.25 times the unit current (62.5 uA at tt), because at ss and 125 C its modulus latch otherwise takes the second cell's modulus pulse too weakly and the cell stops swallowing (doc/notes/divider-crossing-reference.md).
 
 The two CML cells are one drawn cell, div23_cml, placed twice in the chain. The layout (layout/div23_cml.py, run by KLayout's Python module) places the kit's fixed npn13G2 cell and the kit's PCells for sg13_lv_nmos, rppd and cap_cmim, and joins them with paths written for this cell. The five latches share one drawn shape. The blocks sit in the order stretch, D, C, E, A, B and followers, so that every latch is next to the latches it drives. Each latch's switching pair, its loads and its clock switches are drawn symmetrically, and the two clock lines run 3 um apart with the same length and neighbours. signoff/div23_cml.toml checks the cell with the kit's DRC deck, LVS and a capacitance extraction, and a planted slip (the jumpers from the clock switches to their tails drawn without their lower Via2) is caught by LVS. The netlist that every bench simulates is Magic's extraction with selft=0 restored on every HBT and the MOS fingers merged back into one device each (layout/extracted.py, doc/notes/layout-extracted-fingers.md). The figures of the drawn cell are listed below, from the whole sign-off run on a clean clone of commit 31af289. The cell's own rows at 3.5 GHz (cycles off 2 or 3, and the clock to qp delay) are given in section 14.
 
