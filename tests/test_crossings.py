@@ -2,6 +2,7 @@
 # test_crossings.py   Tests of the crossing runner, tables and short vco bench
 # ============================================================================
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -150,3 +151,38 @@ def test_tuning_figures_fail_on_a_falling_band():
     t[7] = [(v, f) for (v, _), (_, f) in zip(t[7], reversed(t[7]))]
     with pytest.raises(short.oscillator.MeasureError):
         short.tuning_figures(t, points_of(t), 0.60)
+
+
+# ----------------------------------------------------------------------------
+# Clock level extremes
+# ----------------------------------------------------------------------------
+def configuration(name):
+    with open(ROOT / "benches" / name, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def corners_of(name):
+    return {corner["name"]: corner for corner in configuration(name).get("corner", [])}
+
+
+def range_end(corner):
+    return corner["process"], corner["hbt"], corner["temp"], corner["params"]["vcc"]
+
+
+def test_level_extremes_sit_at_the_ends_of_every_range():
+    lowest = corners_of("crossings.toml")["ss_cold"]
+    level = corners_of("crossings_level.toml")
+    assert range_end(lowest) == ("ss", "wcs", -40, 1.425)
+    assert range_end(level["ff_hot_high"]) == ("ff", "bcs", 125, 1.575)
+    assert range_end(level["ff_cold_low"]) == ("ff", "bcs", -40, 1.425)
+    assert range_end(level["ss_hot_high"]) == ("ss", "wcs", 125, 1.575)
+    assert level["ff_hot_high"]["vdd"] == level["ss_hot_high"]["vdd"] == 1.26
+    assert level["ff_cold_low"]["vdd"] == 1.14
+
+
+def test_level_files_add_the_same_corners_to_their_crossings():
+    assert configuration("crossings_level.toml")["include"] == "benches/crossings.toml"
+    assert configuration("crossings_level_div23.toml")["include"] == "benches/crossings_div23.toml"
+    level = corners_of("crossings_level.toml")
+    assert level == corners_of("crossings_level_div23.toml")
+    assert not set(level) & set(corners_of("crossings.toml"))
