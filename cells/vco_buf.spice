@@ -25,8 +25,10 @@ xrs2 en   on   vss  rppd w=1u l=18u
 xcs1 ep   op   cap_cmim w=26u l=26u                      $ 1 pF, 5 % of the swing lost to the loads
 xcs2 en   on   cap_cmim w=26u l=26u
 
-* replica of vcc - Vbe - Vgs
-xq3  vcc  vcc  rq   vss  npn13G2 Nx=1
+* replica of vcc - Vbe - Vgs. Its supply comes through a switch on the
+* pull-up's gate line, so the replica and its copies are off with ib.
+xms  rc   pb   vcc  vcc  sg13_lv_pmos w=40u l=0.5u ng=20 $ near 5 mV at 20 uA
+xq3  rc   rc   rq   vss  npn13G2 Nx=1
 xr3  rq   nr   vss  rppd w=1u l=102u                     $ about 29 kOhm, same rppd as the shift
 xm3  nr   nr   vss  vss  sg13_lv_nmos w=8u  l=1u  ng=2   $ 6 to 20 uA
 xm4  op   nr   vss  vss  sg13_lv_nmos w=32u l=1u  ng=8   $ 4x replica
