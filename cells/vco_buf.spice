@@ -22,22 +22,23 @@ xm2  en   ng   vss  vss  sg13_lv_nmos w=80u l=0.5u ng=20
 * and rises by a constant. The shift resistor is bypassed for the clock.
 xrs1 ep   op   vss  rppd w=1u l=18u                      $ about 5 kOhm
 xrs2 en   on   vss  rppd w=1u l=18u
-xcs1 ep   op   cap_cmim w=26u l=26u                      $ 1 pF, 5 % of the swing lost to the loads
+xcs1 ep   op   cap_cmim w=26u l=26u                      $ 1 pF, 3 to 5 % of the swing lost
 xcs2 en   on   cap_cmim w=26u l=26u
 
-* replica of vcc - Vbe - Vgs. Its supply comes through a switch on the
-* pull-up's gate line, so the replica and its copies are off with ib.
-xms  rc   pb   vcc  vcc  sg13_lv_pmos w=40u l=0.5u ng=20 $ near 5 mV at 20 uA
+* replica of vcc - Vbe - Vgs
+* Its supply comes through a switch on the pull-up's gate line, so that it and
+* its copies turn off with ib. Without the switch they draw up to 0.26 mA.
+xms  rc   pb   vcc  vcc  sg13_lv_pmos w=40u l=0.5u ng=20 $ 5 to 17 mV
 xq3  rc   rc   rq   vss  npn13G2 Nx=1
 xr3  rq   nr   vss  rppd w=1u l=102u                     $ about 29 kOhm, same rppd as the shift
-xm3  nr   nr   vss  vss  sg13_lv_nmos w=8u  l=1u  ng=2   $ 6 to 20 uA
-xm4  op   nr   vss  vss  sg13_lv_nmos w=32u l=1u  ng=8   $ 4x replica
+xm3  nr   nr   vss  vss  sg13_lv_nmos w=8u  l=1u  ng=2   $ 8 to 26 uA
+xm4  op   nr   vss  vss  sg13_lv_nmos w=32u l=1u  ng=8   $ 4x replica by width
 xm5  on   nr   vss  vss  sg13_lv_nmos w=32u l=1u  ng=8
 
 * fixed pull-up, a copy of the reference
 xmu0 pb   ng   vss  vss  sg13_lv_nmos w=4u  l=0.5u ng=2
 xmu1 pb   pb   vcc  vcc  sg13_lv_pmos w=12u l=0.5u ng=6
-xmu2 op   pb   vcc  vcc  sg13_lv_pmos w=14u l=0.5u ng=7  $ about 55 uA
+xmu2 op   pb   vcc  vcc  sg13_lv_pmos w=14u l=0.5u ng=7  $ 64 to 72 uA
 xmu3 on   pb   vcc  vcc  sg13_lv_pmos w=14u l=0.5u ng=7
 
 * wire loads
