@@ -22,8 +22,8 @@ xm2  en   ng   vss  vss  sg13_lv_nmos w=80u l=0.5u ng=20
 * and rises by a constant. The shift resistor is bypassed for the clock.
 xrs1 ep   op   vss  rppd w=1u l=18u                      $ about 5 kOhm
 xrs2 en   on   vss  rppd w=1u l=18u
-xcs1 ep   op   cap_cmim w=26u l=26u                      $ 1 pF, 3 to 5 % of the swing lost
-xcs2 en   on   cap_cmim w=26u l=26u
+xcs1 ep   op   cap_cmim w=37u l=37u                      $ 2 pF, loses 5 % of the swing to 0.1 pF
+xcs2 en   on   cap_cmim w=37u l=37u
 
 * replica of vcc - Vbe - Vgs
 * Its supply comes through a switch on the pull-up's gate line, so that it and
