@@ -217,83 +217,92 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 
 ### Oscillator, coil, buffer and filter, bench vco_short
 
-The run of 72642cb missed three rows here (section 4). The oscillator and its buffer were then changed on commit 9f3b4f6: the core's base drop is 0.28 V instead of 0.36 V, the clock followers are Nx=10 instead of Nx=2, and the tail line's filter resistor is 62.5 kOhm instead of 125 kOhm. The tables below are from that commit, run one bench at a time at each sign-off corner and crossing with `signoff sim benches/crossings.toml vco_short --corner CORNER -j 1 --out build/vs-CORNER` (schematic with estimated wire loads), two runs at a time. Every row is met at all seven. The peak Vce stays under 1.31 V, and the clock common mode lies between 0.563 and 0.733 V. The short bench's peak Vce covers only the run's own temperature. Band 0 at vtune 0.85 V, run alone, gave 1.336 V at ss_rc_fast and 27 C and 1.363 V at ss_rc_fast and -40 C (Oscillator: peak Vce of the core pair with fast passives).
+The run of 72642cb missed three rows here (section 4). The oscillator and its buffer were then changed on commit 9f3b4f6: the core's base drop is 0.28 V instead of 0.36 V, the clock followers are Nx=10 instead of Nx=2, and the tail line's filter resistor is 62.5 kOhm instead of 125 kOhm. That left the clock common mode at 0.563 V at ss_cold and 0.883 V at ff with vcc 1.575 V and 125 C, so commit ac0de45 gave vco_buf a level shift whose current follows vcc - Vbe - Vgs (Oscillator: clock level shift over temperature and supply). The level shift moves the ends of the common mode to other corners, which benches/crossings_level.toml adds to the crossings, and benches/crossings_level_div23.toml adds to those of the drawn divider cell. The table below gives them.
 
-| Row | Limit | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+| Corner | MOS | R | C | HBT | vdd | vcc | Temperature |
+|---|---|---|---|---|---|---|---|
+| ff_hot_high | ff | bcs | bcs | bcs | 1.26 V | 1.575 V | 125 C |
+| ff_cold_low | ff | typ | typ | bcs | 1.14 V | 1.425 V | -40 C |
+| ss_hot_high | ss | typ | typ | wcs | 1.26 V | 1.575 V | 125 C |
+
+ff_hot_high gave the highest common mode before the level shift, and ss_cold the lowest. With the level shift, ff_cold_low gives the lowest and ss_hot_high the highest. The tables below are from ac0de45, run one bench at a time on one core at each corner with `signoff sim benches/crossings_level.toml vco_short --corner CORNER -j 1 --out build/vs-CORNER` (schematic with estimated wire loads). Every row is met at all ten corners. The clock common mode lies between 0.635 and 0.734 V, and the peak Vce stays under 1.31 V. The short bench's peak Vce covers only the run's own temperature. Band 0 at vtune 0.85 V, run alone, gave 1.336 V at ss_rc_fast and 27 C and 1.363 V at ss_rc_fast and -40 C (Oscillator: peak Vce of the core pair with fast passives).
+
+| Row | Limit | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow | ff_hot_high | ff_cold_low | ss_hot_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| short_band_low | at most 2.9 GHz | 2.73155 met | 2.61287 met | 2.86996 met | 2.61691 met | 2.86603 met | 2.88178 met | 2.61045 met | 2.8641 met | 2.73196 met | 2.73248 met |
+| short_band_high | at least 3.04 GHz | 3.26538 met | 3.12829 met | 3.4207 met | 3.13053 met | 3.42511 met | 3.43611 met | 3.11439 met | 3.42273 met | 3.26279 met | 3.26599 met |
+| short_band_overlap | at least 0 MHz | 43.82 met | 40.6565 met | 30.042 met | 42.9151 met | 33.972 met | 18.2204 met | 35.5145 met | 35.9032 met | 44.6396 met | 41.7392 met |
+| short_band_steps | at least 2 | 2.47011 met | 2.20383 met | 2.61329 met | 2.29161 met | 2.72047 met | 2.45199 met | 2.09298 met | 2.68625 met | 2.51598 met | 2.32569 met |
+| short_clock_swing | at least 0.5 V | 0.960886 met | 0.68597 met | 1.2954 met | 1.02979 met | 0.852772 met | 0.828606 met | 1.06151 met | 0.882047 met | 1.11101 met | 0.774602 met |
+| short_clock_cm | at least 0.55, at most 0.8 V | 0.678823 met | 0.665654 met | 0.694531 met | 0.666127 met | 0.638216 met | 0.672633 met | 0.690646 met | 0.700626 met | 0.634707 met | 0.734167 met |
+| short_vce_peak | at most 1.4 V | 1.25651 met | 1.24467 met | 1.29454 met | 1.30911 met | 1.16357 met | 1.30625 met | 1.25722 met | 1.1698 met | 1.26479 met | 1.27521 met |
+| short_vcb_peak | at most 3.8 V | 0.986096 met | 0.815764 met | 1.26757 met | 0.978888 met | 0.953575 met | 1.03273 met | 0.981907 met | 0.972221 met | 1.0898 met | 0.925533 met |
+| short_phase_noise_1m | at most -108 dBc/Hz | -114.781 met | -111.029 met | -118.204 met | -113.988 met | -112.403 met | -111.71 met | -117.635 met | -113.718 met | -116.121 met | -112.447 met |
+| short_start_settle | at most 2.05 us | 1.28598 met | 1.85105 met | 0.928131 met | 1.55219 met | 1.0443 met | 1.43349 met | 1.25992 met | 0.933476 met | 1.00289 met | 1.43827 met |
+| short_third_pole | at least 5 MHz | 7.62093 met | 7.61527 met | 6.94111 met | 6.51447 met | 8.45391 met | 10.387 met | 5.72439 met | 8.36187 met | 6.32613 met | 9.21845 met |
+| short_vctrl_low | at least 0.35 V | 0.435835 met | 0.424921 met | 0.419688 met | 0.421872 met | 0.445357 met | 0.433393 met | 0.403762 met | 0.438741 met | 0.416096 met | 0.442531 met |
+| short_vctrl_high | at most 0.8 V | 0.760959 met | 0.784624 met | 0.739621 met | 0.766656 met | 0.744226 met | 0.777098 met | 0.770319 met | 0.748384 met | 0.737769 met | 0.780432 met |
+
+| Figure | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow | ff_hot_high | ff_cold_low | ss_hot_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| band_low_ghz | 2.7315 | 2.6129 | 2.87 | 2.6169 | 2.866 | 2.8818 | 2.6105 | 2.8641 | 2.732 | 2.7325 |
+| band_high_ghz | 3.2654 | 3.1283 | 3.4207 | 3.1305 | 3.4251 | 3.4361 | 3.1144 | 3.4227 | 3.2628 | 3.266 |
+| band_overlap_mhz | 43.82 | 40.657 | 30.042 | 42.915 | 33.972 | 18.22 | 35.514 | 35.903 | 44.64 | 41.739 |
+| vco_kvco_min_mhz_v | 112.43 | 100.13 | 107.67 | 104.05 | 129.91 | 109.31 | 90.232 | 126.87 | 102.54 | 107.46 |
+| vco_kvco_max_mhz_v | 183.5 | 161.83 | 218.7 | 158.91 | 199.23 | 210.2 | 159.89 | 201.23 | 204.24 | 178.12 |
+| vco_tuning_steps_min | 2.4701 | 2.2038 | 2.6133 | 2.2916 | 2.7205 | 2.452 | 2.093 | 2.6862 | 2.516 | 2.3257 |
+| vco_amplitude_v | 0.45584 | 0.28655 | 0.66408 | 0.46378 | 0.43515 | 0.42821 | 0.48369 | 0.44905 | 0.53427 | 0.35839 |
+| vco_current_ma | 5.3043 | 4.5983 | 6.1514 | 4.5892 | 5.8581 | 5.6042 | 4.996 | 6.0489 | 5.2769 | 5.2869 |
+| vco_buf_cm_v | 0.67882 | 0.66565 | 0.69453 | 0.66613 | 0.63822 | 0.67263 | 0.69065 | 0.70063 | 0.63471 | 0.73417 |
+| vco_buf_swing_v | 0.87098 | 0.54705 | 1.27 | 0.88674 | 0.82945 | 0.81678 | 0.92787 | 0.85824 | 1.022 | 0.68432 |
+| vco_amplitude_range_v | 0.50324 | 0.3597 | 0.67657 | 0.53899 | 0.44764 | 0.43455 | 0.55388 | 0.4613 | 0.58169 | 0.40547 |
+| vco_buf_swing_range_v | 0.96089 | 0.68597 | 1.2954 | 1.0298 | 0.85277 | 0.82861 | 1.0615 | 0.88205 | 1.111 | 0.7746 |
+| vco_buf_current_ma | 2.6242 | 2.3557 | 2.956 | 2.2756 | 2.8655 | 2.8147 | 2.4803 | 3.0085 | 2.5228 | 2.696 |
+| vco_vce_peak_v | 1.2565 | 1.2447 | 1.2945 | 1.3091 | 1.1636 | 1.3062 | 1.2572 | 1.1698 | 1.2648 | 1.2752 |
+| vco_vcb_peak_v | 0.9861 | 0.81576 | 1.2676 | 0.97889 | 0.95357 | 1.0327 | 0.98191 | 0.97222 | 1.0898 | 0.92553 |
+| vco_amplitude_top_v | 0.6489 | 0.44106 | 0.89911 | 0.65091 | 0.62966 | 0.65468 | 0.65486 | 0.6408 | 0.7395 | 0.53585 |
+| vco_amplitude_bottom_v | 0.49049 | 0.30274 | 0.71943 | 0.48916 | 0.46951 | 0.46449 | 0.51108 | 0.48324 | 0.57781 | 0.38371 |
+| vco_vmid_v | 0.59953 | 0.5973 | 0.6019 | 0.59815 | 0.59439 | 0.59839 | 0.60133 | 0.59822 | 0.59849 | 0.60143 |
+| vctrl_min_v | 0.43583 | 0.42492 | 0.41969 | 0.42187 | 0.44536 | 0.43339 | 0.40376 | 0.43874 | 0.4161 | 0.44253 |
+| vctrl_max_v | 0.76096 | 0.78462 | 0.73962 | 0.76666 | 0.74423 | 0.7771 | 0.77032 | 0.74838 | 0.73777 | 0.78043 |
+| third_pole_mhz | 7.6209 | 7.6153 | 6.9411 | 6.5145 | 8.4539 | 10.387 | 5.7244 | 8.3619 | 6.3261 | 9.2185 |
+| third_pole_max_mhz | 11.592 | 15.684 | 11.413 | 10.841 | 13.991 | 20.425 | 9.1128 | 13.515 | 10.412 | 17.196 |
+| vco_start_settle_us | 1.286 | 1.8511 | 0.92813 | 1.5522 | 1.0443 | 1.4335 | 1.2599 | 0.93348 | 1.0029 | 1.4383 |
+| vco_start_step_mv | 0.34541 | 0.27956 | 0.44274 | 0.30216 | 0.36567 | 0.31257 | 0.37594 | 0.38733 | 0.38599 | 0.30425 |
+| vco_pn_1m_dbc | -114.78 | -111.03 | -118.2 | -113.99 | -112.4 | -111.71 | -117.64 | -113.72 | -116.12 | -112.45 |
+| vco_pn_1m_high_dbc | -114.78 | -111.03 | -118.2 | -113.99 | -112.4 | -111.71 | -117.64 | -113.72 | -116.12 | -112.45 |
+| vco_pn_1m_low_dbc | -116.11 | -111.85 | -119.07 | -115.55 | -113.33 | -112.21 | -118.52 | -114.57 | -117.51 | -113.39 |
+| vco_pn_band_high | 5 | 1 | 9 | 1 | 9 | 10 | 0 | 9 | 4 | 5 |
+| vco_pn_band_low | 11 | 6 | 15 | 6 | 15 | 15 | 6 | 15 | 10 | 11 |
+| cpu_s | 117.2 | 172.6 | 144.5 | 123.1 | 172.7 | 158.5 | 128.6 | 150 | 120.4 | 151.3 |
+
+The runs took the CPU below (ngspice and Python, user and system), on a machine that other work shared. The pfd bench at tt, the reference deck, took 31.2 CPU s there, so a short oscillator run cost 3.8 to 5.6 of its units and a divider cell run 0.5 to 0.7.
+
+| Run | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow | ff_hot_high | ff_cold_low | ss_hot_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| vco_short, CPU (s) | 118.7 | 174.2 | 145.9 | 124.7 | 174.0 | 160.2 | 129.9 | 151.6 | 121.8 | 152.8 |
+| div23_cell, CPU (s) | 15.8 | 17.8 | 20.6 | 17.5 | 16.8 | 16.5 | 20.9 | 15.8 | 19.0 | 15.7 |
+
+The table below compares the figures of the buffer at the seven corners of 9f3b4f6 with those of ac0de45.
+
+| Figure | Commit | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|---|---|
-| short_band_low | at most 2.9 GHz | 2.73157 met | 2.61292 met | 2.87002 met | 2.61692 met | 2.86608 met | 2.88184 met | 2.61044 met |
-| short_band_high | at least 3.04 GHz | 3.26546 met | 3.12838 met | 3.42079 met | 3.13065 met | 3.42516 met | 3.43616 met | 3.11449 met |
-| short_band_overlap | at least 0 MHz | 43.8406 met | 40.6718 met | 29.9798 met | 43.0044 met | 33.9226 met | 18.1641 met | 35.4965 met |
-| short_band_steps | at least 2 | 2.47064 met | 2.20427 met | 2.61743 met | 2.29104 met | 2.72075 met | 2.45255 met | 2.09227 met |
-| short_clock_swing | at least 0.5 V | 0.993997 met | 0.708839 met | 1.34119 met | 1.06426 met | 0.883267 met | 0.858462 met | 1.09601 met |
-| short_clock_cm | at least 0.55, at most 0.8 V | 0.7038 met | 0.719888 met | 0.720423 met | 0.563067 met | 0.733155 met | 0.712712 met | 0.724238 met |
-| short_vce_peak | at most 1.4 V | 1.25653 met | 1.24466 met | 1.29406 met | 1.30912 met | 1.16345 met | 1.30627 met | 1.25712 met |
-| short_vcb_peak | at most 3.8 V | 0.985676 met | 0.815172 met | 1.26584 met | 0.977479 met | 0.952774 met | 1.03146 met | 0.980618 met |
-| short_phase_noise_1m | at most -108 dBc/Hz | -114.797 met | -111.027 met | -118.223 met | -113.993 met | -112.399 met | -111.702 met | -117.635 met |
-| short_start_settle | at most 2.05 us | 1.28598 met | 1.85105 met | 0.928131 met | 1.55219 met | 1.0443 met | 1.43349 met | 1.25992 met |
-| short_third_pole | at least 5 MHz | 7.62093 met | 7.61527 met | 6.94111 met | 6.51447 met | 8.45391 met | 10.387 met | 5.72439 met |
-| short_vctrl_low | at least 0.35 V | 0.435361 met | 0.424435 met | 0.419335 met | 0.421345 met | 0.444912 met | 0.432972 met | 0.403577 met |
-| short_vctrl_high | at most 0.8 V | 0.760432 met | 0.784002 met | 0.744468 met | 0.765853 met | 0.74374 met | 0.776505 met | 0.769958 met |
+| Common mode (V) | 9f3b4f6 | 0.7038 | 0.71989 | 0.72042 | 0.56307 | 0.73316 | 0.71271 | 0.72424 |
+| Common mode (V) | ac0de45 | 0.67882 | 0.66565 | 0.69453 | 0.66613 | 0.63822 | 0.67263 | 0.69065 |
+| Swing in range (V) | 9f3b4f6 | 0.994 | 0.70884 | 1.3412 | 1.0643 | 0.88327 | 0.85846 | 1.096 |
+| Swing in range (V) | ac0de45 | 0.96089 | 0.68597 | 1.2954 | 1.0298 | 0.85277 | 0.82861 | 1.0615 |
+| Buffer current (mA) | 9f3b4f6 | 2.4024 | 2.1492 | 2.6976 | 2.138 | 2.5849 | 2.5734 | 2.2619 |
+| Buffer current (mA) | ac0de45 | 2.6242 | 2.3557 | 2.956 | 2.2756 | 2.8655 | 2.8147 | 2.4803 |
+| Phase noise at 1 MHz (dBc/Hz) | 9f3b4f6 | -114.8 | -111.03 | -118.22 | -113.99 | -112.4 | -111.7 | -117.64 |
+| Phase noise at 1 MHz (dBc/Hz) | ac0de45 | -114.78 | -111.03 | -118.2 | -113.99 | -112.4 | -111.71 | -117.64 |
+| Highest band (GHz) | 9f3b4f6 | 3.2655 | 3.1284 | 3.4208 | 3.1307 | 3.4252 | 3.4362 | 3.1145 |
+| Highest band (GHz) | ac0de45 | 3.2654 | 3.1283 | 3.4207 | 3.1305 | 3.4251 | 3.4361 | 3.1144 |
 
-| Figure | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|---|---|---|
-| band_low_ghz | 2.7316 | 2.6129 | 2.87 | 2.6169 | 2.8661 | 2.8818 | 2.6104 |
-| band_high_ghz | 3.2655 | 3.1284 | 3.4208 | 3.1307 | 3.4252 | 3.4362 | 3.1145 |
-| band_overlap_mhz | 43.841 | 40.672 | 29.98 | 43.004 | 33.923 | 18.164 | 35.496 |
-| vco_kvco_min_mhz_v | 112.54 | 100.16 | 107.61 | 104.11 | 129.94 | 109.35 | 90.306 |
-| vco_kvco_max_mhz_v | 183.62 | 161.84 | 218.86 | 158.98 | 199.24 | 210.17 | 160.12 |
-| vco_tuning_steps_min | 2.4706 | 2.2043 | 2.6174 | 2.291 | 2.7207 | 2.4526 | 2.0923 |
-| vco_amplitude_v | 0.4556 | 0.28644 | 0.66353 | 0.46353 | 0.4349 | 0.42787 | 0.48361 |
-| vco_current_ma | 5.3037 | 4.598 | 6.1507 | 4.5887 | 5.8575 | 5.6034 | 4.9957 |
-| vco_buf_cm_v | 0.7038 | 0.71989 | 0.72042 | 0.56307 | 0.73316 | 0.71271 | 0.72424 |
-| vco_buf_swing_v | 0.90039 | 0.56554 | 1.3148 | 0.9161 | 0.85926 | 0.84586 | 0.95817 |
-| vco_amplitude_range_v | 0.50282 | 0.35934 | 0.67673 | 0.53814 | 0.44736 | 0.43418 | 0.55349 |
-| vco_buf_swing_range_v | 0.994 | 0.70884 | 1.3412 | 1.0643 | 0.88327 | 0.85846 | 1.096 |
-| vco_buf_current_ma | 2.4024 | 2.1492 | 2.6976 | 2.138 | 2.5849 | 2.5734 | 2.2619 |
-| vco_vce_peak_v | 1.2565 | 1.2447 | 1.2941 | 1.3091 | 1.1635 | 1.3063 | 1.2571 |
-| vco_vcb_peak_v | 0.98568 | 0.81517 | 1.2658 | 0.97748 | 0.95277 | 1.0315 | 0.98062 |
-| vco_amplitude_top_v | 0.64819 | 0.4405 | 0.89759 | 0.64924 | 0.62899 | 0.65353 | 0.65341 |
-| vco_amplitude_bottom_v | 0.48992 | 0.30254 | 0.71898 | 0.48893 | 0.46922 | 0.46411 | 0.51089 |
-| vco_vmid_v | 0.59953 | 0.5973 | 0.6019 | 0.59815 | 0.59439 | 0.59839 | 0.60133 |
-| vctrl_min_v | 0.43536 | 0.42444 | 0.41934 | 0.42135 | 0.44491 | 0.43297 | 0.40358 |
-| vctrl_max_v | 0.76043 | 0.784 | 0.74447 | 0.76585 | 0.74374 | 0.77651 | 0.76996 |
-| third_pole_mhz | 7.6209 | 7.6153 | 6.9411 | 6.5145 | 8.4539 | 10.387 | 5.7244 |
-| third_pole_max_mhz | 11.592 | 15.684 | 11.413 | 10.841 | 13.991 | 20.425 | 9.1128 |
-| vco_start_settle_us | 1.286 | 1.8511 | 0.92813 | 1.5522 | 1.0443 | 1.4335 | 1.2599 |
-| vco_start_step_mv | 0.34541 | 0.27956 | 0.44274 | 0.30216 | 0.36567 | 0.31257 | 0.37594 |
-| vco_pn_1m_dbc | -114.8 | -111.03 | -118.22 | -113.99 | -112.4 | -111.7 | -117.64 |
-| vco_pn_1m_high_dbc | -114.8 | -111.03 | -118.22 | -113.99 | -112.4 | -111.7 | -117.64 |
-| vco_pn_1m_low_dbc | -116.16 | -111.88 | -119.1 | -115.56 | -113.33 | -112.2 | -118.49 |
-| vco_pn_band_high | 5 | 1 | 9 | 1 | 9 | 10 | 0 |
-| vco_pn_band_low | 11 | 6 | 15 | 6 | 15 | 15 | 6 |
-| cpu_s | 100.2 | 136.4 | 111.7 | 109.1 | 139.9 | 138.3 | 125.6 |
+The level shift draws 0.22 mA more at tt, and 0.33 mA more at ff_hot_high against the 2.68 mA of 87357b1 there. The phase noise moved by at most 0.02 dB and the highest band by at most 0.2 MHz. The least clock swing in the output range fell from 0.709 to 0.686 V at slow.
 
-The seven runs took the CPU below (ngspice and Python, user and system), on a machine on which the pfd bench at tt took 33.3 CPU s, against 93.4 CPU s in section 2. At slow and fast the cells of the parent commit were run beside them, with the same command in an export of that commit, to show which figures the change moves. The parent's runs took 25 to 30 % more CPU, which was not explained, and other work shared the machine.
+On 9f3b4f6 the least third pole at slow fell from 8.47 to 7.62 MHz against its parent, while the greatest stayed at 15.68 MHz. The filter and its vtune load did not change, so the lock points, which move with the band frequencies, meet a different entry of the filter's table. That was not examined further, and the row needs 5 MHz.
 
-| Run | tt | slow | fast | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|---|---|---|
-| 9f3b4f6, CPU (s) | 101.1 | 137.5 | 112.8 | 109.9 | 140.9 | 139.2 | 126.8 |
-| parent, CPU (s) | | 179.4 | 149.3 | | | | |
-
-The table below compares the figures that moved, at slow and fast.
-
-| Figure | slow, parent | slow, 9f3b4f6 | fast, parent | fast, 9f3b4f6 |
-|---|---|---|---|---|
-| vco_vce_peak_v | 1.3318 | 1.2447 | 1.363 | 1.2941 |
-| vco_vcb_peak_v | 0.89707 | 0.81517 | 1.323 | 1.2658 |
-| vco_buf_cm_v | 0.64768 | 0.71989 | 0.67673 | 0.72042 |
-| vco_amplitude_v | 0.28344 | 0.28644 | 0.65162 | 0.66353 |
-| vco_buf_swing_range_v | 0.70409 | 0.70884 | 1.3074 | 1.3412 |
-| band_high_ghz | 3.1394 | 3.1284 | 3.4265 | 3.4208 |
-| band_overlap_mhz | 41.057 | 40.672 | 26.287 | 29.98 |
-| vco_tuning_steps_min | 2.2029 | 2.2043 | 2.6188 | 2.6174 |
-| third_pole_mhz | 8.4701 | 7.6153 | 6.9415 | 6.9411 |
-| vco_start_settle_us | 1.846 | 1.8511 | 0.91322 | 0.92813 |
-| vco_pn_1m_dbc | -110.94 | -111.03 | -118.15 | -118.22 |
-
-The least third pole at slow fell from 8.47 to 7.62 MHz while the greatest stayed at 15.68 MHz. The filter and its vtune load did not change, so the lock points, which move with the band frequencies, meet a different entry of the filter's table. That was not examined further, and the row needs 5 MHz.
-
-The model bench's oscillator rows were rerun at slow, where the change moves them most (the clock common mode by 72 mV and the peak Vce by 75 mV at the -40 C extreme), and where the phase noise and the start settling have the least margin, with `signoff sim signoff/clkgen.toml model --corner slow -j 1 --out build/model-slow` on commit 9f3b4f6 (schematic with estimated wire loads, 431.7 CPU s). The table below gives each vco row against the worst figure of the sign-off table (whole run of a8fd3e5), which was at slow for every row but vco_overlap and vco_vcb_peak. Every other row of the bench that it measured at slow was met, and the three pump pulse rows were not run, since the bench runs the pulse sweep at tt only.
+For 9f3b4f6 the model bench's oscillator rows were rerun at slow, where that change moves them most (the clock common mode by 72 mV and the peak Vce by 75 mV at the -40 C extreme), and where the phase noise and the start settling have the least margin, with `signoff sim signoff/clkgen.toml model --corner slow -j 1 --out build/model-slow` on commit 9f3b4f6 (schematic with estimated wire loads, 431.7 CPU s). The table below gives each vco row against the worst figure of the sign-off table (whole run of a8fd3e5), which was at slow for every row but vco_overlap and vco_vcb_peak. Every other row of the bench that it measured at slow was met, and the three pump pulse rows were not run, since the bench runs the pulse sweep at tt only.
 
 | Row | Limit | a8fd3e5, worst | 9f3b4f6, slow |
 |---|---|---|---|
@@ -310,6 +319,8 @@ The model bench's oscillator rows were rerun at slow, where the change moves the
 
 The drawn divider cell's bench takes its clock from vco_buf itself, so it was rerun on 9f3b4f6 at tt, slow and fast (signoff/div23_cml.toml) and at the four crossings (benches/crossings_div23.toml), 15 to 24 CPU s a run. It counted 0 cycles off everywhere, and the clock to qp delay moved by at most 0.03 ps (53.03 ps at slow, 37.068 ps at fast, 42.86 ps at tt). The pfd bench at tt, the reference deck, took 33.3 CPU s on the same machine, so a short oscillator run cost 3.0 to 4.2 of its units and the model bench 13.0.
 
+With the level shift of ac0de45 the drawn divider cell's bench was rerun at the ten corners of the short bench above, with `signoff sim benches/crossings_level_div23.toml div23_cell --corner CORNER -j 1 --out build/dc-CORNER` (extracted cell, 15 to 21 CPU s a run). It counted 0 cycles off everywhere, and the clock to qp delay for division by 3 was 36.93 ps at fast, 42.74 ps at tt, 52.96 ps at slow and 39.27 to 49.85 ps at the other corners. The bench drives vco_buf from a fixed tank swing of 0.13 V a side, and the clock at the cell is now 0.486 to 0.493 V instead of 0.506 to 0.511 V, because the level shift's 2 pF bypass capacitor and the 0.1 pF of the output node divide it. With 1 pF bypass capacitors the clock at ss_rc_fast was 0.465 V and the cell counted 19 of 32 cycles off. The cell alone needs about 0.47 V there, whichever buffer drives it (Oscillator: clock level shift over temperature and supply).
+
 ## 4. Misses
 
 Every block ran at every crossing. The table below lists each row that was missed or not measured, with the run that found the cause. None was mended on 72642cb, and the three oscillator rows were mended afterwards (section 3). Each other mend changes a block or a CI deck whose sign-off benches would need reruns at tt, slow and fast that did not fit here, and the divider's lost division by 3 at ss_rc_fast has no cause found yet. Each stands in signoff/pending.
@@ -318,7 +329,7 @@ Every block ran at every crossing. The table below lists each row that was misse
 |---|---|---|---|---|---|---|
 | ff_hot | divider, every row | stop at 1.075 ns | | the solver, not the divider: at reltol 1e-3 in place of 3e-3 the whole deck met every row | Divider bench: start-up stop at the fast-hot crossing | crossing_divider_start |
 | ss_rc_fast | divider, every row | 0 of 98 cycles compared | 98 | the bench's fixed 50 uA reference against bcs loads stops the output; with the bias cell's 56.54 uA the whole deck gave 44 of 98 cycles one short, every odd ratio, a lost division by 3 whose cause is not found | Divider: no output, then no division by 3, at ss with bcs resistors | crossing_divider_reference |
-| ss_cold | vco_buf, clock common mode | 0.515 V | 0.55 to 0.8 V | the followers' cold Vbe with vcc at 1.425 V; mended on 9f3b4f6 with followers of Nx=10, now 0.563 V | Oscillator: clock common mode at ss and -40 C | crossing_vco_clock_cm |
+| ss_cold | vco_buf, clock common mode | 0.515 V | 0.55 to 0.8 V | the followers' cold Vbe with vcc at 1.425 V; mended on 9f3b4f6 with followers of Nx=10 (0.563 V), and held over temperature and vcc by the level shift of ac0de45 (0.666 V) | Oscillator: clock common mode at ss and -40 C | crossing_vco_clock_cm |
 | ff_hot | vco, bias lines settled | 2.656 us | 2.05 us | the tail transistor xmt's 6.4 nA of gate current through the tail line's filter resistor, which the start bypass removes; mended on 9f3b4f6 with half the resistor, now 1.044 us | Oscillator: bias lines settle late at ff and 125 C | crossing_vco_start |
 | ss_rc_fast | vco, peak Vce | 1.4022 V | 1.4 V | the base drop below vcc with the wcs HBT's Vbe and the bcs passives' amplitude; mended on 9f3b4f6 with a base drop of 0.28 V, now 1.306 V | Oscillator: peak Vce of the core pair with fast passives | crossing_vco_vce_peak |
 | ss_cold | cpump, bleed | 12.79 uA | 13 to 17 uA | the bleed's share falls with ss and cold; the device not found | Charge pump: bleed low at ss and -40 C | crossing_pump_bleed |

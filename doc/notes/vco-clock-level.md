@@ -28,3 +28,7 @@ The short bench on commit 9f3b4f6 gave 0.563 V at ss_cold and 0.704 to 0.733 V a
 The level still rises by about 1 mV/K with temperature (0.644 V at -40 C and 0.803 V at 125 C at tt in band 0) and follows vcc one for one. At ff with 1.575 V and 125 C, a combination the specification allows but no corner or crossing holds, band 0 gave 0.883 V, over the 0.8 V that the divider and the output buffer assume. The Nx=2 followers gave 0.814 V there, so that combination was already over before the change.
 
 The drawn divider cell's bench takes its clock from vco_buf itself and still counted 0 cycles off at every corner and crossing. The divider bench drives the chain at a fixed 0.675 V and the output buffer bench at 0.55 and 0.8 V, so neither was rerun.
+
+## 5. Level shift
+
+The followers now reach the clock outputs through a shift resistor whose current grows with vcc - Vbe - Vgs, against a fixed pull-up (Oscillator: clock level shift over temperature and supply). The level then holds 0.63 to 0.74 V over process, -40 to 125 C and vcc 1.425 to 1.575 V, and the short bench on commit ac0de45 gives 0.635 V at ff_cold_low and 0.734 V at ss_hot_high, the two new ends, and 0.700 V at ff with 1.575 V and 125 C.
