@@ -27,11 +27,11 @@ The table below gives the currents of the cell at its DC operating point, with t
 
 ## 3. Trials
 
-Each trial ran band 0 at vtune 0.85 V and band 9 at vtune 0.30 V alone, with the bias cell's operating point, the run's cells of commit 87357b1 and only vco_buf replaced (build/exp, schematic with estimated wire loads, about 2 CPU s a deck). The MOS and HBT corners move together, as in the crossings.
+Each trial ran band 0 at vtune 0.85 V and band 9 at vtune 0.30 V alone, with the bias cell's operating point, the run's cells of commit 87357b1 and only vco_buf replaced (build/exp, schematic with estimated wire loads, about 2 CPU s a deck). The MOS and HBT corners move together, as in the crossings, unless a corner is named otherwise.
 
 1. Replica with a small nmos diode (1 um wide, 2 to 4 um long), mirrored 1:1, no pull-up. The shift current at ff_hot_high was only 3.6 to 4.3 times that at ss_cold, because most of the replica's drop sat on the nmos diode in strong inversion, which falls with temperature. The cold end fell to 0.551 to 0.560 V and the hot end stayed at 0.83 to 0.87 V.
 2. The same with a pull-up. The mirror ratios had been set by finger count, but the kit's w is the total width of all fingers, so the pull-down came out 1:1 instead of 9:1 and the pull-up 1:1 instead of 2:3. The level rose to 0.705 V at ss_cold and 0.953 V at ff_hot_high.
-3. Wide nmos diode (4 um a finger, 1 um long), replica 18.7 kOhm mirrored 1:4, shift 3.4 kOhm. The level held 0.627 to 0.743 V at the six corners of section 4, but the buffer drew 3.11 mA at ff_hot_high against 2.67 mA.
+3. Wide nmos diode (4 um a finger, 1 um long), replica 18.7 kOhm mirrored 1:4, shift 3.4 kOhm. The level held 0.627 to 0.743 V at tt, ss_cold, ff_rc_slow and the three corners of section 5, but the buffer drew 3.11 mA at ff_hot_high against 2.67 mA.
 4. Shift 5 kOhm and replica 29 kOhm, which cut the pull-down current by a third for the same shift, with the pull-up set so the level is centred, and the switch of section 2. The short bench met every row at all ten corners of section 5 (commit 63c943d). The drawn divider cell's bench, however, counted 19 of 32 cycles off at ss_rc_fast, where its clock fell from 0.511 to 0.465 V. That bench drives the buffer from a fixed tank swing of 0.13 V a side, and the 1 pF bypass capacitor lost 9 % of the clock to the 0.1 pF of the output node. In copies of the bench's deck at ss_rc_fast (build/divexp, 13 to 15 CPU s each), the former buffer at 0.1175 V a side gave 0.462 V and 24 cycles off, and the new one at 0.14 V a side gave 0.500 V and none. The cell alone therefore needs about 0.47 V at ss_rc_fast, whichever buffer drives it.
 5. Bypass capacitors of 2 pF. The bench's clock at ss_rc_fast became 0.486 V, and the cell counted no cycle off there or at ff_hot (0.487 V) in the copied decks. This is the cell.
 
