@@ -317,6 +317,8 @@ For 9f3b4f6 the model bench's oscillator rows were rerun at slow, where that cha
 | vco_phase_noise_1m | at most -108 dBc/Hz | -110.94 (slow) | -111.027 met |
 | vco_start_settle | at most 2.05 us | 1.846 (slow) | 1.85105 met |
 
+The same command on ac0de45 (472.5 CPU s, 15.1 reference units) met every oscillator row at slow: vco_clock_cm 0.665666 V, vco_clock_swing 0.68597 V, vco_vce_peak 1.30752 V, vco_phase_noise_1m -111.029 dBc/Hz and vco_start_settle 1.85105 us. Every other row that it measured at slow was met, and the three pump pulse rows were again not run.
+
 The drawn divider cell's bench takes its clock from vco_buf itself, so it was rerun on 9f3b4f6 at tt, slow and fast (signoff/div23_cml.toml) and at the four crossings (benches/crossings_div23.toml), 15 to 24 CPU s a run. It counted 0 cycles off everywhere, and the clock to qp delay moved by at most 0.03 ps (53.03 ps at slow, 37.068 ps at fast, 42.86 ps at tt). The pfd bench at tt, the reference deck, took 33.3 CPU s on the same machine, so a short oscillator run cost 3.0 to 4.2 of its units and the model bench 13.0.
 
 With the level shift of ac0de45 the drawn divider cell's bench was rerun at the ten corners of the short bench above, with `signoff sim benches/crossings_level_div23.toml div23_cell --corner CORNER -j 1 --out build/dc-CORNER` (extracted cell, 15 to 21 CPU s a run). It counted 0 cycles off everywhere, and the clock to qp delay for division by 3 was 36.93 ps at fast, 42.74 ps at tt, 52.96 ps at slow and 39.27 to 49.85 ps at the other corners. The bench drives vco_buf from a fixed tank swing of 0.13 V a side, and the clock at the cell is now 0.486 to 0.493 V instead of 0.506 to 0.511 V, because the level shift's 2 pF bypass capacitor and the 0.1 pF of the output node divide it. With 1 pF bypass capacitors the clock at ss_rc_fast was 0.465 V and the cell counted 19 of 32 cycles off. The cell alone needs about 0.47 V there, whichever buffer drives it (Oscillator: clock level shift over temperature and supply).
