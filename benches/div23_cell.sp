@@ -8,7 +8,7 @@ div23_cell bench: one div23_cml cell at 3.5 GHz dividing by 2 and by 3
 .include cells/cml2cmos.spice
 
 .param fin    = 3.5e9
-.param ckamp  = 0.13
+.param ckamp  = 0.14
 .param tswap  = 12.5n
 
 * supplies, the cell under test on its own line
@@ -36,7 +36,7 @@ xcb3  vck   0    cap_cmim w=10u l=10u
 xcb4  vbp   vdd  cap_cmim w=10u l=10u
 
 * ----------------------------------------------------------------------------
-* Clock from vco_buf, its tank swinging about vcc. 0.13 V a side gives about
+* Clock from vco_buf, its tank swinging about vcc. 0.14 V a side gives about
 * 0.5 V peak to peak differential at the cell, the lower bound held on the
 * vco_buf clock.
 * ----------------------------------------------------------------------------

@@ -254,3 +254,38 @@ def test_loop_table_fails_on_a_missing_input(tmp_path, damage):
                                if "crossing_jitter," not in line))
     with pytest.raises(table.TableError):
         table.loop_table([case], corners)
+
+
+# ----------------------------------------------------------------------------
+# Clock level extremes
+# ----------------------------------------------------------------------------
+def configuration(name):
+    with open(ROOT / "benches" / name, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def corners_of(name):
+    return {corner["name"]: corner for corner in configuration(name).get("corner", [])}
+
+
+def range_end(corner):
+    return corner["process"], corner["hbt"], corner["temp"], corner["params"]["vcc"]
+
+
+def test_level_extremes_sit_at_the_ends_of_every_range():
+    lowest = corners_of("crossings.toml")["ss_cold"]
+    level = corners_of("crossings_level.toml")
+    assert range_end(lowest) == ("ss", "wcs", -40, 1.425)
+    assert range_end(level["ff_hot_high"]) == ("ff", "bcs", 125, 1.575)
+    assert range_end(level["ff_cold_low"]) == ("ff", "bcs", -40, 1.425)
+    assert range_end(level["ss_hot_high"]) == ("ss", "wcs", 125, 1.575)
+    assert level["ff_hot_high"]["vdd"] == level["ss_hot_high"]["vdd"] == 1.26
+    assert level["ff_cold_low"]["vdd"] == 1.14
+
+
+def test_level_files_add_the_same_corners_to_their_crossings():
+    assert configuration("crossings_level.toml")["include"] == "benches/crossings.toml"
+    assert configuration("crossings_level_div23.toml")["include"] == "benches/crossings_div23.toml"
+    level = corners_of("crossings_level.toml")
+    assert level == corners_of("crossings_level_div23.toml")
+    assert not set(level) & set(corners_of("crossings.toml"))
