@@ -205,7 +205,7 @@ gives each finding, its fix in this tree and the run that covers it.
        unfiltered noise, about -107 dBc/Hz at 1 MHz from that network alone.
      - Costs jitter margin
      - RC filters of 125 kOhm and 20 pF on vg1, vg2 and the tail gate line
-       (40 to 67 kHz), tail devices 1 um long, and a start bypass driven by
+       (40 to 67 kHz, the tail line's resistor since halved, F23), tail devices 1 um long, and a start bypass driven by
        ``vco_start`` during the bias wait, because the filters alone took 19
        to 31 us to settle.
      - Own rows ``vco_phase_noise_1m`` and ``vco_start_settle`` of the
@@ -435,9 +435,20 @@ gives each finding, its fix in this tree and the run that covers it.
        common mode is 0.515 V at slow-cold and low supply against at least
        0.55 V.
      - Costs reliability margin, may stop the first divider cell
-     - Not made yet.
-     - Not covered yet: ``crossing_vco_vce_peak`` and
-       ``crossing_vco_clock_cm`` in signoff/pending (doc/notes/vco-crossings.md).
+     - The core's base drop below vcc is 0.28 V in place of 0.36 V, which
+       lowers the peak Vce one for one (1.306 V at ss_rc_fast, at most
+       1.363 V at every corner and crossing at -40, 27 and 125 C in
+       single-band decks). vco_buf's followers are Nx=10 and reach their
+       outputs through a level shift whose currents cancel the Vbe drift,
+       so the clock level holds 0.635 to 0.734 V over process, -40 to
+       125 C and vcc 1.425 to 1.575 V. The tail line's filter resistor is
+       halved, since the tail device's gate current through it delayed the
+       bias lines at ff and 125 C (doc/notes/vco-vce-peak.md,
+       vco-clock-level.md, vco-level-shift.md, vco-start-gate-current.md).
+     - ``vco_vce_peak``, ``vco_clock_cm`` and ``vco_start_settle`` of the
+       ``model`` bench at every corner, and the short oscillator bench's
+       rows at the four crossings and three level extremes
+       (benches/crossings_level.toml, doc/crossings.md section 3).
    * - F24
      - In mash_mode 1 and 2 a change of frac to 0 leaves the stages running,
        and the ratio keeps moving from 21 to 27 at an integer word.

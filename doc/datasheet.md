@@ -41,9 +41,9 @@ The sign-off corners are listed below. The crossings of the ranges (slow process
 
 ## 4. Oscillator
 
-The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of 12 at 27 C with the top metal's temperature coefficient) with 2.08 pF of fixed MIM, a binary bank of 16 bands and two varactor sections biased 0.38 V apart to flatten Kvco over vtune. The plates of an off bank capacitor are held at vdd from the inverted band bit, so the off switch stays off at the negative peak of the swing. The 5 mA tail is a mirror of the bias current with 1 um devices. The varactor gates sit one Vbe above ground plus fixed offsets, so they fall about 1.1 mV/K and cancel the drift of the varactor threshold and of the coil's Q.
+The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of 12 at 27 C with the top metal's temperature coefficient) with 2.08 pF of fixed MIM, a binary bank of 16 bands and two varactor sections biased 0.38 V apart to flatten Kvco over vtune. The plates of an off bank capacitor are held at vdd from the inverted band bit, so the off switch stays off at the negative peak of the swing. The 5 mA tail is a mirror of the bias current with 1 um devices. The core's bases sit 0.28 V below vcc, which keeps the pair's peak Vce under 1.37 V where fast passives raise the tank's amplitude against slow HBTs (doc/notes/vco-vce-peak.md). vco_buf's emitter followers (Nx=10) reach their outputs through a 5 kOhm level shift that carries a replica current growing with vcc less Vbe against a fixed pull-up, so the clock level holds 0.635 to 0.734 V over process, -40 to 125 C and vcc 1.425 to 1.575 V (doc/notes/vco-level-shift.md). The varactor gates sit one Vbe above ground plus fixed offsets, so they fall about 1.1 mV/K and cancel the drift of the varactor threshold and of the coil's Q.
 
-The varactor gate lines and the tail's gate line are filtered by 125 kOhm and 20 pF (40 to 67 kHz over the corners), because their noise otherwise sets the phase noise at 1 MHz. The filters would take 19 to 31 us to settle from en, so `start` shorts their resistors during the bias wait and the lines settle within 2 us.
+The varactor gate lines are filtered by 125 kOhm and 20 pF (40 to 67 kHz over the corners) and the tail's gate line by 62.5 kOhm and 20 pF, because their noise otherwise sets the phase noise at 1 MHz. The tail line's resistor is half the others, since the tail device's gate current of 6.4 nA at ff and 125 C through it shifts the line when the bypass opens (doc/notes/vco-start-gate-current.md). The filters would take 19 to 31 us to settle from en, so `start` shorts their resistors during the bias wait and the lines settle within 2 us.
 
 The table below gives the oscillator figures, which the bench `model` now measures with the functions of benches/vco.py (schematic). They come from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), when the bench `vco` still made these runs, and the model bench repeated every one of them to the digits printed at each corner (doc/notes/bench-share.md), except the mean Kvco of bands 0 and 15, which comes from the vco bench run with `signoff sim` at each corner on the same oscillator cell before that run (schematic); the run of 31af289 prints only the least and largest Kvco over every band and vtune, 111 to 205, 83 to 176 and 95 to 229 MHz/V at tt, slow and fast. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. The band edges and the least band overlap are sign-off rows, given in section 14. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
 
@@ -348,7 +348,7 @@ The 27 C column is the run `signoff sim signoff/clkgen.toml pfd --corner tt -j 1
 
 ## 13. Area
 
-The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of build/layout/div23_cml.gds made by `make extracted` (layout/div23_cml.py) on commit fce6552. Every other block is an estimate from its schematic by `python3 benches/area.py --drawn div23_cml=5659.5` (commit 45d1aa7), which sums the footprints of the devices in cells/*.spice and multiplies them by a layout factor. The footprints are those of the kit's own PCells and cells, measured from their bounding boxes, and are listed below.
+The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of build/layout/div23_cml.gds made by `make extracted` (layout/div23_cml.py) on commit fce6552. Every other block is an estimate from its schematic by `python3 benches/area.py --drawn div23_cml=5659.5` (commit dd18ef6), which sums the footprints of the devices in cells/*.spice and multiplies them by a layout factor. The footprints are those of the kit's own PCells and cells, measured from their bounding boxes, and are listed below.
 
 | Device | Footprint |
 |---|---|
@@ -369,20 +369,20 @@ The areas are listed below. The logic's row is the standard-cell area area_um2 o
 | div23_cml | 2 | 5659.5 | 11319 | drawn, bounding box |
 | bias | 1 | 8929 | 8929 | estimate, 4233 um2 of devices, 1719 of them MIM |
 | pfd | 1 | 628 | 628 | estimate, 224 um2 of devices, 198 of them kit standard cells |
-| cpump | 1 | 110093 | 110093 | estimate, 92510 um2 of devices, 87610 of them MIM (the gate-line filters' 110 pF) |
+| cpump | 1 | 117339 | 117339 | estimate, 95098 um2 of devices, 87610 of them MIM (the gate-line filters' 110 pF) |
 | lpf | 1 | 116912 | 116912 | estimate, 106180 um2 of devices, 106112 of them MIM (147.7 pF) |
-| vco | 1 | 63097 | 63097 | estimate, 52590 um2 of devices, 49502 of them MIM |
+| vco | 1 | 62772 | 62772 | estimate, 52474 um2 of devices, 49502 of them MIM |
 | coil | 1 | 44611 | 44611 | assumed footprint, above |
-| vco_buf | 1 | 819 | 819 | estimate, 293 um2 of devices |
+| vco_buf | 1 | 5914 | 5914 | estimate, 3884 um2 of devices, 2918 of them MIM |
 | cml2cmos | 2 | 546 | 1092 | estimate, 195 um2 of devices |
 | cmos2cml | 4 | 98 | 392 | estimate, 35 um2 of devices |
 | div23_cmos | 2 | 314 | 628 | estimate, 112 um2 of devices |
 | obuf | 1 | 2008 | 2008 | estimate, 999 um2 of devices, 464 of them MIM |
-| mmd, own devices | 1 | 797 | 797 | estimate, 589 um2 of devices, 502 of them MIM |
-| Analog blocks in all | | | 361326 | drawn and estimates |
+| mmd, own devices | 1 | 1013 | 1013 | estimate, 743 um2 of devices, 627 of them MIM |
+| Analog blocks in all | | | 373558 | drawn and estimates |
 | Logic (rtl/clkgen_ctrl.sv) | 1 | 166575 | 166575 | routed standard cells of the flow bench, die 361,616 um2 |
 
-The MIM of the loop filter and of the pump's gate-line filters takes 0.21 mm2 of the 0.36 mm2, and the oscillator's MIM and the coil most of the rest.
+The MIM of the loop filter and of the pump's gate-line filters takes 0.21 mm2 of the 0.37 mm2, and the oscillator's MIM and the coil most of the rest.
 
 ## 14. Sign-off results
 
