@@ -71,14 +71,22 @@ def crossover(p, f_low=1e3, f_high=1e9, points=4000):
     level = np.log(np.abs(open_loop(f, p)))
     if not np.all(np.isfinite(level)):
         raise ValueError("open loop gain is not finite on the search grid")
+    fall = last_fall(f, level, lambda freq: np.log(np.abs(open_loop(freq, p))))
+    if fall is None:
+        raise ValueError(f"|G| does not cross 1 between {f_low:.3g} and {f_high:.3g} Hz")
+    return fall
+
+
+def last_fall(f, level, level_of):
+    """Last frequency where level falls through 0 on grid f, refined by bisection of level_of."""
     falls = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
     if falls.size == 0:
-        raise ValueError(f"|G| does not cross 1 between {f_low:.3g} and {f_high:.3g} Hz")
+        return None
 
     low, high = f[falls[-1]], f[falls[-1] + 1]
     for _ in range(60):
         middle = np.sqrt(low * high)
-        if np.log(np.abs(open_loop(middle, p))) > 0:
+        if level_of(middle) > 0:
             low = middle
         else:
             high = middle
@@ -110,18 +118,10 @@ def closed_bandwidth(p, f_low=1e3, f_high=1e9, points=4000):
         raise ValueError("closed loop gain is not finite on the search grid")
     if level[0] < -0.01:
         raise ValueError(f"|T| is {np.exp(level[0] / 2) / np.sqrt(2):.3g} at {f_low:.3g} Hz, not 1")
-    falls = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
-    if falls.size == 0:
+    fall = last_fall(f, level, excess)
+    if fall is None:
         raise ValueError(f"|T| does not fall 3 dB between {f_low:.3g} and {f_high:.3g} Hz")
-
-    low, high = f[falls[-1]], f[falls[-1] + 1]
-    for _ in range(60):
-        middle = np.sqrt(low * high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return np.sqrt(low * high)
+    return fall
 
 
 def worst_phase_margin(cases):
