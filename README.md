@@ -102,9 +102,9 @@ Every row not met, and every finding that is open, is listed with its reason in 
 
 - The pump's charge slope error at slow is 12.69 % against at most 10 %, after three recorded attempts (doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md). The slope and both zero-charge lead rows are met at tt in CI and at fast, and the zero-charge lead rows also at slow, in the whole run of 41a03af pinned to two cores, which judged the pump sweep at every corner. CI runs the sweep at tt only, because at slow and fast it costs 34 reference units and that run came to 360 units against the baseline of 318 (doc/notes/ci-cpu-budget.md). `make pump-pulse` runs it at slow and fast.
 - The whole run's cost in reference units is the figure to cut. CI leaves out the pump sweep at slow and fast and the -400 ps ten-cycle run of the loop bench (`make loop-corners` makes it) to stay under the baseline (doc/notes/ci-cpu-budget.md).
-- At the crossings (doc/crossings.md) six figures miss: the divider bench stops at fast-hot (a solver stop, cured by a tighter reltol) and loses its division by 3 at slow transistors with fast passives, the oscillator's bias lines settle in 2.66 us against 2.05 us at fast-hot, the clock common mode is 0.515 V against 0.55 V at slow-cold, the core's peak Vce is 1.402 V against 1.4 V at slow transistors with fast passives, and the bleed is 12.79 uA against 13 uA at slow-cold. None is mended yet.
+- At the crossings (doc/crossings.md) every block's short bench and the model bench's loop figures are met, but the pump's charge slope error at fast-hot (10.21 %) and at slow transistors with fast passives (13.82 %), the same fall at vctrl 0.8 V as at slow. The divider's lost division by 3 and its start-up stop, the oscillator's peak Vce, clock level and bias settling, and the bleed at slow-cold, all found there earlier, are mended.
 - The spread-spectrum headroom rule in the registers is safe but strict: it refuses 22 to 31 of 71 words of the model's sweep already at 0.1 % in the whole run of d8e8de4, where the loop could hold nearly all of them (datasheet section 9).
-- The divider bench's deck is fragile under other step caps (cause not found, doc/notes/divider-bench-cpu.md).
+- The divider bench's deck stops at fast under a 60 ps step cap (cause not found, doc/notes/divider-crossing-start.md). The committed deck runs at every corner and crossing.
 
 ## 6. Use
 
@@ -116,6 +116,8 @@ make test
 ```
 
 The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests, the reference deck (benches/reference.sp) and then the sign-off, and prints its wall and CPU minutes and its cost in units of the reference deck's CPU time. `make layout-plot` redraws doc/layout_div23_cml.png. `make flow` takes the logic through the stock OpenROAD flow (flow/run.py), and `make flow-plot` redraws doc/layout_logic.png from its routed GDS. `make crossings` runs each block's shortest bench at the four crossings of the supply and temperature ranges (doc/crossings.md), and `make mash-compare` compares the four modulators through the loop fitted at tt. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench with its -400 ps ten-cycle run as well at all three corners into build/loop-corners, and `make curves` regenerates the tuning tables in model/curves. After a whole run, `make results COMMIT=... RUN="..."` copies the run's values files into doc/results/ and writes the results tables of section 3 and of datasheet section 14 from them (benches/results_table.py, which `--check` compares with the documents).
+
+`make crossings` runs each block's shortest bench and the model bench with its pump sweep at the four crossings of the ranges, outside CI, in about 95 CPU minutes, and `make crossings-loop` the model bench alone (doc/crossings.md).
 
 ## 7. Tools
 
