@@ -290,16 +290,11 @@ The whole CI run on a clean clone of commit a8fd3e5 met every row at every corne
 
 | Item | Best figure | Limit | Attempts and notes |
 |---|---|---|---|
-| Pump charge slope, slow | 12.69 % (whole run of 41a03af) | at most 10 % | three, doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md. Met at tt (7.74 %) and at fast (6.00 %) |
+| Pump charge slope, slow | 12.71 % (pulse_corners bench on commit a6e91f0, 12.69 % in the whole run of 41a03af) | at most 10 % | three, doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md. Met at tt (7.89 %) and at fast (5.98 %) |
 | Pump zero-charge lead, slow and fast | 0.969 to 1.048 ns (whole run of 41a03af) | 0.90 to 1.10 ns | met, but judged at tt only in CI, since the pump sweep at slow and fast costs 34 reference units (doc/notes/ci-cpu-budget.md) |
 | Cost of one whole CI run | 360 reference units, 162.5 CPU minutes, 84 min 19 s pinned to two cores (run of 41a03af) | baseline of 318 units, aim of 100 CPU minutes | five rounds of cuts, doc/notes/ci-cpu-budget.md; the pump sweep at slow and fast and the -400 ps ten-cycle run are out of CI since |
-| Divider deck start-up | stops under other step caps | | cause not found (doc/notes/divider-bench-cpu.md) |
-| Divider at ff_hot | solver stop at 1.075 ns | | reltol 1e-3 cures it (doc/notes/divider-crossing-start.md) |
-| Divider at ss_rc_fast | 44 of 98 cycles one short | 0 | first cell loses its division by 3, cause not found (doc/notes/divider-crossing-reference.md) |
-| Oscillator bias lines at ff_hot | 2.656 us | at most 2.05 us | leakage through the 125 kOhm filter resistor (doc/notes/vco-crossings.md) |
-| Clock common mode at ss_cold | 0.515 V | at least 0.55 V | cold follower Vbe at low vcc (doc/notes/vco-crossings.md) |
-| Core peak Vce at ss_rc_fast | 1.4022 V | at most 1.4 V | doc/notes/vco-crossings.md |
-| Pump bleed at ss_cold | 12.79 uA | 13 to 17 uA | doc/notes/pump-crossing-bleed.md |
+| Divider deck start-up | stops at fast under a 60 ps step cap | | cause not found, the committed deck runs at every corner and crossing (doc/notes/divider-crossing-start.md) |
+| Pump charge slope at ff_hot and ss_rc_fast | 10.21 % and 13.82 % (make crossings-loop on commit dd18ef6, schematic) | at most 10 % | the attempts of the slope at slow, doc/crossings.md section 5 |
 | Spread-spectrum headroom rule | refuses 22 to 31 of 71 words at 0.1 % | | safe but strict, per-band constants not built (section 9) |
 
 The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in an earlier version of the design and did not settle within that time (loop_full.md). The logic's power is not simulated.
