@@ -117,7 +117,7 @@ make test
 
 The whole sign-off is `make signoff`, which first draws the CML divider cell (`make layout`, build/layout/div23_cml.gds), extracts it (`make extracted`), and then runs signoff/div23_cml.toml on the drawn cell and signoff/clkgen.toml on the whole IP, whose benches simulate the extracted cell. `.ci/run` runs the tests, the reference deck (benches/reference.sp) and then the sign-off, and prints its wall and CPU minutes and its cost in units of the reference deck's CPU time. `make layout-plot` redraws doc/layout_div23_cml.png. `make flow` takes the logic through the stock OpenROAD flow (flow/run.py), and `make flow-plot` redraws doc/layout_logic.png from its routed GDS. `make crossings` runs each block's shortest bench at the four crossings of the supply and temperature ranges (doc/crossings.md), and `make mash-compare` compares the four modulators through the loop fitted at tt. `make bench BENCH=divider CORNER=slow` runs one bench at one corner, `make loop-corners` runs the loop bench with its -400 ps ten-cycle run as well at all three corners into build/loop-corners, and `make curves` regenerates the tuning tables in model/curves. After a whole run, `make results COMMIT=... RUN="..."` copies the run's values files into doc/results/ and writes the results tables of section 3 and of datasheet section 14 from them (benches/results_table.py, which `--check` compares with the documents).
 
-`make crossings` runs each block's shortest bench and the model bench with its pump sweep at the four crossings of the ranges, outside CI, in about 95 CPU minutes, and `make crossings-loop` the model bench alone (doc/crossings.md).
+`make crossings` runs each block's shortest bench and the model bench with its pump sweep at the four crossings of the ranges, outside CI, in about 104 CPU minutes (doc/crossings.md section 2), and `make crossings-loop` the model bench alone (doc/crossings.md).
 
 ## 7. Tools
 
