@@ -12,15 +12,15 @@ The deck that signoff wrote (band 12, Kvco 128 MHz/V) was copied five times and 
 |---|---|---|
 | none (the CI run) | stop at 3.8507 us | 709 |
 | largest step 190 ps in place of 200 ps | ran to 5.72 us | 986 |
-| bias instance last in the netlist | see below | |
-| method gear | see below | |
-| print step 25 ps in place of 20 ps | see below | |
-| largest step 150 ps | see below | |
+| bias instance last in the netlist | ran to 5.72 us | 1040 |
+| method gear | stopped by hand at 1160 CPU s, before its end, to free the cores | |
+| print step 25 ps in place of 20 ps | ran to 5.72 us | 1005 |
+| largest step 150 ps | ran to 5.72 us | 997 |
 
 ## Cause
 
-Not found. As in doc/notes/loop-fast-settle-timestep.md, the node that ngspice names does not switch there, and a change of the time step sequence alone passes the point, so the stall is the solver's on one step of this deck.
+Not found. As in doc/notes/loop-fast-settle-timestep.md, the node that ngspice names does not switch there, and each of four changes to the time step sequence or the matrix order passes the point, so the stall is the solver's on one step of this deck.
 
 ## Change
 
-The settling run's largest step is 190 ps. The whole CI run of the following commit shows whether tt and slow still run through and how far the loop rows moved.
+The settling run's largest step is 190 ps, the smallest of the changes that passed, which leaves the deck's method and order alone. The whole CI run of the following commit shows whether tt and slow still run through and how far the loop rows moved.
