@@ -94,7 +94,7 @@ The four modulators compare as below through the loop fitted to the schematic at
 
 ## 4. Area and power
 
-The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated from their schematics at 0.37 mm2 in all, more than half of it the MIM of the loop filter and the pump's gate-line filters (`python3 benches/area.py` on commit dd18ef6, an estimate from the schematics, datasheet section 13). The logic routes in 166,575 um2 of standard cells on a 0.36 mm2 die (flow bench of the whole run of d8e8de4, routed layout). The locked loop's power at tt is in the results table (section 3). In the whole run of a8fd3e5 it draws 17.27 mW at slow and 25.31 mW at fast on transistors with the extracted divider cells, in the ten-cycle run at +400 ps. At tt it draws 21.01 and 20.99 mW at -40 and 125 C (loop_power bench on commit 8276c00, schematic with the extracted divider cells). The logic's power is not simulated.
+The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated from their schematics at 0.37 mm2 in all, more than half of it the MIM of the loop filter and the pump's gate-line filters (`python3 benches/area.py` on commit dd18ef6, an estimate from the schematics, datasheet section 13). The logic routes in 166,613 um2 of standard cells on a 0.36 mm2 die (flow bench of the whole run of ec8f57d, routed layout). The locked loop's power at tt is in the results table (section 3). In the whole run of ec8f57d it draws 18.28 mW at slow and 26.65 mW at fast on transistors with the extracted divider cells, in the ten-cycle run at +400 ps. At tt it draws 21.01 and 20.99 mW at -40 and 125 C (loop_power bench on commit 8276c00, schematic with the extracted divider cells). The logic's power is not simulated.
 
 ## 5. Not met
 

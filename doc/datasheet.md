@@ -175,19 +175,19 @@ With SSC on at enable and bands 16 MHz apart, the search counted at the centre w
 
 The bench `flow` (flow/run.py, `make flow`) takes the logic, rtl/*.sv with clkgen_ctrl as the top, through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into build/flow, up to detailed routing and the flow's final extraction. The SDC (flow/clkgen.sdc) sets ref_clk at 8 ns and div_clk at 4.7 ns, the fastest divider clock of the band search, with port budgets against the mean clock arrival and a 5 % derate early and late. Each crossing is bounded at its first synchroniser stage by set_max_delay -ignore_clock_latency and has no hold check. The Gray count must reach the falling-edge flops within 2.0 ns, since in lock that edge lies 2.3 ns or more after the divider edge. The returned toggle has one reference period, and the toggle, the word and the modulator's run bit have one divider period into the divider side. The spread-spectrum settings and the span's quotient and remainder cross inside the word, so none of them crosses on its own. The timing script counts every path between the two clocks at each corner and fails if one of them is not under such a bound. The asynchronous reset is bound to half a reference period. The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together and reads the SDC again once the clock tree is built. The script then times the routed layout (6_final.odb with the flow's extraction at nominal RC) in OpenSTA one corner at a time. The wide adders are synthesised as Han-Carlson prefix adders, every cell is padded by one site on each side, and setup repair runs without its buffer move (doc/notes/flow-adders-and-routing.md). Global routing leaves most of Metal2, which carries the cells' pin jogs, to the detailed router (layer adjustment 0.8 on Metal2 and 0.3 above), which cut the router's first pass by 39 % side by side (doc/notes/flow-cpu.md).
 
-The figures below come from the flow bench of the whole CI run on a clean clone of commit d8e8de4 (routed layout, the flow's own extraction), with the spread-spectrum profile and mash_mode 2 in the logic.
+The figures below come from the flow bench of the whole CI run on a clean clone of commit ec8f57d (routed layout, the flow's own extraction), with the spread-spectrum profile, mash_mode 2 and the zero-word clear in every mode in the logic. The CPU line is that of the run of d8e8de4.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| Worst setup slack (ns) | 0.214 | 1.774 | at least 0 |
-| Worst hold slack (ns) | 0.290 | 0.091 | at least 0 |
+| Worst setup slack (ns) | 0.245 | 1.776 | at least 0 |
+| Worst hold slack (ns) | 0.296 | 0.094 | at least 0 |
 
 | Figure | Value |
 |---|---|
 | Violations after detailed routing | 0 |
 | Paths between the clocks, of them without a bound | 72, 0 |
-| Standard-cell area (um^2) | 166,575 |
-| Cells, of them flip-flops | 11,808, 865 |
+| Standard-cell area (um^2) | 166,613 |
+| Cells, of them flip-flops | 11,841, 865 |
 | CPU and wall time of the bench, two threads beside the other benches | 2092 s, 1874 s |
 
 The spread-spectrum profile's step register took the worst setup path of the run before, -0.433 ns at slow, through a 13-bit sum of error and remainder and a 14-bit difference less the period. The profile now registers the remainder less the period, so the two sums run side by side (doc/notes/flow-adders-and-routing.md). The routed layout of this run is drawn in doc/layout_logic.png (generator layout/plot.py, `make flow-plot`).
@@ -262,31 +262,31 @@ The settling run starts 1.0 ns behind lock. Its first compared divider edge and 
 
 A ten-cycle run with every block on transistors then starts in lock from the settling run's vctrl, with each reference edge ahead of its predicted divider edge by the settling run's lead in lock plus 400 ps. It covers the reset cycle left and ten reference cycles at the modulator's words, and over the same ten reference periods it gives the divider count, the net charge into the filter, the change of vctrl and the power. The sign is right when the charge and the change of vctrl both have the sign that opposes the offset, and the pump gain is the charge against zero charge at the lead in lock. `make loop-corners` (bench loop_both) adds a second run at -400 ps from the same state, which CI leaves out for its cost (doc/notes/loop-correction-sign.md).
 
-CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit a8fd3e5, and the -400 ps figures from the whole run of 41a03af, pinned to two cores, which made both runs with the same settling run. The two CML divider cells are extracted from their layout and every other block is a schematic. The divider run and the ten-cycle runs read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run. The settled frequency error, the start, the model against transistors, the divider count and the sign, and the power at tt are sign-off rows, given in section 14.
+CI runs the bench at every corner. The figures below are from the whole sign-off run on a clean clone of commit ec8f57d, and the -400 ps figures from the whole run of 41a03af, pinned to two cores, on the cells before the divider, oscillator and pump changes of the crossings (doc/crossings.md). The two CML divider cells are extracted from their layout and every other block is a schematic. The divider run and the ten-cycle runs read xtrtol 7, because ngspice otherwise holds the truncation tolerance at 1 in any deck with XSPICE devices (doc/notes/loop-bench-cpu.md, section 5.6). No noise source is in any run. The settled frequency error, the start, the model against transistors, the divider count and the sign, and the power at tt are sign-off rows, given in section 14.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Slowest closed-loop time constant, fitted (us) | 1.006 | 1.265 | 0.778 | |
-| Lock window start in time constants | 4.16 | 3.31 | 5.37 | at least 3 |
-| Settling time to 20 ps (us) | 2.56 | 2.82 | 2.18 | |
-| Reference lead in lock (ns) | 0.964 | 0.989 | 0.955 | |
-| vctrl in lock (V) | 0.693 | 0.656 | 0.692 | |
-| Net charge over ten cycles at +400 ps (fC) | +397.5 | +349.0 | +465.8 | positive |
-| Change of vctrl over the ten cycles at +400 ps (mV) | +21.81 | +24.27 | +29.42 | positive |
+| Slowest closed-loop time constant, fitted (us) | 1.003 | 1.291 | 0.742 | |
+| Lock window start in time constants | 4.17 | 3.24 | 5.64 | at least 3 |
+| Settling time to 20 ps (us) | 2.43 | 2.69 | 2.30 | |
+| Reference lead in lock (ns) | 0.974 | 0.976 | 0.971 | |
+| vctrl in lock (V) | 0.513 | 0.486 | 0.531 | |
+| Net charge over ten cycles at +400 ps (fC) | +413.8 | +367.6 | +482.5 | positive |
+| Change of vctrl over the ten cycles at +400 ps (mV) | +21.71 | +25.33 | +29.82 | positive |
 | Net charge and change of vctrl at -400 ps, run of 41a03af (fC, mV) | -419.1, -37.88 | -370.6, -34.10 | -454.2, -27.35 | negative |
-| Incremental pump gain, +400 ps run against the lead in lock (uA) | 108.0 | 94.0 | 122.5 | |
+| Incremental pump gain, +400 ps run against the lead in lock (uA) | 110.6 | 97.7 | 123.8 | |
 | Divider cycles compared (divider run and ten-cycle run) | 14 | 14 | 13 | |
-| Power of the locked loop at +400 ps (mW) | 21.05 | 17.27 | 25.31 | at most 90 at tt |
-| Band, icp_sel | 8, 10 | 4, 10 | 13, 10 | |
-| CPU of the settling run, the ten-cycle run and the bench (s) | 795, 203, 1124 | 775, 193, 1089 | 815, 269, 1231 | |
+| Power of the locked loop at +400 ps (mW) | 22.12 | 18.28 | 26.65 | at most 90 at tt |
+| Band, icp_sel | 7, 10 | 3, 10 | 12, 10 | |
+| CPU of the settling run, the ten-cycle run and the bench (s) | 805, 201, 1123 | 771, 194, 1094 | 840, 302, 1288 | |
 
-With the -400 ps run as well (run of 41a03af) the gain is taken between the two runs, 110.2, 96.0 and 126.3 uA, and the model error was 1.55, 2.50 and 2.50 % against 1.86, 2.04 and 4.09 % with the +400 ps run alone.
+With the -400 ps run as well (run of 41a03af) the gain is taken between the two runs, 110.2, 96.0 and 126.3 uA, and the model error was 1.55, 2.50 and 2.50 % against 1.86, 2.04 and 4.09 % with the +400 ps run alone in that run (2.81, 2.17 and 4.91 % in the run of ec8f57d).
 
 The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in an earlier version of the design and did not settle within that time (loop_full.md).
 
 ## 11. Not met and not characterised
 
-The whole CI run on a clean clone of commit a8fd3e5 met every row at every corner that it measured, and signoff/clkgen.toml ended SIGNOFF OPEN with 75 of 78 items (doc/signoff_table.md). The three open items are the pump sweep rows at slow and fast, which CI judges at tt only. The whole run of 41a03af, pinned to two cores, judged them at every corner and met all but the slope at slow. Every figure of the model, pump, detector, divider and logic benches in the run of a8fd3e5 equals that of the run of d8e8de4 to the digits printed in the results table, and the loop bench's figures are those of section 10. The rows and findings below stand in signoff/pending.
+The whole CI run on a clean clone of commit ec8f57d met every row at every corner that it measured, and signoff/clkgen.toml ended SIGNOFF OPEN with 76 of 79 items (doc/signoff_table.md). The three open items are the pump sweep rows at slow and fast, which CI judges at tt only. The pulse_corners bench on commit a6e91f0, with the pump cell of that run, met the zero-charge lead rows at slow and fast and missed the slope at slow (12.71 %). At the four crossings of the ranges every row is met but the pump slope at two of them (doc/crossings.md). The rows and findings below stand in signoff/pending.
 
 | Item | Best figure | Limit | Attempts and notes |
 |---|---|---|---|
@@ -357,7 +357,7 @@ The drawn cell div23_cml is 150.72 by 37.55 um, 5659.5 um2, the bounding box of 
 
 The layout factor is 2.8 on the MOS, HBT, resistor and standard-cell area and 1.1 on the MIM. The factor of 2.8 is the drawn div23_cml's area, less its 348 um2 of MIM at 1.1, over the 1867 um2 of its schematic's other devices (2.83, rounded down). The estimate gives that cell 5609 um2 against 5659.5 um2 drawn, which only shows the fit, since the factor comes from the same cell. MIM arrays abut at their enclosure and are wired over, so they get 1.1. The sum of the blocks leaves out the wiring between blocks and any floorplan, and the coil's footprint is an assumption, since the pi model gives no dimensions.
 
-The areas are listed below. The logic's row is the standard-cell area area_um2 of the flow bench in the whole CI run of commit d8e8de4 (routed layout, every flow row met), and its die is 361,616 um2 (the flow's floorplan metric), which the sum of the analog blocks leaves out.
+The areas are listed below. The logic's row is the standard-cell area area_um2 of the flow bench in the whole CI run of commit ec8f57d (routed layout, every flow row met), and its die is 361,616 um2 (the flow's floorplan metric), which the sum of the analog blocks leaves out.
 
 | Block | Placed | Area each (um2) | Area placed (um2) | Basis |
 |---|---|---|---|---|
@@ -375,7 +375,7 @@ The areas are listed below. The logic's row is the standard-cell area area_um2 o
 | obuf | 1 | 2008 | 2008 | estimate, 999 um2 of devices, 464 of them MIM |
 | mmd, own devices | 1 | 1013 | 1013 | estimate, 743 um2 of devices, 627 of them MIM |
 | Analog blocks in all | | | 373558 | drawn and estimates |
-| Logic (rtl/clkgen_ctrl.sv) | 1 | 166575 | 166575 | routed standard cells of the flow bench, die 361,616 um2 |
+| Logic (rtl/clkgen_ctrl.sv) | 1 | 166613 | 166613 | routed standard cells of the flow bench, die 361,616 um2 |
 
 The MIM of the loop filter and of the pump's gate-line filters takes 0.21 mm2 of the 0.37 mm2, and the oscillator's MIM and the coil most of the rest.
 
