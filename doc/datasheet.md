@@ -45,21 +45,22 @@ The tank is a 1 nH coil (pi model outside the cell, series resistance for a Q of
 
 The varactor gate lines are filtered by 125 kOhm and 20 pF (40 to 67 kHz over the corners) and the tail's gate line by 62.5 kOhm and 20 pF, because their noise otherwise sets the phase noise at 1 MHz. The tail line's resistor is half the others, since the tail device's gate current of 6.4 nA at ff and 125 C through it shifts the line when the bypass opens (doc/notes/vco-start-gate-current.md). The filters would take 19 to 31 us to settle from en, so `start` shorts their resistors during the bias wait and the lines settle within 2 us.
 
-The table below gives the oscillator figures, which the bench `model` now measures with the functions of benches/vco.py (schematic). They come from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md), when the bench `vco` still made these runs, and the model bench repeated every one of them to the digits printed at each corner (doc/notes/bench-share.md), except the mean Kvco of bands 0 and 15, which comes from the vco bench run with `signoff sim` at each corner on the same oscillator cell before that run (schematic); the run of 31af289 prints only the least and largest Kvco over every band and vtune, 111 to 205, 83 to 176 and 95 to 229 MHz/V at tt, slow and fast. It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. The band edges and the least band overlap are sign-off rows, given in section 14. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
+The table below gives the oscillator figures, which the bench `model` measures with the functions of benches/vco.py (schematic), from the whole sign-off run on a clean clone of commit ec8f57d (doc/signoff_table.md). It runs every band at vtune 0.30, 0.45, 0.60, 0.75 and 0.85 V. The band edges and the least band overlap are sign-off rows, given in section 14. Phase noise is an estimate from .noise at 32 bias points of the cycle weighted by an impulse sensitivity function from 32 charge kicks in one transient (benches/vco_noise.py).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Least band tuning, in band steps | 2.47 | 2.20 | 2.62 | at least 2 |
-| vtune after a full temperature swing, up / down (V) | 0.766 / 0.431 | 0.795 / 0.395 | 0.750 / 0.435 | 0.3 to 0.85 |
-| Kvco, band 0 and band 15, mean (MHz/V) | 175 / 115 | 154 / 104 | 191 / 124 | |
-| Peak Vce / Vcb of the core pair (V) | 1.360 / 1.076 | 1.382 / 1.029 | 1.363 / 1.323 | 1.4 / 3.8 |
-| Phase noise at 1 MHz, worst band used, estimate (dBc/Hz) | -114.8 | -110.9 | -118.2 | at most -108 |
-| Bias lines settled from en (us) | 1.28 | 1.85 | 0.91 | at most 2.05 |
+| Least band tuning, in band steps | 2.47 | 2.20 | 2.61 | at least 2 |
+| vtune after a full temperature swing, up / down (V) | 0.776 / 0.419 | 0.787 / 0.420 | 0.751 / 0.439 | 0.3 to 0.85 |
+| Kvco, least and largest over every band and vtune (MHz/V) | 110 to 205 | 81 to 175 | 95 to 229 | |
+| Peak Vce / Vcb of the core pair, both temperature ends (V) | 1.291 / 1.017 | 1.308 / 0.962 | 1.295 / 1.268 | 1.4 / 3.8 |
+| Clock common mode from vco_buf (V) | 0.679 | 0.666 | 0.694 | 0.55 to 0.8 |
+| Phase noise at 1 MHz, worst band used, estimate (dBc/Hz) | -114.8 | -111.0 | -118.2 | at most -108 |
+| Bias lines settled from en (us) | 1.29 | 1.85 | 0.93 | at most 2.05 |
 | vtune load, 0.30 to 0.85 V (pF) | 1.77 to 0.74 | 1.57 to 0.54 | 1.89 to 1.09 | |
 
 The tuning runs hold the oscillator's and buffer's reference currents at the bias cell's own operating point by ideal sources, since the cell costs as much a time point as the oscillator and its outputs are DC over a run of 3.5 ns. Against runs with the cell in place, at the same cells, the frequencies moved by at most 107 kHz and the vtune figures by at most 0.23 mV (model bench at tt, slow and fast on commit 9b0fbe6, schematic, Model bench: CPU of the oscillator runs).
 
-The limits on the peak Vce and Vcb are the smallest BVCEO (1.4 V, base open) and BVCBO (3.8 V) of the npn13G2 in the kit's SG13G2 Process Specification, section 3.1. The pair's bases are never open, so the real limit lies above BVCEO, but the slow corner at -40 C leaves only 14 mV to the smallest open-base value. At 1 MHz the largest part of the phase noise at every corner is the thermal noise of the 10 kOhm feed between vtune and the varactors (-117.8 dBc/Hz at tt).
+The limits on the peak Vce and Vcb are the smallest BVCEO (1.4 V, base open) and BVCBO (3.8 V) of the npn13G2 in the kit's SG13G2 Process Specification, section 3.1. The pair's bases are never open, so the real limit lies above BVCEO, and the base drop of 0.28 V leaves at least 92 mV to the smallest open-base value at every corner (1.308 V at slow). At 1 MHz the largest part of the phase noise at every corner is the thermal noise of the 10 kOhm feed between vtune and the varactors (-117.8 dBc/Hz at tt).
 
 The tuning curves at tt are plotted in vco_tuning_tt.png (generator benches/vco_plot.py).
 
@@ -77,17 +78,17 @@ The filter is centred on the transfer from pump current to the varactor node beh
 | R3 | 3.5 kOhm | third pole with C3 and the varactor load |
 | C3 | 0.60 pF | 147.7 pF of MIM in all |
 
-The benches `pump` and `pfd` give the static figures, and the pump sweep of the bench `model` (benches/pump_curve.py, formerly the bench `pulse`) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit 31af289 (doc/signoff_table.md). CI runs the whole sweep at tt only, for its CPU time, and the run of commit 9e14813 repeated the tt figures, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit 2c43262). All are schematic. The up/down mismatch at icp_sel 10, the worst over vctrl 0.3 to 0.85 V, and its worst of 20 mismatch seeds are sign-off rows, given in section 14.
+The benches `pump` and `pfd` give the static figures, and the pump sweep of the bench `model` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit ec8f57d (doc/signoff_table.md). CI runs the whole sweep at tt only, for its CPU time, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit a6e91f0). All are schematic. The up/down mismatch at icp_sel 10, the worst over vctrl 0.3 to 0.85 V, and its worst of 20 mismatch seeds are sign-off rows, given in section 14.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Up current at 0.6 V (uA) | 118.6 | 115.5 | 122.8 | 108 to 132 |
-| Bleed at 0.6 V (uA) | 14.9 | 15.3 | 15.0 | 13 to 17 |
+| Bleed at 0.6 V (uA) | 15.0 | 15.0 | 15.1 | 13 to 17 |
 | Reset delay (ps) | 218 | 283 | 164 | 150 to 300 |
-| Worst slope between adjacent leads, off the static current (%) | 7.74 | 12.69 | 6.00 | at most 10 |
-| Zero-charge lead, least and largest (ns) | 0.987 / 1.001 | 1.023 / 1.048 | 0.969 / 0.979 | 0.90 to 1.10 |
+| Worst slope between adjacent leads, off the static current (%) | 7.89 | 12.71 | 5.98 | at most 10 |
+| Zero-charge lead, least and largest (ns) | 0.989 / 1.031 | 1.000 / 1.030 | 0.963 / 1.023 | 0.90 to 1.10 |
 
-The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py, from the pulse runs of the cell of commit 2c43262). At the slow corner and vctrl 0.8 V the slope is 99.6 uA against 114.1 uA static, so the slope row is missed there (doc/notes/pump-dynamic-gain.md). Three recorded attempts did not meet it: twice the dummy follower's output drive gave 9.00 % at slow but stopped the loop bench's settling run at fast (doc/notes/pump-follower-drive.md), and twice the follower's nmos half only gave 10.37 % in a scratch copy and was not landed (doc/notes/pump-slope-attempt-3.md). The zero-charge lead at slow was 1.103 ns before the bleed's cascode and is 1.048 ns with it.
+The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py, from the pulse runs of the cell of commit 2c43262, before the bleed's stacked fingers). At the slow corner and vctrl 0.8 V the slope falls well under the static current (99.6 uA against 114.1 uA on that cell), so the slope row is missed there (doc/notes/pump-dynamic-gain.md). Three recorded attempts did not meet it: twice the dummy follower's output drive gave 9.00 % at slow but stopped the loop bench's settling run at fast (doc/notes/pump-follower-drive.md), and twice the follower's nmos half only gave 10.37 % in a scratch copy and was not landed (doc/notes/pump-slope-attempt-3.md). The zero-charge lead at slow was 1.103 ns before the bleed's cascode and is 1.048 ns with it.
 
 ## 6. Divider
 
@@ -102,13 +103,16 @@ The two CML cells are one drawn cell, div23_cml, placed twice in the chain. The 
 
 The layout is drawn in doc/layout_div23_cml.png (generator layout/plot.py, `make layout-plot`). The first layout missed every swallow in the chain while the one-cell bench passed (doc/notes/layout-chain-swallow.md, cause not found), and the clock and output couplings cost clock margin (doc/notes/div23-cell-margin.md, doc/notes/layout-line-coupling.md).
 
-The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. The table below gives its figures with the schematic's estimated wire loads (whole sign-off run on a clean clone of commit 0c80798) beside those with both CML cells extracted (commit 31af289). cml2cmos is a schematic in both. Both runs counted no cycle off the commanded ratio at any corner, and section 14 gives that row for the last whole run.
+The bench `divider` clocks the chain at 3.5 GHz and drives the program bits from kit flip-flops clocked by div, through every ratio from 16 to 31 and every change of ratio between 20 and 28. Its reference is 0.6 V across an rppd resistor, which follows the bias cell's ib_div within 2.2 % at every corner and crossing, and only the tail gate lines are preset at its start (doc/notes/divider-crossing-reference.md, divider-crossing-start.md). The table below gives its figures from the whole sign-off run on a clean clone of commit ec8f57d, with both CML cells extracted and cml2cmos a schematic (its delay from the bench `cml2cmos`). The run counted no cycle off the commanded ratio at any corner, and the four crossings none either (doc/crossings.md).
 
-| Figure | tt, schematic | tt, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
-|---|---|---|---|---|---|---|
-| Mean div duty (%) | 56.8 | 57.3 | 61.2 | 61.5 | 53.8 | 54.2 |
-| Power at 3.5 GHz (mW) | 5.88 | 5.88 | 5.38 | 5.38 | 6.37 | 6.37 |
-| cml2cmos delay, worst common mode (ps) | 266 | 266 | 358 | 358 | 215 | 215 |
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Mean div duty (%) | 56.9 | 61.6 | 53.6 | 40 to 65 |
+| Least div duty (%) | 36.8 | 43.8 | 32.0 | at least 25 |
+| Power at 3.5 GHz (mW) | 6.46 | 5.22 | 7.90 | at most 8 |
+| cml2cmos delay, worst common mode (ps) | 266 | 358 | 215 | at most 400 |
+
+The reference that follows rppd (about 57 uA at fast against the former fixed 50 uA) and the first cell's larger tail together raised the divider's power at fast from 6.37 to 7.90 mW, which leaves 0.10 mW to the row.
 
 ## 7. Bias and output buffer
 
@@ -202,14 +206,14 @@ The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corne
 | Jitter from the pump, estimate (ps) | 0.617 | 0.588 | 0.668 | |
 | vctrl in lock over the output range (V) | 0.432 to 0.749 | 0.413 to 0.769 | 0.433 to 0.746 | 0.35 to 0.80 |
 
-The specification gives a loop bandwidth of 1 MHz in its description, not as a binding row. The model bench prints two measures of it over the same lock points as the phase margin. The crossover is where the open loop |G| falls through 1, and the closed-loop -3 dB bandwidth is the highest frequency where |G/(1+G)| falls 3 dB below its low-frequency value (model/loop.py). The loop's peaking puts the second about 1.5 times above the first, and the ratio of their least or of their largest values is 1.44 to 1.65 over the corners and crossings. The table below gives both from the bench model at slow and fast (`signoff sim signoff/clkgen.toml model --corner C -j 1`) and from the bench model_crossing at tt, the same script with the pump sweep, all on commit 2141c7e or c26b4b9, whose bench scripts, model and cells are the same (model fitted to the schematic).
+The specification gives a loop bandwidth of 1 MHz in its description, not as a binding row. The model bench prints two measures of it over the same lock points as the phase margin. The crossover is where the open loop |G| falls through 1, and the closed-loop -3 dB bandwidth is the highest frequency where |G/(1+G)| falls 3 dB below its low-frequency value (model/loop.py). The loop's peaking puts the second about 1.5 times above the first, and the ratio of their least or of their largest values is 1.44 to 1.65 over the corners and crossings. The table below gives both from the bench model of the whole sign-off run on a clean clone of commit ec8f57d (model fitted to the schematic).
 
 | Figure | tt | slow | fast | Specification |
 |---|---|---|---|---|
-| Crossover (MHz) | 0.618 to 0.825 | 0.595 to 0.772 | 0.639 to 0.878 | |
-| Closed-loop -3 dB bandwidth (MHz) | 0.957 to 1.296 | 0.883 to 1.271 | 0.998 to 1.371 | 1 |
+| Crossover (MHz) | 0.617 to 0.825 | 0.595 to 0.772 | 0.637 to 0.878 | |
+| Closed-loop -3 dB bandwidth (MHz) | 0.956 to 1.294 | 0.882 to 1.258 | 0.993 to 1.370 | 1 |
 
-The closed-loop bandwidth therefore spans 0.88 to 1.37 MHz over the bands and corners, and 0.90 to 1.31 MHz at the four crossings of the operating ranges (crossings.md, section 5), so 1 MHz lies inside the spread at every corner. The runs took 724.7, 441.5 and 389.0 CPU s.
+The closed-loop bandwidth therefore spans 0.88 to 1.37 MHz over the bands and corners, and 0.88 to 1.30 MHz at the four crossings of the operating ranges (crossings.md, section 5), so 1 MHz lies inside the spread at every corner. The model bench took 767, 476 and 446 CPU s in that run.
 
 The pump still gives most of the jitter, now through its own sources above the gate-line filters' corner (doc/notes/pump-bias-filter.md). The plot phase_noise_tt.png (generator model/noise_plot.py) draws the closed-loop phase noise by source at tt, a model estimate on the schematic, from the table that the model bench wrote in the run `signoff sim signoff/clkgen.toml model --corner tt -j 1` on commit 301fa4b at 2.970 GHz in band 7, before the bleed's cascode, whose figures equal the tt column of the run of commit 33fd87a. The run of commit 31af289 gives the same 0.776 ps at tt. It integrates to 0.776 ps rms from 10 kHz to 30 MHz, of which 616 fs come from the pump and the bleed. Lock from reset at tt is plotted in lock_from_reset.png (generator benches/lock_time.py, `--corner tt --plot`), the RTL around the plant with the tt tuning table and the plan's loop values (Icp 120 uA, bias start 2 us), which locks at 30.5 us, drawn before the lock detector's new loss rule. The model bench's fitted plant gave 28.5 us with the former detector and 30.5 us with the present one.
 
