@@ -269,3 +269,11 @@ The cuts of this round, each counted against the whole run, are listed below.
 The whole run on a clean clone of commit a8fd3e5, with both taken out (../shared beside it, CI=true, an empty HOME, 8 cores, not pinned, nothing else on the machine), took 24 min 46 s of wall time and 132.2 CPU minutes with the reference deck at 26.8 CPU s, so it cost 296 reference units against the baseline of 318. 572 tests passed, signoff/div23_cml.toml ended SIGNOFF PASS, and signoff/clkgen.toml ended SIGNOFF OPEN with 75 of 78 items, the three pump sweep rows at slow and fast, and the three faults caught. The loop bench took 1124, 1089 and 1231 CPU s at tt, slow and fast. No run of this commit pinned to two cores was made, since the session's time allowed one pinned run only. The pinned run of 41a03af used 1.93 CPU minutes a wall minute on its two cores, so this run would take about 69 minutes pinned to two cores here, and about 137 minutes on a two-core machine of half this one's speed, against the 120 that a run may take. The aim of 100 CPU minutes is still missed.
 
 A last whole run on a clean clone of commit 5372f28, whose only code change against a8fd3e5 is one function that the loop and loop_power benches share for the settling and ten-cycle runs, passed with the same verdicts (572 tests, SIGNOFF PASS for the cell, SIGNOFF OPEN with 75 of 78 items, three faults caught) and every loop figure of the run of a8fd3e5 to the digits printed, in 30 min 57 s and 154.4 CPU minutes. A loop_power run at tt shared the machine for its first 27 minutes, and under that load the reference deck took 41.2 CPU s against 26.8 s, so this run's printed cost of 225 units is no measure. The loop bench took 1309, 1261 and 1436 CPU s against 1124, 1089 and 1231 s in the quiet run. The cost of record stays the 296 units of the run of a8fd3e5.
+
+## Run of ec8f57d
+
+The whole run on a clean clone of commit ec8f57d (../shared beside it, CI=true, an empty HOME, 8 cores, not pinned) passed with 614 tests, SIGNOFF PASS for the drawn cell and SIGNOFF OPEN with 76 of 79 items for the clock generator, the three open items the pump sweep rows at slow and fast. It took 26 min 32 s and 142.8 CPU minutes, 10.6 more than the run of a8fd3e5. The loop bench took 1123, 1094 and 1288 CPU s at tt, slow and fast (the settling run's step cap of 190 ps in place of 200 ps, doc/notes/loop-fast-settle-stall.md), and the model bench 767, 476 and 446 s. The divider bench runs 32 ns longer since it presets only the tail gate lines (doc/notes/divider-crossing-start.md), and the mash bench adds its zero-word runs.
+
+.ci/run printed 283 reference units, with the reference deck at 30.3 CPU s. The deck took 26.8 to 27.2 s in the earlier quiet runs on this machine, and nothing else ran during this one, so the deck's own scatter is near a tenth. At 27.0 s the same run would be about 317 units, at the edge of the baseline of 318. No run of ec8f57d pinned to two cores was made.
+
+An earlier whole run of 173efef, the same code with the settling run's step at 200 ps, stopped the loop bench's settling run at fast at 3.85 us (doc/notes/loop-fast-settle-stall.md) and ended SIGNOFF FAIL. It took 29 min 1 s and 159.4 CPU minutes, printed as 286 units with the reference deck at 33.4 s while four crossing runs of the model bench were still ending beside it.
