@@ -274,6 +274,6 @@ A last whole run on a clean clone of commit 5372f28, whose only code change agai
 
 The whole run on a clean clone of commit ec8f57d (../shared beside it, CI=true, an empty HOME, 8 cores, not pinned) passed with 614 tests, SIGNOFF PASS for the drawn cell and SIGNOFF OPEN with 76 of 79 items for the clock generator, the three open items the pump sweep rows at slow and fast. It took 26 min 32 s and 142.8 CPU minutes, 10.6 more than the run of a8fd3e5. The loop bench took 1123, 1094 and 1288 CPU s at tt, slow and fast (the settling run's step cap of 190 ps in place of 200 ps, doc/notes/loop-fast-settle-stall.md), and the model bench 767, 476 and 446 s. The divider bench runs 32 ns longer since it presets only the tail gate lines (doc/notes/divider-crossing-start.md), and the mash bench adds its zero-word runs.
 
-.ci/run printed 283 reference units, with the reference deck at 30.3 CPU s. The deck took 26.8 to 27.2 s in the earlier quiet runs on this machine, and nothing else ran during this one, so the deck's own scatter is near a tenth. At 27.0 s the same run would be about 317 units, at the edge of the baseline of 318. No run of ec8f57d pinned to two cores was made.
+.ci/run printed 283 reference units, with the reference deck at 30.3 CPU s. The deck took 26.8 to 27.2 s in the earlier quiet runs on this machine, and nothing else ran during this one. At 27.0 s the same run would be about 317 units, at the edge of the baseline of 318. No run of ec8f57d pinned to two cores was made.
 
-An earlier whole run of 173efef, the same code with the settling run's step at 200 ps, stopped the loop bench's settling run at fast at 3.85 us (doc/notes/loop-fast-settle-stall.md) and ended SIGNOFF FAIL. It took 29 min 1 s and 159.4 CPU minutes, printed as 286 units with the reference deck at 33.4 s while four crossing runs of the model bench were still ending beside it.
+An earlier whole run of 173efef, the same code with the settling run's step at 200 ps, stopped the loop bench's settling run at fast at 3.85 us (doc/notes/loop-fast-settle-stall.md) and ended SIGNOFF FAIL. It took 29 min 1 s and 159.4 CPU minutes, printed as 286 units with the reference deck at 33.4 s, with nothing heavier than the document scripts beside it. The two runs show the reference deck itself moving by a quarter between quiet runs.
