@@ -23,4 +23,4 @@ Not found. As in doc/notes/loop-fast-settle-timestep.md, the node that ngspice n
 
 ## Change
 
-The settling run's largest step is 190 ps, the smallest of the changes that passed, which leaves the deck's method and order alone. The whole CI run of the following commit shows whether tt and slow still run through and how far the loop rows moved.
+The settling run's largest step is 190 ps, the smallest of the changes that passed, which leaves the deck's method and order alone. In the whole CI run of ec8f57d the settling run ran through at tt, slow and fast and every loop row was met: 2.24, 2.18 and 1.32 ppm, model error 2.81, 2.17 and 4.91 %, start 1063, 1051 and 1063 ps. The cells changed in the same commits, so these figures do not separate the step cap's effect from theirs.
