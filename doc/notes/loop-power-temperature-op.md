@@ -2,11 +2,11 @@
 
 ## Failure
 
-`signoff sim signoff/clkgen.toml loop_power --corner tt --at temp=-40 -j 1` and the same at 125 C, on commit ec8f57d (schematic with the extracted divider cells), stopped in the deck loop_divider after about 100 CPU s. Dynamic and true gmin stepping and source stepping failed, and then "Transient op failed, timestep too small". The same bench ran at both temperatures on commit 8276c00, and the loop bench's loop_divider deck converges at tt, slow and fast in the whole run of ec8f57d.
+`signoff sim signoff/clkgen.toml loop_power --corner tt --at temp=-40 -j 1` and the same at 125 C, on commit ec8f57d (schematic with the extracted divider cells), both stopped with "Transient op failed, timestep too small" after gmin and source stepping failed. At -40 C the stop came in the deck loop_op, the operating point of every block, and at 125 C in the next deck, loop_divider, after about 100 CPU s. The same bench ran at both temperatures on commit 8276c00, and the loop bench's loop_divider deck converges at tt, slow and fast in the whole run of ec8f57d.
 
 ## What was tried
 
-The deck at 125 C was copied and run by hand with ngspice on one core, one change each.
+The loop_divider deck at 125 C was copied and run by hand with ngspice on one core, one change each.
 
 | Change | Result |
 |---|---|
@@ -16,7 +16,7 @@ The deck at 125 C was copied and run by hand with ngspice on one core, one chang
 
 ## Cause
 
-Not found. The deck's .nodeset comes from the operating point of the deck loop_op, and the runs show that some of its values outside the divider lead the solver away at 125 C. Which node does it was not found. The commits since 8276c00 changed the divider's first cell, vco_buf, the core's bias and the pump's bleed.
+Not found. The deck's .nodeset comes from the operating point of the deck loop_op, and the runs show that some of its values outside the divider lead the solver away at 125 C. Which node does it was not found, and the stop of loop_op at -40 C was not traced. The commits since 8276c00 changed the divider's first cell, vco_buf, the core's bias and the pump's bleed.
 
 ## Not mended
 
