@@ -309,31 +309,31 @@ The table below gives every binding row at the typical process at -40 and 125 C,
 
 | Column | Run | Commit | CPU s |
 |---|---|---|---|
-| tt, -40 C | `signoff sim signoff/clkgen.toml model --corner tt --at temp=-40 -j 1` | fce6552 | 2327 |
-| | `signoff sim signoff/clkgen.toml pump --corner tt --at temp=-40 -j 1`, nominal and 20 seeds | 8276c00 | 427 |
+| tt, -40 C | `signoff sim signoff/clkgen.toml model --corner tt --at temp=-40 -j 1` | ec8f57d | 747 |
+| | `signoff sim signoff/clkgen.toml pump --corner tt --at temp=-40 -j 1`, nominal and 20 seeds | ec8f57d | 170 |
 | | `signoff sim signoff/clkgen.toml loop_power --corner tt --at temp=-40 -j 1` | 8276c00 | 1477 |
 | | `signoff sim signoff/clkgen.toml pfd --corner tt --at temp=-40 -j 1` | 144166f | 99 |
-| tt, 125 C | as at -40 C with `--at temp=125`: model, pump, loop_power, pfd | as at -40 C | 2353, 319, 1672, 87 |
+| tt, 125 C | as at -40 C with `--at temp=125`: model, pump, loop_power, pfd | as at -40 C | 757, 122, 1672, 87 |
 
-Commit fce6552 differs from the whole run of 9e14813 in no cell, layout or model bench, only in documents, the detector decks' shared fixture and the logic harness, and the later commits 8276c00 and 144166f add benches/loop_power.py, benches/area.py and bench minutes only. The whole run of d8e8de4 behind section 14 came after the tuning runs began to hold the bias currents, which moved its oscillator figures in the last digits (section 11). The CPU seconds are the figure cpu_s that the model and loop_power benches print, and for the pump and pfd benches those of the whole `signoff sim` command, on a machine that other work shared.
+The model and pump runs are on the cells of the whole run of ec8f57d behind section 14. The power and the detector's figures are on earlier cells: the detector is unchanged since, while the divider, oscillator, buffer and pump changed after 8276c00, and the loop_power bench finds no operating point at -40 and 125 C on ec8f57d (signoff/pending, loop_power_temperature). The CPU seconds are the figure cpu_s that the model and loop_power benches print, and for the pump and pfd benches those of the whole `signoff sim` command, on a machine that other work shared.
 
-The band rows and the loop rows are from the model bench. The oscillator's tuning runs, the filter's AC run and the pump's curves, currents and noise are simulated on transistors at the column's corner and temperature, and phase margin, jitter, spurs and lock time come from the loop model fitted to them. Jitter is an estimate. The pump rows are the pump bench on the schematic, the seed row the worst of 20 mismatch seeds. Power in the table above came from the ten-cycle run with every block on transistors, started in lock at the vctrl of the oscillator's fit and at the zero-charge lead, as the loop bench then measured it (section 10). The bench loop_power (benches/loop_power.py) then made only the runs that this one needed: the oscillator fit, the divider run, the four zero-charge sweeps and the ten-cycle run. It now makes the oscillator fit, the divider run, the settling run and the +400 ps ten-cycle run of the loop bench. It was not run at 27 C beside the loop bench. At -40 and 125 C it counted 0 of 14 and 0 of 13 divider cycles off their ratio, in band 8 at vctrl 0.699 and 0.693 V.
+The band rows and the loop rows are from the model bench. The oscillator's tuning runs, the filter's AC run and the pump's curves, currents and noise are simulated on transistors at the column's corner and temperature, and phase margin, jitter, spurs and lock time come from the loop model fitted to them. Jitter is an estimate. The pump rows are the pump bench on the schematic, the seed row the worst of 20 mismatch seeds. Power in the table above came from the ten-cycle run with every block on transistors, started in lock at the vctrl of the oscillator's fit and at the zero-charge lead, as the loop bench then measured it (section 10). The bench loop_power (benches/loop_power.py) then made only the runs that this one needed: the oscillator fit, the divider run, the four zero-charge sweeps and the ten-cycle run. It now makes the oscillator fit, the divider run, the settling run and the +400 ps ten-cycle run of the loop bench. It was not run at 27 C beside the loop bench. On 8276c00 at -40 and 125 C it counted 0 of 14 and 0 of 13 divider cycles off their ratio, in band 8 at vctrl 0.699 and 0.693 V.
 
 | Row | Source | tt, -40 C | tt, 125 C | Limit |
 |---|---|---|---|---|
-| Lowest frequency of the band set (GHz) | schematic | 2.738 | 2.733 | at most 2.90 |
-| Highest frequency of the band set (GHz) | schematic | 3.271 | 3.271 | at least 3.04 |
-| Least band overlap inside 2.90 to 3.04 GHz (MHz) | schematic | 43.3 | 44.1 | at least 0 |
-| Phase margin, worst band (deg) | model | 62.0 | 63.3 | at least 50 |
-| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | model | 0.707 | 0.869 | at most 1.5 |
-| Reference spur (dBc) | model | -70.3 | -68.7 | at most -45 |
-| Worst fractional spur (dBc) | model | -61.6 | -54.1 | at most -40 |
+| Lowest frequency of the band set (GHz) | schematic | 2.734 | 2.728 | at most 2.90 |
+| Highest frequency of the band set (GHz) | schematic | 3.265 | 3.264 | at least 3.04 |
+| Least band overlap inside 2.90 to 3.04 GHz (MHz) | schematic | 43.1 | 44.7 | at least 0 |
+| Phase margin, worst band (deg) | model | 62.1 | 63.3 | at least 50 |
+| Integrated jitter, 10 kHz to 30 MHz, estimate (ps) | model | 0.716 | 0.843 | at most 1.5 |
+| Reference spur (dBc) | model | -69.8 | -69.2 | at most -45 |
+| Worst fractional spur (dBc) | model | -60.3 | -55.3 | at most -40 |
 | Lock from reset, band search included (us) | model | 30.5 | 30.5 | at most 40 |
 | Up/down mismatch at icp_sel 10, vctrl 0.3 to 0.85 V (%) | schematic | 0.08 | 0.07 | at most 3 |
 | Up/down mismatch, worst of 20 seeds (%) | schematic | 1.26 | 0.84 | at most 3 |
-| Power of the locked loop (mW) | schematic | 21.01 | 20.99 | at most 90 at tt |
+| Power of the locked loop, cells of 8276c00 (mW) | schematic | 21.01 | 20.99 | at most 90 at tt |
 
-Every row is met at both temperatures. Of the rows outside this table, two come close to their limits at -40 C: the least zero-charge lead of the model bench's pump sweep is 0.910 ns against at least 0.90 ns, and the bleed of the pump bench is 13.87 uA against at least 13 uA. Every other row of the model and pump benches is also met at -40 and 125 C. The pump sweep's worst slope is 7.71 % at -40 C and 8.22 % at 125 C (at most 10 %).
+Every row is met at both temperatures. Of the rows outside this table, the model bench's pump sweep gives a least zero-charge lead of 0.976 ns at -40 C and 0.993 ns at 125 C (0.90 to 1.10 ns) and a worst slope of 7.42 and 8.21 % (at most 10 %), and the pump bench's bleed is 14.80 and 14.90 uA (13 to 17 uA). Every other row of the model and pump benches is also met at -40 and 125 C, among them the clock level (0.681 and 0.683 V) and the core's peak Vce over both temperature ends (1.299 and 1.291 V).
 
 The detector's rows hold at both temperatures, from the pfd bench on the schematic. Its figures are listed below beside those of section 5.
 
