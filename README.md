@@ -94,7 +94,7 @@ The four modulators compare as below through the loop fitted to the schematic at
 
 ## 4. Area and power
 
-The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated from their schematics at 0.37 mm2 in all, more than half of it the MIM of the loop filter and the pump's gate-line filters (`python3 benches/area.py` on commit dd18ef6, an estimate from the schematics, datasheet section 13). The logic routes in 166,613 um2 of standard cells on a 0.36 mm2 die (flow bench of the whole run of ec8f57d, routed layout). The locked loop's power at tt is in the results table (section 3). In the whole run of ec8f57d it draws 18.28 mW at slow and 26.65 mW at fast on transistors with the extracted divider cells, in the ten-cycle run at +400 ps. At tt it draws 21.01 and 20.99 mW at -40 and 125 C (loop_power bench on commit 8276c00, schematic with the extracted divider cells). The logic's power is not simulated.
+The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated from their schematics at 0.37 mm2 in all, more than half of it the MIM of the loop filter and the pump's gate-line filters (`python3 benches/area.py` on commit dd18ef6, an estimate from the schematics, datasheet section 13). The logic routes in 166,613 um2 of standard cells on a 0.36 mm2 die (flow bench of the whole run of ec8f57d, routed layout). The locked loop's power at tt is in the results table (section 3). In the whole run of ec8f57d it draws 18.28 mW at slow and 26.65 mW at fast on transistors with the extracted divider cells, in the ten-cycle run at +400 ps. At tt it drew 21.01 and 20.99 mW at -40 and 125 C on the cells of commit 8276c00 (loop_power bench, schematic with the extracted divider cells), and on the present cells that bench finds no operating point at those temperatures (section 5). The logic's power is not simulated.
 
 ## 5. Not met
 
@@ -104,6 +104,7 @@ Every row not met, and every finding that is open, is listed with its reason in 
 - The whole run's cost in reference units is the figure to cut. CI leaves out the pump sweep at slow and fast and the -400 ps ten-cycle run of the loop bench (`make loop-corners` makes it) to stay under the baseline (doc/notes/ci-cpu-budget.md).
 - At the crossings (doc/crossings.md) every block's short bench and the model bench's loop figures are met, but the pump's charge slope error at fast-hot (10.21 %) and at slow transistors with fast passives (13.82 %), the same fall at vctrl 0.8 V as at slow. The divider's lost division by 3 and its start-up stop, the oscillator's peak Vce, clock level and bias settling, and the bleed at slow-cold, all found there earlier, are mended.
 - The spread-spectrum headroom rule in the registers is safe but strict: it refuses 22 to 31 of 71 words of the model's sweep already at 0.1 % in the whole run of d8e8de4, where the loop could hold nearly all of them (datasheet section 9).
+- The loop_power bench, outside CI, finds no operating point at tt and -40 or 125 C on the present cells (cause not found, doc/notes/loop-power-temperature-op.md).
 - The divider bench's deck stops at fast under a 60 ps step cap (cause not found, doc/notes/divider-crossing-start.md). The committed deck runs at every corner and crossing.
 
 ## 6. Use

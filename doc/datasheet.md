@@ -300,6 +300,7 @@ The whole CI run on a clean clone of commit ec8f57d met every row at every corne
 | Divider deck start-up | stops at fast under a 60 ps step cap | | cause not found, the committed deck runs at every corner and crossing (doc/notes/divider-crossing-start.md) |
 | Pump charge slope at ff_hot and ss_rc_fast | 10.21 % and 13.82 % (make crossings-loop on commit dd18ef6, schematic) | at most 10 % | the attempts of the slope at slow, doc/crossings.md section 5 |
 | Spread-spectrum headroom rule | refuses 22 to 31 of 71 words at 0.1 % | | safe but strict, per-band constants not built (section 9) |
+| Locked loop's power at -40 and 125 C on the present cells | no operating point in the loop_power bench | at most 90 mW at tt | cause not found, doc/notes/loop-power-temperature-op.md; 21.01 and 20.99 mW on the cells of 8276c00 |
 
 The whole loop on transistors at tt (make loop-full) was run once for 0.65 us in an earlier version of the design and did not settle within that time (loop_full.md). The logic's power is not simulated.
 
