@@ -60,25 +60,18 @@ def sensitivity(f_hz, p):
 # Crossover and phase margin
 # ----------------------------------------------------------------------------
 
-def crossover(p, f_low=1e3, f_high=1e9, points=4000):
-    """Highest frequency at which |G| falls through 1, refined by bisection.
-
-    The search keeps inside the range of a table transfer.
-    """
+def search_grid(p, f_low=1e3, f_high=1e9, points=4000):
+    """Log grid of the searches, kept inside the range of a table transfer."""
     low, high = getattr(p.z, "f_range", (f_low, f_high))
-    f_low, f_high = max(f_low, low), min(f_high, high)
-    f = np.geomspace(f_low, f_high, points)
-    level = np.log(np.abs(open_loop(f, p)))
+    return np.geomspace(max(f_low, low), min(f_high, high), points)
+
+
+def last_fall(f, level_of, gain):
+    """Last frequency where level_of falls through 0 on grid f, refined by
+    bisection, or None where it never falls. gain names it in the errors."""
+    level = level_of(f)
     if not np.all(np.isfinite(level)):
-        raise ValueError("open loop gain is not finite on the search grid")
-    fall = last_fall(f, level, lambda freq: np.log(np.abs(open_loop(freq, p))))
-    if fall is None:
-        raise ValueError(f"|G| does not cross 1 between {f_low:.3g} and {f_high:.3g} Hz")
-    return fall
-
-
-def last_fall(f, level, level_of):
-    """Last frequency where level falls through 0 on grid f, refined by bisection of level_of."""
+        raise ValueError(f"{gain} gain is not finite on the search grid")
     falls = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
     if falls.size == 0:
         return None
@@ -93,6 +86,18 @@ def last_fall(f, level, level_of):
     return np.sqrt(low * high)
 
 
+def crossover(p, **grid):
+    """Highest frequency at which |G| falls through 1, refined by bisection.
+
+    The search keeps inside the range of a table transfer.
+    """
+    f = search_grid(p, **grid)
+    fall = last_fall(f, lambda freq: np.log(np.abs(open_loop(freq, p))), "open loop")
+    if fall is None:
+        raise ValueError(f"|G| does not cross 1 between {f[0]:.3g} and {f[-1]:.3g} Hz")
+    return fall
+
+
 def phase_margin(p, **grid):
     """(pm_deg, fc_hz), pm = 180 + arg G(fc)."""
     fc = crossover(p, **grid)
@@ -100,27 +105,23 @@ def phase_margin(p, **grid):
     return 180.0 + (phase if phase <= 0 else phase - 360.0), fc
 
 
-def closed_bandwidth(p, f_low=1e3, f_high=1e9, points=4000):
+def closed_bandwidth(p, **grid):
     """Highest frequency at which |T| falls through 1/sqrt(2), refined by bisection.
 
     T is 1 at low frequency for this type-2 loop, so the peaking above the
     zero is stepped over and the last fall is taken.
     """
-    low, high = getattr(p.z, "f_range", (f_low, f_high))
-    f_low, f_high = max(f_low, low), min(f_high, high)
-    f = np.geomspace(f_low, f_high, points)
+    f = search_grid(p, **grid)
 
     def excess(freq):
         return 2 * np.log(np.abs(closed_loop(freq, p))) + np.log(2)
 
-    level = excess(f)
-    if not np.all(np.isfinite(level)):
-        raise ValueError("closed loop gain is not finite on the search grid")
-    if level[0] < -0.01:
-        raise ValueError(f"|T| is {np.exp(level[0] / 2) / np.sqrt(2):.3g} at {f_low:.3g} Hz, not 1")
-    fall = last_fall(f, level, excess)
+    fall = last_fall(f, excess, "closed loop")
+    start = excess(f[0])
+    if start < -0.01:
+        raise ValueError(f"|T| is {np.exp(start / 2) / np.sqrt(2):.3g} at {f[0]:.3g} Hz, not 1")
     if fall is None:
-        raise ValueError(f"|T| does not fall 3 dB between {f_low:.3g} and {f_high:.3g} Hz")
+        raise ValueError(f"|T| does not fall 3 dB between {f[0]:.3g} and {f[-1]:.3g} Hz")
     return fall
 
 
