@@ -11,6 +11,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +30,8 @@ importlib.import_module("model")
 # Settings
 # ----------------------------------------------------------------------------
 CORNERS       = ("tt", "slow", "fast")
-CROSSINGS     = ("ss_cold", "ff_hot", "ss_rc_fast", "ff_rc_slow")   # benches/crossings.toml
+CROSSINGS     = tuple(corner["name"] for corner in
+                      tomllib.loads((ROOT / "benches" / "crossings.toml").read_text())["corner"])
 BANDS         = tuple(range(16))
 VTUNES        = (0.30, 0.45, 0.60, 0.75, 0.85)
 WINDOW        = (0.30, 0.85)                 # pump window of vtune, V
