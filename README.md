@@ -100,9 +100,9 @@ The drawn CML divider cell is 5659.5 um2. The other analog blocks are estimated 
 
 Every row not met, and every finding that is open, is listed with its reason in signoff/pending, which `signoff run` prints. In short:
 
-- The pump's charge slope error at slow is 12.69 % against at most 10 %, after three recorded attempts (doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md). The slope and both zero-charge lead rows are met at tt in CI and at fast, and the zero-charge lead rows also at slow, in the whole run of 41a03af pinned to two cores, which judged the pump sweep at every corner. CI runs the sweep at tt only, because at slow and fast it costs 34 reference units and that run came to 360 units against the baseline of 318 (doc/notes/ci-cpu-budget.md). `make pump-pulse` runs it at slow and fast.
+- The pump's charge slope error at slow is 12.71 % against at most 10 % (pulse_corners bench on commit a6e91f0, schematic, with the bleed's stacked fingers; 12.69 % before them), after three recorded attempts (doc/notes/pump-dynamic-gain.md, pump-follower-drive.md, pump-slope-attempt-3.md). The slope and both zero-charge lead rows are met at tt in CI and at fast, and the zero-charge lead rows also at slow, in the whole run of 41a03af pinned to two cores, which judged the pump sweep at every corner. CI runs the sweep at tt only, because at slow and fast it costs 34 reference units and that run came to 360 units against the baseline of 318 (doc/notes/ci-cpu-budget.md). `make pump-pulse` runs it at slow and fast.
 - The whole run's cost in reference units is the figure to cut. CI leaves out the pump sweep at slow and fast and the -400 ps ten-cycle run of the loop bench (`make loop-corners` makes it) to stay under the baseline (doc/notes/ci-cpu-budget.md).
-- At the crossings (doc/crossings.md) every block's short bench and the model bench's loop figures are met, but the pump's charge slope error at fast-hot (10.21 %) and at slow transistors with fast passives (13.82 %), the same fall at vctrl 0.8 V as at slow. The divider's lost division by 3 and its start-up stop, the oscillator's peak Vce, clock level and bias settling, and the bleed at slow-cold, all found there earlier, are mended.
+- At the crossings (doc/crossings.md) every block's short bench and the model bench's loop figures are met, but the pump's charge slope error at fast-hot (10.21 %) and at slow transistors with fast passives (13.82 %), the same fall at vctrl 0.8 V as at slow (model bench with its pump sweep, `make crossings-loop` on commit dd18ef6, model fitted to the schematic). The divider's lost division by 3 and its start-up stop, the oscillator's peak Vce, clock level and bias settling, and the bleed at slow-cold, all found there earlier, are mended.
 - The spread-spectrum headroom rule in the registers is safe but strict: it refuses 22 to 31 of 71 words of the model's sweep already at 0.1 % in the whole run of d8e8de4, where the loop could hold nearly all of them (datasheet section 9).
 - The loop_power bench, outside CI, finds no operating point at tt and -40 or 125 C on the present cells (cause not found, doc/notes/loop-power-temperature-op.md).
 - The divider bench's deck stops at fast under a 60 ps step cap (cause not found, doc/notes/divider-crossing-start.md). The committed deck runs at every corner and crossing.
