@@ -277,3 +277,7 @@ The whole run on a clean clone of commit ec8f57d (../shared beside it, CI=true, 
 .ci/run printed 283 reference units, with the reference deck at 30.3 CPU s. The deck took 26.8 to 27.2 s in the earlier quiet runs on this machine, and nothing else ran during this one. At 27.0 s the same run would be about 317 units, at the edge of the baseline of 318. No run of ec8f57d pinned to two cores was made.
 
 An earlier whole run of 173efef, the same code with the settling run's step at 200 ps, stopped the loop bench's settling run at fast at 3.85 us (doc/notes/loop-fast-settle-stall.md) and ended SIGNOFF FAIL. It took 29 min 1 s and 159.4 CPU minutes, printed as 286 units with the reference deck at 33.4 s, with nothing heavier than the document scripts beside it. The two runs show the reference deck itself moving by a quarter between quiet runs.
+
+## Run of 5bbc10e
+
+The whole run on a clean clone of commit 5bbc10e, the code of ec8f57d with the model's two frequency searches sharing one grid and the model bench reading its crossing names from benches/crossings.toml, passed with the same verdicts, and its values file equals that of ec8f57d in every figure. It took 28 min 14 s and 154.7 CPU minutes, printed as 290 reference units with the reference deck at 32.0 CPU s. The loop bench took 1382, 1180 and 1252 CPU s at tt, slow and fast and the model bench 837, 460 and 503 s, 5 to 23 % more than in the run of ec8f57d for the same decks, so the same work moved by 8 % in CPU minutes between two quiet runs here, and the printed units by 2.5 %. Against the run of a8fd3e5 (132.2 CPU minutes, 296 units) the work grew by the divider bench's 32 ns, the mash bench's zero-word runs, two logic cases and the settling run's smaller step, and the printed cost did not rise. No run pinned to two cores was made in this session. The pinned run of 41a03af took 84 min 19 s for 162.5 CPU minutes, so a two-core run of 143 to 155 CPU minutes would take about 75 to 81 minutes here, an estimate that no run checked.
