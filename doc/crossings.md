@@ -123,7 +123,7 @@ Each block's table gives its rows, with the limit and the figure at tt and at ea
 
 ### Charge pump, bench pump
 
-The bleed was rebuilt after `make crossings` of quarter fingers that are stacks of four finger units (note "Charge pump: bleed low at ss and -40 C"). The tables below give the new cell, from `signoff sim benches/crossings.toml pump --corner C -j 1 --out build/pump-C` on commit a6e91f0 with 20 mismatch samples, schematic. The seeded rows give the worst of the 20 samples, and the other figures are those of the nominal sample. With the old cell, `make crossings` gave a bleed of 12.786 uA at ss_cold, which missed its row, and 14.929, 14.829, 15.348 and 14.970 uA at tt, ff_hot, ss_rc_fast and ff_rc_slow. Its other rows differ from those below by less than 0.002 % and 0.001 uA.
+The bleed was rebuilt after `make crossings` of quarter fingers that are stacks of four finger units (note "Charge pump: bleed low at ss and -40 C"). The tables below give the new cell, from `signoff sim benches/crossings.toml pump --corner C -j 1 --out build/pump-C` on commit a6e91f0 with 20 mismatch samples, schematic (pump bench, fixed 20 uA reference in place of the bias cell's ib_cp). The seeded rows give the worst of the 20 samples, and the other figures are those of the nominal sample. With the old cell, `make crossings` gave a bleed of 12.786 uA at ss_cold, which missed its row, and 14.929, 14.829, 15.348 and 14.970 uA at tt, ff_hot, ss_rc_fast and ff_rc_slow. Its other rows differ from those below by less than 0.002 % and 0.001 uA.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|
@@ -401,7 +401,7 @@ The model bench (benches/model.py) also runs at the crossings, so that the loop'
 
 ### 5.1 Runs
 
-`benches/crossings.py --only model_crossing --out build/crossings-final2` ran the four crossings and then tt on commit dd18ef6, with the divider, oscillator, buffer and pump mends of sections 3 and 4 in place. All figures come from the schematic with estimated wire loads, and every loop figure is a model estimate fitted to these transistor runs. The pump sweep gives the rows on the zero-charge lead and the pump slope, which CI judges at tt only. The CPU below is that of each run and its children, as benches/crossings.py recorded it in cpu.csv. The fixed reference deck took 27.2 CPU s on this machine, so a crossing run cost 31 to 32 reference units and the four together 127 units (3465 CPU s, about 15 minutes with the four at once). The runs stay outside CI.
+`benches/crossings.py --only model_crossing --out build/crossings-final2` ran the four crossings and then tt on commit dd18ef6, with the divider, oscillator, buffer and pump mends of sections 3 and 4 in place. All figures come from the schematic with estimated wire loads, and every loop figure is a model estimate fitted to these transistor runs. The pump sweep gives the rows on the zero-charge lead and the pump slope, which CI judges at tt only, with the fixed 20 uA reference in place of the bias cell's ib_cp. The CPU below is that of each run and its children, as benches/crossings.py recorded it in cpu.csv. The fixed reference deck took 27.2 CPU s on this machine, so a crossing run cost 31 to 32 reference units and the four together 127 units (3465 CPU s, about 15 minutes with the four at once). The runs stay outside CI.
 
 ### 5.2 Figures
 

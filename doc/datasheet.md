@@ -78,15 +78,17 @@ The filter is centred on the transfer from pump current to the varactor node beh
 | R3 | 3.5 kOhm | third pole with C3 and the varactor load |
 | C3 | 0.60 pF | 147.7 pF of MIM in all |
 
-The benches `pump` and `pfd` give the static figures, and the pump sweep of the bench `model` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit ec8f57d (doc/signoff_table.md). CI runs the whole sweep at tt only, for its CPU time, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit a6e91f0). All are schematic. The up/down mismatch at icp_sel 10, the worst over vctrl 0.3 to 0.85 V, and its worst of 20 mismatch seeds are sign-off rows, given in section 14.
+The benches `pump` and `pfd` give the static figures, and the pump sweep of the bench `model` (benches/pump_curve.py) drives the detector and pump with a periodic reference at leads of 0.2 to 2.0 ns in 0.2 ns steps, 15 cycles a point, at vctrl 0.4, 0.6 and 0.8 V. The pump bench and the pump sweep feed the pump's ib input from a fixed 20 uA in place of the bias cell's ib_cp. The static figures and the pulse figures at tt are from the whole sign-off run on a clean clone of commit ec8f57d (doc/signoff_table.md). CI runs the whole sweep at tt only, for its CPU time, and the pulse figures at slow and fast come from the bench pulse_corners (`make pump-pulse`) run with `signoff sim` on the same pump cell (commit a6e91f0). All are schematic. The up/down mismatch at icp_sel 10, the worst over vctrl 0.3 to 0.85 V, and its worst of 20 mismatch seeds are sign-off rows, given in section 14.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Up current at 0.6 V (uA) | 118.6 | 115.5 | 122.8 | 108 to 132 |
-| Bleed at 0.6 V (uA) | 15.0 | 15.0 | 15.1 | 13 to 17 |
+| Up current at 0.6 V, fixed 20 uA reference (uA) | 118.6 | 115.5 | 122.8 | 108 to 132 |
+| Bleed at 0.6 V, fixed 20 uA reference (uA) | 15.0 | 15.0 | 15.1 | 13 to 17 |
 | Reset delay (ps) | 218 | 283 | 164 | 150 to 300 |
 | Worst slope between adjacent leads, off the static current (%) | 7.89 | 12.71 | 5.98 | at most 10 |
 | Zero-charge lead, least and largest (ns) | 0.989 / 1.031 | 1.000 / 1.030 | 0.963 / 1.023 | 0.90 to 1.10 |
+
+In the product ib_cp comes from the bias cell, whose current is set on rppd and follows the resistor corner, and the pump's current, bleed and gain move with it. With the bias cell in place the up current at 0.6 V lies outside 108 to 132 uA at slow and at fast (106.5 and 136.3 uA, against 119.6 uA at tt, in a DC run of the pump fed by the bias cell on commit 0dcc196, schematic, whose deck is not kept in the tree), and the loop bench's incremental gain with the bias cell on transistors is 97.7 uA at slow and 123.8 uA at fast (section 10).
 
 The charge a cycle against lead at the three corners is plotted in pump_charge.png (generator benches/pump_plot.py, from the pulse runs of the cell of commit 2c43262, before the bleed's stacked fingers). At the slow corner and vctrl 0.8 V the slope falls well under the static current (99.6 uA against 114.1 uA on that cell), so the slope row is missed there (doc/notes/pump-dynamic-gain.md). Three recorded attempts did not meet it: twice the dummy follower's output drive gave 9.00 % at slow but stopped the loop bench's settling run at fast (doc/notes/pump-follower-drive.md), and twice the follower's nmos half only gave 10.37 % in a scratch copy and was not landed (doc/notes/pump-slope-attempt-3.md). The zero-charge lead at slow was 1.103 ns before the bleed's cascode and is 1.048 ns with it.
 
@@ -198,7 +200,7 @@ The spread-spectrum profile's step register took the worst setup path of the run
 
 ## 9. Loop model
 
-The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The phase margin, the integrated jitter, both spurs and the lock time are sign-off rows, given in section 14. The table below gives the model's other figures from the whole sign-off run on a clean clone of commit 9e14813, with the tuning fit on five vtunes a band. Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current and the tuning runs of one band, in 30 to 41 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
+The model (model/filter.py, loop.py, noise.py, spurs.py) is fitted at each corner by the bench `model` (benches/model.py), which measures on transistors every band's tuning curve, the transfer from pump current to the varactor node by an AC run of the filter with the oscillator's vtune input, the pump curve of section 5, the pump and bleed noise by .noise at the locked duty, the oscillator noise of section 4 and the bias start. The loop's pump gain is the slope of the pump sweep with the fixed 20 uA reference of section 5, and the other icp_sel codes are scaled from it by their currents in the noise run, where the bias cell feeds the pump. The phase margin is the worst over every band with the icp_sel that the sequencer sets. The fractional spur comes from a reference-rate simulation with the measured pump curve and the modulator sequence over a sweep of 13 words that includes one LSB above and below an integer, 3 x 65521 cycles each. Lock from reset is the RTL under cocotb closed around the corner's fitted model. Jitter is an estimate. The phase margin, the integrated jitter, both spurs and the lock time are sign-off rows, given in section 14. The table below gives the model's other figures from the whole sign-off run on a clean clone of commit 9e14813, with the tuning fit on five vtunes a band. Lock from reset is set by the sequencer's schedule of bias wait, five counts and six lock windows, because the loop settles within the first lock windows. The short bench `margin` (benches/margin.py) gives the phase margin at 2.97 GHz alone, from the filter's AC run, the pump's static current fed by the bias cell and the tuning runs of one band, in 30 to 41 CPU s a corner: 63.6, 63.2 and 61.4 deg at tt, slow and fast in the same run. The planted filter fault is aimed at it.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -334,7 +336,7 @@ The band rows and the loop rows are from the model bench. The oscillator's tunin
 | Up/down mismatch, worst of 20 seeds (%) | schematic | 1.26 | 0.84 | at most 3 |
 | Power of the locked loop, cells of 8276c00 (mW) | schematic | 21.01 | 20.99 | at most 90 at tt |
 
-Every row is met at both temperatures. Of the rows outside this table, the model bench's pump sweep gives a least zero-charge lead of 0.976 ns at -40 C and 0.993 ns at 125 C (0.90 to 1.10 ns) and a worst slope of 7.42 and 8.21 % (at most 10 %), and the pump bench's bleed is 14.80 and 14.90 uA (13 to 17 uA). Every other row of the model and pump benches is also met at -40 and 125 C, among them the clock level (0.681 and 0.683 V) and the core's peak Vce over both temperature ends (1.299 and 1.291 V).
+Every row is met at both temperatures. Of the rows outside this table, the model bench's pump sweep gives a least zero-charge lead of 0.976 ns at -40 C and 0.993 ns at 125 C (0.90 to 1.10 ns) and a worst slope of 7.42 and 8.21 % (at most 10 %), and the pump bench's bleed is 14.80 and 14.90 uA (13 to 17 uA), both with the fixed 20 uA reference of section 5. Every other row of the model and pump benches is also met at -40 and 125 C, among them the clock level (0.681 and 0.683 V) and the core's peak Vce over both temperature ends (1.299 and 1.291 V).
 
 The detector's rows hold at both temperatures, from the pfd bench on the schematic. Its figures are listed below beside those of section 5.
 
