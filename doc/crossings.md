@@ -401,7 +401,7 @@ The model bench (benches/model.py) also runs at the crossings, so that the loop'
 
 ### 5.1 Runs
 
-`benches/crossings.py --only model_crossing --out build/crossings-final2` ran the four crossings and then tt on commit dd18ef6, with the divider, oscillator, buffer and pump mends of sections 3 and 4 in place. All figures come from the schematic with estimated wire loads, and every loop figure is a model estimate fitted to these transistor runs. The pump sweep gives the rows on the zero-charge lead and the pump slope, which CI judges at tt only, with the fixed 20 uA reference in place of the bias cell's ib_cp. The CPU below is that of each run and its children, as benches/crossings.py recorded it in cpu.csv. The fixed reference deck took 27.2 CPU s on this machine, so a crossing run cost 31 to 32 reference units and the four together 127 units (3465 CPU s, about 15 minutes with the four at once). The runs stay outside CI.
+`benches/crossings.py --only model_crossing --out build/crossings-final2` ran the four crossings and then tt on commit dd18ef6, with the divider, oscillator, buffer and pump mends of sections 3 and 4 in place. All figures come from the schematic with estimated wire loads, and every loop figure is a model estimate fitted to these transistor runs. The pump sweep, with the fixed 20 uA reference in place of the bias cell's ib_cp, gives the rows on the zero-charge lead and the pump slope, which CI judges at tt only. The CPU below is that of each run and its children, as benches/crossings.py recorded it in cpu.csv. The fixed reference deck took 27.2 CPU s on this machine, so a crossing run cost 31 to 32 reference units and the four together 127 units (3465 CPU s, about 15 minutes with the four at once). The runs stay outside CI.
 
 ### 5.2 Figures
 
